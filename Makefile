@@ -7,7 +7,7 @@ CELLS := core ladder sensor comp outmirror
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists rtl tapsweep sensorsweep sim test clean
+.PHONY: all netlists rtl seqtest tapsweep sensorsweep sim test pytest signoff clean
 
 all: netlists rtl
 
@@ -20,12 +20,40 @@ build/cells/%.spice: cells/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@ holds no .subckt $*" >&2; exit 1; }
 
+# The sequencer compiled for ngspice's d_cosim (Icarus). -s names the top: the plug-in takes the
+# first top module it finds.
+rtl: build/rtl/chebbiref_seq.vvp
+build/rtl/chebbiref_seq.vvp: rtl/chebbiref_seq.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s chebbiref_seq -o $@ $<
+
+# The sequencer's self-checking and reset bench in Icarus (prints failures, codes_checked).
+seqtest: rtl/chebbiref_seq.sv tests/rtl/tb_chebbiref_seq.sv
+	@mkdir -p build/rtl
+	@iverilog -g2012 -Wall -o build/rtl/tb_chebbiref_seq.vvp rtl/chebbiref_seq.sv tests/rtl/tb_chebbiref_seq.sv
+	@vvp -n build/rtl/tb_chebbiref_seq.vvp
+
 # Design records (outside CI; their results are committed under records/).
 tapsweep: netlists
 	$(PYTHON) records/tapsweep/tapsweep.py
 
 sensorsweep: netlists
 	$(PYTHON) records/sensorsweep/sensorsweep.py
+
+# The whole circuit at typical: the function bench (supply ramp, calibration, 300 us).
+sim: netlists rtl
+	signoff sim signoff/chebbiref.toml func --corner tt
+
+# The README's test command: the project's own tests, then the sign-off of each configuration.
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists rtl
+	@status=0; for cfg in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  echo "== signoff run $$cfg"; signoff run $$cfg || status=1; done; \
+	echo "== signoff/pending (open items)"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

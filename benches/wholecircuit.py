@@ -1,0 +1,283 @@
+"""Decks of the whole circuit, shared by the command benches (drift, line, startup, noise).
+
+Two circuits, both the analog top `chebbiref_ana` as transistors:
+
+* the start-up circuit: the supply ramps from 0 in 10 us; the sequencer runs as RTL in Icarus
+  through ngspice's d_cosim (spice/seq_cosim.spice), behind kit sky130_fd_sc_hd cells as
+  transistors; CLK (1 MHz) and RST_N come through a 1 kOhm source resistance with 1 ns edges;
+  RST_N is released at cycle 12, after the supply has reached its final value (RST_N is
+  asynchronous and must stay low until VDD has reached 1.5 V).
+* the held circuit: the same analog top with SEL and EN driven by the same kit buffer cells, whose
+  inputs are tied to the rails for one code, with EN low as after calibration. Temperature and
+  supply sweeps and operating points run on it (.dc), since a transient per point would not fit CI.
+
+In both, the output drives 0.9 V (the corner's vout) through its real load: 1 kOhm of wiring and
+receiver input and 2 pF, into the 0.9 V node; the output current is the current into that node.
+
+Every run checks its log: an ngspice error, a failed measure, a failed operating point that fell
+back to a transient one, or a co-simulation port mismatch is an error, never a figure.
+"""
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PERIOD = 1e-6          # s, the 1 MHz clock
+RAMP = 10e-6           # s, supply ramp from 0
+RST_RELEASE = 12e-6    # s, RST_N rises at cycle 12, after the ramp
+EDGE = 1e-9            # s, clock and reset edges
+STD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+HARNESS = ROOT / "spice" / "seq_cosim.spice"
+TOP = ROOT / "spice" / "chebbiref_ana.spice"
+CODE_TABLE = ROOT / "model" / "code_table.csv"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def env(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if value is None or value == "":
+        raise BenchError(f"SIGNOFF_{name} is not set: run this bench through signoff")
+    return value
+
+
+class Corner:
+    """The corner that signoff runs this bench at."""
+
+    def __init__(self):
+        self.name = env("CORNER")
+        self.process = env("PROCESS")
+        self.vdd = float(env("VDD"))
+        self.temp = float(env("TEMP"))
+        self.vout = float(os.environ.get("SIGNOFF_VOUT", "0.9"))
+        self.header = Path(env("HEADER"))
+        self.netlist = Path(env("NETLIST"))
+        self.dir = Path(env("DIR"))
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
+        for path in (self.header, self.netlist, TOP, STD_CELLS):
+            if not path.is_file():
+                raise BenchError(f"missing file {path}")
+
+
+def table_code(process):
+    """The code that model/code_table.csv gives the process corner."""
+    if not CODE_TABLE.is_file():
+        raise BenchError(f"missing {CODE_TABLE}")
+    with open(CODE_TABLE) as f:
+        rows = {r["process"].strip(): r["code"].strip() for r in csv.DictReader(f)}
+    if process not in rows:
+        raise BenchError(f"{CODE_TABLE} has no row for process {process!r}")
+    code = int(rows[process])
+    if not 0 <= code <= 4:
+        raise BenchError(f"{CODE_TABLE}: code {code} for {process} is not 0..4")
+    return code
+
+
+def _harness(run_dir):
+    """The sequencer harness, with the compiled RTL linked into the run folder.
+
+    ngspice lowers the case of a path in d_cosim's sim_args, so the file is linked under a
+    lower-case name beside the deck.
+    """
+    if not HARNESS.is_file():
+        raise BenchError(f"missing {HARNESS}")
+    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), HARNESS.read_text())
+
+    def link(match):
+        target = Path(match[2])
+        if not target.is_file():
+            raise BenchError(f"the harness names {target}, which is not built: run make rtl")
+        place = run_dir / f"cosim_{target.name.lower()}"
+        if place.is_symlink() or place.exists():
+            place.unlink()
+        place.symlink_to(target)
+        return f'{match[1]}./{place.name}'
+
+    return re.sub(r'(?im)^(\.model(?=.*ivlng).*sim_args\s*=\s*\[\s*")(/[^"]+)', link, text)
+
+
+def _common(corner, title):
+    return [f"* {title}",
+            f".include {corner.header}",
+            f".include {corner.netlist}",
+            f".include {TOP}",
+            f".include {STD_CELLS}",
+            ".option method=gear"]
+
+
+def _load(vout):
+    # Output into 0.9 V through its real load: wiring plus receiver input.
+    return [f"Vload nload 0 {vout}",
+            "Rload iout nload 1k",
+            "Cload iout 0 2p"]
+
+
+def startup_deck(corner, vdd, temp, t_stop, extra=()):
+    """Supply ramp, co-simulated sequencer, run to t_stop. Prints t_ready, code, en_end, iout_end."""
+    lines = _common(corner, f"start-up of the whole circuit at {vdd} V, {temp} C")
+    lines.append(_harness(corner.dir))
+    lines += [
+        f".param vdd={vdd}",
+        f"Vsup vsrc 0 PWL(0 0 {RAMP} {vdd})",
+        "Rsup vsrc vdd 1",
+        "Csup vdd 0 100p",
+        f"Vclk clksrc 0 PULSE(0 {vdd} {RAMP + PERIOD / 2} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
+        "Rclk clksrc clk 1k",
+        f"Vrst rstsrc 0 PWL(0 0 {RST_RELEASE} 0 {RST_RELEASE + EDGE} {vdd})",
+        "Rrst rstsrc rst_n 1k",
+        "Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 chebbiref_ana",
+        "Xseq vdd 0 clk rst_n cmp0 cmp1 cmp2 cmp3 en sel0 sel1 sel2 sel3 sel4 ready code0 code1 code2 chebbiref_seq_ams",
+        *_load(corner.vout),
+        ".control",
+        "set num_threads=1",
+        f"option temp={temp}",
+        f"tran 20n {t_stop} 0 200n",
+        f"meas tran t_ready when v(ready)={vdd / 2} rise=1",
+        f"meas tran code0_end find v(code0) at={t_stop}",
+        f"meas tran code1_end find v(code1) at={t_stop}",
+        f"meas tran code2_end find v(code2) at={t_stop}",
+        f"meas tran en_end find v(en) at={t_stop}",
+        f"meas tran iout_end find i(vload) at={t_stop}",
+        "let t_sample = t_ready - 1.5u",
+        "meas tran vs_th1 find v(xana.vs)-v(xana.th1) at=t_sample",
+        "meas tran vs_th2 find v(xana.vs)-v(xana.th2) at=t_sample",
+        "meas tran vs_th3 find v(xana.vs)-v(xana.th3) at=t_sample",
+        "meas tran vs_th4 find v(xana.vs)-v(xana.th4) at=t_sample",
+        *extra,
+        ".endc",
+        ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def held_deck(corner, code, vdd, analysis, title, extra=(), options=()):
+    """The analog top with SEL held at one-hot(code) and EN low, through the kit buffer cells."""
+    if not 0 <= code <= 4:
+        raise BenchError(f"code {code} is not 0..4")
+    lines = _common(corner, title)
+    lines += list(options)
+    lines += [f".param vdd={vdd}",
+              f"Vsup vdd 0 {vdd}",
+              "Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 chebbiref_ana"]
+    for k in range(5):
+        tie = "vdd" if k == code else "0"
+        lines.append(f"Xbsel{k} {tie} 0 0 vdd vdd sel{k} sky130_fd_sc_hd__buf_2")
+    lines.append("Xben 0 0 0 vdd vdd en sky130_fd_sc_hd__buf_2")
+    for k in range(4):
+        lines.append(f"Xbcmp{k} cmp{k} 0 0 vdd vdd cmpq{k} sky130_fd_sc_hd__buf_1")
+    lines += _load(corner.vout)
+    lines += [".control", "set num_threads=1", *analysis, *extra, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def run(deck, name, corner, temp=None):
+    """Run one deck in the bench's folder; return its printed `name = value` lines as floats.
+
+    With temp given, every analysis must have run at that temperature."""
+    path = corner.dir / f"{name}.spice"
+    log = corner.dir / f"{name}.log"
+    path.write_text(deck)
+    init = corner.dir / ".spiceinit"
+    if not init.exists():
+        init.write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=corner.dir, capture_output=True, text=True,
+                              timeout=1800)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice timed out on {path}") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    problems = []
+    if done.returncode != 0:
+        problems.append(f"exit code {done.returncode}")
+    for line in text.splitlines():
+        low = line.lower()
+        if (low.startswith("error") or " error:" in low or "could not find a valid modelname" in low
+                or "mismatched" in low or ("meas" in low and "failed" in low)
+                or "simulation interrupted" in low or "transient op" in low or "timestep too small" in low):
+            problems.append(line.strip())
+    if temp is not None:
+        used = {float(t) for t in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
+        if not used or any(abs(t - temp) > 0.01 for t in used):
+            problems.append(f"analyses ran at {sorted(used)} C, not {temp} C")
+    if problems:
+        raise BenchError(f"{name}: {problems[0]} (log: {log})")
+    values = {}
+    for line in text.splitlines():
+        m = _VALUE.match(line)
+        if m:
+            values[m[1].lower()] = float(m[2])
+    return values, text
+
+
+def need(values, *names):
+    missing = [n for n in names if n not in values]
+    if missing:
+        raise BenchError(f"the run printed no {', '.join(missing)}")
+    return [values[n] for n in names]
+
+
+def decode(values, vdd):
+    """The latched code from the harness's CODE outputs at the end of the run."""
+    bits = need(values, "code0_end", "code1_end", "code2_end")
+    for b in bits:
+        if 0.1 * vdd < b < 0.9 * vdd:
+            raise BenchError(f"a CODE output sits at {b:.3f} V, neither low nor high")
+    code = sum(int(b > vdd / 2) << k for k, b in enumerate(bits))
+    if code > 4:
+        raise BenchError(f"the sequencer latched code {code}, outside 0..4")
+    return code
+
+
+def latch_cycle(values):
+    (t_ready,) = need(values, "t_ready")
+    if not t_ready > 0:
+        raise BenchError(f"READY rose at {t_ready}")
+    return math.ceil(t_ready / PERIOD - 1e-6)
+
+
+def vs_margin_mv(values):
+    """Signed margin VS - THk of the comparator nearest its decision, in mV, just before the latch."""
+    margins = need(values, "vs_th1", "vs_th2", "vs_th3", "vs_th4")
+    return 1000 * min(margins, key=abs)
+
+
+def read_wrdata(path, columns):
+    """A table written by `set wr_singlescale` + `set wr_vecnames` + `wrdata FILE v1 v2 ...`:
+    one header line, then the sweep variable and the vectors, one point a line."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"the run wrote no {path.name}")
+    lines = [l.split() for l in path.read_text().splitlines() if l.strip()]
+    if len(lines) < 2:
+        raise BenchError(f"{path.name} holds no points")
+    rows = []
+    for n, words in enumerate(lines[1:], 2):
+        if len(words) != columns + 1:
+            raise BenchError(f"{path.name}:{n}: expected {columns + 1} columns, got {len(words)}")
+        try:
+            rows.append([float(w) for w in words])
+        except ValueError:
+            raise BenchError(f"{path.name}:{n}: not numbers: {' '.join(words)}") from None
+    return [list(c) for c in zip(*rows)]
+
+
+def emit(**figures):
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+
+
+def main(body):
+    try:
+        body(Corner())
+    except BenchError as e:
+        print(f"bench error: {e}", file=sys.stderr)
+        sys.exit(1)

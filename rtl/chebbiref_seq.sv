@@ -1,0 +1,104 @@
+// chebbiref_seq: start-up sequencer of the chebbiref current reference.
+//
+// Modes (see the architecture's "Modes" and "Code table"):
+//   1. Reset, rst_n low (asynchronous, active low): sel = 5'b00100 (typical tap T2), en_sense = 1,
+//      ready = 0, code = 2. A part that never sees a clock stays here and delivers the typical-code
+//      current.
+//   2. Sensing: after rst_n rises, SETTLE clock cycles with T2 applied and the sensor powered. The
+//      comparator word cmp is asynchronous to clk and passes a two-flop synchroniser.
+//   3. Latch: on one clock edge the synchronised word is decoded, code = number of ones in cmp[3:0]
+//      (bit 0 the lowest threshold), so a broken thermometer word maps to the valid word with the
+//      same count and any word one wrong comparator can make lies within one step of the true
+//      code. The same edge sets sel = one-hot(code), drops en_sense and raises ready.
+//   4. Run: every flop is held by a clock enable (~ready), so nothing toggles after ready. A new
+//      rst_n pulse repeats 1 to 3.
+//
+// Timing from rst_n's rise to ready (exact): ready rises on the (SETTLE + 2)-th rising clock edge
+// after rst_n rises: two edges release the reset synchroniser, then SETTLE edges of settling, the
+// last of which latches. With SETTLE = 96 that is the 98th edge. In the benches rst_n is released
+// at 12 us with rising clock edges at 0.5, 1.5, 2.5 ... us (edge k at k - 0.5 us), so the first
+// edge after the release is edge 13 and ready rises on edge 13 + 97 = 110 counted from the start
+// of the supply ramp (within the 115 the whole-circuit start-up needs). The word latched is cmp as
+// sampled two edges before the latch edge.
+//
+// Reset: rst_n is asserted asynchronously (every flop clears at once) and released synchronously
+// through a two-flop reset synchroniser, so no flop leaves reset on a clock edge that races the
+// release.
+//
+// Power-up: RST_N must stay low until VDD has reached 1.5 V. The flops' state at a low supply is
+// not defined and their asynchronous reset cannot be relied on there; holding RST_N low until the
+// supply is within the specified range is what puts the part in mode 1.
+//
+// Synthesisable: plain flops with asynchronous reset and a clock enable; no latch, no clock gate
+// cell (a latch-based gate would be an explicit sky130_fd_sc_hd__dlclkp instance).
+`timescale 1ns / 1ps
+
+module chebbiref_seq #(
+    parameter int SETTLE = 96  // clock cycles of settling with the typical tap before the latch
+) (
+    input  logic       clk,
+    input  logic       rst_n,     // asynchronous, active low
+    input  logic [3:0] cmp,       // thermometer word from the comparators, asynchronous to clk
+    output logic       en_sense,  // 1: sensor and comparators powered
+    output logic [4:0] sel,       // one-hot body tap select, sel[k] joins tap Tk to the body
+    output logic [2:0] code,      // latched code 0..4
+    output logic       ready      // 1: code latched, sensor off
+);
+
+  localparam logic [2:0] CODE_TYP = 3'd2;
+  localparam logic [4:0] SEL_TYP = 5'b00100;
+  localparam int CW = $clog2(SETTLE + 1);  // counter width: holds 0 .. SETTLE
+
+  // ones count of the comparator word: the code table (16 words -> 0..4)
+  function automatic logic [2:0] ones(input logic [3:0] w);
+    ones = {2'b00, w[0]} + {2'b00, w[1]} + {2'b00, w[2]} + {2'b00, w[3]};
+  endfunction
+
+  // one-hot of a code 0..4
+  function automatic logic [4:0] onehot(input logic [2:0] c);
+    onehot = 5'b00001 << c;
+  endfunction
+
+  // reset synchroniser: asserts with rst_n, releases two clock edges after rst_n rises
+  logic [1:0] rsync;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) rsync <= 2'b00;
+    else rsync <= {rsync[0], 1'b1};
+  wire rst_i_n = rsync[1];
+
+  // every flop below is held once the code is latched
+  wire run = ~ready;
+
+  // two-flop synchroniser of the asynchronous comparator word
+  logic [3:0] cmp_m, cmp_s;
+  always_ff @(posedge clk or negedge rst_i_n)
+    if (!rst_i_n) begin
+      cmp_m <= 4'b0000;
+      cmp_s <= 4'b0000;
+    end else if (run) begin
+      cmp_m <= cmp;
+      cmp_s <= cmp_m;
+    end
+
+  // settling counter: counts edges after the reset release; the edge that finds SETTLE - 1 latches
+  logic [CW-1:0] cnt;
+  wire last = (cnt == CW'(SETTLE - 1));
+  always_ff @(posedge clk or negedge rst_i_n)
+    if (!rst_i_n) cnt <= '0;
+    else if (run && !last) cnt <= cnt + 1'b1;
+
+  // outputs: registered, so sel never glitches through a decoder
+  always_ff @(posedge clk or negedge rst_i_n)
+    if (!rst_i_n) begin
+      code     <= CODE_TYP;
+      sel      <= SEL_TYP;
+      en_sense <= 1'b1;
+      ready    <= 1'b0;
+    end else if (run && last) begin
+      code     <= ones(cmp_s);
+      sel      <= onehot(ones(cmp_s));
+      en_sense <= 1'b0;
+      ready    <= 1'b1;
+    end
+
+endmodule

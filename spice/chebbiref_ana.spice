@@ -1,0 +1,50 @@
+* chebbiref_ana: the analog top of chebbiref (hand-written).
+*
+* One of each leaf cell (xschem schematics in cells/, netlisted by make into build/cells/), the four
+* comparators written out (no m= on own cells). Every net between blocks is a real device's node.
+* Blocks are not drawn yet, so long nets carry estimated wire loads as small capacitors:
+*   PG    runs from the core to the ladder, sensor, four comparators and output mirror: about 0.4 mm
+*         of metal 1/2 at about 0.05 fF/um -> 20 fF.
+*   VBODY the core's well net, local to the core: 5 fF; T0..T4 from the ladder to the core's body
+*         switches, about 0.1 mm each -> 5 fF.
+*   VS    from the sensor to four comparator inputs: 10 fF; TH1..TH4 ladder to one comparator: 5 fF.
+*   SEL0..SEL4, EN, CMP0..CMP3 to and from the sequencer's boundary cells: 10 fF each.
+*
+* Ports: VDD VSS IOUT EN SEL0 SEL1 SEL2 SEL3 SEL4 CMP0 CMP1 CMP2 CMP3
+*   EN high powers the sensor and comparators; SELk high joins tap Tk to the core pair's body;
+*   CMP[k-1] is high when VS > THk (a thermometer word, bit 0 the lowest threshold).
+
+.subckt chebbiref_ana VDD VSS IOUT EN SEL0 SEL1 SEL2 SEL3 SEL4 CMP0 CMP1 CMP2 CMP3
+Xcore   VDD VSS PG VBODY T0 T1 T2 T3 T4 SEL0 SEL1 SEL2 SEL3 SEL4 core
+Xladder VDD VSS PG TH1 TH2 TH3 TH4 T0 T1 T2 T3 T4 ladder
+Xsensor VDD VSS EN PG VS sensor
+Xcomp1  VDD VSS EN PG VS TH1 CMP0 comp
+Xcomp2  VDD VSS EN PG VS TH2 CMP1 comp
+Xcomp3  VDD VSS EN PG VS TH3 CMP2 comp
+Xcomp4  VDD VSS EN PG VS TH4 CMP3 comp
+Xout    VDD VSS PG IOUT outmirror
+
+* estimated wire loads (see the header)
+Cw_pg    PG    VSS 20f
+Cw_vbody VBODY VSS 5f
+Cw_t0    T0    VSS 5f
+Cw_t1    T1    VSS 5f
+Cw_t2    T2    VSS 5f
+Cw_t3    T3    VSS 5f
+Cw_t4    T4    VSS 5f
+Cw_vs    VS    VSS 10f
+Cw_th1   TH1   VSS 5f
+Cw_th2   TH2   VSS 5f
+Cw_th3   TH3   VSS 5f
+Cw_th4   TH4   VSS 5f
+Cw_sel0  SEL0  VSS 10f
+Cw_sel1  SEL1  VSS 10f
+Cw_sel2  SEL2  VSS 10f
+Cw_sel3  SEL3  VSS 10f
+Cw_sel4  SEL4  VSS 10f
+Cw_en    EN    VSS 10f
+Cw_cmp0  CMP0  VSS 10f
+Cw_cmp1  CMP1  VSS 10f
+Cw_cmp2  CMP2  VSS 10f
+Cw_cmp3  CMP3  VSS 10f
+.ends chebbiref_ana

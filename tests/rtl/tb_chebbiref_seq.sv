@@ -1,0 +1,227 @@
+// Self-checking Icarus bench of chebbiref_seq.
+//
+// Checks, each counted as one passed or failed item:
+//   - reset values (sel 00100, en_sense 1, ready 0, code 2) with rst_n low, before any clock edge,
+//     with the clock running, and at once when rst_n falls between clock edges (asynchronous);
+//   - for each of the 16 comparator words: outputs hold the reset values through sensing, ready
+//     rises exactly on the (SETTLE + 2)-th rising edge after rst_n rises, code equals the code
+//     table's entry (typed out below, not computed the way the RTL computes it), sel is one-hot of
+//     it, en_sense is low, and no output moves for 20 more cycles while cmp changes;
+//   - in run mode no inner flop toggles either (the clock enable);
+//   - the synchroniser: the word latched is the one sampled two edges before the latch edge;
+//   - a second instance with SETTLE = 3 latches on its 5th edge;
+//   - no X or Z on any output at any clock edge from the first reset on.
+// It prints "failures = N", "codes_checked = N" and a closing "N passed, M failed" line, and exits
+// non-zero on any failure.
+//
+// Run: iverilog -g2012 -Wall -o build/rtl/tb_chebbiref_seq.vvp rtl/chebbiref_seq.sv tests/rtl/tb_chebbiref_seq.sv
+//      vvp -n build/rtl/tb_chebbiref_seq.vvp
+`timescale 1ns / 1ps
+
+module tb_chebbiref_seq;
+
+  localparam int SETTLE = 96;
+  localparam int LATCH_EDGE = SETTLE + 2;  // rising edges from rst_n's rise to ready
+  localparam int SHORT = 3;  // SETTLE of the second instance
+  localparam real T = 1000.0;  // clock period, ns (1 MHz)
+
+  // The code table: code = number of ones in the word, written out for each of the 16 words.
+  function automatic logic [2:0] table_code(input logic [3:0] w);
+    case (w)
+      4'b0000: return 3'd0;
+      4'b0001, 4'b0010, 4'b0100, 4'b1000: return 3'd1;
+      4'b0011, 4'b0101, 4'b0110, 4'b1001, 4'b1010, 4'b1100: return 3'd2;
+      4'b0111, 4'b1011, 4'b1101, 4'b1110: return 3'd3;
+      4'b1111: return 3'd4;
+      default: return 3'bxxx;
+    endcase
+  endfunction
+
+  logic clk = 1'b0, run_clk = 1'b0;
+  logic rst_n;  // unknown until driven, as at power-up
+  logic [3:0] cmp = 4'b0000;
+  wire en, ready, en_b, ready_b;
+  wire [4:0] sel, sel_b;
+  wire [2:0] code, code_b;
+
+  chebbiref_seq dut (
+      .clk(clk),
+      .rst_n(rst_n),
+      .cmp(cmp),
+      .en_sense(en),
+      .sel(sel),
+      .code(code),
+      .ready(ready)
+  );
+
+  chebbiref_seq #(
+      .SETTLE(SHORT)
+  ) dut_b (
+      .clk(clk),
+      .rst_n(rst_n),
+      .cmp(cmp),
+      .en_sense(en_b),
+      .sel(sel_b),
+      .code(code_b),
+      .ready(ready_b)
+  );
+
+  // clock: rising edges at 500, 1500, 2500 ... ns once started
+  always begin
+    #(T / 2);
+    if (run_clk) clk = ~clk;
+  end
+
+  int passed = 0, failed = 0, codes_checked = 0, x_seen = 0, edges_b = 0;
+  bit x_armed = 0;
+
+  task automatic check(input bit ok, input string what);
+    if (ok) passed++;
+    else begin
+      failed++;
+      $display("FAIL at %t: %s (sel=%b en=%b ready=%b code=%0d)", $time, what, sel, en, ready,
+               code);
+    end
+  endtask
+
+  // 1 when any bit is X or Z. (Icarus 13's $isunknown returns 1 for any concatenation of nets,
+  // known or not, so the reduction XOR stands in for it.)
+  function automatic bit has_x(input logic [31:0] v);
+    return (^v) === 1'bx;
+  endfunction
+
+  function automatic bit is_reset_state();
+    return sel === 5'b00100 && en === 1'b1 && ready === 1'b0 && code === 3'd2;
+  endfunction
+
+  // no X or Z on any output at any clock edge once the first reset has been applied
+  always @(posedge clk)
+    if (x_armed && has_x({sel, en, ready, code, sel_b, en_b, ready_b, code_b})) begin
+      x_seen++;
+      $display("FAIL at %t: unknown output sel=%b en=%b ready=%b code=%b / %b %b %b %b", $time,
+               sel, en, ready, code, sel_b, en_b, ready_b, code_b);
+    end
+
+  // rst_n low for a while, released half a period after a rising edge (as the benches do)
+  task automatic reset_pulse();
+    @(posedge clk);
+    #(T / 4) rst_n = 1'b0;
+    #(T / 4);
+    check(is_reset_state(), "reset values at once after rst_n falls between edges");
+    repeat (3) @(posedge clk);
+    check(is_reset_state(), "reset values with rst_n low and the clock running");
+    #(T / 2) rst_n = 1'b1;
+  endtask
+
+  // count rising edges after rst_n's rise until ready; check the outputs through sensing
+  task automatic run_word(input logic [3:0] w);
+    int edges;
+    bit held, still;
+    logic [31:0] state;
+    cmp = w;
+    reset_pulse();
+    edges = 0;
+    held = 1;
+    while (ready !== 1'b1 && edges < LATCH_EDGE + 5) begin
+      @(posedge clk);
+      edges++;
+      #1;
+      if (ready !== 1'b1 && !is_reset_state()) held = 0;
+    end
+    check(held, $sformatf("word %b: reset values held through sensing", w));
+    check(edges == LATCH_EDGE, $sformatf("word %b: ready on edge %0d after rst_n rose, want %0d", w,
+                                         edges, LATCH_EDGE));
+    check(code === table_code(w), $sformatf("word %b: code %0d, table %0d", w, code, table_code(w)));
+    check(sel === (5'b00001 << table_code(w)), $sformatf("word %b: sel %b not one-hot of %0d", w, sel,
+                                                    table_code(w)));
+    check(en === 1'b0, $sformatf("word %b: en_sense still high after ready", w));
+    if (code === table_code(w) && sel === (5'b00001 << table_code(w))) codes_checked++;
+    // run mode: no output and no inner flop moves while cmp changes and the clock runs
+    state = {dut.rsync, dut.cmp_m, dut.cmp_s, dut.cnt};
+    still = 1;
+    repeat (20) begin
+      cmp = ~cmp;
+      @(posedge clk);
+      #1;
+      if (!(ready === 1'b1 && en === 1'b0 && code === table_code(w) && sel === (5'b00001 << table_code(w))))
+        held = 0;
+      if ({dut.rsync, dut.cmp_m, dut.cmp_s, dut.cnt} !== state) still = 0;
+    end
+    check(held, $sformatf("word %b: outputs held in run mode", w));
+    check(still, $sformatf("word %b: a flop toggled in run mode", w));
+    cmp = w;
+  endtask
+
+  initial begin
+    // mode 1 before any clock: rst_n driven low from 1 ns, no clock for 5 us
+    $timeformat(-9, 0, " ns", 0);
+    #1 rst_n = 1'b0;
+    #(T * 5);
+    x_armed = 1;
+    check(is_reset_state(), "reset values before any clock edge");
+    check(!has_x({sel, en, ready, code}), "no unknown output in reset before any clock edge");
+    run_clk = 1'b1;
+    repeat (4) @(posedge clk);
+    check(is_reset_state(), "reset values with the clock running");
+
+    // the second instance latches on its (SHORT + 2)-th edge
+    begin
+      cmp = 4'b0111;
+      edges_b = 0;
+      #(T / 4) rst_n = 1'b1;
+      while (ready_b !== 1'b1 && edges_b < SHORT + 10) begin
+        @(posedge clk);
+        edges_b++;
+        #1;
+      end
+      check(edges_b == SHORT + 2, $sformatf("SETTLE=%0d: ready on edge %0d, want %0d", SHORT, edges_b,
+                                          SHORT + 2));
+      check(code_b === 3'd3 && sel_b === 5'b01000 && en_b === 1'b0, "SETTLE=3: code, sel, en");
+    end
+
+    // every comparator word
+    for (int w = 0; w < 16; w++) run_word(4'(w));
+
+    // synchroniser latency: the word latched is cmp as sampled two edges before the latch edge
+    cmp = 4'b0001;
+    reset_pulse();
+    repeat (LATCH_EDGE - 3) @(posedge clk);
+    #(T / 4) cmp = 4'b0111;  // sampled on edge LATCH_EDGE-2: latched
+    repeat (3) @(posedge clk);
+    #1;
+    check(ready === 1'b1 && code === 3'd3 && sel === 5'b01000,
+          "a word present from two edges before the latch is latched");
+    cmp = 4'b0001;
+    reset_pulse();
+    repeat (LATCH_EDGE - 2) @(posedge clk);
+    #(T / 4) cmp = 4'b1111;  // first sampled on edge LATCH_EDGE-1: too late
+    repeat (2) @(posedge clk);
+    #1;
+    check(ready === 1'b1 && code === 3'd1 && sel === 5'b00010,
+          "a word that changes after the edge two before the latch is not latched");
+
+    // a new rst_n pulse after run mode repeats modes 1 to 3 and latches a new word (code 1 -> 3)
+    cmp = 4'b1110;
+    reset_pulse();
+    repeat (LATCH_EDGE - 1) @(posedge clk);
+    #1;
+    check(ready === 1'b0 && is_reset_state(), "repeat: still sensing one edge before the latch");
+    @(posedge clk);
+    #1;
+    check(ready === 1'b1 && code === 3'd3 && sel === 5'b01000, "repeat after a new rst_n pulse");
+
+    check(x_seen == 0, $sformatf("%0d clock edges with an unknown output", x_seen));
+    $display("failures = %0d", failed);
+    $display("codes_checked = %0d", codes_checked);
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0 || codes_checked != 16) $fatal(1, "tb_chebbiref_seq: %0d failures", failed);
+    $finish(0);  // 0: no closing message after the summary line
+  end
+
+  // a bench that hangs fails
+  initial begin
+    #(T * 4000);
+    $fatal(1, "tb_chebbiref_seq: timed out");
+  end
+
+endmodule
