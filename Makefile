@@ -11,6 +11,13 @@ PYTHON ?= python3
 
 all: netlists rtl
 
+# Schematics typed out by a script (regular device lists): cells/NAME_sch.py writes cells/NAME.sch.
+# They are committed; `make schematics` writes them again from their scripts.
+SCH_SCRIPTS := $(wildcard cells/*_sch.py)
+.PHONY: schematics
+schematics:
+	@for f in $(SCH_SCRIPTS); do $(PYTHON) $$f || exit 1; done
+
 # Leaf cells: xschem netlists each schematic as a subcircuit with ad/as/pd/ps from its symbols.
 # xschem needs a ~/.xschem folder and, when runs start together, an in-memory undo buffer.
 netlists: $(NETLISTS)
@@ -34,10 +41,10 @@ seqtest: rtl/chebbiref_seq.sv tests/rtl/tb_chebbiref_seq.sv
 	@vvp -n build/rtl/tb_chebbiref_seq.vvp
 
 # Design records (outside CI; their results are committed under records/).
-tapsweep: netlists
+tapsweep: build/cells/core.spice
 	$(PYTHON) records/tapsweep/tapsweep.py
 
-sensorsweep: netlists
+sensorsweep: $(NETLISTS)
 	$(PYTHON) records/sensorsweep/sensorsweep.py
 
 # The whole circuit at typical: the function bench (supply ramp, calibration, 300 us).

@@ -9,7 +9,7 @@
 *   code    the latched code (CODE outputs at the end of the run)
 *   iout_ua the output current at the end of the run
 *   idd_ua  the average supply current from 280 to 300 us, after calibration, 4 uA delivered
-*   ok      1 when READY has risen, EN is low (sensor and comparators off), and the output current
+*   ok      1 when READY has risen (crossing 0.75 V, half the lowest supply), EN is low (sensor and comparators off), and the output current
 *           moves less than 0.5 % over the last 20 us
 .include ../spice/chebbiref_ana.spice
 .include ../spice/seq_cosim.spice
@@ -29,25 +29,24 @@ Rload iout nload 1k
 Cload iout 0 2p
 
 .option method=gear
-.tran 20n 300u 0 200n
-.meas tran t_ready when v(ready)='vdd/2' rise=1
-.meas tran c0 find v(code0) at=300u
-.meas tran c1 find v(code1) at=300u
-.meas tran c2 find v(code2) at=300u
-.meas tran en_end find v(en) at=300u
-.meas tran iout_end find i(vload) at=300u
-.meas tran iout_hi max i(vload) from=280u to=300u
-.meas tran iout_lo min i(vload) from=280u to=300u
-.meas tran idd_avg avg i(vsup) from=280u to=300u
-.meas tran vdd_end find v(vdd) at=300u
 .control
 set num_threads=1
-run
-let code = (c0 > vdd_end/2) + 2*(c1 > vdd_end/2) + 4*(c2 > vdd_end/2)
+tran 20n 300u 0 200n
+meas tran t_ready when v(ready)=0.75 rise=1
+meas tran vdd_end find v(vdd) at=300u
+meas tran c0 find v(code0) at=300u
+meas tran c1 find v(code1) at=300u
+meas tran c2 find v(code2) at=300u
+meas tran en_end find v(en) at=300u
+meas tran iout_end find i(vload) at=300u
+meas tran iout_hi max i(vload) from=280u to=300u
+meas tran iout_lo min i(vload) from=280u to=300u
+meas tran idd_avg avg i(vsup) from=280u to=300u
+let code = (c0 gt vdd_end/2) + 2*(c1 gt vdd_end/2) + 4*(c2 gt vdd_end/2)
 let iout_ua = iout_end*1e6
 let idd_ua = -idd_avg*1e6
 let moved = (iout_hi - iout_lo)/iout_end
-let ok = (t_ready > 0) * (t_ready < 300u) * (en_end < 0.1*vdd_end) * (moved < 0.005) * (iout_end > 0)
+let ok = (t_ready gt 0) * (t_ready lt 300u) * (en_end lt 0.1*vdd_end) * (moved lt 0.005) * (iout_end gt 0)
 print code iout_ua idd_ua ok
 .endc
 .end

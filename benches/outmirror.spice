@@ -23,15 +23,12 @@ Vload nload 0 0.9
 Rload iout nload 1k
 Cload iout 0 2p
 
-.dc vload 0.6 1.2 0.01
-.meas dc i_lo find i(vload) at=0.6
-.meas dc i_mid find i(vload) at=0.9
-.meas dc i_hi find i(vload) at=1.2
-.meas dc i_max max i(vload)
-.meas dc i_min min i(vload)
 .control
 set num_threads=1
-run
+dc vload 0.6 1.2 0.01
+meas dc i_mid find i(vload) at=0.9
+meas dc i_max max i(vload)
+meas dc i_min min i(vload)
 let iout_swing_pct = (i_max - i_min)/i_mid*100
 let iout_ua = i_mid*1e6
 print iout_swing_pct iout_ua

@@ -1,0 +1,949 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {core: cross-coupled subthreshold current reference with a movable body (VBODY)} -600 -900 0 0 0.4 0.4 {}
+T {I(PG unit) = I(M2) + I(M4): a PTAT part nVT ln(K I1/I2)/R2 through M2/R2 and a CTAT part copied by M4 from M1, whose current is (VGS3a + VGS3b - VGS1)/R1.} -600 -850 0 0 0.2 0.2 {}
+T {M1, M2, M4, M3a, M3b share one isolated p-well in deep n-well (body VBODY): forward bias lowers their thresholds and moves the CTAT share, hence the drift; slower nfets want more.} -600 -820 0 0 0.2 0.2 {}
+T {Five transmission gates join tap Tk to VBODY when SELk is high. Schematic typed out by cells/core_sch.py.} -600 -790 0 0 0.2 0.2 {}
+C {iopin.sym} -560 -700 0 0 {name=p_VDD lab=VDD}
+C {iopin.sym} -560 -680 0 0 {name=p_VSS lab=VSS}
+C {iopin.sym} -560 -660 0 0 {name=p_PG lab=PG}
+C {iopin.sym} -560 -640 0 0 {name=p_VBODY lab=VBODY}
+C {iopin.sym} -560 -620 0 0 {name=p_T0 lab=T0}
+C {iopin.sym} -560 -600 0 0 {name=p_T1 lab=T1}
+C {iopin.sym} -560 -580 0 0 {name=p_T2 lab=T2}
+C {iopin.sym} -560 -560 0 0 {name=p_T3 lab=T3}
+C {iopin.sym} -560 -540 0 0 {name=p_T4 lab=T4}
+C {ipin.sym} -560 -520 0 0 {name=p_SEL0 lab=SEL0}
+C {ipin.sym} -560 -500 0 0 {name=p_SEL1 lab=SEL1}
+C {ipin.sym} -560 -480 0 0 {name=p_SEL2 lab=SEL2}
+C {ipin.sym} -560 -460 0 0 {name=p_SEL3 lab=SEL3}
+C {ipin.sym} -560 -440 0 0 {name=p_SEL4 lab=SEL4}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MP1A
+L=2
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -630 0 0 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 -600 0 0 {name=l2 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 20 -570 0 0 {name=l3 sig_type=std_logic lab=C}
+C {lab_pin.sym} 20 -600 0 0 {name=l4 sig_type=std_logic lab=VDD}
+T {MP1A: PG unit W=10 L=2 (shared bias convention); two units a branch, 2 uA at tt} 60 -620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -480 0 0 {name=MP1B
+L=2
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -510 0 0 {name=l5 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 -480 0 0 {name=l6 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 20 -450 0 0 {name=l7 sig_type=std_logic lab=C}
+C {lab_pin.sym} 20 -480 0 0 {name=l8 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=MP2A
+L=2
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -630 0 0 {name=l9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 580 -600 0 0 {name=l10 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 620 -570 0 0 {name=l11 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 620 -600 0 0 {name=l12 sig_type=std_logic lab=VDD}
+T {MP2A: diode of the mirror: PG unit W=10 L=2 (shared bias convention); two units a branch, 2 uA at tt} 660 -620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -480 0 0 {name=MP2B
+L=2
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -510 0 0 {name=l13 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 580 -480 0 0 {name=l14 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 620 -450 0 0 {name=l15 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 620 -480 0 0 {name=l16 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=M3A
+L=2
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -330 0 0 {name=l17 sig_type=std_logic lab=C}
+C {lab_pin.sym} -20 -300 0 0 {name=l18 sig_type=std_logic lab=C}
+C {lab_pin.sym} 20 -270 0 0 {name=l19 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 20 -300 0 0 {name=l20 sig_type=std_logic lab=VBODY}
+T {M3A: stack top, W=10 L=2: with M3B sets C = 2 VGS; in the well so body bias moves the CTAT voltage} 60 -320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -180 0 0 {name=M3B
+L=2
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -210 0 0 {name=l21 sig_type=std_logic lab=MID}
+C {lab_pin.sym} -20 -180 0 0 {name=l22 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 20 -150 0 0 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 -180 0 0 {name=l24 sig_type=std_logic lab=VBODY}
+T {M3B: stack bottom, same unit as M3A; W/L=5 keeps C near 1.1 V for P1 headroom at 1.5 V} 60 -200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} -300 0 0 0 {name=R1_0
+W=1
+L=105
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} -300 -30 0 0 {name=l25 sig_type=std_logic lab=C}
+C {lab_pin.sym} -300 30 0 0 {name=l26 sig_type=std_logic lab=R1N1}
+C {lab_pin.sym} -320 0 0 0 {name=l27 sig_type=std_logic lab=VSS}
+T {R1_0: R1: 20 segments W=1 L=105, 674 kOhm in all: sets the CTAT current, about 0.9 uA; same segment as R2 for matching} -260 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} -210 0 0 0 {name=R1_1
+W=1
+L=105
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} -210 -30 0 0 {name=l28 sig_type=std_logic lab=R1N1}
+C {lab_pin.sym} -210 30 0 0 {name=l29 sig_type=std_logic lab=R1N2}
+C {lab_pin.sym} -230 0 0 0 {name=l30 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -120 0 0 0 {name=R1_2
+W=1
+L=105
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} -120 -30 0 0 {name=l31 sig_type=std_logic lab=R1N2}
+C {lab_pin.sym} -120 30 0 0 {name=l32 sig_type=std_logic lab=R1N3}
+C {lab_pin.sym} -140 0 0 0 {name=l33 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -30 0 0 0 {name=R1_3
+W=1
+L=105
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} -30 -30 0 0 {name=l34 sig_type=std_logic lab=R1N3}
+C {lab_pin.sym} -30 30 0 0 {name=l35 sig_type=std_logic lab=R1N4}
+C {lab_pin.sym} -50 0 0 0 {name=l36 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 60 0 0 0 {name=R1_4
+W=1
+L=105
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 60 -30 0 0 {name=l37 sig_type=std_logic lab=R1N4}
+C {lab_pin.sym} 60 30 0 0 {name=l38 sig_type=std_logic lab=R1N5}
+C {lab_pin.sym} 40 0 0 0 {name=l39 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 150 0 0 0 {name=R1_5
+W=1
+L=105
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 150 -30 0 0 {name=l40 sig_type=std_logic lab=R1N5}
+C {lab_pin.sym} 150 30 0 0 {name=l41 sig_type=std_logic lab=R1N6}
+C {lab_pin.sym} 130 0 0 0 {name=l42 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 240 0 0 0 {name=R1_6
+W=1
+L=105
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 240 -30 0 0 {name=l43 sig_type=std_logic lab=R1N6}
+C {lab_pin.sym} 240 30 0 0 {name=l44 sig_type=std_logic lab=R1N7}
+C {lab_pin.sym} 220 0 0 0 {name=l45 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 330 0 0 0 {name=R1_7
+W=1
+L=105
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 330 -30 0 0 {name=l46 sig_type=std_logic lab=R1N7}
+C {lab_pin.sym} 330 30 0 0 {name=l47 sig_type=std_logic lab=R1N8}
+C {lab_pin.sym} 310 0 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 420 0 0 0 {name=R1_8
+W=1
+L=105
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 420 -30 0 0 {name=l49 sig_type=std_logic lab=R1N8}
+C {lab_pin.sym} 420 30 0 0 {name=l50 sig_type=std_logic lab=R1N9}
+C {lab_pin.sym} 400 0 0 0 {name=l51 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 510 0 0 0 {name=R1_9
+W=1
+L=105
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 510 -30 0 0 {name=l52 sig_type=std_logic lab=R1N9}
+C {lab_pin.sym} 510 30 0 0 {name=l53 sig_type=std_logic lab=R1N10}
+C {lab_pin.sym} 490 0 0 0 {name=l54 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -300 150 0 0 {name=R1_10
+W=1
+L=105
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} -300 120 0 0 {name=l55 sig_type=std_logic lab=R1N10}
+C {lab_pin.sym} -300 180 0 0 {name=l56 sig_type=std_logic lab=R1N11}
+C {lab_pin.sym} -320 150 0 0 {name=l57 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -210 150 0 0 {name=R1_11
+W=1
+L=105
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} -210 120 0 0 {name=l58 sig_type=std_logic lab=R1N11}
+C {lab_pin.sym} -210 180 0 0 {name=l59 sig_type=std_logic lab=R1N12}
+C {lab_pin.sym} -230 150 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -120 150 0 0 {name=R1_12
+W=1
+L=105
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} -120 120 0 0 {name=l61 sig_type=std_logic lab=R1N12}
+C {lab_pin.sym} -120 180 0 0 {name=l62 sig_type=std_logic lab=R1N13}
+C {lab_pin.sym} -140 150 0 0 {name=l63 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -30 150 0 0 {name=R1_13
+W=1
+L=105
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} -30 120 0 0 {name=l64 sig_type=std_logic lab=R1N13}
+C {lab_pin.sym} -30 180 0 0 {name=l65 sig_type=std_logic lab=R1N14}
+C {lab_pin.sym} -50 150 0 0 {name=l66 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 60 150 0 0 {name=R1_14
+W=1
+L=105
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 60 120 0 0 {name=l67 sig_type=std_logic lab=R1N14}
+C {lab_pin.sym} 60 180 0 0 {name=l68 sig_type=std_logic lab=R1N15}
+C {lab_pin.sym} 40 150 0 0 {name=l69 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 150 150 0 0 {name=R1_15
+W=1
+L=105
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 150 120 0 0 {name=l70 sig_type=std_logic lab=R1N15}
+C {lab_pin.sym} 150 180 0 0 {name=l71 sig_type=std_logic lab=R1N16}
+C {lab_pin.sym} 130 150 0 0 {name=l72 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 240 150 0 0 {name=R1_16
+W=1
+L=105
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 240 120 0 0 {name=l73 sig_type=std_logic lab=R1N16}
+C {lab_pin.sym} 240 180 0 0 {name=l74 sig_type=std_logic lab=R1N17}
+C {lab_pin.sym} 220 150 0 0 {name=l75 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 330 150 0 0 {name=R1_17
+W=1
+L=105
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 330 120 0 0 {name=l76 sig_type=std_logic lab=R1N17}
+C {lab_pin.sym} 330 180 0 0 {name=l77 sig_type=std_logic lab=R1N18}
+C {lab_pin.sym} 310 150 0 0 {name=l78 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 420 150 0 0 {name=R1_18
+W=1
+L=105
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 420 120 0 0 {name=l79 sig_type=std_logic lab=R1N18}
+C {lab_pin.sym} 420 180 0 0 {name=l80 sig_type=std_logic lab=R1N19}
+C {lab_pin.sym} 400 150 0 0 {name=l81 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 510 150 0 0 {name=R1_19
+W=1
+L=105
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 510 120 0 0 {name=l82 sig_type=std_logic lab=R1N19}
+C {lab_pin.sym} 510 180 0 0 {name=l83 sig_type=std_logic lab=A}
+C {lab_pin.sym} 490 150 0 0 {name=l84 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M1
+L=4
+W=40
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 370 0 0 {name=l85 sig_type=std_logic lab=A}
+C {lab_pin.sym} -20 400 0 0 {name=l86 sig_type=std_logic lab=A}
+C {lab_pin.sym} 20 430 0 0 {name=l87 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 400 0 0 {name=l88 sig_type=std_logic lab=VBODY}
+T {M1: ratio unit W=40 L=4: weak inversion at 0.5 uA, long L for matching (F4) and low DIBL} 60 380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=M2_0
+L=4
+W=40
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -330 0 0 {name=l89 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 580 -300 0 0 {name=l90 sig_type=std_logic lab=A}
+C {lab_pin.sym} 620 -270 0 0 {name=l91 sig_type=std_logic lab=S}
+C {lab_pin.sym} 620 -300 0 0 {name=l92 sig_type=std_logic lab=VBODY}
+T {M2_0: 8 ratio units (K=8) of the M1 unit: ln(8 I1/I2) sets the PTAT part} 660 -320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 -300 0 0 {name=M2_1
+L=4
+W=40
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 780 -330 0 0 {name=l93 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 740 -300 0 0 {name=l94 sig_type=std_logic lab=A}
+C {lab_pin.sym} 780 -270 0 0 {name=l95 sig_type=std_logic lab=S}
+C {lab_pin.sym} 780 -300 0 0 {name=l96 sig_type=std_logic lab=VBODY}
+C {sky130_fd_pr/nfet_01v8.sym} 920 -300 0 0 {name=M2_2
+L=4
+W=40
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 940 -330 0 0 {name=l97 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 900 -300 0 0 {name=l98 sig_type=std_logic lab=A}
+C {lab_pin.sym} 940 -270 0 0 {name=l99 sig_type=std_logic lab=S}
+C {lab_pin.sym} 940 -300 0 0 {name=l100 sig_type=std_logic lab=VBODY}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 -300 0 0 {name=M2_3
+L=4
+W=40
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1100 -330 0 0 {name=l101 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 1060 -300 0 0 {name=l102 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1100 -270 0 0 {name=l103 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1100 -300 0 0 {name=l104 sig_type=std_logic lab=VBODY}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -160 0 0 {name=M2_4
+L=4
+W=40
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -190 0 0 {name=l105 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 580 -160 0 0 {name=l106 sig_type=std_logic lab=A}
+C {lab_pin.sym} 620 -130 0 0 {name=l107 sig_type=std_logic lab=S}
+C {lab_pin.sym} 620 -160 0 0 {name=l108 sig_type=std_logic lab=VBODY}
+C {sky130_fd_pr/nfet_01v8.sym} 760 -160 0 0 {name=M2_5
+L=4
+W=40
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 780 -190 0 0 {name=l109 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 740 -160 0 0 {name=l110 sig_type=std_logic lab=A}
+C {lab_pin.sym} 780 -130 0 0 {name=l111 sig_type=std_logic lab=S}
+C {lab_pin.sym} 780 -160 0 0 {name=l112 sig_type=std_logic lab=VBODY}
+C {sky130_fd_pr/nfet_01v8.sym} 920 -160 0 0 {name=M2_6
+L=4
+W=40
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 940 -190 0 0 {name=l113 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 900 -160 0 0 {name=l114 sig_type=std_logic lab=A}
+C {lab_pin.sym} 940 -130 0 0 {name=l115 sig_type=std_logic lab=S}
+C {lab_pin.sym} 940 -160 0 0 {name=l116 sig_type=std_logic lab=VBODY}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 -160 0 0 {name=M2_7
+L=4
+W=40
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1100 -190 0 0 {name=l117 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 1060 -160 0 0 {name=l118 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1100 -130 0 0 {name=l119 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1100 -160 0 0 {name=l120 sig_type=std_logic lab=VBODY}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M4
+L=4
+W=40
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -30 0 0 {name=l121 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 580 0 0 0 {name=l122 sig_type=std_logic lab=A}
+C {lab_pin.sym} 620 30 0 0 {name=l123 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 0 0 0 {name=l124 sig_type=std_logic lab=VBODY}
+T {M4: one ratio unit: copies M1's CTAT current into the PG branch (I = I2 + I1)} 660 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 -300 0 0 {name=R2_0
+W=1
+L=105
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1300 -330 0 0 {name=l125 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1300 -270 0 0 {name=l126 sig_type=std_logic lab=R2N1}
+C {lab_pin.sym} 1280 -300 0 0 {name=l127 sig_type=std_logic lab=VSS}
+T {R2_0: R2: 2 segments W=1 L=105 (67 kOhm): PTAT current nVT ln(8 I1/I2)/R2, S about 70 mV at tt} 1340 -320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 -180 0 0 {name=R2_1
+W=1
+L=105
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1300 -210 0 0 {name=l128 sig_type=std_logic lab=R2N1}
+C {lab_pin.sym} 1300 -150 0 0 {name=l129 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 -180 0 0 {name=l130 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 100 0 0 {name=MS1
+L=20
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 70 0 0 {name=l131 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1280 100 0 0 {name=l132 sig_type=std_logic lab=C}
+C {lab_pin.sym} 1320 130 0 0 {name=l133 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1320 100 0 0 {name=l134 sig_type=std_logic lab=VDD}
+T {MS1: weak pull-up W=0.5 L=20, gate on C: off (under 5 nA) once C is up, strong when C is at 0} 1360 80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 220 0 0 {name=MS2
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 190 0 0 {name=l135 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1280 220 0 0 {name=l136 sig_type=std_logic lab=C}
+C {lab_pin.sym} 1320 250 0 0 {name=l137 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 220 0 0 {name=l138 sig_type=std_logic lab=VSS}
+T {MS2: pulls X low once the stack carries current (C above about 0.5 V)} 1360 200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 340 0 0 {name=MS3
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 310 0 0 {name=l139 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 1280 340 0 0 {name=l140 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1320 370 0 0 {name=l141 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 340 0 0 {name=l142 sig_type=std_logic lab=VSS}
+T {MS3: injector: while X is high it pulls PG down and turns the mirror on; off (VGS=0) when started} 1360 320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/diode.sym} 1700 100 0 0 {name=DPW
+model="diode_pw2nd_05v5 rs_int=0"
+area=2500
+perim=200
+spiceprefix=X
+}
+C {lab_pin.sym} 1700 70 0 0 {name=l143 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1700 130 0 0 {name=l144 sig_type=std_logic lab=VBODY}
+T {DPW: p-well to deep n-well junction (DNW at VDD): well about 50 x 50 um holding M1, M2, M4, M3A, M3B; rs_int=0 (series resistance dropped, see cells/core_sch.py)} 1740 80 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -600 0 0 {name=MN0
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 -630 0 0 {name=l145 sig_type=std_logic lab=T0}
+C {lab_pin.sym} 2080 -600 0 0 {name=l146 sig_type=std_logic lab=SEL0}
+C {lab_pin.sym} 2120 -570 0 0 {name=l147 sig_type=std_logic lab=VBODY}
+C {lab_pin.sym} 2120 -600 0 0 {name=l148 sig_type=std_logic lab=VSS}
+T {MN0: TG nfet W=1 L=0.5: about 10 kOhm at 0..0.3 V, L=0.5 for low leakage off} 2160 -620 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -420 0 0 {name=MP0
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 -450 0 0 {name=l149 sig_type=std_logic lab=T0}
+C {lab_pin.sym} 2080 -420 0 0 {name=l150 sig_type=std_logic lab=SELB0}
+C {lab_pin.sym} 2120 -390 0 0 {name=l151 sig_type=std_logic lab=VBODY}
+C {lab_pin.sym} 2120 -420 0 0 {name=l152 sig_type=std_logic lab=VDD}
+T {MP0: TG pfet W=1 L=0.5: completes the gate (conducts little below 0.3 V)} 2160 -440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -240 0 0 {name=MIP0
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 -270 0 0 {name=l153 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2080 -240 0 0 {name=l154 sig_type=std_logic lab=SEL0}
+C {lab_pin.sym} 2120 -210 0 0 {name=l155 sig_type=std_logic lab=SELB0}
+C {lab_pin.sym} 2120 -240 0 0 {name=l156 sig_type=std_logic lab=VDD}
+T {MIP0: local inverter pfet W=0.84 L=0.5} 2160 -260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -120 0 0 {name=MIN0
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 -150 0 0 {name=l157 sig_type=std_logic lab=SELB0}
+C {lab_pin.sym} 2080 -120 0 0 {name=l158 sig_type=std_logic lab=SEL0}
+C {lab_pin.sym} 2120 -90 0 0 {name=l159 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 -120 0 0 {name=l160 sig_type=std_logic lab=VSS}
+T {MIN0: local inverter nfet W=0.42 L=0.5: L=0.5 limits leakage} 2160 -140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 -600 0 0 {name=MN1
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2540 -630 0 0 {name=l161 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 2500 -600 0 0 {name=l162 sig_type=std_logic lab=SEL1}
+C {lab_pin.sym} 2540 -570 0 0 {name=l163 sig_type=std_logic lab=VBODY}
+C {lab_pin.sym} 2540 -600 0 0 {name=l164 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 -420 0 0 {name=MP1
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2540 -450 0 0 {name=l165 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 2500 -420 0 0 {name=l166 sig_type=std_logic lab=SELB1}
+C {lab_pin.sym} 2540 -390 0 0 {name=l167 sig_type=std_logic lab=VBODY}
+C {lab_pin.sym} 2540 -420 0 0 {name=l168 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 -240 0 0 {name=MIP1
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2540 -270 0 0 {name=l169 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2500 -240 0 0 {name=l170 sig_type=std_logic lab=SEL1}
+C {lab_pin.sym} 2540 -210 0 0 {name=l171 sig_type=std_logic lab=SELB1}
+C {lab_pin.sym} 2540 -240 0 0 {name=l172 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2520 -120 0 0 {name=MIN1
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2540 -150 0 0 {name=l173 sig_type=std_logic lab=SELB1}
+C {lab_pin.sym} 2500 -120 0 0 {name=l174 sig_type=std_logic lab=SEL1}
+C {lab_pin.sym} 2540 -90 0 0 {name=l175 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2540 -120 0 0 {name=l176 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 -600 0 0 {name=MN2
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2960 -630 0 0 {name=l177 sig_type=std_logic lab=T2}
+C {lab_pin.sym} 2920 -600 0 0 {name=l178 sig_type=std_logic lab=SEL2}
+C {lab_pin.sym} 2960 -570 0 0 {name=l179 sig_type=std_logic lab=VBODY}
+C {lab_pin.sym} 2960 -600 0 0 {name=l180 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 -420 0 0 {name=MP2
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2960 -450 0 0 {name=l181 sig_type=std_logic lab=T2}
+C {lab_pin.sym} 2920 -420 0 0 {name=l182 sig_type=std_logic lab=SELB2}
+C {lab_pin.sym} 2960 -390 0 0 {name=l183 sig_type=std_logic lab=VBODY}
+C {lab_pin.sym} 2960 -420 0 0 {name=l184 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 -240 0 0 {name=MIP2
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2960 -270 0 0 {name=l185 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2920 -240 0 0 {name=l186 sig_type=std_logic lab=SEL2}
+C {lab_pin.sym} 2960 -210 0 0 {name=l187 sig_type=std_logic lab=SELB2}
+C {lab_pin.sym} 2960 -240 0 0 {name=l188 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 -120 0 0 {name=MIN2
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2960 -150 0 0 {name=l189 sig_type=std_logic lab=SELB2}
+C {lab_pin.sym} 2920 -120 0 0 {name=l190 sig_type=std_logic lab=SEL2}
+C {lab_pin.sym} 2960 -90 0 0 {name=l191 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2960 -120 0 0 {name=l192 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3360 -600 0 0 {name=MN3
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3380 -630 0 0 {name=l193 sig_type=std_logic lab=T3}
+C {lab_pin.sym} 3340 -600 0 0 {name=l194 sig_type=std_logic lab=SEL3}
+C {lab_pin.sym} 3380 -570 0 0 {name=l195 sig_type=std_logic lab=VBODY}
+C {lab_pin.sym} 3380 -600 0 0 {name=l196 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3360 -420 0 0 {name=MP3
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3380 -450 0 0 {name=l197 sig_type=std_logic lab=T3}
+C {lab_pin.sym} 3340 -420 0 0 {name=l198 sig_type=std_logic lab=SELB3}
+C {lab_pin.sym} 3380 -390 0 0 {name=l199 sig_type=std_logic lab=VBODY}
+C {lab_pin.sym} 3380 -420 0 0 {name=l200 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3360 -240 0 0 {name=MIP3
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3380 -270 0 0 {name=l201 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3340 -240 0 0 {name=l202 sig_type=std_logic lab=SEL3}
+C {lab_pin.sym} 3380 -210 0 0 {name=l203 sig_type=std_logic lab=SELB3}
+C {lab_pin.sym} 3380 -240 0 0 {name=l204 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3360 -120 0 0 {name=MIN3
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3380 -150 0 0 {name=l205 sig_type=std_logic lab=SELB3}
+C {lab_pin.sym} 3340 -120 0 0 {name=l206 sig_type=std_logic lab=SEL3}
+C {lab_pin.sym} 3380 -90 0 0 {name=l207 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3380 -120 0 0 {name=l208 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3780 -600 0 0 {name=MN4
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3800 -630 0 0 {name=l209 sig_type=std_logic lab=T4}
+C {lab_pin.sym} 3760 -600 0 0 {name=l210 sig_type=std_logic lab=SEL4}
+C {lab_pin.sym} 3800 -570 0 0 {name=l211 sig_type=std_logic lab=VBODY}
+C {lab_pin.sym} 3800 -600 0 0 {name=l212 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3780 -420 0 0 {name=MP4
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3800 -450 0 0 {name=l213 sig_type=std_logic lab=T4}
+C {lab_pin.sym} 3760 -420 0 0 {name=l214 sig_type=std_logic lab=SELB4}
+C {lab_pin.sym} 3800 -390 0 0 {name=l215 sig_type=std_logic lab=VBODY}
+C {lab_pin.sym} 3800 -420 0 0 {name=l216 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3780 -240 0 0 {name=MIP4
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3800 -270 0 0 {name=l217 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3760 -240 0 0 {name=l218 sig_type=std_logic lab=SEL4}
+C {lab_pin.sym} 3800 -210 0 0 {name=l219 sig_type=std_logic lab=SELB4}
+C {lab_pin.sym} 3800 -240 0 0 {name=l220 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3780 -120 0 0 {name=MIN4
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3800 -150 0 0 {name=l221 sig_type=std_logic lab=SELB4}
+C {lab_pin.sym} 3760 -120 0 0 {name=l222 sig_type=std_logic lab=SEL4}
+C {lab_pin.sym} 3800 -90 0 0 {name=l223 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3800 -120 0 0 {name=l224 sig_type=std_logic lab=VSS}

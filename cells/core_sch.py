@@ -1,0 +1,154 @@
+"""Types out cells/core.sch, the xschem schematic of the reference core.
+
+The core repeats a few unit devices many times (the M2 units, the R1 segments, five body switches
+with their inverters), so this script writes the schematic from the list below; each device carries
+the comment that gives the reason for its size. Run it from the repository root:
+
+    python3 cells/core_sch.py        # writes cells/core.sch
+
+The schematic places every device on its own and joins pins by net labels (lab_pin) placed on the
+pin ends of the sky130 symbols: nfet/pfet G (-20,0), B (+20,0), top (+20,-30) (nfet D, pfet S),
+bottom (+20,+30) (nfet S, pfet D); res_high_po P (0,-30), M (0,+30), B (-20,0); diode d1 (0,-30),
+d0 (0,+30).
+"""
+from pathlib import Path
+
+OUT = Path(__file__).with_name("core.sch")
+PORTS_IO = ["VDD", "VSS", "PG", "VBODY", "T0", "T1", "T2", "T3", "T4"]
+PORTS_IN = ["SEL0", "SEL1", "SEL2", "SEL3", "SEL4"]
+
+MOS_TEMPLATE = """name={name}
+L={L}
+W={W}
+nf={nf}
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model={model}
+spiceprefix=X
+"""
+
+lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+_lab = [0]
+
+
+def label(x, y, net):
+    _lab[0] += 1
+    lines.append(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{_lab[0]} sig_type=std_logic lab={net}}}")
+
+
+def text(x, y, s, size=0.2):
+    lines.append(f"T {{{s}}} {x} {y} 0 0 {size} {size} {{}}")
+
+
+def mos(kind, name, x, y, top, g, bot, b, W, L, why, nf=1):
+    """kind nfet_01v8 / pfet_01v8 / nfet_01v8_lvt; top is the nfet drain or the pfet source."""
+    body = MOS_TEMPLATE.format(name=name, L=L, W=W, nf=nf, model=kind)
+    lines.append(f"C {{sky130_fd_pr/{kind}.sym}} {x} {y} 0 0 {{{body}}}")
+    label(x + 20, y - 30, top)
+    label(x - 20, y, g)
+    label(x + 20, y + 30, bot)
+    label(x + 20, y, b)
+    if why:
+        text(x + 60, y - 20, f"{name}: {why}", 0.15)
+
+
+def res(name, x, y, p, m, b, W, L, why):
+    lines.append(f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 {{name={name}\nW={W}\nL={L}\n"
+                 f"model=res_high_po\nspiceprefix=X\nmult=1}}")
+    label(x, y - 30, p)
+    label(x, y + 30, m)
+    label(x - 20, y, b)
+    if why:
+        text(x + 40, y - 20, f"{name}: {why}", 0.15)
+
+
+def diode(name, x, y, cathode, anode, area, perim, why):
+    # rs_int=0: the kit's default series resistance (981e-12 ohm) leaves ngspice's matrix
+    # ill-conditioned behind a tap resistance (answers differ by solver); the kit's own ESD
+    # wrappers instantiate this diode with rs_int=0 the same way.
+    lines.append(f"C {{sky130_fd_pr/diode.sym}} {x} {y} 0 0 {{name={name}\nmodel=\"diode_pw2nd_05v5 rs_int=0\"\n"
+                 f"area={area}\nperim={perim}\nspiceprefix=X\n}}")
+    label(x, y - 30, cathode)
+    label(x, y + 30, anode)
+    text(x + 40, y - 20, f"{name}: {why}", 0.15)
+
+
+# ---- header and ports -------------------------------------------------------------------------
+text(-600, -900, "core: cross-coupled subthreshold current reference with a movable body (VBODY)", 0.4)
+text(-600, -850, "I(PG unit) = I(M2) + I(M4): a PTAT part nVT ln(K I1/I2)/R2 through M2/R2 and a CTAT part "
+     "copied by M4 from M1, whose current is (VGS3a + VGS3b - VGS1)/R1.", 0.2)
+text(-600, -820, "M1, M2, M4, M3a, M3b share one isolated p-well in deep n-well (body VBODY): forward bias "
+     "lowers their thresholds and moves the CTAT share, hence the drift; slower nfets want more.", 0.2)
+text(-600, -790, "Five transmission gates join tap Tk to VBODY when SELk is high. Schematic typed out by "
+     "cells/core_sch.py.", 0.2)
+y = -700
+for n in PORTS_IO:
+    lines.append(f"C {{iopin.sym}} -560 {y} 0 0 {{name=p_{n} lab={n}}}")
+    y += 20
+for n in PORTS_IN:
+    lines.append(f"C {{ipin.sym}} -560 {y} 0 0 {{name=p_{n} lab={n}}}")
+    y += 20
+
+# ---- pfet mirror: PG units (W=10 L=2) ----------------------------------------------------------
+why_p = "PG unit W=10 L=2 (shared bias convention); two units a branch, 2 uA at tt"
+mos("pfet_01v8", "MP1A", 0, -600, "VDD", "PG", "C", "VDD", 10, 2, why_p)
+mos("pfet_01v8", "MP1B", 0, -480, "VDD", "PG", "C", "VDD", 10, 2, "")
+mos("pfet_01v8", "MP2A", 600, -600, "VDD", "PG", "PG", "VDD", 10, 2, "diode of the mirror: " + why_p)
+mos("pfet_01v8", "MP2B", 600, -480, "VDD", "PG", "PG", "VDD", 10, 2, "")
+
+# ---- branch A: CTAT voltage (stack) across R1 into M1 -------------------------------------------
+mos("nfet_01v8", "M3A", 0, -300, "C", "C", "MID", "VBODY", 10, 2,
+    "stack top, W=10 L=2: with M3B sets C = 2 VGS; in the well so body bias moves the CTAT voltage")
+mos("nfet_01v8", "M3B", 0, -180, "MID", "MID", "VSS", "VBODY", 10, 2,
+    "stack bottom, same unit as M3A; W/L=5 keeps C near 1.1 V for P1 headroom at 1.5 V")
+nseg_r1 = 20
+nodes = ["C"] + [f"R1N{i}" for i in range(1, nseg_r1)] + ["A"]
+for i in range(nseg_r1):
+    res(f"R1_{i}", -300 + 90 * (i % 10), 0 + 150 * (i // 10), nodes[i], nodes[i + 1], "VSS", 1, 105,
+        "R1: 20 segments W=1 L=105, 674 kOhm in all: sets the CTAT current, about 0.9 uA; "
+        "same segment as R2 for matching" if i == 0 else "")
+mos("nfet_01v8", "M1", 0, 400, "A", "A", "VSS", "VBODY", 40, 4,
+    "ratio unit W=40 L=4: weak inversion at 0.5 uA, long L for matching (F4) and low DIBL")
+
+# ---- branch B: M2 (K=8 units) with R2, M4 copy of M1 -------------------------------------------
+for i in range(8):
+    mos("nfet_01v8", f"M2_{i}", 600 + 160 * (i % 4), -300 + 140 * (i // 4), "PG", "A", "S", "VBODY", 40, 4,
+        "8 ratio units (K=8) of the M1 unit: ln(8 I1/I2) sets the PTAT part" if i == 0 else "")
+mos("nfet_01v8", "M4", 600, 0, "PG", "A", "VSS", "VBODY", 40, 4,
+    "one ratio unit: copies M1's CTAT current into the PG branch (I = I2 + I1)")
+res("R2_0", 1300, -300, "S", "R2N1", "VSS", 1, 105,
+    "R2: 2 segments W=1 L=105 (67 kOhm): PTAT current nVT ln(8 I1/I2)/R2, S about 70 mV at tt")
+res("R2_1", 1300, -180, "R2N1", "VSS", "VSS", 1, 105, "")
+
+# ---- start-up ----------------------------------------------------------------------------------
+mos("pfet_01v8", "MS1", 1300, 100, "VDD", "C", "X", "VDD", 0.5, 20,
+    "weak pull-up W=0.5 L=20, gate on C: off (under 5 nA) once C is up, strong when C is at 0")
+mos("nfet_01v8", "MS2", 1300, 220, "X", "C", "VSS", "VSS", 1, 1,
+    "pulls X low once the stack carries current (C above about 0.5 V)")
+mos("nfet_01v8", "MS3", 1300, 340, "PG", "X", "VSS", "VSS", 1, 1,
+    "injector: while X is high it pulls PG down and turns the mirror on; off (VGS=0) when started")
+
+# ---- p-well / deep n-well junction -------------------------------------------------------------
+diode("DPW", 1700, 100, "VDD", "VBODY", 2500, 200,
+      "p-well to deep n-well junction (DNW at VDD): well about 50 x 50 um holding M1, M2, M4, M3A, M3B; "
+      "rs_int=0 (series resistance dropped, see cells/core_sch.py)")
+
+# ---- body switches -----------------------------------------------------------------------------
+for k in range(5):
+    x = 2100 + 420 * k
+    mos("nfet_01v8", f"MN{k}", x, -600, f"T{k}", f"SEL{k}", "VBODY", "VSS", 1, 0.5,
+        "TG nfet W=1 L=0.5: about 10 kOhm at 0..0.3 V, L=0.5 for low leakage off" if k == 0 else "")
+    mos("pfet_01v8", f"MP{k}", x, -420, f"T{k}", f"SELB{k}", "VBODY", "VDD", 1, 0.5,
+        "TG pfet W=1 L=0.5: completes the gate (conducts little below 0.3 V)" if k == 0 else "")
+    mos("pfet_01v8", f"MIP{k}", x, -240, "VDD", f"SEL{k}", f"SELB{k}", "VDD", 0.84, 0.5,
+        "local inverter pfet W=0.84 L=0.5" if k == 0 else "")
+    mos("nfet_01v8", f"MIN{k}", x, -120, f"SELB{k}", f"SEL{k}", "VSS", "VSS", 0.42, 0.5,
+        "local inverter nfet W=0.42 L=0.5: L=0.5 limits leakage" if k == 0 else "")
+
+OUT.write_text("\n".join(lines) + "\n")
+print(f"wrote {OUT}")
