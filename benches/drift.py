@@ -27,7 +27,7 @@ def temperature_drift(corner, code):
                          f"wrdata drift_code{code}.txt i(vload)"],
                         f"held circuit, code {code}, temperature sweep")
     wc.run(deck, f"drift_code{code}", corner)
-    temps, currents = wc.read_wrdata(corner.dir / f"drift_code{code}.txt", 2)
+    temps, currents = wc.read_wrdata(corner.dir / f"drift_code{code}.txt", 1)
     if min(currents) <= 0:
         raise wc.BenchError(f"code {code}: the output current falls to {min(currents)} A")
     return boxdrift.box_drift_ppm(temps, currents)

@@ -24,13 +24,8 @@ def body(corner):
                          "wrdata line.txt i(vload)"],
                         f"held circuit, code {code}, supply sweep")
     wc.run(deck, "line_sweep", corner, temp=corner.temp)
-    volts, currents = wc.read_wrdata(corner.dir / "line.txt", 2)
-    if abs(min(volts) - V_LO) > 1e-6 or abs(max(volts) - V_HI) > 1e-6:
-        raise wc.BenchError(f"the sweep spans {min(volts)} to {max(volts)} V")
-    mean = sum(currents) / len(currents)
-    if mean <= 0:
-        raise wc.BenchError(f"mean output current {mean} A")
-    ls = (max(currents) - min(currents)) / mean / (V_HI - V_LO) * 100
+    volts, currents = wc.read_wrdata(corner.dir / "line.txt", 1)
+    ls = wc.line_pct_per_v(volts, currents, V_LO, V_HI)
     wc.emit(ls_pct_per_v=round(ls, 4), code=code)
 
 

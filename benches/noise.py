@@ -24,7 +24,7 @@ def body(corner):
                 "noise v(isense) vsup dec 20 10 100k",
                 "setplot noise2", "print onoise_total"]
     deck = wc.held_deck(corner, code, corner.vdd, analysis, f"held circuit, code {code}, output noise",
-                        options=[".options sparse", "Hsense isense 0 Vload 1"])
+                        options=[".options sparse", "Hsense isense 0 Vload 1"], supply_ac=True)
     values, _ = wc.run(deck, "noise", corner, temp=corner.temp)
     i_op, total = wc.need(values, "iout_op", "onoise_total")
     if i_op <= 0 or total <= 0:

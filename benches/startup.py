@@ -29,13 +29,11 @@ def body(corner):
     code = wc.decode(values, VDD_START)
     cycle = wc.latch_cycle(values)
     i_max, i_min = wc.need(values, "iout_max", "iout_min")
-    held = wc.held_deck(corner, code, VDD_START, [f"option temp={corner.temp}", "op", "print i(vload)"],
+    held = wc.held_deck(corner, code, VDD_START, [f"option temp={corner.temp}", "op", "let i_final = i(vload)", "print i_final"],
                         f"held circuit, code {code}, final operating point")
     op, text = wc.run(held, "startup_final", corner, temp=corner.temp)
-    (i_final,) = wc.need(op, "i(vload)")
-    if i_final <= 0:
-        raise wc.BenchError(f"final output current {i_final} A")
-    settle = max(abs(i_max - i_final), abs(i_min - i_final)) / i_final * 100
+    (i_final,) = wc.need(op, "i_final")
+    settle = wc.settle_pct(i_max, i_min, i_final)
     values27, _ = wc.run(wc.startup_deck(corner, VDD_START, 27, T_STOP_27), "startup_27", corner, temp=27.0)
     code27 = wc.decode(values27, VDD_START)
     wc.emit(latch_cycle=cycle, settle_pct=round(settle, 4), code_step=abs(code - code27), code=code,

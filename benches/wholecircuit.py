@@ -145,24 +145,22 @@ def startup_deck(corner, vdd, temp, t_stop, extra=()):
         f"meas tran en_end find v(en) at={t_stop}",
         f"meas tran iout_end find i(vload) at={t_stop}",
         "let t_sample = t_ready - 1.5u",
-        "meas tran vs_th1 find v(xana.vs)-v(xana.th1) at=t_sample",
-        "meas tran vs_th2 find v(xana.vs)-v(xana.th2) at=t_sample",
-        "meas tran vs_th3 find v(xana.vs)-v(xana.th3) at=t_sample",
-        "meas tran vs_th4 find v(xana.vs)-v(xana.th4) at=t_sample",
+        *[f"let dvs{k} = v(xana.vs) - v(xana.th{k})" for k in range(1, 5)],
+        *[f"meas tran vs_th{k} find dvs{k} at=t_sample" for k in range(1, 5)],
         *extra,
         ".endc",
         ".end"]
     return "\n".join(lines) + "\n"
 
 
-def held_deck(corner, code, vdd, analysis, title, extra=(), options=()):
+def held_deck(corner, code, vdd, analysis, title, extra=(), options=(), supply_ac=False):
     """The analog top with SEL held at one-hot(code) and EN low, through the kit buffer cells."""
     if not 0 <= code <= 4:
         raise BenchError(f"code {code} is not 0..4")
     lines = _common(corner, title)
     lines += list(options)
     lines += [f".param vdd={vdd}",
-              f"Vsup vdd 0 {vdd}",
+              f"Vsup vdd 0 DC {vdd}" + (" AC 1" if supply_ac else ""),
               "Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 chebbiref_ana"]
     for k in range(5):
         tie = "vdd" if k == code else "0"
@@ -175,7 +173,8 @@ def held_deck(corner, code, vdd, analysis, title, extra=(), options=()):
     return "\n".join(lines) + "\n"
 
 
-_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+# "name = number", optionally followed by ngspice's "at= ..." or "from= ... to= ..."
+_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+(?:at|from|to)=.*)?\s*$")
 
 
 def run(deck, name, corner, temp=None):
@@ -268,6 +267,27 @@ def read_wrdata(path, columns):
         except ValueError:
             raise BenchError(f"{path.name}:{n}: not numbers: {' '.join(words)}") from None
     return [list(c) for c in zip(*rows)]
+
+
+def settle_pct(i_max, i_min, i_final):
+    """Largest deviation, in %, of a window's extremes from the final value."""
+    if not i_final > 0:
+        raise BenchError(f"final output current {i_final} A")
+    if i_max < i_min:
+        raise BenchError(f"window maximum {i_max} below its minimum {i_min}")
+    return max(abs(i_max - i_final), abs(i_min - i_final)) / i_final * 100
+
+
+def line_pct_per_v(volts, currents, v_lo, v_hi):
+    """(I_max - I_min) / I_mean / (v_hi - v_lo) * 100 over a supply sweep that must span v_lo..v_hi."""
+    if len(volts) != len(currents) or len(volts) < 2:
+        raise BenchError(f"{len(volts)} supply points and {len(currents)} currents")
+    if abs(min(volts) - v_lo) > 1e-6 or abs(max(volts) - v_hi) > 1e-6:
+        raise BenchError(f"the sweep spans {min(volts)} to {max(volts)} V, not {v_lo} to {v_hi} V")
+    mean = sum(currents) / len(currents)
+    if not mean > 0:
+        raise BenchError(f"mean output current {mean} A")
+    return (max(currents) - min(currents)) / mean / (v_hi - v_lo) * 100
 
 
 def emit(**figures):

@@ -134,15 +134,72 @@ C {lab_pin.sym} 380 300 0 0 {name=l22 sig_type=std_logic lab=RT}
 C {lab_pin.sym} 420 330 0 0 {name=l23 sig_type=std_logic lab=T4}
 C {lab_pin.sym} 420 300 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {MF3: follower, one of three copies of MRD: 1.32 uA in the tap string, 1/gm about 25 kOhm at T4 (F7)} 460 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MCC1
+L=20
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 570 0 0 {name=l25 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 600 0 0 {name=l26 sig_type=std_logic lab=RT}
+C {lab_pin.sym} 420 630 0 0 {name=l27 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 600 0 0 {name=l28 sig_type=std_logic lab=VSS}
+T {MCC1: MOS capacitor, one of three (about 1.7 pF each, gate on RT): the dominant pole of the loop body -> core current -> PG -> RT -> followers -> T4 -> body, which rang at fs, -40 C, code 4 without it} 460 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=MCC2
+L=20
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 720 0 0 {name=l29 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 750 0 0 {name=l30 sig_type=std_logic lab=RT}
+C {lab_pin.sym} 420 780 0 0 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 750 0 0 {name=l32 sig_type=std_logic lab=VSS}
+T {MCC2: MOS capacitor, one of three (about 1.7 pF each, gate on RT): the dominant pole of the loop body -> core current -> PG -> RT -> followers -> T4 -> body, which rang at fs, -40 C, code 4 without it} 460 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MCC3
+L=20
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 870 0 0 {name=l33 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 900 0 0 {name=l34 sig_type=std_logic lab=RT}
+C {lab_pin.sym} 420 930 0 0 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 900 0 0 {name=l36 sig_type=std_logic lab=VSS}
+T {MCC3: MOS capacitor, one of three (about 1.7 pF each, gate on RT): the dominant pole of the loop body -> core current -> PG -> RT -> followers -> T4 -> body, which rang at fs, -40 C, code 4 without it} 460 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 820 600 0 0 {name=RA1
 W=0.35
 L=340
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 820 570 0 0 {name=l25 sig_type=std_logic lab=TH1}
-C {lab_pin.sym} 820 630 0 0 {name=l26 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 800 600 0 0 {name=l27 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 570 0 0 {name=l37 sig_type=std_logic lab=TH1}
+C {lab_pin.sym} 820 630 0 0 {name=l38 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 600 0 0 {name=l39 sig_type=std_logic lab=VSS}
 T {RA1: reference string segment 1, L in um sets the threshold} 850 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 820 450 0 0 {name=RA2
 W=0.35
@@ -150,9 +207,9 @@ L=72
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 820 420 0 0 {name=l28 sig_type=std_logic lab=TH2}
-C {lab_pin.sym} 820 480 0 0 {name=l29 sig_type=std_logic lab=TH1}
-C {lab_pin.sym} 800 450 0 0 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 420 0 0 {name=l40 sig_type=std_logic lab=TH2}
+C {lab_pin.sym} 820 480 0 0 {name=l41 sig_type=std_logic lab=TH1}
+C {lab_pin.sym} 800 450 0 0 {name=l42 sig_type=std_logic lab=VSS}
 T {RA2: reference string segment 2, L in um sets the threshold} 850 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 820 300 0 0 {name=RA3
 W=0.35
@@ -160,9 +217,9 @@ L=90.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 820 270 0 0 {name=l31 sig_type=std_logic lab=TH3}
-C {lab_pin.sym} 820 330 0 0 {name=l32 sig_type=std_logic lab=TH2}
-C {lab_pin.sym} 800 300 0 0 {name=l33 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 270 0 0 {name=l43 sig_type=std_logic lab=TH3}
+C {lab_pin.sym} 820 330 0 0 {name=l44 sig_type=std_logic lab=TH2}
+C {lab_pin.sym} 800 300 0 0 {name=l45 sig_type=std_logic lab=VSS}
 T {RA3: reference string segment 3, L in um sets the threshold} 850 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 820 150 0 0 {name=RA4
 W=0.35
@@ -170,9 +227,9 @@ L=76.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 820 120 0 0 {name=l34 sig_type=std_logic lab=TH4}
-C {lab_pin.sym} 820 180 0 0 {name=l35 sig_type=std_logic lab=TH3}
-C {lab_pin.sym} 800 150 0 0 {name=l36 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 120 0 0 {name=l46 sig_type=std_logic lab=TH4}
+C {lab_pin.sym} 820 180 0 0 {name=l47 sig_type=std_logic lab=TH3}
+C {lab_pin.sym} 800 150 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {RA4: reference string segment 4, L in um sets the threshold} 850 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 820 0 0 0 {name=RA5
 W=0.35
@@ -180,9 +237,9 @@ L=155
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 820 -30 0 0 {name=l37 sig_type=std_logic lab=R4}
-C {lab_pin.sym} 820 30 0 0 {name=l38 sig_type=std_logic lab=TH4}
-C {lab_pin.sym} 800 0 0 0 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 -30 0 0 {name=l49 sig_type=std_logic lab=R4}
+C {lab_pin.sym} 820 30 0 0 {name=l50 sig_type=std_logic lab=TH4}
+C {lab_pin.sym} 800 0 0 0 {name=l51 sig_type=std_logic lab=VSS}
 T {RA5: reference string segment 5, L in um sets the threshold} 850 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1220 600 0 0 {name=RT1
 W=0.35
@@ -190,9 +247,9 @@ L=61
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1220 570 0 0 {name=l40 sig_type=std_logic lab=T1}
-C {lab_pin.sym} 1220 630 0 0 {name=l41 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1200 600 0 0 {name=l42 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 570 0 0 {name=l52 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 1220 630 0 0 {name=l53 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1200 600 0 0 {name=l54 sig_type=std_logic lab=VSS}
 T {RT1: tap string segment 1: 227 kOhm in all for 1.32 uA at 0.3 V} 1250 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1220 450 0 0 {name=RT2
 W=0.35
@@ -200,9 +257,9 @@ L=122
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1220 420 0 0 {name=l43 sig_type=std_logic lab=T2}
-C {lab_pin.sym} 1220 480 0 0 {name=l44 sig_type=std_logic lab=T1}
-C {lab_pin.sym} 1200 450 0 0 {name=l45 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 420 0 0 {name=l55 sig_type=std_logic lab=T2}
+C {lab_pin.sym} 1220 480 0 0 {name=l56 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 1200 450 0 0 {name=l57 sig_type=std_logic lab=VSS}
 T {RT2: tap string segment 2: 227 kOhm in all for 1.32 uA at 0.3 V} 1250 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1220 300 0 0 {name=RT3
 W=0.35
@@ -210,9 +267,9 @@ L=20.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1220 270 0 0 {name=l46 sig_type=std_logic lab=T3}
-C {lab_pin.sym} 1220 330 0 0 {name=l47 sig_type=std_logic lab=T2}
-C {lab_pin.sym} 1200 300 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 270 0 0 {name=l58 sig_type=std_logic lab=T3}
+C {lab_pin.sym} 1220 330 0 0 {name=l59 sig_type=std_logic lab=T2}
+C {lab_pin.sym} 1200 300 0 0 {name=l60 sig_type=std_logic lab=VSS}
 T {RT3: tap string segment 3: 227 kOhm in all for 1.32 uA at 0.3 V} 1250 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1220 150 0 0 {name=RT4
 W=0.35
@@ -220,15 +277,15 @@ L=40.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1220 120 0 0 {name=l49 sig_type=std_logic lab=T4}
-C {lab_pin.sym} 1220 180 0 0 {name=l50 sig_type=std_logic lab=T3}
-C {lab_pin.sym} 1200 150 0 0 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 120 0 0 {name=l61 sig_type=std_logic lab=T4}
+C {lab_pin.sym} 1220 180 0 0 {name=l62 sig_type=std_logic lab=T3}
+C {lab_pin.sym} 1200 150 0 0 {name=l63 sig_type=std_logic lab=VSS}
 T {RT4: tap string segment 4: 227 kOhm in all for 1.32 uA at 0.3 V} 1250 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_m1.sym} 1400 0 0 0 {name=R0
 W=1
 L=1
 model=res_generic_m1
 mult=1}
-C {lab_pin.sym} 1400 -30 0 0 {name=l52 sig_type=std_logic lab=T0}
-C {lab_pin.sym} 1400 30 0 0 {name=l53 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 -30 0 0 {name=l64 sig_type=std_logic lab=T0}
+C {lab_pin.sym} 1400 30 0 0 {name=l65 sig_type=std_logic lab=VSS}
 T {R0: metal-1 strap (about 0.1 Ohm) joining the T0 port to VSS: zero forward bias} 1430 -10 0 0 0.2 0.2 {}

@@ -19,6 +19,10 @@ s.mos(0, 150, "MR2", "pfet_01v8", 10, 8, "RT", "PG", "VDD", "VDD", "second copy:
 s.mos(0, 300, "MRD", "nfet_01v8", 4, 1, "RT", "RT", "R4", "VSS", "replica diode on R4 at 0.44 uA; MF1..MF3 are three copies at the same density, so T4 = R4")
 for i in range(3):
     s.mos(400, 150*i, f"MF{i+1}", "nfet_01v8", 4, 1, "VDD", "RT", "T4", "VSS", "follower, one of three copies of MRD: 1.32 uA in the tap string, 1/gm about 25 kOhm at T4 (F7)")
+for i in range(3):
+    s.mos(400, 600 + 150*i, f"MCC{i+1}", "nfet_01v8", 10, 20, "VSS", "RT", "VSS", "VSS",
+          "MOS capacitor, one of three (about 1.7 pF each, gate on RT): the dominant pole of the loop "
+          "body -> core current -> PG -> RT -> followers -> T4 -> body, which rang at fs, -40 C, code 4 without it")
 nodes = ["VSS", "TH1", "TH2", "TH3", "TH4", "R4"]
 for i, l in enumerate(TH):
     s.res(820, 600 - 150*i, f"RA{i+1}", 0.35, l, nodes[i+1], nodes[i], "VSS", f"reference string segment {i+1}, L in um sets the threshold")

@@ -24,3 +24,63 @@ run are here too, since the next bench would meet them again.
   before comparing.
 - **The check deck could not tell a latch from no latch.** Cause: its first comparator word
   (0011) decodes to code 2, the reset code, so SEL never moved. Fix: the word is 0111 (code 3).
+
+## Reference core (cells/core.sch)
+
+- **The body current came out at 5 uA and depended on the solver.** Cause: the kit's p-well/DNW
+  diode model carries a tiny default series resistance (981e-12 Ohm), which made the operating
+  point unreliable behind a tap resistance (VBODY 0.19 V with the default solver, 0.62 V with KLU,
+  and one hung run). Fix: the well diode is instantiated with `rs_int=0`, as the kit's own ESD
+  wrappers do; the body current at 85 C and 0.3 V is now 100 to 103 nA in both solvers
+  (records/tapsweep).
+- **A false operating point at ss, -40 C (0.13 uA).** Cause: the start-up injector's source sat on
+  node C, which the false state held low. Fix: the start-up device MS3 pulls PG to VSS instead.
+- **The start-up branch drew 200 nA.** Cause: its pull-up had its gate at VSS. Fix: gate on C; now
+  under 4 nA once started.
+- **The start-up branch turned back on when hot.** Cause: a weak pull-down re-engaged at 85 C with
+  body bias. Fix: a stronger MS2 with its source at VSS.
+- **Drift floor near 160 ppm/C.** Cause: with M1's current alone set by R1 the curvature of the
+  CTAT part dominated. Fix: M4 copies M1's current into the PG branch, so the CTAT current adds to
+  the PTAT current directly: 51 to 87 ppm/C at 1.8/1.95 V in the tap sweep.
+- **Line sensitivity about 10 %/V (row: 8 %/V), not fixed yet.** Cause: the drain voltages of
+  M2/M4 follow the supply (holding them fixed cuts the supply dependence to 0.2 % over 1.5 to
+  1.95 V). A first nfet cascode gated from the stack's middle node landed in degenerate states with
+  M2's drain near 0 V and was taken out. Next: a cascode biased from a node that neither body bias
+  nor temperature moves.
+- **Body bias moves the drift by only 14 to 24 ppm/C (the technique's lever is weak in this
+  core).** Cause: forward bias lowers the threshold of M1, M2, M3 and M4 together, so the PTAT part
+  (a threshold difference) does not move and the CTAT part moves little; the 1.5 V corners (ss, sf)
+  want more bias for headroom, not for threshold. Open: the drift_ratio row at ss and ff is not met
+  (signoff/pending).
+
+## Ladder, sensor and comparators
+
+- **A comparator went high falsely when EN rose.** Cause: node Y carries half the gate load of X,
+  so Y overshot. Fix: a dummy gate MCY on Y and a pull-down MXL on X; the glitch is gone, decisions
+  are slower (4.9 to 8.0 us at 5 mV overdrive).
+- **Offset sigma 1.07 mV (budget 1 mV).** Cause: input pair and loads too small (80 / 64 um2).
+  Fix: 120 / 80 um2, 0.91 mV (30 seeds x 4 comparators, tt).
+- **VS jumps to about 0.9 V when EN rises, and comparator 4 toggles at ss until 16.8 us.** Cause:
+  the input pairs' common source rises when the tails switch on and couples through the gates onto
+  VS, whose only pull-down is the 0.22 uA sink. Not fixed: it settles inside the 96-cycle wait.
+  Options: a stronger sink (sensor retuned), or comparators enabled a few microseconds after the
+  sensor.
+- **The margin to TH4 at ss moves 0.27 step over temperature (budget 0.25, F2).** Cause: at code 2
+  and ss the core current drifts +5.1 % over -40..85 C against +3.6 % at tt, and about 0.12 V of
+  VS is flat (an npn VBE) and does not follow it. Fix to come: a smaller flat part in VS.
+- **The thresholds first left ss 1 mV from TH4.** Cause: first placement of the threshold string.
+  Fix: the string was re-proportioned with the sensor sweep run on the core.
+- **No MOS-only sensor kept the corner signal while cancelling its temperature slope.** Cause: the
+  nfet_01v8 and nfet_01v8_lvt diodes fall at about the same rate with temperature, and their
+  difference has no corner signal (F1). Fix: VS = I Rs + VGS(lvt) + VGS(lvt) - VBE(npn): the npn's
+  VBE cancels the slope without a process shift; the npn (sky130_fd_pr__npn_05v5) needs deep
+  n-well in the layout.
+
+## Integration
+
+- **The first whole-circuit transient would not finish (20 us of start-up in over 5 minutes).**
+  Cause: it ran on netlists taken while the leaf cells were still being changed; the same deck on
+  the finished cells runs the 300 us function bench in about a minute. Kept as a note: whenever a
+  whole-circuit transient slows down, first rebuild the netlists (`make netlists`) before looking
+  for a numerical cause. Checked on the way: the time step was about 0.1 ns throughout, and
+  neither XSPICE's trtol (set xtrtol=7) nor the bridges' thresholds changed it.
