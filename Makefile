@@ -7,6 +7,9 @@ CELLS := core ladder sensor comp outmirror
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 
+# A recipe that fails leaves no half-made target behind.
+.DELETE_ON_ERROR:
+
 .PHONY: all netlists rtl seqtest tapsweep sensorsweep sim test pytest signoff clean
 
 all: netlists rtl
@@ -23,7 +26,9 @@ schematics:
 netlists: $(NETLISTS)
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells "$$HOME/.xschem"
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells $<
+	@rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells $< \
+	  || { rm -f $@; echo "xschem failed on $<" >&2; exit 1; }
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@ holds no .subckt $*" >&2; exit 1; }
 

@@ -6,7 +6,8 @@ S {}
 E {}
 T {core: cross-coupled subthreshold current reference with a movable body (VBODY)} -600 -900 0 0 0.4 0.4 {}
 T {I(PG unit) = I(M2) + I(M4): a PTAT part nVT ln(K I1/I2)/R2 through M2/R2 and a CTAT part copied by M4 from M1, whose current is (VGS3a + VGS3b - VGS1)/R1.} -600 -850 0 0 0.2 0.2 {}
-T {M1, M2, M4, M3a, M3b share one isolated p-well in deep n-well (body VBODY): forward bias lowers their thresholds and moves the CTAT share, hence the drift; slower nfets want more.} -600 -820 0 0 0.2 0.2 {}
+T {M1, M2, M4, M3a, M3b and the cascodes share one isolated p-well in deep n-well (body VBODY): forward bias lowers their thresholds and moves the CTAT share, hence the drift.} -600 -820 0 0 0.2 0.2 {}
+T {Cascodes MC1, MC4, MC2 (gate CG, a tap of R1) hold the drains of M1, M4 and M2 at one voltage near 0.15 V that the supply does not move: the core's line sensitivity.} -600 -760 0 0 0.2 0.2 {}
 T {Five transmission gates join tap Tk to VBODY when SELk is high. Schematic typed out by cells/core_sch.py.} -600 -790 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -700 0 0 {name=p_VDD lab=VDD}
 C {iopin.sym} -560 -680 0 0 {name=p_VSS lab=VSS}
@@ -134,190 +135,254 @@ C {lab_pin.sym} -20 -180 0 0 {name=l22 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 20 -150 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -180 0 0 {name=l24 sig_type=std_logic lab=VBODY}
 T {M3B: stack bottom, same unit as M3A; W/L=5 keeps C near 1.1 V for P1 headroom at 1.5 V} 60 -200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} -300 0 0 0 {name=R1_0
+C {sky130_fd_pr/res_high_po.sym} -300 700 0 0 {name=R1_0
 W=1
-L=105
+L=91.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} -300 -30 0 0 {name=l25 sig_type=std_logic lab=C}
-C {lab_pin.sym} -300 30 0 0 {name=l26 sig_type=std_logic lab=R1N1}
-C {lab_pin.sym} -320 0 0 0 {name=l27 sig_type=std_logic lab=VSS}
-T {R1_0: R1: 20 segments W=1 L=105, 674 kOhm in all: sets the CTAT current, about 0.9 uA; same segment as R2 for matching} -260 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} -210 0 0 0 {name=R1_1
+C {lab_pin.sym} -300 670 0 0 {name=l25 sig_type=std_logic lab=C}
+C {lab_pin.sym} -300 730 0 0 {name=l26 sig_type=std_logic lab=R1N1}
+C {lab_pin.sym} -320 700 0 0 {name=l27 sig_type=std_logic lab=VSS}
+T {R1_0: R1: 25 units W=1 L=91.5 (about 0.73 MOhm): sets the CTAT current, about 0.9 uA at tt; the unit of R2 for matching. CG, 8 units above A, biases the cascodes} -260 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} -210 700 0 0 {name=R1_1
 W=1
-L=105
+L=91.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} -210 -30 0 0 {name=l28 sig_type=std_logic lab=R1N1}
-C {lab_pin.sym} -210 30 0 0 {name=l29 sig_type=std_logic lab=R1N2}
-C {lab_pin.sym} -230 0 0 0 {name=l30 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -120 0 0 0 {name=R1_2
+C {lab_pin.sym} -210 670 0 0 {name=l28 sig_type=std_logic lab=R1N1}
+C {lab_pin.sym} -210 730 0 0 {name=l29 sig_type=std_logic lab=R1N2}
+C {lab_pin.sym} -230 700 0 0 {name=l30 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -120 700 0 0 {name=R1_2
 W=1
-L=105
+L=91.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} -120 -30 0 0 {name=l31 sig_type=std_logic lab=R1N2}
-C {lab_pin.sym} -120 30 0 0 {name=l32 sig_type=std_logic lab=R1N3}
-C {lab_pin.sym} -140 0 0 0 {name=l33 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -30 0 0 0 {name=R1_3
+C {lab_pin.sym} -120 670 0 0 {name=l31 sig_type=std_logic lab=R1N2}
+C {lab_pin.sym} -120 730 0 0 {name=l32 sig_type=std_logic lab=R1N3}
+C {lab_pin.sym} -140 700 0 0 {name=l33 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -30 700 0 0 {name=R1_3
 W=1
-L=105
+L=91.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} -30 -30 0 0 {name=l34 sig_type=std_logic lab=R1N3}
-C {lab_pin.sym} -30 30 0 0 {name=l35 sig_type=std_logic lab=R1N4}
-C {lab_pin.sym} -50 0 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 60 0 0 0 {name=R1_4
+C {lab_pin.sym} -30 670 0 0 {name=l34 sig_type=std_logic lab=R1N3}
+C {lab_pin.sym} -30 730 0 0 {name=l35 sig_type=std_logic lab=R1N4}
+C {lab_pin.sym} -50 700 0 0 {name=l36 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 60 700 0 0 {name=R1_4
 W=1
-L=105
+L=91.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 60 -30 0 0 {name=l37 sig_type=std_logic lab=R1N4}
-C {lab_pin.sym} 60 30 0 0 {name=l38 sig_type=std_logic lab=R1N5}
-C {lab_pin.sym} 40 0 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 150 0 0 0 {name=R1_5
+C {lab_pin.sym} 60 670 0 0 {name=l37 sig_type=std_logic lab=R1N4}
+C {lab_pin.sym} 60 730 0 0 {name=l38 sig_type=std_logic lab=R1N5}
+C {lab_pin.sym} 40 700 0 0 {name=l39 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 150 700 0 0 {name=R1_5
 W=1
-L=105
+L=91.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 150 -30 0 0 {name=l40 sig_type=std_logic lab=R1N5}
-C {lab_pin.sym} 150 30 0 0 {name=l41 sig_type=std_logic lab=R1N6}
-C {lab_pin.sym} 130 0 0 0 {name=l42 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 240 0 0 0 {name=R1_6
+C {lab_pin.sym} 150 670 0 0 {name=l40 sig_type=std_logic lab=R1N5}
+C {lab_pin.sym} 150 730 0 0 {name=l41 sig_type=std_logic lab=R1N6}
+C {lab_pin.sym} 130 700 0 0 {name=l42 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 240 700 0 0 {name=R1_6
 W=1
-L=105
+L=91.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 240 -30 0 0 {name=l43 sig_type=std_logic lab=R1N6}
-C {lab_pin.sym} 240 30 0 0 {name=l44 sig_type=std_logic lab=R1N7}
-C {lab_pin.sym} 220 0 0 0 {name=l45 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 330 0 0 0 {name=R1_7
+C {lab_pin.sym} 240 670 0 0 {name=l43 sig_type=std_logic lab=R1N6}
+C {lab_pin.sym} 240 730 0 0 {name=l44 sig_type=std_logic lab=R1N7}
+C {lab_pin.sym} 220 700 0 0 {name=l45 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 330 700 0 0 {name=R1_7
 W=1
-L=105
+L=91.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 330 -30 0 0 {name=l46 sig_type=std_logic lab=R1N7}
-C {lab_pin.sym} 330 30 0 0 {name=l47 sig_type=std_logic lab=R1N8}
-C {lab_pin.sym} 310 0 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 420 0 0 0 {name=R1_8
+C {lab_pin.sym} 330 670 0 0 {name=l46 sig_type=std_logic lab=R1N7}
+C {lab_pin.sym} 330 730 0 0 {name=l47 sig_type=std_logic lab=R1N8}
+C {lab_pin.sym} 310 700 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 420 700 0 0 {name=R1_8
 W=1
-L=105
+L=91.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 420 -30 0 0 {name=l49 sig_type=std_logic lab=R1N8}
-C {lab_pin.sym} 420 30 0 0 {name=l50 sig_type=std_logic lab=R1N9}
-C {lab_pin.sym} 400 0 0 0 {name=l51 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 510 0 0 0 {name=R1_9
+C {lab_pin.sym} 420 670 0 0 {name=l49 sig_type=std_logic lab=R1N8}
+C {lab_pin.sym} 420 730 0 0 {name=l50 sig_type=std_logic lab=R1N9}
+C {lab_pin.sym} 400 700 0 0 {name=l51 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 510 700 0 0 {name=R1_9
 W=1
-L=105
+L=91.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 510 -30 0 0 {name=l52 sig_type=std_logic lab=R1N9}
-C {lab_pin.sym} 510 30 0 0 {name=l53 sig_type=std_logic lab=R1N10}
-C {lab_pin.sym} 490 0 0 0 {name=l54 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -300 150 0 0 {name=R1_10
+C {lab_pin.sym} 510 670 0 0 {name=l52 sig_type=std_logic lab=R1N9}
+C {lab_pin.sym} 510 730 0 0 {name=l53 sig_type=std_logic lab=R1N10}
+C {lab_pin.sym} 490 700 0 0 {name=l54 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 700 0 0 {name=R1_10
 W=1
-L=105
+L=91.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} -300 120 0 0 {name=l55 sig_type=std_logic lab=R1N10}
-C {lab_pin.sym} -300 180 0 0 {name=l56 sig_type=std_logic lab=R1N11}
-C {lab_pin.sym} -320 150 0 0 {name=l57 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -210 150 0 0 {name=R1_11
+C {lab_pin.sym} 600 670 0 0 {name=l55 sig_type=std_logic lab=R1N10}
+C {lab_pin.sym} 600 730 0 0 {name=l56 sig_type=std_logic lab=R1N11}
+C {lab_pin.sym} 580 700 0 0 {name=l57 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 690 700 0 0 {name=R1_11
 W=1
-L=105
+L=91.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} -210 120 0 0 {name=l58 sig_type=std_logic lab=R1N11}
-C {lab_pin.sym} -210 180 0 0 {name=l59 sig_type=std_logic lab=R1N12}
-C {lab_pin.sym} -230 150 0 0 {name=l60 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -120 150 0 0 {name=R1_12
+C {lab_pin.sym} 690 670 0 0 {name=l58 sig_type=std_logic lab=R1N11}
+C {lab_pin.sym} 690 730 0 0 {name=l59 sig_type=std_logic lab=R1N12}
+C {lab_pin.sym} 670 700 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 780 700 0 0 {name=R1_12
 W=1
-L=105
+L=91.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} -120 120 0 0 {name=l61 sig_type=std_logic lab=R1N12}
-C {lab_pin.sym} -120 180 0 0 {name=l62 sig_type=std_logic lab=R1N13}
-C {lab_pin.sym} -140 150 0 0 {name=l63 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -30 150 0 0 {name=R1_13
+C {lab_pin.sym} 780 670 0 0 {name=l61 sig_type=std_logic lab=R1N12}
+C {lab_pin.sym} 780 730 0 0 {name=l62 sig_type=std_logic lab=R1N13}
+C {lab_pin.sym} 760 700 0 0 {name=l63 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -300 850 0 0 {name=R1_13
 W=1
-L=105
+L=91.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} -30 120 0 0 {name=l64 sig_type=std_logic lab=R1N13}
-C {lab_pin.sym} -30 180 0 0 {name=l65 sig_type=std_logic lab=R1N14}
-C {lab_pin.sym} -50 150 0 0 {name=l66 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 60 150 0 0 {name=R1_14
+C {lab_pin.sym} -300 820 0 0 {name=l64 sig_type=std_logic lab=R1N13}
+C {lab_pin.sym} -300 880 0 0 {name=l65 sig_type=std_logic lab=R1N14}
+C {lab_pin.sym} -320 850 0 0 {name=l66 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -210 850 0 0 {name=R1_14
 W=1
-L=105
+L=91.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 60 120 0 0 {name=l67 sig_type=std_logic lab=R1N14}
-C {lab_pin.sym} 60 180 0 0 {name=l68 sig_type=std_logic lab=R1N15}
-C {lab_pin.sym} 40 150 0 0 {name=l69 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 150 150 0 0 {name=R1_15
+C {lab_pin.sym} -210 820 0 0 {name=l67 sig_type=std_logic lab=R1N14}
+C {lab_pin.sym} -210 880 0 0 {name=l68 sig_type=std_logic lab=R1N15}
+C {lab_pin.sym} -230 850 0 0 {name=l69 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -120 850 0 0 {name=R1_15
 W=1
-L=105
+L=91.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 150 120 0 0 {name=l70 sig_type=std_logic lab=R1N15}
-C {lab_pin.sym} 150 180 0 0 {name=l71 sig_type=std_logic lab=R1N16}
-C {lab_pin.sym} 130 150 0 0 {name=l72 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 240 150 0 0 {name=R1_16
+C {lab_pin.sym} -120 820 0 0 {name=l70 sig_type=std_logic lab=R1N15}
+C {lab_pin.sym} -120 880 0 0 {name=l71 sig_type=std_logic lab=R1N16}
+C {lab_pin.sym} -140 850 0 0 {name=l72 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -30 850 0 0 {name=R1_16
 W=1
-L=105
+L=91.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 240 120 0 0 {name=l73 sig_type=std_logic lab=R1N16}
-C {lab_pin.sym} 240 180 0 0 {name=l74 sig_type=std_logic lab=R1N17}
-C {lab_pin.sym} 220 150 0 0 {name=l75 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 330 150 0 0 {name=R1_17
+C {lab_pin.sym} -30 820 0 0 {name=l73 sig_type=std_logic lab=R1N16}
+C {lab_pin.sym} -30 880 0 0 {name=l74 sig_type=std_logic lab=CG}
+C {lab_pin.sym} -50 850 0 0 {name=l75 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 60 850 0 0 {name=R1_17
 W=1
-L=105
+L=91.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 330 120 0 0 {name=l76 sig_type=std_logic lab=R1N17}
-C {lab_pin.sym} 330 180 0 0 {name=l77 sig_type=std_logic lab=R1N18}
-C {lab_pin.sym} 310 150 0 0 {name=l78 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 420 150 0 0 {name=R1_18
+C {lab_pin.sym} 60 820 0 0 {name=l76 sig_type=std_logic lab=CG}
+C {lab_pin.sym} 60 880 0 0 {name=l77 sig_type=std_logic lab=R1N18}
+C {lab_pin.sym} 40 850 0 0 {name=l78 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 150 850 0 0 {name=R1_18
 W=1
-L=105
+L=91.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 420 120 0 0 {name=l79 sig_type=std_logic lab=R1N18}
-C {lab_pin.sym} 420 180 0 0 {name=l80 sig_type=std_logic lab=R1N19}
-C {lab_pin.sym} 400 150 0 0 {name=l81 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 510 150 0 0 {name=R1_19
+C {lab_pin.sym} 150 820 0 0 {name=l79 sig_type=std_logic lab=R1N18}
+C {lab_pin.sym} 150 880 0 0 {name=l80 sig_type=std_logic lab=R1N19}
+C {lab_pin.sym} 130 850 0 0 {name=l81 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 240 850 0 0 {name=R1_19
 W=1
-L=105
+L=91.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 510 120 0 0 {name=l82 sig_type=std_logic lab=R1N19}
-C {lab_pin.sym} 510 180 0 0 {name=l83 sig_type=std_logic lab=A}
-C {lab_pin.sym} 490 150 0 0 {name=l84 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 240 820 0 0 {name=l82 sig_type=std_logic lab=R1N19}
+C {lab_pin.sym} 240 880 0 0 {name=l83 sig_type=std_logic lab=R1N20}
+C {lab_pin.sym} 220 850 0 0 {name=l84 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 330 850 0 0 {name=R1_20
+W=1
+L=91.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 330 820 0 0 {name=l85 sig_type=std_logic lab=R1N20}
+C {lab_pin.sym} 330 880 0 0 {name=l86 sig_type=std_logic lab=R1N21}
+C {lab_pin.sym} 310 850 0 0 {name=l87 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 420 850 0 0 {name=R1_21
+W=1
+L=91.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 420 820 0 0 {name=l88 sig_type=std_logic lab=R1N21}
+C {lab_pin.sym} 420 880 0 0 {name=l89 sig_type=std_logic lab=R1N22}
+C {lab_pin.sym} 400 850 0 0 {name=l90 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 510 850 0 0 {name=R1_22
+W=1
+L=91.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 510 820 0 0 {name=l91 sig_type=std_logic lab=R1N22}
+C {lab_pin.sym} 510 880 0 0 {name=l92 sig_type=std_logic lab=R1N23}
+C {lab_pin.sym} 490 850 0 0 {name=l93 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 850 0 0 {name=R1_23
+W=1
+L=91.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 600 820 0 0 {name=l94 sig_type=std_logic lab=R1N23}
+C {lab_pin.sym} 600 880 0 0 {name=l95 sig_type=std_logic lab=R1N24}
+C {lab_pin.sym} 580 850 0 0 {name=l96 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 690 850 0 0 {name=R1_24
+W=1
+L=91.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 690 820 0 0 {name=l97 sig_type=std_logic lab=R1N24}
+C {lab_pin.sym} 690 880 0 0 {name=l98 sig_type=std_logic lab=A}
+C {lab_pin.sym} 670 850 0 0 {name=l99 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M1
 L=4
 W=40
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 370 0 0 {name=l100 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 400 0 0 {name=l101 sig_type=std_logic lab=A}
+C {lab_pin.sym} 20 430 0 0 {name=l102 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 20 400 0 0 {name=l103 sig_type=std_logic lab=VBODY}
+T {M1: ratio unit W=40 L=4 nf=2: weak inversion at 0.5 uA, long L for matching (F4); source VSS on the inner diffusion (drain pin; the device is symmetric), as in M2, whose source n+ is halved (F7)} 60 380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MC1
+L=1
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -329,14 +394,33 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 370 0 0 {name=l85 sig_type=std_logic lab=A}
-C {lab_pin.sym} -20 400 0 0 {name=l86 sig_type=std_logic lab=A}
-C {lab_pin.sym} 20 430 0 0 {name=l87 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 400 0 0 {name=l88 sig_type=std_logic lab=VBODY}
-T {M1: ratio unit W=40 L=4: weak inversion at 0.5 uA, long L for matching (F4) and low DIBL} 60 380 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 370 0 0 {name=l104 sig_type=std_logic lab=A}
+C {lab_pin.sym} 280 400 0 0 {name=l105 sig_type=std_logic lab=CG}
+C {lab_pin.sym} 320 430 0 0 {name=l106 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 320 400 0 0 {name=l107 sig_type=std_logic lab=VBODY}
+T {MC1: M1's cascode: M1, M4 and the M2 units all see the same drain voltage D1. cascode unit W=10 L=1 (W/L of the ratio unit), gate CG = A + 0.32 (C - A): holds its ratio device's drain near 0.15 V at every supply (line sensitivity) with 0.1 V left under PG at 1.5 V, -40 C, ss; in the well, so body bias and temperature move it with M1/M2} 360 380 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=M2_0
 L=4
 W=40
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -330 0 0 {name=l108 sig_type=std_logic lab=S}
+C {lab_pin.sym} 580 -300 0 0 {name=l109 sig_type=std_logic lab=A}
+C {lab_pin.sym} 620 -270 0 0 {name=l110 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 620 -300 0 0 {name=l111 sig_type=std_logic lab=VBODY}
+T {M2_0: 8 ratio units (K=8) of the M1 unit: ln(8 I1/I2) sets the PTAT part; S on the inner diffusion (drain pin): half the n+ that forward body bias drives into R2 at 85 C (F7)} 660 -320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=MC2_0
+L=1
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -348,14 +432,32 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -330 0 0 {name=l89 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 580 -300 0 0 {name=l90 sig_type=std_logic lab=A}
-C {lab_pin.sym} 620 -270 0 0 {name=l91 sig_type=std_logic lab=S}
-C {lab_pin.sym} 620 -300 0 0 {name=l92 sig_type=std_logic lab=VBODY}
-T {M2_0: 8 ratio units (K=8) of the M1 unit: ln(8 I1/I2) sets the PTAT part} 660 -320 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 30 0 0 {name=l112 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 580 60 0 0 {name=l113 sig_type=std_logic lab=CG}
+C {lab_pin.sym} 620 90 0 0 {name=l114 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 620 60 0 0 {name=l115 sig_type=std_logic lab=VBODY}
+T {MC2_0: 8 cascode units: 8 times MC1's width at M2's current, so VGS falls by I2 R2 and M2's drain-source voltage equals M1's (D2 = D1 + S)} 660 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 760 -300 0 0 {name=M2_1
 L=4
 W=40
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 780 -330 0 0 {name=l116 sig_type=std_logic lab=S}
+C {lab_pin.sym} 740 -300 0 0 {name=l117 sig_type=std_logic lab=A}
+C {lab_pin.sym} 780 -270 0 0 {name=l118 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 780 -300 0 0 {name=l119 sig_type=std_logic lab=VBODY}
+C {sky130_fd_pr/nfet_01v8.sym} 760 60 0 0 {name=MC2_1
+L=1
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -367,13 +469,31 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 780 -330 0 0 {name=l93 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 740 -300 0 0 {name=l94 sig_type=std_logic lab=A}
-C {lab_pin.sym} 780 -270 0 0 {name=l95 sig_type=std_logic lab=S}
-C {lab_pin.sym} 780 -300 0 0 {name=l96 sig_type=std_logic lab=VBODY}
+C {lab_pin.sym} 780 30 0 0 {name=l120 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 740 60 0 0 {name=l121 sig_type=std_logic lab=CG}
+C {lab_pin.sym} 780 90 0 0 {name=l122 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 780 60 0 0 {name=l123 sig_type=std_logic lab=VBODY}
 C {sky130_fd_pr/nfet_01v8.sym} 920 -300 0 0 {name=M2_2
 L=4
 W=40
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 940 -330 0 0 {name=l124 sig_type=std_logic lab=S}
+C {lab_pin.sym} 900 -300 0 0 {name=l125 sig_type=std_logic lab=A}
+C {lab_pin.sym} 940 -270 0 0 {name=l126 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 940 -300 0 0 {name=l127 sig_type=std_logic lab=VBODY}
+C {sky130_fd_pr/nfet_01v8.sym} 920 60 0 0 {name=MC2_2
+L=1
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -385,13 +505,31 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 940 -330 0 0 {name=l97 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 900 -300 0 0 {name=l98 sig_type=std_logic lab=A}
-C {lab_pin.sym} 940 -270 0 0 {name=l99 sig_type=std_logic lab=S}
-C {lab_pin.sym} 940 -300 0 0 {name=l100 sig_type=std_logic lab=VBODY}
+C {lab_pin.sym} 940 30 0 0 {name=l128 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 900 60 0 0 {name=l129 sig_type=std_logic lab=CG}
+C {lab_pin.sym} 940 90 0 0 {name=l130 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 940 60 0 0 {name=l131 sig_type=std_logic lab=VBODY}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 -300 0 0 {name=M2_3
 L=4
 W=40
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1100 -330 0 0 {name=l132 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1060 -300 0 0 {name=l133 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1100 -270 0 0 {name=l134 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 1100 -300 0 0 {name=l135 sig_type=std_logic lab=VBODY}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 60 0 0 {name=MC2_3
+L=1
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -403,13 +541,31 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1100 -330 0 0 {name=l101 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 1060 -300 0 0 {name=l102 sig_type=std_logic lab=A}
-C {lab_pin.sym} 1100 -270 0 0 {name=l103 sig_type=std_logic lab=S}
-C {lab_pin.sym} 1100 -300 0 0 {name=l104 sig_type=std_logic lab=VBODY}
+C {lab_pin.sym} 1100 30 0 0 {name=l136 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 1060 60 0 0 {name=l137 sig_type=std_logic lab=CG}
+C {lab_pin.sym} 1100 90 0 0 {name=l138 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 1100 60 0 0 {name=l139 sig_type=std_logic lab=VBODY}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -160 0 0 {name=M2_4
 L=4
 W=40
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -190 0 0 {name=l140 sig_type=std_logic lab=S}
+C {lab_pin.sym} 580 -160 0 0 {name=l141 sig_type=std_logic lab=A}
+C {lab_pin.sym} 620 -130 0 0 {name=l142 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 620 -160 0 0 {name=l143 sig_type=std_logic lab=VBODY}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MC2_4
+L=1
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -421,13 +577,31 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -190 0 0 {name=l105 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 580 -160 0 0 {name=l106 sig_type=std_logic lab=A}
-C {lab_pin.sym} 620 -130 0 0 {name=l107 sig_type=std_logic lab=S}
-C {lab_pin.sym} 620 -160 0 0 {name=l108 sig_type=std_logic lab=VBODY}
+C {lab_pin.sym} 620 170 0 0 {name=l144 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 580 200 0 0 {name=l145 sig_type=std_logic lab=CG}
+C {lab_pin.sym} 620 230 0 0 {name=l146 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 620 200 0 0 {name=l147 sig_type=std_logic lab=VBODY}
 C {sky130_fd_pr/nfet_01v8.sym} 760 -160 0 0 {name=M2_5
 L=4
 W=40
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 780 -190 0 0 {name=l148 sig_type=std_logic lab=S}
+C {lab_pin.sym} 740 -160 0 0 {name=l149 sig_type=std_logic lab=A}
+C {lab_pin.sym} 780 -130 0 0 {name=l150 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 780 -160 0 0 {name=l151 sig_type=std_logic lab=VBODY}
+C {sky130_fd_pr/nfet_01v8.sym} 760 200 0 0 {name=MC2_5
+L=1
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -439,13 +613,31 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 780 -190 0 0 {name=l109 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 740 -160 0 0 {name=l110 sig_type=std_logic lab=A}
-C {lab_pin.sym} 780 -130 0 0 {name=l111 sig_type=std_logic lab=S}
-C {lab_pin.sym} 780 -160 0 0 {name=l112 sig_type=std_logic lab=VBODY}
+C {lab_pin.sym} 780 170 0 0 {name=l152 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 740 200 0 0 {name=l153 sig_type=std_logic lab=CG}
+C {lab_pin.sym} 780 230 0 0 {name=l154 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 780 200 0 0 {name=l155 sig_type=std_logic lab=VBODY}
 C {sky130_fd_pr/nfet_01v8.sym} 920 -160 0 0 {name=M2_6
 L=4
 W=40
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 940 -190 0 0 {name=l156 sig_type=std_logic lab=S}
+C {lab_pin.sym} 900 -160 0 0 {name=l157 sig_type=std_logic lab=A}
+C {lab_pin.sym} 940 -130 0 0 {name=l158 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 940 -160 0 0 {name=l159 sig_type=std_logic lab=VBODY}
+C {sky130_fd_pr/nfet_01v8.sym} 920 200 0 0 {name=MC2_6
+L=1
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -457,13 +649,31 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 940 -190 0 0 {name=l113 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 900 -160 0 0 {name=l114 sig_type=std_logic lab=A}
-C {lab_pin.sym} 940 -130 0 0 {name=l115 sig_type=std_logic lab=S}
-C {lab_pin.sym} 940 -160 0 0 {name=l116 sig_type=std_logic lab=VBODY}
+C {lab_pin.sym} 940 170 0 0 {name=l160 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 900 200 0 0 {name=l161 sig_type=std_logic lab=CG}
+C {lab_pin.sym} 940 230 0 0 {name=l162 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 940 200 0 0 {name=l163 sig_type=std_logic lab=VBODY}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 -160 0 0 {name=M2_7
 L=4
 W=40
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1100 -190 0 0 {name=l164 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1060 -160 0 0 {name=l165 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1100 -130 0 0 {name=l166 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 1100 -160 0 0 {name=l167 sig_type=std_logic lab=VBODY}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 200 0 0 {name=MC2_7
+L=1
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -475,13 +685,32 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1100 -190 0 0 {name=l117 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 1060 -160 0 0 {name=l118 sig_type=std_logic lab=A}
-C {lab_pin.sym} 1100 -130 0 0 {name=l119 sig_type=std_logic lab=S}
-C {lab_pin.sym} 1100 -160 0 0 {name=l120 sig_type=std_logic lab=VBODY}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M4
+C {lab_pin.sym} 1100 170 0 0 {name=l168 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 1060 200 0 0 {name=l169 sig_type=std_logic lab=CG}
+C {lab_pin.sym} 1100 230 0 0 {name=l170 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 1100 200 0 0 {name=l171 sig_type=std_logic lab=VBODY}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M4
 L=4
 W=40
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 370 0 0 {name=l172 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 400 0 0 {name=l173 sig_type=std_logic lab=A}
+C {lab_pin.sym} 620 430 0 0 {name=l174 sig_type=std_logic lab=D4}
+C {lab_pin.sym} 620 400 0 0 {name=l175 sig_type=std_logic lab=VBODY}
+T {M4: one ratio unit (nf=2, source inner): copies M1's CTAT current into the PG branch (I = I2 + I1)} 660 380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MC4
+L=1
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -493,30 +722,30 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -30 0 0 {name=l121 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 580 0 0 0 {name=l122 sig_type=std_logic lab=A}
-C {lab_pin.sym} 620 30 0 0 {name=l123 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 0 0 0 {name=l124 sig_type=std_logic lab=VBODY}
-T {M4: one ratio unit: copies M1's CTAT current into the PG branch (I = I2 + I1)} 660 -20 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 370 0 0 {name=l176 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 880 400 0 0 {name=l177 sig_type=std_logic lab=CG}
+C {lab_pin.sym} 920 430 0 0 {name=l178 sig_type=std_logic lab=D4}
+C {lab_pin.sym} 920 400 0 0 {name=l179 sig_type=std_logic lab=VBODY}
+T {MC4: M4's cascode, the MC1 unit: D4 = D1, so M4 copies M1 at equal drain voltage} 960 380 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 -300 0 0 {name=R2_0
 W=1
-L=105
+L=91.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1300 -330 0 0 {name=l125 sig_type=std_logic lab=S}
-C {lab_pin.sym} 1300 -270 0 0 {name=l126 sig_type=std_logic lab=R2N1}
-C {lab_pin.sym} 1280 -300 0 0 {name=l127 sig_type=std_logic lab=VSS}
-T {R2_0: R2: 2 segments W=1 L=105 (67 kOhm): PTAT current nVT ln(8 I1/I2)/R2, S about 70 mV at tt} 1340 -320 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1300 -330 0 0 {name=l180 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1300 -270 0 0 {name=l181 sig_type=std_logic lab=R2N1}
+C {lab_pin.sym} 1280 -300 0 0 {name=l182 sig_type=std_logic lab=VSS}
+T {R2_0: R2: 2 units of R1's (W=1 L=91.5, about 59 kOhm): PTAT current nVT ln(8 I1/I2)/R2, S about 70 mV at tt} 1340 -320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 -180 0 0 {name=R2_1
 W=1
-L=105
+L=91.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1300 -210 0 0 {name=l128 sig_type=std_logic lab=R2N1}
-C {lab_pin.sym} 1300 -150 0 0 {name=l129 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 -180 0 0 {name=l130 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1300 -210 0 0 {name=l183 sig_type=std_logic lab=R2N1}
+C {lab_pin.sym} 1300 -150 0 0 {name=l184 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 -180 0 0 {name=l185 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 100 0 0 {name=MS1
 L=20
 W=0.5
@@ -531,10 +760,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 70 0 0 {name=l131 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1280 100 0 0 {name=l132 sig_type=std_logic lab=C}
-C {lab_pin.sym} 1320 130 0 0 {name=l133 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1320 100 0 0 {name=l134 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1320 70 0 0 {name=l186 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1280 100 0 0 {name=l187 sig_type=std_logic lab=C}
+C {lab_pin.sym} 1320 130 0 0 {name=l188 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1320 100 0 0 {name=l189 sig_type=std_logic lab=VDD}
 T {MS1: weak pull-up W=0.5 L=20, gate on C: off (under 5 nA) once C is up, strong when C is at 0} 1360 80 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 220 0 0 {name=MS2
 L=1
@@ -550,10 +779,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 190 0 0 {name=l135 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1280 220 0 0 {name=l136 sig_type=std_logic lab=C}
-C {lab_pin.sym} 1320 250 0 0 {name=l137 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 220 0 0 {name=l138 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 190 0 0 {name=l190 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1280 220 0 0 {name=l191 sig_type=std_logic lab=C}
+C {lab_pin.sym} 1320 250 0 0 {name=l192 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 220 0 0 {name=l193 sig_type=std_logic lab=VSS}
 T {MS2: pulls X low once the stack carries current (C above about 0.5 V)} 1360 200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 340 0 0 {name=MS3
 L=1
@@ -569,10 +798,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 310 0 0 {name=l139 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 1280 340 0 0 {name=l140 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1320 370 0 0 {name=l141 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 340 0 0 {name=l142 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 310 0 0 {name=l194 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 1280 340 0 0 {name=l195 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1320 370 0 0 {name=l196 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 340 0 0 {name=l197 sig_type=std_logic lab=VSS}
 T {MS3: injector: while X is high it pulls PG down and turns the mirror on; off (VGS=0) when started} 1360 320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/diode.sym} 1700 100 0 0 {name=DPW
 model="diode_pw2nd_05v5 rs_int=0"
@@ -580,9 +809,9 @@ area=2500
 perim=200
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 70 0 0 {name=l143 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1700 130 0 0 {name=l144 sig_type=std_logic lab=VBODY}
-T {DPW: p-well to deep n-well junction (DNW at VDD): well about 50 x 50 um holding M1, M2, M4, M3A, M3B; rs_int=0 (series resistance dropped, see cells/core_sch.py)} 1740 80 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1700 70 0 0 {name=l198 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1700 130 0 0 {name=l199 sig_type=std_logic lab=VBODY}
+T {DPW: p-well to deep n-well junction (DNW at VDD): well about 50 x 50 um holding M1, M2, M4, M3A, M3B and the cascodes; rs_int=0 (series resistance dropped, see cells/core_sch.py)} 1740 80 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -600 0 0 {name=MN0
 L=0.5
 W=1
@@ -597,10 +826,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 -630 0 0 {name=l145 sig_type=std_logic lab=T0}
-C {lab_pin.sym} 2080 -600 0 0 {name=l146 sig_type=std_logic lab=SEL0}
-C {lab_pin.sym} 2120 -570 0 0 {name=l147 sig_type=std_logic lab=VBODY}
-C {lab_pin.sym} 2120 -600 0 0 {name=l148 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 -630 0 0 {name=l200 sig_type=std_logic lab=T0}
+C {lab_pin.sym} 2080 -600 0 0 {name=l201 sig_type=std_logic lab=SEL0}
+C {lab_pin.sym} 2120 -570 0 0 {name=l202 sig_type=std_logic lab=VBODY}
+C {lab_pin.sym} 2120 -600 0 0 {name=l203 sig_type=std_logic lab=VSS}
 T {MN0: TG nfet W=1 L=0.5: about 10 kOhm at 0..0.3 V, L=0.5 for low leakage off} 2160 -620 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -420 0 0 {name=MP0
 L=0.5
@@ -616,10 +845,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 -450 0 0 {name=l149 sig_type=std_logic lab=T0}
-C {lab_pin.sym} 2080 -420 0 0 {name=l150 sig_type=std_logic lab=SELB0}
-C {lab_pin.sym} 2120 -390 0 0 {name=l151 sig_type=std_logic lab=VBODY}
-C {lab_pin.sym} 2120 -420 0 0 {name=l152 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 -450 0 0 {name=l204 sig_type=std_logic lab=T0}
+C {lab_pin.sym} 2080 -420 0 0 {name=l205 sig_type=std_logic lab=SELB0}
+C {lab_pin.sym} 2120 -390 0 0 {name=l206 sig_type=std_logic lab=VBODY}
+C {lab_pin.sym} 2120 -420 0 0 {name=l207 sig_type=std_logic lab=VDD}
 T {MP0: TG pfet W=1 L=0.5: completes the gate (conducts little below 0.3 V)} 2160 -440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -240 0 0 {name=MIP0
 L=0.5
@@ -635,10 +864,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 -270 0 0 {name=l153 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2080 -240 0 0 {name=l154 sig_type=std_logic lab=SEL0}
-C {lab_pin.sym} 2120 -210 0 0 {name=l155 sig_type=std_logic lab=SELB0}
-C {lab_pin.sym} 2120 -240 0 0 {name=l156 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 -270 0 0 {name=l208 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2080 -240 0 0 {name=l209 sig_type=std_logic lab=SEL0}
+C {lab_pin.sym} 2120 -210 0 0 {name=l210 sig_type=std_logic lab=SELB0}
+C {lab_pin.sym} 2120 -240 0 0 {name=l211 sig_type=std_logic lab=VDD}
 T {MIP0: local inverter pfet W=0.84 L=0.5} 2160 -260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -120 0 0 {name=MIN0
 L=0.5
@@ -654,10 +883,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 -150 0 0 {name=l157 sig_type=std_logic lab=SELB0}
-C {lab_pin.sym} 2080 -120 0 0 {name=l158 sig_type=std_logic lab=SEL0}
-C {lab_pin.sym} 2120 -90 0 0 {name=l159 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2120 -120 0 0 {name=l160 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 -150 0 0 {name=l212 sig_type=std_logic lab=SELB0}
+C {lab_pin.sym} 2080 -120 0 0 {name=l213 sig_type=std_logic lab=SEL0}
+C {lab_pin.sym} 2120 -90 0 0 {name=l214 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 -120 0 0 {name=l215 sig_type=std_logic lab=VSS}
 T {MIN0: local inverter nfet W=0.42 L=0.5: L=0.5 limits leakage} 2160 -140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 -600 0 0 {name=MN1
 L=0.5
@@ -673,10 +902,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2540 -630 0 0 {name=l161 sig_type=std_logic lab=T1}
-C {lab_pin.sym} 2500 -600 0 0 {name=l162 sig_type=std_logic lab=SEL1}
-C {lab_pin.sym} 2540 -570 0 0 {name=l163 sig_type=std_logic lab=VBODY}
-C {lab_pin.sym} 2540 -600 0 0 {name=l164 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2540 -630 0 0 {name=l216 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 2500 -600 0 0 {name=l217 sig_type=std_logic lab=SEL1}
+C {lab_pin.sym} 2540 -570 0 0 {name=l218 sig_type=std_logic lab=VBODY}
+C {lab_pin.sym} 2540 -600 0 0 {name=l219 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 -420 0 0 {name=MP1
 L=0.5
 W=1
@@ -691,10 +920,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2540 -450 0 0 {name=l165 sig_type=std_logic lab=T1}
-C {lab_pin.sym} 2500 -420 0 0 {name=l166 sig_type=std_logic lab=SELB1}
-C {lab_pin.sym} 2540 -390 0 0 {name=l167 sig_type=std_logic lab=VBODY}
-C {lab_pin.sym} 2540 -420 0 0 {name=l168 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2540 -450 0 0 {name=l220 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 2500 -420 0 0 {name=l221 sig_type=std_logic lab=SELB1}
+C {lab_pin.sym} 2540 -390 0 0 {name=l222 sig_type=std_logic lab=VBODY}
+C {lab_pin.sym} 2540 -420 0 0 {name=l223 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 -240 0 0 {name=MIP1
 L=0.5
 W=0.84
@@ -709,10 +938,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2540 -270 0 0 {name=l169 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2500 -240 0 0 {name=l170 sig_type=std_logic lab=SEL1}
-C {lab_pin.sym} 2540 -210 0 0 {name=l171 sig_type=std_logic lab=SELB1}
-C {lab_pin.sym} 2540 -240 0 0 {name=l172 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2540 -270 0 0 {name=l224 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2500 -240 0 0 {name=l225 sig_type=std_logic lab=SEL1}
+C {lab_pin.sym} 2540 -210 0 0 {name=l226 sig_type=std_logic lab=SELB1}
+C {lab_pin.sym} 2540 -240 0 0 {name=l227 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2520 -120 0 0 {name=MIN1
 L=0.5
 W=0.42
@@ -727,10 +956,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2540 -150 0 0 {name=l173 sig_type=std_logic lab=SELB1}
-C {lab_pin.sym} 2500 -120 0 0 {name=l174 sig_type=std_logic lab=SEL1}
-C {lab_pin.sym} 2540 -90 0 0 {name=l175 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2540 -120 0 0 {name=l176 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2540 -150 0 0 {name=l228 sig_type=std_logic lab=SELB1}
+C {lab_pin.sym} 2500 -120 0 0 {name=l229 sig_type=std_logic lab=SEL1}
+C {lab_pin.sym} 2540 -90 0 0 {name=l230 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2540 -120 0 0 {name=l231 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2940 -600 0 0 {name=MN2
 L=0.5
 W=1
@@ -745,10 +974,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2960 -630 0 0 {name=l177 sig_type=std_logic lab=T2}
-C {lab_pin.sym} 2920 -600 0 0 {name=l178 sig_type=std_logic lab=SEL2}
-C {lab_pin.sym} 2960 -570 0 0 {name=l179 sig_type=std_logic lab=VBODY}
-C {lab_pin.sym} 2960 -600 0 0 {name=l180 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2960 -630 0 0 {name=l232 sig_type=std_logic lab=T2}
+C {lab_pin.sym} 2920 -600 0 0 {name=l233 sig_type=std_logic lab=SEL2}
+C {lab_pin.sym} 2960 -570 0 0 {name=l234 sig_type=std_logic lab=VBODY}
+C {lab_pin.sym} 2960 -600 0 0 {name=l235 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2940 -420 0 0 {name=MP2
 L=0.5
 W=1
@@ -763,10 +992,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2960 -450 0 0 {name=l181 sig_type=std_logic lab=T2}
-C {lab_pin.sym} 2920 -420 0 0 {name=l182 sig_type=std_logic lab=SELB2}
-C {lab_pin.sym} 2960 -390 0 0 {name=l183 sig_type=std_logic lab=VBODY}
-C {lab_pin.sym} 2960 -420 0 0 {name=l184 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2960 -450 0 0 {name=l236 sig_type=std_logic lab=T2}
+C {lab_pin.sym} 2920 -420 0 0 {name=l237 sig_type=std_logic lab=SELB2}
+C {lab_pin.sym} 2960 -390 0 0 {name=l238 sig_type=std_logic lab=VBODY}
+C {lab_pin.sym} 2960 -420 0 0 {name=l239 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2940 -240 0 0 {name=MIP2
 L=0.5
 W=0.84
@@ -781,10 +1010,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2960 -270 0 0 {name=l185 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2920 -240 0 0 {name=l186 sig_type=std_logic lab=SEL2}
-C {lab_pin.sym} 2960 -210 0 0 {name=l187 sig_type=std_logic lab=SELB2}
-C {lab_pin.sym} 2960 -240 0 0 {name=l188 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2960 -270 0 0 {name=l240 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2920 -240 0 0 {name=l241 sig_type=std_logic lab=SEL2}
+C {lab_pin.sym} 2960 -210 0 0 {name=l242 sig_type=std_logic lab=SELB2}
+C {lab_pin.sym} 2960 -240 0 0 {name=l243 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2940 -120 0 0 {name=MIN2
 L=0.5
 W=0.42
@@ -799,10 +1028,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2960 -150 0 0 {name=l189 sig_type=std_logic lab=SELB2}
-C {lab_pin.sym} 2920 -120 0 0 {name=l190 sig_type=std_logic lab=SEL2}
-C {lab_pin.sym} 2960 -90 0 0 {name=l191 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2960 -120 0 0 {name=l192 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2960 -150 0 0 {name=l244 sig_type=std_logic lab=SELB2}
+C {lab_pin.sym} 2920 -120 0 0 {name=l245 sig_type=std_logic lab=SEL2}
+C {lab_pin.sym} 2960 -90 0 0 {name=l246 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2960 -120 0 0 {name=l247 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3360 -600 0 0 {name=MN3
 L=0.5
 W=1
@@ -817,10 +1046,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3380 -630 0 0 {name=l193 sig_type=std_logic lab=T3}
-C {lab_pin.sym} 3340 -600 0 0 {name=l194 sig_type=std_logic lab=SEL3}
-C {lab_pin.sym} 3380 -570 0 0 {name=l195 sig_type=std_logic lab=VBODY}
-C {lab_pin.sym} 3380 -600 0 0 {name=l196 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3380 -630 0 0 {name=l248 sig_type=std_logic lab=T3}
+C {lab_pin.sym} 3340 -600 0 0 {name=l249 sig_type=std_logic lab=SEL3}
+C {lab_pin.sym} 3380 -570 0 0 {name=l250 sig_type=std_logic lab=VBODY}
+C {lab_pin.sym} 3380 -600 0 0 {name=l251 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3360 -420 0 0 {name=MP3
 L=0.5
 W=1
@@ -835,10 +1064,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3380 -450 0 0 {name=l197 sig_type=std_logic lab=T3}
-C {lab_pin.sym} 3340 -420 0 0 {name=l198 sig_type=std_logic lab=SELB3}
-C {lab_pin.sym} 3380 -390 0 0 {name=l199 sig_type=std_logic lab=VBODY}
-C {lab_pin.sym} 3380 -420 0 0 {name=l200 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3380 -450 0 0 {name=l252 sig_type=std_logic lab=T3}
+C {lab_pin.sym} 3340 -420 0 0 {name=l253 sig_type=std_logic lab=SELB3}
+C {lab_pin.sym} 3380 -390 0 0 {name=l254 sig_type=std_logic lab=VBODY}
+C {lab_pin.sym} 3380 -420 0 0 {name=l255 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 3360 -240 0 0 {name=MIP3
 L=0.5
 W=0.84
@@ -853,10 +1082,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3380 -270 0 0 {name=l201 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3340 -240 0 0 {name=l202 sig_type=std_logic lab=SEL3}
-C {lab_pin.sym} 3380 -210 0 0 {name=l203 sig_type=std_logic lab=SELB3}
-C {lab_pin.sym} 3380 -240 0 0 {name=l204 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3380 -270 0 0 {name=l256 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3340 -240 0 0 {name=l257 sig_type=std_logic lab=SEL3}
+C {lab_pin.sym} 3380 -210 0 0 {name=l258 sig_type=std_logic lab=SELB3}
+C {lab_pin.sym} 3380 -240 0 0 {name=l259 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 3360 -120 0 0 {name=MIN3
 L=0.5
 W=0.42
@@ -871,10 +1100,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3380 -150 0 0 {name=l205 sig_type=std_logic lab=SELB3}
-C {lab_pin.sym} 3340 -120 0 0 {name=l206 sig_type=std_logic lab=SEL3}
-C {lab_pin.sym} 3380 -90 0 0 {name=l207 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3380 -120 0 0 {name=l208 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3380 -150 0 0 {name=l260 sig_type=std_logic lab=SELB3}
+C {lab_pin.sym} 3340 -120 0 0 {name=l261 sig_type=std_logic lab=SEL3}
+C {lab_pin.sym} 3380 -90 0 0 {name=l262 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3380 -120 0 0 {name=l263 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3780 -600 0 0 {name=MN4
 L=0.5
 W=1
@@ -889,10 +1118,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3800 -630 0 0 {name=l209 sig_type=std_logic lab=T4}
-C {lab_pin.sym} 3760 -600 0 0 {name=l210 sig_type=std_logic lab=SEL4}
-C {lab_pin.sym} 3800 -570 0 0 {name=l211 sig_type=std_logic lab=VBODY}
-C {lab_pin.sym} 3800 -600 0 0 {name=l212 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3800 -630 0 0 {name=l264 sig_type=std_logic lab=T4}
+C {lab_pin.sym} 3760 -600 0 0 {name=l265 sig_type=std_logic lab=SEL4}
+C {lab_pin.sym} 3800 -570 0 0 {name=l266 sig_type=std_logic lab=VBODY}
+C {lab_pin.sym} 3800 -600 0 0 {name=l267 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3780 -420 0 0 {name=MP4
 L=0.5
 W=1
@@ -907,10 +1136,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3800 -450 0 0 {name=l213 sig_type=std_logic lab=T4}
-C {lab_pin.sym} 3760 -420 0 0 {name=l214 sig_type=std_logic lab=SELB4}
-C {lab_pin.sym} 3800 -390 0 0 {name=l215 sig_type=std_logic lab=VBODY}
-C {lab_pin.sym} 3800 -420 0 0 {name=l216 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3800 -450 0 0 {name=l268 sig_type=std_logic lab=T4}
+C {lab_pin.sym} 3760 -420 0 0 {name=l269 sig_type=std_logic lab=SELB4}
+C {lab_pin.sym} 3800 -390 0 0 {name=l270 sig_type=std_logic lab=VBODY}
+C {lab_pin.sym} 3800 -420 0 0 {name=l271 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 3780 -240 0 0 {name=MIP4
 L=0.5
 W=0.84
@@ -925,10 +1154,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3800 -270 0 0 {name=l217 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3760 -240 0 0 {name=l218 sig_type=std_logic lab=SEL4}
-C {lab_pin.sym} 3800 -210 0 0 {name=l219 sig_type=std_logic lab=SELB4}
-C {lab_pin.sym} 3800 -240 0 0 {name=l220 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3800 -270 0 0 {name=l272 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3760 -240 0 0 {name=l273 sig_type=std_logic lab=SEL4}
+C {lab_pin.sym} 3800 -210 0 0 {name=l274 sig_type=std_logic lab=SELB4}
+C {lab_pin.sym} 3800 -240 0 0 {name=l275 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 3780 -120 0 0 {name=MIN4
 L=0.5
 W=0.42
@@ -943,7 +1172,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3800 -150 0 0 {name=l221 sig_type=std_logic lab=SELB4}
-C {lab_pin.sym} 3760 -120 0 0 {name=l222 sig_type=std_logic lab=SEL4}
-C {lab_pin.sym} 3800 -90 0 0 {name=l223 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3800 -120 0 0 {name=l224 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3800 -150 0 0 {name=l276 sig_type=std_logic lab=SELB4}
+C {lab_pin.sym} 3760 -120 0 0 {name=l277 sig_type=std_logic lab=SEL4}
+C {lab_pin.sym} 3800 -90 0 0 {name=l278 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3800 -120 0 0 {name=l279 sig_type=std_logic lab=VSS}

@@ -82,8 +82,10 @@ def diode(name, x, y, cathode, anode, area, perim, why):
 text(-600, -900, "core: cross-coupled subthreshold current reference with a movable body (VBODY)", 0.4)
 text(-600, -850, "I(PG unit) = I(M2) + I(M4): a PTAT part nVT ln(K I1/I2)/R2 through M2/R2 and a CTAT part "
      "copied by M4 from M1, whose current is (VGS3a + VGS3b - VGS1)/R1.", 0.2)
-text(-600, -820, "M1, M2, M4, M3a, M3b share one isolated p-well in deep n-well (body VBODY): forward bias "
-     "lowers their thresholds and moves the CTAT share, hence the drift; slower nfets want more.", 0.2)
+text(-600, -820, "M1, M2, M4, M3a, M3b and the cascodes share one isolated p-well in deep n-well (body VBODY): forward bias "
+     "lowers their thresholds and moves the CTAT share, hence the drift.", 0.2)
+text(-600, -760, "Cascodes MC1, MC4, MC2 (gate CG, a tap of R1) hold the drains of M1, M4 and M2 at one voltage "
+     "near 0.15 V that the supply does not move: the core's line sensitivity.", 0.2)
 text(-600, -790, "Five transmission gates join tap Tk to VBODY when SELk is high. Schematic typed out by "
      "cells/core_sch.py.", 0.2)
 y = -700
@@ -106,24 +108,41 @@ mos("nfet_01v8", "M3A", 0, -300, "C", "C", "MID", "VBODY", 10, 2,
     "stack top, W=10 L=2: with M3B sets C = 2 VGS; in the well so body bias moves the CTAT voltage")
 mos("nfet_01v8", "M3B", 0, -180, "MID", "MID", "VSS", "VBODY", 10, 2,
     "stack bottom, same unit as M3A; W/L=5 keeps C near 1.1 V for P1 headroom at 1.5 V")
-nseg_r1 = 20
-nodes = ["C"] + [f"R1N{i}" for i in range(1, nseg_r1)] + ["A"]
-for i in range(nseg_r1):
-    res(f"R1_{i}", -300 + 90 * (i % 10), 0 + 150 * (i // 10), nodes[i], nodes[i + 1], "VSS", 1, 105,
-        "R1: 20 segments W=1 L=105, 674 kOhm in all: sets the CTAT current, about 0.9 uA; "
-        "same segment as R2 for matching" if i == 0 else "")
-mos("nfet_01v8", "M1", 0, 400, "A", "A", "VSS", "VBODY", 40, 4,
-    "ratio unit W=40 L=4: weak inversion at 0.5 uA, long L for matching (F4) and low DIBL")
+# R1 and R2 are one res_high_po unit (W=1 L=RUNIT), interdigitated in layout: R1 = 25 units,
+# R2 = 2 units. R2/R1 = 0.08 sets the PTAT share; RUNIT scales both together and trims IOUT.
+RUNIT = 91.5
+NR1, NR2, NCG = 25, 2, 8
+nodes = ["C"] + [f"R1N{i}" for i in range(1, NR1)] + ["A"]
+nodes[NR1 - NCG] = "CG"
+for i in range(NR1):
+    res(f"R1_{i}", -300 + 90 * (i % 13), 700 + 150 * (i // 13), nodes[i], nodes[i + 1], "VSS", 1, RUNIT,
+        f"R1: {NR1} units W=1 L={RUNIT} (about 0.73 MOhm): sets the CTAT current, about 0.9 uA at tt; "
+        f"the unit of R2 for matching. CG, {NCG} units above A, biases the cascodes" if i == 0 else "")
+mos("nfet_01v8", "M1", 0, 400, "VSS", "A", "D1", "VBODY", 40, 4,
+    "ratio unit W=40 L=4 nf=2: weak inversion at 0.5 uA, long L for matching (F4); source VSS on the "
+    "inner diffusion (drain pin; the device is symmetric), as in M2, whose source n+ is halved (F7)", nf=2)
+why_c = ("cascode unit W=10 L=1 (W/L of the ratio unit), gate CG = A + 0.32 (C - A): holds its ratio "
+         "device's drain near 0.15 V at every supply (line sensitivity) with 0.1 V left under PG at "
+         "1.5 V, -40 C, ss; in the well, so body bias and temperature move it with M1/M2")
+mos("nfet_01v8", "MC1", 300, 400, "A", "CG", "D1", "VBODY", 10, 1,
+    "M1's cascode: M1, M4 and the M2 units all see the same drain voltage D1. " + why_c)
 
-# ---- branch B: M2 (K=8 units) with R2, M4 copy of M1 -------------------------------------------
+# ---- branch B: M2 (K=8 units) with R2, M4 copy of M1, each under its cascode ---------------------
 for i in range(8):
-    mos("nfet_01v8", f"M2_{i}", 600 + 160 * (i % 4), -300 + 140 * (i // 4), "PG", "A", "S", "VBODY", 40, 4,
-        "8 ratio units (K=8) of the M1 unit: ln(8 I1/I2) sets the PTAT part" if i == 0 else "")
-mos("nfet_01v8", "M4", 600, 0, "PG", "A", "VSS", "VBODY", 40, 4,
-    "one ratio unit: copies M1's CTAT current into the PG branch (I = I2 + I1)")
-res("R2_0", 1300, -300, "S", "R2N1", "VSS", 1, 105,
-    "R2: 2 segments W=1 L=105 (67 kOhm): PTAT current nVT ln(8 I1/I2)/R2, S about 70 mV at tt")
-res("R2_1", 1300, -180, "R2N1", "VSS", "VSS", 1, 105, "")
+    mos("nfet_01v8", f"M2_{i}", 600 + 160 * (i % 4), -300 + 140 * (i // 4), "S", "A", "D2", "VBODY", 40, 4,
+        "8 ratio units (K=8) of the M1 unit: ln(8 I1/I2) sets the PTAT part; S on the inner "
+        "diffusion (drain pin): half the n+ that forward body bias drives into R2 at 85 C (F7)" if i == 0 else "",
+        nf=2)
+    mos("nfet_01v8", f"MC2_{i}", 600 + 160 * (i % 4), 60 + 140 * (i // 4), "PG", "CG", "D2", "VBODY", 10, 1,
+        "8 cascode units: 8 times MC1's width at M2's current, so VGS falls by I2 R2 and M2's "
+        "drain-source voltage equals M1's (D2 = D1 + S)" if i == 0 else "")
+mos("nfet_01v8", "M4", 600, 400, "VSS", "A", "D4", "VBODY", 40, 4,
+    "one ratio unit (nf=2, source inner): copies M1's CTAT current into the PG branch (I = I2 + I1)", nf=2)
+mos("nfet_01v8", "MC4", 900, 400, "PG", "CG", "D4", "VBODY", 10, 1,
+    "M4's cascode, the MC1 unit: D4 = D1, so M4 copies M1 at equal drain voltage")
+res("R2_0", 1300, -300, "S", "R2N1", "VSS", 1, RUNIT,
+    f"R2: {NR2} units of R1's (W=1 L={RUNIT}, about 59 kOhm): PTAT current nVT ln(8 I1/I2)/R2, S about 70 mV at tt")
+res("R2_1", 1300, -180, "R2N1", "VSS", "VSS", 1, RUNIT, "")
 
 # ---- start-up ----------------------------------------------------------------------------------
 mos("pfet_01v8", "MS1", 1300, 100, "VDD", "C", "X", "VDD", 0.5, 20,
@@ -135,7 +154,7 @@ mos("nfet_01v8", "MS3", 1300, 340, "PG", "X", "VSS", "VSS", 1, 1,
 
 # ---- p-well / deep n-well junction -------------------------------------------------------------
 diode("DPW", 1700, 100, "VDD", "VBODY", 2500, 200,
-      "p-well to deep n-well junction (DNW at VDD): well about 50 x 50 um holding M1, M2, M4, M3A, M3B; "
+      "p-well to deep n-well junction (DNW at VDD): well about 50 x 50 um holding M1, M2, M4, M3A, M3B and the cascodes; "
       "rs_int=0 (series resistance dropped, see cells/core_sch.py)")
 
 # ---- body switches -----------------------------------------------------------------------------

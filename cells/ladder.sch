@@ -243,7 +243,7 @@ C {lab_pin.sym} 800 0 0 0 {name=l51 sig_type=std_logic lab=VSS}
 T {RA5: reference string segment 5, L in um sets the threshold} 850 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1220 600 0 0 {name=RT1
 W=0.35
-L=61
+L=20.33
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -253,7 +253,7 @@ C {lab_pin.sym} 1200 600 0 0 {name=l54 sig_type=std_logic lab=VSS}
 T {RT1: tap string segment 1: 227 kOhm in all for 1.32 uA at 0.3 V} 1250 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1220 450 0 0 {name=RT2
 W=0.35
-L=122
+L=20.33
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -263,7 +263,7 @@ C {lab_pin.sym} 1200 450 0 0 {name=l57 sig_type=std_logic lab=VSS}
 T {RT2: tap string segment 2: 227 kOhm in all for 1.32 uA at 0.3 V} 1250 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1220 300 0 0 {name=RT3
 W=0.35
-L=20.5
+L=20.33
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -273,7 +273,7 @@ C {lab_pin.sym} 1200 300 0 0 {name=l60 sig_type=std_logic lab=VSS}
 T {RT3: tap string segment 3: 227 kOhm in all for 1.32 uA at 0.3 V} 1250 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1220 150 0 0 {name=RT4
 W=0.35
-L=40.5
+L=183
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -7,7 +7,7 @@ from schgen import Sch  # noqa: E402
 
 # segment lengths in um (res_high_po W=0.35, about 0.93 kOhm/um); edit here to re-proportion
 TH = [340, 72, 90.5, 76.5, 155]     # VSS-TH1, TH1-TH2, TH2-TH3, TH3-TH4, TH4-R4 (R4 = 0.3 V)
-TAP = [61, 122, 20.5, 40.5]     # T0-T1, T1-T2, T2-T3, T3-T4: taps 0, 75, 225, 250, 300 mV (records/tapsweep)
+TAP = [20.33, 20.33, 20.33, 183]     # T0-T1, T1-T2, T2-T3, T3-T4: taps 0, 25, 50, 75, 300 mV (records/tapsweep)
 s = Sch(["ladder: two PG copies (0.44 uA) into a reference res_high_po string give TH1..TH4 and R4 = 0.3 V;",
          "replica diode MRD on R4 and three matched followers MF1..MF3 copy R4 onto T4, which drives the tap string",
          "(1.32 uA): T4 is I*R like the thresholds, and its output resistance is the followers' 1/gm (F7).",

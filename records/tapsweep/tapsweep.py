@@ -335,11 +335,14 @@ def main():
              "of the core's current (PTAT part through R2 against the CTAT part through R1), which bias does "
              "not remove.")
     L.append(f"- At 300 mV the forward-biased n+ junctions in the well draw {min(ib300):.0f} to {max(ib300):.0f} nA "
-             "at 85 C (column ibody85_na), through the n+ sources at or near VSS (M1, M4, M3B, the M2 units). "
-             "The part through the M2 sources adds to R2's current at the hot end only: the likely cause of "
-             "the rise in every corner's drift at 300 mV (T4).")
-    L.append("- The two 1.5 V corners (ss, sf) want the most bias and have the largest drift: the supply, not "
-             "the nfet threshold, orders the corners here.")
+             "at 85 C (column ibody85_na), mostly through the n+ at VSS (M1, M4, M3B). The part through the M2 "
+             "sources (node S) adds to R2's current at the hot end only and raises every corner's drift at "
+             "300 mV (T4); the M2 units carry S on their inner diffusion (nf=2), half the n+ of the outer pair.")
+    worst = sorted(ORDER, key=lambda c: -best_bias[c][1])[:2]
+    L.append(f"- Largest drift at the best bias: {worst[0]} ({best_bias[worst[0]][1]:.0f} ppm/C) and "
+             f"{worst[1]} ({best_bias[worst[1]][1]:.0f} ppm/C). The cascodes under PG (MC1, MC4, MC2) hold the "
+             "ratio devices' drains off the supply, so the 1.5 V corners no longer lose current at the cold "
+             "end; what remains is curvature, which the body bias barely moves.")
     L.append("- The well diode is instantiated with rs_int=0 (see cells/core_sch.py): with the kit's default "
              "series resistance the operating point behind a tap resistance was ill-conditioned and differed "
              "between ngspice's solvers.\n")

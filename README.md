@@ -34,8 +34,8 @@ diodes.
 
 | block | file | what it is |
 |---|---|---|
-| core | cells/core.sch | beta-multiplier PTAT part (M1 against eight M2 units, R2) plus a CTAT part (R1 across a two-VGS stack into M1, copied into the PG branch by M4); pfet_01v8 mirror (gate PG, W=10 L=2 units); start-up; five body transmission gates; p-well/DNW kit diode |
-| ladder | cells/ladder.sch | two PG copies into a res_high_po threshold string (TH1..TH4, and a 0.3 V top), nfet followers copying it onto the tap string T0..T4 (0, 75, 225, 250, 300 mV) |
+| core | cells/core.sch | beta-multiplier PTAT part (M1 against eight M2 units, R2) plus a CTAT part (R1 across a two-VGS stack into M1, copied into the PG branch by M4), nfet cascodes under PG gated from a tap of R1; pfet_01v8 mirror (gate PG, W=10 L=2 units); start-up; five body transmission gates; p-well/DNW kit diode |
+| ladder | cells/ladder.sch | two PG copies into a res_high_po threshold string (TH1..TH4, and a 0.3 V top), nfet followers (their gate node held by a 5 pF MOS capacitor) copying it onto the tap string T0..T4 (0, 25, 50, 75, 300 mV, placed by the tap sweep) |
 | sensor | cells/sensor.sch | VS = I Rs + 2 VGS(nfet_01v8_lvt) - VBE(npn): the nfet threshold's corner signal, with the temperature slope cancelled, on the ladder's current |
 | comp (x4) | cells/comp.sch | PMOS-input five-transistor OTA, a trip stage biased at the OTA's balance level, an inverter; EN low parks OUT low |
 | outmirror | cells/outmirror.sch | four PG units, a wide-swing cascode with its own 0.5 uA bias |

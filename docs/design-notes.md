@@ -42,16 +42,32 @@ run are here too, since the next bench would meet them again.
 - **Drift floor near 160 ppm/C.** Cause: with M1's current alone set by R1 the curvature of the
   CTAT part dominated. Fix: M4 copies M1's current into the PG branch, so the CTAT current adds to
   the PTAT current directly: 51 to 87 ppm/C at 1.8/1.95 V in the tap sweep.
-- **Line sensitivity about 10 %/V (row: 8 %/V), not fixed yet.** Cause: the drain voltages of
-  M2/M4 follow the supply (holding them fixed cuts the supply dependence to 0.2 % over 1.5 to
-  1.95 V). A first nfet cascode gated from the stack's middle node landed in degenerate states with
-  M2's drain near 0 V and was taken out. Next: a cascode biased from a node that neither body bias
-  nor temperature moves.
-- **Body bias moves the drift by only 14 to 24 ppm/C (the technique's lever is weak in this
-  core).** Cause: forward bias lowers the threshold of M1, M2, M3 and M4 together, so the PTAT part
-  (a threshold difference) does not move and the CTAT part moves little; the 1.5 V corners (ss, sf)
-  want more bias for headroom, not for threshold. Open: the drift_ratio row at ss and ff is not met
-  (signoff/pending).
+- **Line sensitivity 7.9 to 9.6 %/V (row: 8 %/V) and drift 192/229 ppm/C at ss/sf.** Cause: the
+  drains of M2 and M4 sat on PG, which at 1.5 V, -40 C, ss is only 0.32 V above ground (the pfet
+  VSG is about 1.18 V), so their drain voltage moved with the supply; the same corner at 1.95 V
+  gave 84 instead of 206 ppm/C in a trial run. A first nfet cascode gated from the stack's middle
+  node fell into degenerate states (M2's drain near 0 V). Fix: nfet cascodes MC1, MC4 and eight
+  MC2 above M1, M4 and the M2 units, gated from a tap of R1 (CG = A + 0.32 (C - A)); CG follows
+  temperature and body bias with the cascodes' own VGS, so the drains stay at about 0.15 V at any
+  supply. Now 0.30 to 1.34 %/V and 63 to 89 ppm/C over the corners (benches line and drift).
+- **Drift climbed past 200 ppm/C at the 300 mV tap.** Cause: at 85 C the forward-biased n+
+  sources of the M2 units (node S) leak into R2 (38 nA). Fix: M1, M4 and M2 units as nf=2 with the
+  source on the inner, half-area diffusion: 12 nA.
+- **Resistors overlapped labels and shorted R1N13 to PG.** Cause: when R1 grew to 25 units its
+  symbols landed on the MC2 label pins; xschem exited with status 10 but left the netlist, and a
+  second `make` saw it as up to date. Fix: R1 moved clear of the cascodes; the Makefile now removes
+  the netlist before xschem runs and on any failure (`.DELETE_ON_ERROR`).
+- **Body bias moves the drift by only 14 to 31 ppm/C (the technique's lever is weak in this
+  core).** Cause: forward bias lowers the thresholds of M1, M2, M3 and M4 together, so the PTAT part
+  (a threshold difference) does not move and the CTAT part moves little, against a curvature floor
+  of 50 to 60 ppm/C; the corners' preferred biases do not follow the nfet threshold order. Open:
+  the drift_ratio row at ss and ff (0.98 and 1.01, limit 0.7) is in signoff/pending; meeting it
+  needs a body effect on the CTAT voltage several times stronger than this topology gives.
+- **The output current rang at fs, -40 C, code 4 (0.55 to 27 uA).** Cause: a loop body -> core
+  current -> PG -> ladder current -> follower gate RT -> T4 -> body, with the followers' low output
+  resistance and no dominant pole, rang after the switch to T4. Fix: three MOS capacitors (about
+  5 pF) on RT in the ladder make that node the loop's dominant pole; fs, -40 C now settles to
+  0.004 % (bench startup).
 
 ## Ladder, sensor and comparators
 

@@ -13,43 +13,43 @@ Made by `records/tapsweep/tapsweep.py` (`make tapsweep`) from the schematic: `bu
 
 | corner | best fbb (mV) | drift there (ppm/C) | drift at 0 mV | drift at 300 mV | i27 at best (uA) | body current at 85 C, 300 mV (nA) |
 |---|---|---|---|---|---|---|
-| sf | 275 | 138 | 162 | 156 | 0.911 | 103.09 |
-| ff | 150 | 51 | 58 | 145 | 1.170 | 101.26 |
-| tt | 225 | 73 | 87 | 156 | 0.986 | 101.26 |
-| ss | 275 | 148 | 171 | 153 | 0.848 | 101.20 |
-| fs | 200 | 56 | 65 | 151 | 1.040 | 99.75 |
+| sf | 0 | 61 | 61 | 134 | 0.972 | 45.59 |
+| ff | 50 | 45 | 46 | 90 | 1.154 | 43.70 |
+| tt | 0 | 52 | 52 | 108 | 1.009 | 43.52 |
+| ss | 0 | 53 | 53 | 124 | 0.898 | 43.28 |
+| fs | 0 | 43 | 43 | 90 | 1.043 | 41.89 |
 
-Ordered by the bias they want (ties in the expected order): ff, fs, tt, sf, ss. Expected (nfet threshold order, the sensor's): sf, ff, tt, ss, fs.
+Ordered by the bias they want (ties in the expected order): sf, tt, ss, fs, ff. Expected (nfet threshold order, the sensor's): sf, ff, tt, ss, fs.
 
 ## Taps and codes
 
-Tap voltages: T0 = 0 mV, **T1 = 75 mV, T2 = 225 mV, T3 = 250 mV**, T4 = 300 mV.
+Tap voltages: T0 = 0 mV, **T1 = 25 mV, T2 = 50 mV, T3 = 75 mV**, T4 = 300 mV.
 
 Chosen by an exhaustive search over T1 < T2 < T3 on the 25 mV grid and the codes of ss, ff, sf, fs (tt keeps code 2), minimising the largest drift at a corner's own code plus a fifth of the largest drift at a neighbouring code, plus 20 ppm/C for each corner whose code leaves the expected table (the sensor orders corners by nfet threshold).
 
 | corner | code | expected | drift code-1 | drift own code | drift code+1 | own <= 150 | neighbours <= 250 |
 |---|---|---|---|---|---|---|---|
-| sf | 0 | 0 | - | 162 | 152 | NO | yes |
-| ff | 1 | 1 | 58 | 55 | 60 | yes | yes |
-| tt | 2 | 2 | 81 | 73 | 74 | yes | yes |
-| ss | 3 | 3 | 153 | 151 | 153 | NO | yes |
-| fs | 4 | 4 | 76 | 151 | - | NO | yes |
+| sf | 0 | 0 | - | 61 | 62 | yes | yes |
+| ff | 1 | 1 | 46 | 47 | 45 | yes | yes |
+| tt | 2 | 2 | 53 | 54 | 56 | yes | yes |
+| ss | 3 | 3 | 56 | 58 | 124 | yes | yes |
+| fs | 4 | 4 | 46 | 90 | - | yes | yes |
 
 The code table is the expected one. For reference, the same taps with the expected table:
 
 | corner | expected code | drift code-1 | drift own code | drift code+1 |
 |---|---|---|---|---|
-| sf | 0 | - | 162 | 152 |
-| ff | 1 | 58 | 55 | 60 |
-| tt | 2 | 81 | 73 | 74 |
-| ss | 3 | 153 | 151 | 153 |
-| fs | 4 | 76 | 151 | - |
+| sf | 0 | - | 61 | 62 |
+| ff | 1 | 46 | 47 | 45 |
+| tt | 2 | 53 | 54 | 56 |
+| ss | 3 | 56 | 58 | 124 |
+| fs | 4 | 46 | 90 | - |
 
 ## Observations
 
-- Forward bias from 0 to 250 mV moves the drift by 14 to 24 ppm/C at a corner; the rest of each corner's drift is the curvature of the core's current (PTAT part through R2 against the CTAT part through R1), which bias does not remove.
-- At 300 mV the forward-biased n+ junctions in the well draw 100 to 103 nA at 85 C (column ibody85_na), through the n+ sources at or near VSS (M1, M4, M3B, the M2 units). The part through the M2 sources adds to R2's current at the hot end only: the likely cause of the rise in every corner's drift at 300 mV (T4).
-- The two 1.5 V corners (ss, sf) want the most bias and have the largest drift: the supply, not the nfet threshold, orders the corners here.
+- Forward bias from 0 to 250 mV moves the drift by 15 to 31 ppm/C at a corner; the rest of each corner's drift is the curvature of the core's current (PTAT part through R2 against the CTAT part through R1), which bias does not remove.
+- At 300 mV the forward-biased n+ junctions in the well draw 42 to 46 nA at 85 C (column ibody85_na), mostly through the n+ at VSS (M1, M4, M3B). The part through the M2 sources (node S) adds to R2's current at the hot end only and raises every corner's drift at 300 mV (T4); the M2 units carry S on their inner diffusion (nf=2), half the n+ of the outer pair.
+- Largest drift at the best bias: sf (61 ppm/C) and ss (53 ppm/C). The cascodes under PG (MC1, MC4, MC2) hold the ratio devices' drains off the supply, so the 1.5 V corners no longer lose current at the cold end; what remains is curvature, which the body bias barely moves.
 - The well diode is instantiated with rs_int=0 (see cells/core_sch.py): with the kit's default series resistance the operating point behind a tap resistance was ill-conditioned and differed between ngspice's solvers.
 
 ## Junction areas used (from the netlist)
@@ -60,16 +60,26 @@ Every MOS has ad/as/pd/ps from W and nf (0.29 um diffusion length). Devices in t
 |---|---|---|---|---|---|---|
 | XM3A | C | MID | 10 | 2 | 2.90 | 2.90 |
 | XM3B | MID | VSS | 10 | 2 | 2.90 | 2.90 |
-| XM1 | A | VSS | 40 | 4 | 11.60 | 11.60 |
-| XM2_0 | PG | S | 40 | 4 | 11.60 | 11.60 |
-| XM2_1 | PG | S | 40 | 4 | 11.60 | 11.60 |
-| XM2_2 | PG | S | 40 | 4 | 11.60 | 11.60 |
-| XM2_3 | PG | S | 40 | 4 | 11.60 | 11.60 |
-| XM2_4 | PG | S | 40 | 4 | 11.60 | 11.60 |
-| XM2_5 | PG | S | 40 | 4 | 11.60 | 11.60 |
-| XM2_6 | PG | S | 40 | 4 | 11.60 | 11.60 |
-| XM2_7 | PG | S | 40 | 4 | 11.60 | 11.60 |
-| XM4 | PG | VSS | 40 | 4 | 11.60 | 11.60 |
+| XM1 | VSS | D1 | 40 | 4 | 5.80 | 11.60 |
+| XMC1 | A | D1 | 10 | 1 | 2.90 | 2.90 |
+| XM2_0 | S | D2 | 40 | 4 | 5.80 | 11.60 |
+| XMC2_0 | PG | D2 | 10 | 1 | 2.90 | 2.90 |
+| XM2_1 | S | D2 | 40 | 4 | 5.80 | 11.60 |
+| XMC2_1 | PG | D2 | 10 | 1 | 2.90 | 2.90 |
+| XM2_2 | S | D2 | 40 | 4 | 5.80 | 11.60 |
+| XMC2_2 | PG | D2 | 10 | 1 | 2.90 | 2.90 |
+| XM2_3 | S | D2 | 40 | 4 | 5.80 | 11.60 |
+| XMC2_3 | PG | D2 | 10 | 1 | 2.90 | 2.90 |
+| XM2_4 | S | D2 | 40 | 4 | 5.80 | 11.60 |
+| XMC2_4 | PG | D2 | 10 | 1 | 2.90 | 2.90 |
+| XM2_5 | S | D2 | 40 | 4 | 5.80 | 11.60 |
+| XMC2_5 | PG | D2 | 10 | 1 | 2.90 | 2.90 |
+| XM2_6 | S | D2 | 40 | 4 | 5.80 | 11.60 |
+| XMC2_6 | PG | D2 | 10 | 1 | 2.90 | 2.90 |
+| XM2_7 | S | D2 | 40 | 4 | 5.80 | 11.60 |
+| XMC2_7 | PG | D2 | 10 | 1 | 2.90 | 2.90 |
+| XM4 | VSS | D4 | 40 | 4 | 5.80 | 11.60 |
+| XMC4 | PG | D4 | 10 | 1 | 2.90 | 2.90 |
 | XDPW (pw2nd_05v5, p-well/DNW) | VBODY | VDD | - | - | area 2500 | perim 200 um |
 
 Figures: schematic, `records/tapsweep/tapsweep.py`, each at its corner as listed above; full table in `tapsweep.csv`, curves in `tapsweep.png`.
