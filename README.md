@@ -60,7 +60,41 @@ cells/schgen.py); `make schematics` writes them again.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no block is drawn yet) in one run of
+`signoff run signoff/chebbiref.toml` on this tree; the block records come from `make tapsweep` and
+`make sensorsweep`. The Python model is not built yet, so no figure here comes from a model.
+
+| row (limit) | tt | ss | ff | sf | fs | status |
+|---|---|---|---|---|---|---|
+| code latched at start-up (table: model/code_table.csv) | 2 | 3 | 1 | 0 | 4 | met (code_table row: 0 steps everywhere) |
+| drift, box -40..85 C, latched code (<= 250 ppm/C) | 65.0 | 88.3 | 63.5 | 89.3 | 80.1 | met |
+| drift with the code forced to 2 (ppm/C) | 65.0 | 90.3 | 62.9 | 86.8 | 72.5 | reported |
+| drift_ratio, calibrated / code 2 (<= 0.7 at ss, ff) | - | 0.978 | 1.008 | - | - | **missed**, pending |
+| mismatch: 40 fixed seeds at ss, share within one step and <= 250 ppm/C (>= 0.9) | | 1.00 (40/40; drift 53 to 215, mean 102 ppm/C; 36 latch 3, 4 latch 4) | | | | met |
+| line, 1.5..1.95 V at 27 C (<= 8 %/V) | 0.95 | 0.92 | 1.04 | 1.34 | 0.30 | met |
+| start-up, 10 us ramp to 1.5 V, -40 and 85 C: latch cycle (<= 200; own row <= 115) | 110 | 110 | 110 | 110 | 110 | met |
+| start-up: settle from cycle 200 against the final operating point (<= 2 %) | 0.0009 | 0.0014 | 0.0004 | 0.0007 | 0.0064 | met |
+| start-up: code step against 27 C (<= 1) | 0 | 0 | 0 | 0 | 0 | met |
+| function from a supply ramp (= 1) | 1 | 1 | 1 | 1 | 1 | met |
+| output current into 0.9 V after calibration (tt: 3.8..4.2 uA; others reported, not bound) | 3.938 | 3.463 | 4.543 | 3.822 | 3.831 | met at tt |
+| supply current after calibration, 4 uA delivered (<= 17 uA at tt) | 10.09 | 8.87 | 11.63 | 9.76 | 9.82 | met |
+| output noise 10 Hz..100 kHz, .noise estimate (stretch <= 0.2 %) | 0.035 | 0.037 | 0.033 | 0.035 | 0.038 | met (stretch) |
+| drift stretch (<= 120 ppm/C) | 65.0 | 88.3 | 63.5 | 89.3 | 80.1 | met (stretch) |
+| comparator systematic trip error at 1.5/1.95 V, -40/85 C (own row <= 1 mV) | 0.070 | 0.070 | 0.070 | 0.070 | 0.070 | met |
+| output current change, IOUT 0.6..1.2 V, code 2 (own row <= 1 %) | 0.010 | 0.056 | 0.008 | 0.377 | 0.009 | met |
+| sequencer bench in Icarus: failures (0), codes checked (16) | 0, 16 | | | | | met |
+| model agreement; OpenROAD flow rows | | | | | | not built, pending |
+
+The whole-circuit figures (function, drift, line, start-up) run every analog block as transistors
+with the sequencer co-simulated as RTL (Icarus through d_cosim) behind kit sky130_fd_sc_hd cells as
+transistors. The mismatch samples draw the kit's device mismatch with fixed seeds 1 to 40. The
+drift at the calibrated code lies within 6 ppm/C of the drift at code 2 at ss and ff: the body bias
+is a weak lever on drift in this core (docs/design-notes.md, signoff/pending).
+
+Design records (schematic): `make tapsweep` placed the taps at 0, 25, 50, 75 and 300 mV of forward
+bias (records/tapsweep/tapsweep.md); `make sensorsweep` gives 27 to 35 mV between neighbouring
+corners at the comparator inputs, margins that move at most 0.21 step from -40 to 85 C, and 40 of
+40 correct codes at ss with mismatch (records/sensorsweep/sensorsweep.md).
 
 ## Commands
 
