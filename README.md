@@ -112,7 +112,9 @@ Other targets: `make netlists` (xschem netlists of the leaf cells into build/cel
 `make tapsweep` and `make sensorsweep` (the two design records, outside CI; their results are
 committed under records/).
 
-CI_TIME
+CI wall time: 336 s for the whole `.ci/run` (pytest, netlists, RTL build and `signoff run`, 333 s of
+which is the specification's benches) on a clean clone of this tree on 8 cores, with an empty
+HOME; its verdict was SIGNOFF OPEN, every failing item being on the pending list.
 
 ## Layout of the project
 
