@@ -10,7 +10,7 @@ PYTHON ?= python3
 # A recipe that fails leaves no half-made target behind.
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists rtl seqtest tapsweep sensorsweep sim test pytest signoff clean
+.PHONY: all netlists rtl seqtest record-deps tapsweep sensorsweep sim test pytest signoff clean
 
 all: netlists rtl
 
@@ -46,10 +46,14 @@ seqtest: rtl/chebbiref_seq.sv tests/rtl/tb_chebbiref_seq.sv
 	@vvp -n build/rtl/tb_chebbiref_seq.vvp
 
 # Design records (outside CI; their results are committed under records/).
-tapsweep: build/cells/core.spice
+# The records draw their plots with matplotlib, which CI does not need.
+record-deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+
+tapsweep: build/cells/core.spice record-deps
 	$(PYTHON) records/tapsweep/tapsweep.py
 
-sensorsweep: $(NETLISTS)
+sensorsweep: $(NETLISTS) record-deps
 	$(PYTHON) records/sensorsweep/sensorsweep.py
 
 # The whole circuit at typical: the function bench (supply ramp, calibration, 300 us).

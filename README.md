@@ -110,7 +110,10 @@ signed off; `SIGNOFF OPEN` means that every failing item is listed in signoff/pe
 Other targets: `make netlists` (xschem netlists of the leaf cells into build/cells), `make rtl`
 (the sequencer compiled for d_cosim), `make seqtest` (the sequencer's Icarus bench),
 `make tapsweep` and `make sensorsweep` (the two design records, outside CI; their results are
-committed under records/).
+committed under records/; they install matplotlib for their plots). Hand runs outside sign-off:
+`python3 benches/comp_hand.py CORNER [SEED]` (the comparator bench with the kit's corner models) and
+benches/seq_cosim_check.spice (the sequencer harness alone, with a fixed comparator word; the
+command is in its header).
 
 CI wall time: 336 s for the whole `.ci/run` (pytest, netlists, RTL build and `signoff run`, 333 s of
 which is the specification's benches) on a clean clone of this tree on 8 cores, with an empty
