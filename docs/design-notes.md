@@ -1,7 +1,9 @@
 # chebbiref: design notes
 
 Each design failure met while building chebbiref, with its cause and fix. Tool traps that cost a
-run are here too, since the next bench would meet them again.
+run are here too, since the next bench would meet them again. Figures come from the schematic, from
+the benches and records named beside them; where none is named, from trial runs of the block alone
+that are not kept in the project.
 
 ## Sequencer and co-simulation
 

@@ -9,7 +9,7 @@ say whether they come from the schematic (all of them do: nothing is drawn or mo
 | F1 | The lvt/svt threshold difference carries almost no corner signal; sf and fs were ordered the wrong way round. The signal must be the nfet_01v8 threshold at M1/M2's geometry, with at least 10 mV between neighbouring corners at the comparator input. | `make sensorsweep` (records/sensorsweep/); the drift row at sf and fs | Holds (records/sensorsweep, schematic): VS at 27 C is 120.5, 150.9, 183.4, 215.8, 245.1 mV at sf, ff, tt, ss, fs (monotonic in the nfet shift); 27 to 35 mV between neighbouring corners at the comparator input; codes 0..4 in that order at -40/27/85 C. The drift row holds at sf (89.3) and fs (80.1 ppm/C). |
 | F2 | Thresholds follow res_high_po's temperature coefficient while VS was flat: a margin VS - THk must move under a quarter step from -40 to 85 C. | `make sensorsweep` (margins at -40/27/85 C); rows startup_code at -40 and 85 C | Holds: the margins move at most 0.21 step from -40 to 85 C (ss, TH4; budget 0.25); startup_code is 0 steps at every corner at -40 and 85 C. |
 | F3 | Even 75 mV taps over-correct ss/ff and under-serve sf/fs: taps placed from a sweep; each corner's code at most 150 ppm/C, neighbours at most 250. | `make tapsweep` (records/tapsweep/); rows drift_ratio, drift | Taps placed from the sweep (0, 25, 50, 75, 300 mV); each corner's own code 47 to 90 ppm/C and neighbours at most 124 ppm/C in the sweep (budget 150/250). drift_ratio is **not met**: 0.978 at ss, 1.008 at ff (limit 0.7): the bias moves the drift by only 15 to 31 ppm/C in this core; in signoff/pending with its attempts. |
-| F4 | The mismatch budget was spent before the ladder was counted: total sigma at the comparator input at most a quarter step, comparator sigma at most 1 mV. | `make sensorsweep` (40 fixed-seed samples at ss); row mismatch | Holds: comparator offset sigma 0.91 mV (30 seeds x 4, tt); margin sigma at ss 2.6 to 3.7 mV (0.08 to 0.12 step) and 40 of 40 correct codes in the sensor sweep; mismatch row 40/40 in the whole circuit. |
+| F4 | The mismatch budget was spent before the ladder was counted: total sigma at the comparator input at most a quarter step, comparator sigma at most 1 mV. | `make sensorsweep` (40 fixed-seed samples at ss); row mismatch | Holds: comparator offset sigma 0.91 mV (30 seeds x 4, tt, a trial run of the comparators not kept in the project); margin sigma at ss 2.6 to 3.7 mV (0.08 to 0.12 step) and 40 of 40 correct codes in the sensor sweep; mismatch row 40/40 in the whole circuit. |
 | F5 | The comparator's trip point has a supply-dependent systematic offset (inverter trip against the OTA's balance level). | bench comp, row comp_trip (project's own): trip error at 1.5/1.95 V and -40/85 C | Holds: trip error at most 0.070 mV at every corner (limit 1 mV, a tenth of the 10 mV step; the steps are 32 to 34 mV). |
 | F6 | The mismatch row's reference code could not fail. The corner's code comes from the committed model/code_table.csv; every plain drift run prints table_step, held to 0; each sample prints vs_margin_mv. | row code_table (project's own, drift.table_step = 0 at every corner); drift.vs_margin_mv in the mismatch samples | Holds: code_table row 0 steps at all five corners; vs_margin_mv moves across the 40 samples (printed by every drift run). |
 | F7 | Forward-biased body junctions load the top taps when hot. | `make tapsweep` (body current at 85 C); every MOS with ad/as/pd/ps; ladder impedance | Partly: every MOS has ad/as/pd/ps; the M1/M4/M2 sources sit on the inner (half-area) diffusion; the body current at 85 C and 0.3 V is 42 to 46 nA (records/tapsweep). No bench measures T4's sag at that current yet; in the ladder's own trial runs a 30 nA load moved T4 by 0.75 to 0.97 mV through the followers, so by proportion about 1.1 to 1.5 mV at 42 to 46 nA: the 1 mV budget is not met (signoff/pending, ladder-f7) |
