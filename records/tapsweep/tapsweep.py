@@ -316,15 +316,15 @@ def main():
     if any(code[c] != EXPECTED[c] for c in ORDER):
         L.append("The sweep orders the corners otherwise than expected. With the expected table and the "
                  "same taps the figures would be:\n")
+        L.append("| corner | expected code | drift code-1 | drift own code | drift code+1 |")
+        L.append("|---|---|---|---|---|")
+        for c in ORDER:
+            k = EXPECTED[c]
+            e = exp_ev[c]
+            fmt = lambda j: f"{e[j]:.0f}" if j in e else "-"
+            L.append(f"| {c} | {k} | {fmt(k - 1)} | {fmt(k)} | {fmt(k + 1)} |")
     else:
-        L.append("The code table is the expected one. For reference, the same taps with the expected table:\n")
-    L.append("| corner | expected code | drift code-1 | drift own code | drift code+1 |")
-    L.append("|---|---|---|---|---|")
-    for c in ORDER:
-        k = EXPECTED[c]
-        e = exp_ev[c]
-        fmt = lambda j: f"{e[j]:.0f}" if j in e else "-"
-        L.append(f"| {c} | {k} | {fmt(k - 1)} | {fmt(k)} | {fmt(k + 1)} |")
+        L.append("The code table is the expected one.")
     L.append("")
     L.append("## Observations\n")
     spread = {c: max(r["tc_ppm"] for r in table if r["corner"] == c and r["fbb_mv"] <= 250)

@@ -35,15 +35,7 @@ Chosen by an exhaustive search over T1 < T2 < T3 on the 25 mV grid and the codes
 | ss | 3 | 3 | 56 | 58 | 124 | yes | yes |
 | fs | 4 | 4 | 46 | 90 | - | yes | yes |
 
-The code table is the expected one. For reference, the same taps with the expected table:
-
-| corner | expected code | drift code-1 | drift own code | drift code+1 |
-|---|---|---|---|---|
-| sf | 0 | - | 61 | 62 |
-| ff | 1 | 46 | 47 | 45 |
-| tt | 2 | 53 | 54 | 56 |
-| ss | 3 | 56 | 58 | 124 |
-| fs | 4 | 46 | 90 | - |
+The code table is the expected one.
 
 ## Observations
 
