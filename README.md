@@ -115,9 +115,9 @@ committed under records/; they install matplotlib for their plots). Hand runs ou
 benches/seq_cosim_check.spice (the sequencer harness alone, with a fixed comparator word; the
 command is in its header).
 
-CI wall time: 336 and 357 s in two runs of the whole `.ci/run` (pytest, netlists, RTL build and
+CI wall time: 329 to 357 s in three runs of the whole `.ci/run` (pytest, netlists, RTL build and
 `signoff run`, of which the specification's benches take about 335 s) on clean clones of this tree
-on 8 cores, with an empty HOME; both verdicts were SIGNOFF OPEN, every failing item being on the
+on 8 cores, with an empty HOME; every verdict was SIGNOFF OPEN, every failing item being on the
 pending list.
 
 ## Layout of the project

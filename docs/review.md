@@ -13,6 +13,6 @@ say whether they come from the schematic (all of them do: nothing is drawn or mo
 | F5 | The comparator's trip point has a supply-dependent systematic offset (inverter trip against the OTA's balance level). | bench comp, row comp_trip (project's own): trip error at 1.5/1.95 V and -40/85 C | Holds: trip error at most 0.070 mV at every corner (limit 1 mV, a tenth of the 10 mV step; the steps are 32 to 34 mV). |
 | F6 | The mismatch row's reference code could not fail. The corner's code comes from the committed model/code_table.csv; every plain drift run prints table_step, held to 0; each sample prints vs_margin_mv. | row code_table (project's own, drift.table_step = 0 at every corner); drift.vs_margin_mv in the mismatch samples | Holds: code_table row 0 steps at all five corners; vs_margin_mv moves across the 40 samples (printed by every drift run). |
 | F7 | Forward-biased body junctions load the top taps when hot. | `make tapsweep` (body current at 85 C); every MOS with ad/as/pd/ps; ladder impedance | Partly: every MOS has ad/as/pd/ps; the M1/M4/M2 sources sit on the inner (half-area) diffusion; the body current at 85 C and 0.3 V is 42 to 46 nA (records/tapsweep). No bench measures T4's sag at that current yet; in the ladder's own trial runs a 30 nA load moved T4 by 0.75 to 0.97 mV through the followers, so by proportion about 1.1 to 1.5 mV at 42 to 46 nA: the 1 mV budget is not met (signoff/pending, ladder-f7) |
-| F8 | CI would not finish in 30 minutes. | transients end at READY plus the settling a row needs; sweeps as .dc with SEL held; CI wall time in the README | Holds: the function transient (300 us) takes about a minute and the drift start-up transient about 15 s; temperature and supply sweeps are .dc on the held circuit; the whole `.ci/run` took 336 and 357 s on 8 cores on clean clones (README) |
+| F8 | CI would not finish in 30 minutes. | transients end at READY plus the settling a row needs; sweeps as .dc with SEL held; CI wall time in the README | Holds: the function transient (300 us) takes about a minute and the drift start-up transient about 15 s; temperature and supply sweeps are .dc on the held circuit; the whole `.ci/run` took 329 to 357 s on 8 cores on clean clones (three runs) (README) |
 | S1 | Latch timing assumed RST_N released during the supply ramp (about cycle 4, VDD near 0.6 V), where flops cannot be relied on to reset; simulated RTL resets perfectly and hides it. | RST_N is specified asynchronous and held low until VDD reaches 1.5 V (rtl/chebbiref_seq.sv header, README); every whole-circuit bench releases it at cycle 12, after the 10 us ramp; the sequencer latches on clock edge 110 counted from the ramp's start, within cycle 115 | Fixed: READY rises on clock edge 110 counted from the ramp's start at every corner and at -40 and 85 C (startup_latch; own row latch_deadline, at most 115). |
 | S2 | settle_pct compared the output with the run's own last value, so a run ending near cycle 200 passes a slow tail. | bench startup: the final value is the operating point of the same circuit at the same temperature and supply with the latched SEL held and EN low; the deviation is judged from cycle 200 to the run's end (cycle 210) | Fixed: bench startup takes the final value from the held circuit's operating point; settle_pct 0.0004 to 0.0064 % (limit 2 %); the measure has a known-answer test (tests/test_bench_measures.py) in which a window 3 % off its final value reads 3 %, not its own 0.5 % spread. |
