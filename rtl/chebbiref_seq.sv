@@ -2,8 +2,8 @@
 //
 // Modes (see the architecture's "Modes" and "Code table"):
 //   1. Reset, rst_n low (asynchronous, active low): sel = 5'b00100 (typical tap T2), en_sense = 1,
-//      ready = 0, code = 2. A part that never sees a clock stays here and delivers the typical-code
-//      current.
+//      ready = 0, code = 2, set by the level of rst_n. A part that never sees a clock stays here
+//      and delivers the typical-code current, held in reset or with rst_n released.
 //   2. Sensing: after rst_n rises, SETTLE clock cycles with T2 applied and the sensor powered. The
 //      comparator word cmp is asynchronous to clk and passes a two-flop synchroniser.
 //   3. Latch: on one clock edge the synchronised word is decoded, code = number of ones in cmp[3:0]
@@ -23,14 +23,27 @@
 //
 // Reset: rst_n is asserted asynchronously (every flop clears at once) and released synchronously
 // through a two-flop reset synchroniser, so no flop leaves reset on a clock edge that races the
-// release.
+// release. Every flop resets to 0: the outputs are each one flop through one gate with rst_n,
+//   sel[2] = ~(sel_q[2] & rst_n), sel[k] = sel_q[k] & rst_n (k != 2),
+//   en_sense = ~(en_q & rst_n), ready = ready_q & rst_n, code = code_q ^ 3'b010 gated the same way,
+// so the stored state of mode 1 is all zeros and the outputs take their reset values from the level
+// of rst_n alone, whatever the flops hold (no decoder between a flop and an output, so no glitch).
+//
+// No clock: a part held in reset and never clocked, or whose rst_n rises with no clock edge after
+// it, sits in mode 1 (typical tap, sensor on) until its clock starts. The flops reset on the level
+// of rst_n, as the kit's flops do: rst_n reaches them through an always_comb buffer (a wire after
+// synthesis), which runs once at time zero after every always procedure has started (IEEE
+// 1800-2017, section 9.2.2.2.2). So in simulation a rst_n that is low from time zero, with no edge
+// on it, still clears the flops at time zero, and a rst_n high from time zero resets nothing (the
+// flops stay unknown, as an unreset part's would).
 //
 // Power-up: RST_N must stay low until VDD has reached 1.5 V. The flops' state at a low supply is
 // not defined and their asynchronous reset cannot be relied on there; holding RST_N low until the
 // supply is within the specified range is what puts the part in mode 1.
 //
-// Synthesisable: plain flops with asynchronous reset and a clock enable; no latch, no clock gate
-// cell (a latch-based gate would be an explicit sky130_fd_sc_hd__dlclkp instance).
+// Synthesisable: plain flops with asynchronous reset and a clock enable, and plain gates at the
+// outputs; no latch, no clock gate cell (a latch-based gate would be an explicit
+// sky130_fd_sc_hd__dlclkp instance).
 `timescale 1ns / 1ps
 
 module chebbiref_seq #(
@@ -59,15 +72,26 @@ module chebbiref_seq #(
     onehot = 5'b00001 << c;
   endfunction
 
+  // rst_n as the flops and the output gates see it: a buffer (see the header, "No clock")
+  logic arst_n;
+  always_comb arst_n = rst_n;
+
   // reset synchroniser: asserts with rst_n, releases two clock edges after rst_n rises
   logic [1:0] rsync;
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) rsync <= 2'b00;
+  always_ff @(posedge clk or negedge arst_n)
+    if (!arst_n) rsync <= 2'b00;
     else rsync <= {rsync[0], 1'b1};
   wire rst_i_n = rsync[1];
 
+  // stored state of the outputs, all zeros in mode 1 (see the header): the output is the stored
+  // bit through one gate with rst_n, inverted for the bits whose reset value is 1
+  logic [4:0] sel_q;   // sel ^ SEL_TYP
+  logic [2:0] code_q;  // code ^ CODE_TYP
+  logic       en_q;    // ~en_sense
+  logic       ready_q; // ready
+
   // every flop below is held once the code is latched
-  wire run = ~ready;
+  wire run = ~ready_q;
 
   // two-flop synchroniser of the asynchronous comparator word
   logic [3:0] cmp_m, cmp_s;
@@ -87,18 +111,30 @@ module chebbiref_seq #(
     if (!rst_i_n) cnt <= '0;
     else if (run && !last) cnt <= cnt + 1'b1;
 
-  // outputs: registered, so sel never glitches through a decoder
+  // the latch: one edge sets the code, one-hot sel, en_sense low and ready
   always_ff @(posedge clk or negedge rst_i_n)
     if (!rst_i_n) begin
-      code     <= CODE_TYP;
-      sel      <= SEL_TYP;
-      en_sense <= 1'b1;
-      ready    <= 1'b0;
+      code_q  <= 3'b000;
+      sel_q   <= 5'b00000;
+      en_q    <= 1'b0;
+      ready_q <= 1'b0;
     end else if (run && last) begin
-      code     <= ones(cmp_s);
-      sel      <= onehot(ones(cmp_s));
-      en_sense <= 1'b0;
-      ready    <= 1'b1;
+      code_q  <= ones(cmp_s) ^ CODE_TYP;
+      sel_q   <= onehot(ones(cmp_s)) ^ SEL_TYP;
+      en_q    <= 1'b1;
+      ready_q <= 1'b1;
     end
+
+  // outputs: each one flop through one gate with rst_n (AND for reset value 0, NAND for 1)
+  for (genvar k = 0; k < 5; k++) begin : g_sel
+    if (SEL_TYP[k]) assign sel[k] = ~(sel_q[k] & arst_n);
+    else assign sel[k] = sel_q[k] & arst_n;
+  end
+  for (genvar k = 0; k < 3; k++) begin : g_code
+    if (CODE_TYP[k]) assign code[k] = ~(code_q[k] & arst_n);
+    else assign code[k] = code_q[k] & arst_n;
+  end
+  assign en_sense = ~(en_q & arst_n);
+  assign ready = ready_q & arst_n;
 
 endmodule

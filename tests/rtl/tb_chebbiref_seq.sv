@@ -10,6 +10,11 @@
 //   - in run mode no inner flop toggles either (the clock enable);
 //   - the synchroniser: the word latched is the one sampled two edges before the latch edge;
 //   - a second instance with SETTLE = 3 latches on its 5th edge;
+//   - no clock: a third instance whose rst_n is low from time zero with no edge on it (the value
+//     of its declaration, as the ports of the ngspice co-simulation start) and whose clock never
+//     toggles holds the reset values; after its rst_n rises with still no clock edge it holds
+//     them too (the flops reset on the level, not on an edge); when its clock then starts, ready
+//     rises on the (SETTLE + 2)-th edge with the code of its comparator word;
 //   - no X or Z on any output at any clock edge from the first reset on.
 // It prints "failures = N", "codes_checked = N" and a closing "N passed, M failed" line, and exits
 // non-zero on any failure.
@@ -40,6 +45,12 @@ module tb_chebbiref_seq;
   logic clk = 1'b0, run_clk = 1'b0;
   logic rst_n;  // unknown until driven, as at power-up
   logic [3:0] cmp = 4'b0000;
+  // the no-clock instance: rst_n low from time zero (no edge), clock held low until nc_clk_on
+  logic rst_nc = 1'b0, nc_clk_on = 1'b0;
+  wire clk_nc = clk & nc_clk_on;
+  wire en_c, ready_c;
+  wire [4:0] sel_c;
+  wire [2:0] code_c;
   wire en, ready, en_b, ready_b;
   wire [4:0] sel, sel_b;
   wire [2:0] code, code_b;
@@ -64,6 +75,16 @@ module tb_chebbiref_seq;
       .sel(sel_b),
       .code(code_b),
       .ready(ready_b)
+  );
+
+  chebbiref_seq dut_c (
+      .clk(clk_nc),
+      .rst_n(rst_nc),
+      .cmp(4'b1111),
+      .en_sense(en_c),
+      .sel(sel_c),
+      .code(code_c),
+      .ready(ready_c)
   );
 
   // clock: rising edges at 500, 1500, 2500 ... ns once started
@@ -94,9 +115,13 @@ module tb_chebbiref_seq;
     return sel === 5'b00100 && en === 1'b1 && ready === 1'b0 && code === 3'd2;
   endfunction
 
+  function automatic bit nc_reset_state();
+    return sel_c === 5'b00100 && en_c === 1'b1 && ready_c === 1'b0 && code_c === 3'd2;
+  endfunction
+
   // no X or Z on any output at any clock edge once the first reset has been applied
   always @(posedge clk)
-    if (x_armed && has_x({sel, en, ready, code, sel_b, en_b, ready_b, code_b})) begin
+    if (x_armed && has_x({sel, en, ready, code, sel_b, en_b, ready_b, code_b, sel_c, en_c, ready_c, code_c})) begin
       x_seen++;
       $display("FAIL at %t: unknown output sel=%b en=%b ready=%b code=%b / %b %b %b %b", $time,
                sel, en, ready, code, sel_b, en_b, ready_b, code_b);
@@ -160,6 +185,15 @@ module tb_chebbiref_seq;
     x_armed = 1;
     check(is_reset_state(), "reset values before any clock edge");
     check(!has_x({sel, en, ready, code}), "no unknown output in reset before any clock edge");
+    // no clock: rst_n low from time zero with no edge, clock never toggled
+    check(nc_reset_state(), "no clock: reset values with rst_n low from time zero and no edge");
+    check(!has_x({sel_c, en_c, ready_c, code_c, dut_c.rsync, dut_c.cnt, dut_c.sel_q}),
+          "no clock: no unknown output or flop with rst_n low from time zero");
+    rst_nc = 1'b1;  // released, still no clock edge
+    #(T * 5);
+    check(nc_reset_state(), "no clock: reset values after rst_n rises with no clock edge");
+    check(!has_x({sel_c, en_c, ready_c, code_c, dut_c.rsync, dut_c.cnt, dut_c.sel_q}),
+          "no clock: no unknown output or flop after rst_n rises with no clock edge");
     run_clk = 1'b1;
     repeat (4) @(posedge clk);
     check(is_reset_state(), "reset values with the clock running");
@@ -209,6 +243,22 @@ module tb_chebbiref_seq;
     @(posedge clk);
     #1;
     check(ready === 1'b1 && code === 3'd3 && sel === 5'b01000, "repeat after a new rst_n pulse");
+
+    // the no-clock instance's clock starts (while clk is low): it latches its word 1111 (code 4)
+    // on the (SETTLE + 2)-th edge, so its flops held the reset state through the release
+    @(negedge clk);
+    check(nc_reset_state(), "no clock: reset values held until the clock starts");
+    nc_clk_on = 1'b1;
+    edges_b = 0;
+    while (ready_c !== 1'b1 && edges_b < LATCH_EDGE + 5) begin
+      @(posedge clk_nc);
+      edges_b++;
+      #1;
+    end
+    check(edges_b == LATCH_EDGE, $sformatf("no clock, then a clock: ready on edge %0d, want %0d",
+                                          edges_b, LATCH_EDGE));
+    check(code_c === 3'd4 && sel_c === 5'b10000 && en_c === 1'b0,
+          "no clock, then a clock: code 4, sel 10000, en low");
 
     check(x_seen == 0, $sformatf("%0d clock edges with an unknown output", x_seen));
     $display("failures = %0d", failed);

@@ -54,7 +54,9 @@ cells/schgen.py); `make schematics` writes them again.
   the typical tap, then latches: READY rises on the 98th rising CLK edge after RST_N rises. With a
   1 MHz clock, a 10 us supply ramp and RST_N released at 12 us, READY rises on edge 110 from the
   start of the ramp.
-- Until READY, and in a part that never sees a clock, the output sits at the typical-code current.
+- Until READY, and in a part that never sees a clock, the output sits at the typical-code current:
+  with RST_N held low, or released with no clock edge after it, SEL selects T2 and EN is high
+  (the flops reset on the level of RST_N, and each output is gated by it).
 - After READY only the core, ladder and output mirror draw current; a new RST_N pulse calibrates
   again.
 

@@ -24,6 +24,20 @@ that are not kept in the project.
 - **A code read back from the CODE lines compared unequal to 3.** Cause: a sum of conditional
   terms in ngspice's `.meas` came out 4.4e-16 off the integer. Fix: round with `floor(x + 0.5)`
   before comparing.
+- **A part that never saw a clock floated its body (IOUT 3.67 uA against 3.94 uA at code 2,
+  tt).** Cause: in the co-simulation every input of the RTL is 0 from the start (ngspice's Icarus
+  plug-in puts 0 on each input port at the start of simulation, before any always procedure waits
+  on it, and then passes on only changes), so with RST_N low from time zero `negedge rst_n` never
+  came and every flop stayed unknown in Icarus. d_cosim reports an output only when its value
+  changes, so an output unknown from time zero reached the dac_bridge as 0 V (SEL, EN and READY
+  all low, the body on no tap), and one that turned unknown later (after RST_N rose) as half the
+  supply. Real flops reset on the level. Fix (rtl/chebbiref_seq.sv): rst_n reaches the flops
+  through an always_comb buffer, which runs once at time zero after every always procedure has
+  started, so a low level is seen as an edge and the flops clear; every flop resets to 0, and each
+  output is one flop through one gate with rst_n (NAND for SEL2, EN and CODE1, AND for the rest),
+  so the level of rst_n alone sets the reset values. Bench noclock: the output within 0.0001 % of
+  the code-2 operating point at every corner, held and released with no clock edge (the RTL
+  before the fix: 7.25 % and SEL all low at tt); tests/rtl has both cases.
 - **The check deck could not tell a latch from no latch.** Cause: its first comparator word
   (0011) decodes to code 2, the reset code, so SEL never moved. Fix: the word is 0111 (code 3).
 
