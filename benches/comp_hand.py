@@ -29,7 +29,7 @@ log = p.stdout + p.stderr
 (work / f"comp_{corner}{seed or ''}.log").write_text(log)
 bad = [b for b in ("Transient op", "could not find a valid modelname", "Error", "failed") if b.lower() in log.lower()]
 figs = re.findall(r"^(trip_\w+)\s*=\s*(-?[\d.]+e[-+]\d+)", log, re.M)
-if p.returncode or bad or len(figs) != 17:
+if p.returncode or bad or len(figs) != 18:
     sys.exit(f"comp bench failed at {corner}: rc={p.returncode} {bad} figures={len(figs)}; log {work}/comp_{corner}{seed or ''}.log")
 for n, v in figs:
     print(f"{n} = {float(v):.4f}")

@@ -64,7 +64,9 @@ cells/schgen.py); `make schematics` writes them again.
 
 All figures below come from the schematic (no block is drawn yet) in one run of
 `signoff run signoff/chebbiref.toml` on this tree; the block records come from `make tapsweep` and
-`make sensorsweep`. The Python model is not built yet, so no figure here comes from a model.
+`make sensorsweep`. The rows of benches noclock, loop, f7 and comp come from `signoff sim` runs on
+this tree, each corner once. The Python model is not built yet, so no figure here comes from a
+model.
 
 | row (limit) | tt | ss | ff | sf | fs | status |
 |---|---|---|---|---|---|---|
@@ -82,7 +84,13 @@ All figures below come from the schematic (no block is drawn yet) in one run of
 | supply current after calibration, 4 uA delivered (<= 17 uA at tt) | 10.09 | 8.87 | 11.63 | 9.76 | 9.82 | met |
 | output noise 10 Hz..100 kHz, .noise estimate (stretch <= 0.2 %) | 0.035 | 0.037 | 0.033 | 0.035 | 0.038 | met (stretch) |
 | drift stretch (<= 120 ppm/C) | 65.0 | 88.3 | 63.5 | 89.3 | 80.1 | met (stretch) |
-| comparator systematic trip error at 1.5/1.95 V, -40/85 C (own row <= 1 mV) | 0.070 | 0.070 | 0.070 | 0.070 | 0.070 | met |
+| comparator systematic trip error at 1.5/1.95 V, -40/85 C, resolved to 0.001 mV (own row <= 1 mV) | 0.0765 | 0.0785 | 0.0745 | 0.0757 | 0.0785 | met |
+| no clock edge ever, RST_N held low then released: output against the code-2 operating point (own row <= 0.5 %) | 0.0000 | 0.0001 | 0.0000 | 0.0001 | 0.0000 | met |
+| no clock edge ever: SEL2 and EN high, other SEL and READY low (own row = 1) | 1 | 1 | 1 | 1 | 1 | met |
+| body loop, codes 0..4 at -40 and 85 C: phase margin (own row >= 45 deg; 180: the loop gain never reaches unity) | 180 | 180 | 180 | 180 | 180 | met |
+| body loop: gain margin, worst case (code 4), dB (reported) | 14.9 | 15.1 | 14.8 | 14.5 | 15.4 | reported |
+| T4 sag at 85 C under the well's n+ junctions, all n+ at 0 V (own row <= 1 mV) | 23.4 | 22.7 | 23.2 | 21.9 | 23.9 | **missed**, pending |
+| T4 sag at 85 C from the body's own current at code 4, estimate (mV) | 1.02 | 0.98 | 1.00 | 0.94 | 1.04 | reported |
 | output current change, IOUT 0.6..1.2 V, code 2 (own row <= 1 %) | 0.010 | 0.056 | 0.008 | 0.377 | 0.009 | met |
 | sequencer bench in Icarus: failures (0), codes checked (16) | 0, 16 | | | | | met |
 | model agreement; OpenROAD flow rows | | | | | | not built, pending |

@@ -84,8 +84,21 @@ that are not kept in the project.
   resistance and no dominant pole, rang after the switch to T4. Fix: three MOS capacitors (about
   5 pF) on RT in the ladder make that node the loop's dominant pole; fs, -40 C now settles to
   0.004 % (bench startup).
+  Bench loop (double injection at the followers' gates, held circuit, codes 0 to 4, -40 and
+  85 C) now measures it: with the capacitors the loop gain stays below unity everywhere (at most
+  -14.5 to -15.7 dB, near 100 kHz at code 4, where its phase reaches 180 degrees: a gain margin of
+  14.5 to 15.7 dB), so the phase margin row reads 180; with their gates on VSS (the planted fault
+  tests/faults/ladder_mcc_on_vss.patch) it peaks at +1.8 to +2.8 dB past 180 degrees at -40 C,
+  code 4, and the closed loop is unstable at every corner (phase margin -25 to -35 degrees).
 
 ## Ladder, sensor and comparators
+
+- **Every comparator's trip read 0.070 mV at every corner.** Cause: one .dc sweep in 20 uV steps;
+  the output swings rail to rail inside one step, so the measure's interpolation put each trip at
+  the middle of a step (between 60 and 80 uV). Fix (benches/comp.spice): a coarse sweep in 50 uV
+  steps finds the step, a fine one in 1 uV steps over 55 uV either side of it gives the trip;
+  the bench prints trip_resolution_mv (0.001), held by a row at a hundredth of comp_trip's limit.
+  Now 0.075 to 0.078 mV worst over the corners.
 
 - **A comparator went high falsely when EN rose.** Cause: node Y carries half the gate load of X,
   so Y overshot. Fix: a dummy gate MCY on Y and a pull-down MXL on X; the glitch is gone, decisions
@@ -108,6 +121,20 @@ that are not kept in the project.
   VBE cancels the slope without a process shift; the npn (sky130_fd_pr__npn_05v5) needs deep
   n-well in the layout.
 
+- **The ladder settles slowly from power-up, and comparators switching meanwhile kick the output.**
+  Cause: the follower gate RT carries 5 pF (the body loop's dominant pole) and is charged by the
+  0.44 uA of the two PG copies, then approaches its value with a time constant of about 5 us (RT
+  sees MRD's 1/gm plus the 0.7 MOhm reference string); the thresholds and taps follow it, and a
+  comparator whose threshold crosses VS switches, kicking PG and the output by about 1 % for half
+  a microsecond (last at about 52 us from the ramp's start at sf). Not a fault while sensing (the
+  latch comes at cycle 110); bench noclock judges the output from 80 us after the ramp.
+- **T4 sags 22 to 24 mV under the well's n+ junctions taken at 0 V (F7 budget 1 mV).** Cause: the
+  nfets in the core's p-well hold 243.6 um2 and 1711 um of n+ diffusion; at 0.3 V of forward bias
+  and 85 C, all at 0 V, they draw 0.88 to 1.14 uA, and T4's output resistance is the followers'
+  1/gm at 1.32 uA, 26 to 32 kOhm (bench f7). The body's real current at code 4, its n+ at their
+  own nets' potentials, is 30 to 39 nA, about 1 mV of sag. Open (signoff/pending): the bound needs
+  about 1 kOhm at T4, a flipped-voltage-follower output or some 30 uA in plain followers.
+
 ## Integration
 
 - **The first whole-circuit transient would not finish (20 us of start-up in over 5 minutes).**
@@ -116,3 +143,7 @@ that are not kept in the project.
   whole-circuit transient slows down, first rebuild the netlists (`make netlists`) before looking
   for a numerical cause. Checked on the way: the time step was about 0.1 ns throughout, and
   neither XSPICE's trtol (set xtrtol=7) nor the bridges' thresholds changed it.
+- **Two runs of one bench at two corners at once lost their results.** Cause: each `signoff sim`
+  empties the bench's folder build/signoff/NAME.sim.BENCH first, so two runs of the same bench
+  started together delete each other's files. Run one bench's corners one after another (other
+  benches may run beside it).

@@ -1,7 +1,8 @@
 # chebbiref: review table
 
-The faults found in the plan (design review F1 to F8, and a second review's cases S1 and S2), each
-with the test or run that covers it and its result now. Results name the run that made them and
+The faults found in the plan (design review F1 to F8, and a second review's cases S1 and S2), and
+the findings of the review of the landed project (R2, R7, R8, R10), each with the test or run that
+covers it and its result now. Results name the run that made them and
 say whether they come from the schematic (all of them do: nothing is drawn or modelled yet).
 
 | id | fault | covered by | result now |
@@ -16,3 +17,7 @@ say whether they come from the schematic (all of them do: nothing is drawn or mo
 | F8 | CI would not finish in 30 minutes. | transients end at READY plus the settling a row needs; sweeps as .dc with SEL held; CI wall time in the README | Holds: the function transient (300 us) takes about a minute and the drift start-up transient about 15 s; temperature and supply sweeps are .dc on the held circuit; the whole `.ci/run` took 329 to 357 s on 8 cores on clean clones (three runs) (README) |
 | S1 | Latch timing assumed RST_N released during the supply ramp (about cycle 4, VDD near 0.6 V), where flops cannot be relied on to reset; simulated RTL resets perfectly and hides it. | RST_N is specified asynchronous and held low until VDD reaches 1.5 V (rtl/chebbiref_seq.sv header, README); every whole-circuit bench releases it at cycle 12, after the 10 us ramp; the sequencer latches on clock edge 110 counted from the ramp's start, within cycle 115 | Fixed: READY rises on clock edge 110 counted from the ramp's start at every corner and at -40 and 85 C (startup_latch; own row latch_deadline, at most 115). |
 | S2 | settle_pct compared the output with the run's own last value, so a run ending near cycle 200 passes a slow tail. | bench startup: the final value is the operating point of the same circuit at the same temperature and supply with the latched SEL held and EN low; the deviation is judged from cycle 200 to the run's end (cycle 210) | Fixed: bench startup takes the final value from the held circuit's operating point; settle_pct 0.0004 to 0.0064 % (limit 2 %); the measure has a known-answer test (tests/test_bench_measures.py) in which a window 3 % off its final value reads 3 %, not its own 0.5 % spread. |
+| R2 | A part that never sees a clock: with RST_N low from time zero and no clock edge, the co-simulated whole circuit left SEL, EN and READY at 0 V, the body on no tap, and IOUT at 3.67 uA against 3.94 uA at code 2 (tt), where the README promises the typical-code current. The RTL reset only on an edge of RST_N. | rtl/chebbiref_seq.sv (flops reset on the level of RST_N through an always_comb buffer; each output one flop through one gate with RST_N); tests/rtl/tb_chebbiref_seq.sv (reset held with no edge on RST_N or CLK, released with no clock edge, then clocked); bench noclock, rows noclock_iout (at most 0.5 %) and noclock_sel | Fixed. `make seqtest`: 0 failures, 16 codes, 167 checks passed (the RTL before the fix fails the new no-clock checks). Bench noclock (`signoff sim` once per corner on this tree, schematic): the output within 0.0001 % of the code-2 operating point at every corner, held in reset and 30 us after RST_N rose with no clock edge (3.9385, 3.4800, 4.5178, 3.7792, 4.0272 uA at tt, ss, ff, sf, fs); sel_ok 1 everywhere. With the RTL before the fix, tt: 7.25 % and sel_ok 0. |
+| R7 | The body loop (body, core current, PG, ladder, follower gate RT, followers, taps, body switch) rang once (fs, -40 C, code 4) before the MOS capacitors on RT were added; its stability was shown at no other code or temperature. | bench loop: loop broken at the followers' gates in a copy of the ladder derived from the netlist, Middlebrook double injection on the held circuit, codes 0 to 4 at -40 and 85 C; row loop_pm (at least 45 degrees); known-answer tests tests/test_loopgain.py; planted fault tests/faults/ladder_mcc_on_vss.patch | Holds (`signoff sim` once per corner on this tree, schematic): the loop gain never reaches unity at any corner, code or temperature, so pm_deg prints 180; its largest value is -14.5 dB (sf) to -15.3 dB (fs), at code 4 near 100 kHz where its phase reaches 180 degrees: a gain margin of 14.5 to 15.4 dB; DC loop gain 0.065 to 0.107 (negative feedback). With the capacitors' gates on VSS (the planted fault, run by hand on a patched copy) the loop is unstable at every corner: pm -25 to -35 degrees at code 4, -40 C. |
+| R8 | F7 had no bench: the sag of T4 under the well's forward-biased n+ junctions at 85 C was only estimated by proportion (1.1 to 1.5 mV). | bench f7 at 85 C: T4 loaded by one kit n+/p-well diode (diode_pw2nd_05v5, T4 to VSS) with the area and perimeter of every n+ diffusion of the nfets in the core's p-well, computed from the core's netlist (known-answer test tests/test_bench_derive.py); row ladder_f7 (at most 1 mV) | **Not met** (`signoff sim` once per corner on this tree, schematic): 21.9 (sf) to 23.9 mV (fs) with 243.6 um2 and 1711 um of n+ all at 0 V drawing 0.88 to 1.14 uA through T4's 26 to 32 kOhm. The body's real current at code 4 (its n+ at their own nets' potentials) is 30 to 39 nA, an estimated 0.94 to 1.04 mV. In signoff/pending with the fix it needs. |
+| R10 | The comparator bench printed a trip error of 0.070 mV at every corner: its single 20 uV sweep put every trip at a step's middle, so row comp_trip judged the sweep's quantisation. | bench comp: a coarse sweep (50 uV steps) and a fine one (1 uV steps over 55 uV either side of the coarse crossing); the bench prints trip_resolution_mv, held by row comp_resolution (at most 0.01 mV) | Fixed (`signoff sim` once per corner on this tree, schematic): trip error at most 0.0765 (tt), 0.0785 (ss), 0.0745 (ff), 0.0757 (sf), 0.0785 (fs) mV, resolved to 0.001 mV (limit 1 mV). |
