@@ -125,15 +125,10 @@ module chebbiref_seq #(
       ready_q <= 1'b1;
     end
 
-  // outputs: each one flop through one gate with rst_n (AND for reset value 0, NAND for 1)
-  for (genvar k = 0; k < 5; k++) begin : g_sel
-    if (SEL_TYP[k]) assign sel[k] = ~(sel_q[k] & arst_n);
-    else assign sel[k] = sel_q[k] & arst_n;
-  end
-  for (genvar k = 0; k < 3; k++) begin : g_code
-    if (CODE_TYP[k]) assign code[k] = ~(code_q[k] & arst_n);
-    else assign code[k] = code_q[k] & arst_n;
-  end
+  // outputs: each one flop through one gate with rst_n, AND for a reset value of 0, NAND for 1
+  // (the XOR with a constant is an inverter on the bits whose reset value is 1)
+  assign sel = (sel_q & {5{arst_n}}) ^ SEL_TYP;
+  assign code = (code_q & {3{arst_n}}) ^ CODE_TYP;
   assign en_sense = ~(en_q & arst_n);
   assign ready = ready_q & arst_n;
 
