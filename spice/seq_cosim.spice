@@ -56,7 +56,10 @@ aseq [d_clk d_rst_n d_cmp3 d_cmp2 d_cmp1 d_cmp0]
 .model seq_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/chebbiref_seq.vvp"] delay=300p)
 
 * Logic to analog: rail levels of the supply parameter, 100 ps edges (a flop's output edge); an
-* unknown shows as half supply, which the next buffer turns into a visible fault.
+* unknown shows as half supply, which the next buffer turns into a visible fault. d_cosim passes on
+* only changes, from 0: an output that is unknown from time zero is never passed on and shows as 0 V
+* (so every RTL output is known from time zero: the sequencer resets on the level of RST_N). At
+* time zero the plug-in sets every RTL input to 0 before any always procedure waits on it.
 adac [d_en d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_code2 d_code1 d_code0 d_ready]
 + [en_d sel4_d sel3_d sel2_d sel1_d sel0_d code2_d code1_d code0_d ready_d] seq_dac
 .model seq_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
