@@ -10,9 +10,15 @@ PYTHON ?= python3
 # A recipe that fails leaves no half-made target behind.
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists rtl seqtest record-deps tapsweep sensorsweep sim test pytest signoff clean
+.PHONY: all netlists models rtl seqtest record-deps tapsweep sensorsweep sim test pytest signoff clean
 
-all: netlists rtl
+all: netlists models rtl
+
+# The p-well / deep n-well junction model, derived from the kit's card where it lies (its series
+# resistance removed, on which ngspice cannot converge); signoff/chebbiref.toml includes it.
+models: build/models/well_pw2dn.spice
+build/models/well_pw2dn.spice: spice/well_diode.py
+	$(PYTHON) spice/well_diode.py $@
 
 # Schematics typed out by a script (regular device lists): cells/NAME_sch.py writes cells/NAME.sch.
 # They are committed; `make schematics` writes them again from their scripts.
@@ -50,14 +56,14 @@ seqtest: rtl/chebbiref_seq.sv tests/rtl/tb_chebbiref_seq.sv
 record-deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 
-tapsweep: build/cells/core.spice record-deps
+tapsweep: $(NETLISTS) models rtl record-deps
 	$(PYTHON) records/tapsweep/tapsweep.py
 
-sensorsweep: $(NETLISTS) record-deps
+sensorsweep: $(NETLISTS) models record-deps
 	$(PYTHON) records/sensorsweep/sensorsweep.py
 
 # The whole circuit at typical: the function bench (supply ramp, calibration, 300 us).
-sim: netlists rtl
+sim: netlists models rtl
 	signoff sim signoff/chebbiref.toml func --corner tt
 
 # The README's test command: the project's own tests, then the sign-off of each configuration.
@@ -66,7 +72,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists rtl
+signoff: netlists models rtl
 	@status=0; for cfg in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$cfg"; signoff run $$cfg || status=1; done; \
 	echo "== signoff/pending (open items)"; cat signoff/pending; exit $$status

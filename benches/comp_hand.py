@@ -14,9 +14,10 @@ from kitcorner import CORNERS, header  # noqa: E402
 corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
 seed = int(sys.argv[2]) if len(sys.argv) > 2 else None
 cells = [ROOT / "build" / "cells" / f"{c}.spice" for c in ("core", "ladder", "sensor", "comp")]
+cells.append(ROOT / "build" / "models" / "well_pw2dn.spice")  # the well junction beside the core (make models)
 for c in cells:
     if not c.is_file():
-        sys.exit(f"missing {c}: run make netlists")
+        sys.exit(f"missing {c}: run make netlists models")
 bench = (ROOT / "benches" / "comp.spice").read_text().splitlines()
 text = [bench[0], header(corner, mismatch=seed is not None, seed=seed)] + [f".include {c}" for c in cells] + bench[1:]
 text = "\n".join(text).replace("{vdd}", str(CORNERS[corner][2])) + "\n"

@@ -20,10 +20,13 @@ the diode current) and the diode. Operating points (.op), each a held circuit:
   body4  code 4, a 0 V probe between the ladder's T4 and the core's T4 pin (found as the net T4 on
          the core's instance line): the current that the body really draws from T4 at code 4, its
          n+ junctions at the potentials of their own nets, through the MOS models' own junctions.
-Prints t4_sag_mv = V(T4) bare minus V(T4) with the diode (the row's figure: every n+ taken at 0 V,
-a bound), i_diode_na, t4_mv, r_t4_kohm, i_body_code4_na and t4_sag_body_mv = i_body x r_t4 (an
-estimate of the sag at code 4 itself), the area (um2) and perimeter (um) used, the nfets counted
-(each in the log).
+Prints t4_sag_mv = i_body x r_t4, the sag of T4 at code 4 under the current that the body really
+draws there (the row's figure: each n+ junction at the potential of its own net, through the MOS
+models' own junctions), with i_body_code4_na and r_t4_kohm; and t4_sag_bound_mv = V(T4) bare minus
+V(T4) with the diode, a bound reported beside it: it takes every n+ diffusion in the well at 0 V,
+also the cascodes' drains at PG, A and C (0.4 to 1.1 V), which are reverse-biased, so its current
+(i_diode_na) is about 25 times the body's. Also t4_mv, the area (um2) and perimeter (um) used and
+the nfets counted (each in the log).
 """
 import ast
 import re
@@ -225,9 +228,9 @@ def body(corner):
     r_t4 = (v_bare - v_ipr) / I_PROBE
     if not r_t4 > 0:
         raise wc.BenchError(f"T4's output resistance comes out at {r_t4} Ohm")
-    wc.emit(t4_sag_mv=round((v_bare - v_diode) * 1e3, 4), i_diode_na=round(i_diode * 1e9, 3),
-            t4_mv=round(v_bare * 1e3, 3), r_t4_kohm=round(r_t4 / 1e3, 3),
-            i_body_code4_na=round(i_body * 1e9, 3), t4_sag_body_mv=round(i_body * r_t4 * 1e3, 4),
+    wc.emit(t4_sag_mv=round(i_body * r_t4 * 1e3, 4), i_body_code4_na=round(i_body * 1e9, 3),
+            r_t4_kohm=round(r_t4 / 1e3, 3), t4_mv=round(v_bare * 1e3, 3),
+            t4_sag_bound_mv=round((v_bare - v_diode) * 1e3, 4), i_diode_na=round(i_diode * 1e9, 3),
             nplus_area_um2=round(area, 3), nplus_perim_um=round(perim, 3), nfets_in_well=len(found))
 
 

@@ -14,7 +14,7 @@ d0 (0,+30).
 from pathlib import Path
 
 OUT = Path(__file__).with_name("core.sch")
-PORTS_IO = ["VDD", "VSS", "PG", "VBODY", "T0", "T1", "T2", "T3", "T4"]
+PORTS_IO = ["VDD", "VSS", "PG", "PX", "PT", "VBODY", "T0", "T1", "T2", "T3", "T4"]
 PORTS_IN = ["SEL0", "SEL1", "SEL2", "SEL3", "SEL4"]
 
 MOS_TEMPLATE = """name={name}
@@ -67,26 +67,18 @@ def res(name, x, y, p, m, b, W, L, why):
         text(x + 40, y - 20, f"{name}: {why}", 0.15)
 
 
-def diode(name, x, y, cathode, anode, area, perim, why):
-    # rs_int=0: the kit's default series resistance (981e-12 ohm) leaves ngspice's matrix
-    # ill-conditioned behind a tap resistance (answers differ by solver); the kit's own ESD
-    # wrappers instantiate this diode with rs_int=0 the same way.
-    lines.append(f"C {{sky130_fd_pr/diode.sym}} {x} {y} 0 0 {{name={name}\nmodel=\"diode_pw2nd_05v5 rs_int=0\"\n"
-                 f"area={area}\nperim={perim}\nspiceprefix=X\n}}")
-    label(x, y - 30, cathode)
-    label(x, y + 30, anode)
-    text(x + 40, y - 20, f"{name}: {why}", 0.15)
-
-
 # ---- header and ports -------------------------------------------------------------------------
-text(-600, -900, "core: cross-coupled subthreshold current reference with a movable body (VBODY)", 0.4)
-text(-600, -850, "I(PG unit) = I(M2) + I(M4): a PTAT part nVT ln(K I1/I2)/R2 through M2/R2 and a CTAT part "
+text(-600, -960, "core: cross-coupled subthreshold current reference with a movable body (VBODY)", 0.4)
+text(-600, -910, "I(PG unit) = I(M2) + I(M4): a PTAT part nVT ln(K I1/I2)/R2 through M2/R2 and a CTAT part "
      "copied by M4 from M1, whose current is (VGS3a + VGS3b - VGS1)/R1.", 0.2)
-text(-600, -820, "M1, M2, M4, M3a, M3b and the cascodes share one isolated p-well in deep n-well (body VBODY): forward bias "
-     "lowers their thresholds and moves the CTAT share, hence the drift.", 0.2)
-text(-600, -760, "Cascodes MC1, MC4, MC2 (gate CG, a tap of R1) hold the drains of M1, M4 and M2 at one voltage "
-     "near 0.15 V that the supply does not move: the core's line sensitivity.", 0.2)
-text(-600, -790, "Five transmission gates join tap Tk to VBODY when SELk is high. Schematic typed out by "
+text(-600, -880, "PX carries MX's exponential share exp((VG - VTH)/nVT), VG = I R3; PT a CTAT trim copied from M1. "
+     "The output mirror sums PG, PX and PT units: IOUT = 4 I(PG unit) + 2 I(MX) + I(MT).", 0.2)
+text(-600, -850, "M1, M2, M4, MT, MX, M3a, M3b and the cascodes share one isolated p-well in deep n-well (body VBODY): "
+     "forward bias lowers their thresholds, and MX's share with them, by far the most; the tap that suits the "
+     "corner sets the share that cancels the curvature.", 0.2)
+text(-600, -790, "Cascodes MC1, MC4, MC2, MCX, MCT (gate CG, a tap of R1) hold the drains of M1, M4, M2, MX and MT at one "
+     "voltage near 0.15 V that the supply does not move: the core's line sensitivity.", 0.2)
+text(-600, -820, "Five transmission gates join tap Tk to VBODY when SELk is high. Schematic typed out by "
      "cells/core_sch.py.", 0.2)
 y = -700
 for n in PORTS_IO:
@@ -108,16 +100,19 @@ mos("nfet_01v8", "M3A", 0, -300, "C", "C", "MID", "VBODY", 10, 2,
     "stack top, W=10 L=2: with M3B sets C = 2 VGS; in the well so body bias moves the CTAT voltage")
 mos("nfet_01v8", "M3B", 0, -180, "MID", "MID", "VSS", "VBODY", 10, 2,
     "stack bottom, same unit as M3A; W/L=5 keeps C near 1.1 V for P1 headroom at 1.5 V")
-# R1 and R2 are one res_high_po unit (W=1 L=RUNIT), interdigitated in layout: R1 = 25 units,
-# R2 = 2 units. R2/R1 = 0.08 sets the PTAT share; RUNIT scales both together and trims IOUT.
-RUNIT = 91.5
-NR1, NR2, NCG = 25, 2, 8
+# R1, R2 and R3 are one res_high_po unit (W=RW, a kit width, L=RUNIT), interdigitated in layout.
+# R1 = 19 units sets the CTAT current, R2 = 2 units the PTAT current (R2/R1 sets the core's slope),
+# R3 = 12 units the exponential share's gate voltage. RUNIT scales all three together: it trims the
+# absolute current and leaves the share's gate voltage VG = I R3 unmoved (a resistor ratio).
+RW = 0.69
+RUNIT = 78
+NR1, NR2, NR3, NCG = 19, 2, 12, 6
 nodes = ["C"] + [f"R1N{i}" for i in range(1, NR1)] + ["A"]
 nodes[NR1 - NCG] = "CG"
 for i in range(NR1):
-    res(f"R1_{i}", -300 + 90 * (i % 13), 700 + 150 * (i // 13), nodes[i], nodes[i + 1], "VSS", 1, RUNIT,
-        f"R1: {NR1} units W=1 L={RUNIT} (about 0.73 MOhm): sets the CTAT current, about 0.9 uA at tt; "
-        f"the unit of R2 for matching. CG, {NCG} units above A, biases the cascodes" if i == 0 else "")
+    res(f"R1_{i}", -300 + 90 * (i % 13), 700 + 150 * (i // 13), nodes[i], nodes[i + 1], "VSS", RW, RUNIT,
+        f"R1: {NR1} units W={RW} L={RUNIT} (kit width; about 38 kOhm a unit): sets the CTAT current, about "
+        f"0.9 uA at tt; CG, {NCG} units above A, biases the cascodes" if i == 0 else "")
 mos("nfet_01v8", "M1", 0, 400, "VSS", "A", "D1", "VBODY", 40, 4,
     "ratio unit W=40 L=4 nf=2: weak inversion at 0.5 uA, long L for matching (F4); source VSS on the "
     "inner diffusion (drain pin; the device is symmetric), as in M2, whose source n+ is halved (F7)", nf=2)
@@ -140,9 +135,34 @@ mos("nfet_01v8", "M4", 600, 400, "VSS", "A", "D4", "VBODY", 40, 4,
     "one ratio unit (nf=2, source inner): copies M1's CTAT current into the PG branch (I = I2 + I1)", nf=2)
 mos("nfet_01v8", "MC4", 900, 400, "PG", "CG", "D4", "VBODY", 10, 1,
     "M4's cascode, the MC1 unit: D4 = D1, so M4 copies M1 at equal drain voltage")
-res("R2_0", 1300, -300, "S", "R2N1", "VSS", 1, RUNIT,
-    f"R2: {NR2} units of R1's (W=1 L={RUNIT}, about 59 kOhm): PTAT current nVT ln(8 I1/I2)/R2, S about 70 mV at tt")
-res("R2_1", 1300, -180, "R2N1", "VSS", "VSS", 1, RUNIT, "")
+res("R2_0", 1300, -300, "S", "R2N1", "VSS", RW, RUNIT,
+    f"R2: {NR2} units of the R1 unit: PTAT current nVT ln(8 I1/I2)/R2, S about 70 mV at tt")
+res("R2_1", 1300, -180, "R2N1", "VSS", "VSS", RW, RUNIT, "")
+
+# ---- exponential share: VG = I R3 on the gate of MX, a weak-inversion nfet in the well ------------
+mos("pfet_01v8", "MR3", 1700, -600, "VDD", "PG", "VG", "VDD", 10, 2,
+    "PG unit W=10 L=2: feeds R3 with the core current, so VG = I R3 is a resistor ratio, not a threshold")
+r3 = ["VG"] + [f"R3N{i}" for i in range(1, NR3)] + ["VSS"]
+for i in range(NR3):
+    res(f"R3_{i}", 1700 + 90 * (i % 6), -400 + 150 * (i // 6), r3[i], r3[i + 1], "VSS", RW, RUNIT,
+        f"R3: {NR3} units of the R1 unit, VG about 0.44 V at tt: sets MX's current, about 0.4 % of the "
+        "output at 85 C at the typical tap" if i == 0 else "")
+mos("nfet_01v8", "MX", 1700, 0, "DX", "VG", "VSS", "VBODY", 2, 4,
+    "W=2 L=4, weak inversion (0.1 nA at -40 C, 15 nA at 85 C): current exp((VG - VTH)/nVT) bends the output "
+    "up at the hot end against res_high_po's tc2; in the well, so the corner's threshold and the body bias set its size")
+mos("nfet_01v8", "MCX", 1700, 140, "PX", "CG", "DX", "VBODY", 10, 1,
+    "MX's cascode, the MC1 unit: MX's drain at D1's voltage, away from the PX diode")
+mos("pfet_01v8", "MPX", 1700, 280, "VDD", "PX", "PX", "VDD", 10, 2,
+    "PX diode, a PG unit: the output mirror copies MX's current with PX units")
+
+# ---- CTAT trim: a clean copy of M1's current into its own pfet diode (PT) ---------------------------
+mos("nfet_01v8", "MT", 2100, 0, "DT", "A", "VSS", "VBODY", 10, 4,
+    "W=10 L=4: a quarter of M1 (about 0.23 uA at tt), gate A: the CTAT trim that cancels the slope the "
+    "exponential share adds")
+mos("nfet_01v8", "MCT", 2100, 140, "PT", "CG", "DT", "VBODY", 10, 1,
+    "MT's cascode, the MC1 unit: MT copies M1 at M1's drain voltage")
+mos("pfet_01v8", "MPT", 2100, 280, "VDD", "PT", "PT", "VDD", 10, 2,
+    "PT diode, a PG unit: the output mirror adds the trim with one PT unit")
 
 # ---- start-up ----------------------------------------------------------------------------------
 mos("pfet_01v8", "MS1", 1300, 100, "VDD", "C", "X", "VDD", 0.5, 20,
@@ -152,14 +172,12 @@ mos("nfet_01v8", "MS2", 1300, 220, "X", "C", "VSS", "VSS", 1, 1,
 mos("nfet_01v8", "MS3", 1300, 340, "PG", "X", "VSS", "VSS", 1, 1,
     "injector: while X is high it pulls PG down and turns the mirror on; off (VGS=0) when started")
 
-# ---- p-well / deep n-well junction -------------------------------------------------------------
-diode("DPW", 1700, 100, "VDD", "VBODY", 2500, 200,
-      "p-well to deep n-well junction (DNW at VDD): well about 50 x 50 um holding M1, M2, M4, M3A, M3B and the cascodes; "
-      "rs_int=0 (series resistance dropped, see cells/core_sch.py)")
+# The p-well / deep n-well junction is not a drawn device: it sits beside the core instance in the
+# analog top (spice/chebbiref_ana.spice) with the drawn well's area and perimeter.
 
 # ---- body switches -----------------------------------------------------------------------------
 for k in range(5):
-    x = 2100 + 420 * k
+    x = 2700 + 420 * k
     mos("nfet_01v8", f"MN{k}", x, -600, f"T{k}", f"SEL{k}", "VBODY", "VSS", 1, 0.5,
         "TG nfet W=1 L=0.5: about 10 kOhm at 0..0.3 V, L=0.5 for low leakage off" if k == 0 else "")
     mos("pfet_01v8", f"MP{k}", x, -420, f"T{k}", f"SELB{k}", "VBODY", "VDD", 1, 0.5,

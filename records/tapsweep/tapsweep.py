@@ -1,25 +1,33 @@
-"""Tap sweep: drift of the core's output against the forward bias of its body, at the five corners.
+"""Tap sweep: drift of the output current against the body tap, on the whole held circuit, at five corners.
 
-The core alone (build/cells/core.spice, netlisted from cells/core.sch by `make`) has its body fed
-through its own switch T2 (SEL2 high, the other SEL low, driven from VDD/VSS) from a bench source
-behind 20 kOhm, like a ladder tap; the other taps sit at 0 V. For each corner (records/kitcorner.py
-gives its models and supply) and each forward bias 0 to 300 mV in 25 mV steps, ngspice sweeps the
-temperature -40 to 85 C in 5 C steps (.dc) and records the current of one PG unit (pfet_01v8 W=10
-L=2, source at VDD) into 0.9 V, and the current that the bench source delivers to the body; a
-second .dc point gives the current at 27 C. model/drift.py's box method turns each sweep into
-ppm/C. From the table the script places T1..T3 (T0 = 0 V and T4 = 300 mV are fixed) and picks the
-code of each corner, then writes:
+The circuit is the analog top as transistors (spice/chebbiref_ana.spice over the netlists in build/cells),
+with SEL held at one code and EN low through kit sky130_fd_sc_hd buffers, as after calibration, and the
+output into 0.9 V through its real load (1 kOhm, 2 pF): the taps come from the ladder (I x R, so they rise
+with temperature as the real ones do) and the current passes the output mirror. Two stages:
 
-    records/tapsweep/tapsweep.csv   corner, fbb_mv, tc_ppm, i27_ua, ibody85_na
-    records/tapsweep/tapsweep.md    how it was run, best bias per corner, taps and codes, junctions
-    records/tapsweep/tapsweep.png   drift against forward bias, one curve a corner
-    model/code_table.csv            process,code for tt, ss, ff, sf, fs
+1. Sweep. The ladder's tap string (T4 down to VSS) is replaced, in a copy of the ladder made for this
+   record only, by N = 24 equal res_high_po segments of the same total length, so the body can sit on
+   any node k = 0..24 (k/24 of T4, 12.5 mV steps at T4 = 0.3 V). SEL2 holds the body on node k. For
+   each corner and node, ngspice sweeps the temperature -40 to 85 C in 5 C steps (.dc) and records the
+   output current; model/drift.py's box method gives ppm/C. T1, T2 and T3 are placed on the nodes where
+   ff, tt and ss drift least (T0 = VSS and T4 = 0.3 V are the ends the specification gives), and the
+   script gives the four segment lengths that put the real ladder's taps there, heads included.
+2. Check. With the ladder as committed (cells/ladder_sch.py), SEL is held at each code 0..4 at each
+   corner: the drift at every code, the code table (model/code_table.csv: sf 0, ff 1, tt 2, ss 3, fs 4,
+   the sensor's order) with each corner's drift at its own code and its neighbours', and the drift
+   ratio at ss and ff (own code against code 2).
 
-One ngspice run per corner (a .control loop over the biases), one thread a run, two runs at a time.
-Any failed run, missing file or unparsed line stops the script with a message and exit status 1.
+Tolerances: reltol=1e-5 (the design notes show that ten times tighter moves the drift by under
+0.5 ppm/C; a tighter vntol or abstol makes the operating point of the whole circuit fail). One ngspice thread a run, five runs at a time. Any failed run, missing file or
+unparsed line stops the script with a message and exit status 1. Writes, beside this file:
+
+    tapsweep.csv   stage 1: corner, node, tap_mv (at 27 C), tc_ppm, i27_ua
+    check.csv      stage 2: corner, code, tap_mv (at 27 C), tc_ppm, i27_ua
+    tapsweep.md    how it was run, the proposed taps and segment lengths, the check, the previous core
+    tapsweep.png   drift against the tap voltage, one curve a corner, with the committed taps
+and model/code_table.csv.
 """
 import csv
-import itertools
 import os
 import re
 import subprocess
@@ -33,67 +41,108 @@ sys.path.insert(0, str(ROOT / "model"))
 from kitcorner import CORNERS, header  # noqa: E402
 from drift import box_drift_ppm  # noqa: E402
 
-NETLIST = ROOT / "build" / "cells" / "core.spice"
+CELLS = ROOT / "build" / "cells"
+WELL = ROOT / "build" / "models" / "well_pw2dn.spice"
+TOP = ROOT / "spice" / "chebbiref_ana.spice"
+STD = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 WORK = ROOT / "build" / "tapsweep"
 OUTDIR = ROOT / "records" / "tapsweep"
 CODE_TABLE = ROOT / "model" / "code_table.csv"
 
-FBB_MV = list(range(0, 301, 25))
-R_SOURCE = 20e3             # ohm, bench source resistance (a ladder tap's order of magnitude)
-VOUT = 0.9                  # V, the node the output drives
-T_SWEEP = (-40, 85, 5)      # C
-ORDER = ["sf", "ff", "tt", "ss", "fs"]          # expected codes 0..4 (nfet threshold order)
-EXPECTED = {c: k for k, c in enumerate(ORDER)}
-AIM_OWN, AIM_NEIGHBOUR = 150.0, 250.0           # ppm/C
-T0_MV, T4_MV = 0, 300
+N = 24                                  # fine segments of the tap string
+ORDER = ["sf", "ff", "tt", "ss", "fs"]  # nfet threshold low to high: codes 0..4 (the sensor's order)
+CODE = {c: k for k, c in enumerate(ORDER)}
+VOUT = 0.9
+TEMPS = list(range(-40, 86, 5))
+OPTIONS = ".options reltol=1e-5"
 BAD_LOG = [r"\berror\b", r"Transient op", r"could not find a valid modelname", r"singular matrix",
            r"timestep too small", r"no such vector", r"simulation\(s\) aborted"]
+# The previous core (second attempt: beta multiplier with a threshold-referenced CTAT part, cascoded,
+# no exponential share), whole circuit, from `signoff run signoff/chebbiref.toml` on that tree (README of
+# that tree): drift at the latched code and at code 2, ppm/C.
+PREVIOUS = {"tt": (65.0, 65.0), "ss": (88.3, 90.3), "ff": (63.5, 62.9), "sf": (89.3, 86.8), "fs": (80.1, 72.5)}
 
 
 class SweepError(RuntimeError):
     pass
 
 
-def deck(corner):
+def netlist(name):
+    path = CELLS / f"{name}.spice"
+    if not path.is_file():
+        raise SweepError(f"missing {path}: run `make netlists` first")
+    return path
+
+
+def ladder_text():
+    text = netlist("ladder").read_text().replace("\n+", " ")
+    if not re.search(r"^\.subckt ladder VDD VSS PG TH1 TH2 TH3 TH4 T0 T1 T2 T3 T4\s*$", text, re.M):
+        raise SweepError("build/cells/ladder.spice holds no .subckt ladder with the expected ports")
+    return text
+
+
+def tap_segments(text):
+    """(name, L) of the tap string's segments XRT1..XRT4, in order T0-T1 .. T3-T4."""
+    segs = re.findall(r"^XRT(\d) \S+ \S+ \S+ sky130_fd_pr__res_high_po W=([0-9.]+) L=([0-9.]+)", text, re.M)
+    if sorted(int(s[0]) for s in segs) != [1, 2, 3, 4]:
+        raise SweepError("the ladder's tap string is not the four segments XRT1..XRT4")
+    widths = {float(s[1]) for s in segs}
+    if len(widths) != 1:
+        raise SweepError(f"the tap string's segments have widths {sorted(widths)}, not one unit width")
+    return widths.pop(), [float(s[2]) for s in sorted(segs, key=lambda s: int(s[0]))]
+
+
+def fine_ladder(text, k):
+    """A copy of the ladder, named ladder_fine, whose tap string is N equal segments with T2 on node k."""
+    width, lengths = tap_segments(text)
+    seg = sum(lengths) / N
+    body = [l for l in text.splitlines() if not l.startswith("XRT")]
+    body = [l.replace(".subckt ladder ", ".subckt ladder_fine ") for l in body]
+    end = next(i for i, l in enumerate(body) if l.startswith(".ends"))
+    nodes = ["VSS"] + [f"TS{i}" for i in range(1, N)] + ["T4"]
+    nodes[k] = "T2" if 0 < k < N else nodes[k]
+    extra = [f"XRS{i} {nodes[i + 1]} {nodes[i]} VSS sky130_fd_pr__res_high_po W={width} L={seg:.4f} mult=1 m=1"
+             for i in range(N)]
+    # T1 and T3 (switches off) follow T2; T2 itself at an end node is joined to it by metal
+    joins = ["RJ1 T1 T2 sky130_fd_pr__res_generic_m1 W=1 L=1 m=1", "RJ3 T3 T2 sky130_fd_pr__res_generic_m1 W=1 L=1 m=1"]
+    if k in (0, N):
+        joins.append(f"RJ2 T2 {nodes[k]} sky130_fd_pr__res_generic_m1 W=1 L=1 m=1")
+    return "\n".join(body[:end] + extra + joins + body[end:]) + "\n"
+
+
+def deck(corner, code, ladder=None):
+    """The held whole circuit at `corner` with SEL at one-hot(code); `ladder` replaces the ladder cell."""
     vdd = CORNERS[corner][2]
-    loop = "\n".join(
-        f"alter vfbb dc = {mv / 1000:.3f}\n"
-        f"dc temp {T_SWEEP[0]} {T_SWEEP[1]} {T_SWEEP[2]}\n"
-        f"wrdata sweep_{mv:03d}.txt i(vout) i(vfbb)\n"
-        f"dc temp 27 27 1\n"
-        f"wrdata t27_{mv:03d}.txt i(vout)\n"
-        for mv in FBB_MV)
-    sel = {k: ("VDD" if k == 2 else "0") for k in range(5)}
-    return f"""* tap sweep, corner {corner}: core body fed through T2 from a source behind {R_SOURCE:.0f} ohm
-{header(corner)}
-.include {NETLIST}
-VDD VDD 0 {vdd}
-XC VDD 0 PG VBODY 0 0 T2 0 0 {sel[0]} {sel[1]} {sel[2]} {sel[3]} {sel[4]} core
-* bench source for the body, through a tap-like resistance
-VFBB FB 0 0
-RSRC FB T2 {R_SOURCE:.0f}
-* one PG unit into the output node
-XU OUT PG VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
-VOUT OUT 0 {VOUT}
-.nodeset v(PG)={vdd - 1.1:.2f} v(XC.C)=1.1 v(XC.A)=0.45 v(XC.MID)=0.5 v(XC.X)=0
-.options gmin=1e-15
-.control
-set num_threads=1
-set wr_singlescale
-option numdgt=9
-{loop}
-quit
-.endc
-.end
-"""
+    top = TOP.read_text()
+    cells = [netlist(n) for n in ("core", "ladder", "sensor", "comp", "outmirror")]
+    lines = [f"* tap sweep, corner {corner}, code {code}", header(corner).rstrip(), f".include {WELL}"]
+    lines += [f".include {c}" for c in cells]
+    if ladder is not None:
+        lines.append(ladder)
+        top = re.sub(r"^(Xladder .*) ladder\s*$", r"\1 ladder_fine", top, flags=re.M)
+        if "ladder_fine" not in top:
+            raise SweepError("spice/chebbiref_ana.spice has no ladder instance to replace")
+    lines += [top.rstrip(), f".include {STD}", OPTIONS, ".option method=gear",
+              f".param vdd={vdd}", f"Vsup vdd 0 DC {vdd}",
+              "Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 chebbiref_ana"]
+    for k in range(5):
+        tie = "vdd" if k == code else "0"
+        lines.append(f"Xbsel{k} {tie} 0 0 vdd vdd sel{k} sky130_fd_sc_hd__buf_2")
+    lines.append("Xben 0 0 0 vdd vdd en sky130_fd_sc_hd__buf_2")
+    lines += [f"Xbcmp{k} cmp{k} 0 0 vdd vdd cmpq{k} sky130_fd_sc_hd__buf_1" for k in range(4)]
+    lines += [f"Vload nload 0 {VOUT}", "Rload iout nload 1k", "Cload iout 0 2p",
+              ".control", "set num_threads=1", "set wr_singlescale", "option numdgt=9",
+              "dc temp -40 85 5", f"wrdata sweep.txt i(vload) v(xana.t{code}) v(xana.vbody) v(xana.t4)",
+              "dc temp 27 27 1", f"wrdata t27.txt i(vload) v(xana.t{code}) v(xana.t4)",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def check_log(text, where):
     for pat in BAD_LOG:
         m = re.search(pat, text, re.IGNORECASE)
         if m:
-            line = text[max(0, m.start() - 200): m.end() + 200]
-            raise SweepError(f"{where}: ngspice log matches '{pat}':\n{line}")
+            raise SweepError(f"{where}: ngspice log matches '{pat}': {text[max(0, m.start() - 150): m.end() + 150]!r}")
 
 
 def read_cols(path, ncol):
@@ -115,256 +164,197 @@ def read_cols(path, ncol):
     return rows
 
 
-def run_corner(corner):
-    d = WORK / corner
+def simulate(job):
+    """job = (stage, corner, index, code, ladder text or None) -> one result row."""
+    stage, corner, index, code, ladder = job
+    d = WORK / stage / f"{corner}_{index:02d}"
     d.mkdir(parents=True, exist_ok=True)
     for f in d.glob("*.txt"):
         f.unlink()
-    (d / ".spiceinit").write_text("set num_threads=1\n")
-    (d / "deck.sp").write_text(deck(corner))
-    r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True)
+    (d / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
+    (d / "deck.sp").write_text(deck(corner, code, ladder))
+    r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True, timeout=1800)
     log = r.stdout + r.stderr
     (d / "ngspice.log").write_text(log)
     if r.returncode != 0:
-        raise SweepError(f"{corner}: ngspice exit status {r.returncode}; log in {d / 'ngspice.log'}")
-    check_log(log, f"{corner} ({d / 'ngspice.log'})")
-    out = []
-    for mv in FBB_MV:
-        rows = read_cols(d / f"sweep_{mv:03d}.txt", 3)
-        temps = [r[0] for r in rows]
-        iout = [r[1] for r in rows]
-        ifbb = [r[2] for r in rows]
-        expect = list(range(T_SWEEP[0], T_SWEEP[1] + 1, T_SWEEP[2]))
-        if [round(t) for t in temps] != expect:
-            raise SweepError(f"{corner} {mv} mV: temperatures {temps} are not {expect}")
-        if min(iout) < 0.3e-6:
-            raise SweepError(f"{corner} {mv} mV: PG unit current {min(iout):.3e} A: the core did not start")
-        t27 = read_cols(d / f"t27_{mv:03d}.txt", 2)
-        if len(t27) != 1 or abs(t27[0][0] - 27) > 1e-6:
-            raise SweepError(f"{corner} {mv} mV: no single 27 C point in t27 output")
-        out.append({
-            "corner": corner,
-            "fbb_mv": mv,
-            "tc_ppm": box_drift_ppm(temps, iout),
-            "i27_ua": t27[0][1] * 1e6,
-            # current delivered by the bench source into the body net: -i(vfbb)
-            "ibody85_na": -ifbb[temps.index(85.0) if 85.0 in temps else -1] * 1e9,
-            "temps": temps,
-            "iout": iout,
-        })
-    return out
+        raise SweepError(f"{corner} {stage} {index}: ngspice exit status {r.returncode}; log in {d}")
+    check_log(log, f"{corner} {stage} {index} ({d / 'ngspice.log'})")
+    rows = read_cols(d / "sweep.txt", 5)
+    temps = [r[0] for r in rows]
+    if [round(t) for t in temps] != TEMPS:
+        raise SweepError(f"{corner} {stage} {index}: temperatures {temps} are not {TEMPS}")
+    iout = [r[1] for r in rows]     # current into the 0.9 V node (i(vload): into its + terminal)
+    if min(iout) < 1e-6:
+        raise SweepError(f"{corner} {stage} {index}: output current {min(iout):.3e} A: the core did not start")
+    t27 = read_cols(d / "t27.txt", 4)
+    if len(t27) != 1 or abs(t27[0][0] - 27) > 1e-6:
+        raise SweepError(f"{corner} {stage} {index}: no single 27 C point")
+    return {"stage": stage, "corner": corner, "index": index, "code": code,
+            "tc_ppm": box_drift_ppm(temps, iout), "i27_ua": t27[0][1] * 1e6,
+            "tap_mv": t27[0][2] * 1e3, "t4_mv": t27[0][3] * 1e3,
+            "tap_rise_pct": (rows[-1][2] / rows[0][2] - 1) * 100 if rows[0][2] > 1e-3 else 0.0,
+            "body_drop_mv_85": (rows[-1][2] - rows[-1][3]) * 1e3}
 
 
-def place_taps(table):
-    """Search T1<T2<T3 on the 25 mV grid and a code for each corner (tt keeps code 2).
-
-    Cost: largest drift at a corner's own code, plus a fifth of the largest drift at a neighbouring
-    code, plus 20 ppm/C for each corner whose code differs from the expected table (sensor order).
-    """
-    tc = {(r["corner"], r["fbb_mv"]): r["tc_ppm"] for r in table}
-    inner = [mv for mv in FBB_MV if T0_MV < mv < T4_MV]
-    best = None
-    for t1, t2, t3 in itertools.combinations(inner, 3):
-        taps = [T0_MV, t1, t2, t3, T4_MV]
-        others = [c for c in ORDER if c != "tt"]
-        for perm in itertools.permutations([0, 1, 3, 4]):
-            code = dict(zip(others, perm))
-            code["tt"] = 2
-            own = {c: tc[(c, taps[code[c]])] for c in ORDER}
-            neigh = {c: max(tc[(c, taps[k])] for k in (code[c] - 1, code[c] + 1) if 0 <= k <= 4)
-                     for c in ORDER}
-            ndiff = sum(code[c] != EXPECTED[c] for c in ORDER)
-            cost = max(own.values()) + 0.2 * max(neigh.values()) + 20 * ndiff
-            if best is None or cost < best[0]:
-                best = (cost, taps, dict(code), own, neigh)
-    return best
+def segment_model(width):
+    """R(L) = a L + b of one res_high_po segment of `width` at tt, 27 C: from two lengths, simulated."""
+    d = WORK / "segment"
+    d.mkdir(parents=True, exist_ok=True)
+    (d / ".spiceinit").write_text("set num_threads=1\n")
+    text = "\n".join([f"* res_high_po W={width}: R at two lengths", header("tt").rstrip(),
+                      "V1 a 0 1", f"XR1 a 0 0 sky130_fd_pr__res_high_po W={width} L=10",
+                      "V2 b 0 1", f"XR2 b 0 0 sky130_fd_pr__res_high_po W={width} L=100",
+                      ".control", "set num_threads=1", "option temp=27", "op",
+                      "let rseg1 = -1/i(v1)", "let rseg2 = -1/i(v2)", "print rseg1 rseg2", "quit", ".endc", ".end"]) + "\n"
+    (d / "deck.sp").write_text(text)
+    r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True, timeout=300)
+    log = r.stdout + r.stderr
+    check_log(log, "segment model")
+    vals = [float(m) for m in re.findall(r"^rseg[12] = (\S+)", log, re.M)]
+    if len(vals) != 2:
+        raise SweepError(f"segment model: could not read two resistances from {d}")
+    a = (vals[1] - vals[0]) / 90.0
+    return a, vals[0] - 10 * a
 
 
-def evaluate(table, taps, code):
-    tc = {(r["corner"], r["fbb_mv"]): r["tc_ppm"] for r in table}
-    res = {}
-    for c in ORDER:
-        k = code[c]
-        res[c] = {j: tc[(c, taps[j])] for j in (k - 1, k, k + 1) if 0 <= j <= 4}
-    return res
+def lengths_for(nodes, total_len, width):
+    """Four segment lengths (T0-T1 .. T3-T4) whose resistances divide the string at nodes/N, same total R."""
+    a, b = segment_model(width)
+    r_total = a * total_len + 4 * b
+    cuts = [0] + list(nodes) + [N]
+    lens = [((cuts[i + 1] - cuts[i]) / N * r_total - b) / a for i in range(4)]
+    if min(lens) <= 0:
+        raise SweepError(f"taps at nodes {nodes} need a segment of {min(lens):.2f} um")
+    return [round(l, 2) for l in lens], a, b
 
 
-def plot(table, taps, path):
+def plot(rows, taps_mv, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(8, 5), dpi=100)
     for c in ORDER:
-        rows = [r for r in table if r["corner"] == c]
-        ax.plot([r["fbb_mv"] for r in rows], [r["tc_ppm"] for r in rows], marker="o", ms=3, label=c)
-    for k, t in enumerate(taps):
+        rr = sorted((r for r in rows if r["corner"] == c), key=lambda r: r["index"])
+        ax.plot([r["tap_mv"] for r in rr], [r["tc_ppm"] for r in rr], marker="o", ms=3, label=c)
+    for k, t in enumerate(taps_mv):
         ax.axvline(t, color="grey", lw=0.6, ls=":")
-        ax.text(t, ax.get_ylim()[1] * 0.97, f"T{k}", ha="center", va="top", fontsize=8, color="grey")
-    ax.axhline(AIM_OWN, color="green", lw=0.8, ls="--", label="150 ppm/C (own code aim)")
-    ax.axhline(AIM_NEIGHBOUR, color="red", lw=0.8, ls="--", label="250 ppm/C (row)")
-    ax.set_xlabel("forward body bias at the bench source (mV), fed through T2 and 20 kOhm")
+        ax.text(t, 1, f"T{k}", ha="center", va="bottom", fontsize=8, color="grey")
+    ax.set_yscale("log")
+    ax.set_xlabel("body tap at 27 C (mV of forward bias), whole held circuit")
     ax.set_ylabel("box drift -40..85 C (ppm/C)")
-    ax.set_title("core tap sweep, schematic (records/tapsweep/tapsweep.py)")
-    ax.grid(True, alpha=0.3)
+    ax.set_title("tap sweep, schematic (records/tapsweep/tapsweep.py)")
+    ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
 
 
-def junction_summary():
-    """Junction areas in the well, read back from the netlist (um2 and um, from W and nf)."""
-    text = NETLIST.read_text().replace("\n+", " ")
-    rows = []
-    for line in text.splitlines():
-        m = re.match(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+VBODY\s+sky130_fd_pr__nfet_01v8\s+(.*)$", line)
-        if m:
-            p = dict(re.findall(r"\b(L|W|nf)=([0-9.]+)", m.group(5)))
-            W, nf = float(p["W"]), int(float(p["nf"]))
-            ad = int((nf + 1) / 2) * W / nf * 0.29
-            as_ = int((nf + 2) / 2) * W / nf * 0.29
-            rows.append((m.group(1), m.group(2), m.group(4), W, float(p["L"]), ad, as_))
-        d = re.match(r"^(X\S+)\s+VBODY\s+(\S+)\s+sky130_fd_pr__diode_pw2nd_05v5\s.*?area=(\S+)\s+perim=(\S+)", line)
-        if d:
-            rows.append((d.group(1), "VBODY", d.group(2), None, None, float(d.group(3)), float(d.group(4))))
-    if not rows:
-        raise SweepError(f"no devices on VBODY found in {NETLIST}")
-    return rows
-
-
 def main():
-    if not NETLIST.is_file():
-        raise SweepError(f"missing {NETLIST}: run `make build/cells/core.spice` first")
-    if not re.search(r"^\.subckt core VDD VSS PG VBODY T0 T1 T2 T3 T4 SEL0 SEL1 SEL2 SEL3 SEL4\s*$",
-                     NETLIST.read_text(), re.M):
-        raise SweepError(f"{NETLIST} holds no .subckt core with the expected ports")
+    for path in (TOP, STD, WELL):
+        if not path.is_file():
+            raise SweepError(f"missing {path}" + (": run `make models`" if path == WELL else ""))
+    text = ladder_text()
+    width, committed = tap_segments(text)
+    total = sum(committed)
     WORK.mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        results = list(ex.map(run_corner, ORDER))
-    table = [r for rows in results for r in rows]
+    jobs = [("sweep", c, k, 2, fine_ladder(text, k)) for c in ORDER for k in range(N + 1)]
+    jobs += [("check", c, k, k, None) for c in ORDER for k in range(5)]
+    with ThreadPoolExecutor(max_workers=5) as ex:
+        results = list(ex.map(simulate, jobs))
+    sweep = [r for r in results if r["stage"] == "sweep"]
+    check = [r for r in results if r["stage"] == "check"]
+    tc = {(r["corner"], r["index"]): r for r in sweep}
+    best = {c: min(range(N + 1), key=lambda k: tc[c, k]["tc_ppm"]) for c in ORDER}
+    nodes = [best["ff"], best["tt"], best["ss"]]
+    ordered = nodes == sorted(nodes) and len(set(nodes)) == 3 and 0 < nodes[0] and nodes[2] < N
+    if ordered:
+        lens, a, b = lengths_for(nodes, total, width)
+    else:
+        lens, a, b = None, None, None
 
     with open(OUTDIR / "tapsweep.csv", "w", newline="") as f:
-        f.write("# made by records/tapsweep/tapsweep.py from the schematic (build/cells/core.spice), "
-                "ngspice, corners from records/kitcorner.py\n")
+        f.write("# made by records/tapsweep/tapsweep.py: whole held circuit, schematic, fine tap string (N=24), SEL2\n")
         w = csv.writer(f)
-        w.writerow(["corner", "fbb_mv", "tc_ppm", "i27_ua", "ibody85_na"])
-        for r in table:
-            w.writerow([r["corner"], r["fbb_mv"], f"{r['tc_ppm']:.1f}", f"{r['i27_ua']:.4f}",
-                        f"{r['ibody85_na']:.3f}"])
-
-    cost, taps, code, own, neigh = place_taps(table)
-    ev = evaluate(table, taps, code)
-    exp_ev = evaluate(table, taps, EXPECTED)
-    best_bias = {}
-    for c in ORDER:
-        rows = [r for r in table if r["corner"] == c]
-        b = min(rows, key=lambda r: r["tc_ppm"])
-        best_bias[c] = (b["fbb_mv"], b["tc_ppm"])
-
+        w.writerow(["corner", "node", "tap_mv", "tc_ppm", "i27_ua"])
+        for r in sweep:
+            w.writerow([r["corner"], r["index"], f"{r['tap_mv']:.2f}", f"{r['tc_ppm']:.2f}", f"{r['i27_ua']:.4f}"])
+    with open(OUTDIR / "check.csv", "w", newline="") as f:
+        f.write("# made by records/tapsweep/tapsweep.py: whole held circuit, schematic, ladder as committed\n")
+        w = csv.writer(f)
+        w.writerow(["corner", "code", "tap_mv", "tc_ppm", "i27_ua"])
+        for r in check:
+            w.writerow([r["corner"], r["code"], f"{r['tap_mv']:.2f}", f"{r['tc_ppm']:.2f}", f"{r['i27_ua']:.4f}"])
     with open(CODE_TABLE, "w", newline="") as f:
         w = csv.writer(f)
         w.writerow(["process", "code"])
         for c in ["tt", "ss", "ff", "sf", "fs"]:
-            w.writerow([c, code[c]])
+            w.writerow([c, CODE[c]])
 
-    plot(table, taps, OUTDIR / "tapsweep.png")
+    ck = {(r["corner"], r["code"]): r for r in check}
+    taps_mv = [sum(ck[c, k]["tap_mv"] for c in ORDER) / len(ORDER) for k in range(5)]
+    plot(sweep, [ck["tt", k]["tap_mv"] for k in range(5)], OUTDIR / "tapsweep.png")
 
-    sweep_order = sorted(ORDER, key=lambda c: (best_bias[c][0], EXPECTED[c]))
-    L = []
-    L.append("# Tap sweep of the core (schematic)\n")
-    L.append("Made by `records/tapsweep/tapsweep.py` (`make tapsweep`) from the schematic: "
-             "`build/cells/core.spice`, netlisted from `cells/core.sch`; ngspice, one thread a run, "
-             "models and supplies of each corner from `records/kitcorner.py` (tt 1.8 V, ss 1.5 V res/cap "
-             "high, ff 1.95 V res/cap low, sf 1.5 V, fs 1.95 V).\n")
-    L.append("## How it was run\n")
-    L.append(f"- The core alone, SEL2 tied to VDD and SEL0, SEL1, SEL3, SEL4 to VSS; its body is fed through "
-             f"its own switch T2 from a bench source behind {R_SOURCE / 1e3:.0f} kOhm; T0, T1, T3, T4 at 0 V.")
-    L.append("- Forward bias 0 to 300 mV at the bench source in 25 mV steps; for each, a `.dc temp -40 85 5` "
-             "sweep and a `.dc temp 27 27 1` point.")
-    L.append("- Drift: box method (`model/drift.py`, box_drift_ppm) of the current of one PG unit "
-             "(pfet_01v8 W=10 L=2, source and bulk at VDD, gate PG) into 0.9 V.")
-    L.append("- ibody85_na: current that the bench source delivers to the body net at 85 C (forward "
-             "junctions in the well, the p-well/DNW diode, switch leakage).\n")
-    L.append("## Best bias per corner\n")
-    L.append("| corner | best fbb (mV) | drift there (ppm/C) | drift at 0 mV | drift at 300 mV | i27 at best (uA) | body current at 85 C, 300 mV (nA) |")
-    L.append("|---|---|---|---|---|---|---|")
-    for c in ORDER:
-        rows = {r["fbb_mv"]: r for r in table if r["corner"] == c}
-        b = best_bias[c][0]
-        L.append(f"| {c} | {b} | {best_bias[c][1]:.0f} | {rows[0]['tc_ppm']:.0f} | {rows[300]['tc_ppm']:.0f} | "
-                 f"{rows[b]['i27_ua']:.3f} | {rows[300]['ibody85_na']:.2f} |")
+    L = ["# Tap sweep on the whole held circuit (schematic)\n",
+         "Made by `records/tapsweep/tapsweep.py` (`make tapsweep`) from the schematic netlists in build/cells and "
+         "the analog top `spice/chebbiref_ana.spice`; ngspice, one thread a run; models and supplies of each corner "
+         "from `records/kitcorner.py` (tt 1.8 V, ss 1.5 V res/cap high, ff 1.95 V res/cap low, sf 1.5 V, fs 1.95 V). "
+         f"Tolerances `{OPTIONS[len('.options '):]}`.\n",
+         "## How it was run\n",
+         "- The analog top as transistors, SEL held through kit buffers, EN low, output into 0.9 V through 1 kOhm "
+         "and 2 pF; the output current is the current into the 0.9 V node. Taps come from the ladder, so they "
+         "rise with temperature as the real ones do (column tap rise below).",
+         f"- Stage 1: the ladder's tap string ({total:.2f} um of res_high_po W={width} in all) is replaced in a "
+         f"copy by {N} equal segments; the body sits on node k (k/{N} of T4) through the T2 switch; .dc temperature "
+         "sweep -40 to 85 C in 5 C steps at each node; drift by the box method (`model/drift.py`).",
+         "- Stage 2: the ladder as committed, SEL held at each code 0..4.\n",
+         "## Stage 1: drift against the tap (ppm/C)\n",
+         "| node | " + " | ".join(f"{c} tap (mV) | {c}" for c in ORDER) + " |",
+         "|---|" + "---|---|" * len(ORDER)]
+    for k in range(N + 1):
+        L.append(f"| {k} | " + " | ".join(f"{tc[c, k]['tap_mv']:.1f} | {tc[c, k]['tc_ppm']:.1f}" for c in ORDER) + " |")
     L.append("")
-    L.append(f"Ordered by the bias they want (ties in the expected order): {', '.join(sweep_order)}. "
-             f"Expected (nfet threshold order, the sensor's): {', '.join(ORDER)}.\n")
-    L.append("## Taps and codes\n")
-    L.append(f"Tap voltages: T0 = {taps[0]} mV, **T1 = {taps[1]} mV, T2 = {taps[2]} mV, T3 = {taps[3]} mV**, "
-             f"T4 = {taps[4]} mV.\n")
-    L.append("Chosen by an exhaustive search over T1 < T2 < T3 on the 25 mV grid and the codes of ss, ff, sf, "
-             "fs (tt keeps code 2), minimising the largest drift at a corner's own code plus a fifth of the "
-             "largest drift at a neighbouring code, plus 20 ppm/C for each corner whose code leaves the "
-             "expected table (the sensor orders corners by nfet threshold).\n")
-    L.append("| corner | code | expected | drift code-1 | drift own code | drift code+1 | own <= 150 | neighbours <= 250 |")
-    L.append("|---|---|---|---|---|---|---|---|")
-    for c in ORDER:
-        k = code[c]
-        e = ev[c]
-        fmt = lambda j: f"{e[j]:.0f}" if j in e else "-"
-        nb = [e[j] for j in (k - 1, k + 1) if j in e]
-        L.append(f"| {c} | {k} | {EXPECTED[c]} | {fmt(k - 1)} | {fmt(k)} | {fmt(k + 1)} | "
-                 f"{'yes' if e[k] <= AIM_OWN else 'NO'} | {'yes' if max(nb) <= AIM_NEIGHBOUR else 'NO'} |")
-    L.append("")
-    if any(code[c] != EXPECTED[c] for c in ORDER):
-        L.append("The sweep orders the corners otherwise than expected. With the expected table and the "
-                 "same taps the figures would be:\n")
-        L.append("| corner | expected code | drift code-1 | drift own code | drift code+1 |")
-        L.append("|---|---|---|---|---|")
-        for c in ORDER:
-            k = EXPECTED[c]
-            e = exp_ev[c]
-            fmt = lambda j: f"{e[j]:.0f}" if j in e else "-"
-            L.append(f"| {c} | {k} | {fmt(k - 1)} | {fmt(k)} | {fmt(k + 1)} |")
+    L.append("Least drift: " + ", ".join(f"{c} {tc[c, best[c]]['tc_ppm']:.1f} ppm/C at node {best[c]} "
+                                         f"({tc[c, best[c]]['tap_mv']:.1f} mV)" for c in ORDER) + ".\n")
+    if ordered:
+        L.append(f"Taps placed on the nodes where ff, tt and ss drift least: T1 = node {nodes[0]}, T2 = node "
+                 f"{nodes[1]}, T3 = node {nodes[2]} (T0 = VSS, T4 = node {N}). Segment lengths (W={width}) that put "
+                 f"the real ladder's taps there, each segment's head included (R = {a:.1f} Ohm/um x L + {b:.0f} Ohm, "
+                 f"simulated at tt, 27 C), total resistance unchanged: T0-T1 {lens[0]}, T1-T2 {lens[1]}, "
+                 f"T2-T3 {lens[2]}, T3-T4 {lens[3]} um. Committed in cells/ladder_sch.py: "
+                 f"{', '.join(f'{l:g}' for l in committed)} um.\n")
     else:
-        L.append("The code table is the expected one.")
-    L.append("")
-    L.append("## Observations\n")
-    spread = {c: max(r["tc_ppm"] for r in table if r["corner"] == c and r["fbb_mv"] <= 250)
-              - min(r["tc_ppm"] for r in table if r["corner"] == c and r["fbb_mv"] <= 250) for c in ORDER}
-    ib300 = [r["ibody85_na"] for r in table if r["fbb_mv"] == 300]
-    L.append(f"- Forward bias from 0 to 250 mV moves the drift by {min(spread.values()):.0f} to "
-             f"{max(spread.values()):.0f} ppm/C at a corner; the rest of each corner's drift is the curvature "
-             "of the core's current (PTAT part through R2 against the CTAT part through R1), which bias does "
-             "not remove.")
-    L.append(f"- At 300 mV the forward-biased n+ junctions in the well draw {min(ib300):.0f} to {max(ib300):.0f} nA "
-             "at 85 C (column ibody85_na), mostly through the n+ at VSS (M1, M4, M3B). The part through the M2 "
-             "sources (node S) adds to R2's current at the hot end only and raises every corner's drift at "
-             "300 mV (T4); the M2 units carry S on their inner diffusion (nf=2), half the n+ of the outer pair.")
-    worst = sorted(ORDER, key=lambda c: -best_bias[c][1])[:2]
-    L.append(f"- Largest drift at the best bias: {worst[0]} ({best_bias[worst[0]][1]:.0f} ppm/C) and "
-             f"{worst[1]} ({best_bias[worst[1]][1]:.0f} ppm/C). The cascodes under PG (MC1, MC4, MC2) hold the "
-             "ratio devices' drains off the supply, so the 1.5 V corners no longer lose current at the cold "
-             "end; what remains is curvature, which the body bias barely moves.")
-    L.append("- The well diode is instantiated with rs_int=0 (see cells/core_sch.py): with the kit's default "
-             "series resistance the operating point behind a tap resistance was ill-conditioned and differed "
-             "between ngspice's solvers.\n")
-    L.append("## Junction areas used (from the netlist)\n")
-    L.append("Every MOS has ad/as/pd/ps from W and nf (0.29 um diffusion length). Devices in the isolated "
-             "p-well (body VBODY) and the well diode:\n")
-    L.append("| device | drain/anode | source/cathode | W (um) | L (um) | ad (um2) | as (um2) |")
-    L.append("|---|---|---|---|---|---|---|")
-    for name, d, s, W, Lg, ad, as_ in junction_summary():
-        if W is None:
-            L.append(f"| {name} (pw2nd_05v5, p-well/DNW) | {d} | {s} | - | - | area {ad:.0f} | perim {as_:.0f} um |")
-        else:
-            L.append(f"| {name} | {d} | {s} | {W:g} | {Lg:g} | {ad:.2f} | {as_:.2f} |")
-    L.append("")
-    L.append("Figures: schematic, `records/tapsweep/tapsweep.py`, each at its corner as listed above; "
-             "full table in `tapsweep.csv`, curves in `tapsweep.png`.")
-    (OUTDIR / "tapsweep.md").write_text("\n".join(L) + "\n")
-
-    print(f"taps (mV): {taps}")
-    print("codes:", ", ".join(f"{c} {code[c]}" for c in ["tt", "ss", "ff", "sf", "fs"]))
+        L.append(f"The nodes where ff, tt and ss drift least ({nodes}) are not in order strictly inside the string: "
+                 "no taps are proposed.\n")
+    L.append("## Stage 2: the ladder as committed\n")
+    L.append("| corner | code | " + " | ".join(f"code {k}" for k in range(5)) + " | own | neighbours (max) | ratio own / code 2 |")
+    L.append("|---|---|" + "---|" * 5 + "---|---|---|")
     for c in ORDER:
-        print(c, {k: round(v) for k, v in ev[c].items()})
+        k = CODE[c]
+        own = ck[c, k]["tc_ppm"]
+        nb = max(ck[c, j]["tc_ppm"] for j in (k - 1, k + 1) if 0 <= j <= 4)
+        L.append(f"| {c} | {k} | " + " | ".join(f"{ck[c, j]['tc_ppm']:.1f}" for j in range(5))
+                 + f" | {own:.1f} | {nb:.1f} | {own / ck[c, 2]['tc_ppm']:.3f} |")
+    L.append("")
+    L.append("Taps at 27 C (mV, mean over the corners): " + ", ".join(f"T{k} {t:.1f}" for k, t in enumerate(taps_mv))
+             + "; each tap rises " + f"{min(r['tap_rise_pct'] for r in check if r['code'] > 0):.1f} to "
+             f"{max(r['tap_rise_pct'] for r in check if r['code'] > 0):.1f} % from -40 to 85 C (I x R). Output "
+             "current at 27 C at the own code: " + ", ".join(f"{c} {ck[c, CODE[c]]['i27_ua']:.3f} uA" for c in ORDER) + ".\n")
+    L.append("## Against the previous core\n")
+    L.append("The previous core (cascoded beta multiplier with a threshold-referenced CTAT part, no exponential share; "
+             "figures from `signoff run signoff/chebbiref.toml` on that tree, schematic) beside this one (stage 2):\n")
+    L.append("| corner | previous: own code | previous: code 2 | previous ratio | now: own code | now: code 2 | now ratio |")
+    L.append("|---|---|---|---|---|---|---|")
+    for c in ORDER:
+        po, p2 = PREVIOUS[c]
+        own, t2 = ck[c, CODE[c]]["tc_ppm"], ck[c, 2]["tc_ppm"]
+        L.append(f"| {c} | {po} | {p2} | {po / p2:.3f} | {own:.1f} | {t2:.1f} | {own / t2:.3f} |")
+    L.append("")
+    L.append("Figures: schematic, this script; full tables in `tapsweep.csv` and `check.csv`, curves in `tapsweep.png`.")
+    (OUTDIR / "tapsweep.md").write_text("\n".join(L) + "\n")
+    print("best nodes:", best, "proposed lengths:", lens, "committed:", committed)
+    for c in ORDER:
+        print(c, [round(ck[c, j]["tc_ppm"], 1) for j in range(5)])
 
 
 if __name__ == "__main__":
