@@ -25,7 +25,7 @@ def temperature_drift(corner, code):
     deck = wc.held_deck(corner, code, corner.vdd,
                         ["set wr_singlescale", "set wr_vecnames", "dc temp -40 85 5",
                          f"wrdata drift_code{code}.txt i(vload)"],
-                        f"held circuit, code {code}, temperature sweep")
+                        f"held circuit, code {code}, temperature sweep", options=wc.SWEEP_OPTIONS)
     wc.run(deck, f"drift_code{code}", corner)
     temps, currents = wc.read_wrdata(corner.dir / f"drift_code{code}.txt", 1)
     if min(currents) <= 0:

@@ -22,7 +22,7 @@ def body(corner):
                         [f"option temp={corner.temp}",
                          "set wr_singlescale", "set wr_vecnames", f"dc vsup {V_LO} {V_HI} 0.05",
                          "wrdata line.txt i(vload)"],
-                        f"held circuit, code {code}, supply sweep")
+                        f"held circuit, code {code}, supply sweep", options=wc.SWEEP_OPTIONS)
     wc.run(deck, "line_sweep", corner, temp=corner.temp)
     volts, currents = wc.read_wrdata(corner.dir / "line.txt", 1)
     ls = wc.line_pct_per_v(volts, currents, V_LO, V_HI)

@@ -36,6 +36,13 @@ TOP = ROOT / "spice" / "chebbiref_ana.spice"
 CODE_TABLE = ROOT / "model" / "code_table.csv"
 
 
+# Tolerance of the temperature and supply sweeps (.dc on the held circuit). With ngspice's default
+# reltol (1e-3) neighbouring points of a drift sweep can jump by hundreds of ppm; at 1e-5 ten times
+# tighter moves the drift by under 0.01 ppm/C (docs/design-notes.md). A tighter vntol or abstol makes
+# the whole circuit's operating point fail, so they stay at their defaults.
+SWEEP_OPTIONS = (".options reltol=1e-5",)
+
+
 class BenchError(RuntimeError):
     pass
 

@@ -73,12 +73,42 @@ that are not kept in the project.
   symbols landed on the MC2 label pins; xschem exited with status 10 but left the netlist, and a
   second `make` saw it as up to date. Fix: R1 moved clear of the cascodes; the Makefile now removes
   the netlist before xschem runs and on any failure (`.DELETE_ON_ERROR`).
-- **Body bias moves the drift by only 14 to 31 ppm/C (the technique's lever is weak in this
-  core).** Cause: forward bias lowers the thresholds of M1, M2, M3 and M4 together, so the PTAT part
-  (a threshold difference) does not move and the CTAT part moves little, against a curvature floor
-  of 50 to 60 ppm/C; the corners' preferred biases do not follow the nfet threshold order. Open:
-  the drift_ratio row at ss and ff (0.98 and 1.01, limit 0.7) is in signoff/pending; meeting it
-  needs a body effect on the CTAT voltage several times stronger than this topology gives.
+- **Body bias moved the drift by only 14 to 31 ppm/C (drift_ratio 0.98 at ss, 1.01 at ff, limit
+  0.7, attempts 1 and 2).** Cause: forward bias lowers the thresholds of M1, M2, M3 and M4 together,
+  so the PTAT part (a threshold difference) does not move and the CTAT part moves little; 90 % of
+  each corner's drift was curvature, 80 to 95 % of it res_high_po's tc2, and a corner's threshold
+  shift, a temperature-independent offset, changed the slope only through tc1. Fix (attempt 3): an
+  exponential share whose size the well's threshold sets. MX, a weak-inversion nfet_01v8 in the
+  well, sits on VG = I R3 (R3 fed by a PG copy: a resistor ratio, not a threshold) and drains through
+  its own cascode into the pfet diode PX; its current, exp((VG - VTH)/nVT), grows about 100 times
+  from -40 to 85 C and bends the output up at the hot end against tc2. It also adds slope: at the
+  share that cancels the curvature (about 0.3 % of the output on average) about +120 ppm/C, which
+  a CTAT trim cancels, MT (a quarter of M1, into the pfet diode PT), with R1 shortened from 25 to
+  19 units. The output mirror sums 4 PG units, 2 PX units and 1 PT unit. A corner's threshold shift
+  now moves the share by a factor of 1.5 to 2 and the body bias moves it back: the least drift falls
+  in the threshold order (sf 12, ff 50, tt 111, ss 168, fs 183 mV of bias, records/tapsweep) and
+  drift_ratio is 0.37 at ss and 0.34 at ff (bench drift, schematic).
+- **Fed from the PG current, VG first tracked the threshold.** Cause: the core current holds the
+  CTAT part (VGS3a + VGS3b - VGS1)/R1, so VG = I R3 rises with the nfet threshold and cancels part
+  of MX's own shift: in a study of the core alone (an ideal tap behind 20 kOhm, four PG units) sf and
+  ff wanted the same bias, and ss and fs too. Fix: the trim carries the slope instead of a shorter
+  R1, so the core's CTAT share, and with it VG's tracking, stays small; a copy of the stack's PTAT
+  current feeding R3 spread the corners a little more but needs two more mirrors in VG's path and
+  no trim, and was not taken.
+- **The kit's p-well/DNW diode would not converge.** Cause: the card
+  sky130_fd_pr__model__parasitic__diode_pw2dn fixes its series resistance at 900e-12 Ohm, which at
+  the well's area is about 1e-13 Ohm: ngspice's convergence test on the current through it never
+  passes, and an operating point with the diode in it fails (gmin and source stepping both fail, or
+  the run hangs), even for the diode alone, reverse-biased behind 20 kOhm. Fix: `make models`
+  (spice/well_diode.py) derives well_pw2dn from the kit's card where it lies with the series
+  resistance set to zero, every other parameter the kit's; the junction sits beside the core in the
+  analog top (it is no drawn device), replacing the n+ diffusion diode diode_pw2nd_05v5 that stood
+  in the core before (about 190 times the saturation current and 3.5 times the capacitance per area).
+- **The output drooped 0.1 % at the cold end at ss, 1.5 V, and pulled ss's best bias down to tt's.**
+  Cause: the output cascode (W=10 L=1) needed a VSG of 1.25 V at 4 uA at ss, -40 C, leaving the
+  mirror units 0.19 V with the cascode's gate bias already at 0.05 V; at 1.8 V the same corner wanted
+  three tap nodes more bias. Fix: the cascode W=40 L=1: the units keep about 0.25 V, the droop is
+  gone, and ss's best bias moved from 120 to 168 mV, 57 mV above tt's (records/tapsweep).
 - **The output current rang at fs, -40 C, code 4 (0.55 to 27 uA).** Cause: a loop body -> core
   current -> PG -> ladder current -> follower gate RT -> T4 -> body, with the followers' low output
   resistance and no dominant pole, rang after the switch to T4. Fix: three MOS capacitors (about
@@ -128,12 +158,35 @@ that are not kept in the project.
   comparator whose threshold crosses VS switches, kicking PG and the output by about 1 % for half
   a microsecond (last at about 52 us from the ramp's start at sf). Not a fault while sensing (the
   latch comes at cycle 110); bench noclock judges the output from 80 us after the ramp.
-- **T4 sags 22 to 24 mV under the well's n+ junctions taken at 0 V (F7 budget 1 mV).** Cause: the
-  nfets in the core's p-well hold 243.6 um2 and 1711 um of n+ diffusion; at 0.3 V of forward bias
-  and 85 C, all at 0 V, they draw 0.88 to 1.14 uA, and T4's output resistance is the followers'
-  1/gm at 1.32 uA, 26 to 32 kOhm (bench f7). The body's real current at code 4, its n+ at their
-  own nets' potentials, is 30 to 39 nA, about 1 mV of sag. Open (signoff/pending): the bound needs
-  about 1 kOhm at T4, a flipped-voltage-follower output or some 30 uA in plain followers.
+- **T4 sagged 1.0 mV (F7 budget 1 mV) under the current that the body draws at code 4, 85 C.**
+  Cause: T4's output resistance is the followers' 1/gm, about 30 kOhm at the 1.32 uA of three
+  followers, and the body draws 30 to 39 nA there (its n+ junctions at their own nets' potentials;
+  bench f7). Fix: four followers at the replica's density and a tap string of three quarters the
+  resistance (1.76 uA, +0.44 uA of supply): 22 kOhm and 0.80 mV at tt (bench f7). The bench also
+  prints a bound that loads T4 with every n+ diffusion of the well as one n+/p-well diode at 0 V
+  (18 mV at tt): it counts the cascodes' drains at PG, A and C (0.4 to 1.1 V, reverse-biased) as
+  forward-biased at 0.3 V, about 25 times the body's current, so it is reported and not bound.
+
+## Tolerances of the drift sweeps
+
+- **With ngspice's default tolerance a drift sweep can jump between neighbouring points.** Cause:
+  reltol 1e-3 leaves hundreds of ppm of numerical noise in the current of a .dc temperature sweep
+  (seen on the previous core's tap sweep, 1 to 4 ppm/C of drift). Fix: the drift and line sweeps
+  (benches/wholecircuit.py SWEEP_OPTIONS) and the tap sweep run at reltol 1e-5. A tighter vntol
+  or abstol (1e-9, 1e-15) makes the whole circuit's operating point fail into a transient one, so
+  they stay at their defaults. Shown once on the tap sweep's check decks (whole held circuit, each
+  corner at its own code; ppm/C):
+
+  | corner, code | reltol 1e-3 | 1e-4 | 1e-5 | 1e-6 |
+  |---|---|---|---|---|
+  | sf, 0 | 9.0055 | 9.0055 | 9.0384 | operating point failed |
+  | ff, 1 | 8.8626 | 8.8578 | 8.8578 | 8.8578 |
+  | tt, 2 | 8.5269 | 8.5269 | 8.5269 | 8.5269 |
+  | ss, 3 | 7.3535 | 7.3535 | 7.3816 | 7.3816 |
+  | fs, 4 | 43.2239 | 43.2239 | 43.2238 | 43.2238 |
+
+  Ten times tighter than 1e-5 moves the drift by under 0.001 ppm/C where the operating point
+  converges (at sf, code 0 it fails at 1e-6, which the sweeps' log checks catch).
 
 ## Integration
 
