@@ -62,6 +62,12 @@ tapsweep: $(NETLISTS) models rtl record-deps
 sensorsweep: $(NETLISTS) models record-deps
 	$(PYTHON) records/sensorsweep/sensorsweep.py
 
+# Each block's shortest bench once at the crossings (ss cold, ff hot at 1.5 V, passives against
+# transistors, sf and fs at the other supply), through signoff with records/crossings/crossings.toml.
+.PHONY: crossings
+crossings: $(NETLISTS) models rtl
+	$(PYTHON) records/crossings/crossings.py
+
 # The whole circuit at typical: the function bench (supply ramp, calibration, 300 us).
 sim: netlists models rtl
 	signoff sim signoff/chebbiref.toml func --corner tt

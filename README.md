@@ -120,7 +120,9 @@ signed off; `SIGNOFF OPEN` means that every failing item is listed in signoff/pe
 Other targets: `make netlists` (xschem netlists of the leaf cells into build/cells), `make rtl`
 (the sequencer compiled for d_cosim), `make seqtest` (the sequencer's Icarus bench),
 `make tapsweep` and `make sensorsweep` (the two design records, outside CI; their results are
-committed under records/; they install matplotlib for their plots). Hand runs outside sign-off:
+committed under records/; they install matplotlib for their plots), `make crossings` (each block's
+shortest bench once at the crossings of process, passives, supply and temperature, through
+`signoff sim` with records/crossings/crossings.toml, outside CI; results in records/crossings/). Hand runs outside sign-off:
 `python3 benches/comp_hand.py CORNER [SEED]` (the comparator bench with the kit's corner models) and
 benches/seq_cosim_check.spice (the sequencer harness alone, with a fixed comparator word; the
 command is in its header).
@@ -140,6 +142,6 @@ pending list.
 | benches/ | ngspice decks and command benches that signoff runs |
 | signoff/ | the sign-off configuration, the locked limits (an equal copy) and the open items |
 | model/ | the box-method drift calculation and the code table |
-| records/ | the design records (tap sweep, sensor sweep) with their scripts |
+| records/ | the design records (tap sweep, sensor sweep, crossings) with their scripts |
 | tests/ | pytest tests, their cases (tests/cases) and the sequencer's Icarus bench (tests/rtl) |
 | docs/ | the review table and the design notes |
