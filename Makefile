@@ -10,7 +10,7 @@ PYTHON ?= python3
 # A recipe that fails leaves no half-made target behind.
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists models rtl seqtest record-deps tapsweep sensorsweep sim test pytest signoff clean
+.PHONY: all netlists models rtl seqtest record-deps tapsweep sensorsweep mismatch sim test pytest signoff clean
 
 all: netlists models rtl
 
@@ -61,6 +61,11 @@ tapsweep: $(NETLISTS) models rtl record-deps
 
 sensorsweep: $(NETLISTS) models record-deps
 	$(PYTHON) records/sensorsweep/sensorsweep.py
+
+# Mismatch study at ss (about 16 minutes on five cores): each device group at twice its area.
+mismatch: $(NETLISTS) models
+	$(PYTHON) records/mismatch/mismatch.py --seeds 20 --factor 2 --tag after_groups
+	$(PYTHON) records/mismatch/mismatch.py --report
 
 # The whole circuit at typical: the function bench (supply ramp, calibration, 300 us).
 sim: netlists models rtl

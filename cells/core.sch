@@ -27,8 +27,8 @@ C {ipin.sym} -560 -440 0 0 {name=p_SEL2 lab=SEL2}
 C {ipin.sym} -560 -420 0 0 {name=p_SEL3 lab=SEL3}
 C {ipin.sym} -560 -400 0 0 {name=p_SEL4 lab=SEL4}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MP1A
-L=2
-W=10
+L=4
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -44,10 +44,10 @@ C {lab_pin.sym} 20 -630 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 20 -570 0 0 {name=l3 sig_type=std_logic lab=C}
 C {lab_pin.sym} 20 -600 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {MP1A: PG unit W=10 L=2 (shared bias convention); two units a branch, 2 uA at tt} 60 -620 0 0 0.15 0.15 {}
+T {MP1A: PG unit W=20 L=4 (W/L 5, 80 um2 for mismatch: records/mismatch); two units a branch, about 1.9 uA at tt} 60 -620 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -480 0 0 {name=MP1B
-L=2
-W=10
+L=4
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -64,8 +64,8 @@ C {lab_pin.sym} -20 -480 0 0 {name=l6 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 20 -450 0 0 {name=l7 sig_type=std_logic lab=C}
 C {lab_pin.sym} 20 -480 0 0 {name=l8 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=MP2A
-L=2
-W=10
+L=4
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -81,10 +81,10 @@ C {lab_pin.sym} 620 -630 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 -600 0 0 {name=l10 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 620 -570 0 0 {name=l11 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 620 -600 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {MP2A: diode of the mirror: PG unit W=10 L=2 (shared bias convention); two units a branch, 2 uA at tt} 660 -620 0 0 0.15 0.15 {}
+T {MP2A: diode of the mirror: PG unit W=20 L=4 (W/L 5, 80 um2 for mismatch: records/mismatch); two units a branch, about 1.9 uA at tt} 660 -620 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -480 0 0 {name=MP2B
-L=2
-W=10
+L=4
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -696,8 +696,8 @@ C {lab_pin.sym} 1300 -210 0 0 {name=l165 sig_type=std_logic lab=R2N1}
 C {lab_pin.sym} 1300 -150 0 0 {name=l166 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 -180 0 0 {name=l167 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -600 0 0 {name=MR3
-L=2
-W=10
+L=4
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -713,7 +713,7 @@ C {lab_pin.sym} 1720 -630 0 0 {name=l168 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1680 -600 0 0 {name=l169 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1720 -570 0 0 {name=l170 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1720 -600 0 0 {name=l171 sig_type=std_logic lab=VDD}
-T {MR3: PG unit W=10 L=2: feeds R3 with the core current, so VG = I R3 is a resistor ratio, not a threshold} 1760 -620 0 0 0.15 0.15 {}
+T {MR3: PG unit W=20 L=4: feeds R3 with the core current, so VG = I R3 is a resistor ratio, not a threshold; its copy error moves VG and MX's share exponentially (the largest single source of the drift's spread)} 1760 -620 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1700 -400 0 0 {name=R3_0
 W=0.69
 L=78
@@ -862,8 +862,8 @@ C {lab_pin.sym} 1720 170 0 0 {name=l214 sig_type=std_logic lab=DX}
 C {lab_pin.sym} 1720 140 0 0 {name=l215 sig_type=std_logic lab=VBODY}
 T {MCX: MX's cascode, the MC1 unit: MX's drain at D1's voltage, away from the PX diode} 1760 120 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 280 0 0 {name=MPX
-L=2
-W=10
+L=4
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -919,8 +919,8 @@ C {lab_pin.sym} 2120 170 0 0 {name=l226 sig_type=std_logic lab=DT}
 C {lab_pin.sym} 2120 140 0 0 {name=l227 sig_type=std_logic lab=VBODY}
 T {MCT: MT's cascode, the MC1 unit: MT copies M1 at M1's drain voltage} 2160 120 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 280 0 0 {name=MPT
-L=2
-W=10
+L=4
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

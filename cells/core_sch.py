@@ -88,12 +88,25 @@ for n in PORTS_IN:
     lines.append(f"C {{ipin.sym}} -560 {y} 0 0 {{name=p_{n} lab={n}}}")
     y += 20
 
-# ---- pfet mirror: PG units (W=10 L=2) ----------------------------------------------------------
-why_p = "PG unit W=10 L=2 (shared bias convention); two units a branch, 2 uA at tt"
-mos("pfet_01v8", "MP1A", 0, -600, "VDD", "PG", "C", "VDD", 10, 2, why_p)
-mos("pfet_01v8", "MP1B", 0, -480, "VDD", "PG", "C", "VDD", 10, 2, "")
-mos("pfet_01v8", "MP2A", 600, -600, "VDD", "PG", "PG", "VDD", 10, 2, "diode of the mirror: " + why_p)
-mos("pfet_01v8", "MP2B", 600, -480, "VDD", "PG", "PG", "VDD", 10, 2, "")
+# ---- pfet mirror: PG units (W=20 L=4) ----------------------------------------------------------
+# One pfet unit for every copy of the core current (MP1A/B, MP2A/B, MR3, MPX, MPT here; MO, MX, MT in
+# the output mirror). Its area is set by mismatch: the output is a balance of parts with slopes of
+# 80 to 170 ppm/C (PG part, MX's share, the trim), and a unit's threshold mismatch (5.9 mV um /
+# sqrt(W L)) gives a copy error near weak inversion that changes with temperature (gm/I goes as
+# 1/T), so it moves the balance, most through the output units and MR3 (VG, then MX's share):
+# records/mismatch, 4 times the area of the first unit (W=10 L=2) took the drift's spread over the
+# ss samples from 26 to 15 ppm/C at code 3. W/L = 5 is kept: VSG at ss, -40 C is 1.20 V at 1.5 V,
+# which leaves the cascodes their headroom. Longer units were tried and not kept: W=40 L=8 moved the
+# core's own slope out of the body's reach (docs/design-notes.md). The quarter copies elsewhere
+# (W=10 L=8) are of another length and fall 12 % against this unit from -40 to 85 C; the tap sweep
+# and the sensor sweep place the taps and thresholds with that slope.
+PW, PL = 20, 4
+why_p = (f"PG unit W={PW} L={PL} (W/L 5, 80 um2 for mismatch: records/mismatch); two units a branch, "
+         "about 1.9 uA at tt")
+mos("pfet_01v8", "MP1A", 0, -600, "VDD", "PG", "C", "VDD", PW, PL, why_p)
+mos("pfet_01v8", "MP1B", 0, -480, "VDD", "PG", "C", "VDD", PW, PL, "")
+mos("pfet_01v8", "MP2A", 600, -600, "VDD", "PG", "PG", "VDD", PW, PL, "diode of the mirror: " + why_p)
+mos("pfet_01v8", "MP2B", 600, -480, "VDD", "PG", "PG", "VDD", PW, PL, "")
 
 # ---- branch A: CTAT voltage (stack) across R1 into M1 -------------------------------------------
 mos("nfet_01v8", "M3A", 0, -300, "C", "C", "MID", "VBODY", 10, 2,
@@ -140,8 +153,9 @@ res("R2_0", 1300, -300, "S", "R2N1", "VSS", RW, RUNIT,
 res("R2_1", 1300, -180, "R2N1", "VSS", "VSS", RW, RUNIT, "")
 
 # ---- exponential share: VG = I R3 on the gate of MX, a weak-inversion nfet in the well ------------
-mos("pfet_01v8", "MR3", 1700, -600, "VDD", "PG", "VG", "VDD", 10, 2,
-    "PG unit W=10 L=2: feeds R3 with the core current, so VG = I R3 is a resistor ratio, not a threshold")
+mos("pfet_01v8", "MR3", 1700, -600, "VDD", "PG", "VG", "VDD", PW, PL,
+    f"PG unit W={PW} L={PL}: feeds R3 with the core current, so VG = I R3 is a resistor ratio, not a threshold; "
+    "its copy error moves VG and MX's share exponentially (the largest single source of the drift's spread)")
 r3 = ["VG"] + [f"R3N{i}" for i in range(1, NR3)] + ["VSS"]
 for i in range(NR3):
     res(f"R3_{i}", 1700 + 90 * (i % 6), -400 + 150 * (i // 6), r3[i], r3[i + 1], "VSS", RW, RUNIT,
@@ -152,7 +166,7 @@ mos("nfet_01v8", "MX", 1700, 0, "DX", "VG", "VSS", "VBODY", 2, 4,
     "up at the hot end against res_high_po's tc2; in the well, so the corner's threshold and the body bias set its size")
 mos("nfet_01v8", "MCX", 1700, 140, "PX", "CG", "DX", "VBODY", 10, 1,
     "MX's cascode, the MC1 unit: MX's drain at D1's voltage, away from the PX diode")
-mos("pfet_01v8", "MPX", 1700, 280, "VDD", "PX", "PX", "VDD", 10, 2,
+mos("pfet_01v8", "MPX", 1700, 280, "VDD", "PX", "PX", "VDD", PW, PL,
     "PX diode, a PG unit: the output mirror copies MX's current with PX units")
 
 # ---- CTAT trim: a clean copy of M1's current into its own pfet diode (PT) ---------------------------
@@ -161,7 +175,7 @@ mos("nfet_01v8", "MT", 2100, 0, "DT", "A", "VSS", "VBODY", 10, 4,
     "exponential share adds")
 mos("nfet_01v8", "MCT", 2100, 140, "PT", "CG", "DT", "VBODY", 10, 1,
     "MT's cascode, the MC1 unit: MT copies M1 at M1's drain voltage")
-mos("pfet_01v8", "MPT", 2100, 280, "VDD", "PT", "PT", "VDD", 10, 2,
+mos("pfet_01v8", "MPT", 2100, 280, "VDD", "PT", "PT", "VDD", PW, PL,
     "PT diode, a PG unit: the output mirror adds the trim with one PT unit")
 
 # ---- start-up ----------------------------------------------------------------------------------

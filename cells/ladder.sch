@@ -212,7 +212,7 @@ C {lab_pin.sym} 420 900 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {MCC3: MOS capacitor, one of three (about 1.7 pF each, gate on RT): the dominant pole of the loop body -> core current -> PG -> RT -> followers -> T4 -> body, which rang at fs, -40 C, code 4 without it} 460 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 820 600 0 0 {name=RA1
 W=0.35
-L=340
+L=299.7
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -222,7 +222,7 @@ C {lab_pin.sym} 800 600 0 0 {name=l43 sig_type=std_logic lab=VSS}
 T {RA1: reference string segment 1, L in um sets the threshold} 850 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 820 450 0 0 {name=RA2
 W=0.35
-L=72
+L=64.6
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -232,7 +232,7 @@ C {lab_pin.sym} 800 450 0 0 {name=l46 sig_type=std_logic lab=VSS}
 T {RA2: reference string segment 2, L in um sets the threshold} 850 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 820 300 0 0 {name=RA3
 W=0.35
-L=90.5
+L=74.6
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -242,7 +242,7 @@ C {lab_pin.sym} 800 300 0 0 {name=l49 sig_type=std_logic lab=VSS}
 T {RA3: reference string segment 3, L in um sets the threshold} 850 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 820 150 0 0 {name=RA4
 W=0.35
-L=76.5
+L=78.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -252,7 +252,7 @@ C {lab_pin.sym} 800 150 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {RA4: reference string segment 4, L in um sets the threshold} 850 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 820 0 0 0 {name=RA5
 W=0.35
-L=178
+L=143.0
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -262,7 +262,7 @@ C {lab_pin.sym} 800 0 0 0 {name=l55 sig_type=std_logic lab=VSS}
 T {RA5: reference string segment 5, L in um sets the threshold} 850 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1220 600 0 0 {name=RT1
 W=0.35
-L=30.18
+L=61.32
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -272,7 +272,7 @@ C {lab_pin.sym} 1200 600 0 0 {name=l58 sig_type=std_logic lab=VSS}
 T {RT1: tap string segment 1: about 170 kOhm in all, 1.76 uA at 0.3 V, four followers at MRD's density} 1250 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1220 450 0 0 {name=RT2
 W=0.35
-L=37.96
+L=30.18
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -282,7 +282,7 @@ C {lab_pin.sym} 1200 450 0 0 {name=l61 sig_type=std_logic lab=VSS}
 T {RT2: tap string segment 2: about 170 kOhm in all, 1.76 uA at 0.3 V, four followers at MRD's density} 1250 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1220 300 0 0 {name=RT3
 W=0.35
-L=37.96
+L=30.18
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -292,7 +292,7 @@ C {lab_pin.sym} 1200 300 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {RT3: tap string segment 3: about 170 kOhm in all, 1.76 uA at 0.3 V, four followers at MRD's density} 1250 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1220 150 0 0 {name=RT4
 W=0.35
-L=76.89
+L=61.32
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {outmirror: wide-swing cascoded pfet_01v8 output mirror. Four PG units (W=10 L=2, as in the core's} -400 -300 0 0 0.3 0.3 {}
+T {outmirror: wide-swing cascoded pfet_01v8 output mirror. Four PG units (W=20 L=4, as in the core's} -400 -300 0 0 0.3 0.3 {}
 T {mirror, two units a core branch), two PX units (the core's exponential share) and one PT unit (its CTAT trim)} -400 -280 0 0 0.3 0.3 {}
 T {sum into one node: IOUT = 4 I(PG unit) + 2 I(MX) + I(MT), about 4 uA; the cascode MC keeps it within 1 % as IOUT} -400 -260 0 0 0.3 0.3 {}
 T {moves from 0.6 to 1.2 V. Cascode bias: MS1 (about 0.25 uA off PG) into the nfet mirror MN1/MN2, which pulls} -400 -240 0 0 0.3 0.3 {}
@@ -18,8 +18,8 @@ C {ipin.sym} -400 -40 0 0 {name=p4 lab=PX}
 C {ipin.sym} -400 -20 0 0 {name=p5 lab=PT}
 C {opin.sym} -400 0 0 0 {name=p6 lab=IOUT}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MO1
-L=2
-W=10
+L=4
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -35,10 +35,10 @@ C {lab_pin.sym} 20 -230 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 sig_type=std_logic lab=X}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {MO1: PG unit W=10 L=2, matched to the core's mirror; four separate units (no m=)} 60 -210 0 0 0.2 0.2 {}
+T {MO1: PG unit W=20 L=4, matched to the core's mirror; four separate units (no m=); 80 um2: their copy error moves the mix of PG, PX and PT parts and so the drift (records/mismatch)} 60 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MO2
-L=2
-W=10
+L=4
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -54,10 +54,10 @@ C {lab_pin.sym} 220 -230 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 -200 0 0 {name=l6 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 220 -170 0 0 {name=l7 sig_type=std_logic lab=X}
 C {lab_pin.sym} 220 -200 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {MO2: PG unit W=10 L=2, matched to the core's mirror; four separate units (no m=)} 260 -210 0 0 0.2 0.2 {}
+T {MO2: PG unit W=20 L=4, matched to the core's mirror; four separate units (no m=); 80 um2: their copy error moves the mix of PG, PX and PT parts and so the drift (records/mismatch)} 260 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MO3
-L=2
-W=10
+L=4
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -73,10 +73,10 @@ C {lab_pin.sym} 420 -230 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 -200 0 0 {name=l10 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 420 -170 0 0 {name=l11 sig_type=std_logic lab=X}
 C {lab_pin.sym} 420 -200 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {MO3: PG unit W=10 L=2, matched to the core's mirror; four separate units (no m=)} 460 -210 0 0 0.2 0.2 {}
+T {MO3: PG unit W=20 L=4, matched to the core's mirror; four separate units (no m=); 80 um2: their copy error moves the mix of PG, PX and PT parts and so the drift (records/mismatch)} 460 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MO4
-L=2
-W=10
+L=4
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -92,10 +92,10 @@ C {lab_pin.sym} 620 -230 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 -200 0 0 {name=l14 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 620 -170 0 0 {name=l15 sig_type=std_logic lab=X}
 C {lab_pin.sym} 620 -200 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {MO4: PG unit W=10 L=2, matched to the core's mirror; four separate units (no m=)} 660 -210 0 0 0.2 0.2 {}
+T {MO4: PG unit W=20 L=4, matched to the core's mirror; four separate units (no m=); 80 um2: their copy error moves the mix of PG, PX and PT parts and so the drift (records/mismatch)} 660 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -500 0 0 {name=MX1
-L=2
-W=10
+L=4
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -111,10 +111,10 @@ C {lab_pin.sym} 820 -530 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 -500 0 0 {name=l18 sig_type=std_logic lab=PX}
 C {lab_pin.sym} 820 -470 0 0 {name=l19 sig_type=std_logic lab=X}
 C {lab_pin.sym} 820 -500 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {MX1: PX unit W=10 L=2, the core's PX diode's size: two units give twice MX's current, the share that the tap sweep sized} 860 -510 0 0 0.2 0.2 {}
+T {MX1: PX unit W=20 L=4, the core's PX diode's size: two units give twice MX's current, the share that the tap sweep sized} 860 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -500 0 0 {name=MX2
-L=2
-W=10
+L=4
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -130,10 +130,10 @@ C {lab_pin.sym} 1020 -530 0 0 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 -500 0 0 {name=l22 sig_type=std_logic lab=PX}
 C {lab_pin.sym} 1020 -470 0 0 {name=l23 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1020 -500 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {MX2: PX unit W=10 L=2, the core's PX diode's size: two units give twice MX's current, the share that the tap sweep sized} 1060 -510 0 0 0.2 0.2 {}
+T {MX2: PX unit W=20 L=4, the core's PX diode's size: two units give twice MX's current, the share that the tap sweep sized} 1060 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -500 0 0 {name=MT1
-L=2
-W=10
+L=4
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -149,7 +149,7 @@ C {lab_pin.sym} 1220 -530 0 0 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 -500 0 0 {name=l26 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 1220 -470 0 0 {name=l27 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1220 -500 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {MT1: PT unit W=10 L=2, the core's PT diode's size: adds the CTAT trim once} 1260 -510 0 0 0.2 0.2 {}
+T {MT1: PT unit W=20 L=4, the core's PT diode's size: adds the CTAT trim once} 1260 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MC
 L=1
 W=40

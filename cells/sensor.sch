@@ -63,7 +63,7 @@ C {lab_pin.sym} 0 300 0 0 {name=l11 sig_type=std_logic lab=VSS}
 T {R1: Rs about 0.42 MOhm: lifts VS by I*Rs (about 90 mV) so the emitter sink MNE stays saturated at sf; same res_high_po width as the ladder} 50 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 450 0 0 {name=MD2
 L=1.4
-W=16
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -79,10 +79,10 @@ C {lab_pin.sym} 20 420 0 0 {name=l12 sig_type=std_logic lab=N2}
 C {lab_pin.sym} -20 450 0 0 {name=l13 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 20 480 0 0 {name=l14 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 20 450 0 0 {name=l15 sig_type=std_logic lab=VSS}
-T {MD2: sensing diode, W/L 11.4 at 0.22 uA sets its temperature slope so that two VGS cancel one VBE (F2); 22 um2 for F4} 60 440 0 0 0.2 0.2 {}
+T {MD2: sensing diode, W/L 14.3 at about 0.23 uA sets its temperature slope so that two VGS cancel one VBE and follow the thresholds' I x R (F2; W=16 before the W=20 L=4 mirror unit changed the copies' temperature slope); 28 um2 for F4} 60 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MD1
 L=1.4
-W=16
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -111,7 +111,7 @@ C {lab_pin.sym} 420 0 0 0 {name=l23 sig_type=std_logic lab=VSS}
 T {Q1: emitter follower: subtracts VBE, a CTAT with almost no process shift} 460 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 300 0 0 {name=MNE
 L=1.4
-W=16
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -1,0 +1,301 @@
+"""Mismatch study at ss: which devices' mismatch moves the drift and the sensor margin.
+
+The circuit is the held whole circuit of the drift bench (benches/wholecircuit.py's held deck: the
+analog top as transistors over the netlists in build/cells, SEL and EN through kit sky130_fd_sc_hd
+buffers, output into 0.9 V through 1 kOhm and 2 pF), at ss (1.5 V, res/cap high), with the kit's
+mismatch on and fixed seeds. Cells and instances come in the same order as in the drift bench's
+samples, so seed N draws the same mismatch here as sample N there.
+
+For each seed and each variant of the netlists:
+  drift   .dc temperature sweep -40..85 C (5 C steps) with SEL held at code 3 (ss's own) and at
+          code 4 (ss's upper neighbour, its worst tap); box method (model/drift.py).
+  margin  operating point at -40 C with SEL2 and EN high (as while sensing): VS - THk, k = 1..4.
+A variant gives one group of devices the mismatch of F times their area: the kit's threshold
+mismatch goes as 1/sqrt(W L mult), and its instance parameter mult enters nothing else (the
+multiplicity is m), so mult=F shrinks the group's mismatch by sqrt(F) and leaves every operating
+point where it is (scaling W and L themselves moves the pfets' thresholds at L = 2 um, and with them
+the mix of the output's parts). The variant "none" is the netlists as they are. Each device keeps
+its own draw (same seed, same instance order).
+
+    python3 records/mismatch/mismatch.py [--seeds 20] [--factor 2] [--groups a,b] [--codes 3,4] [--tag NAME]
+                                         [--cells FOLDER]
+    python3 records/mismatch/mismatch.py --report
+
+The first writes NAME.csv (variant, seed, tc3, tc4, margins) beside this file and prints a summary; --report
+writes mismatch.md from the CSVs beside this file. One ngspice
+thread a run, five runs at a time. A failed run stops the script (exit 1).
+"""
+import argparse
+import csv
+import os
+import re
+import statistics as st
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(ROOT / "records"))
+sys.path.insert(0, str(ROOT / "model"))
+from kitcorner import CORNERS, header  # noqa: E402
+from drift import box_drift_ppm  # noqa: E402
+
+CELLS = ["core", "ladder", "sensor", "comp", "outmirror"]   # the drift bench's order
+BUILD = ROOT / "build" / "cells"
+WELL = ROOT / "build" / "models" / "well_pw2dn.spice"
+TOP = ROOT / "spice" / "chebbiref_ana.spice"
+STD = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+WORK = ROOT / "build" / "mismatch"
+CORNER = "ss"
+TEMPS = list(range(-40, 86, 5))
+
+# group: [(cell, instance-name regex)], instance names as netlisted (leading X)
+GROUPS = {
+    "ratio M1/M2/M4": [("core", r"XM1|XM2_\d+|XM4")],
+    "trim MT": [("core", r"XMT")],
+    "share MX": [("core", r"XMX")],
+    "R3 feed MR3": [("core", r"XMR3")],
+    "core mirror MP1/MP2": [("core", r"XMP1A|XMP1B|XMP2A|XMP2B")],
+    "PX diode and copies": [("core", r"XMPX"), ("outmirror", r"XMX\d")],
+    "PT diode and copy": [("core", r"XMPT"), ("outmirror", r"XMT1")],
+    "output PG units": [("outmirror", r"XMO\d")],
+    "PG-unit pfets (core and output mirror)": [("core", r"XMP1A|XMP1B|XMP2A|XMP2B|XMR3|XMPX|XMPT"),
+                                               ("outmirror", r"XMO\d|XMX\d|XMT1")],
+    "stack M3A/M3B": [("core", r"XM3A|XM3B")],
+    "cascodes": [("core", r"XMC1|XMC4|XMC2_\d+|XMCX|XMCT"), ("outmirror", r"XMC")],
+    "resistors R1/R2/R3": [("core", r"XR[123]_\d+")],
+    "sensor MP1 and ladder MR1/MR2": [("sensor", r"XMP1"), ("ladder", r"XMR1|XMR2")],
+    "sensor lvt diodes": [("sensor", r"XMD1|XMD2|XMNE")],
+    "sensor Rs and ladder string": [("sensor", r"XR1"), ("ladder", r"XRA\d")],
+    "sensor MP1": [("sensor", r"XMP1")],
+    "ladder MR1/MR2": [("ladder", r"XMR1|XMR2")],
+    "sensor npn Q1": [("sensor", r"XQ1")],
+    "ladder followers MRD/MF": [("ladder", r"XMRD|XMF\d")],
+    "comparators": [("comp", r"X\w+")],
+}
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+def netlist_lines(cell):
+    path = BUILD / f"{cell}.spice"
+    if not path.is_file():
+        raise StudyError(f"missing {path}: run make netlists")
+    text = path.read_text().replace("\n+", " ")
+    return [l for l in text.splitlines() if l.strip() and not l.startswith("*")]
+
+
+def scaled(line, factor):
+    """An instance card whose mismatch is that of a device `factor` times its area: the kit's threshold
+    mismatch goes as 1/sqrt(W L mult), and its parameter mult enters nothing else (the multiplicity is m)."""
+    out, n = re.subn(r"\bmult=1(?=\s)", f"mult={factor:g}", line + " ")
+    if n != 1:
+        raise StudyError(f"no mult=1 to set in: {line}")
+    return out.rstrip()
+
+
+def cells_text(group=None, factor=2.0):
+    """The cells' netlists, with `group` (a name of GROUPS, or several joined by '+') at F times the area."""
+    targets = [t for g in group.split("+") for t in GROUPS[g]] if group else []
+    lines, hits = [], 0
+    for cell in CELLS:
+        for l in netlist_lines(cell):
+            name = l.split()[0]
+            if any(c == cell and re.fullmatch(rx, name) for c, rx in targets):
+                l = scaled(l, factor)
+                hits += 1
+            lines.append(l)
+    if group and hits == 0:
+        raise StudyError(f"group {group!r} matches no instance")
+    return "\n".join(lines) + "\n", hits
+
+
+def held(cells_file, seed, code, en, control):
+    vdd = CORNERS[CORNER][2]
+    lines = [f"* mismatch study, {CORNER}, seed {seed}, code {code}", header(CORNER, mismatch=True, seed=seed).rstrip(),
+             f".temp {CORNERS[CORNER][3]}", f".param vdd={vdd}", ".param vout=0.9", f'.include "{WELL}"',
+             f".include {cells_file}", f".include {TOP}", f".include {STD}", ".option method=gear",
+             f".param vdd={vdd}", f"Vsup vdd 0 DC {vdd}",
+             "Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 chebbiref_ana"]
+    for k in range(5):
+        lines.append(f"Xbsel{k} {'vdd' if k == code else '0'} 0 0 vdd vdd sel{k} sky130_fd_sc_hd__buf_2")
+    lines.append(f"Xben {'vdd' if en else '0'} 0 0 vdd vdd en sky130_fd_sc_hd__buf_2")
+    lines += [f"Xbcmp{k} cmp{k} 0 0 vdd vdd cmpq{k} sky130_fd_sc_hd__buf_1" for k in range(4)]
+    lines += ["Vload nload 0 0.9", "Rload iout nload 1k", "Cload iout 0 2p",
+              ".control", "set num_threads=1", *control, "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+BAD = ["error", "transient op", "could not find a valid modelname", "singular matrix", "timestep too small",
+       "no such vector", "aborted"]
+
+
+def ngspice(d, name, text):
+    (d / f"{name}.sp").write_text(text)
+    r = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=d, capture_output=True, text=True, timeout=1200)
+    log = r.stdout + r.stderr
+    (d / f"{name}.log").write_text(log)
+    low = log.lower()
+    for b in BAD:
+        if b in low:
+            raise StudyError(f"{d / name}.log: '{b}'")
+    if r.returncode:
+        raise StudyError(f"{d / name}: exit {r.returncode}")
+    return log
+
+
+def slug(variant):
+    return re.sub(r"[^A-Za-z0-9+]+", "_", variant).strip("_")
+
+
+def one(job):
+    variant, cells_file, seed, codes = job
+    d = WORK / slug(variant) / f"s{seed:02d}"
+    d.mkdir(parents=True, exist_ok=True)
+    (d / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    row = {"variant": variant, "seed": seed}
+    for code in codes:
+        ngspice(d, f"c{code}", held(cells_file, seed, code, False,
+                                    ["set wr_singlescale", "dc temp -40 85 5", f"wrdata c{code}.txt i(vload)"]))
+        pts = [[float(w) for w in l.split()] for l in (d / f"c{code}.txt").read_text().splitlines() if l.strip()]
+        if [round(p[0]) for p in pts] != TEMPS:
+            raise StudyError(f"{d}: code {code}: temperatures {[p[0] for p in pts]}")
+        row[f"tc{code}"] = box_drift_ppm([p[0] for p in pts], [p[1] for p in pts])
+    log = ngspice(d, "margin", held(cells_file, seed, 2, True,
+                                    [f"option temp={CORNERS[CORNER][3]}", "op",
+                                     *[f"let m{k} = (v(xana.vs) - v(xana.th{k})) * 1e3" for k in range(1, 5)],
+                                     "print m1 m2 m3 m4"]))
+    for k in range(1, 5):
+        m = re.search(rf"^m{k} = (\S+)", log, re.M)
+        if not m:
+            raise StudyError(f"{d}: no margin {k}")
+        row[f"m{k}"] = float(m[1])
+    return row
+
+
+def summary(rows, key):
+    v = [r[key] for r in rows]
+    return min(v), max(v), st.mean(v), st.stdev(v)
+
+
+def main():
+    global BUILD
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--seeds", type=int, default=20)
+    ap.add_argument("--factor", type=float, default=2.0)
+    ap.add_argument("--groups", default="", help="names of GROUPS, comma-separated; '+' joins groups into one variant")
+    ap.add_argument("--codes", default="3,4")
+    ap.add_argument("--tag", default="mismatch")
+    ap.add_argument("--cells", default=str(BUILD), help="folder of the cells' netlists (default build/cells)")
+    a = ap.parse_args()
+    BUILD = Path(a.cells).resolve()
+    codes = [int(c) for c in a.codes.split(",") if c]
+    groups = [g for g in a.groups.split(",") if g] or [g for g in GROUPS if "(" not in g]
+    for g in groups:
+        for part in g.split("+"):
+            if g != "none" and part not in GROUPS:
+                raise StudyError(f"unknown group {part!r}")
+    WORK.mkdir(parents=True, exist_ok=True)
+    variants = ["none"] + [g for g in groups if g != "none"]
+    files, hits = {}, {}
+    for v in variants:
+        text, hits[v] = cells_text(None if v == "none" else v, a.factor)
+        files[v] = WORK / f"cells_{slug(v)}.spice"
+        files[v].write_text(text)
+    jobs = [(v, files[v], s, codes) for v in variants for s in range(1, a.seeds + 1)]
+    with ThreadPoolExecutor(max_workers=5) as ex:
+        rows = list(ex.map(one, jobs))
+    keys = [f"tc{c}" for c in codes] + [f"m{k}" for k in range(1, 5)]
+    with open(HERE / f"{a.tag}.csv", "w", newline="") as f:
+        f.write(f"# records/mismatch/mismatch.py, schematic netlists in {BUILD.relative_to(ROOT) if BUILD.is_relative_to(ROOT) else BUILD}, "
+                f"{CORNER}, seeds 1..{a.seeds}, area factor {a.factor:g}\n")
+        w = csv.DictWriter(f, fieldnames=["variant", "seed"] + keys)
+        w.writeheader()
+        for r in rows:
+            w.writerow({k: (f"{r[k]:.3f}" if isinstance(r[k], float) else r[k]) for k in ["variant", "seed"] + keys})
+    base = {r["seed"]: r for r in rows if r["variant"] == "none"}
+    print(f"{'variant':30s} {'n':>3s} " + " ".join(f"{k + ' min..max (sd)':>26s}" for k in keys))
+    for v in variants:
+        rr = [r for r in rows if r["variant"] == v]
+        cells = []
+        for k in keys:
+            lo, hi, mu, sd = summary(rr, k)
+            cells.append(f"{lo:8.1f}..{hi:7.1f} ({sd:5.1f})")
+        print(f"{v:30s} {hits[v]:3d} " + " ".join(f"{c:>26s}" for c in cells))
+    return rows
+
+
+def read_csv(path):
+    """(area factor, netlists, rows) of a CSV that this script wrote."""
+    lines = path.read_text().splitlines()
+    m = re.search(r"netlists in (.*?), \w+, seeds 1\.\.(\d+), area factor ([0-9.]+)", lines[0])
+    if not m:
+        raise StudyError(f"{path}: no header line naming the netlists, seeds and area factor")
+    rows = list(csv.DictReader(lines[1:]))
+    for r in rows:
+        for k in r:
+            if k not in ("variant", "seed") and r[k] not in (None, ""):
+                r[k] = float(r[k])
+    return float(m[3]), m[1], int(m[2]), rows
+
+
+def table(path, codes=(3, 4)):
+    """Markdown rows: variant, area factor, drift at codes 3 and 4 (min..max, sd), sd of the margin to TH4."""
+    factor, _, _, rows = read_csv(path)
+    out = []
+    for v in dict.fromkeys(r["variant"] for r in rows):
+        rr = [r for r in rows if r["variant"] == v]
+        cells = []
+        for c in codes:
+            lo, hi, _, sd = summary(rr, f"tc{c}")
+            cells.append(f"{lo:.1f}..{hi:.1f} ({sd:.1f})")
+        sd4 = summary(rr, "m4")[3]
+        out.append(f"| {v} | {1 if v == 'none' else factor:g} | " + " | ".join(cells) + f" | {sd4:.2f} |")
+    return out
+
+
+def report():
+    """Writes mismatch.md from the CSVs beside this script."""
+    head = ["| group | area factor | drift at code 3, ppm/C: min..max (sd) | drift at code 4 (ss's upper neighbour) | "
+            "sd of VS - TH4 at -40 C (mV) |", "|---|---|---|---|---|"]
+    L = ["# Mismatch study at ss (schematic)", "",
+         "Made by `records/mismatch/mismatch.py` (its docstring says how): the held whole circuit at ss (1.5 V, "
+         "res/cap high) with the kit's mismatch and fixed seeds 1..20, the same draws as the drift bench's samples of "
+         "those seeds; drift by the box method at codes 3 and 4, and the margin VS - TH4 at -40 C while sensing. A "
+         "group at area factor F has the mismatch of devices F times as large (the kit's threshold mismatch goes as "
+         "1/sqrt(W L mult); mult=F on the group's instances, operating points unchanged). ngspice's default "
+         "tolerances, as in the drift bench.", ""]
+    parts = [("before_groups.csv", "## Before: each group at twice its area (PG unit W=10 L=2, tree 2bc61d1)"),
+             ("before_family_x4.csv", "## Before: all PG-unit pfets (core and output mirror) at 4 times their area, "
+                                      "and other groups on top of that"),
+             ("before_family_x8.csv", "## Before: all PG-unit pfets at 8 times their area"),
+             ("before_family_x16.csv", "## Before: all PG-unit pfets at 16 times their area"),
+             ("after_groups.csv", "## After: PG unit W=20 L=4 (cells as committed), each group at twice its area")]
+    for name, title in parts:
+        path = HERE / name
+        if not path.is_file():
+            continue
+        factor, where, seeds, _ = read_csv(path)
+        L += [title, "", f"`{name}`: netlists in {where}, seeds 1..{seeds}.", ""] + head + table(path) + [""]
+    L += ["A group whose doubled area leaves the spread where it is does not set it. The spread of a sample set of "
+          "20 is itself uncertain by about 16 %.", ""]
+    (HERE / "mismatch.md").write_text("\n".join(L) + "\n")
+
+
+if __name__ == "__main__":
+    if sys.argv[1:] == ["--report"]:
+        try:
+            report()
+        except StudyError as e:
+            print(f"mismatch: {e}", file=sys.stderr)
+            sys.exit(1)
+        sys.exit(0)
+    try:
+        main()
+    except StudyError as e:
+        print(f"mismatch: {e}", file=sys.stderr)
+        sys.exit(1)

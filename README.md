@@ -34,11 +34,11 @@ diodes.
 
 | block | file | what it is |
 |---|---|---|
-| core | cells/core.sch | beta-multiplier PTAT part (M1 against eight M2 units, R2) plus a CTAT part (R1 across a two-VGS stack into M1, copied into the PG branch by M4), nfet cascodes under PG gated from a tap of R1; pfet_01v8 mirror (gate PG, W=10 L=2 units); start-up; five body transmission gates; p-well/DNW kit diode |
-| ladder | cells/ladder.sch | two PG copies into a res_high_po threshold string (TH1..TH4, and a 0.3 V top), nfet followers (their gate node held by a 5 pF MOS capacitor) copying it onto the tap string T0..T4 (0, 25, 50, 75, 300 mV, placed by the tap sweep) |
+| core | cells/core.sch | beta-multiplier PTAT part (M1 against eight M2 units, R2) plus a CTAT part (R1 across a two-VGS stack into M1, copied into the PG branch by M4), nfet cascodes under PG gated from a tap of R1; an exponential share (MX, weak inversion in the well, gate on VG = I R3) into its pfet diode PX and a CTAT trim (MT) into PT; pfet_01v8 mirror (gate PG, W=20 L=4 units, sized for mismatch: records/mismatch); start-up; five body transmission gates (the p-well/DNW kit diode sits beside the core in the analog top) |
+| ladder | cells/ladder.sch | two PG copies into a res_high_po threshold string (TH1..TH4 placed by the sensor sweep, and a 0.3 V top R4), four nfet followers (their gate node held by a 5 pF MOS capacitor) copying R4 onto the tap string T0..T4 (0, 103, 153, 202, 297 mV at 27 C, T1..T3 placed by the tap sweep) |
 | sensor | cells/sensor.sch | VS = I Rs + 2 VGS(nfet_01v8_lvt) - VBE(npn): the nfet threshold's corner signal, with the temperature slope cancelled, on the ladder's current |
 | comp (x4) | cells/comp.sch | PMOS-input five-transistor OTA, a trip stage biased at the OTA's balance level, an inverter; EN low parks OUT low |
-| outmirror | cells/outmirror.sch | four PG units, a wide-swing cascode with its own 0.5 uA bias |
+| outmirror | cells/outmirror.sch | four PG units, two PX units and one PT unit summed into a wide-swing cascode with its own 0.5 uA bias |
 | chebbiref_ana | spice/chebbiref_ana.spice | the analog top, hand-written: one of each cell, four comparators written out, estimated wire loads |
 | chebbiref_seq | rtl/chebbiref_seq.sv | the sequencer (reset at the typical code, 96-cycle settle, two-flop synchroniser, ones-count decode, latch, one-hot SEL, EN low, READY) |
 | chebbiref_seq_ams | spice/seq_cosim.spice | the sequencer run as RTL in Icarus through ngspice's d_cosim, behind kit sky130_fd_sc_hd cells as transistors |
@@ -62,10 +62,20 @@ cells/schgen.py); `make schematics` writes them again.
 
 ## Results
 
-All figures below come from the schematic (no block is drawn yet) in one run of
-`signoff run signoff/chebbiref.toml` on this tree; the block records come from `make tapsweep` and
+On this tree (schematic; `signoff sim` of each bench named, not a whole `signoff run`): drift at the
+latched code tt 10.3, ss 7.7, ff 14.7, sf 43.2, fs 55.6 ppm/C (codes 2, 3, 1, 0, 4 as in the code
+table); drift_ratio 0.343 at ss and 0.437 at ff; mismatch at ss 40 of 40 (code 3 in all, 6.0 to
+100.1 ppm/C); at tt line 0.52 %/V, output 3.971 uA, supply 11.57 uA, noise 0.036 %, comparator trip
+0.0735 mV, output swing 0.0041 %; body loop gain margin 13.1 to 13.7 dB at every corner (phase
+margin row 180); T4 sag at 85 C 0.71 to 1.08 mV (fs misses the 1 mV row); start-up at -40 and 85 C:
+latch at cycle 110, the same code as at 27 C, settled within 0.063 %; no clock edge: within 0.045 %
+of the code-2 operating point. The table below is from the tree before the exponential share and
+the present mirror unit.
+
+All figures in the table come from the schematic (no block is drawn yet) in one run of
+`signoff run signoff/chebbiref.toml` on that tree; the block records come from `make tapsweep` and
 `make sensorsweep`. The rows of benches noclock, loop, f7 and comp come from `signoff sim` runs on
-this tree, each corner once. The Python model is not built yet, so no figure here comes from a
+that tree, each corner once. The Python model is not built yet, so no figure here comes from a
 model.
 
 | row (limit) | tt | ss | ff | sf | fs | status |
@@ -101,10 +111,13 @@ transistors. The mismatch samples draw the kit's device mismatch with fixed seed
 drift at the calibrated code lies within 6 ppm/C of the drift at code 2 at ss and ff: the body bias
 is a weak lever on drift in this core (docs/design-notes.md, signoff/pending).
 
-Design records (schematic): `make tapsweep` placed the taps at 0, 25, 50, 75 and 300 mV of forward
-bias (records/tapsweep/tapsweep.md); `make sensorsweep` gives 27 to 35 mV between neighbouring
-corners at the comparator inputs, margins that move at most 0.21 step from -40 to 85 C, and 40 of
-40 correct codes at ss with mismatch (records/sensorsweep/sensorsweep.md).
+Design records (schematic): `make tapsweep` placed the taps at 0, 103, 153, 202 and 297 mV of
+forward bias at 27 C (records/tapsweep/tapsweep.md); `make sensorsweep` places the thresholds and
+gives 19 to 34 mV between neighbouring corners at the deciding comparator's input, margins to the
+deciding thresholds that move at most 0.20 step from -40 to 85 C (0.28 step over all four), ss 15.2
+mV (4.7 sigma of its samples) under TH4, and 40 of 40 correct codes at ss with mismatch
+(records/sensorsweep/sensorsweep.md); records/mismatch/mismatch.md holds the study that sized the
+pfet mirror unit for the drift's mismatch spread.
 
 ## Commands
 
@@ -120,7 +133,8 @@ signed off; `SIGNOFF OPEN` means that every failing item is listed in signoff/pe
 Other targets: `make netlists` (xschem netlists of the leaf cells into build/cells), `make rtl`
 (the sequencer compiled for d_cosim), `make seqtest` (the sequencer's Icarus bench),
 `make tapsweep` and `make sensorsweep` (the two design records, outside CI; their results are
-committed under records/; they install matplotlib for their plots). Hand runs outside sign-off:
+committed under records/; they install matplotlib for their plots), `make mismatch` (the mismatch
+study at ss, records/mismatch). Hand runs outside sign-off:
 `python3 benches/comp_hand.py CORNER [SEED]` (the comparator bench with the kit's corner models) and
 benches/seq_cosim_check.spice (the sequencer harness alone, with a fixed comparator word; the
 command is in its header).

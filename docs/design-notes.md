@@ -79,6 +79,53 @@ that are not kept in the project.
   of 50 to 60 ppm/C; the corners' preferred biases do not follow the nfet threshold order. Open:
   the drift_ratio row at ss and ff (0.98 and 1.01, limit 0.7) is in signoff/pending; meeting it
   needs a body effect on the CTAT voltage several times stronger than this topology gives.
+- **The drift's spread over the 40 mismatch samples at ss was 8.8 to 227.7 ppm/C (sigma 44.5),
+  against 7.8 ppm/C nominal.** Cause: the output is a balance of parts with large opposite slopes
+  (probed at ss, code 3: the PG part about 100 ppm/C of box drift, MX's share 170, the trim 79; their
+  sum 8), and the pfet units that copy the core current (W=10 L=2, 20 um2, threshold sigma 1.3 mV)
+  run near weak inversion, where a threshold error gives a copy error that changes with temperature
+  (gm/I goes as 1/T): through MR3 it moves VG and MX's share exponentially, through the output PG
+  units the weight of the PG part. Study (records/mismatch, ss, seeds 1..20, each group at twice
+  its area with its operating point kept, `mult` on the kit's mismatch term):
+
+  | group (before: PG unit W=10 L=2) | area factor | drift at code 3, min..max (sd), ppm/C | at code 4 |
+  |---|---|---|---|
+  | none | 1 | 10.9..113.4 (26.0) | 13.4..159.4 (46.2) |
+  | output PG units MO1..MO4 | 2 | 10.3..94.8 (22.3) | 13.0..140.8 (40.2) |
+  | R3 feed MR3 | 2 | 9.0..105.6 (24.0) | 12.1..149.7 (43.0) |
+  | PT diode and copy | 2 | 11.1..109.7 (25.2) | 13.2..155.8 (46.0) |
+  | share MX, core mirror MP1/MP2, PX diode and copies | 2 | 25.7 to 25.8 sd | 45.8 to 46.0 sd |
+  | ratio M1/M2/M4, trim MT, stack, cascodes, R1/R2/R3, sensor, ladder | 2 | 25.9 to 26.2 sd | 45.9 to 46.4 sd |
+  | all PG-unit pfets (core and output mirror) | 4 | 7.6..62.4 (14.7) | 12.2..106.5 (27.8) |
+  | all PG-unit pfets | 8 | 6.5..47.6 (12.5) | 12.7..93.2 (22.5) |
+  | all PG-unit pfets | 16 | 6.5..39.2 (11.0) | 14.4..87.1 (19.1) |
+
+  With the PG-unit pfets at 4 times their area no other group at 4 times its own moved the spread by
+  more than 1 ppm/C. Fix: the PG unit is W=20 L=4 (W/L 5 kept, 80 um2) in the core (MP1A/B, MP2A/B,
+  MR3, MPX, MPT) and the output mirror (MO1..MO4, MX1/MX2, MT1); the core's devices now cover
+  4164 um2 (2388 in MOS, 1776 in res_high_po), under the 0.01 mm2 budget. The 40 samples of the drift bench
+  at ss (`signoff sim signoff/chebbiref.toml drift --corner ss`, schematic) now give 6.0 to 100.1
+  ppm/C (sigma 20.0), all at code 3; the worst is seed 31 (code 3, 100.1 ppm/C).
+- **The output settles more slowly at -40 C with the larger unit (start-up settle 0.04 to 0.063 %
+  at -40 C, 0.002 to 0.005 % at 85 C; no-clock deviation 0.045 % at ss and 0.039 % at fs, both at
+  -40 C; benches startup and noclock, each corner).** Cause: at -40 C MX carries about 1 nA into PX,
+  whose gates (MPX and two output units, 3 x 80 um2) now hold four times the charge; its share, 0.05 %
+  of the output there, is still settling. Within the rows (2 % and 0.5 %); kept as a note.
+- **A PG unit of W=40 L=8 (16 times the area) broke the core's balance: drift 171 to 310 ppm/C at
+  tt over codes 0..4, least at code 0.** Cause: the core's own current changed slope (the PG part
+  rose 1.1 % from -40 to 85 C where it had fallen 1.2 %): the balance of the PTAT and CTAT parts
+  relies on the pfet mirror at its unequal drain voltages (MP1 at about 0.65 V, the diode MP2 at
+  1.07 V), and the mirror's error changes with its length. Not adopted; a unit longer than L = 4 needs
+  the core's resistor ratios re-balanced first. W=20 L=4 moved the balance only enough for the tap
+  sweep to follow it.
+- **The quarter copies of PG (W=10 L=8 in the ladder, sensor and comparators) changed their
+  temperature slope with the unit.** Cause: a copy of another length sits in another model bin: from
+  the W=10 L=2 unit the copies fell 3.5 % from -40 to 85 C, from W=20 L=4 they fall 11.8 % (-1.0 %
+  from W=40 L=8, 0.2 % for a copy of the unit itself). So the taps, I x R, now fall 6 to 7 % over
+  temperature where they rose 3 %; the drift optima moved up (sf 12 to 76 mV, ff 50 to 107 mV, tt
+  112 to 156 mV, ss 169 to 200 mV, fs 184 to 212 mV; records/tapsweep), and the sensor's margins moved
+  up to 0.43 step over temperature (ff, TH4). Fix: taps re-placed by the tap sweep (T1..T3 at 8/24,
+  12/24, 16/24 of T4); the sensor's lvt diodes W=16 to W=20 and the thresholds re-placed (below).
 - **The output current rang at fs, -40 C, code 4 (0.55 to 27 uA).** Cause: a loop body -> core
   current -> PG -> ladder current -> follower gate RT -> T4 -> body, with the followers' low output
   resistance and no dominant pole, rang after the switch to T4. Fix: three MOS capacitors (about
@@ -115,6 +162,30 @@ that are not kept in the project.
   VS is flat (an npn VBE) and does not follow it. Fix to come: a smaller flat part in VS.
 - **The thresholds first left ss 1 mV from TH4.** Cause: first placement of the threshold string.
   Fix: the string was re-proportioned with the sensor sweep run on the core.
+- **At ss 10 of 40 mismatch samples latched code 4 with a nominal margin of -6.5 mV to TH4, and
+  code 4 (0.29 V) is ss's worst tap (51 ppm/C nominal, up to 228 with mismatch; `signoff sim` of the
+  drift bench at ss on the tree before this change, schematic).** Cause: the
+  thresholds were placed for the previous core, and the comparator recovers slowly from the start-up:
+  VS rises to about 0.68 V while the ladder's thresholds are still coming up (RT charges 5 pF), every
+  comparator's OTA output Y rails to about 1.27 V, and at a small overdrive it falls back at only
+  about 7 mV/us (ss, -40 C, seed 3: Y still at 0.71 V at cycle 108 with VS - TH4 = -1.7 mV). So at ss
+  the comparators decide as if TH4 were about 4 mV lower: in that run the samples that latched 4 had
+  margins of -4.6 to +3.6 mV, those that latched 3 of -3.7 mV and below. Fix: the sensor sweep now proposes the reference string by rule
+  (records/sensorsweep: TH1..TH3 centred between the corners beside them over -40/27/85 C, TH4 as far
+  above ss as fs allows with fs keeping 4 mV at each temperature, R4 at 0.3 V at tt, 27 C), and the
+  string is RA1..RA5 = 299.7, 64.6, 74.6, 78.4, 143.0 um. ss now sits 15.2 mV under TH4 at -40 C, 4.7
+  sigma of its samples (3.23 mV), and all 40 samples of the drift bench latch 3. The comparator's
+  recovery is not changed (open: the comp bench, a DC sweep, cannot see it).
+- **ss and fs lie only 13 to 19 mV apart at TH4, against 23 to 35 mV at the lower thresholds.**
+  Cause: the thresholds are I x R of the ladder's copy, which is 9 % higher at fs than at ss, so at
+  TH4 (about 0.25 V) the thresholds move 20 to 25 mV with the corner and eat most of the VS
+  difference. The gap is (change of the flat part 2 VGS - VBE) less 9 % of that part: more lvt
+  diodes add to both, and wider ones make VS fall with temperature (F2). Fix: lvt diodes MD1, MD2
+  and MNE at W=20 (from 16), which also brings the margins' movement back from 0.43 to 0.28 step:
+  the gap at TH4 is 19.3 mV (worst temperatures), and ss gets 15.3 mV of it. F2 on the margins that
+  decide each corner's code (its two neighbouring thresholds) is at most 0.20 step; on all four
+  margins 0.28 (ss against TH1 and ff against TH4, both 80 mV or more from their decision): the
+  spread across the four comes from the copies' slope (I x R falls 6 % over temperature).
 - **No MOS-only sensor kept the corner signal while cancelling its temperature slope.** Cause: the
   nfet_01v8 and nfet_01v8_lvt diodes fall at about the same rate with temperature, and their
   difference has no corner signal (F1). Fix: VS = I Rs + VGS(lvt) + VGS(lvt) - VBE(npn): the npn's
@@ -147,3 +218,11 @@ that are not kept in the project.
   empties the bench's folder build/signoff/NAME.sim.BENCH first, so two runs of the same bench
   started together delete each other's files. Run one bench's corners one after another (other
   benches may run beside it).
+- **The planted fault tests/faults/ladder_mcc_on_vss.patch no longer applied.** Cause: the ladder
+  grew from two followers to four, which renumbered the schematic's labels (the capacitors' gate
+  labels became l30, l34, l38 at other lines), and the patch still named l26, l30, l34. Fix: the
+  patch rewritten for the labels as typed out now, same header; `patch -p1 --dry-run` on a copy
+  applies it and the netlist of the patched copy has MCC1..MCC3 with their gates on VSS.
+- **The sensor sweep instanced the core with its old port list.** Cause: the core gained PX and PT
+  and the well junction moved beside it. Fix: records/sensorsweep/sensorsweep.py instances the core
+  as the analog top does (with XDPW and the well model) and stops if the core's ports differ.
