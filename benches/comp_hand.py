@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "records"))
-from kitcorner import CORNERS, header  # noqa: E402
+from kitcorner import CORNERS, SPICEINIT, header  # noqa: E402
 
 corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
 seed = int(sys.argv[2]) if len(sys.argv) > 2 else None
@@ -23,7 +23,7 @@ text = [bench[0], header(corner, mismatch=seed is not None, seed=seed)] + [f".in
 text = "\n".join(text).replace("{vdd}", str(CORNERS[corner][2])) + "\n"
 work = ROOT / "build" / "comp_hand"
 work.mkdir(parents=True, exist_ok=True)
-(work / ".spiceinit").write_text("set num_threads=1\n")
+(work / ".spiceinit").write_text(SPICEINIT)
 (work / f"comp_{corner}{seed or ''}.sp").write_text(text)
 p = subprocess.run(["ngspice", "-b", f"comp_{corner}{seed or ''}.sp"], cwd=work, capture_output=True, text=True, timeout=1200)
 log = p.stdout + p.stderr

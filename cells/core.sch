@@ -103,7 +103,7 @@ C {lab_pin.sym} 620 -480 0 0 {name=l16 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=M3A
 L=2
 W=10
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -118,11 +118,11 @@ C {lab_pin.sym} 20 -330 0 0 {name=l17 sig_type=std_logic lab=C}
 C {lab_pin.sym} -20 -300 0 0 {name=l18 sig_type=std_logic lab=C}
 C {lab_pin.sym} 20 -270 0 0 {name=l19 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 20 -300 0 0 {name=l20 sig_type=std_logic lab=VBODY}
-T {M3A: stack top, W=10 L=2: with M3B sets C = 2 VGS; in the well so body bias moves the CTAT voltage} 60 -320 0 0 0.15 0.15 {}
+T {M3A: stack top, W=10 L=2 nf=2: with M3B sets C = 2 VGS; in the well so body bias moves the CTAT voltage} 60 -320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -180 0 0 {name=M3B
 L=2
 W=10
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -133,11 +133,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -210 0 0 {name=l21 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 20 -210 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 -180 0 0 {name=l22 sig_type=std_logic lab=MID}
-C {lab_pin.sym} 20 -150 0 0 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 -150 0 0 {name=l23 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 20 -180 0 0 {name=l24 sig_type=std_logic lab=VBODY}
-T {M3B: stack bottom, same unit as M3A; W/L=5 keeps C near 1.1 V for P1 headroom at 1.5 V} 60 -200 0 0 0.15 0.15 {}
+T {M3B: stack bottom, same unit as M3A; W/L=5 keeps C near 1.1 V for P1 headroom at 1.5 V; VSS on the inner diffusion (drain pin; the device is symmetric): half the n+ edge that the body, forward-biased at T4, drives at 85 C (F7)} 60 -200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} -300 700 0 0 {name=R1_0
 W=0.69
 L=78
@@ -883,7 +883,7 @@ T {MPX: PX diode, a PG unit: the output mirror copies MX's current with PX units
 C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MT
 L=4
 W=10
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -894,11 +894,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 -30 0 0 {name=l220 sig_type=std_logic lab=DT}
+C {lab_pin.sym} 2120 -30 0 0 {name=l220 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2080 0 0 0 {name=l221 sig_type=std_logic lab=A}
-C {lab_pin.sym} 2120 30 0 0 {name=l222 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 30 0 0 {name=l222 sig_type=std_logic lab=DT}
 C {lab_pin.sym} 2120 0 0 0 {name=l223 sig_type=std_logic lab=VBODY}
-T {MT: W=10 L=4: a quarter of M1 (about 0.23 uA at tt), gate A: the CTAT trim that cancels the slope the exponential share adds} 2160 -20 0 0 0.15 0.15 {}
+T {MT: W=10 L=4 nf=2: a quarter of M1 (about 0.23 uA at tt), gate A: the CTAT trim that cancels the slope the exponential share adds; VSS on the inner diffusion, as in M1 (F7)} 2160 -20 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 140 0 0 {name=MCT
 L=1
 W=10

@@ -110,9 +110,12 @@ mos("pfet_01v8", "MP2B", 600, -480, "VDD", "PG", "PG", "VDD", PW, PL, "")
 
 # ---- branch A: CTAT voltage (stack) across R1 into M1 -------------------------------------------
 mos("nfet_01v8", "M3A", 0, -300, "C", "C", "MID", "VBODY", 10, 2,
-    "stack top, W=10 L=2: with M3B sets C = 2 VGS; in the well so body bias moves the CTAT voltage")
-mos("nfet_01v8", "M3B", 0, -180, "MID", "MID", "VSS", "VBODY", 10, 2,
-    "stack bottom, same unit as M3A; W/L=5 keeps C near 1.1 V for P1 headroom at 1.5 V")
+    "stack top, W=10 L=2 nf=2: with M3B sets C = 2 VGS; in the well so body bias moves the CTAT voltage",
+    nf=2)
+mos("nfet_01v8", "M3B", 0, -180, "VSS", "MID", "MID", "VBODY", 10, 2,
+    "stack bottom, same unit as M3A; W/L=5 keeps C near 1.1 V for P1 headroom at 1.5 V; VSS on the "
+    "inner diffusion (drain pin; the device is symmetric): half the n+ edge that the body, forward-biased "
+    "at T4, drives at 85 C (F7)", nf=2)
 # R1, R2 and R3 are one res_high_po unit (W=RW, a kit width, L=RUNIT), interdigitated in layout.
 # R1 = 19 units sets the CTAT current, R2 = 2 units the PTAT current (R2/R1 sets the core's slope),
 # R3 = 12 units the exponential share's gate voltage. RUNIT scales all three together: it trims the
@@ -170,9 +173,9 @@ mos("pfet_01v8", "MPX", 1700, 280, "VDD", "PX", "PX", "VDD", PW, PL,
     "PX diode, a PG unit: the output mirror copies MX's current with PX units")
 
 # ---- CTAT trim: a clean copy of M1's current into its own pfet diode (PT) ---------------------------
-mos("nfet_01v8", "MT", 2100, 0, "DT", "A", "VSS", "VBODY", 10, 4,
-    "W=10 L=4: a quarter of M1 (about 0.23 uA at tt), gate A: the CTAT trim that cancels the slope the "
-    "exponential share adds")
+mos("nfet_01v8", "MT", 2100, 0, "VSS", "A", "DT", "VBODY", 10, 4,
+    "W=10 L=4 nf=2: a quarter of M1 (about 0.23 uA at tt), gate A: the CTAT trim that cancels the slope "
+    "the exponential share adds; VSS on the inner diffusion, as in M1 (F7)", nf=2)
 mos("nfet_01v8", "MCT", 2100, 140, "PT", "CG", "DT", "VBODY", 10, 1,
     "MT's cascode, the MC1 unit: MT copies M1 at M1's drain voltage")
 mos("pfet_01v8", "MPT", 2100, 280, "VDD", "PT", "PT", "VDD", PW, PL,

@@ -262,7 +262,7 @@ C {lab_pin.sym} 800 0 0 0 {name=l55 sig_type=std_logic lab=VSS}
 T {RA5: reference string segment 5, L in um sets the threshold} 850 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1220 600 0 0 {name=RT1
 W=0.35
-L=61.32
+L=45.75
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -272,7 +272,7 @@ C {lab_pin.sym} 1200 600 0 0 {name=l58 sig_type=std_logic lab=VSS}
 T {RT1: tap string segment 1: about 170 kOhm in all, 1.76 uA at 0.3 V, four followers at MRD's density} 1250 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1220 450 0 0 {name=RT2
 W=0.35
-L=30.18
+L=22.39
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -282,7 +282,7 @@ C {lab_pin.sym} 1200 450 0 0 {name=l61 sig_type=std_logic lab=VSS}
 T {RT2: tap string segment 2: about 170 kOhm in all, 1.76 uA at 0.3 V, four followers at MRD's density} 1250 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1220 300 0 0 {name=RT3
 W=0.35
-L=30.18
+L=22.39
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -292,7 +292,7 @@ C {lab_pin.sym} 1200 300 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {RT3: tap string segment 3: about 170 kOhm in all, 1.76 uA at 0.3 V, four followers at MRD's density} 1250 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1220 150 0 0 {name=RT4
 W=0.35
-L=61.32
+L=92.47
 model=res_high_po
 spiceprefix=X
 mult=1}

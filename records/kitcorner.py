@@ -8,6 +8,12 @@ import os
 from pathlib import Path
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+# ngspice's start-up file for a record's run folder: one thread, and the kit's compatibility mode
+# (libs.tech/combined/spinit: ngbehavior=hsa, which sets how nf and W combine in the BSIM4 cards),
+# as signoff's own start-up file does. Without hsa a device with nf=2 and the drift come out
+# differently from the sign-off benches (docs/design-notes.md).
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 COMBINED = PDK_ROOT / "sky130A" / "libs.tech" / "combined"
 
 # name: (process, res/cap corner or None for nominal, vdd, start-up temperature in C)

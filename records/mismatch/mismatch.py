@@ -39,7 +39,7 @@ ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(ROOT / "records"))
 sys.path.insert(0, str(ROOT / "model"))
-from kitcorner import CORNERS, header  # noqa: E402
+from kitcorner import CORNERS, SPICEINIT, header  # noqa: E402
 from drift import box_drift_ppm  # noqa: E402
 
 CELLS = ["core", "ladder", "sensor", "comp", "outmirror"]   # the drift bench's order
@@ -156,7 +156,7 @@ def one(job):
     variant, cells_file, seed, codes = job
     d = WORK / slug(variant) / f"s{seed:02d}"
     d.mkdir(parents=True, exist_ok=True)
-    (d / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (d / ".spiceinit").write_text(SPICEINIT)
     row = {"variant": variant, "seed": seed}
     for code in codes:
         ngspice(d, f"c{code}", held(cells_file, seed, code, False,

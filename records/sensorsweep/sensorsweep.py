@@ -29,7 +29,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT / "records"))
-from kitcorner import CORNERS, header  # noqa: E402
+from kitcorner import CORNERS, SPICEINIT, header  # noqa: E402
 
 CELLS = ROOT / "build" / "cells"
 WELL = ROOT / "build" / "models" / "well_pw2dn.spice"
@@ -93,7 +93,7 @@ def run(tag, text):
     WORK.mkdir(parents=True, exist_ok=True)
     sp = WORK / f"{tag}.sp"
     sp.write_text(text)
-    (WORK / ".spiceinit").write_text("set num_threads=1\n")
+    (WORK / ".spiceinit").write_text(SPICEINIT)
     p = subprocess.run(["ngspice", "-b", sp.name], cwd=WORK, capture_output=True, text=True, timeout=600)
     log = p.stdout + p.stderr
     (WORK / f"{tag}.log").write_text(log)

@@ -38,7 +38,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "records"))
 sys.path.insert(0, str(ROOT / "model"))
-from kitcorner import CORNERS, header  # noqa: E402
+from kitcorner import CORNERS, SPICEINIT, header  # noqa: E402
 from drift import box_drift_ppm  # noqa: E402
 
 CELLS = ROOT / "build" / "cells"
@@ -171,7 +171,7 @@ def simulate(job):
     d.mkdir(parents=True, exist_ok=True)
     for f in d.glob("*.txt"):
         f.unlink()
-    (d / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
+    (d / ".spiceinit").write_text(SPICEINIT)
     (d / "deck.sp").write_text(deck(corner, code, ladder))
     r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True, timeout=1800)
     log = r.stdout + r.stderr
@@ -200,7 +200,7 @@ def segment_model(width):
     """R(L) = a L + b of one res_high_po segment of `width` at tt, 27 C: from two lengths, simulated."""
     d = WORK / "segment"
     d.mkdir(parents=True, exist_ok=True)
-    (d / ".spiceinit").write_text("set num_threads=1\n")
+    (d / ".spiceinit").write_text(SPICEINIT)
     text = "\n".join([f"* res_high_po W={width}: R at two lengths", header("tt").rstrip(),
                       "V1 a 0 1", f"XR1 a 0 0 sky130_fd_pr__res_high_po W={width} L=10",
                       "V2 b 0 1", f"XR2 b 0 0 sky130_fd_pr__res_high_po W={width} L=100",
