@@ -317,12 +317,13 @@ def main():
     L.append("Least drift: " + ", ".join(f"{c} {tc[c, best[c]]['tc_ppm']:.1f} ppm/C at node {best[c]} "
                                          f"({tc[c, best[c]]['tap_mv']:.1f} mV)" for c in ORDER) + ".\n")
     if ordered:
-        L.append(f"Taps placed on the nodes where ff, tt and ss drift least: T1 = node {nodes[0]}, T2 = node "
+        L.append(f"Proposed: taps on the nodes where ff, tt and ss drift least, T1 = node {nodes[0]}, T2 = node "
                  f"{nodes[1]}, T3 = node {nodes[2]} (T0 = VSS, T4 = node {N}). Segment lengths (W={width}) that put "
                  f"the real ladder's taps there, each segment's head included (R = {a:.1f} Ohm/um x L + {b:.0f} Ohm, "
                  f"simulated at tt, 27 C), total resistance unchanged: T0-T1 {lens[0]}, T1-T2 {lens[1]}, "
                  f"T2-T3 {lens[2]}, T3-T4 {lens[3]} um. Committed in cells/ladder_sch.py: "
-                 f"{', '.join(f'{l:g}' for l in committed)} um.\n")
+                 f"{', '.join(f'{l:g}' for l in committed)} um (where they differ from the proposal, "
+                 "cells/ladder_sch.py gives the reason; stage 2 gives the committed taps).\n")
     else:
         L.append(f"The nodes where ff, tt and ss drift least ({nodes}) are not in order strictly inside the string: "
                  "no taps are proposed.\n")
