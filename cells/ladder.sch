@@ -212,7 +212,7 @@ C {lab_pin.sym} 420 900 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {MCC3: MOS capacitor, one of three (about 1.7 pF each, gate on RT): the dominant pole of the loop body -> core current -> PG -> RT -> followers -> T4 -> body, which rang at fs, -40 C, code 4 without it} 460 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 820 600 0 0 {name=RA1
 W=0.35
-L=299.7
+L=300
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -222,7 +222,7 @@ C {lab_pin.sym} 800 600 0 0 {name=l43 sig_type=std_logic lab=VSS}
 T {RA1: reference string segment 1, L in um sets the threshold} 850 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 820 450 0 0 {name=RA2
 W=0.35
-L=64.6
+L=63.9
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -232,7 +232,7 @@ C {lab_pin.sym} 800 450 0 0 {name=l46 sig_type=std_logic lab=VSS}
 T {RA2: reference string segment 2, L in um sets the threshold} 850 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 820 300 0 0 {name=RA3
 W=0.35
-L=74.6
+L=73.3
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -242,7 +242,7 @@ C {lab_pin.sym} 800 300 0 0 {name=l49 sig_type=std_logic lab=VSS}
 T {RA3: reference string segment 3, L in um sets the threshold} 850 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 820 150 0 0 {name=RA4
 W=0.35
-L=78.4
+L=76.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -252,7 +252,7 @@ C {lab_pin.sym} 800 150 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {RA4: reference string segment 4, L in um sets the threshold} 850 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 820 0 0 0 {name=RA5
 W=0.35
-L=143.0
+L=135.1
 model=res_high_po
 spiceprefix=X
 mult=1}
