@@ -8,8 +8,8 @@ from schgen import Sch  # noqa: E402
 # segment lengths in um (res_high_po W=0.35, about 0.93 kOhm/um); edit here to re-proportion
 TH = [300, 63.9, 73.3, 76.4, 135.1]   # VSS-TH1, TH1-TH2, TH2-TH3, TH3-TH4, TH4-R4: the placement that records/sensorsweep proposes
 TAP = [45.75, 22.39, 22.39, 92.47]  # T0-T1 .. T3-T4: taps at 6/24, 9/24, 12/24 of T4 (records/tapsweep, stage 1): T1, T3 on
-# the optima of ff and ss; T2 one node under tt's (tt 8.8 against 7.5 ppm/C), which keeps ss at code 2 one node
-# further from its own optimum (21.3 against 15.8 ppm/C), so ss's calibrated drift is half its code-2 drift, not 0.66
+# the optima of ff and ss; T2 one node under tt's (tt 9.7 against 7.0 ppm/C), which keeps ss at code 2 one node
+# further from its own optimum (22.1 against 16.7 ppm/C), so ss's calibrated drift is 0.45 of its code-2 drift, not 0.59
 s = Sch(["ladder: two PG copies (0.44 uA) into a reference res_high_po string give TH1..TH4 and R4 = 0.3 V;",
          "replica diode MRD on R4 and four matched followers MF1..MF4 copy R4 onto T4, which drives the tap string",
          "(1.76 uA): T4 is I*R like the thresholds, and its output resistance is the followers' 1/gm, about 22 kOhm (F7).",

@@ -65,7 +65,8 @@ that are not kept in the project.
   node fell into degenerate states (M2's drain near 0 V). Fix: nfet cascodes MC1, MC4 and eight
   MC2 above M1, M4 and the M2 units, gated from a tap of R1 (CG = A + 0.32 (C - A)); CG follows
   temperature and body bias with the cascodes' own VGS, so the drains stay at about 0.15 V at any
-  supply. Now 0.30 to 1.34 %/V and 63 to 89 ppm/C over the corners (benches line and drift).
+  supply. Then 0.30 to 1.34 %/V and 63 to 89 ppm/C over the corners (benches line and drift, on that
+  core, before the exponential share).
 - **Drift climbed past 200 ppm/C at the 300 mV tap.** Cause: at 85 C the forward-biased n+
   sources of the M2 units (node S) leak into R2 (38 nA). Fix: M1, M4 and M2 units as nf=2 with the
   source on the inner, half-area diffusion: 12 nA.
@@ -87,7 +88,8 @@ that are not kept in the project.
   19 units. The output mirror sums 4 PG units, 2 PX units and 1 PT unit. A corner's threshold shift
   now moves the share by a factor of 1.5 to 2 and the body bias moves it back: the least drift falls
   in the threshold order (sf 12, ff 50, tt 111, ss 168, fs 183 mV of bias, records/tapsweep) and
-  drift_ratio is 0.37 at ss and 0.34 at ff (bench drift, schematic).
+  drift_ratio was 0.37 at ss and 0.34 at ff (bench drift, schematic, on that tree; the figures of this
+  tree follow under "Taps and thresholds placed in the wrong simulator mode").
 - **Fed from the PG current, VG first tracked the threshold.** Cause: the core current holds the
   CTAT part (VGS3a + VGS3b - VGS1)/R1, so VG = I R3 rises with the nfet threshold and cancels part
   of MX's own shift: in a study of the core alone (an ideal tap behind 20 kOhm, four PG units) sf and
@@ -134,8 +136,10 @@ that are not kept in the project.
   more than 1 ppm/C. Fix: the PG unit is W=20 L=4 (W/L 5 kept, 80 um2) in the core (MP1A/B, MP2A/B,
   MR3, MPX, MPT) and the output mirror (MO1..MO4, MX1/MX2, MT1); the core's devices now cover
   4164 um2 (2388 in MOS, 1776 in res_high_po), under the 0.01 mm2 budget. The 40 samples of the drift bench
-  at ss (`signoff sim signoff/chebbiref.toml drift --corner ss`, schematic) now give 6.0 to 100.1
+  at ss (`signoff sim signoff/chebbiref.toml drift --corner ss`, schematic) then gave 6.0 to 100.1
   ppm/C (sigma 20.0), all at code 3; the worst is seed 31 (code 3, 100.1 ppm/C).
+  On the present tree (the same command): 5.4 to 96.2 ppm/C (sigma 18.2), all at code 3, worst seed 31
+  (96.2 ppm/C).
 - **The output settles more slowly at -40 C with the larger unit (start-up settle 0.04 to 0.063 %
   at -40 C, 0.002 to 0.005 % at 85 C; no-clock deviation 0.045 % at ss and 0.039 % at fs, both at
   -40 C; benches startup and noclock, each corner).** Cause: at -40 C MX carries about 1 nA into PX,
@@ -156,6 +160,16 @@ that are not kept in the project.
   112 to 156 mV, ss 169 to 200 mV, fs 184 to 212 mV; records/tapsweep), and the sensor's margins moved
   up to 0.43 step over temperature (ff, TH4). Fix: taps re-placed by the tap sweep (T1..T3 at 8/24,
   12/24, 16/24 of T4); the sensor's lvt diodes W=16 to W=20 and the thresholds re-placed (below).
+- **Taps and thresholds placed in the wrong simulator mode (see Integration) sat off their optima.**
+  Fix: both records rerun in the kit's mode, on the core with the stack and trim at nf=2 (F7,
+  below). The tap sweep (`make tapsweep`, whole held circuit, schematic) now finds the least drift at
+  38, 80, 130, 151 and 185 mV of bias at sf, ff, tt, ss and fs (8.2, 8.8, 7.0, 9.9 and 7.3 ppm/C).
+  T1 and T3 sit on ff's and ss's optima (6/24 and 12/24 of T4); T2 sits one node (12.5 mV) under
+  tt's, at 9/24: there tt drifts 9.7 against 7.0 ppm/C, but ss at code 2 lies further from its own
+  optimum, so ss's calibrated drift is 0.45 of its code-2 drift, where T2 on tt's optimum would give
+  about 0.59 (stage 1: 9.9 ppm/C at node 12 against 16.7 at node 10), near the 0.7 row. drift_ratio (drift bench): 0.450 at
+  ss, 0.342 at ff. fs, whose optimum lies between T3 and T4, drifts 78.4 ppm/C at its code 4 and
+  13.8 at code 3.
 - **The output current rang at fs, -40 C, code 4 (0.55 to 27 uA).** Cause: a loop body -> core
   current -> PG -> ladder current -> follower gate RT -> T4 -> body, with the followers' low output
   resistance and no dominant pole, rang after the switch to T4. Fix: three MOS capacitors (about
@@ -216,6 +230,23 @@ that are not kept in the project.
   decide each corner's code (its two neighbouring thresholds) is at most 0.20 step; on all four
   margins 0.28 (ss against TH1 and ff against TH4, both 80 mV or more from their decision): the
   spread across the four comes from the copies' slope (I x R falls 6 % over temperature).
+- **fs sat only 2.1 mV above TH4 at -40 C** (`make sensorsweep` in the kit's mode, with the string
+  placed before it). Cause: the string had been placed by the sweep in the other mode (see
+  Integration); in the kit's mode, and with the stack and trim at nf=2, VS came out about 2.7 mV
+  higher at every corner and R4 at 305 mV at tt, 27 C, not 300. Fix: the string that the sweep's rule proposes in the kit's mode, RA1..RA5 =
+  300, 63.9, 73.3, 76.4, 135.1 um: R4 300.2 mV, ss 15.3 mV under TH4 at -40 C (5.9 sigma of its 40
+  samples, 2.62 mV), fs 3.8 mV above it at -40 C (5.4 at 27 C, 8.1 at 85 C). TH4 leans towards fs on
+  purpose: an ss part that latches code 4 drifts 87.4 ppm/C against 10.0 at code 3, while an fs part
+  that latches code 3 drifts 13.8 against 78.4 at its own code 4 (records/tapsweep, stage 2).
+- **At the passives crossings the calibration picks the wrong tap (drift_ratio 1.71 with ss
+  transistors and low resistors, 3.75 with ff transistors and high resistors; `make crossings`,
+  schematic).** Cause, as far as the runs show: the resistor corner moves the best tap one to two
+  codes (ss: from code 3 to code 1 at low resistors; ff: from code 1 to code 2 at high resistors), and
+  the sensor moves the other way, since its thresholds and I Rs hardly move with the resistor corner
+  (I x R, with I nearly as 1/R) while 2 VGS - VBE follows ln I. Not fixed, listed
+  (signoff/pending, crossings-passives): the drift row holds at both (31.3 and 66.4 ppm/C), and a
+  sensor term that follows the resistor corner with the right sign would be a new block. The
+  analysis is in records/crossings/crossings.md; neither side was tested apart.
 - **No MOS-only sensor kept the corner signal while cancelling its temperature slope.** Cause: the
   nfet_01v8 and nfet_01v8_lvt diodes fall at about the same rate with temperature, and their
   difference has no corner signal (F1). Fix: VS = I Rs + VGS(lvt) + VGS(lvt) - VBE(npn): the npn's
@@ -237,6 +268,14 @@ that are not kept in the project.
   prints a bound that loads T4 with every n+ diffusion of the well as one n+/p-well diode at 0 V
   (18 mV at tt): it counts the cascodes' drains at PG, A and C (0.4 to 1.1 V, reverse-biased) as
   forward-biased at 0.3 V, about 25 times the body's current, so it is reported and not bound.
+- **T4 sagged 1.08 mV at fs, 85 C once the mirror unit grew to W=20 L=4 (F7 budget 1 mV; tt 0.90,
+  ss 0.84, ff 0.90, sf 0.71 mV; bench f7 at each corner, schematic).** Cause: the body drew 50.5 nA
+  from T4 at code 4 through T4's 21.4 kOhm (it was 30 to 39 nA before the unit changed; the cause of
+  the rise was not isolated), and the two-VGS stack (M3A, M3B) and the trim MT were single-finger
+  devices whose n+ at VSS, forward-biased by the body, had its full edge and area. Fix: M3A, M3B and MT as nf=2, with M3B's and MT's VSS on the inner
+  (half-area) diffusion, as M1, M4 and the M2 units already were. Bench f7 on the tree with the
+  thresholds re-placed (below; `signoff sim` at each corner, 85 C, schematic): the body draws 24.0 to
+  38.0 nA and T4 sags 0.55 (sf) to 0.82 mV (fs).
 
 ## Tolerances of the drift sweeps
 
@@ -245,7 +284,8 @@ that are not kept in the project.
   (seen on the previous core's tap sweep, 1 to 4 ppm/C of drift). Fix: the drift and line sweeps
   (benches/wholecircuit.py SWEEP_OPTIONS) and the tap sweep run at reltol 1e-5. A tighter vntol
   or abstol (1e-9, 1e-15) makes the whole circuit's operating point fail into a transient one, so
-  they stay at their defaults. Shown once on the tap sweep's check decks (whole held circuit, each
+  they stay at their defaults. Shown once, on an earlier tree (before the records ran in the kit's
+  mode, see Integration), on the tap sweep's check decks (whole held circuit, each
   corner at its own code; ppm/C):
 
   | corner, code | reltol 1e-3 | 1e-4 | 1e-5 | 1e-6 |
@@ -261,6 +301,17 @@ that are not kept in the project.
 
 ## Integration
 
+- **The tap sweep and the drift bench gave different drifts for the same circuit and code.** Cause:
+  signoff's start-up file for the sky130 kit sets `ngbehavior=hsa`, as the kit's own ngspice start-up
+  file does ("BSIM compatibility mode with nf vs. W"); records/tapsweep, records/sensorsweep and
+  benches/comp_hand.py wrote their own start-up file without it, so every device with nf=2 (M1, M4,
+  the M2 units, the stack, the trim) was modelled otherwise than in the sign-off benches, and the taps
+  were placed for that other circuit (the figures of those runs were not kept). Fix:
+  records/kitcorner.py holds one start-up text (one thread, hsa, no model check) that every record
+  and hand bench writes. Rerun in that mode, the tap sweep's stage 2 and the drift bench agree at
+  every corner within 0.04 ppm/C (tt 9.7 / 9.664, ss 10.0 / 10.028, ff 8.9 / 8.875, sf 22.5 / 22.53,
+  fs 78.4 / 78.437 ppm/C: `make tapsweep`, and `signoff sim signoff/chebbiref.toml drift` at each
+  corner, same tree, schematic).
 - **The first whole-circuit transient would not finish (20 us of start-up in over 5 minutes).**
   Cause: it ran on netlists taken while the leaf cells were still being changed; the same deck on
   the finished cells runs the 300 us function bench in about a minute. Kept as a note: whenever a
