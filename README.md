@@ -66,7 +66,7 @@ Every figure below comes from the schematic (no block is drawn yet) and from no 
 model is not built yet). Source of the table: `signoff sim signoff/chebbiref.toml BENCH --corner
 tt,ss,ff,sf,fs --samples 0` of every bench on this tree, each corner once (the mismatch row: bench
 drift at ss with its 40 seeds); the same benches and rows that `signoff run` runs in CI, whose
-verdict is recorded below under Commands.
+verdict is recorded below under Commands (that run gave the same figures).
 
 | row (limit) | tt | ss | ff | sf | fs | status |
 |---|---|---|---|---|---|---|
@@ -135,10 +135,10 @@ shortest bench once at the crossings of process, passives, supply and temperatur
 benches/seq_cosim_check.spice (the sequencer harness alone, with a fixed comparator word; the
 command is in its header).
 
-CI wall time: 329 to 357 s in three runs of the whole `.ci/run` (pytest, netlists, RTL build and
-`signoff run`, of which the specification's benches take about 335 s) on clean clones of this tree
-on 8 cores, with an empty HOME; every verdict was SIGNOFF OPEN, every failing item being on the
-pending list.
+CI wall time: 356 s for the whole `.ci/run` (pytest, netlists, RTL build and `signoff run`, of
+which the specification's benches took 347 s and the planted fault 6 s) on a clean clone of tree
+1baf912 on 8 cores, with an empty HOME; verdict SIGNOFF OPEN, every failing item being on the pending
+list; its figures equal those in the Results table above.
 
 ## Layout of the project
 
