@@ -125,6 +125,17 @@ def _load(vout):
             "Cload iout 0 2p"]
 
 
+ANA = "Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 chebbiref_ana"
+
+
+def dut_lines(vout):
+    """The part as a user wires it: analog top, co-simulated sequencer, output into its load."""
+    return [ANA,
+            "Xseq vdd 0 clk rst_n cmp0 cmp1 cmp2 cmp3 en sel0 sel1 sel2 sel3 sel4 ready code0 code1 code2 "
+            "chebbiref_seq_ams",
+            *_load(vout)]
+
+
 def startup_deck(corner, vdd, temp, t_stop, extra=()):
     """Supply ramp, co-simulated sequencer, run to t_stop. Prints t_ready, code, en_end, iout_end."""
     lines = _common(corner, f"start-up of the whole circuit at {vdd} V, {temp} C")
@@ -138,9 +149,7 @@ def startup_deck(corner, vdd, temp, t_stop, extra=()):
         "Rclk clksrc clk 1k",
         f"Vrst rstsrc 0 PWL(0 0 {RST_RELEASE} 0 {RST_RELEASE + EDGE} {vdd})",
         "Rrst rstsrc rst_n 1k",
-        "Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 chebbiref_ana",
-        "Xseq vdd 0 clk rst_n cmp0 cmp1 cmp2 cmp3 en sel0 sel1 sel2 sel3 sel4 ready code0 code1 code2 chebbiref_seq_ams",
-        *_load(corner.vout),
+        *dut_lines(corner.vout),
         ".control",
         "set num_threads=1",
         f"option temp={temp}",
@@ -168,7 +177,7 @@ def held_deck(corner, code, vdd, analysis, title, extra=(), options=(), supply_a
     lines += list(options)
     lines += [f".param vdd={vdd}",
               f"Vsup vdd 0 DC {vdd}" + (" AC 1" if supply_ac else ""),
-              "Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 chebbiref_ana"]
+              ANA]
     for k in range(5):
         tie = "vdd" if k == code else "0"
         lines.append(f"Xbsel{k} {tie} 0 0 vdd vdd sel{k} sky130_fd_sc_hd__buf_2")
