@@ -118,7 +118,7 @@ C {lab_pin.sym} 20 -330 0 0 {name=l17 sig_type=std_logic lab=C}
 C {lab_pin.sym} -20 -300 0 0 {name=l18 sig_type=std_logic lab=C}
 C {lab_pin.sym} 20 -270 0 0 {name=l19 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 20 -300 0 0 {name=l20 sig_type=std_logic lab=VBODY}
-T {M3A: stack top, W=10 L=2 nf=2: with M3B sets C = 2 VGS; in the well so body bias moves the CTAT voltage} 60 -320 0 0 0.15 0.15 {}
+T {M3A: stack top, W=10 L=2 nf=2 (the same unit as M3B, so the two VGS match): with M3B sets C = 2 VGS; in the well so body bias moves the CTAT voltage} 60 -320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -180 0 0 {name=M3B
 L=2
 W=10

@@ -110,7 +110,7 @@ mos("pfet_01v8", "MP2B", 600, -480, "VDD", "PG", "PG", "VDD", PW, PL, "")
 
 # ---- branch A: CTAT voltage (stack) across R1 into M1 -------------------------------------------
 mos("nfet_01v8", "M3A", 0, -300, "C", "C", "MID", "VBODY", 10, 2,
-    "stack top, W=10 L=2 nf=2: with M3B sets C = 2 VGS; in the well so body bias moves the CTAT voltage",
+    "stack top, W=10 L=2 nf=2 (the same unit as M3B, so the two VGS match): with M3B sets C = 2 VGS; in the well so body bias moves the CTAT voltage",
     nf=2)
 mos("nfet_01v8", "M3B", 0, -180, "VSS", "MID", "MID", "VBODY", 10, 2,
     "stack bottom, same unit as M3A; W/L=5 keeps C near 1.1 V for P1 headroom at 1.5 V; VSS on the "

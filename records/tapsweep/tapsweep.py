@@ -9,9 +9,10 @@ with temperature as the real ones do) and the current passes the output mirror. 
    record only, by N = 24 equal res_high_po segments of the same total length, so the body can sit on
    any node k = 0..24 (k/24 of T4, 12.5 mV steps at T4 = 0.3 V). SEL2 holds the body on node k. For
    each corner and node, ngspice sweeps the temperature -40 to 85 C in 5 C steps (.dc) and records the
-   output current; model/drift.py's box method gives ppm/C. T1, T2 and T3 are placed on the nodes where
-   ff, tt and ss drift least (T0 = VSS and T4 = 0.3 V are the ends the specification gives), and the
-   script gives the four segment lengths that put the real ladder's taps there, heads included.
+   output; model/drift.py's box method gives ppm/C. The script proposes T1, T2 and T3 on the nodes
+   where ff, tt and ss drift least (T0 = VSS and T4 = 0.3 V are the ends the specification gives) and
+   gives the four segment lengths that put the real ladder's taps there, heads included; the record
+   names the lengths committed in cells/ladder_sch.py, which gives the reason where they differ.
 2. Check. With the ladder as committed (cells/ladder_sch.py), SEL is held at each code 0..4 at each
    corner: the drift at every code, the code table (model/code_table.csv: sf 0, ff 1, tt 2, ss 3, fs 4,
    the sensor's order) with each corner's drift at its own code and its neighbours', and the drift
