@@ -135,10 +135,11 @@ shortest bench once at the crossings of process, passives, supply and temperatur
 benches/seq_cosim_check.spice (the sequencer harness alone, with a fixed comparator word; the
 command is in its header).
 
-CI wall time: 356 s for the whole `.ci/run` (pytest, netlists, RTL build and `signoff run`, of
-which the specification's benches took 347 s and the planted fault 6 s) on a clean clone of tree
-1baf912 on 8 cores, with an empty HOME; verdict SIGNOFF OPEN, every failing item being on the pending
-list; its figures equal those in the Results table above.
+CI wall time: 363 s for the whole `.ci/run` (pytest, netlists, RTL build and `signoff run`, of
+which the specification's benches took 355 s and the planted fault 5 s) on a clean clone of tree
+ce26bf8 on 8 cores, with an empty HOME (an earlier run on tree 1baf912: 356 s); verdict SIGNOFF OPEN,
+the only failing items being the model and flow rows, which are on the pending list; its figures
+equal those in the Results table above.
 
 ## Layout of the project
 
