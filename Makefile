@@ -10,9 +10,9 @@ PYTHON ?= python3
 # A recipe that fails leaves no half-made target behind.
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists models rtl seqtest record-deps tapsweep sensorsweep mismatch sim test pytest signoff clean
+.PHONY: all netlists models rtl layout seqtest record-deps tapsweep sensorsweep mismatch sim test pytest signoff clean
 
-all: netlists models rtl
+all: netlists models rtl layout
 
 # The p-well / deep n-well junction model, derived from the kit's card where it lies (its series
 # resistance removed, on which ngspice cannot converge); signoff/chebbiref.toml includes it.
@@ -37,6 +37,21 @@ build/cells/%.spice: cells/%.sch
 	  || { rm -f $@; echo "xschem failed on $<" >&2; exit 1; }
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@ holds no .subckt $*" >&2; exit 1; }
+
+# The core's layout, drawn by a Magic Tcl script (signed off by signoff/core.toml).
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/core.gds
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null > build/layout/core.log 2>&1 \
+	  || { tail -20 build/layout/core.log; rm -f $@; echo "magic failed on layout/core.tcl" >&2; exit 1; }
+	@test -s $@ || { tail -20 build/layout/core.log; echo "magic wrote no GDS for layout/core.tcl" >&2; exit 1; }
+
+# The layout's picture for the docs (outside CI; KLayout's Python module, the kit's layer colours).
+.PHONY: layout-png
+layout-png: build/layout/core.gds
+	$(PYTHON) layout/plot.py $< docs/core_layout.png
 
 # The sequencer compiled for ngspice's d_cosim (Icarus). -s names the top: the plug-in takes the
 # first top module it finds.
@@ -83,7 +98,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists models rtl
+signoff: netlists models rtl layout
 	@status=0; for cfg in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$cfg"; signoff run $$cfg || status=1; done; \
 	echo "== signoff/pending (open items)"; cat signoff/pending; exit $$status

@@ -11,8 +11,8 @@ chebbiref comparator trip bench: input-referred trip point of the four comparato
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 XCORE vdd 0 pg px pt vbody 0 t1 t2 t3 t4 0 0 vdd 0 0 core
-* the well junction beside the core, as in spice/chebbiref_ana.spice
-XDPW vbody vdd well_pw2dn area=4500 perim=270
+* the well junction beside the core with the drawn p-well's area and perimeter, as in spice/chebbiref_ana.spice
+XDPW vbody vdd well_pw2dn area=3137.6 perim=224.06
 XLAD vdd 0 pg th1 th2 th3 th4 0 t1 t2 t3 t4 ladder
 * the sensor loads nothing here but draws its current from PG as in the circuit
 XSEN vdd 0 en pg vs sensor

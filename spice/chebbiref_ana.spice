@@ -2,19 +2,21 @@
 *
 * One of each leaf cell (xschem schematics in cells/, netlisted by make into build/cells/), the four
 * comparators written out (no m= on own cells). Every net between blocks is a real device's node.
-* Blocks are not drawn yet, so long nets carry estimated wire loads as small capacitors:
+* The core is drawn (layout/core.tcl): signoff simulates the netlist extracted from its layout, with
+* its own wiring capacitance, so its own net VBODY carries no estimate here. The other blocks are not
+* drawn yet, so the long nets between blocks carry estimated wire loads as small capacitors:
 *   PG    runs from the core to the ladder, sensor, four comparators and output mirror: about 0.4 mm
 *         of metal 1/2 at about 0.05 fF/um -> 20 fF.
-*   VBODY the core's well net, local to the core: 5 fF; T0..T4 from the ladder to the core's body
-*         switches, about 0.1 mm each -> 5 fF.
+*   T0..T4 from the ladder to the core's body switches, about 0.1 mm each -> 5 fF.
 *   PX, PT from the core's two small pfet diodes to the output mirror, about 0.1 mm -> 5 fF.
 *
 * The junction between the core's isolated p-well (VBODY) and its deep n-well (VDD) is no drawn device
 * (an extraction of the core gives none), so it sits here beside the core: the kit's p-well/DNW
 * diode card as well_pw2dn (build/models/well_pw2dn.spice, written by spice/well_diode.py with the
-* card's series resistance removed, on which ngspice cannot converge). Area and perimeter are the
-* well's, estimated until the core is drawn: 4500 um2 (about 67 x 67 um holding M1, the eight M2
-* units, M4, MT, MX, the stack, the cascodes and their dummies) and 270 um.
+* card's series resistance removed, on which ngspice cannot converge), with the drawn p-well's area
+* and perimeter: 3137.6 um2 and 224.06 um (layout/core.tcl: deep n-well less its n-well ring, one
+* piece of 56.35 x 55.68 um holding M1, the eight M2 units, M4, MT, MX, the stack, the cascodes and
+* their dummies).
 *   VS    from the sensor to four comparator inputs: 10 fF; TH1..TH4 ladder to one comparator: 5 fF.
 *   SEL0..SEL4, EN, CMP0..CMP3 to and from the sequencer's boundary cells: 10 fF each.
 *
@@ -24,7 +26,7 @@
 
 .subckt chebbiref_ana VDD VSS IOUT EN SEL0 SEL1 SEL2 SEL3 SEL4 CMP0 CMP1 CMP2 CMP3
 Xcore   VDD VSS PG PX PT VBODY T0 T1 T2 T3 T4 SEL0 SEL1 SEL2 SEL3 SEL4 core
-Xdpw    VBODY VDD well_pw2dn area=4500 perim=270
+Xdpw    VBODY VDD well_pw2dn area=3137.6 perim=224.06
 Xladder VDD VSS PG TH1 TH2 TH3 TH4 T0 T1 T2 T3 T4 ladder
 Xsensor VDD VSS EN PG VS sensor
 Xcomp1  VDD VSS EN PG VS TH1 CMP0 comp
@@ -35,7 +37,6 @@ Xout    VDD VSS PG PX PT IOUT outmirror
 
 * estimated wire loads (see the header)
 Cw_pg    PG    VSS 20f
-Cw_vbody VBODY VSS 5f
 Cw_px    PX    VSS 5f
 Cw_pt    PT    VSS 5f
 Cw_t0    T0    VSS 5f

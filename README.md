@@ -34,7 +34,7 @@ diodes.
 
 | block | file | what it is |
 |---|---|---|
-| core | cells/core.sch | beta-multiplier PTAT part (M1 against eight M2 units, R2) plus a CTAT part (R1 across a two-VGS stack into M1, copied into the PG branch by M4), nfet cascodes under PG gated from a tap of R1; an exponential share (MX, weak inversion in the well, gate on VG = I R3) into its pfet diode PX and a CTAT trim (MT) into PT; pfet_01v8 mirror (gate PG, W=20 L=4 units, sized for mismatch: records/mismatch); start-up; five body transmission gates (the p-well/DNW kit diode sits beside the core in the analog top) |
+| core | cells/core.sch, layout/core.tcl | beta-multiplier PTAT part (M1 against eight M2 units, R2) plus a CTAT part (R1 across a two-VGS stack into M1, copied into the PG branch by M4), nfet cascodes under PG gated from a tap of R1; an exponential share (MX, weak inversion in the well, gate on VG = I R3) into its pfet diode PX and a CTAT trim (MT) into PT; pfet_01v8 mirror (gate PG, W=20 L=4 units, sized for mismatch: records/mismatch); start-up; five body transmission gates (the p-well/DNW kit diode sits beside the core in the analog top). Drawn: one Magic Tcl script (below, Layout of the core) |
 | ladder | cells/ladder.sch | two PG copies into a res_high_po threshold string (TH1..TH4 placed by the sensor sweep, and a 0.3 V top R4), four nfet followers (their gate node held by a 5 pF MOS capacitor) copying R4 onto the tap string T0..T4 (0, 77.5, 115.3, 152.5, 295.1 mV at 27 C, T1..T3 placed by the tap sweep) |
 | sensor | cells/sensor.sch | VS = I Rs + 2 VGS(nfet_01v8_lvt) - VBE(npn): the nfet threshold's corner signal, with the temperature slope cancelled, on the ladder's current |
 | comp (x4) | cells/comp.sch | PMOS-input five-transistor OTA, a trip stage biased at the OTA's balance level, an inverter; EN low parks OUT low |
@@ -62,38 +62,67 @@ cells/schgen.py); `make schematics` writes them again.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and from no model (the Python
+The core is drawn: every whole-circuit figure below simulates the netlist extracted from its layout
+(Magic, capacitance only) with the other blocks' schematics; no figure comes from a model (the Python
 model is not built yet). Source of the table: `signoff sim signoff/chebbiref.toml BENCH --corner
 tt,ss,ff,sf,fs --samples 0` of every bench on this tree, each corner once (the mismatch row: bench
-drift at ss with its 40 seeds); the same benches and rows that `signoff run` runs in CI, whose
-verdict is recorded below under Commands (that run gave the same figures).
+drift at ss with its 40 seeds), and `signoff sim signoff/core.toml coredrift` for the core alone;
+the same benches and rows that `signoff run` runs in CI, whose verdict is recorded below under
+Commands. Where the schematic gave another figure, it stands in brackets (the same runs with
+`--schematic`, tree ce26bf8 and this one).
 
 | row (limit) | tt | ss | ff | sf | fs | status |
 |---|---|---|---|---|---|---|
 | code latched at start-up (table: model/code_table.csv) | 2 | 3 | 1 | 0 | 4 | met (code_table row: 0 steps everywhere) |
-| drift, box -40..85 C, latched code (<= 250 ppm/C) | 9.66 | 10.03 | 8.88 | 22.53 | 78.44 | met |
-| drift with the code forced to 2 (ppm/C) | 9.66 | 22.27 | 25.98 | 48.74 | 32.49 | reported |
-| drift_ratio, calibrated / code 2 (<= 0.7 at ss, ff) | - | 0.450 | 0.342 | - | - | met (third recorded attempt) |
-| mismatch: 40 fixed seeds at ss, share within one step and <= 250 ppm/C (>= 0.9) | | 1.00 (40/40 at code 3; drift 5.4 to 96.2 ppm/C, sigma 18.2; worst seed 31, 96.2) | | | | met |
+| drift, box -40..85 C, latched code (<= 250 ppm/C) | 9.29 (9.66) | 11.22 (10.03) | 10.40 (8.88) | 26.91 (22.53) | 84.98 (78.44) | met, extracted core |
+| drift with the code forced to 2 (ppm/C) | 9.29 | 19.98 (22.27) | 23.17 (25.98) | 42.67 (48.74) | 28.08 (32.49) | reported |
+| drift_ratio, calibrated / code 2 (<= 0.7 at ss, ff) | - | 0.562 (0.450) | 0.449 (0.342) | - | - | met, extracted core |
+| mismatch: 40 fixed seeds at ss, share within one step and <= 250 ppm/C (>= 0.9) | | 1.00 (40/40 at code 3; drift 6.0 to 64.9 ppm/C, standard deviation 16.3; worst seed 10; schematic: 5.4 to 96.2, worst seed 31) | | | | met, extracted core |
 | line, 1.5..1.95 V at 27 C (<= 8 %/V) | 0.59 | 0.55 | 0.67 | 0.89 | 0.25 | met |
 | start-up, 10 us ramp to 1.5 V, -40 and 85 C: latch cycle (<= 200; own row <= 115) | 110 | 110 | 110 | 110 | 110 | met |
-| start-up: settle from cycle 200 against the final operating point, worst of -40 and 85 C (<= 2 %) | 0.054 | 0.051 | 0.057 | 0.047 | 0.005 | met |
+| start-up: settle from cycle 200 against the final operating point, worst of -40 and 85 C (<= 2 %) | 0.054 | 0.052 | 0.056 | 0.046 | 0.005 | met |
 | start-up: code step against 27 C (<= 1) | 0 | 0 | 0 | 0 | 0 | met |
 | function from a supply ramp (= 1) | 1 | 1 | 1 | 1 | 1 | met |
-| output current into 0.9 V after calibration, uA (tt: 3.8..4.2; others reported, not bound) | 4.037 | 3.598 | 4.666 | 3.989 | 3.978 | met at tt |
-| supply current after calibration, 4 uA delivered, uA (<= 17) | 11.75 | 10.55 | 13.40 | 11.34 | 11.82 | met |
+| output current into 0.9 V after calibration, uA (tt: 3.8..4.2; others reported, not bound) | 4.036 | 3.598 | 4.662 | 3.983 | 3.979 | met at tt |
+| supply current after calibration, 4 uA delivered, uA (<= 17) | 11.74 | 10.56 | 13.39 | 11.33 | 11.82 | met |
 | output noise 10 Hz..100 kHz, .noise estimate, % (stretch <= 0.2) | 0.036 | 0.037 | 0.037 | 0.038 | 0.037 | met (stretch) |
-| drift stretch (<= 120 ppm/C) | 9.66 | 10.03 | 8.88 | 22.53 | 78.44 | met (stretch) |
-| comparator systematic trip error at 1.5/1.95 V, -40/85 C, mV (own row <= 1) | 0.0735 | 0.0755 | 0.0711 | 0.0737 | 0.0744 | met |
+| drift stretch (<= 120 ppm/C) | 9.29 | 11.22 | 10.40 | 26.91 | 84.98 | met (stretch) |
+| comparator systematic trip error at 1.5/1.95 V, -40/85 C, mV (own row <= 1) | 0.0735 | 0.0755 | 0.0712 | 0.0736 | 0.0744 | met |
 | comparator trip resolution, mV (own row <= 0.01) | 0.001 | 0.001 | 0.001 | 0.001 | 0.001 | met |
-| no clock edge ever, RST_N held low then released: output against the code-2 operating point, % (own row <= 0.5) | 0.000 | 0.039 | 0.000 | 0.000 | 0.034 | met |
+| no clock edge ever, RST_N held low then released: output against the code-2 operating point, % (own row <= 0.5) | 0.000 | 0.040 | 0.000 | 0.000 | 0.035 | met |
 | no clock edge ever: SEL2 and EN high, other SEL and READY low (own row = 1) | 1 | 1 | 1 | 1 | 1 | met |
 | body loop, codes 0..4 at -40 and 85 C: phase margin, deg (own row >= 45; 180: the loop gain never reaches unity) | 180 | 180 | 180 | 180 | 180 | met |
-| body loop: gain margin, worst case (code 4, -40 C), dB | 13.4 | 13.8 | 13.2 | 13.4 | 13.6 | reported |
-| T4 sag at 85 C from the body's own current at code 4, mV (own row <= 1, F7) | 0.69 | 0.65 | 0.69 | 0.55 | 0.82 | met |
-| output current change, IOUT 0.6..1.2 V, code 2, % (own row <= 1) | 0.004 | 0.045 | 0.004 | 0.308 | 0.003 | met |
+| body loop: gain margin, worst case (code 4, -40 C), dB | 13.2 | 13.6 | 13.0 | 13.2 | 13.4 | reported |
+| T4 sag at 85 C from the body's own current at code 4, mV (own row <= 1, F7) | 0.66 | 0.62 | 0.66 | 0.52 | 0.79 | met |
+| output current change, IOUT 0.6..1.2 V, code 2, % (own row <= 1) | 0.004 | 0.045 | 0.004 | 0.307 | 0.003 | met |
+| core alone (signoff/core.toml): drift at code 2, T2 held at its 27 C value, output mirror's weights by plain copies, ppm/C (own row <= 250) | 37.7 | 56.1 | 19.7 | 20.0 | 59.2 | met, extracted core |
 | sequencer bench in Icarus: failures (0), codes checked (16) | 0, 16 | | | | | met |
 | model agreement; OpenROAD flow rows | | | | | | not built, pending |
+
+### Layout of the core
+
+![The core's layout](docs/core_layout.png)
+
+`layout/core.tcl`, one Magic Tcl script (`make layout` writes build/layout/core.gds; `make
+layout-png` draws docs/core_layout.png with KLayout). Left: R1 (19 units), R2 (2) and R3 (12) of one
+res_high_po unit (0.69 x 78 um) interdigitated over 33 bars, each resistor's centroid on the centre
+bar, a dummy bar at each end, in a p+ ring at VSS. Right, from the top: the VDD rail; the pfet
+mirror in its n-well, symmetric about MR3 (MPX, MP1A, MP2A, MR3, MP2B, MP1B, MPT, a dummy at each
+end); the deep n-well whose one isolated p-well (VBODY, p+ ring and two tap rows) holds two rows of
+M2 units with M1 (upper row) and M4 (lower row) at the centre and nfet dummies on VBODY at the ends,
+and between them the stack, the cascodes, MX and MT (at the centre); at the bottom the start-up and
+the five body switches with their inverters over the VSS rail. PG, PX and PT leave on metal3 at the
+top, T0..T4, SEL0..SEL4 and VBODY on metal2 at the bottom.
+
+| figure (signoff run signoff/core.toml, this tree) | value |
+|---|---|
+| DRC: kit KLayout deck (one thread) and Magic's full rules | 0 errors in each |
+| LVS (Magic extraction, Netgen) | match: 89 devices, 16 ports |
+| cell size, area | 101.77 x 85.75 um, 8727 um2 (plan's budget 10000 um2) |
+| wiring capacitance, extracted (capacitance only) | 1409 fF in all; VBODY 477 fF, PG 66 fF (within the cell) |
+| isolated p-well (VBODY) | 56.35 x 55.68 um: 3137.6 um2, perimeter 224.06 um (the well junction's model beside the core in spice/chebbiref_ana.spice) |
+| n+ at VSS inside the well (forward-biased when the body is raised) | 14.5 um2, on inner diffusions but MX's source |
+| planted layout fault (the deep n-well left out) | caught by LVS: VBODY and VSS shorted |
 
 The whole-circuit figures (function, drift, line, start-up, no clock, loop) run every analog block
 as transistors with the sequencer co-simulated as RTL (Icarus through d_cosim) behind kit
@@ -120,11 +149,12 @@ the best one, drift_ratio 1.71 and 3.75, listed in signoff/pending).
 - `make test`: the tests (pytest), then `signoff run` on each configuration in signoff/, then the
   list of open items (signoff/pending). This is the command that CI (`.ci/run`) runs.
 
-The project needs `signoff`, the machine's sign-off command, with ngspice 45, xschem, Icarus
-Verilog and Yosys, and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is
+The project needs `signoff`, the machine's sign-off command, with ngspice 45, xschem, Magic,
+Netgen, KLayout, Icarus Verilog and Yosys, and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that every failing item is listed in signoff/pending.
 
-Other targets: `make netlists` (xschem netlists of the leaf cells into build/cells), `make rtl`
+Other targets: `make netlists` (xschem netlists of the leaf cells into build/cells), `make layout`
+(the core's layout into build/layout), `make layout-png` (its picture, docs/core_layout.png), `make rtl`
 (the sequencer compiled for d_cosim), `make seqtest` (the sequencer's Icarus bench),
 `make tapsweep` and `make sensorsweep` (the two design records, outside CI; their results are
 committed under records/; they install matplotlib for their plots), `make crossings` (each block's
@@ -149,7 +179,8 @@ equal those in the Results table above.
 | spice/ | hand-written SPICE above the leaf cells: the analog top and the sequencer harness |
 | rtl/ | the sequencer (SystemVerilog) |
 | benches/ | ngspice decks and command benches that signoff runs |
-| signoff/ | the sign-off configuration, the locked limits (an equal copy) and the open items |
+| layout/ | the core's layout (one Magic Tcl script) and the script that draws its picture |
+| signoff/ | the sign-off configurations (the whole part; the drawn core alone), the locked limits (an equal copy) and the open items |
 | model/ | the box-method drift calculation and the code table |
 | records/ | the design records (tap sweep, sensor sweep, crossings) with their scripts |
 | tests/ | pytest tests, their cases (tests/cases) and the sequencer's Icarus bench (tests/rtl) |

@@ -2,8 +2,9 @@
 
 Each design failure met while building chebbiref, with its cause and fix. Tool traps that cost a
 run are here too, since the next bench would meet them again. Figures come from the schematic, from
-the benches and records named beside them; where none is named, from trial runs of the block alone
-that are not kept in the project.
+the benches and records named beside them, unless a note says the extracted core (the section on the
+core's layout); where no run is named, from trial runs of the block alone that are not kept in the
+project.
 
 ## Sequencer and co-simulation
 
@@ -298,6 +299,39 @@ that are not kept in the project.
 
   Ten times tighter than 1e-5 moves the drift by under 0.001 ppm/C where the operating point
   converges (at sf, code 0 it fails at 1e-6, which the sweeps' log checks catch).
+
+## Core layout (layout/core.tcl)
+
+The core and its five body switches are drawn by one Magic Tcl script (`make layout`), signed off
+alone by signoff/core.toml (DRC with the kit's KLayout deck and Magic's full rules, LVS, one row).
+
+- **Latch-up rule LU.2.1 failed in the isolated p-well.** Cause: n+ diffusion in a deep n-well's
+  p-well must lie within 15 um of a p-well tap; with taps only on the well's ring, the middle of the
+  20 um tall main rows was further away. Fix: two VBODY tap rows across the well, between the main
+  rows and the middle row, so every n+ is within 11 um of a tap.
+- **Small nfets' poly contacts and a tap row sat too close to p+ and n+.** Cause: the spacings had
+  been counted from the poly rules only; licon.9 asks 0.235 um from a poly contact to any p+
+  diffusion (taps included) and diff/tap.3 0.27 um from a tap to n+. Fix: the rows moved by 0.03 to
+  0.05 um; both DRC decks clean.
+- **The cell's area came out larger than its drawing.** Cause: the kit's resistor generator leaves
+  a FIXED_BBOX property on the cell it draws into, and Magic wrote it to the GDS as a boundary at
+  negative coordinates. Fix: the script clears the property before writing.
+- **Saving the .mag renamed the top cell.** Cause: saving under a path named the cell
+  `build/layout/core`. Fix: the script changes into the output folder and saves by name.
+- **Where the layout departs from the plan.** The cascodes stand in one middle row between their
+  units' drain tracks, not each beside its own unit: the eight M2 cascodes share one source node D2
+  and one drain PG and act as one device, and a cascode's mismatch hardly moves its current. M1
+  and M4 stand on the array's centre line, 16.6 um above and below the M2 group's centroid: one
+  nf=2 unit cannot be split about a point. MT stands at the centre, so its centroid is the array's.
+- **The extracted core moves the drift a little, and the drawn well does not.** On the extracted
+  core (`signoff sim signoff/chebbiref.toml drift --corner tt,ss,ff,sf,fs --samples 0`, this tree)
+  the calibrated drift is 9.3, 11.2, 10.4, 26.9 and 85.0 ppm/C at tt, ss, ff, sf, fs against 9.7,
+  10.0, 8.9, 22.5 and 78.4 on the schematic, and at code 2 20.0 (ss) and 23.2 (ff) against 22.3 and
+  26.0, so drift_ratio rises from 0.450 to 0.562 at ss and from 0.342 to 0.449 at ff (limit 0.7).
+  The same bench with `--schematic` and the drawn well's area and perimeter (3137.6 um2, 224.06 um
+  against the estimated 4500 um2, 270 um) gives the schematic's figures to the last digit, so the
+  change comes from the drawn devices themselves (their diffusion areas, and each nf=2 device
+  extracted finger by finger); which device carries most of it was not traced.
 
 ## Integration
 

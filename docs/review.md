@@ -1,31 +1,38 @@
 # chebbiref: review table
 
 The faults found in the plan (design review F1 to F8, and a second review's cases S1 and S2), and
-the findings of the review of the landed project (R1 to R10), each with the test or run that covers
-it and its result now. Results name the run that made them and say whether they come from the
-schematic (all of them do: nothing is drawn or modelled yet). "Bench runs on this tree" means
-`signoff sim signoff/chebbiref.toml BENCH --corner tt,ss,ff,sf,fs --samples 0` of the benches named,
-each corner once, and for the mismatch row the drift bench at ss with its 40 seeds.
+the findings of the review of the landed project (R1 to R10), and the drawn core's rows (L1 to L4),
+each with the test or run that covers it and its result now. Results name the run that made them and
+say whether they come from the schematic or the extracted core (nothing is modelled yet). "Bench runs
+on this tree" means `signoff sim signoff/chebbiref.toml BENCH --corner tt,ss,ff,sf,fs --samples 0`
+of the benches named, each corner once, and for the mismatch row the drift bench at ss with its 40
+seeds: since the core is drawn, these simulate the netlist extracted from its layout (core) with
+the other blocks' schematics. The design records (tap sweep, sensor sweep, crossings, mismatch
+study) ran on the schematic.
 
 | id | fault | covered by | result now |
 |---|---|---|---|
 | F1 | The lvt/svt threshold difference carries almost no corner signal; sf and fs were ordered the wrong way round. The signal must be the nfet_01v8 threshold at M1/M2's geometry, with at least 10 mV between neighbouring corners at the comparator input. | `make sensorsweep` (records/sensorsweep/); the drift row at sf and fs | Holds (`make sensorsweep` on this tree, schematic): VS at 27 C is 116.3, 151.9, 183.9, 215.4, 250.3 mV at sf, ff, tt, ss, fs (monotonic in the nfet shift); at the comparator that decides between them the neighbouring corners lie 23.9 (sf/ff, TH1), 32.0 (ff/tt, TH2), 34.0 (tt/ss, TH3) and 19.1 mV (ss/fs, TH4) apart at their worst temperatures; codes 0..4 in that order at -40/27/85 C. Drift bench (bench runs on this tree): sf 22.5, fs 78.4 ppm/C. |
 | F2 | Thresholds follow res_high_po's temperature coefficient while VS was flat: a margin VS - THk must move under a quarter step from -40 to 85 C. | `make sensorsweep` (margins at -40/27/85 C); rows startup_code at -40 and 85 C | Holds on the deciding margins (`make sensorsweep`, schematic): the margins to the two thresholds beside each corner move at most 0.19 step from -40 to 85 C (sf, TH1); over all four margins 0.27 step (ss against TH1, 8.8 mV, and ff against TH4, 9.0 mV, each 80 mV or more from any decision): the thresholds, I x R of a W=10 L=8 copy of the W=20 L=4 unit, fall about 6 % over temperature (signoff/pending, sensor-margins). startup_code (bench runs on this tree): 0 steps at every corner at -40 and 85 C. |
-| F3 | Even 75 mV taps over-correct ss/ff and under-serve sf/fs: taps placed from a sweep; each corner's code at most 150 ppm/C, neighbours at most 250. | `make tapsweep` (records/tapsweep/); rows drift_ratio, drift | Taps placed from the tap sweep on the whole held circuit (`make tapsweep` on this tree, schematic: 0, 77.5, 115.3, 152.5, 295.1 mV at 27 C; T1 and T3 on the optima of ff and ss, T2 one node under tt's); own codes 8.9 to 78.4 ppm/C, neighbours at most 87.4 (ss at code 4). Drift bench (bench runs on this tree): tt 9.7, ss 10.0, ff 8.9, sf 22.5, fs 78.4 ppm/C; drift_ratio 0.450 at ss and 0.342 at ff (limit 0.7): met. |
-| F4 | The mismatch budget was spent before the ladder was counted: total sigma at the comparator input at most a quarter step, comparator sigma at most 1 mV. | `make sensorsweep` (40 fixed-seed samples at ss); row mismatch | Holds (`make sensorsweep`, schematic): margin sigma at ss 2.36 to 2.62 mV (0.069 to 0.077 step), 40 of 40 correct codes; ss 15.3 mV (5.9 sigma) under TH4. Whole circuit (drift bench at ss, 40 seeds, this tree): 40 of 40 latch code 3. Comparator offset sigma 0.91 mV is from a trial run at tt not kept in the project. |
+| F3 | Even 75 mV taps over-correct ss/ff and under-serve sf/fs: taps placed from a sweep; each corner's code at most 150 ppm/C, neighbours at most 250. | `make tapsweep` (records/tapsweep/); rows drift_ratio, drift | Taps placed from the tap sweep on the whole held circuit (`make tapsweep` on this tree, schematic: 0, 77.5, 115.3, 152.5, 295.1 mV at 27 C; T1 and T3 on the optima of ff and ss, T2 one node under tt's); own codes 8.9 to 78.4 ppm/C, neighbours at most 87.4 (ss at code 4). Drift bench (bench runs on this tree, extracted core): tt 9.3, ss 11.2, ff 10.4, sf 26.9, fs 85.0 ppm/C; drift_ratio 0.562 at ss and 0.449 at ff (limit 0.7): met (schematic: 0.450 and 0.342). |
+| F4 | The mismatch budget was spent before the ladder was counted: total sigma at the comparator input at most a quarter step, comparator sigma at most 1 mV. | `make sensorsweep` (40 fixed-seed samples at ss); row mismatch | Holds (`make sensorsweep`, schematic): margin sigma at ss 2.36 to 2.62 mV (0.069 to 0.077 step), 40 of 40 correct codes; ss 15.3 mV (5.9 sigma) under TH4. Whole circuit (drift bench at ss, 40 seeds, this tree, extracted core): 40 of 40 latch code 3. Comparator offset sigma 0.91 mV is from a trial run at tt not kept in the project. |
 | F5 | The comparator's trip point has a supply-dependent systematic offset (inverter trip against the OTA's balance level). | bench comp, row comp_trip (project's own): trip error at 1.5/1.95 V and -40/85 C | Holds (bench runs on this tree): trip error at most 0.0735 (tt), 0.0755 (ss), 0.0711 (ff), 0.0737 (sf), 0.0744 mV (fs), resolved to 0.001 mV (limit 1 mV, a tenth of the 10 mV step; the steps are 31 to 36 mV). |
-| F6 | The mismatch row's reference code could not fail. The corner's code comes from the committed model/code_table.csv; every plain drift run prints table_step, held to 0; each sample prints vs_margin_mv. | row code_table (project's own, drift.table_step = 0 at every corner); drift.vs_margin_mv in the mismatch samples | Holds: code_table row 0 steps at all five corners; vs_margin_mv moves across the 40 samples (-7.1 to -18.3 mV to TH4 and +11.3 to +17.7 mV to TH3; bench runs on this tree). At the crossing ff_rchigh (ff transistors, high resistors) the row misses by one step (records/crossings, R9). |
-| F7 | Forward-biased body junctions load the top taps when hot. | every MOS with ad/as/pd/ps; the well's nfets with VSS on the inner diffusion; bench f7, row ladder_f7 (R8) | Holds (bench runs on this tree, 85 C): the body draws 24.0 to 38.0 nA from T4 at code 4 and T4 sags 0.55 (sf) to 0.82 mV (fs), under the 1 mV budget, after the stack (M3A, M3B) and the trim MT went to nf=2 with VSS inside (docs/design-notes.md); at the crossings at most 0.85 mV (records/crossings). |
+| F6 | The mismatch row's reference code could not fail. The corner's code comes from the committed model/code_table.csv; every plain drift run prints table_step, held to 0; each sample prints vs_margin_mv. | row code_table (project's own, drift.table_step = 0 at every corner); drift.vs_margin_mv in the mismatch samples | Holds: code_table row 0 steps at all five corners; vs_margin_mv moves across the 40 samples (-7.0 to -18.5 mV to TH4 in 33 samples and +14.6 to +17.9 mV to TH3 in 7; bench runs on this tree, extracted core). At the crossing ff_rchigh (ff transistors, high resistors) the row misses by one step (records/crossings, R9). |
+| F7 | Forward-biased body junctions load the top taps when hot. | every MOS with ad/as/pd/ps; the well's nfets with VSS on the inner diffusion; bench f7, row ladder_f7 (R8) | Holds (bench runs on this tree, 85 C, extracted core): the body draws 22.8 to 36.8 nA from T4 at code 4 and T4 sags 0.52 (sf) to 0.79 mV (fs), under the 1 mV budget; the drawn well holds 14.5 um2 of n+ at VSS, all on inner diffusions but MX's source (layout/core.tcl); on the schematic 0.55 to 0.82 mV, after the stack (M3A, M3B) and the trim MT went to nf=2 with VSS inside (docs/design-notes.md); at the crossings (schematic) at most 0.85 mV (records/crossings). |
 | F8 | CI would not finish in 30 minutes. | transients end at READY plus the settling a row needs; sweeps as .dc with SEL held; CI wall time in the README | Holds: the function transient (300 us) takes about a minute and the drift start-up transient about 15 s; temperature and supply sweeps are .dc on the held circuit; the whole `.ci/run` wall time on a clean clone is in the README. |
 | S1 | Latch timing assumed RST_N released during the supply ramp (about cycle 4, VDD near 0.6 V), where flops cannot be relied on to reset; simulated RTL resets perfectly and hides it. | RST_N is specified asynchronous and held low until VDD reaches 1.5 V (rtl/chebbiref_seq.sv header, README); every whole-circuit bench releases it at cycle 12, after the 10 us ramp; the sequencer latches on clock edge 110 counted from the ramp's start, within cycle 115 | Fixed: READY rises on clock edge 110 counted from the ramp's start at every corner and at -40 and 85 C (startup_latch; own row latch_deadline, at most 115; bench runs on this tree). |
 | S2 | settle_pct compared the output with the run's own last value, so a run ending near cycle 200 passes a slow tail. | bench startup: the final value is the operating point of the same circuit at the same temperature and supply with the latched SEL held and EN low; the deviation is judged from cycle 200 to the run's end (cycle 210) | Fixed: bench startup takes the final value from the held circuit's operating point; settle_pct 0.0016 to 0.0568 % (limit 2 %; bench runs on this tree); the measure has a known-answer test (tests/test_bench_measures.py) in which a window 3 % off its final value reads 3 %, not its own 0.5 % spread. |
-| R1 | drift_ratio: the body bias bought nothing (0.98 at ss, 1.01 at ff, limit 0.7, attempts 1 and 2): 90 % of each corner's drift was curvature, mostly res_high_po's tc2, and a corner's threshold shift changed the slope only through tc1. | Attempt 3 (cells/core.sch): an exponential share MX in the well on VG = I R3, drained through its own cascode into PX, with a CTAT trim MT into PT; `make tapsweep` on the whole held circuit (taps from the ladder, current through the output mirror), old and new core side by side in records/tapsweep/tapsweep.md; rows drift_ratio and drift | Met on the schematic (bench runs on this tree): calibrated drift 10.0 ppm/C at ss against 22.3 at code 2 (ratio 0.450), 8.9 at ff against 26.0 (0.342); tt 9.7, sf 22.5 (code 2: 48.7), fs 78.4 (code 2: 32.5; fs's optimum lies between T3 and T4). The previous core: 88.3 / 90.3 at ss, 63.5 / 62.9 at ff. Every other transistor row holds at every corner (bench runs on this tree). |
+| R1 | drift_ratio: the body bias bought nothing (0.98 at ss, 1.01 at ff, limit 0.7, attempts 1 and 2): 90 % of each corner's drift was curvature, mostly res_high_po's tc2, and a corner's threshold shift changed the slope only through tc1. | Attempt 3 (cells/core.sch): an exponential share MX in the well on VG = I R3, drained through its own cascode into PX, with a CTAT trim MT into PT; `make tapsweep` on the whole held circuit (taps from the ladder, current through the output mirror), old and new core side by side in records/tapsweep/tapsweep.md; rows drift_ratio and drift | Met on the extracted core (bench runs on this tree): calibrated drift 11.2 ppm/C at ss against 20.0 at code 2 (ratio 0.562), 10.4 at ff against 23.2 (0.449); tt 9.3, sf 26.9 (code 2: 42.7), fs 85.0 (code 2: 28.1; fs's optimum lies between T3 and T4). On the schematic: 0.450 and 0.342. The previous core (schematic): 88.3 / 90.3 at ss, 63.5 / 62.9 at ff. Every other transistor row holds at every corner (bench runs on this tree). |
 | R2 | A part that never sees a clock: with RST_N low from time zero and no clock edge, the co-simulated whole circuit left SEL, EN and READY at 0 V, the body on no tap, and IOUT at 3.67 uA against 3.94 uA at code 2 (tt), where the README promises the typical-code current. The RTL reset only on an edge of RST_N. | rtl/chebbiref_seq.sv (flops reset on the level of RST_N through an always_comb buffer; each output one flop through one gate with RST_N); tests/rtl/tb_chebbiref_seq.sv (reset held with no edge on RST_N or CLK, released with no clock edge, then clocked); bench noclock, rows noclock_iout (at most 0.5 %) and noclock_sel | Fixed. `make seqtest`: 0 failures, 16 codes, 167 checks passed (the RTL before the fix fails the new no-clock checks). Bench noclock (bench runs on this tree, schematic): the output within 0.04 % of the code-2 operating point at every corner, held in reset and 30 us after RST_N rose with no clock edge (0 at tt, ff and sf; 0.039 % at ss and 0.034 % at fs, both at -40 C, where MX's small share is still settling); sel_ok 1 everywhere. With the RTL before the fix, tt: 7.25 % and sel_ok 0. |
 | R3 | Numerical noise in drift: with default tolerances the tap sweep's I(T) jumped 300 to 600 ppm between neighbouring temperature points, 1 to 4 ppm/C of box drift. | benches/wholecircuit.py SWEEP_OPTIONS and records/tapsweep at reltol 1e-5; the check in docs/design-notes.md (Tolerances of the drift sweeps) | Fixed: ten times tighter (1e-6) moves the drift by under 0.001 ppm/C at every corner where the operating point converges (the tap sweep's check decks, whole held circuit; at sf, code 0 the operating point fails at 1e-6, and the sweep's log checks stop on it). |
-| R4 | The sensor and thresholds were centred for the previous core: at ss, -40 C VS sat 6.5 mV under TH4 and 10 of 40 mismatch samples latched code 4 (0.29 V, ss's worst tap); and local mismatch of the core moved the drift far more than the corner: 8.8 to 227.7 ppm/C over the 40 samples at ss (sigma 44.5), 105 at code 3 and 228 at code 4, against the 250 ppm/C row. | records/mismatch (mismatch.py: each device group's mismatch scaled as if its area were 2 to 16 times, same seeds, held whole circuit at ss); cells/core_sch.py and cells/outmirror_sch.py (PG unit W=20 L=4); `make sensorsweep` (thresholds placed by rule, TH4 as far above ss as fs allows); `make tapsweep`; drift bench, row mismatch | Fixed on the schematic. The PG-unit pfets set the spread (output PG units, MR3, PT copy; records/mismatch); at W=20 L=4 the drift bench at ss (`signoff sim signoff/chebbiref.toml drift --corner ss`, 40 seeds, this tree) gives 5.4 to 96.2 ppm/C (sigma 18.2), all 40 at code 3; worst sample seed 31 (code 3, 96.2 ppm/C); the sample nearest a threshold, seed 32, sits 7.1 mV under TH4; row mismatch 1.0. ss sits 15.3 mV under TH4 at start-up (vs_margin_mv) and in the sensor sweep, 5.9 sigma of its samples (2.62 mV); fs keeps 3.8 to 8.1 mV above TH4. Not fixed: the comparators recover slowly from the start-up overshoot (about 4 mV of effective shift towards the upper code at ss, -40 C; signoff/pending, comp-recovery). |
-| R5 | The well diode was the wrong device: diode_pw2nd_05v5 (n+ diffusion, about 1.35 fF/um2) in the core, not the p-well/deep n-well junction, and a drawn core has no such device, so LVS would fail. | spice/chebbiref_ana.spice: Xdpw, the kit's p-well/DNW card diode_pw2dn (as well_pw2dn, its series resistance removed by spice/well_diode.py, `make models`, on which ngspice cannot converge) beside the core instance, area 4500 um2 and perimeter 270 um of the estimated well; the core cell holds drawn devices only | Fixed: every whole-circuit bench, record and the crossings carry the junction beside the core; the core's netlist has no diode. The series-resistance trap and its fix are in docs/design-notes.md. |
+| R4 | The sensor and thresholds were centred for the previous core: at ss, -40 C VS sat 6.5 mV under TH4 and 10 of 40 mismatch samples latched code 4 (0.29 V, ss's worst tap); and local mismatch of the core moved the drift far more than the corner: 8.8 to 227.7 ppm/C over the 40 samples at ss (sigma 44.5), 105 at code 3 and 228 at code 4, against the 250 ppm/C row. | records/mismatch (mismatch.py: each device group's mismatch scaled as if its area were 2 to 16 times, same seeds, held whole circuit at ss); cells/core_sch.py and cells/outmirror_sch.py (PG unit W=20 L=4); `make sensorsweep` (thresholds placed by rule, TH4 as far above ss as fs allows); `make tapsweep`; drift bench, row mismatch | Fixed. The PG-unit pfets set the spread (output PG units, MR3, PT copy; records/mismatch, schematic); at W=20 L=4 the drift bench at ss (`signoff sim signoff/chebbiref.toml drift --corner ss`, 40 seeds, this tree, extracted core) gives 6.0 to 64.9 ppm/C (standard deviation 16.3), all 40 at code 3; worst sample seed 10 (64.9 ppm/C); the sample nearest a threshold, seed 16, sits 7.0 mV under TH4; row mismatch 1.0. On the schematic: 5.4 to 96.2 ppm/C, worst seed 31 (the extracted core draws each finger's mismatch on its own). ss sits 15.3 mV under TH4 at start-up (vs_margin_mv) and in the sensor sweep, 5.9 sigma of its samples (2.62 mV); fs keeps 3.8 to 8.1 mV above TH4. Not fixed: the comparators recover slowly from the start-up overshoot (about 4 mV of effective shift towards the upper code at ss, -40 C; signoff/pending, comp-recovery). |
+| R5 | The well diode was the wrong device: diode_pw2nd_05v5 (n+ diffusion, about 1.35 fF/um2) in the core, not the p-well/deep n-well junction, and a drawn core has no such device, so LVS would fail. | spice/chebbiref_ana.spice: Xdpw, the kit's p-well/DNW card diode_pw2dn (as well_pw2dn, its series resistance removed by spice/well_diode.py, `make models`, on which ngspice cannot converge) beside the core instance, with the drawn p-well's area and perimeter (3137.6 um2, 224.06 um; first estimated at 4500 um2 and 270 um); the core cell holds drawn devices only | Fixed: every whole-circuit bench, record and the crossings carry the junction beside the core; the core's schematic and its extracted netlist have no diode, and LVS matches (signoff/core.toml). The records ran with the estimated well. The series-resistance trap and its fix are in docs/design-notes.md. |
 | R6 | Resistor width: R1 and R2 used W = 1 um, not one of the kit's discrete p+ poly widths, which Magic's DRC does not check beyond the minimum. | cells/core_sch.py: R1 (19 units), R2 (2) and R3 (12) from one res_high_po unit W=0.69 L=78 (a kit width); the ladder's strings at W=0.35 (a kit width) | Fixed: every res_high_po in the project has a kit width (0.69 in the core, 0.35 in the ladder and sensor). |
-| R7 | The body loop (body, core current, PG, ladder, follower gate RT, followers, taps, body switch) rang once (fs, -40 C, code 4) before the MOS capacitors on RT were added; its stability was shown at no other code or temperature. | bench loop: loop broken at the followers' gates in a copy of the ladder derived from the netlist, Middlebrook double injection on the held circuit, codes 0 to 4 at -40 and 85 C; row loop_pm (at least 45 degrees); known-answer tests tests/test_loopgain.py; planted fault tests/faults/ladder_mcc_on_vss.patch | Holds (bench runs on this tree, schematic): the loop gain never reaches unity at any corner, code or temperature, so pm_deg prints 180; its largest value is -13.2 dB (ff) to -13.8 dB (ss), at code 4 and -40 C: a gain margin of 13.2 to 13.8 dB; at the crossings 13.0 dB at least (records/crossings). With the capacitors' gates on VSS (the planted fault, applied to a copy by signoff's fault check in the `.ci/run` of trees 1baf912 and ce26bf8) row loop_pm fails at every corner: -32.3 to -40.3 degrees. |
-| R8 | F7 had no bench: the sag of T4 under the well's forward-biased n+ junctions at 85 C was only estimated by proportion (1.1 to 1.5 mV). | bench f7 at 85 C: T4 loaded by one kit n+/p-well diode (diode_pw2nd_05v5, T4 to VSS) with the area and perimeter of every n+ diffusion of the nfets in the core's p-well, computed from the core's netlist (known-answer test tests/test_bench_derive.py); row ladder_f7 (at most 1 mV) | Met (bench runs on this tree, 85 C, schematic): t4_sag_mv (the body's own current at code 4 through T4's output resistance) 0.69 (tt), 0.65 (ss), 0.69 (ff), 0.55 (sf), 0.82 mV (fs: 38.0 nA through 21.6 kOhm); it was 1.08 mV at fs before the stack and trim went to nf=2 with VSS inside (docs/design-notes.md). The bound with every n+ diffusion of the well at 0 V (258 um2, 1816 um) is 15.5 to 21.1 mV, reported, not bound. |
+| R7 | The body loop (body, core current, PG, ladder, follower gate RT, followers, taps, body switch) rang once (fs, -40 C, code 4) before the MOS capacitors on RT were added; its stability was shown at no other code or temperature. | bench loop: loop broken at the followers' gates in a copy of the ladder derived from the netlist, Middlebrook double injection on the held circuit, codes 0 to 4 at -40 and 85 C; row loop_pm (at least 45 degrees); known-answer tests tests/test_loopgain.py; planted fault tests/faults/ladder_mcc_on_vss.patch | Holds (bench runs on this tree, extracted core): the loop gain never reaches unity at any corner, code or temperature, so pm_deg prints 180; its largest value is -13.0 dB (ff) to -13.5 dB (ss), at code 4 and -40 C: a gain margin of 13.0 to 13.6 dB (schematic: 13.2 to 13.8 dB); at the crossings 13.0 dB at least (records/crossings). With the capacitors' gates on VSS (the planted fault, applied to a copy by signoff's fault check in the `.ci/run` of trees 1baf912 and ce26bf8) row loop_pm fails at every corner: -32.3 to -40.3 degrees. |
+| R8 | F7 had no bench: the sag of T4 under the well's forward-biased n+ junctions at 85 C was only estimated by proportion (1.1 to 1.5 mV). | bench f7 at 85 C: T4 loaded by one kit n+/p-well diode (diode_pw2nd_05v5, T4 to VSS) with the area and perimeter of every n+ diffusion of the nfets in the core's p-well, computed from the core's netlist (known-answer test tests/test_bench_derive.py); row ladder_f7 (at most 1 mV) | Met (bench runs on this tree, 85 C, extracted core): t4_sag_mv (the body's own current at code 4 through T4's output resistance) 0.66 (tt), 0.62 (ss), 0.66 (ff), 0.52 (sf), 0.79 mV (fs: 36.8 nA through 21.6 kOhm); on the schematic 0.55 to 0.82 mV; it was 1.08 mV at fs before the stack and trim went to nf=2 with VSS inside (docs/design-notes.md). The bound with every n+ diffusion of the well at 0 V (285 um2 and 2158 um as drawn, dummies included) is 17.1 to 23.2 mV, reported, not bound. |
 | R9 | The crossings had not been run. | `make crossings` (records/crossings/crossings.py with its own configuration records/crossings/crossings.toml, outside CI): each block's shortest bench once at ss -40 C, ff 85 C at 1.5 V, ss with res/cap low, ff with res/cap high, sf at 1.95 V and fs at 1.5 V, results and failures in records/crossings | Run (`make crossings` on tree e1317b6, schematic; 42 runs). Every block works at every crossing: function met everywhere, loop gain margin 13.0 dB at least, comparator trip at most 0.078 mV, T4 sag at most 0.80 mV, drift at most 72.0 ppm/C (limit 250), no-clock deviation at most 0.40 % (ss_rclow, in reset with EN high; limit 0.5 %). **Missed at the two passives crossings, listed (signoff/pending, crossings-passives), not mended:** ss with res/cap low latches its table code 3 and drifts 31.3 ppm/C against 18.3 at code 2 (ratio 1.71; least at code 1, 17.3); ff with res/cap high latches 0, a step off the table, and drifts 66.4 against 17.7 at code 2 (ratio 3.75): the resistor corner moves the best tap by one to two codes while the sensor's margin moves the other way (+13.0 mV at ss_rclow, -26.6 mV at ff_rchigh). Analysis in records/crossings/crossings.md. |
-| R10 | The comparator bench printed a trip error of 0.070 mV at every corner: its single 20 uV sweep put every trip at a step's middle, so row comp_trip judged the sweep's quantisation. | bench comp: a coarse sweep (50 uV steps) and a fine one (1 uV steps over 55 uV either side of the coarse crossing); the bench prints trip_resolution_mv, held by row comp_resolution (at most 0.01 mV) | Fixed (bench runs on this tree, schematic): trip error at most 0.0735 (tt), 0.0755 (ss), 0.0711 (ff), 0.0737 (sf), 0.0744 (fs) mV, resolved to 0.001 mV (limit 1 mV). |
+| R10 | The comparator bench printed a trip error of 0.070 mV at every corner: its single 20 uV sweep put every trip at a step's middle, so row comp_trip judged the sweep's quantisation. | bench comp: a coarse sweep (50 uV steps) and a fine one (1 uV steps over 55 uV either side of the coarse crossing); the bench prints trip_resolution_mv, held by row comp_resolution (at most 0.01 mV) | Fixed (bench runs on this tree, extracted core): trip error at most 0.0735 (tt), 0.0755 (ss), 0.0711 (ff), 0.0737 (sf), 0.0744 (fs) mV, resolved to 0.001 mV (limit 1 mV). |
+| L1 | The core had no layout: every row judged the schematic, with an estimated well and wire loads. | layout/core.tcl (one Magic Tcl script, `make layout`): the core and its five body switches; signoff/core.toml (kind analog): DRC with the kit's KLayout deck on one thread and Magic's full rules, LVS with Magic and Netgen, the extracted netlist, and row core_drift on the core alone (bench coredrift: the core at code 2, T2 held at its 27 C value, the output mirror's weights taken by plain kit pfet copies, -40 to 85 C, at most 250 ppm/C) | Done (`signoff run signoff/core.toml`, this tree): SIGNOFF PASS; DRC clean in both decks, LVS matches (89 devices and 16 ports; the four nfet dummies on VBODY, the two pfet dummies on VDD and the two dummy resistor bars are dropped as shorted); core_drift 37.7 (tt), 56.1 (ss), 19.7 (ff), 20.0 (sf), 59.2 (fs) ppm/C on the extracted core (`signoff sim signoff/core.toml coredrift`). Cell 101.77 x 85.75 um, 8727 um2 (budget 0.01 mm2); 1409 fF of wiring capacitance, 477 fF of it on VBODY. |
+| L2 | The drift rows are specified on the extracted core. | signoff/chebbiref.toml gives the core its layout key, so every whole-circuit row simulates the extracted core; the analog top drops VBODY's estimated load and carries the well junction with the drawn p-well's area and perimeter | Met (bench runs on this tree, extracted core): drift 9.3 to 85.0 ppm/C at every corner, drift_ratio 0.562 (ss) and 0.449 (ff), mismatch 40 of 40, line 0.25 to 0.89 %/V, every other row as in the README. The change from the schematic and its check are in docs/design-notes.md (Core layout). |
+| L3 | Matching and junctions in the drawing: the ratio pair, the mirror and the resistors must match, and n+ in the raised well is a forward-biased junction. | layout/core.tcl: one isolated p-well in deep n-well (VBODY) with p+ ring and two tap rows; M1, eight M2 units, M4 and MT common-centroid in two rows with dummies whose terminals are all on VBODY; VSS and S on the inner diffusions; R1, R2 and R3 interdigitated over 33 bars of one 0.69 x 78 um unit, each resistor's centroid on the centre bar, a dummy bar at each end; the pfet mirror symmetric about MR3 with dummies on VDD; rings at VSS and VDD | Drawn as planned except the cascodes, which stand in one middle row between their units' drain tracks, and M1 and M4, 16.6 um above and below the M2 group's centroid (docs/design-notes.md says why). Not simulated: gradients (the kit's models carry none); the mismatch row draws each finger's mismatch. |
+| L4 | A layout fault must be caught. | tests/faults/core_no_dnwell.patch (the deep n-well left out), planted by signoff's fault check in signoff/core.toml, fails = "lvs" | Caught (`signoff run signoff/core.toml`, this tree): LVS fails with the ports VBODY and VSS shorted through the substrate. |
