@@ -4,8 +4,11 @@ The block under test is the core as signoff gives it in $SIGNOFF_NETLIST: in sig
 netlist extracted from its layout. Around it, only fixtures:
 * the p-well / deep n-well junction, the kit's card (well_pw2dn, from $SIGNOFF_HEADER's include)
   with the drawn well's area and perimeter, as in the analog top;
-* the five taps as ideal sources at their 27 C values (the ladder's T0..T4: 0, 77.5, 115.3, 152.5
-  and 295.1 mV), SEL2 at VDD and the other selects at 0 V, so the body switch of the typical code
+* the five taps at their 27 C values (the ladder's T0..T4: 0, 77.5, 115.3, 152.5 and 295.1 mV),
+  each through the ladder's output resistance at T2 (R_TAP below), so that the body's junction
+  current sags the tap as in the part;
+* the selects driven as in the part's held benches, by kit sky130_fd_sc_hd__buf_2 cells whose
+  inputs are tied to the rails: SEL2 high, the others low, so the body switch of the typical code
   joins T2 to VBODY;
 * the output mirror's sum taken by plain kit pfet_01v8 copies (W=20 L=4, the core's unit): four on
   PG, two on PX, one on PT, as the output mirror weights them, their drains on a 0.9 V source.
@@ -22,6 +25,10 @@ import drift as boxdrift  # noqa: E402
 import wholecircuit as wc  # noqa: E402
 
 TAPS_V = (0.0, 0.0775, 0.1153, 0.1525, 0.2951)   # T0..T4 at 27 C (records/tapsweep)
+# The ladder's Thevenin resistance at T2: its tap string is about 170 kOhm (cells/ladder_sch.py), T2
+# lies 68 of its 183 length units above T0, and T4 is held by the followers' 1/gm, about 22 kOhm
+# (bench f7's r_t4_kohm): 63 kOhm below in parallel with 107 + 22 kOhm above, about 42 kOhm.
+R_TAP = "42k"
 TYPICAL_CODE = 2
 # The drawn isolated p-well under the core (layout/core.tcl), as in spice/chebbiref_ana.spice.
 WELL_AREA_UM2 = 3137.6
@@ -34,13 +41,16 @@ def deck(corner):
     lines = [f"* core alone at code {TYPICAL_CODE}, temperature sweep",
              f".include {corner.header}",
              f".include {corner.netlist}",
+             f".include {wc.STD_CELLS}",
              ".options reltol=1e-5",
              f"Vsup vdd 0 DC {corner.vdd}",
              "Xcore vdd 0 pg px pt vbody t0 t1 t2 t3 t4 sel0 sel1 sel2 sel3 sel4 core",
              f"Xdpw vbody vdd well_pw2dn area={WELL_AREA_UM2} perim={WELL_PERIM_UM}"]
     for k, v in enumerate(TAPS_V):
-        lines.append(f"Vt{k} t{k} 0 DC {v}")
-        lines.append(f"Vs{k} sel{k} 0 DC {corner.vdd if k == TYPICAL_CODE else 0}")
+        lines.append(f"Vt{k} tsrc{k} 0 DC {v}")
+        lines.append(f"Rt{k} tsrc{k} t{k} {R_TAP}")
+        tie = "vdd" if k == TYPICAL_CODE else "0"
+        lines.append(f"Xbsel{k} {tie} 0 0 vdd vdd sel{k} sky130_fd_sc_hd__buf_2")
     n = 0
     for net, weight in WEIGHTS:
         for _ in range(weight):

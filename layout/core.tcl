@@ -439,4 +439,9 @@ cd $out
 save core
 gds write core.gds
 puts "core: [box values] (internal units of 5 nm)"
+# The isolated p-well (the n-well's hole inside the deep n-well, drawn above): its size for the
+# well junction's model beside the core (spice/chebbiref_ana.spice, benches/coredrift.py).
+set pw_w [expr {$XR - $X0 + 1.62}]; set pw_h [expr {$yA + 21.19 - $yB + 1.19}]
+puts [format "isolated p-well: %.2f x %.2f um, area %.1f um2, perimeter %.2f um" \
+    $pw_w $pw_h [expr {$pw_w * $pw_h}] [expr {2 * ($pw_w + $pw_h)}]]
 quit -noprompt

@@ -14,9 +14,9 @@
 * (an extraction of the core gives none), so it sits here beside the core: the kit's p-well/DNW
 * diode card as well_pw2dn (build/models/well_pw2dn.spice, written by spice/well_diode.py with the
 * card's series resistance removed, on which ngspice cannot converge), with the drawn p-well's area
-* and perimeter: 3137.6 um2 and 224.06 um (layout/core.tcl: deep n-well less its n-well ring, one
-* piece of 56.35 x 55.68 um holding M1, the eight M2 units, M4, MT, MX, the stack, the cascodes and
-* their dummies).
+* and perimeter: 3137.6 um2 and 224.06 um, as `make layout` prints them (the n-well's hole inside the
+* deep n-well, one piece of 56.35 x 55.68 um holding M1, the eight M2 units, M4, MT, MX, the stack,
+* the cascodes and their dummies).
 *   VS    from the sensor to four comparator inputs: 10 fF; TH1..TH4 ladder to one comparator: 5 fF.
 *   SEL0..SEL4, EN, CMP0..CMP3 to and from the sequencer's boundary cells: 10 fF each.
 *

@@ -24,10 +24,14 @@ def test_deck_sums_the_output_mirror_weights_at_the_typical_code():
     deck = coredrift.deck(FakeCorner())
     copies = re.findall(r"^XMO\d+ nout (\w+) vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=20", deck, re.M)
     assert sorted(copies) == sorted(["pg"] * 4 + ["px"] * 2 + ["pt"])
-    sel = dict(re.findall(r"^Vs(\d) sel\d 0 DC (\S+)", deck, re.M))
-    assert sel == {"0": "0", "1": "0", "2": "1.5", "3": "0", "4": "0"}
-    taps = dict(re.findall(r"^Vt(\d) t\d 0 DC (\S+)", deck, re.M))
-    assert taps["2"] == "0.1153" and taps["0"] == "0.0"
+    # the selects through kit buffers, only SEL2's input on VDD
+    sel = {k: tie for k, tie, out in re.findall(r"^Xbsel(\d) (\w+) 0 0 vdd vdd sel(\d) sky130_fd_sc_hd__buf_2",
+                                                   deck, re.M) if k == out}
+    assert sel == {"0": "0", "1": "0", "2": "vdd", "3": "0", "4": "0"}
+    # each tap at its 27 C value through the ladder's output resistance
+    taps = dict(re.findall(r"^Vt(\d) tsrc\d 0 DC (\S+)", deck, re.M))
+    assert taps == {"0": "0.0", "1": "0.0775", "2": "0.1153", "3": "0.1525", "4": "0.2951"}
+    assert len(re.findall(r"^Rt(\d) tsrc\1 t\1 42k$", deck, re.M)) == 5
 
 
 def test_deck_well_equals_the_analog_top():

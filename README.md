@@ -95,7 +95,7 @@ Commands. Where the schematic gave another figure, it stands in brackets (the sa
 | body loop: gain margin, worst case (code 4, -40 C), dB | 13.2 | 13.6 | 13.0 | 13.2 | 13.4 | reported |
 | T4 sag at 85 C from the body's own current at code 4, mV (own row <= 1, F7) | 0.66 | 0.62 | 0.66 | 0.52 | 0.79 | met |
 | output current change, IOUT 0.6..1.2 V, code 2, % (own row <= 1) | 0.004 | 0.045 | 0.004 | 0.307 | 0.003 | met |
-| core alone (signoff/core.toml): drift at code 2, T2 held at its 27 C value, output mirror's weights by plain copies, ppm/C (own row <= 250) | 37.7 | 56.1 | 19.7 | 20.0 | 59.2 | met, extracted core |
+| core alone (signoff/core.toml): drift at code 2, T2 at its 27 C value through the ladder's 42 kOhm, selects through kit buffers, output mirror's weights by plain copies, ppm/C (own row <= 250) | 37.7 | 56.1 | 19.7 | 20.0 | 59.2 | met, extracted core |
 | sequencer bench in Icarus: failures (0), codes checked (16) | 0, 16 | | | | | met |
 | model agreement; OpenROAD flow rows | | | | | | not built, pending |
 
@@ -114,14 +114,14 @@ and between them the stack, the cascodes, MX and MT (at the centre); at the bott
 the five body switches with their inverters over the VSS rail. PG, PX and PT leave on metal3 at the
 top, T0..T4, SEL0..SEL4 and VBODY on metal2 at the bottom.
 
-| figure (signoff run signoff/core.toml, this tree) | value |
+| figure (`signoff run signoff/core.toml` on this tree, unless the row names another run) | value |
 |---|---|
 | DRC: kit KLayout deck (one thread) and Magic's full rules | 0 errors in each |
 | LVS (Magic extraction, Netgen) | match: 89 devices, 16 ports |
 | cell size, area | 101.77 x 85.75 um, 8727 um2 (plan's budget 10000 um2) |
-| wiring capacitance, extracted (capacitance only) | 1409 fF in all; VBODY 477 fF, PG 66 fF (within the cell) |
-| isolated p-well (VBODY) | 56.35 x 55.68 um: 3137.6 um2, perimeter 224.06 um (the well junction's model beside the core in spice/chebbiref_ana.spice) |
-| n+ at VSS inside the well (forward-biased when the body is raised) | 14.5 um2, on inner diffusions but MX's source |
+| wiring capacitance, extracted (capacitance only) | 1409 fF in all; VBODY 477 fF, PG 66 fF within the cell (the run's extracted netlist, its capacitors summed by net) |
+| isolated p-well (VBODY) | 56.35 x 55.68 um: 3137.6 um2, perimeter 224.06 um, as `make layout` prints them (build/layout/core.log); the well junction's model beside the core in spice/chebbiref_ana.spice takes them |
+| n+ at VSS inside the well (forward-biased when the body is raised) | 14.5 um2, on inner diffusions but MX's source: the drain and source areas on VSS of the nfets whose body is VBODY in `signoff extract signoff/core.toml core` |
 | planted layout fault (the deep n-well left out) | caught by LVS: VBODY and VSS shorted |
 
 The whole-circuit figures (function, drift, line, start-up, no clock, loop) run every analog block

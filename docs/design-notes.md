@@ -308,7 +308,8 @@ alone by signoff/core.toml (DRC with the kit's KLayout deck and Magic's full rul
 - **Latch-up rule LU.2.1 failed in the isolated p-well.** Cause: n+ diffusion in a deep n-well's
   p-well must lie within 15 um of a p-well tap; with taps only on the well's ring, the middle of the
   20 um tall main rows was further away. Fix: two VBODY tap rows across the well, between the main
-  rows and the middle row, so every n+ is within 11 um of a tap.
+  rows and the middle row, so every n+ lies within about 11 um of a tap (20 um tall rows with taps
+  along both long sides); both DRC decks are then clean.
 - **Small nfets' poly contacts and a tap row sat too close to p+ and n+.** Cause: the spacings had
   been counted from the poly rules only; licon.9 asks 0.235 um from a poly contact to any p+
   diffusion (taps included) and diff/tap.3 0.27 um from a tap to n+. Fix: the rows moved by 0.03 to
@@ -332,6 +333,12 @@ alone by signoff/core.toml (DRC with the kit's KLayout deck and Magic's full rul
   against the estimated 4500 um2, 270 um) gives the schematic's figures to the last digit, so the
   change comes from the drawn devices themselves (their diffusion areas, and each nf=2 device
   extracted finger by finger); which device carries most of it was not traced.
+- **The first core-alone bench fed the core from ideal sources.** Cause: bench coredrift drove the
+  taps and the selects straight from voltage sources, where the part drives them from the ladder
+  (about 42 kOhm at T2) and from logic cells. Fix: each tap through 42 kOhm and each select through
+  a kit sky130_fd_sc_hd__buf_2, as the held whole-circuit decks drive them; the drift moved by under
+  0.003 ppm/C at every corner (`signoff sim signoff/core.toml coredrift`, extracted core, before and
+  after), since the body draws only nA at code 2.
 
 ## Integration
 

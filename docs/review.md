@@ -32,7 +32,7 @@ study) ran on the schematic.
 | R8 | F7 had no bench: the sag of T4 under the well's forward-biased n+ junctions at 85 C was only estimated by proportion (1.1 to 1.5 mV). | bench f7 at 85 C: T4 loaded by one kit n+/p-well diode (diode_pw2nd_05v5, T4 to VSS) with the area and perimeter of every n+ diffusion of the nfets in the core's p-well, computed from the core's netlist (known-answer test tests/test_bench_derive.py); row ladder_f7 (at most 1 mV) | Met (bench runs on this tree, 85 C, extracted core): t4_sag_mv (the body's own current at code 4 through T4's output resistance) 0.66 (tt), 0.62 (ss), 0.66 (ff), 0.52 (sf), 0.79 mV (fs: 36.8 nA through 21.6 kOhm); on the schematic 0.55 to 0.82 mV; it was 1.08 mV at fs before the stack and trim went to nf=2 with VSS inside (docs/design-notes.md). The bound with every n+ diffusion of the well at 0 V (285 um2 and 2158 um as drawn, dummies included) is 17.1 to 23.2 mV, reported, not bound. |
 | R9 | The crossings had not been run. | `make crossings` (records/crossings/crossings.py with its own configuration records/crossings/crossings.toml, outside CI): each block's shortest bench once at ss -40 C, ff 85 C at 1.5 V, ss with res/cap low, ff with res/cap high, sf at 1.95 V and fs at 1.5 V, results and failures in records/crossings | Run (`make crossings` on tree e1317b6, schematic; 42 runs). Every block works at every crossing: function met everywhere, loop gain margin 13.0 dB at least, comparator trip at most 0.078 mV, T4 sag at most 0.80 mV, drift at most 72.0 ppm/C (limit 250), no-clock deviation at most 0.40 % (ss_rclow, in reset with EN high; limit 0.5 %). **Missed at the two passives crossings, listed (signoff/pending, crossings-passives), not mended:** ss with res/cap low latches its table code 3 and drifts 31.3 ppm/C against 18.3 at code 2 (ratio 1.71; least at code 1, 17.3); ff with res/cap high latches 0, a step off the table, and drifts 66.4 against 17.7 at code 2 (ratio 3.75): the resistor corner moves the best tap by one to two codes while the sensor's margin moves the other way (+13.0 mV at ss_rclow, -26.6 mV at ff_rchigh). Analysis in records/crossings/crossings.md. |
 | R10 | The comparator bench printed a trip error of 0.070 mV at every corner: its single 20 uV sweep put every trip at a step's middle, so row comp_trip judged the sweep's quantisation. | bench comp: a coarse sweep (50 uV steps) and a fine one (1 uV steps over 55 uV either side of the coarse crossing); the bench prints trip_resolution_mv, held by row comp_resolution (at most 0.01 mV) | Fixed (bench runs on this tree, extracted core): trip error at most 0.0735 (tt), 0.0755 (ss), 0.0711 (ff), 0.0737 (sf), 0.0744 (fs) mV, resolved to 0.001 mV (limit 1 mV). |
-| L1 | The core had no layout: every row judged the schematic, with an estimated well and wire loads. | layout/core.tcl (one Magic Tcl script, `make layout`): the core and its five body switches; signoff/core.toml (kind analog): DRC with the kit's KLayout deck on one thread and Magic's full rules, LVS with Magic and Netgen, the extracted netlist, and row core_drift on the core alone (bench coredrift: the core at code 2, T2 held at its 27 C value, the output mirror's weights taken by plain kit pfet copies, -40 to 85 C, at most 250 ppm/C) | Done (`signoff run signoff/core.toml`, this tree): SIGNOFF PASS; DRC clean in both decks, LVS matches (89 devices and 16 ports; the four nfet dummies on VBODY, the two pfet dummies on VDD and the two dummy resistor bars are dropped as shorted); core_drift 37.7 (tt), 56.1 (ss), 19.7 (ff), 20.0 (sf), 59.2 (fs) ppm/C on the extracted core (`signoff sim signoff/core.toml coredrift`). Cell 101.77 x 85.75 um, 8727 um2 (budget 0.01 mm2); 1409 fF of wiring capacitance, 477 fF of it on VBODY. |
+| L1 | The core had no layout: every row judged the schematic, with an estimated well and wire loads. | layout/core.tcl (one Magic Tcl script, `make layout`): the core and its five body switches; signoff/core.toml (kind analog): DRC with the kit's KLayout deck on one thread and Magic's full rules, LVS with Magic and Netgen, the extracted netlist, and row core_drift on the core alone (bench coredrift: the core at code 2, T2 at its 27 C value through the ladder's output resistance (42 kOhm), the selects through kit buffer cells, the output mirror's weights taken by plain kit pfet copies, -40 to 85 C, at most 250 ppm/C) | Done (`signoff run signoff/core.toml`, this tree): SIGNOFF PASS; DRC clean in both decks, LVS matches (89 devices and 16 ports; the four nfet dummies on VBODY, the two pfet dummies on VDD and the two dummy resistor bars are dropped as shorted); core_drift 37.7 (tt), 56.1 (ss), 19.7 (ff), 20.0 (sf), 59.2 (fs) ppm/C on the extracted core (`signoff sim signoff/core.toml coredrift`). Cell 101.77 x 85.75 um, 8727 um2 (budget 0.01 mm2); 1409 fF of wiring capacitance, 477 fF of it on VBODY. |
 | L2 | The drift rows are specified on the extracted core. | signoff/chebbiref.toml gives the core its layout key, so every whole-circuit row simulates the extracted core; the analog top drops VBODY's estimated load and carries the well junction with the drawn p-well's area and perimeter | Met (bench runs on this tree, extracted core): drift 9.3 to 85.0 ppm/C at every corner, drift_ratio 0.562 (ss) and 0.449 (ff), mismatch 40 of 40, line 0.25 to 0.89 %/V, every other row as in the README. The change from the schematic and its check are in docs/design-notes.md (Core layout). |
 | L3 | Matching and junctions in the drawing: the ratio pair, the mirror and the resistors must match, and n+ in the raised well is a forward-biased junction. | layout/core.tcl: one isolated p-well in deep n-well (VBODY) with p+ ring and two tap rows; M1, eight M2 units, M4 and MT common-centroid in two rows with dummies whose terminals are all on VBODY; VSS and S on the inner diffusions; R1, R2 and R3 interdigitated over 33 bars of one 0.69 x 78 um unit, each resistor's centroid on the centre bar, a dummy bar at each end; the pfet mirror symmetric about MR3 with dummies on VDD; rings at VSS and VDD | Drawn as planned except the cascodes, which stand in one middle row between their units' drain tracks, and M1 and M4, 16.6 um above and below the M2 group's centroid (docs/design-notes.md says why). Not simulated: gradients (the kit's models carry none); the mismatch row draws each finger's mismatch. |
 | L4 | A layout fault must be caught. | tests/faults/core_no_dnwell.patch (the deep n-well left out), planted by signoff's fault check in signoff/core.toml, fails = "lvs" | Caught (`signoff run signoff/core.toml`, this tree): LVS fails with the ports VBODY and VSS shorted through the substrate. |
