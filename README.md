@@ -165,13 +165,13 @@ shortest bench once at the crossings of process, passives, supply and temperatur
 benches/seq_cosim_check.spice (the sequencer harness alone, with a fixed comparator word; the
 command is in its header).
 
-CI wall time: 373 s for the whole `.ci/run` (pytest, netlists, RTL build, the core's layout and
-`signoff run` on both configurations; the specification's benches took 360 s, the planted faults 6
+CI wall time: 362 s for the whole `.ci/run` (pytest, netlists, RTL build, the core's layout and
+`signoff run` on both configurations; the specification's benches took 346 s, the planted faults 6
 and 2 s, the drawn core's DRC, LVS, extraction and row a few seconds) on a clean clone of tree
-a3e3c73 on 8 cores, with an empty HOME (earlier runs, schematic core: 363 s on ce26bf8, 356 s on
-1baf912). Verdicts: signoff/chebbiref.toml SIGNOFF OPEN, the only failing items being the model and
-flow rows, which are on the pending list; signoff/core.toml SIGNOFF PASS. Its figures equal those in
-the Results table above.
+11514e3 on 8 cores, with an empty HOME (earlier: 373 s on a3e3c73; schematic core: 363 s on ce26bf8).
+Verdicts: signoff/chebbiref.toml SIGNOFF OPEN, the only failing items being the model and flow rows,
+which are on the pending list; signoff/core.toml SIGNOFF PASS. Its figures equal those in the
+Results table above.
 
 ## Layout of the project
 
