@@ -20,12 +20,24 @@ models: build/models/well_pw2dn.spice
 build/models/well_pw2dn.spice: spice/well_diode.py
 	$(PYTHON) spice/well_diode.py $@
 
-# Schematics typed out by a script (regular device lists): cells/NAME_sch.py writes cells/NAME.sch.
-# They are committed; `make schematics` writes them again from their scripts.
-SCH_SCRIPTS := $(wildcard cells/*_sch.py)
-.PHONY: schematics
-schematics:
-	@for f in $(SCH_SCRIPTS); do $(PYTHON) $$f || exit 1; done
+# Pictures of the leaf schematics for the datasheet (outside CI): xschem's own SVG export in batch
+# mode over each sheet's frame and 10 units around it (one pixel a unit, at most 4000 pixels wide),
+# its layer classes inlined for ImageMagick's built-in SVG renderer (docs/schematics/svgstyle.py says
+# why), then a 16-colour PNG.
+SCH_PNGS := $(CELLS:%=docs/schematics/%.png)
+.PHONY: schematic-png
+schematic-png: $(SCH_PNGS)
+docs/schematics/%.png: cells/%.sch docs/schematics/svgstyle.py
+	@mkdir -p build/schematics "$$HOME/.xschem"
+	@rm -f build/schematics/$*.svg
+	xschem -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0; set undo_type memory' \
+	  --command 'lassign [xschem get bbox] x1 y1 x2 y2; set m 10; set w [expr {$$x2 - $$x1 + 2 * $$m}]; \
+	  set h [expr {$$y2 - $$y1 + 2 * $$m}]; set s [expr {min(1.0, 4000.0 / $$w)}]; \
+	  xschem print svg build/schematics/$*.svg [expr {int($$w * $$s)}] [expr {int($$h * $$s)}] \
+	  [expr {$$x1 - $$m}] [expr {$$y1 - $$m}] [expr {$$x2 + $$m}] [expr {$$y2 + $$m}]; exit' $< > /dev/null
+	@test -s build/schematics/$*.svg || { echo "xschem wrote no SVG for $<" >&2; exit 1; }
+	$(PYTHON) docs/schematics/svgstyle.py build/schematics/$*.svg build/schematics/$*.inline.svg
+	convert -font DejaVu-Sans -density 72 -background white build/schematics/$*.inline.svg -colors 16 -depth 8 PNG8:$@
 
 # Leaf cells: xschem netlists each schematic as a subcircuit with ad/as/pd/ps from its symbols.
 # xschem needs a ~/.xschem folder and, when runs start together, an in-memory undo buffer.
@@ -66,6 +78,14 @@ seqtest: rtl/chebbiref_seq.sv tests/rtl/tb_chebbiref_seq.sv
 	@iverilog -g2012 -Wall -o build/rtl/tb_chebbiref_seq.vvp rtl/chebbiref_seq.sv tests/rtl/tb_chebbiref_seq.sv
 	@vvp -n build/rtl/tb_chebbiref_seq.vvp
 
+# The sequencer through the kit's stock OpenROAD flow (flow/, work folder build/flow, about a minute
+# on two threads), timed at the slow and fast corners, its routed netlist run in the sequencer's
+# bench, and its run-mode and sensing power from that run's activity: bench flow of
+# signoff/chebbiref.toml. Needs openroad, sta and klayout beside yosys.
+.PHONY: flow
+flow:
+	$(PYTHON) benches/flow.py
+
 # Design records (outside CI; their results are committed under records/).
 # The records draw their plots with matplotlib, which CI does not need.
 record-deps:
@@ -82,6 +102,15 @@ sensorsweep: $(NETLISTS) models record-deps
 .PHONY: crossings
 crossings: $(NETLISTS) models rtl
 	$(PYTHON) records/crossings/crossings.py
+
+# Yield from the Python model (outside CI, about 10 minutes on three cores): the model bench's block
+# simulations at the five corners through signoff, then 10000 samples of process and mismatch
+# (records/yield/yield.py); results committed under records/yield/.
+.PHONY: yield
+yield: $(NETLISTS) models rtl layout record-deps
+	rm -rf build/yield
+	signoff sim signoff/chebbiref.toml model --corner tt,ss,ff,sf,fs --samples 0 -j 3 --out build/yield/blocks
+	$(PYTHON) records/yield/yield.py --samples 10000 --ss-samples 2000 -j 3
 
 # Mismatch study at ss (about 16 minutes on five cores): each device group at twice its area.
 mismatch: $(NETLISTS) models

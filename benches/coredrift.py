@@ -25,7 +25,7 @@ import drift as boxdrift  # noqa: E402
 import wholecircuit as wc  # noqa: E402
 
 TAPS_V = (0.0, 0.0775, 0.1153, 0.1525, 0.2951)   # T0..T4 at 27 C (records/tapsweep)
-# The ladder's Thevenin resistance at T2: its tap string is about 170 kOhm (cells/ladder_sch.py), T2
+# The ladder's Thevenin resistance at T2: its tap string is about 170 kOhm (cells/ladder.sch), T2
 # lies 68 of its 183 length units above T0, and T4 is held by the followers' 1/gm, about 22 kOhm
 # (bench f7's r_t4_kohm): 63 kOhm below in parallel with 107 + 22 kOhm above, about 42 kOhm.
 R_TAP = "42k"

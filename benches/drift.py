@@ -7,7 +7,9 @@
    SEL at the latched code, and again at the typical code 2.
 Prints tc_ppm (box method, model/drift.py), ratio (tc at the latched code over tc at code 2),
 code, table_step (distance from model/code_table.csv's code for the process corner), ok (1 when
-within one step of the table's code and tc_ppm <= 250) and vs_margin_mv.
+within one step of the table's code and tc_ppm <= 250) and vs_margin_mv; reported, not bound:
+tc_typical_code_ppm and iout_ua, the calibrated output current at 25 C (a point of the sweep), the
+untrimmed absolute current that the datasheet's spread over corners and mismatch samples reads.
 """
 import sys
 from pathlib import Path
@@ -22,15 +24,11 @@ LIMIT_PPM = 250.0
 
 
 def temperature_drift(corner, code):
-    deck = wc.held_deck(corner, code, corner.vdd,
-                        ["set wr_singlescale", "set wr_vecnames", "dc temp -40 85 5",
-                         f"wrdata drift_code{code}.txt i(vload)"],
-                        f"held circuit, code {code}, temperature sweep", options=wc.SWEEP_OPTIONS)
-    wc.run(deck, f"drift_code{code}", corner)
-    temps, currents = wc.read_wrdata(corner.dir / f"drift_code{code}.txt", 1)
-    if min(currents) <= 0:
-        raise wc.BenchError(f"code {code}: the output current falls to {min(currents)} A")
-    return boxdrift.box_drift_ppm(temps, currents)
+    temps, currents = wc.held_temperature_sweep(corner, code, f"drift_code{code}")
+    grid = [round(t) for t in temps]
+    if 25 not in grid:
+        raise wc.BenchError(f"code {code}: the sweep holds no 25 C point")
+    return boxdrift.box_drift_ppm(temps, currents), currents[grid.index(25)]
 
 
 def body(corner):
@@ -38,12 +36,12 @@ def body(corner):
     code = wc.decode(values, corner.vdd)
     wc.latch_cycle(values)  # READY must have risen
     margin = wc.vs_margin_mv(values)
-    tc = temperature_drift(corner, code)
-    tc_typ = tc if code == 2 else temperature_drift(corner, 2)
+    tc, i25 = temperature_drift(corner, code)
+    tc_typ = tc if code == 2 else temperature_drift(corner, 2)[0]
     step = abs(code - wc.table_code(corner.process))
     wc.emit(tc_ppm=round(tc, 3), ratio=round(boxdrift.drift_ratio(tc, tc_typ), 4), code=code,
             table_step=step, ok=int(step <= 1 and tc <= LIMIT_PPM), vs_margin_mv=round(margin, 3),
-            tc_typical_code_ppm=round(tc_typ, 3))
+            tc_typical_code_ppm=round(tc_typ, 3), iout_ua=round(i25 * 1e6, 4))
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ to p-well diode), anode on T4 and cathode on VSS (every n+ at 0 V: the most forw
 them sees), with the area and perimeter of all those diffusions, computed here from the core
 subcircuit in $SIGNOFF_NETLIST: every nfet whose body is VBODY, its ad + as and pd + ps evaluated
 from the expressions written on the instance (the cells write them from W and nf), times its
-multiplicity. rs_int=0, as the core's own well diode (cells/core_sch.py says why).
+multiplicity. rs_int=0, as the core's own well diode (spice/well_diode.py says why).
 
 Circuit: the held whole circuit (benches/wholecircuit.py: SEL2 high, EN low through the kit
 buffer cells, output into 0.9 V) at the corner's supply and the row's temperature (85 C). The body

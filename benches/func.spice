@@ -9,6 +9,9 @@
 *   code    the latched code (CODE outputs at the end of the run)
 *   iout_ua the output current at the end of the run
 *   idd_ua  the average supply current from 280 to 300 us, after calibration, 4 uA delivered
+*   idd_sense_ua  the average supply current from 60 to 100 us, while sensing (RST_N high, EN high,
+*           the typical tap T2 applied, before the latch at cycle 110): reported, not bound; the
+*           same as in reset after the ramp, where the outputs are the same
 *   ok      1 when READY has risen (crossing 0.75 V, half the lowest supply), EN is low (sensor and comparators off), and the output current
 *           moves less than 0.5 % over the last 20 us
 .include ../spice/chebbiref_ana.spice
@@ -42,11 +45,13 @@ meas tran iout_end find i(vload) at=300u
 meas tran iout_hi max i(vload) from=280u to=300u
 meas tran iout_lo min i(vload) from=280u to=300u
 meas tran idd_avg avg i(vsup) from=280u to=300u
+meas tran idd_sense_avg avg i(vsup) from=60u to=100u
 let code = (c0 gt vdd_end/2) + 2*(c1 gt vdd_end/2) + 4*(c2 gt vdd_end/2)
 let iout_ua = iout_end*1e6
 let idd_ua = -idd_avg*1e6
+let idd_sense_ua = -idd_sense_avg*1e6
 let moved = (iout_hi - iout_lo)/iout_end
 let ok = (t_ready gt 0) * (t_ready lt 300u) * (en_end lt 0.1*vdd_end) * (moved lt 0.005) * (iout_end gt 0)
-print code iout_ua idd_ua ok
+print code iout_ua idd_ua idd_sense_ua ok
 .endc
 .end

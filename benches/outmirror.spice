@@ -3,7 +3,9 @@
 * The analog top as transistors with SEL held at the typical code 2 and EN low (as after
 * calibration) through the kit buffer cells that drive them in the circuit; the output node is
 * swept from 0.6 to 1.2 V through the real load (1 kOhm, 2 pF). Prints iout_swing_pct, the change
-* of the output current over that span relative to its value at 0.9 V, and iout_ua at 0.9 V.
+* of the output current over that span relative to its value at 0.9 V, and iout_ua at 0.9 V; and,
+* reported, not bound, rout_gohm, the output resistance as the span's 0.6 V over the change of the
+* current between its ends (a current that does not change between the ends prints as a failed run).
 .include ../spice/chebbiref_ana.spice
 .param vdd=1.8
 
@@ -29,8 +31,11 @@ dc vload 0.6 1.2 0.01
 meas dc i_mid find i(vload) at=0.9
 meas dc i_max max i(vload)
 meas dc i_min min i(vload)
+meas dc i_at_lo find i(vload) at=0.6
+meas dc i_at_hi find i(vload) at=1.2
 let iout_swing_pct = (i_max - i_min)/i_mid*100
 let iout_ua = i_mid*1e6
-print iout_swing_pct iout_ua
+let rout_gohm = 0.6/abs(i_at_lo - i_at_hi)/1e9
+print iout_swing_pct iout_ua rout_gohm
 .endc
 .end

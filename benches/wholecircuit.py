@@ -189,6 +189,21 @@ def held_deck(corner, code, vdd, analysis, title, extra=(), options=(), supply_a
     return "\n".join(lines) + "\n"
 
 
+
+def held_temperature_sweep(corner, code, name):
+    """.dc temperature sweep -40..85 C in 5 C steps of the held circuit at one code (SWEEP_OPTIONS),
+    written to NAME.txt in the run folder: (temperatures, output currents in A). A current that falls
+    to zero or below is an error."""
+    deck = held_deck(corner, code, corner.vdd,
+                     ["set wr_singlescale", "set wr_vecnames", "dc temp -40 85 5",
+                      f"wrdata {name}.txt i(vload)"],
+                     f"held circuit, code {code}, temperature sweep", options=SWEEP_OPTIONS)
+    run(deck, name, corner)
+    temps, currents = read_wrdata(corner.dir / f"{name}.txt", 1)
+    if min(currents) <= 0:
+        raise BenchError(f"code {code}: the output current falls to {min(currents)} A")
+    return temps, currents
+
 # "name = number", optionally followed by ngspice's "at= ..." or "from= ... to= ..."
 _VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+(?:at|from|to)=.*)?\s*$")
 

@@ -4,18 +4,69 @@ K {}
 V {}
 S {}
 E {}
-T {sensor: process-corner signal VS = I*Rs + VGS(MD1) + VGS(MD2) - VBE(Q1).} -400 -300 0 0 0.3 0.3 {}
-T {The two lvt nfet diodes carry the nfet threshold shift (both add); the npn VBE cancels their} -400 -280 0 0 0.3 0.3 {}
-T {temperature slope and magnitude without a process shift, so VS - THk keeps the nfet corner and} -400 -260 0 0 0.3 0.3 {}
-T {follows the ladder's I*R over temperature. I from PG (same copy as the ladder's). EN low: no current.} -400 -240 0 0 0.3 0.3 {}
-C {iopin.sym} -400 -100 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -80 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -60 0 0 {name=p3 lab=EN}
-C {ipin.sym} -400 -40 0 0 {name=p4 lab=PG}
-C {opin.sym} -400 -20 0 0 {name=p5 lab=VS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1
+T {sensor: nfet process-corner signal} -700 -780 0 0 0.5 0.5 {}
+T {VS = I Rs + VGS(MD1) + VGS(MD2) - VBE(Q1)} -700 -720 0 0 0.3 0.3 {}
+T {The two lvt nfet diodes carry the nfet threshold shift (both add); the npn VBE cancels their temperature
+slope and magnitude without a process shift, so VS - THk keeps the nfet corner and follows the ladder's
+I R over temperature. I (about 0.22 uA) comes from PG through MP1, the same copy as the ladder's.
+EN low: MS1 opens, MOA holds A and MOV holds VS at VSS, and the cell draws no current.} -700 -680 0 0 0.25 0.25 {}
+T {signal  dir  description
+VDD     io   supply, 1.5 to 1.95 V
+VSS     io   ground
+EN      in   enable, high while the sequencer senses the corner
+PG      in   core mirror gate
+VS      out  corner signal, compared with TH1..TH4 of the ladder} 500 -680 0 0 0.25 0.25 {}
+L 4 -820 -820 960 -820 {}
+L 4 960 -820 960 560 {}
+L 4 960 560 -820 560 {}
+L 4 -820 560 -820 -820 {}
+N -700 -400 900 -400 {lab=VDD}
+N -700 500 900 500 {lab=VSS}
+N -580 -280 -580 -400 {lab=VDD}
+N -620 -250 -620 -175 {lab=EN}
+N -620 -175 -620 -100 {lab=EN}
+N -700 -175 -620 -175 {lab=EN}
+N -580 -220 -580 -175 {lab=ENB}
+N -580 -175 -580 -130 {lab=ENB}
+N -580 -70 -580 500 {lab=VSS}
+N -580 -175 -200 -175 {lab=ENB}
+N -200 -175 -200 -300 {lab=ENB}
+N -200 -300 -20 -300 {lab=ENB}
+N 20 -330 20 -400 {lab=VDD}
+N 20 -270 20 -230 {lab=PS}
+N -100 -200 -20 -200 {lab=PG}
+N 20 -170 20 -140 {lab=A}
+N 20 -140 20 -100 {lab=A}
+N 20 -140 360 -140 {lab=A}
+N 20 -40 20 0 {lab=N2}
+N 20 0 20 20 {lab=N2}
+N -20 50 -20 0 {lab=N2}
+N -20 0 20 0 {lab=N2}
+N 20 80 20 110 {lab=N1}
+N 20 110 20 150 {lab=N1}
+N -20 180 -20 110 {lab=N1}
+N -20 110 340 110 {lab=N1}
+N 340 110 340 200 {lab=N1}
+N 340 200 360 200 {lab=N1}
+N 20 210 20 500 {lab=VSS}
+N 400 -170 400 -400 {lab=VDD}
+N 400 -110 400 0 {lab=VS}
+N 400 0 400 170 {lab=VS}
+N 400 230 400 500 {lab=VSS}
+N 400 0 850 0 {lab=VS}
+N 220 -140 220 170 {lab=A}
+N 220 230 220 500 {lab=VSS}
+N 720 0 720 170 {lab=VS}
+N 720 230 720 500 {lab=VSS}
+C {iopin.sym} -700 -400 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -700 500 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -700 -175 0 0 {name=p3 lab=EN}
+C {ipin.sym} -100 -200 0 0 {name=p4 lab=PG}
+C {opin.sym} 850 0 0 0 {name=p5 lab=VS}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -200 0 0 {name=MP1
 L=8
 W=10
+body=VDD
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -27,14 +78,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=PS}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=A}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {MP1: PG copy, about 0.22 uA; same W/L as the ladder's reference copies so VS and THk share one current (F2); 80 um2 for F4} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=MS1
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -300 0 0 {name=MS1
 L=0.15
 W=8
+body=VDD
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -46,24 +93,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -180 0 0 {name=l5 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 -150 0 0 {name=l6 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 20 -120 0 0 {name=l7 sig_type=std_logic lab=PS}
-C {lab_pin.sym} 20 -150 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {MS1: EN switch on the source side, W/L 53: under 0.2 mV drop at 0.22 uA, so MP1 still copies PG; leaves no charge on A while off} 60 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 20 300 0 0 {name=R1
+C {sky130_fd_pr/res_high_po.sym} 20 -70 0 0 {name=R1
 W=0.35
 L=450
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 20 270 0 0 {name=l9 sig_type=std_logic lab=A}
-C {lab_pin.sym} 20 330 0 0 {name=l10 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 0 300 0 0 {name=l11 sig_type=std_logic lab=VSS}
-T {R1: Rs about 0.42 MOhm: lifts VS by I*Rs (about 90 mV) so the emitter sink MNE stays saturated at sf; same res_high_po width as the ladder} 50 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 450 0 0 {name=MD2
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 0 50 0 0 {name=MD2
 L=1.4
 W=20
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -75,14 +114,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 420 0 0 {name=l12 sig_type=std_logic lab=N2}
-C {lab_pin.sym} -20 450 0 0 {name=l13 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 20 480 0 0 {name=l14 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 20 450 0 0 {name=l15 sig_type=std_logic lab=VSS}
-T {MD2: sensing diode, W/L 14.3 at about 0.23 uA sets its temperature slope so that two VGS cancel one VBE and follow the thresholds' I x R (F2; W=16 before the W=20 L=4 mirror unit changed the copies' temperature slope); 28 um2 for F4} 60 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MD1
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 0 180 0 0 {name=MD1
 L=1.4
 W=20
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -94,24 +129,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 570 0 0 {name=l16 sig_type=std_logic lab=N1}
-C {lab_pin.sym} -20 600 0 0 {name=l17 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 20 630 0 0 {name=l18 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 600 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {MD1: sensing diode, as MD2; also the mirror input of MNE} 60 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/npn_05v5.sym} 400 0 0 0 {name=Q1
+C {sky130_fd_pr/npn_05v5.sym} 380 -140 0 0 {name=Q1
 model=npn_05v5_W1p00L1p00
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -30 0 0 {name=l20 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 380 0 0 0 {name=l21 sig_type=std_logic lab=A}
-C {lab_pin.sym} 420 30 0 0 {name=l22 sig_type=std_logic lab=VS}
-C {lab_pin.sym} 420 0 0 0 {name=l23 sig_type=std_logic lab=VSS}
-T {Q1: emitter follower: subtracts VBE, a CTAT with almost no process shift} 460 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 300 0 0 {name=MNE
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 380 200 0 0 {name=MNE
 L=1.4
 W=20
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -123,14 +149,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 400 270 0 0 {name=l24 sig_type=std_logic lab=VS}
-C {lab_pin.sym} 360 300 0 0 {name=l25 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 400 330 0 0 {name=l26 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 400 300 0 0 {name=l27 sig_type=std_logic lab=VSS}
-T {MNE: emitter sink, copy of MD1: VBE taken at the same 0.22 uA} 440 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 380 450 0 0 {name=MOA
+C {sky130_fd_pr/nfet3_01v8.sym} 200 200 0 0 {name=MOA
 L=0.5
 W=0.42
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -142,14 +164,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 400 420 0 0 {name=l28 sig_type=std_logic lab=A}
-C {lab_pin.sym} 360 450 0 0 {name=l29 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 400 480 0 0 {name=l30 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 400 450 0 0 {name=l31 sig_type=std_logic lab=VSS}
-T {MOA: EN low: holds A at VSS so Q1 is off} 440 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 380 600 0 0 {name=MOV
+C {sky130_fd_pr/nfet3_01v8.sym} 700 200 0 0 {name=MOV
 L=0.5
 W=0.42
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -161,14 +179,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 400 570 0 0 {name=l32 sig_type=std_logic lab=VS}
-C {lab_pin.sym} 360 600 0 0 {name=l33 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 400 630 0 0 {name=l34 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 400 600 0 0 {name=l35 sig_type=std_logic lab=VSS}
-T {MOV: EN low: parks VS at VSS} 440 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MIP
+C {sky130_fd_pr/pfet3_01v8.sym} -600 -250 0 0 {name=MIP
 L=1
 W=0.42
+body=VDD
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -180,14 +194,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -30 0 0 {name=l36 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 780 0 0 0 {name=l37 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 820 30 0 0 {name=l38 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 820 0 0 0 {name=l39 sig_type=std_logic lab=VDD}
-T {MIP: EN inverter, small: logic only} 860 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=MIN
+C {sky130_fd_pr/nfet3_01v8.sym} -600 -100 0 0 {name=MIN
 L=1
 W=0.42
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -199,8 +209,43 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 120 0 0 {name=l40 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 780 150 0 0 {name=l41 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 820 180 0 0 {name=l42 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 150 0 0 {name=l43 sig_type=std_logic lab=VSS}
-T {MIN: EN inverter, small: logic only} 860 140 0 0 0.2 0.2 {}
+N 0 -70 -40 -70 {lab=VSS}
+N 400 -140 450 -140 {lab=VSS}
+N 180 200 140 200 {lab=ENB}
+N 680 200 640 200 {lab=ENB}
+C {lab_pin.sym} -40 -70 0 0 {name=l1 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 450 -140 0 1 {name=l2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 140 200 0 0 {name=l3 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 640 200 0 0 {name=l4 sig_type=std_logic lab=ENB}
+C {lab_wire.sym} -300 -175 0 0 {name=l5 sig_type=std_logic lab=ENB}
+C {lab_wire.sym} 20 -250 0 0 {name=l6 sig_type=std_logic lab=PS}
+C {lab_wire.sym} 150 -140 0 0 {name=l7 sig_type=std_logic lab=A}
+C {lab_wire.sym} 20 0 0 0 {name=l8 sig_type=std_logic lab=N2}
+C {lab_wire.sym} 150 110 0 0 {name=l9 sig_type=std_logic lab=N1}
+T {MS1: EN switch on the source side, W/L 53:
+under 0.2 mV drop at 0.22 uA, so MP1 still
+copies PG; leaves no charge on A while off} 110 -340 0 0 0.2 0.2 {}
+T {MP1: PG copy W=10 L=8, about 0.22 uA; the
+ladder's reference copies' size, so VS and
+THk share one current (F2); 80 um2 for F4} 110 -250 0 0 0.2 0.2 {}
+T {R1: Rs W=0.35 L=450, about 0.42 MOhm:
+lifts VS by I Rs (about 90 mV) so that the
+emitter sink MNE stays saturated at sf;
+the ladder's res_high_po width} -420 -100 0 0 0.2 0.2 {}
+T {MD2: sensing diode W=20 L=1.4 (W/L 14.3) at
+about 0.23 uA: its temperature slope makes two
+VGS cancel one VBE and follow the thresholds'
+I R (F2; W=16 before the W=20 L=4 mirror unit
+changed the copies' slope); 28 um2 for F4} -420 20 0 0 0.2 0.2 {}
+T {MD1: sensing diode, as MD2;
+also the mirror input of MNE} -420 170 0 0 0.2 0.2 {}
+T {Q1: emitter follower, subtracts VBE,
+a CTAT with almost no process shift} 480 -220 0 0 0.2 0.2 {}
+T {MNE: emitter sink W=20 L=1.4, a copy
+of MD1: VBE taken at the same 0.22 uA} 420 260 0 0 0.2 0.2 {}
+T {MOA: W=0.42 L=0.5, EN low:
+holds A at VSS so Q1 is off} 235 260 0 0 0.2 0.2 {}
+T {MOV: W=0.42 L=0.5,
+EN low: parks VS at VSS} 740 240 0 0 0.2 0.2 {}
+T {MIP, MIN: EN inverter,
+W=0.42 L=1, small: logic only} -540 -40 0 0 0.2 0.2 {}

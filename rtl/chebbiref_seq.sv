@@ -10,8 +10,9 @@
 //      (bit 0 the lowest threshold), so a broken thermometer word maps to the valid word with the
 //      same count and any word one wrong comparator can make lies within one step of the true
 //      code. The same edge sets sel = one-hot(code), drops en_sense and raises ready.
-//   4. Run: every flop is held by a clock enable (~ready), so nothing toggles after ready. A new
-//      rst_n pulse repeats 1 to 3.
+//   4. Run: the sequencer gates its own clock. A latch-based clock gate closed by ready stops the
+//      clock of every flop, so no flop sees a clock edge after the latch edge. A new rst_n pulse
+//      opens the gate again and repeats 1 to 3.
 //
 // Timing from rst_n's rise to ready (exact): ready rises on the (SETTLE + 2)-th rising clock edge
 // after rst_n rises: two edges release the reset synchroniser, then SETTLE edges of settling, the
@@ -37,13 +38,31 @@
 // on it, still clears the flops at time zero, and a rst_n high from time zero resets nothing (the
 // flops stay unknown, as an unreset part's would).
 //
+// Clock gate: the gate's enable run = ~ready_q is latched while clk is low and ANDed with clk, so
+// the gated clock gclk carries whole high phases of clk or none, and a change of run while clk is
+// high (the latch edge, or rst_n clearing ready_q asynchronously) acts from the next low phase on.
+// ready_q rises on the latch edge; the latch takes run = 0 in the low phase after it, so the next
+// rising edge and every one after it stop at the gate. rst_n's fall clears ready_q at once
+// (through rsync) and the gate opens in the next low phase of clk at the latest, which comes before
+// the first rising edge after rst_n's rise however short the pulse: every flop sees the same edges
+// after the release as without the gate. (rst_n is asynchronous: a fall just before a rising edge
+// can leave the latch undecided for that one edge, which falls inside the reset and is resolved in
+// the half period that follows.)
+// The reset synchroniser sits behind the gate too. The reset itself opens the gate: rsync clears on
+// the level of rst_n and clears ready_q, so the gate is open before rsync needs its first edge, and
+// nothing on the way from rst_n to the open gate waits for a clock. On the ungated clock its two
+// flops made the flow balance their clock against the gate's delay with a chain of clock buffers
+// that never stops (the design notes, "Sequencer clock gate").
+// Synthesis (SYNTHESIS defined) places the kit's integrated clock gate sky130_fd_sc_hd__dlclkp_1,
+// whose Liberty view carries the gate's setup and hold check for the timer; simulation runs the
+// same latch and AND written out.
+//
 // Power-up: RST_N must stay low until VDD has reached 1.5 V. The flops' state at a low supply is
 // not defined and their asynchronous reset cannot be relied on there; holding RST_N low until the
 // supply is within the specified range is what puts the part in mode 1.
 //
-// Synthesisable: plain flops with asynchronous reset and a clock enable, and plain gates at the
-// outputs; no latch, no clock gate cell (a latch-based gate would be an explicit
-// sky130_fd_sc_hd__dlclkp instance).
+// Synthesisable: plain flops with asynchronous reset, plain gates at the outputs, and one
+// integrated clock gate cell; no latch outside it.
 `timescale 1ns / 1ps
 
 module chebbiref_seq #(
@@ -76,13 +95,6 @@ module chebbiref_seq #(
   logic arst_n;
   always_comb arst_n = rst_n;
 
-  // reset synchroniser: asserts with rst_n, releases two clock edges after rst_n rises
-  logic [1:0] rsync;
-  always_ff @(posedge clk or negedge arst_n)
-    if (!arst_n) rsync <= 2'b00;
-    else rsync <= {rsync[0], 1'b1};
-  wire rst_i_n = rsync[1];
-
   // stored state of the outputs, all zeros in mode 1 (see the header): the output is the stored
   // bit through one gate with rst_n, inverted for the bits whose reset value is 1
   logic [4:0] sel_q;   // sel ^ SEL_TYP
@@ -90,35 +102,56 @@ module chebbiref_seq #(
   logic       en_q;    // ~en_sense
   logic       ready_q; // ready
 
-  // every flop below is held once the code is latched
+  // the clock gate (see the header, "Clock gate"): every flop runs on gclk, which stops once the
+  // code is latched and starts again once rst_n has cleared ready_q
   wire run = ~ready_q;
+  logic gclk;
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlclkp_1 cg (
+      .CLK (clk),
+      .GATE(run),
+      .GCLK(gclk)
+  );
+`else
+  logic run_l;  // run, latched while clk is low
+  always_latch if (!clk) run_l <= run;
+  assign gclk = clk & run_l;
+`endif
+
+  // reset synchroniser: asserts with rst_n, releases two clock edges after rst_n rises
+  logic [1:0] rsync;
+  always_ff @(posedge gclk or negedge arst_n)
+    if (!arst_n) rsync <= 2'b00;
+    else rsync <= {rsync[0], 1'b1};
+  wire rst_i_n = rsync[1];
 
   // two-flop synchroniser of the asynchronous comparator word
   logic [3:0] cmp_m, cmp_s;
-  always_ff @(posedge clk or negedge rst_i_n)
+  always_ff @(posedge gclk or negedge rst_i_n)
     if (!rst_i_n) begin
       cmp_m <= 4'b0000;
       cmp_s <= 4'b0000;
-    end else if (run) begin
+    end else begin
       cmp_m <= cmp;
       cmp_s <= cmp_m;
     end
 
   // settling counter: counts edges after the reset release; the edge that finds SETTLE - 1 latches
+  // (and counts on to SETTLE, where the closed gate holds it)
   logic [CW-1:0] cnt;
   wire last = (cnt == CW'(SETTLE - 1));
-  always_ff @(posedge clk or negedge rst_i_n)
+  always_ff @(posedge gclk or negedge rst_i_n)
     if (!rst_i_n) cnt <= '0;
-    else if (run && !last) cnt <= cnt + 1'b1;
+    else cnt <= cnt + 1'b1;
 
   // the latch: one edge sets the code, one-hot sel, en_sense low and ready
-  always_ff @(posedge clk or negedge rst_i_n)
+  always_ff @(posedge gclk or negedge rst_i_n)
     if (!rst_i_n) begin
       code_q  <= 3'b000;
       sel_q   <= 5'b00000;
       en_q    <= 1'b0;
       ready_q <= 1'b0;
-    end else if (run && last) begin
+    end else if (last) begin
       code_q  <= ones(cmp_s) ^ CODE_TYP;
       sel_q   <= onehot(ones(cmp_s)) ^ SEL_TYP;
       en_q    <= 1'b1;

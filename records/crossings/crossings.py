@@ -322,7 +322,7 @@ def code_stage():
     try:
         corner = wc.Corner()
         for code in range(5):
-            print(f"tc_code_{code}_ppm = {bench_drift.temperature_drift(corner, code)}", flush=True)
+            print(f"tc_code_{code}_ppm = {bench_drift.temperature_drift(corner, code)[0]}", flush=True)
     except (wc.BenchError, ValueError) as e:
         print(f"bench error: {e}", file=sys.stderr)
         sys.exit(1)

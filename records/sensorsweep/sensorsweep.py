@@ -7,7 +7,7 @@ build/cells/core.spice, taps left to the ladder), else from a stand-in: one diod
 Margins are VS - THk at the comparator inputs; a step is the mean spacing of the four thresholds at that
 corner and temperature. One ngspice thread a run, at most two runs at once.
 
-The record also proposes the reference string (RA1..RA5 of cells/ladder_sch.py, res_high_po W=0.35). The
+The record also proposes the reference string (RA1..RA5 of cells/ladder.sch, res_high_po W=0.35). The
 thresholds are I x R on one string fed by a current copy, so a threshold at a fraction r of the string's
 resistance up to TH4 is r x TH4 at every corner and temperature, and each can be placed from this run:
 - TH1, TH2, TH3 centred between the two corners beside them (sf/ff, ff/tt, tt/ss): the worst margin of the
@@ -16,7 +16,7 @@ resistance up to TH4 is r x TH4 at every corner and temperature, and each can be
   at each temperature (code 4 is ss's worst tap; the record states ss's margin in sigmas of its samples);
 - the string's total such that R4, the top that the followers copy onto T4, is R4_TARGET at tt, 27 C.
 Segment resistance R = a L + b (head included) at tt, 27 C, from the tap sweep's segment model.
-Rerun until the proposal equals what cells/ladder_sch.py holds.
+Rerun until the proposal equals what cells/ladder.sch holds.
 """
 import csv
 import os
@@ -302,7 +302,7 @@ def write_md(rows, off, pglabel):
     for k, (lo, hi, mlo, mhi) in enumerate(pl["windows"]):
         L.append(f"| TH{k + 1} | {lo}/{hi} | {pl['fractions'][k]:.4f} | {mlo:+.1f} | {mhi:+.1f} | {mhi - mlo:.1f} |")
     L += ["", f"Proposed segment lengths (um): {', '.join(f'{x:g}' for x in pl['lengths'])}; committed in "
-          f"cells/ladder_sch.py: {', '.join(f'{x:g}' for x in pl['committed'])}.", "",
+          f"cells/ladder.sch: {', '.join(f'{x:g}' for x in pl['committed'])}.", "",
           f"ss against TH4 at -40 C: nominal {nom['margin4_mv']:+.1f} mV with the committed string, samples' sigma "
           f"{sig4:.2f} mV: {abs(nom['margin4_mv']) / sig4:.1f} sigma. The gap between ss and fs at TH4 (worst "
           "temperatures) bounds it: ss gets the gap less fs's share.", ""]

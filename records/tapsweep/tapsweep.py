@@ -12,8 +12,8 @@ with temperature as the real ones do) and the current passes the output mirror. 
    output; model/drift.py's box method gives ppm/C. The script proposes T1, T2 and T3 on the nodes
    where ff, tt and ss drift least (T0 = VSS and T4 = 0.3 V are the ends the specification gives) and
    gives the four segment lengths that put the real ladder's taps there, heads included; the record
-   names the lengths committed in cells/ladder_sch.py, which gives the reason where they differ.
-2. Check. With the ladder as committed (cells/ladder_sch.py), SEL is held at each code 0..4 at each
+   names the lengths committed in cells/ladder.sch, which gives the reason where they differ.
+2. Check. With the ladder as committed (cells/ladder.sch), SEL is held at each code 0..4 at each
    corner: the drift at every code, the code table (model/code_table.csv: sf 0, ff 1, tt 2, ss 3, fs 4,
    the sensor's order) with each corner's drift at its own code and its neighbours', and the drift
    ratio at ss and ff (own code against code 2).
@@ -322,9 +322,9 @@ def main():
                  f"{nodes[1]}, T3 = node {nodes[2]} (T0 = VSS, T4 = node {N}). Segment lengths (W={width}) that put "
                  f"the real ladder's taps there, each segment's head included (R = {a:.1f} Ohm/um x L + {b:.0f} Ohm, "
                  f"simulated at tt, 27 C), total resistance unchanged: T0-T1 {lens[0]}, T1-T2 {lens[1]}, "
-                 f"T2-T3 {lens[2]}, T3-T4 {lens[3]} um. Committed in cells/ladder_sch.py: "
+                 f"T2-T3 {lens[2]}, T3-T4 {lens[3]} um. Committed in cells/ladder.sch: "
                  f"{', '.join(f'{l:g}' for l in committed)} um (where they differ from the proposal, "
-                 "cells/ladder_sch.py gives the reason; stage 2 gives the committed taps).\n")
+                 "cells/ladder.sch gives the reason; stage 2 gives the committed taps).\n")
     else:
         L.append(f"The nodes where ff, tt and ss drift least ({nodes}) are not in order strictly inside the string: "
                  "no taps are proposed.\n")

@@ -7,7 +7,11 @@
 //     rises exactly on the (SETTLE + 2)-th rising edge after rst_n rises, code equals the code
 //     table's entry (typed out below, not computed the way the RTL computes it), sel is one-hot of
 //     it, en_sense is low, and no output moves for 20 more cycles while cmp changes;
-//   - in run mode no inner flop toggles either (the clock enable);
+//   - in run mode no inner flop toggles either, and the gated clock has no rising edge in those 20
+//     cycles (at gate level: the output of the clock gate cell, instance cg, ahead of its tree);
+//   - the gated clock is glitch-free: each of its high pulses, over the whole run, lasts exactly one
+//     high phase of clk (a gate that let the enable cut a pulse short or start one mid-phase, as a
+//     plain AND with the asynchronously cleared ready would, fails);
 //   - the synchroniser: the word latched is the one sampled two edges before the latch edge;
 //   - a second instance with SETTLE = 3 latches on its 5th edge;
 //   - no clock: a third instance whose rst_n is low from time zero with no edge on it (the value
@@ -19,8 +23,20 @@
 // It prints "failures = N", "codes_checked = N" and a closing "N passed, M failed" line, and exits
 // non-zero on any failure.
 //
+// Activity window (benches/flow.py, for the power of the routed netlist): with +power=run or
+// +power=sense and +vcd=FILE, after every check the bench puts dut in that mode (run: the code
+// latched by the last check, clock running; sense: a new rst_n pulse, then 10 edges after its
+// release), holds cmp still, and dumps every signal under dut for 50 clock periods, from a falling
+// clock edge to the falling edge 50 periods later, where the run stops. Without them nothing is
+// dumped and the run is the same.
+//
 // Run: iverilog -g2012 -Wall -o build/rtl/tb_chebbiref_seq.vvp rtl/chebbiref_seq.sv tests/rtl/tb_chebbiref_seq.sv
 //      vvp -n build/rtl/tb_chebbiref_seq.vvp
+//
+// Gate level (GATE_LEVEL defined; benches/flow.py runs it on the flow's routed netlist with the
+// kit's cell models): the same checks on dut and dut_c, less those that need the RTL: the SETTLE = 3
+// instance (a netlist has the one SETTLE it was synthesised with, 96) and the inner flops by name
+// (run-mode stillness, no unknown flop in the no-clock instance). Every output check stays.
 `timescale 1ns / 1ps
 
 module tb_chebbiref_seq;
@@ -65,6 +81,7 @@ module tb_chebbiref_seq;
       .ready(ready)
   );
 
+`ifndef GATE_LEVEL
   chebbiref_seq #(
       .SETTLE(SHORT)
   ) dut_b (
@@ -76,6 +93,9 @@ module tb_chebbiref_seq;
       .code(code_b),
       .ready(ready_b)
   );
+`else
+  assign {en_b, ready_b, sel_b, code_b} = '0;  // no short instance at gate level
+`endif
 
   chebbiref_seq dut_c (
       .clk(clk_nc),
@@ -93,8 +113,9 @@ module tb_chebbiref_seq;
     if (run_clk) clk = ~clk;
   end
 
-  int passed = 0, failed = 0, codes_checked = 0, x_seen = 0, edges_b = 0;
+  int passed = 0, failed = 0, codes_checked = 0, x_seen = 0, edges_b = 0, gclk_edges = 0;
   bit x_armed = 0;
+  string power_mode, vcd_file;
 
   task automatic check(input bit ok, input string what);
     if (ok) passed++;
@@ -118,6 +139,29 @@ module tb_chebbiref_seq;
   function automatic bit nc_reset_state();
     return sel_c === 5'b00100 && en_c === 1'b1 && ready_c === 1'b0 && code_c === 3'd2;
   endfunction
+
+  // dut's gated clock (the RTL's gclk, or the clock gate cell's output): its rising edges, and its
+  // high pulses that are not one whole high phase of clk (T / 2; the bench's clock has no delay)
+  wire gclk_probe;
+`ifndef GATE_LEVEL
+  assign gclk_probe = dut.gclk;
+`else
+  assign gclk_probe = dut.cg.GCLK;
+`endif
+  realtime gclk_rise = -1.0;
+  int gclk_pulses = 0, gclk_bad = 0;
+  always @(posedge gclk_probe) begin
+    gclk_edges++;
+    gclk_rise = $realtime;
+  end
+  always @(negedge gclk_probe)
+    if (gclk_rise >= 0.0) begin
+      gclk_pulses++;
+      if ($realtime - gclk_rise != T / 2) begin
+        gclk_bad++;
+        $display("FAIL at %t: gated clock pulse of %.3f ns", $time, $realtime - gclk_rise);
+      end
+    end
 
   // no X or Z on any output at any clock edge once the first reset has been applied
   always @(posedge clk)
@@ -162,18 +206,29 @@ module tb_chebbiref_seq;
     check(en === 1'b0, $sformatf("word %b: en_sense still high after ready", w));
     if (code === table_code(w) && sel === (5'b00001 << table_code(w))) codes_checked++;
     // run mode: no output and no inner flop moves while cmp changes and the clock runs
+`ifndef GATE_LEVEL
     state = {dut.rsync, dut.cmp_m, dut.cmp_s, dut.cnt};
+`else
+    state = '0;
+`endif
     still = 1;
+    gclk_edges = 0;
     repeat (20) begin
       cmp = ~cmp;
       @(posedge clk);
       #1;
       if (!(ready === 1'b1 && en === 1'b0 && code === table_code(w) && sel === (5'b00001 << table_code(w))))
         held = 0;
+`ifndef GATE_LEVEL
       if ({dut.rsync, dut.cmp_m, dut.cmp_s, dut.cnt} !== state) still = 0;
+`endif
     end
     check(held, $sformatf("word %b: outputs held in run mode", w));
+    check(gclk_edges == 0, $sformatf("word %b: %0d gated clock edges in 20 cycles of run mode", w,
+                                     gclk_edges));
+`ifndef GATE_LEVEL
     check(still, $sformatf("word %b: a flop toggled in run mode", w));
+`endif
     cmp = w;
   endtask
 
@@ -187,18 +242,29 @@ module tb_chebbiref_seq;
     check(!has_x({sel, en, ready, code}), "no unknown output in reset before any clock edge");
     // no clock: rst_n low from time zero with no edge, clock never toggled
     check(nc_reset_state(), "no clock: reset values with rst_n low from time zero and no edge");
+`ifndef GATE_LEVEL
     check(!has_x({sel_c, en_c, ready_c, code_c, dut_c.rsync, dut_c.cnt, dut_c.sel_q}),
           "no clock: no unknown output or flop with rst_n low from time zero");
+`else
+    check(!has_x({sel_c, en_c, ready_c, code_c}),
+          "no clock: no unknown output with rst_n low from time zero");
+`endif
     rst_nc = 1'b1;  // released, still no clock edge
     #(T * 5);
     check(nc_reset_state(), "no clock: reset values after rst_n rises with no clock edge");
+`ifndef GATE_LEVEL
     check(!has_x({sel_c, en_c, ready_c, code_c, dut_c.rsync, dut_c.cnt, dut_c.sel_q}),
           "no clock: no unknown output or flop after rst_n rises with no clock edge");
+`else
+    check(!has_x({sel_c, en_c, ready_c, code_c}),
+          "no clock: no unknown output after rst_n rises with no clock edge");
+`endif
     run_clk = 1'b1;
     repeat (4) @(posedge clk);
     check(is_reset_state(), "reset values with the clock running");
 
     // the second instance latches on its (SHORT + 2)-th edge
+`ifndef GATE_LEVEL
     begin
       cmp = 4'b0111;
       edges_b = 0;
@@ -212,6 +278,10 @@ module tb_chebbiref_seq;
                                           SHORT + 2));
       check(code_b === 3'd3 && sel_b === 5'b01000 && en_b === 1'b0, "SETTLE=3: code, sel, en");
     end
+`else
+    cmp = 4'b0111;
+    #(T / 4) rst_n = 1'b1;
+`endif
 
     // every comparator word
     for (int w = 0; w < 16; w++) run_word(4'(w));
@@ -261,6 +331,28 @@ module tb_chebbiref_seq;
           "no clock, then a clock: code 4, sel 10000, en low");
 
     check(x_seen == 0, $sformatf("%0d clock edges with an unknown output", x_seen));
+    check(gclk_pulses > 1000 && gclk_bad == 0,
+          $sformatf("gated clock: %0d of %0d pulses not a whole high phase of clk", gclk_bad,
+                    gclk_pulses));
+
+    // activity window for the power of the routed netlist (see the header)
+    if ($value$plusargs("power=%s", power_mode)) begin
+      if (!$value$plusargs("vcd=%s", vcd_file)) $fatal(1, "tb_chebbiref_seq: +power without +vcd");
+      if (power_mode == "sense") begin
+        cmp = 4'b0011;
+        reset_pulse();
+        repeat (10) @(posedge clk);
+        check(ready === 1'b0 && is_reset_state(), "power window: dut sensing");
+      end else if (power_mode == "run") begin
+        check(ready === 1'b1 && en === 1'b0, "power window: dut in run mode");
+      end else $fatal(1, "tb_chebbiref_seq: +power=%s, want run or sense", power_mode);
+      @(negedge clk);
+      $dumpfile(vcd_file);
+      $dumpvars(0, dut);
+      repeat (50) @(negedge clk);
+      $dumpflush;
+    end
+
     $display("failures = %0d", failed);
     $display("codes_checked = %0d", codes_checked);
     $display("%0d passed, %0d failed", passed, failed);

@@ -40,13 +40,19 @@ diodes.
 | comp (x4) | cells/comp.sch | PMOS-input five-transistor OTA, a trip stage biased at the OTA's balance level, an inverter; EN low parks OUT low |
 | outmirror | cells/outmirror.sch | four PG units, two PX units and one PT unit summed into a wide-swing cascode with its own 0.5 uA bias |
 | chebbiref_ana | spice/chebbiref_ana.spice | the analog top, hand-written: one of each cell, four comparators written out, estimated wire loads |
-| chebbiref_seq | rtl/chebbiref_seq.sv | the sequencer (reset at the typical code, 96-cycle settle, two-flop synchroniser, ones-count decode, latch, one-hot SEL, EN low, READY) |
+| chebbiref_seq | rtl/chebbiref_seq.sv, flow/ | the sequencer (reset at the typical code, 96-cycle settle, two-flop synchroniser, ones-count decode, latch, one-hot SEL, EN low, READY, then its own clock gated off); placed and routed with sky130_fd_sc_hd by the kit's stock OpenROAD flow (flow/, bench flow) |
 | chebbiref_seq_ams | spice/seq_cosim.spice | the sequencer run as RTL in Icarus through ngspice's d_cosim, behind kit sky130_fd_sc_hd cells as transistors |
 
-Schematics whose devices repeat are typed out by the script beside them (cells/NAME_sch.py, with
-cells/schgen.py); `make schematics` writes them again.
+The leaf schematics are drawn in xschem (cells/NAME.sch, written by hand, no script types any part
+of them): supply at the top, devices by branch in signal-flow order, wires between neighbours, the
+reason for each size beside the device, and a note with the cell's equation and signal table.
+`make schematic-png` draws docs/schematics/NAME.png from them.
 
 ## Using it
+
+The datasheet (docs/datasheet.md) gives the pins, modes, code table, characteristics at each corner,
+curves, schematics and layout.
+
 
 - Supply 1.5 to 1.95 V; IOUT into a node at about 0.9 V (0.6 to 1.2 V keeps the current within 1 %).
 - **RST_N is asynchronous, active low, and must stay low until VDD has reached 1.5 V**: flops cannot
@@ -57,14 +63,14 @@ cells/schgen.py); `make schematics` writes them again.
 - Until READY, and in a part that never sees a clock, the output sits at the typical-code current:
   with RST_N held low, or released with no clock edge after it, SEL selects T2 and EN is high
   (the flops reset on the level of RST_N, and each output is gated by it).
-- After READY only the core, ladder and output mirror draw current; a new RST_N pulse calibrates
-  again.
+- After READY only the core, ladder and output mirror draw current, and the sequencer stops its own
+  clock at a clock gate; a new RST_N pulse opens it and calibrates again.
 
 ## Results
 
 The core is drawn: every whole-circuit figure below simulates the netlist extracted from its layout
-(Magic, capacitance only) with the other blocks' schematics; no figure comes from a model (the Python
-model is not built yet). Source of the table: `signoff sim signoff/chebbiref.toml BENCH --corner
+(Magic, capacitance only) with the other blocks' schematics; only the model row compares the Python
+model (model/) with them, and the flow rows come from the sequencer's routed design. Source of the table: `signoff sim signoff/chebbiref.toml BENCH --corner
 tt,ss,ff,sf,fs --samples 0` of every bench on this tree, each corner once (the mismatch row: bench
 drift at ss with its 40 seeds), and `signoff sim signoff/core.toml coredrift` for the core alone;
 the same benches and rows that `signoff run` runs in CI, whose verdict is recorded below under
@@ -97,7 +103,12 @@ Commands. Where the schematic gave another figure, it stands in brackets (the sa
 | output current change, IOUT 0.6..1.2 V, code 2, % (own row <= 1) | 0.004 | 0.045 | 0.004 | 0.307 | 0.003 | met |
 | core alone (signoff/core.toml): drift at code 2, T2 at its 27 C value through the ladder's 42 kOhm, selects through kit buffers, output mirror's weights by plain copies, ppm/C (own row <= 250) | 37.7 | 56.1 | 19.7 | 20.0 | 59.2 | met, extracted core |
 | sequencer bench in Icarus: failures (0), codes checked (16) | 0, 16 | | | | | met |
-| model agreement; OpenROAD flow rows | | | | | | not built, pending |
+| model: largest distance of the Python model's output current from the transistors', -40..85 C, at the latched code, % (<= 3) | 0.055 | 0.057 | 0.093 | 0.046 | 0.046 | met, model against extracted core |
+| model's drift against the transistors' (ppm/C, model / transistors; reported, not bound) | 8.3 / 9.3 | 9.7 / 11.2 | 9.2 / 10.4 | 26.6 / 26.9 | 80.0 / 85.0 | within 5 ppm/C or 30 % at every corner (model) |
+| sequencer through OpenROAD (bench flow, no analog corner): routing violations and unrouted nets (0), worst setup and hold slack at ss -40 C 1.44 V and ff -40 C 1.95 V with a 5 % derate (>= 0) | 0; setup 4.99 ns, hold 0.155 ns | | | | | met (flow) |
+| the routed netlist in the sequencer's Icarus bench with the kit's cell models: failures (own row 0), codes checked (own row 16) | 0, 16 | | | | | met (flow) |
+| sequencer: cell area; current while sensing and in run mode (clock gated off), from the gate-level run's activity at ff -40 C 1.95 V | 1245 um2; 0.94 uA, 0.015 uA | | | | | reported (flow) |
+| supply current while sensing (reset and sensing, EN high), uA | 13.36 | 12.33 | 14.89 | 12.32 | 14.49 | reported |
 
 ### Layout of the core
 
@@ -150,7 +161,8 @@ the best one, drift_ratio 1.71 and 3.75, listed in signoff/pending).
   list of open items (signoff/pending). This is the command that CI (`.ci/run`) runs.
 
 The project needs `signoff`, the machine's sign-off command, with ngspice 45, xschem, Magic,
-Netgen, KLayout, Icarus Verilog and Yosys, and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is
+Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD and OpenSTA with ORFS in `$FLOW_HOME` (default
+/opt/orfs/flow), and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that every failing item is listed in signoff/pending.
 
 Other targets: `make netlists` (xschem netlists of the leaf cells into build/cells), `make layout`
@@ -160,7 +172,11 @@ Other targets: `make netlists` (xschem netlists of the leaf cells into build/cel
 committed under records/; they install matplotlib for their plots), `make crossings` (each block's
 shortest bench once at the crossings of process, passives, supply and temperature, through
 `signoff sim` with records/crossings/crossings.toml, outside CI; results in records/crossings/),
-`make mismatch` (the mismatch study at ss, records/mismatch). Hand runs outside sign-off:
+`make mismatch` (the mismatch study at ss, records/mismatch), `make yield` (the Python model over
+10,000 samples of process and mismatch, records/yield, outside CI), `make flow` (bench flow alone: the
+sequencer through ORFS into build/flow, its timing, gate-level run and power), `make schematic-png`
+(docs/schematics/, needs ImageMagick's convert) and `python3 docs/plot_drift.py SPEC docs/iout_vs_temp.png`
+(the datasheet's curves from a run's drift folders). Hand runs outside sign-off:
 `python3 benches/comp_hand.py CORNER [SEED]` (the comparator bench with the kit's corner models) and
 benches/seq_cosim_check.spice (the sequencer harness alone, with a fixed comparator word; the
 command is in its header).
@@ -177,13 +193,14 @@ Results table above.
 
 | folder | what |
 |---|---|
-| cells/ | leaf cells (xschem) and the scripts that type out the regular ones |
+| cells/ | leaf cells (xschem schematics, drawn by hand) |
 | spice/ | hand-written SPICE above the leaf cells: the analog top and the sequencer harness |
 | rtl/ | the sequencer (SystemVerilog) |
+| flow/ | the sequencer's ORFS configuration, SDC and hook scripts (bench flow) |
 | benches/ | ngspice decks and command benches that signoff runs |
 | layout/ | the core's layout (one Magic Tcl script) and the script that draws its picture |
 | signoff/ | the sign-off configurations (the whole part; the drawn core alone), the locked limits (an equal copy) and the open items |
-| model/ | the box-method drift calculation and the code table |
-| records/ | the design records (tap sweep, sensor sweep, crossings) with their scripts |
+| model/ | the Python model of the core (refmodel.py, its fits in fitparams.py), the box-method drift calculation and the code table |
+| records/ | the design records (tap sweep, sensor sweep, crossings, mismatch study, yield from the model) with their scripts |
 | tests/ | pytest tests, their cases (tests/cases) and the sequencer's Icarus bench (tests/rtl) |
-| docs/ | the review table and the design notes |
+| docs/ | the datasheet, the review table, the design notes, the schematics' and layout's pictures |

@@ -371,3 +371,245 @@ alone by signoff/core.toml (DRC with the kit's KLayout deck and Magic's full rul
 - **The sensor sweep instanced the core with its old port list.** Cause: the core gained PX and PT
   and the well junction moved beside it. Fix: records/sensorsweep/sensorsweep.py instances the core
   as the analog top does (with XDPW and the well model) and stops if the core's ports differ.
+
+## Sequencer flow
+
+The sequencer (rtl/chebbiref_seq.sv, SETTLE = 96) through the kit's stock OpenROAD flow on sky130hd:
+flow/config.mk, flow/constraint.sdc, flow/post_cts.tcl, flow/padding.tcl, flow/unrouted.tcl, and
+OpenSTA alone at one Liberty corner a session (flow/sta.tcl). Bench flow (benches/flow.py, `make
+flow`) runs it from scratch into build/flow, about 70 s on two threads. Figures of
+`signoff sim signoff/chebbiref.toml flow --corner tt --samples 0 -j 1 --out build/sim_cg_flow_1`
+on the RTL with its clock gate (the routed design, the flow's extracted parasitics at one nominal
+RC corner): violations 0 (routing DRC violations after the last of two router iterations, plus
+unrouted nets); worst setup slack 4.989 ns at ss -40 C 1.44 V (the 20 ns bound from rst_n to the
+output ready), worst hold slack 0.155 ns at ff -40 C 1.95 V (cmp_m[3] to cmp_s[3], the comparator
+synchroniser's direct flop-to-flop path), both with 5 % derates; gate-level
+bench 0 failures, 16 of 16 codes; 25 flops and one clock gate, 1245 um2 of placed cells (fill not
+counted) in a 3103 um2 core, die 3810 um2. Current of the sequencer from the activity of the
+gate-level run (section "Sequencer clock gate"): run mode 0.015 uA at ff -40 C 1.95 V and 0.011 uA
+at ss -40 C 1.44 V, sensing 0.94 uA and 0.55 uA. The flow's own report_power with OpenSTA's default
+activity (the 1 MHz clock, other inputs 0.1 transitions a period, no mode) gives 0.93 uA and
+0.57 uA, about the sensing figure. The earlier form, with a clock enable in place of the gate,
+gave in the same bench: setup 5.043 ns, hold 0.165 ns, 1469 um2 of cells in a 3744 um2 core, and
+1.01 uA and 0.62 uA of default-activity current, with 25 clock pins toggling in run mode.
+
+The gate-level run (tests/rtl/tb_chebbiref_seq.sv with GATE_LEVEL, on the routed netlist 6_final.v,
+the kit's cell models with FUNCTIONAL and UNIT_DELAY = #0.1) covers the product's SETTLE = 96 in
+the timed instance and in the no-clock one (rst_n low from time zero with no edge, then released
+with no clock edge): all 16 words, the latch edge, the synchroniser's latency, a new reset pulse,
+the reset values, and no unknown output at any clock edge. It does not cover the SETTLE = 3
+instance (a netlist has one SETTLE) nor the checks of inner flops by name (run-mode stillness, no
+unknown flop in the no-clock instance), which stay in the RTL run; the gated clock's checks read
+the clock gate cell's output (instance cg). 6_final.v rather than the
+synthesis netlist: it holds what was routed (clock tree, repair and hold buffers, port buffers,
+resized cells).
+
+- **The gate-level bench failed 20 checks with the kit's customary UNIT_DELAY of #1.** Cause: the
+  kit's models put UNIT_DELAY on the flops alone, so an output moved exactly 1 ns after the clock
+  edge, the instant at which the bench samples it (`#1` after each edge): a race, not a fault. Fix:
+  UNIT_DELAY = #0.1, a 100 ps clock-to-Q that orders every flop's output after the zero-delay clock
+  tree and before the bench's sample; the run passes (149 of 149 checks). A zero delay passed too,
+  but leaves a flop's output and the next flop's clock in the same instant.
+- **The reset synchroniser drove 22 reset pins from one dfrtp_1 with a 2.4 ns transition at the slow
+  corner.** Cause: the kit's Liberty allows 5 ns there, so the flow had nothing to repair. Fix:
+  set_max_transition 1.5 in the SDC; the flow buffers the net (a buf_4, and a delay gate that the
+  hold repair adds). Worst hold at ss went from 0.164 ns (removal at the far reset pins) to 1.03 ns.
+- **The flow prints no count of unrouted nets**: its route step only stops with "Design has
+  unrouted nets". Fix: flow/unrouted.tcl, run after the final report, counts the signal nets of two
+  or more pins with no routed wire, writes 6_unrouted.rpt and stops if OpenROAD's design_is_routed
+  disagrees; on the globally routed design (before detailed routing) it counts 122 of 122 nets,
+  the case tests/cases/flow_unrouted_122.rpt.
+- **The router leaves an empty DRC report after a clean route**, so an empty report alone cannot
+  tell clean from broken. Fix: bench flow reads the router's last "Number of violations" from its
+  log, which must say "Complete detail routing", and requires the DRC report to list as many.
+- **The bench named inner flops and instanced a second SETTLE.** Cause: written for the RTL. Fix:
+  a GATE_LEVEL define leaves those checks out at gate level; the RTL run is unchanged (167 checks).
+- Seen, not changed: the flow's port buffers are sky130_fd_sc_hd__clkdlybuf4s50_1 delay cells
+  (2.2 ns at the slow corner), of no weight at 1 MHz; the tie cell conb_1 (rsync's constant 1) gets
+  one site of room either side before every legalisation (flow/padding.tcl, the kit's npc.2 trap).
+
+## Model (model/refmodel.py, model/fitparams.py, benches/model.py)
+
+The model solves the core's equations with device parameters fitted from the bench's own block
+simulations at the corner (benches/model_blocks.py). Figures below: the model bench at tt (extracted
+core, `signoff sim signoff/chebbiref.toml model --corner tt`), its first form and its second.
+
+- **One slope factor could not follow the body bias.** Cause: the unit nfet's subthreshold slope,
+  fitted at each body bias alone, goes from 1.36 at 0.6 V of reverse bias to 1.57 at 0.3 V forward
+  (in the kit model n - 1 is not the threshold's body slope: gamma 0.46 gives eta 0.25 at VSB = 0,
+  n - 1 is 0.46). With one n the unit's fit left 3.9 mV rms of VGS error. Fix: n(VSB) = 1 + (n0 - 1)
+  sqrt(phi / (phi + VSB)), the depletion capacitance's law: 1.1 mV rms.
+- **A temperature law per device bent the model's curve (0.56 % from the transistors at tt, drift
+  57 ppm/C against their 9.3).** Cause: one threshold slope and one I_spec (T/T0)^x per geometry
+  over -40..85 C left VGS errors of 1 to 4 mV that change with temperature: the stack's C came out
+  3.1 mV low at -40 C, 2.0 mV high at 10 C and 3.7 mV low at 85 C; a quadratic term in VTH and a
+  temperature slope in n did not help (0.68 %, 68 ppm/C). Fix: the nfet parameters are fitted at
+  each block temperature, the drift sweep's 5 C points (model/refmodel.py NfetTable), and each fit
+  uses the currents and body biases its devices work at: C within 0.3 mV, A within 0.5 mV, 0.35 %
+  at tt and 0.24 to 0.88 % at the five corners, model drift 17.4 ppm/C at tt.
+- **The output mirror alone copied nothing from PX or PT.** Cause: its cascode bias is a copy of PG.
+  Fix: its block simulation keeps PG on; PX's and PT's gains are the difference their current makes.
+- **The output mirror's block simulation had no operating point at ss and sf (1.5 V).** Cause: an
+  input diode with no current at all; ngspice fell back to a transient op, which the bench rejects.
+  Fix: an input that is off carries 1 pA.
+- **A body-loop root search found no sign change with a mismatched M4.** Cause: where PG's copy into
+  C cannot feed both R1 and the stack, the residual returned a fixed positive number. Fix: it
+  returns -I1 there (I1 too large), so the bracket holds (tests/test_model.py).
+- **The model's drift followed the transistors' only roughly.** Model against transistors (the
+  held whole circuit, extracted core), ppm/C, first form: tt 17.4 / 9.3, ss 20.2 / 11.2, ff 6.0 /
+  10.4, sf 7.9 / 26.9, fs 28.1 / 85.0 (err_pct 0.35 / 0.24 / 0.40 / 0.35 / 0.88 %; `signoff sim
+  signoff/chebbiref.toml model --corner ...`, the previous records/yield). A diagnostic deck of the
+  held circuit outside the bench (node voltages and device currents over -40..85 C, each fitted
+  device evaluated at the circuit's own node voltages; no figure of it enters the model) found
+  three causes, all in the block data or the fits:
+  - *The S junction was 50 % too large and its law bent.* The junction block took the body current
+    of a whole unit, whose outer diffusions carry field-edge sidewall, per um2; S is the units' inner
+    diffusion, gate-edged only: at fs, 85 C the block's density gave 14.6 nA into S where the circuit
+    has 9.7 nA. The law was also fitted through points where the simulator's minimum conductance
+    (gmin), not the diode, carries the current (all of -40 C): rms 0.70 in ln J. Fix: the block reads
+    the drain (the inner diffusion) of a W=40 nf=2 unit alone, and the fit keeps J above 1e-12 A/um2
+    (fitparams.J_FLOOR): rms 0.007 in ln J.
+  - *One unit law over every code and both roles was 1 to 2 % off at the operating points, and the
+    error changed with temperature:* at fs (code 4) M1 read -1.4 % at -40 C and +2.3 % at 85 C, the M2
+    units +0.3 to +0.7 %; at sf the M2 units -2.8 to -0.4 %. I2 follows M1's error against M2's with
+    about a third of it. Fix: each role gets its own fit around its own current and the code's tap
+    (fitparams.nfet_windows: M1 and M4; the M2 units; stack; MX; MT): unit 0.05 to 0.13 mV rms.
+  - *The blocks' W=40 nf=2 cards are not the drawn fingers.* The kit's fs and sf cards shift a W=40
+    nf=2 instance differently from the two W=20 devices that the layout draws and Magic extracts:
+    0.3 to 0.5 % in current at the same bias (none at tt), -3.8 % in MT at sf (W=10 nf=2 against two
+    W=5). Fix: the blocks simulate each device's fingers as nf=1 devices.
+
+  With the three fixes (run build/yield/blocks, `make yield`): err_pct 0.18 / 0.21 / 0.27 / 0.23 /
+  0.28 %, drift model / transistors tt 21.8 / 9.3, ss 12.8 / 11.2, ff 21.6 / 10.4, sf 41.9 / 26.9,
+  fs 58.6 / 85.0 ppm/C. Within 5 ppm/C or 30 %: ss only (fs is 0.9 ppm/C short of the band). The
+  current is closer at every corner; the drift is not yet. The planted fault core_mt_short is still
+  caught at every corner (err_pct 3.93 / 3.54 / 4.26 / 4.15 / 3.65 %, the patch on a scratch copy,
+  `make layout`, the model bench at the five corners).
+- Seen after the first fixes: what the model still left out, measured with the same diagnostic at
+  tt, where the model's current falls 0.21 % more than the transistors' from -40 to 85 C (I_PG
+  0.12 %, I_X 0.07 %, I_T 0.04 % of it):
+  - *the pfet copies' drain voltages:* MP1A/B copy PG into C with VDD - C against the diode's
+    VDD - PG, -0.63 % of PG's current at -40 C and -0.21 % at 85 C (sf -1.37 to -0.62 %); the model's
+    stack then carries 1.4 % too much at -40 C and I1 reads +0.17 % (+0.08 % at 85 C). MR3 copies
+    +0.14 to +0.27 % (fs +0.27 to +0.39 %) into R3, so the model's VG is 0.6 to 2 mV low and its I_X
+    3 % low at 85 C;
+  - *the cascodes' drain voltages:* D1, D2 - S and D4 fall from 0.16 V at -40 C to 0.13 V at 85 C
+    (fs 0.15 to 0.12 V) against the fits' 0.15 V: about -0.7 % (fs -1 %) in M1, M4 and the M2 units
+    at 85 C, nearly common to all three; with each device at its own drain voltage in the EKV drain
+    term, M1's and the M2 units' errors at tt drop to within 0.25 %. MT's drain sits at 0.19 to 0.20 V,
+    where the drain's own slope (absent from the law) leaves MT 0.6 % low.
+  Attempts 2 and 3 below take them in.
+- **Attempt 2: the drain voltages that the first cut held fixed.** The nfet law takes the channel's
+  reverse half and the drain's lowering of the threshold, I = I_spec [F(x_f) - F(x_r)] with x_r =
+  x_f - VDS / (2 VT) and VTH - sigma VDS, fitted at each temperature over three drain voltages a
+  geometry (unit 0.10 / 0.15 / 0.20 V, MT 0.15 / 0.20 / 0.30 V, MX 0.2 / 0.3 / 0.4 V). A block of the
+  W=10 L=1 cascode (VDS 0.3 / 0.6 / 0.9 V) gives each cascode's source, D = CG - VGS_casc(I, VSB =
+  D - Vb, VDS = X - D), with CG = A + 6 R I1 (R1's tap) and X its own drain (A, PG, PX, PT). A copy
+  block (PG's diode of two units at 1.9 uA, a third unit's drain swept 0.1 to 1.6 V) gives the
+  pfet copies' gain against VSD, MP1A/B at VDD - C and MR3 at VDD - VG; a diode block gives PG's,
+  PX's and PT's VSG. The drains, the copy gains and the body tap are iterated together until none
+  moves by 0.1 uV (model/refmodel.py Bias). The first form of the copy term was a compact pfet law
+  with one drain slope, fitted over 1 nA to 3 uA: it left 3.1 mV rms and the wrong sign, MP1A/B
+  +0.68 % where the transistors copy -0.63 % (tt, -40 C). Cause: the unit's output characteristic
+  bends over the whole range (tt, -40 C, against the diode's 1.19 V: -0.68 % at VSD 0.5 V, -0.24 %
+  at 0.9 V, +0.14 % at 1.4 V), which no one slope follows. Fix: the copy gain is the block's table,
+  interpolated in VSD (25 mV steps) and temperature. Figures (model bench, extracted core, runs
+  build/sim_m3_2tt, _2ss, _2ff, _2sf, _2fs): err_pct 0.027 / 0.034 / 0.047 / 0.018 / 0.110 %
+  (tt ss ff sf fs), drift model / transistors tt 8.6 / 9.3, ss 8.9 / 11.2, ff 9.9 / 10.4, sf 26.9 /
+  26.9, fs 78.4 / 85.0 ppm/C: within the band (5 ppm/C or 30 %) at every corner, the largest
+  difference 0.47 of the band (ss). The throwaway diagnostic at tt put the model's copy gains at
+  the circuit's own C and VG within 0.001 % of the transistors' and D1, D2, DT within 0.3 mV.
+- **Attempt 2 left the unit's fit 0.3 to 0.55 % high at its own drain voltage, and C off at fs.**
+  Cause: the kit's drain slope falls with VDS (tt, 85 C: the threshold falls 0.96 mV from 0.10 to
+  0.15 V and 0.40 mV from 0.15 to 0.20 V; -40 C: 0.39 and 0.32 mV), so one slope through the three
+  drain voltages passes above the middle one, where M1, M4 and the M2 units work (M1 at the
+  circuit's node voltages: +0.29 % at -40 C, +0.56 % at 85 C, tt). And one stack fit over both
+  body biases (M3B at VSB = -Vb, M3A at MID - Vb) left 0.69 mV rms: C 0.58 mV high at fs, -40 C,
+  0.15 mV low at 85 C, which is most of fs's 6.6 ppm/C.
+- **Attempt 3: a bent drain term and M3A's own fit.** The threshold falls by sigma VDS + sigma2
+  VDS^2 (three drain voltages fix both at each temperature); M3A is fitted around its own body
+  bias (stack_a), M3B around its own (stack), both over 0.3 to 3 uA. Fit residuals at tt: unit
+  0.13 mV, M2 units 0.06 mV, M3B 0.14 mV, M3A 0.13 mV (0.16 / 0.19 / 0.69 mV before). Figures
+  (run build/sim_m3_final, the five corners at -j 3): err_pct 0.055 / 0.057 / 0.093 / 0.046 /
+  0.046 %, drift model / transistors tt 8.3 / 9.3, ss 9.7 / 11.2, ff 9.2 / 10.4, sf 26.6 / 26.9,
+  fs 80.0 / 85.0 ppm/C: within the band at every corner, the largest difference 0.31 of the band
+  (ss). Each change alone, the bench's fits re-evaluated on attempt 2's block tables by the
+  throwaway diagnostic (no bench run): the bent drain term alone gave tt 10.0, ss 8.9, ff 11.4, sf
+  28.8, fs 75.7 (0.47 of the band at ss); M3A's own fit alone gave tt 7.0, ss 9.4, ff 9.7, sf 24.9,
+  fs 82.8 (0.47 at tt). Both together are kept. The current moved slightly away (err_pct 0.02 to
+  0.11 % before, 0.05 to 0.09 % now): the errors that attempt 2's biased unit fit had cancelled.
+- Still different after attempt 3 (the same diagnostic at tt): M1 and M4 read +0.2 to +0.3 % at the
+  circuit's node voltages, common to both, and the M2 units +0.04 to +0.12 %; MX -1.2 % at -40 C to
+  +1.6 % at 55 C (I_X is 0.03 to 1.2 % of IOUT); PG's node 2 mV off, from the pfet diode law (3.1 mV
+  rms over 1 nA to 3 uA), which enters only the cascodes' drain-source voltages. The model's fs
+  drift is 5 ppm/C under the transistors'.
+- records/yield renewed on attempt 3 (`make yield`, 12 min; its block run repeats build/sim_m3_final's
+  figures): yield 100.00 % of 10000 samples, drift at the latched code median 26.8, 99 % 100.8,
+  largest 178.6 ppm/C (the model's, now within the band of the transistors' at every corner); at
+  ss the model's mismatch spread has a standard deviation of 19.8 ppm/C over 2000 samples against
+  the transistors' 16.3 over 40.
+- The bench now takes 48 to 53 s a corner (about 25 s before): the blocks simulate three drain
+  voltages a geometry and the cascode, copy and pfet blocks. The planted fault core_mt_short is
+  still caught at every corner: err_pct 3.81 / 3.59 / 4.12 / 4.27 / 3.42 % (the patch on a scratch
+  copy, `make layout`, the model bench at the five corners, run build/sim_m3_fault there).
+
+## Sequencer clock gate
+
+The sequencer gates its own clock in run mode (the architecture, "Modes", 4. Run): every flop runs
+on the output of one latch-based clock gate whose enable, ~ready_q, is latched while clk is low and
+ANDed with clk. Synthesis places the kit's integrated clock gate sky130_fd_sc_hd__dlclkp_1 (ORFS's
+slang front end defines SYNTHESIS); Icarus and the co-simulation run the same latch and AND
+written out in rtl/chebbiref_seq.sv. ready_q rises on the latch edge, the latch takes the closed
+enable in the low phase after it, and no later edge reaches a flop; rst_n clears ready_q
+asynchronously, which opens the gate in the next low phase, before the first rising edge after
+rst_n's release. Modes, the 98th-edge timing, outputs and reset values are unchanged.
+
+Checks. tests/rtl/tb_chebbiref_seq.sv counts the rising edges of the gated clock in the 20
+run-mode cycles after each of the 16 latches (0 each), and checks that every pulse of the gated
+clock over the whole run is one whole high phase of clk; at gate level both read the gate cell's
+output (instance cg). A gate stuck open fails 16 checks at gate level; a plain AND without the
+latch fails the pulse check in the RTL (a pulse of 0 ns at the latch edge and one of 250 ns when
+rst_n clears ready_q mid-phase). Timing: the kit's Liberty view makes cg a clock gating check,
+which OpenSTA times without a generated clock (flow/constraint.sdc): at ss -40 C 1.44 V the
+enable has 996 ns of setup slack and 2.86 ns of hold (the enable is launched behind the gate, so
+after the gate's own clock). Runs: `make seqtest` (184 checks), `signoff sim
+signoff/chebbiref.toml seq --corner tt --samples 0 -j 1 --out build/sim_cg_seq` (0 failures, 16
+codes), the flow run above (gate level 166 checks, 0 failed), `signoff sim ... func` into
+build/sim_cg_func (ok 1, code 2, ready at 109.5 us, IOUT 4.036 uA, supply 11.74 uA, the
+schematic at tt) and `signoff sim ... noclock` into build/sim_cg_noclock (0 % deviation, SEL
+right). The planted fault seq_priority_decode still applies (one hunk, moved by the header) and
+fails 34 checks of `make -s seqtest`.
+
+Current from real activity. Bench flow runs the gate-level bench twice more with an activity window
+(+power=run, +power=sense): 50 clock periods with cmp held still, dumped as a VCD of every signal
+under the sequencer; OpenSTA (flow/power.tcl) reads it onto the routed netlist with the flow's
+parasitics, one Liberty corner a session, and fails unless every pin (326) is annotated from the
+VCD. Whole current of the sequencer (internal, switching and leakage power over the supply), from
+the flow run above, against the same two windows on the earlier form with a clock enable (its
+flow and gate-level run repeated outside the project tree with this bench and power script, the
+routed design of that form):
+
+| mode | corner | clock enable | clock gate |
+|---|---|---|---|
+| run | ff -40 C 1.95 V | 0.954 uA | 0.015 uA |
+| run | ss -40 C 1.44 V | 0.558 uA | 0.011 uA |
+| sensing | ff -40 C 1.95 V | 1.024 uA | 0.945 uA |
+| sensing | ss -40 C 1.44 V | 0.608 uA | 0.554 uA |
+
+In run mode what is left is the gate cell's own clock pin (29 nW of internal power at ff) and
+leakage; the clock port's net is driven from outside the block (in the co-simulation by a kit
+buffer) and its switching power is not counted. The activity is the functional models' (zero-delay
+gates, 100 ps on the flops): glitches are not counted. No hot corner: the flow has the kit's
+-40 C Liberty views only, so the leakage figure (0.8 nW at ff) says nothing about 85 C.
+
+- **The reset synchroniser on the ungated clock kept 0.37 uA of run-mode current (ff -40 C
+  1.95 V).** Cause: with rsync on clk and every other flop behind the gate, the clock tree builder
+  balanced rsync's clock against the gate's delay with three delay buffers and a second tree of
+  clkbuf_4 cells (nine clock buffers in all) that never stop; with its two flops they drew
+  0.72 uW. Fix: rsync runs behind the gate too. The reset opens the gate by itself (rsync clears on
+  the level of rst_n and clears ready_q), so the synchroniser never waits on a closed gate; the
+  clock port now drives the gate cell alone, and the run-mode current fell to 0.015 uA.
+- Seen, not changed: synthesis merges ready_q and en_q (equal registers), so the gate's enable
+  comes from the flop named en_q in the netlist. The counter no longer holds at SETTLE - 1: it
+  counts on to SETTLE on the latch edge, where the closed gate holds it; the clock enable of the
+  first form is gone with it (1245 um2 of cells against 1469).

@@ -78,7 +78,7 @@ Rules (this script's docstring): TH1..TH3 centred between the corners beside the
 | TH3 | tt/ss | 0.8502 | -17.0 | +17.0 | 34.0 |
 | TH4 | ss/fs | 0.9994 | -15.2 | +4.0 | 19.2 |
 
-Proposed segment lengths (um): 299.9, 63.8, 73.2, 76.2, 134.9; committed in cells/ladder_sch.py: 300, 63.9, 73.3, 76.4, 135.1.
+Proposed segment lengths (um): 299.9, 63.8, 73.2, 76.2, 134.9; committed in cells/ladder.sch: 300, 63.9, 73.3, 76.4, 135.1.
 
 ss against TH4 at -40 C: nominal -15.3 mV with the committed string, samples' sigma 2.62 mV: 5.9 sigma. The gap between ss and fs at TH4 (worst temperatures) bounds it: ss gets the gap less fs's share.
 

@@ -40,7 +40,7 @@ Made by `records/tapsweep/tapsweep.py` (`make tapsweep`) from the schematic netl
 
 Least drift: sf 8.2 ppm/C at node 3 (38.0 mV), ff 8.8 ppm/C at node 6 (79.9 mV), tt 7.0 ppm/C at node 10 (129.6 mV), ss 9.9 ppm/C at node 12 (150.7 mV), fs 7.3 ppm/C at node 14 (185.0 mV).
 
-Proposed: taps on the nodes where ff, tt and ss drift least, T1 = node 6, T2 = node 10, T3 = node 12 (T0 = VSS, T4 = node 24). Segment lengths (W=0.35) that put the real ladder's taps there, each segment's head included (R = 994.9 Ohm/um x L + 963 Ohm, simulated at tt, 27 C), total resistance unchanged: T0-T1 45.75, T1-T2 30.18, T2-T3 14.6, T3-T4 92.47 um. Committed in cells/ladder_sch.py: 45.75, 22.39, 22.39, 92.47 um (where they differ from the proposal, cells/ladder_sch.py gives the reason; stage 2 gives the committed taps).
+Proposed: taps on the nodes where ff, tt and ss drift least, T1 = node 6, T2 = node 10, T3 = node 12 (T0 = VSS, T4 = node 24). Segment lengths (W=0.35) that put the real ladder's taps there, each segment's head included (R = 994.9 Ohm/um x L + 963 Ohm, simulated at tt, 27 C), total resistance unchanged: T0-T1 45.75, T1-T2 30.18, T2-T3 14.6, T3-T4 92.47 um. Committed in cells/ladder.sch: 45.75, 22.39, 22.39, 92.47 um (where they differ from the proposal, cells/ladder.sch gives the reason; stage 2 gives the committed taps).
 
 ## Stage 2: the ladder as committed
 
