@@ -428,6 +428,15 @@ resized cells).
   (2.2 ns at the slow corner), of no weight at 1 MHz; the tie cell conb_1 (rsync's constant 1) gets
   one site of room either side before every legalisation (flow/padding.tcl, the kit's npc.2 trap).
 
+- **The planted logic fault gave no figure under sign-off.** Cause: bench seq ran `make -s seqtest`,
+  whose Icarus bench stops with a non-zero status when a check fails; signoff reads a command that
+  exits non-zero as a run that gave no value, and a crash is no catch (the clean-clone CI run on
+  af09cdf: "no item of spec:seq_bench went from pass to fail", the patched bench having printed
+  failures = 34). Fix: benches/seq.py runs the same target, prints failures and codes_checked
+  whenever the bench reached its summary, and fails only a run that stopped before it or whose exit
+  status disagrees with it (tests/test_seq_bench.py); with the patch it prints failures = 34 and
+  codes_checked = 5. `make seqtest` by hand still stops on a failed check.
+
 ## Model (model/refmodel.py, model/fitparams.py, benches/model.py)
 
 The model solves the core's equations with device parameters fitted from the bench's own block
