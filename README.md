@@ -103,7 +103,7 @@ Commands. Where the schematic gave another figure, it stands in brackets (the sa
 | output current change, IOUT 0.6..1.2 V, code 2, % (own row <= 1) | 0.004 | 0.045 | 0.004 | 0.307 | 0.003 | met |
 | core alone (signoff/core.toml): drift at code 2, T2 at its 27 C value through the ladder's 42 kOhm, selects through kit buffers, output mirror's weights by plain copies, ppm/C (own row <= 250) | 37.7 | 56.1 | 19.7 | 20.0 | 59.2 | met, extracted core |
 | sequencer bench in Icarus: failures (0), codes checked (16) | 0, 16 | | | | | met |
-| model: largest distance of the Python model's output current from the transistors', -40..85 C, at the latched code, % (<= 3) | 0.055 | 0.057 | 0.093 | 0.046 | 0.046 | met, model against extracted core |
+| model: largest distance of the Python model's output current from the transistors', -40..85 C, at the latched code, % (<= 3) | 0.0554 | 0.0567 | 0.0934 | 0.0459 | 0.0455 | met, model against extracted core |
 | model's drift against the transistors' (ppm/C, model / transistors; reported, not bound) | 8.3 / 9.3 | 9.7 / 11.2 | 9.2 / 10.4 | 26.6 / 26.9 | 80.0 / 85.0 | within 5 ppm/C or 30 % at every corner (model) |
 | sequencer through OpenROAD (bench flow, no analog corner): routing violations and unrouted nets (0), worst setup and hold slack at ss -40 C 1.44 V and ff -40 C 1.95 V with a 5 % derate (>= 0) | 0; setup 4.99 ns, hold 0.155 ns | | | | | met (flow) |
 | the routed netlist in the sequencer's Icarus bench with the kit's cell models: failures (own row 0), codes checked (own row 16) | 0, 16 | | | | | met (flow) |
@@ -181,13 +181,16 @@ sequencer through ORFS into build/flow, its timing, gate-level run and power), `
 benches/seq_cosim_check.spice (the sequencer harness alone, with a fixed comparator word; the
 command is in its header).
 
-CI wall time: 362 s for the whole `.ci/run` (pytest, netlists, RTL build, the core's layout and
-`signoff run` on both configurations; the specification's benches took 346 s, the planted faults 6
-and 2 s, the drawn core's DRC, LVS, extraction and row a few seconds) on a clean clone of tree
-11514e3 on 8 cores, with an empty HOME (earlier: 373 s on a3e3c73; schematic core: 363 s on ce26bf8).
-Verdicts: signoff/chebbiref.toml SIGNOFF OPEN, the only failing items being the model and flow rows,
-which are on the pending list; signoff/core.toml SIGNOFF PASS. Its figures equal those in the
-Results table above.
+CI wall time: 527 s for the whole `.ci/run` (pytest, netlists, RTL build, the core's layout and
+`signoff run` on both configurations; the specification's benches took 410 s, the three planted
+faults of signoff/chebbiref.toml 107 s, the drawn core's DRC, LVS, extraction, row and fault a few
+seconds) on a clean clone of tree 55e80a8 on 8 cores, with an empty HOME (earlier: 362 s on
+11514e3, before the model and flow benches). Verdicts: signoff/chebbiref.toml SIGNOFF PASS (27 of
+27 rows; faults caught: seq_priority_decode by seq_bench, 34 failures; ladder_mcc_on_vss by loop_pm,
+-41.0 to -34.1 deg at every corner; core_mt_short by model, 3.42 to 4.27 % at every corner);
+signoff/core.toml SIGNOFF PASS. Its figures equal those in the Results table above and in the
+datasheet. signoff/pending holds three design misses of the project's own (design:NAME), no row of
+the specification.
 
 ## Layout of the project
 
