@@ -40,17 +40,6 @@ def transistor_curve(corner, code):
     return wc.held_temperature_sweep(corner, code, f"model_held_code{code}")
 
 
-def block_data(corner):
-    data = {name: blocks.run_nfet(corner, name) for name in blocks.GEOMETRIES}
-    data["pfet"] = blocks.run_pfet(corner)
-    data["copy"] = blocks.run_copy(corner)
-    data["junction"] = blocks.run_junction(corner)
-    data["res"] = blocks.run_res(corner)
-    data["ladder"] = blocks.run_ladder(corner)
-    data["gains"] = blocks.run_outmirror(corner)
-    return data
-
-
 def body(corner):
     values, _ = wc.run(wc.startup_deck(corner, corner.vdd, corner.temp, T_STOP), "model_startup", corner,
                        temp=corner.temp)
@@ -58,7 +47,7 @@ def body(corner):
     wc.latch_cycle(values)
     temps, i_tr = transistor_curve(corner, code)
     try:
-        params, report = fitparams.fit_core(block_data(corner), AREA_S, code, corner.vdd)
+        params, report = fitparams.fit_core(blocks.run_all(corner), AREA_S, code, corner.vdd)
         m_temps, i_model = refmodel.iout_curve(params, code, temps)
         err = refmodel.error_pct(m_temps, i_model, temps, i_tr)
         op27 = refmodel.operating_point(params, 27.0, code)

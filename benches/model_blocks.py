@@ -268,42 +268,26 @@ def read_outmirror(folder):
     return temps, gains
 
 
-def run_nfet(corner, name):
-    _, text = wc.run(nfet_deck(corner, name), f"model_nfet_{name}", corner)
-    _temps_ran(text, TEMPS)
-    return read_nfet(corner.dir, name)
+def read_all(folder, vdd):
+    """Every block's tables from a run folder, as the model's fit takes them (fitparams.fit_core)."""
+    data = {name: read_nfet(folder, name) for name in GEOMETRIES}
+    data.update(pfet=read_pfet(folder), copy=read_copy(folder, vdd), junction=read_junction(folder),
+                res=read_res(folder), ladder=read_ladder(folder), gains=read_outmirror(folder))
+    return data
 
 
-def run_pfet(corner):
-    _, text = wc.run(pfet_deck(corner), "model_pfet", corner)
-    _temps_ran(text, TEMPS)
-    return read_pfet(corner.dir)
-
-
-def run_copy(corner):
-    _, text = wc.run(copy_deck(corner), "model_copy", corner)
-    _temps_ran(text, TEMPS)
-    return read_copy(corner.dir, corner.vdd)
-
-
-def run_junction(corner):
-    _, text = wc.run(junction_deck(corner), "model_junction", corner)
-    _temps_ran(text, TEMPS)
-    return read_junction(corner.dir)
-
-
-def run_res(corner):
+def run_all(corner):
+    """Every block simulation at the corner in its run folder, then read_all of that folder. The
+    nfet, pfet, copy, junction and ladder runs step the temperature themselves, and one that did not
+    reach every temperature of TEMPS is an error; the resistor and output mirror runs are .dc
+    temperature sweeps over the same range, read as written."""
+    decks = [(nfet_deck(corner, name), f"model_nfet_{name}") for name in GEOMETRIES]
+    decks += [(pfet_deck(corner), "model_pfet"), (copy_deck(corner), "model_copy"),
+              (junction_deck(corner), "model_junction"), (ladder_deck(corner), "model_ladder")]
+    for deck, name in decks:
+        _, text = wc.run(deck, name, corner)
+        _temps_ran(text, TEMPS)
     wc.run(res_deck(corner), "model_res", corner)
-    return read_res(corner.dir)
-
-
-def run_ladder(corner):
-    _, text = wc.run(ladder_deck(corner), "model_ladder", corner)
-    _temps_ran(text, TEMPS)
-    return read_ladder(corner.dir)
-
-
-def run_outmirror(corner):
     for name in MIRROR_INPUTS:
         wc.run(outmirror_deck(corner, name), f"model_outmirror_{name}", corner)
-    return read_outmirror(corner.dir)
+    return read_all(corner.dir, corner.vdd)

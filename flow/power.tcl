@@ -4,12 +4,7 @@
 # every signal under the instance dut), CORNER and MODE (names for the printout).
 # Every pin of the netlist takes its activity from the VCD; the printout's "Unannotated pins" must
 # list none. Prints "power: <corner> <mode>" and then the report_power table.
-read_liberty $::env(LIB)
-read_verilog $::env(NETLIST)
-link_design chebbiref_seq
-read_spef $::env(SPEF)
-set ::clock_tree_built 1
-read_sdc $::env(SDC)
+source [file join [file dirname [info script]] load.tcl]
 read_vcd -scope tb_chebbiref_seq/dut $::env(VCD)
 report_activity_annotation -report_unannotated
 puts "power: $::env(CORNER) $::env(MODE)"

@@ -2,12 +2,7 @@
 # session). Environment: LIB (Liberty file), NETLIST (6_final.v), SPEF (6_final.spef), SDC
 # (flow/constraint.sdc), CORNER (a name for the printout).
 # Prints "<corner>: setup_ws_ns = X", "<corner>: hold_ws_ns = X", and the worst paths.
-read_liberty $::env(LIB)
-read_verilog $::env(NETLIST)
-link_design chebbiref_seq
-read_spef $::env(SPEF)
-set ::clock_tree_built 1
-read_sdc $::env(SDC)
+source [file join [file dirname [info script]] load.tcl]
 
 # Every endpoint constrained, every register clocked: anything else would time nothing and pass.
 check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops -generated_clocks

@@ -84,14 +84,8 @@ def fit_corner(name):
     folder = BLOCKS / name
     if not folder.is_dir():
         raise SystemExit(f"missing {folder}: run make yield (it runs the model bench's block simulations first)")
-    data = {g: mb.read_nfet(folder, g) for g in mb.GEOMETRIES}
-    data["pfet"] = mb.read_pfet(folder)
-    data["junction"] = mb.read_junction(folder)
-    data["res"] = mb.read_res(folder)
-    data["ladder"] = mb.read_ladder(folder)
-    data["gains"] = mb.read_outmirror(folder)
     vdd = Corner(name, folder).vdd
-    data["copy"] = mb.read_copy(folder, vdd)
+    data = mb.read_all(folder, vdd)
     return {code: fitparams.fit_core(data, 8 * mb.junction_area_inner(), code, vdd)[0] for code in range(5)}
 
 

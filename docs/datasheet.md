@@ -30,15 +30,17 @@ same tree gave the same figures (README, Commands). The corners:
 
 ## Features
 
-- 4.04 uA into 0.9 V at typical (3.8 to 4.2 uA specified); 1.5 to 1.95 V; -40 to 85 C.
-- Drift after calibration 9.3 to 85.0 ppm/C over the five corners (box method, -40 to 85 C,
-  extracted core), against 250 ppm/C specified.
+- 4.04 uA into 0.9 V at typical (3.8 to 4.2 uA specified; bench func, sign-off run, extracted);
+  1.5 to 1.95 V; -40 to 85 C.
+- Drift after calibration 9.3 to 85.0 ppm/C over the five corners (box method, -40 to 85 C; bench
+  drift, sign-off run, extracted core), against 250 ppm/C specified.
 - One-shot calibration at start-up from a 1 MHz clock: the code latches on clock edge 110 from the
-  start of a 10 us supply ramp; afterwards only the core, the ladder and the output mirror draw
+  start of a 10 us supply ramp (bench startup, sign-off run, extracted); afterwards only the core, the ladder and the output mirror draw
   current.
-- 11.7 uA from the supply after calibration at typical, with the 4 uA delivered (17 uA specified).
-- Core drawn in 8727 um2 (one Magic Tcl script); the sequencer is 25 flops and a clock gate, 1245 um2
-  of sky130_fd_sc_hd cells.
+- 11.7 uA from the supply after calibration at typical, with the 4 uA delivered (17 uA specified;
+  bench func, sign-off run, extracted).
+- Core drawn in 8727 um2 (one Magic Tcl script, `signoff run signoff/core.toml`); the sequencer is 25
+  flops and a clock gate, 1245 um2 of sky130_fd_sc_hd cells (bench flow, routed).
 
 ## Pins
 

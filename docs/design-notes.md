@@ -376,7 +376,8 @@ alone by signoff/core.toml (DRC with the kit's KLayout deck and Magic's full rul
 
 The sequencer (rtl/chebbiref_seq.sv, SETTLE = 96) through the kit's stock OpenROAD flow on sky130hd:
 flow/config.mk, flow/constraint.sdc, flow/post_cts.tcl, flow/padding.tcl, flow/unrouted.tcl, and
-OpenSTA alone at one Liberty corner a session (flow/sta.tcl). Bench flow (benches/flow.py, `make
+OpenSTA alone at one Liberty corner a session (flow/sta.tcl, with flow/load.tcl, which
+flow/power.tcl shares). Bench flow (benches/flow.py, `make
 flow`) runs it from scratch into build/flow, about 70 s on two threads. Figures of
 `signoff sim signoff/chebbiref.toml flow --corner tt --samples 0 -j 1 --out build/sim_cg_flow_1`
 on the RTL with its clock gate (the routed design, the flow's extracted parasitics at one nominal
