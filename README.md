@@ -181,16 +181,16 @@ sequencer through ORFS into build/flow, its timing, gate-level run and power), `
 benches/seq_cosim_check.spice (the sequencer harness alone, with a fixed comparator word; the
 command is in its header).
 
-CI wall time: 527 s for the whole `.ci/run` (pytest, netlists, RTL build, the core's layout and
-`signoff run` on both configurations; the specification's benches took 410 s, the three planted
-faults of signoff/chebbiref.toml 107 s, the drawn core's DRC, LVS, extraction, row and fault a few
-seconds) on a clean clone of tree 55e80a8 on 8 cores, with an empty HOME (earlier: 362 s on
-11514e3, before the model and flow benches). Verdicts: signoff/chebbiref.toml SIGNOFF PASS (27 of
-27 rows; faults caught: seq_priority_decode by seq_bench, 34 failures; ladder_mcc_on_vss by loop_pm,
--41.0 to -34.1 deg at every corner; core_mt_short by model, 3.42 to 4.27 % at every corner);
-signoff/core.toml SIGNOFF PASS. Its figures equal those in the Results table above and in the
-datasheet. signoff/pending holds three design misses of the project's own (design:NAME), no row of
-the specification.
+CI wall time: 605 s for the whole `.ci/run` (pytest, netlists, RTL build, the core's layout and
+`signoff run` on both configurations; the specification's benches took 468 s, the three planted
+faults of signoff/chebbiref.toml 125 s, the drawn core's DRC, LVS, extraction, row and fault a few
+seconds) on a clean clone of tree 43588d7 on 8 cores, with an empty HOME (earlier: 527 s on
+55e80a8 with the same figures; 362 s on 11514e3, before the model and flow benches). Verdicts:
+signoff/chebbiref.toml SIGNOFF PASS (27 of 27 rows; faults caught: seq_priority_decode by
+seq_bench, 34 failures; ladder_mcc_on_vss by loop_pm, -41.0 to -34.1 deg at every corner;
+core_mt_short by model, 3.42 to 4.27 % at every corner); signoff/core.toml SIGNOFF PASS. Its figures
+equal those in the Results table above and in the datasheet. signoff/pending holds three design
+misses of the project's own (design:NAME), no row of the specification.
 
 ## Layout of the project
 

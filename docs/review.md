@@ -39,7 +39,7 @@ study) ran on the schematic.
 | L4 | A layout fault must be caught. | tests/faults/core_no_dnwell.patch (the deep n-well left out), planted by signoff's fault check in signoff/core.toml, fails = "lvs" | Caught (`signoff run signoff/core.toml`, this tree): LVS fails with the ports VBODY and VSS shorted through the substrate. |
 | M1 | The model must hold the transistors' output current within 3 % over -40 to 85 C at every corner, with its parameters from block simulations at that corner and compared at the code the transistors latch. | bench model (benches/model.py, model/refmodel.py, model/fitparams.py): start-up to the latched code, the held circuit's temperature sweep, the model fitted from its own block simulations (benches/model_blocks.py), never from that sweep; row model; tests/test_model.py | Met (bench model on this tree, model against the extracted core at the latched code): err_pct 0.0554 (tt), 0.0567 (ss), 0.0934 (ff), 0.0459 (sf), 0.0455 (fs); the model's drift 8.3, 9.7, 9.2, 26.6, 80.0 ppm/C against the transistors' 9.3, 11.2, 10.4, 26.9, 85.0 (three recorded forms in docs/design-notes.md, Model). |
 | M2 | Records too long for CI use the model: yield over many samples, the code table over a continuum of threshold shifts, the untrimmed spread. | `make yield` (records/yield/) | Recorded (`make yield` on this tree, model): 10,000 of 10,000 samples within one step and 250 ppm/C; drift median 26.8, 99 % 100.8 ppm/C; untrimmed current 4.042 uA mean, sigma 4.54 %; code boundaries at -18, -6, +8 and +24 mV of nfet threshold shift; at ss the model's mismatch spread (standard deviation 19.8 ppm/C over 2000 samples) against the transistors' 16.3 over 40. |
-| M3 | A planted circuit fault must move a figure of the model. | tests/faults/core_mt_short.patch (MT drawn at the cascodes' L = 1 um instead of 4 um in layout/core.tcl), fails = "spec:model" | Caught at every corner (`signoff run signoff/chebbiref.toml`, fault check): err_pct 3.42 to 4.27 % (limit 3), the worst at sf (clean-clone CI run on 55e80a8). |
+| M3 | A planted circuit fault must move a figure of the model. | tests/faults/core_mt_short.patch (MT drawn at the cascodes' L = 1 um instead of 4 um in layout/core.tcl), fails = "spec:model" | Caught at every corner (`signoff run signoff/chebbiref.toml`, fault check): err_pct 3.42 to 4.27 % (limit 3), the worst at sf (clean-clone CI runs on 55e80a8 and 43588d7). |
 | Q1 | The sequencer must go through the kit's stock OpenROAD flow: routed with no violation, no negative slack at slow and fast corners with a 5 % derate. | bench flow (flow/, benches/flow.py): ORFS sky130hd with CORNERS slow fast, OpenSTA one corner a session; rows flow_violations, flow_setup, flow_hold | Met (bench flow on this tree, routed design): 0 violations, setup 4.99 ns (ss -40 C 1.44 V), hold 0.155 ns (ff -40 C 1.95 V). |
 | Q2 | The flow's netlist must pass the sequencer's bench with the kit's cell models, with a reset held and no clock edge; the architecture's run mode gates the sequencer's clock. | bench flow's gate-level run (tests/rtl/tb_chebbiref_seq.sv with GATE_LEVEL on 6_final.v), rows flow_gl_bench and flow_gl_codes; the clock gate (docs/design-notes.md, Sequencer clock gate) | Met: 0 failures, 16 of 16 codes, the no-clock instance included; the SETTLE = 3 instance and the checks of inner flops by name run on the RTL only. Run-mode current 0.015 uA at ff -40 C 1.95 V (0.954 uA with the earlier clock enable). |
-| Q3 | A planted logic fault must be caught. | tests/faults/seq_priority_decode.patch (the code decoded by the highest high comparator, not by the count of ones), fails = "spec:seq_bench" | Caught (`signoff run signoff/chebbiref.toml`, fault check): the patched bench prints failures = 34 (limit 0) and codes_checked = 5 (clean-clone CI run on 55e80a8). The first form of bench seq (`make -s seqtest`, which stops on a failed check) gave sign-off no value, so the fault was not caught; benches/seq.py mends it (docs/design-notes.md, Sequencer flow). |
+| Q3 | A planted logic fault must be caught. | tests/faults/seq_priority_decode.patch (the code decoded by the highest high comparator, not by the count of ones), fails = "spec:seq_bench" | Caught (`signoff run signoff/chebbiref.toml`, fault check): the patched bench prints failures = 34 (limit 0) and codes_checked = 5 (clean-clone CI runs on 55e80a8 and 43588d7). The first form of bench seq (`make -s seqtest`, which stops on a failed check) gave sign-off no value, so the fault was not caught; benches/seq.py mends it (docs/design-notes.md, Sequencer flow). |
