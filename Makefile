@@ -2,6 +2,8 @@
 # `make test` runs the tests and the sign-off.
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
+# Magic reads PDK_ROOT from the environment (its rc file otherwise looks under HOME): export it.
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := core ladder sensor comp outmirror
 NETLISTS := $(CELLS:%=build/cells/%.spice)
@@ -118,7 +120,7 @@ mismatch: $(NETLISTS) models
 	$(PYTHON) records/mismatch/mismatch.py --report
 
 # The whole circuit at typical: the function bench (supply ramp, calibration, 300 us).
-sim: netlists models rtl
+sim: netlists models rtl layout
 	signoff sim signoff/chebbiref.toml func --corner tt
 
 # The README's test command: the project's own tests, then the sign-off of each configuration.
