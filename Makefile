@@ -105,6 +105,15 @@ sensorsweep: $(NETLISTS) models record-deps
 crossings: $(NETLISTS) models rtl
 	$(PYTHON) records/crossings/crossings.py
 
+# The calibration at process points between and across the corners (outside CI, about 25 minutes on
+# three cores): benches/points.py's record set through signoff with records/processpoints/processpoints.toml,
+# the sign-off's drift bench at the five corners as the mixer's control, and model/law.py's fit. TAG names
+# the design (make processpoints TAG=old); the tables of every tag present are printed side by side.
+.PHONY: processpoints
+processpoints: $(NETLISTS) models rtl layout
+	@test -n "$(TAG)" || { echo "make processpoints TAG=NAME: the design's tag (old, new, ...)" >&2; exit 1; }
+	$(PYTHON) records/processpoints/processpoints.py --tag $(TAG)
+
 # Yield from the Python model (outside CI, about 10 minutes on three cores): the model bench's block
 # simulations at the five corners through signoff, then 10000 samples of process and mismatch
 # (records/yield/yield.py); results committed under records/yield/.

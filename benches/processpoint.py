@@ -193,3 +193,95 @@ def corner_point(name):
     if name not in table:
         raise PointError(f"no corner {name!r}")
     return Point(name, table[name])
+
+
+# ---- the set of process points that the record and the CI bench share ---------------------------------
+#
+# Every point is calibrated at its own supply and temperature (start-up) and its drift swept at that
+# supply. The box: fet weights on the diamond |a| + |b| <= 1 spanned by the ss-ff axis (a > 0 towards
+# ss) and the fs-sf axis (b > 0 towards fs), and a sheet weight s in [-1, 1] (s > 0 towards res high).
+# A Latin hypercube over the square (p, q) in [-1, 1]^2, mapped onto the diamond by a = (p + q) / 2,
+# b = (p - q) / 2 (so |a| + |b| = max(|p|, |q|)), and over s, with a fixed seed.
+
+LHS_SEED = 20261225
+LHS_POINTS = 24
+CAL_VDD = 1.8      # V, the calibration supply of the box's points
+CAL_TEMP = 27.0    # C, their calibration temperature
+# the lock's five corners: process, passives, supply, temperature
+LOCK = {"tt": ("tt", None, 1.8, 27.0), "ss": ("ss", "high", 1.5, -40.0), "ff": ("ff", "low", 1.95, 85.0),
+        "sf": ("sf", None, 1.5, 85.0), "fs": ("fs", None, 1.95, -40.0)}
+# passives against transistors, at the transistor corner's supply and temperature
+CROSSINGS = {"ss_rlow": ("ss", "low"), "ff_rhigh": ("ff", "high"), "sf_rhigh": ("sf", "high"), "fs_rlow": ("fs", "low")}
+# The points that the CI bench runs, spread over the box: the fs corner, two passives crossings and five
+# box points near its far ends (lhs09 towards sf with res high, lhs19 towards fs with res low, lhs18
+# towards ss with res high, lhs14 towards ff with res high, lhs17 between ff and fs with res low).
+CI_POINTS = ("fs", "ss_rlow", "ff_rhigh", "lhs09", "lhs19", "lhs18", "lhs14", "lhs17")
+
+
+class SetPoint:
+    """A point of the set: the mixed process point, its group, its supply and its temperature."""
+
+    def __init__(self, point, group, vdd=CAL_VDD, temp=CAL_TEMP):
+        self.point, self.group, self.vdd, self.temp = point, group, float(vdd), float(temp)
+        self.name = point.name
+
+    def __repr__(self):
+        return f"SetPoint({self.point!r}, {self.group!r}, {self.vdd}, {self.temp})"
+
+
+def latin_hypercube(n, dims, seed):
+    """n points in [-1, 1]^dims, one in each of n equal strata of every axis (fixed seed)."""
+    import random
+    rnd = random.Random(seed)
+    cols = []
+    for _ in range(dims):
+        strata = list(range(n))
+        rnd.shuffle(strata)
+        cols.append([-1 + 2 * (k + rnd.random()) / n for k in strata])
+    return [tuple(c[i] for c in cols) for i in range(n)]
+
+
+def box_weights(a, b, s):
+    """Weights of a point of the box: a on ss (a > 0) or ff, b on fs (b > 0) or sf, s on res high or low."""
+    if abs(a) + abs(b) > 1 + 1e-12 or abs(s) > 1 + 1e-12:
+        raise PointError(f"({a}, {b}, {s}) lies outside the box")
+    fet = {("ss" if a > 0 else "ff"): abs(a), ("fs" if b > 0 else "sf"): abs(b)}
+    w = {"fet": {c: round(v, 4) for c, v in fet.items() if v}}
+    if s:
+        w["res"] = {("high" if s > 0 else "low"): round(abs(s), 4)}
+    return w
+
+
+def lock_point(name):
+    process, res, vdd, temp = LOCK[name]
+    w = {"fet": {process: 1}} if process != "tt" else {}
+    if res:
+        w["res"] = {res: 1}
+    return Point(name, w), vdd, temp
+
+
+def point_set(which="record"):
+    """The named set: 'record' (every point) or 'ci' (CI_POINTS, in that order)."""
+    pts = []
+    for i, (p, q, s) in enumerate(latin_hypercube(LHS_POINTS, 3, LHS_SEED), 1):
+        pts.append(SetPoint(Point(f"lhs{i:02d}", box_weights((p + q) / 2, (p - q) / 2, s)), "box"))
+    # the mobilities alone, at the corners' largest deltas (fs and sf: nfet u0 -/+5 %, pfet u0 +/-10 %)
+    for name, w in (("nmob_slow", {"nmob": {"fs": 1}}), ("nmob_fast", {"nmob": {"sf": 1}}),
+                    ("pmob_fast", {"pmob": {"fs": 1}}), ("pmob_slow", {"pmob": {"sf": 1}})):
+        pts.append(SetPoint(Point(name, w), "nmob" if name.startswith("n") else "pmob"))
+    for name in LOCK:
+        point, vdd, temp = lock_point(name)
+        pts.append(SetPoint(point, "corner", vdd, temp))
+    # the corners' processes and passives calibrated at 1.8 V and 27 C, as the box's points are
+    for name in ("ss", "ff", "sf", "fs"):
+        point, _, _ = lock_point(name)
+        pts.append(SetPoint(Point(f"{name}27", point.weights), "corner27"))
+    for name, (process, res) in CROSSINGS.items():
+        _, _, vdd, temp = LOCK[process]
+        pts.append(SetPoint(Point(name, {"fet": {process: 1}, "res": {res: 1}}), "crossing", vdd, temp))
+    if which == "record":
+        return pts
+    if which == "ci":
+        by_name = {p.name: p for p in pts}
+        return [by_name[n] for n in CI_POINTS]
+    raise PointError(f"no point set {which!r}: record or ci")

@@ -1,0 +1,283 @@
+"""Process points: the calibration between and across the corners, on the whole circuit (`make processpoints`).
+
+Runs, from the project's root, through signoff with this folder's configuration (processpoints.toml:
+the cells, spice settings and core layout of signoff/chebbiref.toml, the one corner tt):
+
+    signoff sim records/processpoints/processpoints.toml points_record --corner tt --samples 0
+
+benches/points.py --set record: every point of benches/processpoint.py's set, its start-up at its
+own supply and temperature (latched code, margins VS - THk), the held circuit's drift at every code
+and a fine tap sweep (b*). Then the mixer's control, the sign-off's own drift bench at the five
+corners:
+
+    signoff sim signoff/chebbiref.toml drift --corner tt,ss,ff,sf,fs --samples 0 -j 3 --out build/processpoints/control
+
+against the set's five corner points (the same process and passives mixed into tt's header, whose cap
+file and corners/tt.spice stay tt's). Then model/law.py's fit of b*, the margins, the taps and the V.
+
+Writes, beside this file, for the design tag given (--tag, e.g. old or new):
+
+    TAG.csv        one row a point (benches/points.py's points.csv, a comment line naming the tree)
+    TAG_sweep.csv  one row a held sweep: point, kind (code or node), index, tap at 27 C, drift
+    TAG.md         per point: shifts, latched code, its drift, code 2's, the best code and its drift, b*;
+                   the summary; the mixer's control
+    law.md         the fitted law of every tag present, and its residuals
+    model/law_TAG.json   the fitted law (for records/yield/yield.py)
+
+and prints the summaries of every tag present side by side. --no-run rewrites the tables from the
+last run's files in build/. Any failed run, missing file or unparsed line stops it (exit status 1).
+"""
+import argparse
+import csv
+import math
+import re
+import shutil
+import statistics
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+HERE = ROOT / "records" / "processpoints"
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import law as lw  # noqa: E402
+import processpoint as pp  # noqa: E402
+
+CONFIG_ARG = "records/processpoints/processpoints.toml"
+RUN = ROOT / "build" / "signoff" / "processpoints.sim.points_record" / "spec" / "points_record" / "tt"
+CONTROL = ROOT / "build" / "processpoints" / "control"
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+TIMEOUT = 3 * 3600
+BUDGET, FLOOR = 25.0, 15.0
+_FIG = re.compile(r"(\w+)=([-+0-9.eE]+|nan|inf)")
+
+
+class RecordError(RuntimeError):
+    pass
+
+
+def sh(cmd, timeout=TIMEOUT):
+    print("+ " + " ".join(cmd), flush=True)
+    done = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, timeout=timeout)
+    if done.returncode != 0:
+        raise RecordError(f"{' '.join(cmd)} exited {done.returncode}: {(done.stdout + done.stderr).strip()[-800:]}")
+    return done.stdout
+
+
+def check_config():
+    cfg = tomllib.loads((HERE / "processpoints.toml").read_text())
+    main = tomllib.loads((ROOT / "signoff" / "chebbiref.toml").read_text())
+    for key in ("library", "spice", "cell"):
+        if cfg.get(key) != main.get(key):
+            raise RecordError(f"[{key}] of {CONFIG_ARG} differs from signoff/chebbiref.toml's")
+    sh(["signoff", "validate", CONFIG_ARG])
+
+
+def tree_state():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "cells", "spice", "benches", "rtl", "layout", "signoff"],
+                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    if not head:
+        raise RecordError("git gives no HEAD")
+    return head + (" with uncommitted changes to the design's sources" if dirty else "")
+
+
+def control_figures():
+    """The sign-off drift bench's figures at each corner, from its run folders."""
+    out = {}
+    for c in CORNERS:
+        log = CONTROL / "spec" / "drift" / c / "command.log"
+        if not log.is_file():
+            raise RecordError(f"missing {log}")
+        figs = {}
+        for line in log.read_text().splitlines():
+            m = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+            if m:
+                figs[m[1]] = float(m[2])
+        for k in ("code", "tc_ppm", "tc_typical_code_ppm", "vs_margin_mv"):
+            if k not in figs:
+                raise RecordError(f"{log}: no {k}")
+        out[c] = figs
+    return out
+
+
+def num(v):
+    return float(v) if v not in ("", None) else None
+
+
+def fmt(v, d=1):
+    return "" if v is None else f"{v:.{d}f}"
+
+
+def summary(rows):
+    share = sum(r["tc_cal_ppm"] <= BUDGET for r in rows) / len(rows)
+    ratios = [r["tc_cal_ppm"] / r["tc2_ppm"] for r in rows if r["tc2_ppm"] > FLOOR]
+    worst = max(rows, key=lambda r: r["tc_cal_ppm"])
+    best = [min(r[f"tc{k}_ppm"] for k in range(5)) for r in rows]
+    return {"points": len(rows), "share_25": share, "n_ratio": len(ratios),
+            "median_ratio": statistics.median(ratios) if ratios else float("nan"),
+            "worst": worst["tc_cal_ppm"], "worst_point": worst["point"],
+            "median_cal": statistics.median(r["tc_cal_ppm"] for r in rows),
+            "median_best": statistics.median(best), "worst_best": max(best),
+            "at_best": sum(r["code"] == int(r["best_code"]) for r in rows)}
+
+
+def write_tag(tag, state, control):
+    src = RUN / "points.csv"
+    if not src.is_file() or not (RUN / "sweep.csv").is_file():
+        raise RecordError(f"missing {src} or sweep.csv: the record's run left none")
+    head = f"# made by records/processpoints/processpoints.py (make processpoints TAG={tag}) on tree {state}: " \
+           "whole circuit, core extracted from its layout, signoff sim, no mismatch\n"
+    (HERE / f"{tag}.csv").write_text(head + src.read_text())
+    (HERE / f"{tag}_sweep.csv").write_text(head + (RUN / "sweep.csv").read_text())
+    rows = lw.read_points(HERE / f"{tag}.csv")
+    names = [sp.name for sp in pp.point_set("record")]
+    if [r["point"] for r in rows] != names:
+        raise RecordError(f"{tag}.csv holds points {[r['point'] for r in rows]}, the set {names}")
+    s = summary(rows)
+    L = [f"# Process points, design {tag}\n",
+         f"Made by `make processpoints TAG={tag}` (records/processpoints/processpoints.py) on tree {state}: the whole "
+         "circuit (analog top as transistors, the core extracted from its layout, the other cells their schematics), "
+         "no mismatch, one run:\n",
+         f"    signoff sim {CONFIG_ARG} points_record --corner tt --samples 0\n",
+         "Each point's header is tt's with its fet and res parameter files mixed from the kit's corner deltas "
+         "(benches/processpoint.py); the cap file, corners/tt.spice (bipolar, special cells) and rescap stay tt's. "
+         "Start-up (latched code) at the point's supply and temperature; the held circuit swept -40..85 C at that "
+         "supply, box drift in ppm/C. b*: least drift of a fine tap sweep (the tap string cut into 48 segments, "
+         "every even node and the odd ones beside the least; the V's vertex through the least three), in mV at 27 C. "
+         "Box: shifts dVthn, dVthp (mV), dRs (%); calibration at 1.8 V, 27 C unless the group says otherwise "
+         "(corner: the lock's supply and temperature; crossing: the transistor corner's).\n",
+         "## Summary\n",
+         f"- points: {s['points']}; calibrated drift at most {BUDGET:g} ppm/C at {s['share_25'] * 100:.0f} % of them",
+         f"- median of calibrated over code-2 drift, over the {s['n_ratio']} points where code 2 drifts more than "
+         f"{FLOOR:g} ppm/C: {s['median_ratio']:.2f}",
+         f"- calibrated drift: median {s['median_cal']:.1f}, worst {s['worst']:.1f} ppm/C at {s['worst_point']}",
+         f"- at each point's best code: median {s['median_best']:.1f}, worst {s['worst_best']:.1f} ppm/C; "
+         f"the latched code is the best at {s['at_best']} of {s['points']} points\n",
+         "## Points\n",
+         "| point | group | V, C | dVthn | dVthp | dun % | dup % | dRs % | code | drift | code 2 | best: code, drift | b* (mV) | least (fine) | margins VS-THk (mV) |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        best = int(r["best_code"])
+        L.append(f"| {r['point']} | {r['group']} | {r['vdd_v']:g}, {r['temp_c']:g} | {r['dvthn_mv']:+.1f} | "
+                 f"{r['dvthp_mv']:+.1f} | {100 * r['dun']:+.1f} | {100 * r['dup']:+.1f} | {100 * r['drs']:+.1f} | "
+                 f"{int(r['code'])} | {r['tc_cal_ppm']:.1f} | {r['tc2_ppm']:.1f} | {best}, {r[f'tc{best}_ppm']:.1f} | "
+                 f"{r['bstar_mv']:.0f} | {r['fine_min_ppm']:.1f} | "
+                 + " / ".join(f"{r[f'margin{k}_mv']:+.1f}" for k in range(1, 5)) + " |")
+    L += ["", "## The mixer against the kit's corner files\n",
+          "The sign-off's drift bench at the five corners (`signoff sim signoff/chebbiref.toml drift --corner "
+          "tt,ss,ff,sf,fs --samples 0 -j 3`, same tree, the corner's own header: its cap file, corners/CORNER.spice and "
+          "rescap) against the set's corner point (the same process and passives mixed into tt's header, at the same "
+          "supply and temperature):\n",
+          "| corner | code: kit, mixed | drift at that code: kit, mixed | code 2: kit, mixed | deciding margin (mV): kit, mixed |",
+          "|---|---|---|---|---|"]
+    by = {r["point"]: r for r in rows}
+    for c in CORNERS:
+        k, m = control[c], by[c]
+        L.append(f"| {c} | {int(k['code'])}, {int(m['code'])} | {k['tc_ppm']:.2f}, {m[f'tc{int(k['code'])}_ppm']:.2f} | "
+                 f"{k['tc_typical_code_ppm']:.2f}, {m['tc2_ppm']:.2f} | {k['vs_margin_mv']:+.2f}, {m['margin_mv']:+.2f} |")
+    L += ["", f"Full figures: `{tag}.csv`, `{tag}_sweep.csv`."]
+    md = HERE / f"{tag}.md"
+    mark = "<!-- hand-written below -->"
+    kept = md.read_text()[md.read_text().index(mark):] if md.is_file() and mark in md.read_text() else ""
+    md.write_text("\n".join(L) + "\n" + ("\n" + kept if kept else ""))
+    return s
+
+
+def write_law():
+    """Fit the law of every tag present; law.md and model/law_TAG.json."""
+    tags = sorted(p.stem for p in HERE.glob("*.csv") if not p.stem.endswith("_sweep"))
+    L = ["# The calibration law, fitted (model/law.py)\n",
+         "Least squares over each tag's calibration set (the points calibrated at 1.8 V and 27 C: the box, the "
+         "mobilities alone, the corners' processes and tt) of records/processpoints/TAG.csv, the whole circuit with "
+         "the extracted core (`make processpoints`). Shifts: dVthn, dVthp in mV (vth0 of nfet_01v8, pfet_01v8; "
+         "+37 mV of pfet is a faster pfet), dRs, dun, dup relative. b* and margins in mV at 27 C; residuals "
+         "are measured minus fitted. Points outside the calibration set (the corners and crossings at their own "
+         "supply and temperature) are shown against the law fitted without them.\n"]
+    for tag in tags:
+        rows = lw.read_points(HERE / f"{tag}.csv")
+        sweeps = lw.read_sweeps(HERE / f"{tag}_sweep.csv")
+        cal = lw.calibration_set(rows)
+        law = lw.fit_law(rows, sweeps)
+        lw.save(law, ROOT / "model" / f"law_{tag}.json")
+        lin = lw.fit(cal, "bstar_mv", lw.LINEAR)
+        quad = lw.fit(cal, "bstar_mv", lw.LINEAR + lw.MOBILITY + lw.QUADRATIC)
+        L += [f"## Design {tag} ({len(cal)} points in the calibration set)\n",
+              "### b*\n",
+              "| terms | equation | rms residual (mV) | worst (mV) |", "|---|---|---|---|"]
+        for what, f in (("thresholds and sheet", lin), ("with the mobilities (the law)", law.bstar),
+                        ("with quadratic terms", quad)):
+            w = f.worst
+            L.append(f"| {what} | {f.equation()} | {f.rms:.1f} | {w[1]:+.1f} at {w[0]} |")
+        L += ["", "### The sensor (VS - THk just before the latch)\n",
+              "| margin | equation | rms residual (mV) | worst (mV) |", "|---|---|---|---|"]
+        for k, f in enumerate(law.margins, 1):
+            w = f.worst
+            L.append(f"| VS - TH{k} | {f.equation()} | {f.rms:.2f} | {w[1]:+.2f} at {w[0]} |")
+        # the direction the sensor sees against the one b* asks for
+        a = law.bstar.coef
+        L += ["", "Gradients per unit shift (b* in mV of bias; VS - TH2 in mV of margin) and their ratio:\n",
+              "| shift | b* | VS - TH2 | margin per mV of b* |", "|---|---|---|---|"]
+        for t in lw.LINEAR + lw.MOBILITY:
+            g = law.margins[1].coef[t]
+            L.append(f"| {t} | {a[t]:+.3g} | {g:+.3g} | {g / a[t] if a[t] else float('nan'):+.3g} |")
+        L += ["", "### Taps at 27 C and the V\n",
+              "| tap | equation | rms (mV) |", "|---|---|---|"]
+        for k, f in enumerate(law.taps):
+            L.append(f"| T{k} | {f.equation()} | {f.rms:.2f} |")
+        sl, sr, nl, nr, rms = lw.v_slopes(cal, sweeps)
+        L += ["", f"- V: slope {sl:.3f} ppm/C per mV below b* ({nl} sweeps), {sr:.3f} above ({nr} sweeps), "
+              f"within {lw.VSPAN_MV:g} mV of b*; rms residual {rms:.1f} ppm/C",
+              f"- least drift: {law.dmin.equation()}, rms {law.dmin.rms:.1f} ppm/C", ""]
+        L += ["### Points outside the calibration set\n",
+              "| point | group | V, C | b*: measured, law (mV) | code: latched, law | VS - TH2: measured, law (mV) |",
+              "|---|---|---|---|---|---|"]
+        for r in rows:
+            if r in cal:
+                continue
+            L.append(f"| {r['point']} | {r['group']} | {r['vdd_v']:g}, {r['temp_c']:g} | {r['bstar_mv']:.0f}, "
+                     f"{law.bstar(r):.0f} | {int(r['code'])}, {law.code(r)} | {r['margin2_mv']:+.1f}, {law.margins[1](r):+.1f} |")
+        wrong = [r["point"] for r in cal if law.code(r) != int(r["code"])]
+        L += ["", f"Codes that the sensor law gets wrong in the calibration set: {', '.join(wrong) or 'none'}.", ""]
+    (HERE / "law.md").write_text("\n".join(L) + "\n")
+    return tags
+
+
+def side_by_side(tags):
+    sums = {}
+    for tag in tags:
+        sums[tag] = summary(lw.read_points(HERE / f"{tag}.csv"))
+    keys = [("points", "{:.0f}"), ("share_25", "{:.2f}"), ("median_ratio", "{:.2f}"), ("median_cal", "{:.1f}"),
+            ("worst", "{:.1f}"), ("worst_point", "{}"), ("median_best", "{:.1f}"), ("at_best", "{:.0f}")]
+    print("figure".ljust(14) + "".join(t.rjust(12) for t in tags))
+    for k, f in keys:
+        print(k.ljust(14) + "".join(f.format(sums[t][k]).rjust(12) for t in tags))
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--tag", required=True, help="design tag of the tables (old, new, ...)")
+    ap.add_argument("--no-run", action="store_true", help="rewrite the tables from the last run's files")
+    args = ap.parse_args()
+    if not re.fullmatch(r"[a-z0-9_]+", args.tag) or args.tag.endswith("sweep") or args.tag == "law":
+        raise RecordError(f"tag {args.tag!r}: lower-case letters, digits and _ only")
+    state = tree_state()
+    if not args.no_run:
+        check_config()
+        sh(["signoff", "sim", CONFIG_ARG, "points_record", "--corner", "tt", "--samples", "0"])
+        if CONTROL.exists():
+            shutil.rmtree(CONTROL)
+        sh(["signoff", "sim", "signoff/chebbiref.toml", "drift", "--corner", ",".join(CORNERS), "--samples", "0",
+            "-j", "3", "--out", str(CONTROL.relative_to(ROOT))])
+    write_tag(args.tag, state, control_figures())
+    side_by_side(write_law())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RecordError, lw.LawError, pp.PointError, subprocess.TimeoutExpired) as e:
+        print(f"processpoints: {e}", file=sys.stderr)
+        sys.exit(1)
