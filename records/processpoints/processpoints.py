@@ -176,7 +176,8 @@ def write_tag(tag, state, control):
     by = {r["point"]: r for r in rows}
     for c in CORNERS:
         k, m = control[c], by[c]
-        L.append(f"| {c} | {int(k['code'])}, {int(m['code'])} | {k['tc_ppm']:.2f}, {m[f'tc{int(k['code'])}_ppm']:.2f} | "
+        kc = int(k["code"])
+        L.append(f"| {c} | {kc}, {int(m['code'])} | {k['tc_ppm']:.2f}, {m[f'tc{kc}_ppm']:.2f} | "
                  f"{k['tc_typical_code_ppm']:.2f}, {m['tc2_ppm']:.2f} | {k['vs_margin_mv']:+.2f}, {m['margin_mv']:+.2f} |")
     L += ["", f"Full figures: `{tag}.csv`, `{tag}_sweep.csv`."]
     md = HERE / f"{tag}.md"
