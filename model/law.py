@@ -242,7 +242,7 @@ class Law:
         if not (self.s_left > 0 and self.s_right > 0):
             raise LawError(f"the V's slopes {self.s_left}, {self.s_right} are not both positive")
 
-    def code(self, x, e_vs_mv=0.0, e_bstar_mv=0.0):
+    def code(self, x, e_vs_mv=0.0):
         """The latched code: the count of positive margins (a VS error e_vs_mv moves all four)."""
         return sum(m(x) + e_vs_mv > 0 for m in self.margins)
 
