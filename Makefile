@@ -116,12 +116,15 @@ processpoints: $(NETLISTS) models rtl layout
 
 # Yield from the Python model (outside CI, about 10 minutes on three cores): the model bench's block
 # simulations at the five corners through signoff, then 10000 samples of process and mismatch
-# (records/yield/yield.py); results committed under records/yield/.
+# (records/yield/yield.py); then the calibration law's yield (records/yield/lawyield.py, seconds) from
+# model/law_TAG.json, which `make processpoints TAG=...` fits (TAG defaults to old); results committed
+# under records/yield/.
 .PHONY: yield
 yield: $(NETLISTS) models rtl layout record-deps
 	rm -rf build/yield
 	signoff sim signoff/chebbiref.toml model --corner tt,ss,ff,sf,fs --samples 0 -j 3 --out build/yield/blocks
 	$(PYTHON) records/yield/yield.py --samples 10000 --ss-samples 2000 -j 3
+	$(PYTHON) records/yield/lawyield.py --tag $(or $(TAG),old) --samples 20000
 
 # Mismatch study at ss (about 16 minutes on five cores): each device group at twice its area.
 mismatch: $(NETLISTS) models

@@ -124,3 +124,17 @@ def test_law_code_and_drift():
         lw.Law(law.bstar, margins, taps, const(8), -0.4, 0.6)
     with pytest.raises(lw.LawError):
         lw.Law.from_dict({"bstar": {}})
+
+
+def test_law_yield_seed_bstar_and_quantile():
+    sys.path.insert(0, str(ROOT / "records" / "yield"))
+    import lawyield as ly
+    # a seed whose V (Dmin 9, slopes 0.4 / 0.6) puts b* at 120 mV, left of T3 = 152.5, and one at 190
+    v = lambda b, t: 9 + (0.6 * (t - b) if t > b else 0.4 * (b - t))
+    for b in (120.0, 190.0):
+        got = ly.seed_bstar(v(b, 152.5), v(b, 295.1), 152.5, 295.1, 9, 0.4, 0.6)
+        assert got == pytest.approx(b, abs=0.11)
+    assert ly.quantile([4, 1, 3, 2, 5], 0.5) == 3
+    assert ly.quantile([1, 2, 3, 4, 5], 0.9) == pytest.approx(4.6)
+    with pytest.raises(ly.YieldError):
+        ly.quantile([], 0.5)
