@@ -10,12 +10,18 @@ every code and each tap's voltage. This module fits, by least squares:
     b*(x)       = b0 + a_n dVthn + a_p dVthp + a_r dRs [+ a_un dun + a_up dup] [+ quadratic terms]
     M_k(x)      = c_k + g_nk dVthn + g_pk dVthp + g_rk dRs [+ ...]          (M_k = VS - THk, k = 1..4)
     T_k(x)      = t_k + ...                                                 (tap k at 27 C, k = 0..4)
-    code(x)     = #{k : M_k(x) > 0}
+    code(x)     = #{k : M_k(x) > trip}                                  (trip: the comparators' decision)
     D(b; x)     = Dmin + s_l (b*(x) - b)   for b <= b*(x)
                 = Dmin + s_r (b - b*(x))   for b >  b*(x)                   (box drift, ppm/C)
 
 so that the code and the drift of any process point follow: the part latches code(x) and drifts
-D(T_code(x); x). The slopes s_l, s_r come from every held sweep of the record within VSPAN of its
+D(T_code(x); x). The trip is the margin at which the comparators decide, midway between the least margin
+that decided above and the largest that decided below over the record's points (their margins are
+sampled 1.5 us before the latch); a record where the two overlap fails.
+
+The kit's continuous models leave the mobility out of its corners (models_fet.spice holds the
+mulu0 and mulvsat lines that would read sw_u0 and sw_vsat as comments), so dun and dup move
+nothing here: the record's mobility points fit them as zero, and the law is written without them. The slopes s_l, s_r come from every held sweep of the record within VSPAN of its
 point's b* (a line through the origin of D - Dmin against the distance from b*), Dmin from the fine
 sweeps' least drifts.
 
@@ -139,8 +145,8 @@ def fit(rows, target, terms):
 # ---- the record's tables ----------------------------------------------------------------------------
 
 POINT_COLUMNS = ("point", "group", "vdd_v", "temp_c", *COORDS, "code", "margin1_mv", "margin2_mv", "margin3_mv",
-                 "margin4_mv", "tc_cal_ppm", *[f"tc{k}_ppm" for k in CODES], *[f"tap{k}_mv" for k in CODES],
-                 "bstar_mv", "fine_min_ppm")
+                 "margin4_mv", "margin_mv", "tc_cal_ppm", *[f"tc{k}_ppm" for k in CODES], *[f"tap{k}_mv" for k in CODES],
+                 "best_code", "bstar_mv", "fine_min_ppm")
 TEXT = ("point", "group")
 
 
@@ -231,12 +237,24 @@ def v_slopes(rows, sweeps, span=VSPAN_MV):
     return sl, sr, sums["l"][2], sums["r"][2], math.sqrt(sum(e * e for e in res) / len(res))
 
 
+def trip_margin(rows):
+    """The margin at which the comparators decide: midway between the least margin of a comparator
+    that decided above (k <= code) and the largest of one that decided below, over the points."""
+    above = [r[f"margin{k}_mv"] for r in rows for k in range(1, 5) if k <= r["code"]]
+    below = [r[f"margin{k}_mv"] for r in rows for k in range(1, 5) if k > r["code"]]
+    if not above or not below:
+        raise LawError("the record's comparators never decided both ways")
+    if max(below) >= min(above):
+        raise LawError(f"a comparator decided below at {max(below):+.2f} mV and another above at {min(above):+.2f} mV")
+    return (max(below) + min(above)) / 2
+
+
 class Law:
     """b*, the four margins, the five taps and the V, each a Fit; Dmin's fit too."""
 
-    def __init__(self, bstar, margins, taps, dmin, s_left, s_right):
+    def __init__(self, bstar, margins, taps, dmin, s_left, s_right, trip_mv=0.0):
         self.bstar, self.margins, self.taps, self.dmin = bstar, list(margins), list(taps), dmin
-        self.s_left, self.s_right = float(s_left), float(s_right)
+        self.s_left, self.s_right, self.trip_mv = float(s_left), float(s_right), float(trip_mv)
         if len(self.margins) != 4 or len(self.taps) != 5:
             raise LawError("a law needs four margins and five taps")
         if not (self.s_left > 0 and self.s_right > 0):
@@ -244,7 +262,7 @@ class Law:
 
     def code(self, x, e_vs_mv=0.0):
         """The latched code: the count of positive margins (a VS error e_vs_mv moves all four)."""
-        return sum(m(x) + e_vs_mv > 0 for m in self.margins)
+        return sum(m(x) + e_vs_mv > self.trip_mv for m in self.margins)
 
     def drift(self, b_mv, x, e_bstar_mv=0.0):
         """D(b; x), ppm/C, with b* moved by e_bstar_mv (the core's mismatch)."""
@@ -257,26 +275,27 @@ class Law:
     def to_dict(self):
         return {"bstar": self.bstar.to_dict(), "margins": [m.to_dict() for m in self.margins],
                 "taps": [t.to_dict() for t in self.taps], "dmin": self.dmin.to_dict(),
-                "s_left": self.s_left, "s_right": self.s_right}
+                "s_left": self.s_left, "s_right": self.s_right, "trip_mv": self.trip_mv}
 
     @classmethod
     def from_dict(cls, d):
         try:
             return cls(Fit.from_dict(d["bstar"]), [Fit.from_dict(m) for m in d["margins"]],
-                       [Fit.from_dict(t) for t in d["taps"]], Fit.from_dict(d["dmin"]), d["s_left"], d["s_right"])
+                       [Fit.from_dict(t) for t in d["taps"]], Fit.from_dict(d["dmin"]), d["s_left"], d["s_right"],
+                       d["trip_mv"])
         except (KeyError, TypeError) as e:
             raise LawError(f"a law file without {e}") from None
 
 
-def fit_law(rows, sweeps, bstar_terms=LINEAR + MOBILITY, sensor_terms=LINEAR + MOBILITY):
+def fit_law(rows, sweeps, bstar_terms=LINEAR, sensor_terms=LINEAR):
     """The law from the record's calibration set (1.8 V, 27 C)."""
     cal = calibration_set(rows)
     bstar = fit(cal, "bstar_mv", bstar_terms)
     margins = [fit(cal, f"margin{k}_mv", sensor_terms) for k in range(1, 5)]
-    taps = [fit(cal, f"tap{k}_mv", LINEAR + MOBILITY) for k in CODES]
+    taps = [fit(cal, f"tap{k}_mv", LINEAR) for k in CODES]
     dmin = fit(cal, "fine_min_ppm", LINEAR)
     sl, sr, _, _, _ = v_slopes(cal, sweeps)
-    return Law(bstar, margins, taps, dmin, sl, sr)
+    return Law(bstar, margins, taps, dmin, sl, sr, trip_margin(rows))
 
 
 def save(law, path):

@@ -108,7 +108,7 @@ def test_law_code_and_drift():
     const = lambda v, name="y": lw.Fit(name, v, {})
     margins = [lw.Fit("m1", 40, {"dvthn_mv": 2.5}), const(10), const(-5), const(-40)]
     taps = [const(0), const(77.5), const(115.3), const(152.5), const(295.1)]
-    law = lw.Law(lw.Fit("b", 130, {"dvthn_mv": 1.5}), margins, taps, const(8), 0.4, 0.6)
+    law = lw.Law(lw.Fit("b", 130, {"dvthn_mv": 1.5}), margins, taps, const(8), 0.4, 0.6, trip_mv=0.0)
     x = {"dvthn_mv": 0.0, "dvthp_mv": 0.0, "drs": 0.0, "dun": 0.0, "dup": 0.0}
     assert law.code(x) == 2
     assert law.code(x, e_vs_mv=6) == 3 and law.code(x, e_vs_mv=-11) == 1
@@ -138,3 +138,15 @@ def test_law_yield_seed_bstar_and_quantile():
     assert ly.quantile([1, 2, 3, 4, 5], 0.9) == pytest.approx(4.6)
     with pytest.raises(ly.YieldError):
         ly.quantile([], 0.5)
+
+
+def test_trip_margin_known_answer_and_overlap():
+    rows = [{"code": 2, "margin1_mv": 40, "margin2_mv": 1.0, "margin3_mv": -3.0, "margin4_mv": -40},
+            {"code": 1, "margin1_mv": -1.5, "margin2_mv": -30, "margin3_mv": -60, "margin4_mv": -90}]
+    assert lw.trip_margin(rows) == pytest.approx((-3.0 - 1.5) / 2)
+    assert lw.trip_margin(rows[::-1]) == pytest.approx(-2.25)
+    rows[0]["margin3_mv"] = -1.0           # decided below at -1.0, above at -1.5: they overlap
+    with pytest.raises(lw.LawError):
+        lw.trip_margin(rows)
+    with pytest.raises(lw.LawError):
+        lw.trip_margin(rows[1:2] * 0 + [{"code": 4, "margin1_mv": 9, "margin2_mv": 8, "margin3_mv": 7, "margin4_mv": 6}])

@@ -58,11 +58,18 @@ class RecordError(RuntimeError):
     pass
 
 
-def sh(cmd, timeout=TIMEOUT):
+def sh(cmd, timeout=TIMEOUT, sim=False):
+    """Run a command; a `signoff sim` (sim=True) may exit 1 for a row it judged missed, which is a result:
+    then every row line must read met or missed and nothing else may have failed."""
     print("+ " + " ".join(cmd), flush=True)
     done = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, timeout=timeout)
+    text = done.stdout + done.stderr
     if done.returncode != 0:
-        raise RecordError(f"{' '.join(cmd)} exited {done.returncode}: {(done.stdout + done.stderr).strip()[-800:]}")
+        rows = [l for l in text.splitlines() if l.startswith("row ")]
+        judged = rows and all(re.match(r"^row \w+, (met|missed) on the schematic: ", l) for l in rows)
+        bad = [l for l in text.splitlines() if re.search(r"error|fail|traceback|timed out", l, re.I)]
+        if not (sim and done.returncode == 1 and judged and not bad and any("missed" in l for l in rows)):
+            raise RecordError(f"{' '.join(cmd)} exited {done.returncode}: {text.strip()[-800:]}")
     return done.stdout
 
 
@@ -196,7 +203,11 @@ def write_law():
          "the extracted core (`make processpoints`). Shifts: dVthn, dVthp in mV (vth0 of nfet_01v8, pfet_01v8; "
          "+37 mV of pfet is a faster pfet), dRs, dun, dup relative. b* and margins in mV at 27 C; residuals "
          "are measured minus fitted. Points outside the calibration set (the corners and crossings at their own "
-         "supply and temperature) are shown against the law fitted without them.\n"]
+         "supply and temperature) are shown against the law fitted without them.\n",
+         "The mobility points (nfet u0 -/+5 %, pfet u0 +/-10 %, vsat with them) give tt's figures to every digit: the "
+         "kit's continuous models_fet.spice holds the lines that would apply sw_u0 and sw_vsat (mulu0, mulvsat) as "
+         "comments, so its corners move thresholds, oxide, critical dimensions and junctions, not mobility. The law "
+         "is therefore written without mobility terms; the fit with them shows them as zero.\n"]
     for tag in tags:
         rows = lw.read_points(HERE / f"{tag}.csv")
         sweeps = lw.read_sweeps(HERE / f"{tag}_sweep.csv")
@@ -208,8 +219,9 @@ def write_law():
         L += [f"## Design {tag} ({len(cal)} points in the calibration set)\n",
               "### b*\n",
               "| terms | equation | rms residual (mV) | worst (mV) |", "|---|---|---|---|"]
-        for what, f in (("thresholds and sheet", lin), ("with the mobilities (the law)", law.bstar),
-                        ("with quadratic terms", quad)):
+        mob = lw.fit(cal, "bstar_mv", lw.LINEAR + lw.MOBILITY)
+        for what, f in (("thresholds and sheet (the law)", law.bstar), ("with the mobilities", mob),
+                        ("with the mobilities and quadratic terms", quad)):
             w = f.worst
             L.append(f"| {what} | {f.equation()} | {f.rms:.1f} | {w[1]:+.1f} at {w[0]} |")
         L += ["", "### The sensor (VS - THk just before the latch)\n",
@@ -221,7 +233,7 @@ def write_law():
         a = law.bstar.coef
         L += ["", "Gradients per unit shift (b* in mV of bias; VS - TH2 in mV of margin) and their ratio:\n",
               "| shift | b* | VS - TH2 | margin per mV of b* |", "|---|---|---|---|"]
-        for t in lw.LINEAR + lw.MOBILITY:
+        for t in lw.LINEAR:
             g = law.margins[1].coef[t]
             L.append(f"| {t} | {a[t]:+.3g} | {g:+.3g} | {g / a[t] if a[t] else float('nan'):+.3g} |")
         L += ["", "### Taps at 27 C and the V\n",
@@ -232,6 +244,16 @@ def write_law():
         L += ["", f"- V: slope {sl:.3f} ppm/C per mV below b* ({nl} sweeps), {sr:.3f} above ({nr} sweeps), "
               f"within {lw.VSPAN_MV:g} mV of b*; rms residual {rms:.1f} ppm/C",
               f"- least drift: {law.dmin.equation()}, rms {law.dmin.rms:.1f} ppm/C", ""]
+        b_tt = [f.intercept for f in law.taps]
+        bounds = [(b_tt[k - 1] + b_tt[k]) / 2 for k in range(1, 5)]
+        near = lambda r: min(range(5), key=lambda k: abs(r[f"tap{k}_mv"] - r["bstar_mv"]))
+        L += ["### What the sensor must follow\n",
+              "The code must be the tap nearest b*: code(x) = #{k : b*(x) > B_k}, with the boundaries B_k = "
+              "(T(k-1) + T_k) / 2 between the taps at tt, 27 C: " + ", ".join(f"B{k} = {b:.1f}" for k, b in enumerate(bounds, 1))
+              + " mV. So each margin must vanish where b*(x) = B_k and move along the shifts as b* does (the table above, "
+              "b*'s column). Over the record's points, the code of the tap nearest the measured b* against the latched "
+              f"code and the best: nearest = best at {sum(near(r) == int(r['best_code']) for r in rows)} of {len(rows)} "
+              f"points, latched = nearest at {sum(near(r) == int(r['code']) for r in rows)}.\n"]
         L += ["### Points outside the calibration set\n",
               "| point | group | V, C | b*: measured, law (mV) | code: latched, law | VS - TH2: measured, law (mV) |",
               "|---|---|---|---|---|---|"]
@@ -240,8 +262,20 @@ def write_law():
                 continue
             L.append(f"| {r['point']} | {r['group']} | {r['vdd_v']:g}, {r['temp_c']:g} | {r['bstar_mv']:.0f}, "
                      f"{law.bstar(r):.0f} | {int(r['code'])}, {law.code(r)} | {r['margin2_mv']:+.1f}, {law.margins[1](r):+.1f} |")
+        # the latched code against the count of the measured margins above zero (a thermometer)
+        odd = [r["point"] for r in rows if sum(r[f"margin{k}_mv"] > 0 for k in range(1, 5)) != int(r["code"])]
+        L.append(f"Points whose latched code is not the count of their positive margins: {', '.join(odd) or 'none'}.")
         wrong = [r["point"] for r in cal if law.code(r) != int(r["code"])]
-        L += ["", f"Codes that the sensor law gets wrong in the calibration set: {', '.join(wrong) or 'none'}.", ""]
+        err = {r["point"]: r[f"tc{int(r['code'])}_ppm"] - law.code_drift(int(r["code"]), r) for r in cal}
+        errs = [r[f"tc{k}_ppm"] - law.code_drift(k, r) for r in cal for k in range(5)]
+        w = max(err, key=lambda k: abs(err[k]))
+        L += [f"The law against the record over the calibration set: drift at the latched code, measured minus law, rms "
+              f"{math.sqrt(sum(e * e for e in err.values()) / len(err)):.1f} ppm/C (worst {err[w]:+.1f} at {w}); at every "
+              f"code, rms {math.sqrt(sum(e * e for e in errs) / len(errs)):.1f} ppm/C (the V's slopes are fitted within "
+              f"{lw.VSPAN_MV:g} mV of b*, and the far codes lie beyond).\n"]
+        L += [f"The comparators' trip, from the record: VS - THk = {law.trip_mv:+.2f} mV (midway between the least margin "
+              "that decided above and the largest that decided below).",
+              f"Codes that the sensor law (with that trip) gets wrong in the calibration set: {', '.join(wrong) or 'none'}.", ""]
     (HERE / "law.md").write_text("\n".join(L) + "\n")
     return tags
 
@@ -267,11 +301,11 @@ def main():
     state = tree_state()
     if not args.no_run:
         check_config()
-        sh(["signoff", "sim", CONFIG_ARG, "points_record", "--corner", "tt", "--samples", "0"])
+        sh(["signoff", "sim", CONFIG_ARG, "points_record", "--corner", "tt", "--samples", "0"], sim=True)
         if CONTROL.exists():
             shutil.rmtree(CONTROL)
         sh(["signoff", "sim", "signoff/chebbiref.toml", "drift", "--corner", ",".join(CORNERS), "--samples", "0",
-            "-j", "3", "--out", str(CONTROL.relative_to(ROOT))])
+            "-j", "3", "--out", str(CONTROL.relative_to(ROOT))], sim=True)
     write_tag(args.tag, state, control_figures())
     side_by_side(write_law())
 

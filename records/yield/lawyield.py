@@ -108,6 +108,14 @@ def run(tag, n):
         code = law.code(x, e_vs)
         drifts = [law.code_drift(k, x, e_b) for k in range(5)]
         samples.append((code, drifts[code], drifts[2], min(drifts), e_b, e_vs))
+    # the same process draws without mismatch: what the sensor law alone leaves
+    rnd = random.Random(SEED)
+    alone = []
+    for _ in range(n):
+        x = {k: rnd.gauss(0.0, s) for k, s in SIGMA.items()}
+        rnd.gauss(0, 1), rnd.gauss(0, 1)
+        code = law.code(x)
+        alone.append((law.code_drift(code, x), law.code_drift(2, x), min(law.code_drift(k, x) for k in range(5))))
     cal = [s[1] for s in samples]
     two = [s[2] for s in samples]
     best = [s[3] for s in samples]
@@ -135,6 +143,9 @@ def run(tag, n):
          f"- calibrated over code 2, over the {len(ratio)} samples where code 2 drifts more than {FLOOR:g} ppm/C: median "
          f"{fig['ratio']:.2f}, 90 % {quantile(ratio, 0.9) if ratio else float('nan'):.2f}",
          f"- calibrated over code 2, over all samples: median {statistics.median(ratio_all):.2f}, 90 % {quantile(ratio_all, 0.9):.2f}",
+         f"- process alone (the same draws, no mismatch): calibrated drift median {statistics.median(a[0] for a in alone):.1f}, "
+         f"90 % {quantile([a[0] for a in alone], 0.9):.1f}; code 2's median {statistics.median(a[1] for a in alone):.1f}; "
+         f"the best code's median {statistics.median(a[2] for a in alone):.1f}, 90 % {quantile([a[2] for a in alone], 0.9):.1f}",
          "- codes latched: " + ", ".join(f"{k}: {sum(s[0] == k for s in samples) / n * 100:.1f} %" for k in range(5)),
          f"- the latched code is the best code in {sum(s[1] == s[3] for s in samples) / n * 100:.1f} % of the samples\n",
          "## Budgets (reported, not gated)\n",
