@@ -298,10 +298,16 @@ def main():
     args = ap.parse_args()
     if not re.fullmatch(r"[a-z0-9_]+", args.tag) or args.tag.endswith("sweep") or args.tag == "law":
         raise RecordError(f"tag {args.tag!r}: lower-case letters, digits and _ only")
-    state = tree_state()
-    if not args.no_run:
+    stamp = RUN / "tree.txt"   # the tree that the last run ran on, which --no-run names
+    if args.no_run:
+        if not stamp.is_file():
+            raise RecordError(f"missing {stamp}: no run to rewrite the tables from")
+        state = stamp.read_text().strip()
+    else:
+        state = tree_state()
         check_config()
         sh(["signoff", "sim", CONFIG_ARG, "points_record", "--corner", "tt", "--samples", "0"], sim=True)
+        stamp.write_text(state + "\n")
         if CONTROL.exists():
             shutil.rmtree(CONTROL)
         sh(["signoff", "sim", "signoff/chebbiref.toml", "drift", "--corner", ",".join(CORNERS), "--samples", "0",

@@ -1,6 +1,6 @@
 # Process points, design old
 
-Made by `make processpoints TAG=old` (records/processpoints/processpoints.py) on tree 8164471: the whole circuit (analog top as transistors, the core extracted from its layout, the other cells their schematics), no mismatch, one run:
+Made by `make processpoints TAG=old` (records/processpoints/processpoints.py) on tree 7dc91d2: the whole circuit (analog top as transistors, the core extracted from its layout, the other cells their schematics), no mismatch, one run:
 
     signoff sim records/processpoints/processpoints.toml points_record --corner tt --samples 0
 
