@@ -623,3 +623,64 @@ gates, 100 ps on the flops): glitches are not counted. No hot corner: the flow h
   comes from the flop named en_q in the netlist. The counter no longer holds at SETTLE - 1: it
   counts on to SETTLE on the latch edge, where the closed gate holds it; the clock enable of the
   first form is gone with it (1245 um2 of cells against 1469).
+
+## Process points and the calibration law (benches/points.py, records/processpoints, model/law.py)
+
+The point set (benches/processpoint.py, point_set; the record and the CI bench share it): 24 box points
+from a fixed-seed Latin hypercube over the diamond |a| + |b| <= 1 (a on the ss-ff axis, b on the fs-sf
+axis, mapped from a square so that every stratum holds one point) and a sheet weight in [-1, 1]; four
+points that move the nfet or pfet mobility alone (u0 and vsat at fs's and sf's deltas); the lock's five
+corners at their own supply and temperature; the four corners' processes again at 1.8 V and 27 C
+(ss27, ff27, sf27, fs27); and the four passives crossings (ss with res low, ff with res high, sf with
+res high, fs with res low) at the transistor corner's supply and temperature. 41 points. The CI set is
+fs, ss_rlow, ff_rhigh and the box points lhs09 (towards sf, res high), lhs19 (fs, res low), lhs18 (ss,
+res high), lhs14 (ff, res high) and lhs17 (between ff and fs, res low): `signoff sim
+records/processpoints/processpoints.toml points --corner tt --samples 0` took 3 min 27 s on one core.
+
+Figures below: `make processpoints TAG=old` on tree 7dc91d2 (records/processpoints/old.md, law.md), the
+whole circuit with the core extracted from its layout, no mismatch; 25 min 45 s on three cores.
+
+- **The mixer reproduces the kit's corners.** The five corner points (each corner's process and
+  passives mixed into tt's header, whose cap file, corners/tt.spice and rescap stay tt's) give the
+  sign-off drift bench's code, drift at that code, code 2's drift and deciding margin to the printed
+  digit (0.01 ppm/C, 0.01 mV) at every corner: those files do not move the held circuit's drift or
+  the sensor here.
+- **The mobility points gave tt's figures to every digit.** Cause: the kit's continuous
+  models_fet.spice carries the lines that would apply sw_u0 and sw_vsat (mulu0, mulvsat) as
+  comments, so its corners move thresholds, oxide, critical dimensions and junctions, not mobility.
+  Fix: the law is written without mobility terms (the fit with them returns zero); the yield's u0
+  draws move nothing, and the record says so.
+- **Two points latched a code that their sampled margins did not give** (lhs11: VS - TH4 = -0.5 mV,
+  latched 4; lhs14: VS - TH1 = -1.5 mV, latched 1). Cause: the margins are sampled 1.5 us before the
+  latch and the comparators decide a little below zero. Fix: the law's code uses the trip that the
+  record gives, midway between the largest margin that decided below (-2.38 mV, ss_rlow) and the
+  least that decided above (-1.50 mV): -1.73 mV. With it the law gets every code of the
+  calibration set right.
+- **b* is a 1.8 V law: at 1.5 V it lies lower.** The corners at their own supply against the law
+  fitted at 1.8 V, 27 C: ss (1.5 V) 142 against 160 mV, sf (1.5 V) 53 against 74, ff (1.95 V) 86
+  against 90, fs (1.95 V) 171 against 177; ss with res low at 1.5 V 81 against 135, where the least
+  drift also rises to 16.6 ppm/C (7 to 10 elsewhere). Not fixed here: the sensor sees no supply, so
+  the thresholds must leave room for it, or the core's b* must stop following the supply.
+- **signoff sim exits 1 when a row is missed**, so the record first took the landed design's missed
+  budget rows for a failed run. Fix: records/processpoints/processpoints.py accepts exit status 1 only
+  when every row line reads met or missed, one is missed, and no line reports an error or a failure.
+
+The law fitted over the 33 points calibrated at 1.8 V and 27 C (mV, dRs relative):
+
+    b*       = 126 + 1.62 dVthn + 0.209 dVthp + 89.3 dRs          rms 1.2 mV, worst 2.8 (fs27)
+    VS - TH2 = 15.9 + 2.77 dVthn - 0.366 dVthp - 73.3 dRs         rms 0.06 mV (TH1, TH3, TH4 alike)
+    D(b)     = Dmin + 0.452 (b* - b) below b*, Dmin + 0.647 (b - b*) above (ppm/C per mV, within 100 mV)
+
+Quadratic terms halve b*'s residual (0.6 mV), a sixtieth of a tap step: the linear law stands. The
+corners' rough law (1.5, 0.9, 160 mV) overstated the pfet and sheet terms: the box gives 0.21 and 89.
+The sensor follows the nfet threshold 1.7 times as fast as b* does, the pfet at -1.75 times (wrong
+sign) and the sheet at -0.82 times (wrong sign). Over the 41 points: calibrated drift at most 25 ppm/C
+at 66 % of them, median of calibrated over code 2 (19 points where code 2 exceeds 15 ppm/C) 1.01, worst
+96.3 ppm/C at fs_rlow (code 4 where code 3 gives 9.3); at each point's best code the median is 9.9 and
+the worst 17.9 ppm/C, and the tap nearest b* is the best code at 39 of 41 points.
+
+Yield from the law (records/yield/law_old.md, `records/yield/lawyield.py --tag old --samples 20000`):
+median calibrated drift 23.9 ppm/C, 90 % 50.3, median of calibrated over code 2 (code 2 above 15
+ppm/C) 1.00: all three budgets missed. Process alone (the same draws without mismatch) gives 14.6 and
+27.7 ppm/C: the rest is the core's mismatch, a b* spread of 38.9 mV (sigma) fitted from the mismatch
+record's 20 seeds at ss through the law's V, which the sensor cannot see.
