@@ -17,6 +17,9 @@ Two modes:
   median_ratio (median of calibrated over code-2 drift over the points where code 2 drifts more than
   15 ppm/C: a set with no such point is an error), worst_ppm and per point code_P, tc_P_ppm,
   tc2_P_ppm, margin_P_mv (the deciding margin).
+* --set mismatch: MISMATCH_POINTS, for each the latched code's drift and the fine tap sweep, under the
+  mismatch sample that signoff's header carries (its seed); prints each point's code, drift, b*, least
+  drift and margins.
 * --set record: every point, every code 0..4, and a fine tap sweep: the ladder's tap string (T0..T4)
   replaced in a copy of the ladder by FINE equal res_high_po segments of the same total length, the
   body held on one node through SEL2; every even node first, then the odd nodes beside the least
@@ -197,18 +200,18 @@ def run_point(base, sp, mode, sweeps):
     code = wc.decode(values, pc.vdd)
     wc.latch_cycle(values)
     margins = [1000 * m for m in wc.need(values, "vs_th1", "vs_th2", "vs_th3", "vs_th4")]
-    codes = sorted({code, 2}) if mode == "ci" else list(range(5))
+    codes = {"ci": sorted({code, 2}), "mismatch": [code], "record": list(range(5))}[mode]
     tc, tap = {}, {}
     for k in codes:
         tc[k], tap[k] = held_sweep(pc, k, f"code{k}")
         sweeps.append((sp.name, "code", k, tap[k], tc[k]))
     row = {"point": sp.name, "group": sp.group, "vdd_v": sp.vdd, "temp_c": sp.temp, **pp.shifts(sp.point),
            "code": code, **{f"margin{k}_mv": round(m, 4) for k, m in enumerate(margins, 1)},
-           "margin_mv": round(wc.vs_margin_mv(values), 4), "tc_cal_ppm": tc[code], "tc2_ppm": tc[2]}
+           "margin_mv": round(wc.vs_margin_mv(values), 4), "tc_cal_ppm": tc[code]}
     for k in range(5):
         row[f"tc{k}_ppm"] = tc.get(k, "")
         row[f"tap{k}_mv"] = tap.get(k, "")
-    row["best_code"] = min(tc, key=tc.get) if mode != "ci" else ""
+    row["best_code"] = min(tc, key=tc.get) if mode == "record" else ""
     row["bstar_mv"], row["fine_min_ppm"] = fine_sweep(pc, sweeps) if mode != "ci" else ("", "")
     return row
 
@@ -245,7 +248,7 @@ def write(base, rows, sweeps):
 
 def body(base):
     ap = argparse.ArgumentParser()
-    ap.add_argument("--set", choices=("ci", "record"), required=True)
+    ap.add_argument("--set", choices=("ci", "record", "mismatch"), required=True)
     ap.add_argument("--jobs", type=int, default=1)
     args = ap.parse_args()
     if base.process != "tt" or abs(base.vdd - 1.8) > 1e-9 or abs(base.temp - 27) > 1e-9:
@@ -257,6 +260,15 @@ def body(base):
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as ex:
         rows = list(ex.map(lambda sp: run_point(base, sp, args.set, sweeps), points))
     write(base, rows, sweeps)
+    if args.set == "mismatch":   # one mismatch sample: the figures that the samples spread
+        figures = {}
+        for r in rows:
+            n = r["point"]
+            figures.update({f"code_{n}": r["code"], f"tc_{n}_ppm": round(r["tc_cal_ppm"], 3),
+                            f"bstar_{n}_mv": round(r["bstar_mv"], 2), f"least_{n}_ppm": round(r["fine_min_ppm"], 3),
+                            **{f"margin{k}_{n}_mv": round(r[f"margin{k}_mv"], 3) for k in range(1, 5)}})
+        wc.emit(**figures)
+        return
     share, ratio, worst, where = summary(rows)
     figures = {"share_25": round(share, 4), "median_ratio": round(ratio, 4), "worst_ppm": round(worst, 3),
                "points": len(rows)}

@@ -218,6 +218,10 @@ CROSSINGS = {"ss_rlow": ("ss", "low"), "ff_rhigh": ("ff", "high"), "sf_rhigh": (
 CI_POINTS = ("fs", "ss_rlow", "ff_rhigh", "lhs09", "lhs19", "lhs18", "lhs14", "lhs17")
 
 
+# The points that the mismatch samples run (each sample: start-up, the latched code, the fine tap sweep)
+MISMATCH_POINTS = ("tt", "ss27", "fs27")
+
+
 class SetPoint:
     """A point of the set: the mixed process point, its group, its supply and its temperature."""
 
@@ -261,7 +265,7 @@ def lock_point(name):
 
 
 def point_set(which="record"):
-    """The named set: 'record' (every point) or 'ci' (CI_POINTS, in that order)."""
+    """The named set: 'record' (every point), 'ci' (CI_POINTS) or 'mismatch' (MISMATCH_POINTS), in order."""
     pts = []
     for i, (p, q, s) in enumerate(latin_hypercube(LHS_POINTS, 3, LHS_SEED), 1):
         pts.append(SetPoint(Point(f"lhs{i:02d}", box_weights((p + q) / 2, (p - q) / 2, s)), "box"))
@@ -281,7 +285,10 @@ def point_set(which="record"):
         pts.append(SetPoint(Point(name, {"fet": {process: 1}, "res": {res: 1}}), "crossing", vdd, temp))
     if which == "record":
         return pts
+    if which == "mismatch":   # the mismatch samples' points: tt and two corners' processes at 1.8 V, 27 C
+        by_name = {p.name: p for p in pts}
+        return [by_name[n] for n in MISMATCH_POINTS]
     if which == "ci":
         by_name = {p.name: p for p in pts}
         return [by_name[n] for n in CI_POINTS]
-    raise PointError(f"no point set {which!r}: record or ci")
+    raise PointError(f"no point set {which!r}: record, ci or mismatch")
