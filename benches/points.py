@@ -114,15 +114,22 @@ def fine_ladder(ladder, k, n=FINE):
     return "\n".join(body[:-1] + extra + body[-1:]) + "\n"
 
 
-def with_fine_ladder(deck, ladder_text):
-    """The held deck with the analog top's ladder instance replaced by ladder_fine (defined inline)."""
+def ladder_last(deck, ladder_text=None):
+    """The held deck with the analog top inlined, its ladder instance moved to the end of the top (and
+    replaced by ladder_fine, defined inline, when ladder_text is given). Under mismatch each kit device
+    takes its draws in the order of expansion; with the ladder last, the fine string's extra resistors
+    leave the core's, sensor's, comparators' and output mirror's draws as in the code sweeps."""
     inc = f".include {wc.TOP}"
     if deck.count(inc) != 1:
         raise wc.BenchError("the held deck does not include the analog top once")
-    top, n = re.subn(r"^(Xladder .*) ladder\s*$", r"\1 ladder_fine", wc.TOP.read_text(), flags=re.M)
-    if n != 1:
-        raise wc.BenchError(f"{wc.TOP} has {n} ladder instances, expected one")
-    return deck.replace(inc, ladder_text + top.rstrip())
+    lines = wc.TOP.read_text().splitlines()
+    lad = [i for i, l in enumerate(lines) if re.match(r"^Xladder .* ladder\s*$", l)]
+    end = [i for i, l in enumerate(lines) if re.match(r"^\.ends\b", l)]
+    if len(lad) != 1 or len(end) != 1:
+        raise wc.BenchError(f"{wc.TOP}: {len(lad)} ladder instances and {len(end)} .ends, expected one each")
+    inst = lines[lad[0]] + ("_fine" if ladder_text is not None else "")
+    top = lines[:lad[0]] + lines[lad[0] + 1:end[0]] + [inst] + lines[end[0]:]
+    return deck.replace(inc, (ladder_text or "") + "\n".join(top))
 
 
 # ---- one held sweep --------------------------------------------------------------------------------
@@ -140,8 +147,7 @@ def held_sweep(pc, code, name, ladder_text=None):
                                            f"wrdata {name}.txt i(vload) v(xana.t{code})"],
                         f"point {pc.name}, held circuit, code {code}" + (" on the fine tap string" if ladder_text else ""),
                         options=wc.SWEEP_OPTIONS)
-    if ladder_text is not None:
-        deck = with_fine_ladder(deck, ladder_text)
+    deck = ladder_last(deck, ladder_text)
     wc.run(deck, name, pc)
     temps, currents, taps = wc.read_wrdata(pc.dir / f"{name}.txt", 2)
     if [round(t) for t in temps] != TEMPS:

@@ -128,3 +128,17 @@ def test_the_point_set():
         pp.point_set("all")
     with pytest.raises(pp.PointError):
         pp.box_weights(0.7, 0.4, 0)              # outside the diamond
+
+
+def test_held_decks_take_the_ladder_last():
+    deck = f"* held\n.include {wc.TOP}\nXana ...\n"
+    text = P.ladder_last(deck)
+    body = text[text.index(".subckt chebbiref_ana"):text.index(".ends chebbiref_ana")].splitlines()
+    inst = [l for l in body if l.startswith("X")]
+    assert inst[-1].startswith("Xladder ") and inst[-1].endswith(" ladder")
+    assert inst[0].startswith("Xcore ") and f".include {wc.TOP}" not in text
+    fine = P.ladder_last(deck, ".subckt ladder_fine VDD\n.ends ladder_fine\n")
+    assert fine.index(".subckt ladder_fine") < fine.index(".subckt chebbiref_ana")
+    assert [l for l in fine.splitlines() if l.startswith("Xladder ")][0].endswith(" ladder_fine")
+    with pytest.raises(wc.BenchError):
+        P.ladder_last("* a deck without the analog top\n")
