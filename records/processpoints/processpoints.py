@@ -13,12 +13,18 @@ corners:
     signoff sim signoff/chebbiref.toml drift --corner tt,ss,ff,sf,fs --samples 0 -j 3 --out build/processpoints/control
 
 against the set's five corner points (the same process and passives mixed into tt's header, whose cap
-file and corners/tt.spice stay tt's). Then model/law.py's fit of b*, the margins, the taps and the V.
+file and corners/tt.spice stay tt's). Then the mismatch samples:
+
+    signoff sim records/processpoints/processpoints.toml points_mismatch --corner tt --samples 20 -j 3
+
+Then model/law.py's fit of b*, the margins, the taps and the V.
 
 Writes, beside this file, for the design tag given (--tag, e.g. old or new):
 
     TAG.csv        one row a point (benches/points.py's points.csv, a comment line naming the tree)
     TAG_sweep.csv  one row a held sweep: point, kind (code or node), index, tap at 27 C, drift
+    TAG_mismatch.csv  each mismatch sample (bench points_mismatch, signoff's seeds 1..20): code, margins,
+                   drift at the latched code, b* and least drift at tt, ss27 and fs27
     TAG.md         per point: shifts, latched code, its drift, code 2's, the best code and its drift, b*;
                    the summary; the mixer's control
     law.md         the fitted law of every tag present, and its residuals
@@ -47,6 +53,8 @@ import processpoint as pp  # noqa: E402
 
 CONFIG_ARG = "records/processpoints/processpoints.toml"
 RUN = ROOT / "build" / "signoff" / "processpoints.sim.points_record" / "spec" / "points_record" / "tt"
+MM_RUN = ROOT / "build" / "signoff" / "processpoints.sim.points_mismatch" / "spec" / "points_mismatch"
+MM_SAMPLES = 20
 CONTROL = ROOT / "build" / "processpoints" / "control"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TIMEOUT = 3 * 3600
@@ -194,9 +202,39 @@ def write_tag(tag, state, control):
     return s
 
 
+MM_COLUMNS = ["sample", "point", "code", "margin1_mv", "margin2_mv", "margin3_mv", "margin4_mv", "tc_cal_ppm",
+              "bstar_mv", "fine_min_ppm"]
+
+
+def write_mismatch(tag, state):
+    """TAG_mismatch.csv: each mismatch sample's figures at MISMATCH_POINTS, from the samples' run folders."""
+    want = [sp.name for sp in pp.point_set("mismatch")]
+    out = []
+    for s in range(1, MM_SAMPLES + 1):
+        path = MM_RUN / f"tt_sample_{s}" / "points.csv"
+        if not path.is_file():
+            raise RecordError(f"missing {path}: the mismatch sample's run left none")
+        with open(path, newline="") as f:
+            rows = list(csv.DictReader(f))
+        if [r["point"] for r in rows] != want:
+            raise RecordError(f"{path}: points {[r['point'] for r in rows]}, expected {want}")
+        header = (MM_RUN / f"tt_sample_{s}" / "header.spice").read_text()
+        if ".param MC_MM_SWITCH=1" not in header or not re.search(rf"^\.option seed={s}\s*$", header, re.M):
+            raise RecordError(f"sample {s}: its header is not mismatch sample {s}")
+        for r in rows:
+            out.append([s] + [r[c] for c in MM_COLUMNS[1:]])
+    with open(HERE / f"{tag}_mismatch.csv", "w", newline="") as f:
+        f.write(f"# made by records/processpoints/processpoints.py (make processpoints TAG={tag}) on tree {state}: "
+                f"signoff sim {CONFIG_ARG} points_mismatch --corner tt --samples {MM_SAMPLES} -j 3 (the kit's "
+                "mismatch, signoff's seeds 1..20), whole circuit, core extracted\n")
+        w = csv.writer(f)
+        w.writerow(MM_COLUMNS)
+        w.writerows(out)
+
+
 def write_law():
     """Fit the law of every tag present; law.md and model/law_TAG.json."""
-    tags = sorted(p.stem for p in HERE.glob("*.csv") if not p.stem.endswith("_sweep"))
+    tags = sorted(p.stem for p in HERE.glob("*.csv") if not p.stem.endswith(("_sweep", "_mismatch")))
     L = ["# The calibration law, fitted (model/law.py)\n",
          "Least squares over each tag's calibration set (the points calibrated at 1.8 V and 27 C: the box, the "
          "mobilities alone, the corners' processes and tt) of records/processpoints/TAG.csv, the whole circuit with "
@@ -312,7 +350,10 @@ def main():
             shutil.rmtree(CONTROL)
         sh(["signoff", "sim", "signoff/chebbiref.toml", "drift", "--corner", ",".join(CORNERS), "--samples", "0",
             "-j", "3", "--out", str(CONTROL.relative_to(ROOT))], sim=True)
+        sh(["signoff", "sim", CONFIG_ARG, "points_mismatch", "--corner", "tt", "--samples", str(MM_SAMPLES), "-j", "3"],
+           sim=True)
     write_tag(args.tag, state, control_figures())
+    write_mismatch(args.tag, state)
     side_by_side(write_law())
 
 

@@ -4,11 +4,14 @@ Inputs, all committed:
   * model/law_TAG.json: the law fitted by `make processpoints TAG=...` from records/processpoints/TAG.csv
     (whole circuit, core extracted): b*(x), the margins M_k(x) = VS - THk, the taps T_k(x) at 27 C, the
     least drift Dmin(x) and the V's slopes s_l, s_r;
-  * records/mismatch/after_groups.csv, variant none (schematic, ss, the kit's mismatch, seeds 1..20): each
-    seed's drift at codes 3 and 4 and its margin VS - TH4. Each seed's b* is the bias whose V (ss's Dmin
-    and taps from records/processpoints/TAG.csv, the law's slopes) fits its two drifts best (least
-    squares over b on a 0.1 mV grid); the seeds' spread of b* and of VS - TH4 and their correlation give
-    the mismatch draw, a two-dimensional normal.
+  * the mismatch draw, a two-dimensional normal (b* shift, VS error) from one of:
+    --mismatch samples (default): records/processpoints/TAG_mismatch.csv, signoff's 20 mismatch samples
+      of the whole circuit (extracted core) at tt, ss27 and fs27, each sample's b* from its own fine tap
+      sweep and its margins, against each point's nominal in TAG.csv, pooled;
+    --mismatch ss-record: records/mismatch/after_groups.csv, variant none (schematic, ss, seeds 1..20):
+      each seed's drift at codes 3 and 4 and its margin VS - TH4; each seed's b* is the bias whose V
+      (ss's Dmin and taps from TAG.csv, the law's slopes) fits its two drifts best (least squares over b
+      on a 0.1 mV grid).
 
 Samples (fixed seed 20261226): the process drawn independently, each sigma a third of the largest corner
 delta in the kit's files: nfet vth0 9 mV, pfet vth0 12.3 mV, nfet u0 1.67 %, pfet u0 3.33 %, the
@@ -92,19 +95,58 @@ def mismatch_draw(law, ss_row):
     return sb, sm, rho, bs
 
 
-def run(tag, n):
+def sample_draw(tag, rows):
+    """(mean and sigma of the b* shift, mean and sigma of the VS error, correlation, n, points) from
+    records/processpoints/TAG_mismatch.csv: each sample's b* and mean margin against the point's
+    nominal (TAG.csv), pooled over the points."""
+    path = ROOT / "records" / "processpoints" / f"{tag}_mismatch.csv"
+    if not path.is_file():
+        raise YieldError(f"missing {path}: make processpoints TAG={tag} writes it")
+    db, dm, points = [], [], set()
+    with open(path) as f:
+        for n, r in enumerate(csv.DictReader(l for l in f if not l.startswith("#")), 2):
+            try:
+                nom = rows[r["point"]]
+                b = float(r["bstar_mv"])
+                m = sum(float(r[f"margin{k}_mv"]) for k in range(1, 5)) / 4
+            except (KeyError, ValueError) as e:
+                raise YieldError(f"{path.name}:{n}: unreadable ({e})") from None
+            db.append(b - nom["bstar_mv"])
+            dm.append(m - sum(nom[f"margin{k}_mv"] for k in range(1, 5)) / 4)
+            points.add(r["point"])
+    if len(db) < 10:
+        raise YieldError(f"{path}: {len(db)} samples, at least 10 needed")
+    sb, sm = statistics.stdev(db), statistics.stdev(dm)
+    mb, mm = statistics.mean(db), statistics.mean(dm)
+    rho = sum((b - mb) * (m - mm) for b, m in zip(db, dm)) / ((len(db) - 1) * sb * sm)
+    return mb, sb, mm, sm, rho, len(db), sorted(points), db
+
+
+def run(tag, n, source):
     law = lw.load(ROOT / "model" / f"law_{tag}.json")
     rows = {r["point"]: r for r in lw.read_points(ROOT / "records" / "processpoints" / f"{tag}.csv")}
     if "ss" not in rows:
         raise YieldError(f"records/processpoints/{tag}.csv has no ss point")
-    sb, sm, rho, bs = mismatch_draw(law, rows["ss"])
+    if source == "samples":
+        mb, sb, mm, sm, rho, count, pts, bs = sample_draw(tag, rows)
+        origin = (f"b* shift mean {mb:+.1f} mV, sigma {sb:.1f} mV ({min(bs):+.0f} to {max(bs):+.0f} mV), VS error (the "
+                  f"four margins' mean) mean {mm:+.2f} mV, sigma {sm:.2f} mV, correlation {rho:+.2f}: {count} samples "
+                  f"(records/processpoints/{tag}_mismatch.csv: {', '.join(pts)} at 1.8 V, 27 C, signoff's seeds 1..20, "
+                  "the kit's mismatch, whole circuit with the extracted core; each sample's b* from its own fine tap "
+                  "sweep) against each point's nominal")
+    else:
+        sb, sm, rho, bs = mismatch_draw(law, rows["ss"])
+        mb = mm = 0.0
+        origin = (f"b* shift sigma {sb:.1f} mV (the 20 seeds' b*, {min(bs):.0f} to {max(bs):.0f} mV, each fitted to its "
+                  f"drifts at codes 3 and 4 through the law's V), VS error sigma {sm:.2f} mV (VS - TH4), correlation "
+                  f"{rho:+.2f}: records/mismatch (schematic, ss, seeds 1..20)")
     rnd = random.Random(SEED)
     samples = []
     for _ in range(n):
         x = {k: rnd.gauss(0.0, s) for k, s in SIGMA.items()}
         z1, z2 = rnd.gauss(0, 1), rnd.gauss(0, 1)
-        e_b = sb * z1
-        e_vs = sm * (rho * z1 + math.sqrt(max(0.0, 1 - rho * rho)) * z2)
+        e_b = mb + sb * z1
+        e_vs = mm + sm * (rho * z1 + math.sqrt(max(0.0, 1 - rho * rho)) * z2)
         code = law.code(x, e_vs)
         drifts = [law.code_drift(k, x, e_b) for k in range(5)]
         samples.append((code, drifts[code], drifts[2], min(drifts), e_b, e_vs))
@@ -125,15 +167,14 @@ def run(tag, n):
            "ratio": statistics.median(ratio) if ratio else float("nan")}
     state = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     L = [f"# Yield of the calibration from the calibration law, design {tag}\n",
-         f"Made by records/yield/lawyield.py --tag {tag} --samples {n} (`make yield TAG={tag}`) on tree {state}: every "
+         f"Made by records/yield/lawyield.py --tag {tag} --samples {n} --mismatch {source} (`make yield TAG={tag}`) on tree {state}: every "
          f"figure here comes from the law (model/law_{tag}.json, fitted by `make processpoints TAG={tag}` from the whole "
-         "circuit with the extracted core) and from the mismatch record's 20 seeds at ss (records/mismatch, schematic). "
+         "circuit with the extracted core) and from the mismatch draws below. "
          f"Seed of the samples {SEED}.\n",
          "## Inputs\n",
          "- process sigmas (a third of the largest corner delta): nfet vth0 9.0 mV, pfet vth0 12.3 mV, nfet u0 1.67 %, "
          "pfet u0 3.33 %, sheet 4.6 %; drawn independently",
-         f"- mismatch: b* shift sigma {sb:.1f} mV (the 20 seeds' b*, {min(bs):.0f} to {max(bs):.0f} mV, each fitted to its "
-         f"drifts at codes 3 and 4 through the law's V), VS error sigma {sm:.2f} mV (VS - TH4), correlation {rho:+.2f}",
+         f"- mismatch ({source}): {origin}",
          f"- V: slopes {law.s_left:.3f} and {law.s_right:.3f} ppm/C per mV below and above b*\n",
          "## Results\n",
          f"- samples: {n}",
@@ -163,10 +204,12 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--tag", required=True)
     ap.add_argument("--samples", type=int, default=20000)
+    ap.add_argument("--mismatch", choices=("samples", "ss-record"), default="samples",
+                    help="samples: records/processpoints/TAG_mismatch.csv; ss-record: records/mismatch's seeds at ss")
     args = ap.parse_args()
     if args.samples < 1000:
         raise YieldError("at least 1000 samples")
-    run(args.tag, args.samples)
+    run(args.tag, args.samples, args.mismatch)
 
 
 if __name__ == "__main__":

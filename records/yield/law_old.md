@@ -1,11 +1,11 @@
 # Yield of the calibration from the calibration law, design old
 
-Made by records/yield/lawyield.py --tag old --samples 20000 (`make yield TAG=old`) on tree 8164471: every figure here comes from the law (model/law_old.json, fitted by `make processpoints TAG=old` from the whole circuit with the extracted core) and from the mismatch record's 20 seeds at ss (records/mismatch, schematic). Seed of the samples 20261226.
+Made by records/yield/lawyield.py --tag old --samples 20000 --mismatch ss-record (`make yield TAG=old`) on tree 63bf0fc: every figure here comes from the law (model/law_old.json, fitted by `make processpoints TAG=old` from the whole circuit with the extracted core) and from the mismatch draws below. Seed of the samples 20261226.
 
 ## Inputs
 
 - process sigmas (a third of the largest corner delta): nfet vth0 9.0 mV, pfet vth0 12.3 mV, nfet u0 1.67 %, pfet u0 3.33 %, sheet 4.6 %; drawn independently
-- mismatch: b* shift sigma 38.9 mV (the 20 seeds' b*, 99 to 256 mV, each fitted to its drifts at codes 3 and 4 through the law's V), VS error sigma 2.19 mV (VS - TH4), correlation -0.18
+- mismatch (ss-record): b* shift sigma 38.9 mV (the 20 seeds' b*, 99 to 256 mV, each fitted to its drifts at codes 3 and 4 through the law's V), VS error sigma 2.19 mV (VS - TH4), correlation -0.18: records/mismatch (schematic, ss, seeds 1..20)
 - V: slopes 0.452 and 0.647 ppm/C per mV below and above b*
 
 ## Results
