@@ -105,9 +105,10 @@ sensorsweep: $(NETLISTS) models record-deps
 crossings: $(NETLISTS) models rtl
 	$(PYTHON) records/crossings/crossings.py
 
-# The calibration at process points between and across the corners (outside CI, about 25 minutes on
+# The calibration at process points between and across the corners (outside CI, about 55 minutes on
 # three cores): benches/points.py's record set through signoff with records/processpoints/processpoints.toml,
-# the sign-off's drift bench at the five corners as the mixer's control, and model/law.py's fit. TAG names
+# the sign-off's drift bench at the five corners as the mixer's control, 20 mismatch samples at three
+# points, and model/law.py's fit. TAG names
 # the design (make processpoints TAG=old); the tables of every tag present are printed side by side.
 .PHONY: processpoints
 processpoints: $(NETLISTS) models rtl layout

@@ -661,6 +661,15 @@ whole circuit with the core extracted from its layout, no mismatch; 25 min 45 s 
   against 90, fs (1.95 V) 171 against 177; ss with res low at 1.5 V 81 against 135, where the least
   drift also rises to 16.6 ppm/C (7 to 10 elsewhere). Not fixed here: the sensor sees no supply, so
   the thresholds must leave room for it, or the core's b* must stop following the supply.
+- **Under mismatch the fine tap string moved the other cells' draws.** Cause: each kit device takes
+  its mismatch draw (AGAUSS, one seed) in the order of expansion, and res_high_po has one: the fine
+  string's 48 segments in place of 4 shifted the draws of every cell expanded after the ladder
+  (sensor, comparators, output mirror), so a sample's fine sweep and its code sweeps would have held
+  two different output mirrors. Fix: every held deck of benches/points.py inlines the analog top with
+  the ladder instance moved to its end; without mismatch the figures are unchanged (tt: code 2 and
+  fine node 20 equal to 1e-6 before and after), and under mismatch the code sweep lands on the fine
+  sweep's curve (tt, sample 1: 8.5 ppm/C at code 2, 115.3 mV, between the fine nodes' 7.2 at 111.4
+  and 9.0 at 117.7 mV).
 - **signoff sim exits 1 when a row is missed**, so the record first took the landed design's missed
   budget rows for a failed run. Fix: records/processpoints/processpoints.py accepts exit status 1 only
   when every row line reads met or missed, one is missed, and no line reports an error or a failure.
