@@ -314,6 +314,28 @@ def write_law():
         L += [f"The comparators' trip, from the record: VS - THk = {law.trip_mv:+.2f} mV (midway between the least margin "
               "that decided above and the largest that decided below).",
               f"Codes that the sensor law (with that trip) gets wrong in the calibration set: {', '.join(wrong) or 'none'}.", ""]
+        mm = HERE / f"{tag}_mismatch.csv"
+        if mm.is_file():
+            with open(mm) as f:
+                samples = list(csv.DictReader(l for l in f if not l.startswith("#")))
+            by = {r["point"]: r for r in rows}
+            L += ["### Mismatch samples (the kit's mismatch, signoff's seeds 1..20)\n",
+                  f"From `{tag}_mismatch.csv`; shifts against the point's nominal in `{tag}.csv`:\n",
+                  "| point | samples | b* shift: mean, sigma, range (mV) | VS - TH2 shift: mean, sigma (mV) | codes latched | "
+                  "drift at the latched code: median, worst (ppm/C) |", "|---|---|---|---|---|---|"]
+            for name in [sp.name for sp in pp.point_set("mismatch")]:
+                ss = [s for s in samples if s["point"] == name]
+                if len(ss) < 2:
+                    raise RecordError(f"{mm}: {len(ss)} samples of {name}")
+                db = [float(s["bstar_mv"]) - by[name]["bstar_mv"] for s in ss]
+                dm = [float(s["margin2_mv"]) - by[name]["margin2_mv"] for s in ss]
+                tc = [float(s["tc_cal_ppm"]) for s in ss]
+                codes = sorted({int(s["code"]) for s in ss})
+                L.append(f"| {name} | {len(ss)} | {statistics.mean(db):+.1f}, {statistics.stdev(db):.1f}, {min(db):+.0f} to "
+                         f"{max(db):+.0f} | {statistics.mean(dm):+.2f}, {statistics.stdev(dm):.2f} | "
+                         + ", ".join(f"{c}: {sum(int(s['code']) == c for s in ss)}" for c in codes)
+                         + f" | {statistics.median(tc):.1f}, {max(tc):.1f} |")
+            L.append("")
     (HERE / "law.md").write_text("\n".join(L) + "\n")
     return tags
 

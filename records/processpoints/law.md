@@ -66,3 +66,13 @@ The law against the record over the calibration set: drift at the latched code, 
 The comparators' trip, from the record: VS - THk = -1.73 mV (midway between the least margin that decided above and the largest that decided below).
 Codes that the sensor law (with that trip) gets wrong in the calibration set: none.
 
+### Mismatch samples (the kit's mismatch, signoff's seeds 1..20)
+
+From `old_mismatch.csv`; shifts against the point's nominal in `old.csv`:
+
+| point | samples | b* shift: mean, sigma, range (mV) | VS - TH2 shift: mean, sigma (mV) | codes latched | drift at the latched code: median, worst (ppm/C) |
+|---|---|---|---|---|---|
+| tt | 20 | -17.6, 45.9, -88 to +64 | -0.01, 2.85 | 2: 20 | 25.7, 51.1 |
+| ss27 | 20 | -18.9, 48.4, -93 to +68 | -0.04, 2.85 | 3: 20 | 24.0, 55.2 |
+| fs27 | 20 | -18.1, 50.3, -94 to +70 | -0.00, 2.89 | 4: 20 | 85.5, 136.3 |
+
