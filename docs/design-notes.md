@@ -688,8 +688,18 @@ at 66 % of them, median of calibrated over code 2 (19 points where code 2 exceed
 96.3 ppm/C at fs_rlow (code 4 where code 3 gives 9.3); at each point's best code the median is 9.9 and
 the worst 17.9 ppm/C, and the tap nearest b* is the best code at 39 of 41 points.
 
-Yield from the law (records/yield/law_old.md, `records/yield/lawyield.py --tag old --samples 20000`):
-median calibrated drift 23.9 ppm/C, 90 % 50.3, median of calibrated over code 2 (code 2 above 15
-ppm/C) 1.00: all three budgets missed. Process alone (the same draws without mismatch) gives 14.6 and
-27.7 ppm/C: the rest is the core's mismatch, a b* spread of 38.9 mV (sigma) fitted from the mismatch
-record's 20 seeds at ss through the law's V, which the sensor cannot see.
+The core's mismatch (records/processpoints/old_mismatch.csv: `signoff sim
+records/processpoints/processpoints.toml points_mismatch --corner tt --samples 20 -j 3`, 34 min on
+three cores; each sample's own fine tap sweep at tt, ss27 and fs27, the extracted core) moves b* by
+a sigma of 46 to 50 mV, more than a tap step (T2 to T3 is 37 mV), the three points together (the same
+draws), with a mean of -18 mV; it moves VS - TH2 by 2.9 mV. At tt every sample still latches code 2,
+and drifts 7.2 to 51.1 ppm/C there.
+
+Yield from the law (records/yield/law_old.md, `records/yield/lawyield.py --tag old --samples 20000`,
+the mismatch draw from those samples): median calibrated drift 27.5 ppm/C, 90 % 61.2, median of
+calibrated over code 2 (code 2 above 15 ppm/C) 1.00: all three budgets missed. Process alone (the
+same draws without mismatch) gives 14.6 and 27.7 ppm/C, and the best code would give a median of
+13.8 and 90 % of 24.7 with the mismatch: the rest is the core's own b* spread, which the sensor
+cannot see, and the sensor's wrong pfet and sheet directions. With the mismatch draw fitted instead
+from the mismatch record's 20 seeds at ss (schematic, `--mismatch ss-record`: b* sigma 38.9 mV) the
+figures are 23.9 and 50.3 ppm/C and 1.00.
