@@ -20,6 +20,10 @@ where g is the parameter's group and w_g the point's weights for that group:
 | fet   | the rest of the fet file (oxide, critical dimensions, junctions) |
 | res   | the whole res file (res_high_po sheet, heads, other resistors and wires) |
 
+The kit's models_fet.spice carries the lines that would read sw_u0 and sw_vsat (mulu0, mulvsat) as
+comments: in this kit the nmob and pmob groups move nothing (records/processpoints: the mobility
+points give tt's figures to every digit).
+
 A point names weights for `fet` (which every fet group takes unless the point names that group
 too) and for `res`. The cap file and everything else in the header stay tt's, as do the bipolar
 and special-cell corners (corners/tt.spice): the sensor's npn is typical at every point.
