@@ -1,6 +1,6 @@
 # Yield of the calibration from the calibration law, design old
 
-Made by records/yield/lawyield.py --tag old --samples 20000 --mismatch samples (`make yield TAG=old`) on tree fcd8e27: every figure here comes from the law (model/law_old.json, fitted by `make processpoints TAG=old` from the whole circuit with the extracted core) and from the mismatch draws below. Seed of the samples 20261226.
+Made by records/yield/lawyield.py --tag old --samples 20000 --mismatch samples (`make yield TAG=old`) on tree 51a3de3: every figure here comes from the law (model/law_old.json, fitted by `make processpoints TAG=old` from the whole circuit with the extracted core) and from the mismatch draws below. Seed of the samples 20261226.
 
 ## Inputs
 
