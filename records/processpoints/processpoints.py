@@ -374,8 +374,12 @@ def main():
             "-j", "3", "--out", str(CONTROL.relative_to(ROOT))], sim=True)
         sh(["signoff", "sim", CONFIG_ARG, "points_mismatch", "--corner", "tt", "--samples", str(MM_SAMPLES), "-j", "3"],
            sim=True)
+        (MM_RUN / "tree.txt").write_text(state + "\n")
     write_tag(args.tag, state, control_figures())
-    write_mismatch(args.tag, state)
+    mm_stamp = MM_RUN / "tree.txt"   # the tree that the mismatch samples ran on
+    if not mm_stamp.is_file():
+        raise RecordError(f"missing {mm_stamp}: no mismatch run to take the samples from")
+    write_mismatch(args.tag, mm_stamp.read_text().strip())
     side_by_side(write_law())
 
 
