@@ -258,31 +258,31 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 220 400 0 0 {name=RA1
 W=0.35
-L=300
+L=138.8
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 220 300 0 0 {name=RA2
 W=0.35
-L=63.9
+L=175.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 220 200 0 0 {name=RA3
 W=0.35
-L=73.3
+L=38.7
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 220 100 0 0 {name=RA4
 W=0.35
-L=76.4
+L=264
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 220 0 0 0 {name=RA5
 W=0.35
-L=135.1
+L=31.2
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -330,10 +330,12 @@ T4 = R4} -300 -70 0 0 0.2 0.2 {}
 T {RA1..RA5: reference string,
 res_high_po W=0.35 (about 0.93 kOhm/um).
 L in um sets the thresholds:
-RA1 300 (VSS..TH1), RA2 63.9,
-RA3 73.3, RA4 76.4, RA5 135.1
-(TH4..R4): the placement that
-records/sensorsweep proposes} -300 100 0 0 0.2 0.2 {}
+RA1 138.8 (VSS..TH1), RA2 175.5,
+RA3 38.7, RA4 264, RA5 31.2
+(TH4..R4): each threshold at the
+sensor's reading of the boundary between
+two taps' optima, TH4 at 0.95 R4
+(records/sensorsweep proposes them)} -300 100 0 0 0.2 0.2 {}
 T {MF1..MF4: followers W=4 L=1, four
 copies of MRD: 1.76 uA in the tap
 string, 1/gm about 22 kOhm at T4, so the

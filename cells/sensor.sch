@@ -4,11 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {sensor: nfet process-corner signal} -700 -780 0 0 0.5 0.5 {}
-T {VS = I Rs + VGS(MD1) + VGS(MD2) - VBE(Q1)} -700 -720 0 0 0.3 0.3 {}
-T {The two lvt nfet diodes carry the nfet threshold shift (both add); the npn VBE cancels their temperature
-slope and magnitude without a process shift, so VS - THk keeps the nfet corner and follows the ladder's
-I R over temperature. I (about 0.22 uA) comes from PG through MP1, the same copy as the ladder's.
+T {sensor: process-corner signal (nfet and pfet thresholds)} -700 -780 0 0 0.5 0.5 {}
+T {VS = I Rs + VGS(MD1) + VGS(MD2) - VSG(MPF)} -700 -720 0 0 0.3 0.3 {}
+T {The two lvt nfet diodes carry the nfet threshold shift (both add); the pfet_01v8 diode MPF, a follower
+from A down to VS, subtracts its VSG and so adds the pfet threshold shift with the sign of the optimum bias
+(a faster pfet wants more bias). MPF's CTAT slope cancels most of the diodes'; I Rs, which falls with
+temperature like the ladder's I R, sets the rest, so VS - THk stays flat (F2). MP1, MP2 (0.44 uA) feed A;
+MNE, a copy of MD1, sinks MPF's share, so the stack and MPF each carry about 0.22 uA.
 EN low: MS1 opens, MOA holds A and MOV holds VS at VSS, and the cell draws no current.} -700 -680 0 0 0.25 0.25 {}
 T {signal  dir  description
 VDD     io   supply, 1.5 to 1.95 V
@@ -33,11 +35,22 @@ N -580 -175 -200 -175 {lab=ENB}
 N -200 -175 -200 -300 {lab=ENB}
 N -200 -300 -20 -300 {lab=ENB}
 N 20 -330 20 -400 {lab=VDD}
-N 20 -270 20 -230 {lab=PS}
+N 20 -270 20 -250 {lab=PS}
+N 20 -250 20 -230 {lab=PS}
+N 20 -250 160 -250 {lab=PS}
+N 160 -250 160 -230 {lab=PS}
+N 160 -170 160 -140 {lab=A}
+N 120 -200 100 -200 {lab=PG}
 N -100 -200 -20 -200 {lab=PG}
 N 20 -170 20 -140 {lab=A}
 N 20 -140 20 -100 {lab=A}
-N 20 -140 360 -140 {lab=A}
+N 20 -140 300 -140 {lab=A}
+N 300 -140 300 -190 {lab=A}
+N 300 -190 400 -190 {lab=A}
+N 400 -190 400 -170 {lab=A}
+N 360 -140 340 -140 {lab=VS}
+N 340 -140 340 -80 {lab=VS}
+N 340 -80 400 -80 {lab=VS}
 N 20 -40 20 0 {lab=N2}
 N 20 0 20 20 {lab=N2}
 N -20 50 -20 0 {lab=N2}
@@ -49,8 +62,8 @@ N -20 110 340 110 {lab=N1}
 N 340 110 340 200 {lab=N1}
 N 340 200 360 200 {lab=N1}
 N 20 210 20 500 {lab=VSS}
-N 400 -170 400 -400 {lab=VDD}
-N 400 -110 400 0 {lab=VS}
+N 400 -110 400 -80 {lab=VS}
+N 400 -80 400 0 {lab=VS}
 N 400 0 400 170 {lab=VS}
 N 400 230 400 500 {lab=VSS}
 N 400 0 850 0 {lab=VS}
@@ -64,8 +77,8 @@ C {ipin.sym} -700 -175 0 0 {name=p3 lab=EN}
 C {ipin.sym} -100 -200 0 0 {name=p4 lab=PG}
 C {opin.sym} 850 0 0 0 {name=p5 lab=VS}
 C {sky130_fd_pr/pfet3_01v8.sym} 0 -200 0 0 {name=MP1
-L=8
-W=10
+L=16
+W=20
 body=VDD
 nf=1
 mult=1
@@ -93,15 +106,31 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
+C {sky130_fd_pr/pfet3_01v8.sym} 140 -200 0 0 {name=MP2
+L=16
+W=20
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 100 -200 0 0 {name=l10 sig_type=std_logic lab=PG}
 C {sky130_fd_pr/res_high_po.sym} 20 -70 0 0 {name=R1
 W=0.35
-L=450
+L=1300
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 0 50 0 0 {name=MD2
 L=1.4
-W=20
+W=40
 body=VSS
 nf=1
 mult=1
@@ -116,7 +145,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 0 180 0 0 {name=MD1
 L=1.4
-W=20
+W=40
 body=VSS
 nf=1
 mult=1
@@ -129,14 +158,24 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/npn_05v5.sym} 380 -140 0 0 {name=Q1
-model=npn_05v5_W1p00L1p00
-m=1
+C {sky130_fd_pr/pfet3_01v8.sym} 380 -140 0 0 {name=MPF
+L=0.5
+W=10
+body=A
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 380 200 0 0 {name=MNE
 L=1.4
-W=20
+W=40
 body=VSS
 nf=1
 mult=1
@@ -210,11 +249,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 N 0 -70 -40 -70 {lab=VSS}
-N 400 -140 450 -140 {lab=VSS}
 N 180 200 140 200 {lab=ENB}
 N 680 200 640 200 {lab=ENB}
 C {lab_pin.sym} -40 -70 0 0 {name=l1 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 450 -140 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 140 200 0 0 {name=l3 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 640 200 0 0 {name=l4 sig_type=std_logic lab=ENB}
 C {lab_wire.sym} -300 -175 0 0 {name=l5 sig_type=std_logic lab=ENB}
@@ -225,26 +262,31 @@ C {lab_wire.sym} 150 110 0 0 {name=l9 sig_type=std_logic lab=N1}
 T {MS1: EN switch on the source side, W/L 53:
 under 0.2 mV drop at 0.22 uA, so MP1 still
 copies PG; leaves no charge on A while off} 110 -340 0 0 0.2 0.2 {}
-T {MP1: PG copy W=10 L=8, about 0.22 uA; the
-ladder's reference copies' size, so VS and
-THk share one current (F2); 80 um2 for F4} 110 -250 0 0 0.2 0.2 {}
-T {R1: Rs W=0.35 L=450, about 0.42 MOhm:
-lifts VS by I Rs (about 90 mV) so that the
-emitter sink MNE stays saturated at sf;
-the ladder's res_high_po width} -420 -100 0 0 0.2 0.2 {}
-T {MD2: sensing diode W=20 L=1.4 (W/L 14.3) at
-about 0.23 uA: its temperature slope makes two
-VGS cancel one VBE and follow the thresholds'
-I R (F2; W=16 before the W=20 L=4 mirror unit
-changed the copies' slope); 28 um2 for F4} -420 20 0 0 0.2 0.2 {}
+T {MP1, MP2: PG copies W=20 L=16, about
+0.22 uA each (the W=10 L=8 density): four
+times the area for the current's mismatch
+(F4), whose I Rs of about 0.3 V carries it} 200 -300 0 0 0.2 0.2 {}
+T {R1: Rs W=0.35 L=1300, about 1.3 MOhm:
+I Rs (about 0.29 V) lifts VS over MPF's VSG
+and, falling with temperature as I R does,
+sets the margins flat (F2); the ladder's width} -420 -100 0 0 0.2 0.2 {}
+T {MD2: sensing diode nfet_01v8_lvt W=40 L=1.4
+at about 0.22 uA, deep in weak inversion: the
+nfet threshold shift at about 1.1 mV/mV, and a
+CTAT slope that MPF and I Rs balance (F2);
+56 um2 for F4} -420 20 0 0 0.2 0.2 {}
 T {MD1: sensing diode, as MD2;
 also the mirror input of MNE} -420 170 0 0 0.2 0.2 {}
-T {Q1: emitter follower, subtracts VBE,
-a CTAT with almost no process shift} 480 -220 0 0 0.2 0.2 {}
-T {MNE: emitter sink W=20 L=1.4, a copy
-of MD1: VBE taken at the same 0.22 uA} 420 260 0 0 0.2 0.2 {}
+T {MPF: pfet_01v8 follower W=10 L=0.5,
+body on its source A (no supply in VSG):
+subtracts VSG, +1.1 mV per mV of the pfet
+threshold shift (L=0.5 raises the kit's shift
+by its 8/L term); W/L 20 at 0.22 uA keeps its
+CTAT slope near two lvt diodes'} 430 -280 0 0 0.2 0.2 {}
+T {MNE: sink W=40 L=1.4, a copy of MD1:
+MPF's current equals the stack's} 420 260 0 0 0.2 0.2 {}
 T {MOA: W=0.42 L=0.5, EN low:
-holds A at VSS so Q1 is off} 235 260 0 0 0.2 0.2 {}
+holds A at VSS, MPF off} 235 260 0 0 0.2 0.2 {}
 T {MOV: W=0.42 L=0.5,
 EN low: parks VS at VSS} 740 240 0 0 0.2 0.2 {}
 T {MIP, MIN: EN inverter,

@@ -1,26 +1,37 @@
-"""Sensor sweep: sensor + ladder + four comparators at the five corners and -40/27/85 C, and 40 fixed-seed
-mismatch samples at ss. Writes sensorsweep.csv, sensorsweep.md and sensorsweep.png beside this file.
+"""Sensor sweep: sensor + ladder + four comparators on the core's PG at the five corners (-40/27/85 C), at
+process points mixed from the kit's corner deltas (benches/processpoint.py), at tt's supply ends, and 40
+fixed-seed mismatch samples at ss. Writes sensorsweep.csv, sensorsweep.md and sensorsweep.png beside this
+file, and model/code_table.csv from the calibration law.
 
-Schematic netlists from build/cells (make netlists). PG comes from cells/core if it is there (netlisted as
-build/cells/core.spice, taps left to the ladder), else from a stand-in: one diode-connected PG unit
-(pfet_01v8 W=20 L=4) fed by an ideal 1 uA source. The record says which was used.
-Margins are VS - THk at the comparator inputs; a step is the mean spacing of the four thresholds at that
-corner and temperature. One ngspice thread a run, at most two runs at once.
+Schematic netlists from build/cells (make netlists); the core as the analog top instances it (body on T2
+from the ladder, as while sensing). One ngspice thread a run, at most two runs at once.
 
-The record also proposes the reference string (RA1..RA5 of cells/ladder.sch, res_high_po W=0.35). The
-thresholds are I x R on one string fed by a current copy, so a threshold at a fraction r of the string's
-resistance up to TH4 is r x TH4 at every corner and temperature, and each can be placed from this run:
-- TH1, TH2, TH3 centred between the two corners beside them (sf/ff, ff/tt, tt/ss): the worst margin of the
-  lower corner over -40/27/85 C and the worst of the upper one equal and opposite;
-- TH4 between ss and fs, whose VS lie closest at TH4: as far above ss as fs allows, fs keeping FS_MIN_MV
-  at each temperature (code 4 is ss's worst tap; the record states ss's margin in sigmas of its samples);
-- the string's total such that R4, the top that the followers copy onto T4, is R4_TARGET at tt, 27 C.
-Segment resistance R = a L + b (head included) at tt, 27 C, from the tap sweep's segment model.
+Margins are VS - THk at the comparator inputs; a step is the mean spacing (TH4 - TH1)/3 at that corner and
+temperature. The four thresholds and R4 (the top that the followers copy onto T4) lie on one string fed by one
+current copy, so THk = fk R4 with fk fixed by the string, and comparator k decides u > fk with u = VS / R4: u
+is the sensor's reading of the process point.
+
+The calibration law (architecture, "The calibration law") gives each point its optimum forward bias
+
+    b* = B0 + AN dVthn + AP dVthp + AR dRs/Rs + CURV (sum of the point's fet weights)^2
+
+with dVthn, dVthp (mV) and dRs/Rs from benches/processpoint.shifts. A part should latch the tap nearest b*,
+so threshold k belongs at the boundary Bk = (T(k-1) + Tk)/2 between neighbouring taps. This script:
+- measures the gradient of VS - TH2 along dVthn, dVthp and dRs/Rs at tt, 27 C (points n+, p+, r+, r-) and
+  sets it beside the law's (AN, AP, AR);
+- places threshold k at the reading u of its boundary Bk, interpolated between the two corners whose b*
+  lie on either side (u of a corner: mean over -40/27/85 C); a boundary beyond the last corner (B4 lies above
+  fs today) takes F4_MAX; and proposes the reference string RA1..RA5 that puts the thresholds there, with R4
+  at R4_TARGET at tt, 27 C;
+- fits u = alpha + beta b* over every corner and process point at -40, 27 and 85 C (least squares) and
+  reports how far the points lie from one line: the part of b* that the sensor does not read;
+- writes the code table: each corner's nearest tap to its b* from the law.
 Rerun until the proposal equals what cells/ladder.sch holds.
 """
 import csv
-import os
+import math
 import re
+import statistics as st
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -29,49 +40,82 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(ROOT / "records"))
+sys.path.insert(0, str(ROOT / "benches"))
 from kitcorner import CORNERS, SPICEINIT, header  # noqa: E402
+import processpoint as pp  # noqa: E402
 
 CELLS = ROOT / "build" / "cells"
 WELL = ROOT / "build" / "models" / "well_pw2dn.spice"
 CORE_PORTS = "VDD VSS PG PX PT VBODY T0 T1 T2 T3 T4 SEL0 SEL1 SEL2 SEL3 SEL4"
 WORK = ROOT / "build" / "sensorsweep"
-ORDER = ["sf", "ff", "tt", "ss", "fs"]          # nfet threshold low to high: expected codes 0..4
+ORDER = ["sf", "ff", "tt", "ss", "fs"]
 TEMPS = [-40, 27, 85]
 SEEDS = range(1, 41)
-FS_MIN_MV = 4.0      # fs's margin above TH4 at its worst temperature, mV (see the docstring)
 R4_TARGET = 0.300    # V, R4 at tt, 27 C (the top of the taps, T4)
+F4_MAX = 0.95        # highest TH4 / R4: RA5 keeps 5 % of the string
+TAPS_MV = [0.0, 77.5, 115.3, 152.5, 295.1]   # T0..T4 at 27 C (cells/ladder.sch, records/tapsweep)
+BOUNDS_MV = [(a + b) / 2 for a, b in zip(TAPS_MV[:-1], TAPS_MV[1:])]
+
+# The calibration law, first estimate from the corners' measured optima (architecture, "The calibration law";
+# tap sweep and crossings): mV, mV/mV, mV/mV, mV per unit of dRs/Rs, mV at a full corner.
+LAW = dict(B0=130.0, AN=1.5, AP=0.9, AR=160.0, CURV=-19.0)
+
+# Each corner as a process point, with its resistor corner (kitcorner.CORNERS).
+CORNER_POINTS = {
+    "tt": {}, "ss": {"fet": {"ss": 1}, "res": {"high": 1}}, "ff": {"fet": {"ff": 1}, "res": {"low": 1}},
+    "sf": {"fet": {"sf": 1}}, "fs": {"fet": {"fs": 1}},
+}
+# Process points at tt's supply (1.8 V): single directions for the gradient, the passives crossings, half
+# corners and mixed corners.
+POINTS = {
+    "n+": {"nvth": {"fs": 1}},
+    "p+": {"pvth": {"fs": 1}},
+    "r+": {"res": {"high": 1}},
+    "r-": {"res": {"low": 1}},
+    "ss_rlow": {"fet": {"ss": 1}, "res": {"low": 1}},
+    "ff_rhigh": {"fet": {"ff": 1}, "res": {"high": 1}},
+    "ss_half": {"fet": {"ss": 0.5}},
+    "ff_half": {"fet": {"ff": 0.5}},
+    "sf_half": {"fet": {"sf": 0.5}},
+    "fs_half": {"fet": {"fs": 0.5}},
+    "fs_ss": {"fet": {"fs": 0.5, "ss": 0.5}},
+    "sf_ff": {"fet": {"sf": 0.5, "ff": 0.5}},
+    "fs_rhigh": {"fet": {"fs": 1}, "res": {"high": 1}},
+    "sf_rlow": {"fet": {"sf": 1}, "res": {"low": 1}},
+}
 NAMES = ["vs", "th1", "th2", "th3", "th4", "t1", "t2", "t3", "t4", "r4", "out1", "out2", "out3", "out4",
          "isens_ua", "icomp_ua", "ilad_ua"]
 
 
-def stand_in():
-    return ("* stand-in core: one PG unit as a diode, fed by an ideal 1 uA current\n"
-            "XPU pg pg vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 "
-            "nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1\nIPG pg 0 1u\n")
+def law(weights):
+    """b* (mV) of a process point from the calibration law, and its shifts."""
+    s = pp.shifts(pp.Point("law", weights))
+    fet = sum(weights.get("fet", {}).values())
+    b = (LAW["B0"] + LAW["AN"] * s["dvthn_mv"] + LAW["AP"] * s["dvthp_mv"] + LAW["AR"] * s["drs"]
+         + LAW["CURV"] * fet ** 2)
+    return b, s
 
 
-def bias():
-    """PG source: the core if it is netlisted, else the stand-in. Returns (spice, label)."""
+def nearest_tap(b):
+    return min(range(5), key=lambda k: abs(TAPS_MV[k] - b))
+
+
+def core_text():
     core = CELLS / "core.spice"
-    if core.is_file() and (ROOT / "cells" / "core.sch").is_file():
-        if not re.search(r"^\.subckt core " + re.escape(CORE_PORTS) + r"\s*$", core.read_text(), re.M):
-            sys.exit(f"{core} holds no .subckt core with the ports {CORE_PORTS}: update this script's instance")
-        if not WELL.is_file():
-            sys.exit(f"missing {WELL}: run make models")
-        return (f".include {core}\n.include {WELL}\n"
-                "* the core's body taps come from the ladder; SEL2 high (the typical tap, as during sensing);\n"
-                "* PX and PT end on the core's own pfet diodes; the p-well/DNW junction beside the core, as in the analog top\n"
-                "XCORE vdd 0 pg px pt vbody 0 t1 t2 t3 t4 0 0 vdd 0 0 core\n"
-                "XDPW vbody vdd well_pw2dn area=4500 perim=270\n",
-                "the core (cells/core.sch, netlisted), body on T2 from the ladder")
-    return stand_in(), "stand-in (PG unit diode, ideal 1 uA)"
+    if not re.search(r"^\.subckt core " + re.escape(CORE_PORTS) + r"\s*$", core.read_text(), re.M):
+        sys.exit(f"{core} holds no .subckt core with the ports {CORE_PORTS}: update this script's instance")
+    if not WELL.is_file():
+        sys.exit(f"missing {WELL}: run make models")
+    return (f".include {core}\n.include {WELL}\n"
+            "* the core's body taps come from the ladder; SEL2 high (the typical tap, as during sensing);\n"
+            "* PX and PT end on the core's own pfet diodes; the p-well/DNW junction beside the core\n"
+            "XCORE vdd 0 pg px pt vbody 0 t1 t2 t3 t4 0 0 vdd 0 0 core\n"
+            "XDPW vbody vdd well_pw2dn area=3137.6 perim=224.06\n")
 
 
-def deck(corner, temps, mismatch=False, seed=None, en=1):
-    vdd = CORNERS[corner][2]
-    pg, _ = bias()
+def deck(head, vdd, temps, en=1, title=""):
     inc = "".join(f".include {CELLS / c}.spice\n" for c in ("ladder", "sensor", "comp"))
-    lines = [f"* sensorsweep {corner} seed={seed}", header(corner, mismatch=mismatch, seed=seed), inc, pg,
+    lines = [f"* sensorsweep {title}", head, inc, core_text(),
              f"Vdd vdd 0 {vdd}", f"Vsen vdds 0 {vdd}", f"Vcmp vddc 0 {vdd}", f"Vlad vddl 0 {vdd}",
              f"Ven en 0 {vdd * en}",
              "XLAD vddl 0 pg th1 th2 th3 th4 0 t1 t2 t3 t4 ladder",
@@ -89,7 +133,26 @@ def deck(corner, temps, mismatch=False, seed=None, en=1):
     return "\n".join(lines + ctl) + "\n"
 
 
-def run(tag, text):
+def parse(log, tag):
+    res, cur = {}, None
+    for ln in log.splitlines():
+        m = re.match(r"^TEMP (-?\d+)", ln)
+        if m:
+            cur = int(m.group(1)); res[cur] = {}
+            continue
+        m = re.match(r"^\s*(v\((\w+)\)|\w+)\s*=\s*(-?[\d.]+e[-+]\d+)", ln)
+        if m and cur is not None:
+            res[cur][m.group(2) or m.group(1)] = float(m.group(3))
+    if not res:
+        raise RuntimeError(f"{tag}: nothing parsed")
+    for t, r in res.items():
+        missing = [n for n in NAMES if n not in r]
+        if missing:
+            raise RuntimeError(f"{tag} at {t} C: no value for {missing}")
+    return res
+
+
+def run(tag, text, temps):
     WORK.mkdir(parents=True, exist_ok=True)
     sp = WORK / f"{tag}.sp"
     sp.write_text(text)
@@ -100,21 +163,9 @@ def run(tag, text):
     for bad in ("Transient op", "could not find a valid modelname", "singular matrix", "Error", "no convergence"):
         if bad.lower() in log.lower():
             raise RuntimeError(f"{tag}: '{bad}' in {WORK / tag}.log")
-    res, cur = {}, None
-    for ln in log.splitlines():
-        m = re.match(r"^TEMP (-?\d+)", ln)
-        if m:
-            cur = int(m.group(1)); res[cur] = {}
-            continue
-        m = re.match(r"^\s*(v\((\w+)\)|\w+)\s*=\s*(-?[\d.]+e[-+]\d+)", ln)
-        if m and cur is not None:
-            res[cur][m.group(2) or m.group(1)] = float(m.group(3))
-    for t, r in res.items():
-        missing = [n for n in NAMES if n not in r]
-        if missing:
-            raise RuntimeError(f"{tag} at {t} C: no value for {missing}")
-    if not res:
-        raise RuntimeError(f"{tag}: nothing parsed")
+    res = parse(log, tag)
+    if sorted(res) != sorted(temps):
+        raise RuntimeError(f"{tag}: temperatures {sorted(res)} parsed, {sorted(temps)} run")
     return res
 
 
@@ -122,57 +173,77 @@ def code(r, vdd):
     return sum(r[f"out{k}"] > vdd / 2 for k in range(1, 5))
 
 
+def jobs_all(mismatch=True):
+    tt_head = header("tt")
+    jobs = {}
+    for c in ORDER:
+        jobs[f"c_{c}"] = (deck(header(c), CORNERS[c][2], TEMPS, title=c), TEMPS)
+        jobs[f"off_{c}"] = (deck(header(c), CORNERS[c][2], [CORNERS[c][3]], en=0, title=f"{c} EN low"),
+                            [CORNERS[c][3]])
+    for v in (1.5, 1.95):
+        jobs[f"line_{v}"] = (deck(tt_head, v, TEMPS, title=f"tt {v} V"), TEMPS)
+    for name, w in POINTS.items():
+        head = pp.header(pp.Point(name.replace("+", "p").replace("-", "m"), w), tt_head, WORK / "points")
+        jobs[f"p_{name}"] = (deck(head, 1.8, TEMPS, title=name), TEMPS)
+    if mismatch:
+        t = CORNERS["ss"][3]
+        for s in SEEDS:
+            jobs[f"mc_{s:02d}"] = (deck(header("ss", mismatch=True, seed=s), CORNERS["ss"][2], [t],
+                                        title=f"ss seed {s}"), [t])
+    return jobs
+
+
+def row_of(kind, name, r, t, vdd, b=None):
+    step = (r["th4"] - r["th1"]) / 3
+    row = dict(kind=kind, name=name, temp=t, vdd=vdd, code=code(r, vdd), step_mv=round(step * 1e3, 2),
+               u=round(r["vs"] / r["r4"], 5), bstar_mv="" if b is None else round(b, 1))
+    for k in range(1, 5):
+        m = r["vs"] - r[f"th{k}"]
+        row[f"margin{k}_mv"] = round(m * 1e3, 2)
+        row[f"margin{k}_steps"] = round(m / step, 3)
+    row.update({n: round(r[n], 5) for n in ["vs", "th1", "th2", "th3", "th4", "t1", "t2", "t3", "t4", "r4"]})
+    row.update(isens_ua=round(r["isens_ua"], 4), icomp_ua=round(r["icomp_ua"], 4), ilad_ua=round(r["ilad_ua"], 4))
+    return row
+
+
 def main():
-    for c in ("ladder", "sensor", "comp"):
+    for c in ("ladder", "sensor", "comp", "core"):
         if not (CELLS / f"{c}.spice").is_file():
             sys.exit(f"missing {CELLS / c}.spice: run make netlists")
-    _, pglabel = bias()
-    jobs = {f"c_{c}": deck(c, TEMPS) for c in ORDER}
-    jobs.update({f"off_{c}": deck(c, [CORNERS[c][3]], en=0) for c in ORDER})
-    jobs.update({f"mc_{s:02d}": deck("ss", [CORNERS["ss"][3]], mismatch=True, seed=s) for s in SEEDS})
+    mismatch = "--no-mismatch" not in sys.argv
+    jobs = jobs_all(mismatch)
     with ThreadPoolExecutor(max_workers=2) as ex:
-        out = dict(zip(jobs, ex.map(lambda kv: run(*kv), jobs.items())))
-
+        out = dict(zip(jobs, ex.map(lambda kv: run(kv[0], *kv[1]), jobs.items())))
     rows = []
     for c in ORDER:
-        vdd = CORNERS[c][2]
+        b, _ = law(CORNER_POINTS[c])
         for t in TEMPS:
-            r = out[f"c_{c}"][t]
-            step = (r["th4"] - r["th1"]) / 3
-            row = dict(kind="corner", corner=c, seed="", temp=t, vdd=vdd, code=code(r, vdd),
-                       step_mv=round(step * 1e3, 2))
-            for k in range(1, 5):
-                m = (r["vs"] - r[f"th{k}"])
-                row[f"margin{k}_mv"] = round(m * 1e3, 2)
-                row[f"margin{k}_steps"] = round(m / step, 3)
-            row.update({n: round(r[n], 5) for n in ["vs", "th1", "th2", "th3", "th4", "t1", "t2", "t3", "t4", "r4"]})
-            row.update(isens_ua=round(r["isens_ua"], 4), icomp_ua=round(r["icomp_ua"], 4), ilad_ua=round(r["ilad_ua"], 4))
-            rows.append(row)
-    off = {c: out[f"off_{c}"][CORNERS[c][3]] for c in ORDER}
-    for s in SEEDS:
+            rows.append(row_of("corner", c, out[f"c_{c}"][t], t, CORNERS[c][2], b))
+    for name, w in POINTS.items():
+        b, _ = law(w)
+        for t in TEMPS:
+            rows.append(row_of("point", name, out[f"p_{name}"][t], t, 1.8, b))
+    for v in (1.5, 1.95):
+        for t in TEMPS:
+            rows.append(row_of("line", f"tt_{v}V", out[f"line_{v}"][t], t, v, law({})[0]))
+    if mismatch:
         t = CORNERS["ss"][3]
-        r = out[f"mc_{s:02d}"][t]
-        step = (r["th4"] - r["th1"]) / 3
-        row = dict(kind="mismatch", corner="ss", seed=s, temp=t, vdd=CORNERS["ss"][2], code=code(r, CORNERS["ss"][2]),
-                   step_mv=round(step * 1e3, 2))
-        for k in range(1, 5):
-            m = r["vs"] - r[f"th{k}"]
-            row[f"margin{k}_mv"] = round(m * 1e3, 2)
-            row[f"margin{k}_steps"] = round(m / step, 3)
-        row.update({n: round(r[n], 5) for n in ["vs", "th1", "th2", "th3", "th4", "t1", "t2", "t3", "t4", "r4"]})
-        row.update(isens_ua=round(r["isens_ua"], 4), icomp_ua=round(r["icomp_ua"], 4), ilad_ua=round(r["ilad_ua"], 4))
-        rows.append(row)
+        for s in SEEDS:
+            rows.append(row_of("mismatch", f"ss_seed{s}", out[f"mc_{s:02d}"][t], t, CORNERS["ss"][2]))
+    off = {c: out[f"off_{c}"][CORNERS[c][3]] for c in ORDER}
     fields = list(rows[0].keys())
     with open(HERE / "sensorsweep.csv", "w", newline="") as f:
-        f.write(f"# run: records/sensorsweep/sensorsweep.py, schematic netlists, PG from {pglabel}\n")
+        f.write("# run: records/sensorsweep/sensorsweep.py (make sensorsweep), schematic netlists, PG from the core\n")
         w = csv.DictWriter(f, fieldnames=fields)
         w.writeheader(); w.writerows(rows)
-    write_md(rows, off, pglabel)
-    plot(rows)
+    pl = placement(rows)
+    write_table(pl)
+    write_md(rows, off, pl)
+    plot(rows, pl)
 
 
 def string_lengths():
-    """Lengths (um) of the reference string's segments XRA1..XRA5 and their width, from the ladder's netlist."""
+    """Width and lengths (um) of the reference string's segments XRA1..XRA5, from the ladder's netlist."""
     text = (CELLS / "ladder.spice").read_text().replace("\n+", " ")
     segs = re.findall(r"^XRA(\d) \S+ \S+ \S+ sky130_fd_pr__res_high_po W=([0-9.]+) L=([0-9.]+)", text, re.M)
     if sorted(int(s[0]) for s in segs) != [1, 2, 3, 4, 5] or len({s[1] for s in segs}) != 1:
@@ -180,153 +251,210 @@ def string_lengths():
     return float(segs[0][1]), [float(s[2]) for s in sorted(segs, key=lambda s: int(s[0]))]
 
 
-def bisect(f, lo, hi, n=60):
-    """The root of a decreasing f on [lo, hi]."""
-    if not f(lo) > 0 > f(hi):
-        sys.exit(f"placement: no root between {lo} and {hi}")
-    for _ in range(n):
-        mid = (lo + hi) / 2
-        lo, hi = (mid, hi) if f(mid) > 0 else (lo, mid)
-    return (lo + hi) / 2
+def fit_line(xs, ys):
+    """Least-squares y = a + b x."""
+    n = len(xs)
+    mx, my = sum(xs) / n, sum(ys) / n
+    sxx = sum((x - mx) ** 2 for x in xs)
+    if sxx == 0:
+        sys.exit("placement: every point has the same b*")
+    b = sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx
+    return my - b * mx, b
+
+
+def gradient(rows):
+    """d(VS - TH2)/d(dVthn, dVthp, dRs/Rs) at tt, 27 C, from the single-direction points."""
+    get = {(r["name"], r["temp"]): r for r in rows}
+    base = get["tt", 27]["margin2_mv"]
+    s = {n: pp.shifts(pp.Point("g", POINTS[n])) for n in ("n+", "p+", "r+", "r-")}
+    gn = (get["n+", 27]["margin2_mv"] - base) / s["n+"]["dvthn_mv"]
+    gp = (get["p+", 27]["margin2_mv"] - base) / s["p+"]["dvthp_mv"]
+    gr = ((get["r+", 27]["margin2_mv"] - get["r-", 27]["margin2_mv"])
+          / (s["r+"]["drs"] - s["r-"]["drs"]))
+    return gn, gp, gr
 
 
 def placement(rows):
-    """Proposed thresholds (as fractions r of the string's resistance up to TH4) and segment lengths."""
-    get = {(r["corner"], r["temp"]): r for r in rows if r["kind"] == "corner"}
-
-    def margin(c, t, r):  # VS - r TH4, mV
-        return (get[c, t]["vs"] - r * get[c, t]["th4"]) * 1e3
-
-    def worst_lo(c, r):  # a corner below the threshold: its highest margin
-        return max(margin(c, t, r) for t in TEMPS)
-
-    def worst_hi(c, r):  # a corner above the threshold: its lowest margin
-        return min(margin(c, t, r) for t in TEMPS)
-
-    fr = [bisect(lambda r, lo=lo, hi=hi: worst_hi(hi, r) + worst_lo(lo, r), 0.2, 1.5)
-          for lo, hi in zip(ORDER[:3], ORDER[1:4])]
-    fr.append(bisect(lambda r: worst_hi("fs", r) - FS_MIN_MV, 0.2, 1.5))
-    width = string_lengths()[0]
-    committed = string_lengths()[1]
+    """Fit u against the law's b*, the thresholds at the boundaries, the string that puts them there."""
+    pts = [r for r in rows if r["kind"] in ("corner", "point")]
+    alpha, beta = fit_line([r["bstar_mv"] for r in pts], [r["u"] for r in pts])
+    resid = [r["u"] - (alpha + beta * r["bstar_mv"]) for r in pts]
+    # thresholds: the reading u at each boundary, interpolated between the corners' readings (mean over
+    # -40/27/85 C) in the order of their b*; beyond the last corner TH4 is held at F4_MAX of R4
+    cu = sorted((law(CORNER_POINTS[c])[0], st.mean(r["u"] for r in pts if r["kind"] == "corner" and r["name"] == c))
+                for c in ORDER)
+    fr = []
+    for bk in BOUNDS_MV:
+        seg = next((i for i in range(len(cu) - 1) if cu[i][0] <= bk <= cu[i + 1][0]), None)
+        if seg is None:
+            fr.append(F4_MAX)
+            continue
+        (b0, u0), (b1, u1) = cu[seg], cu[seg + 1]
+        fr.append(min(F4_MAX, u0 + (u1 - u0) * (bk - b0) / (b1 - b0)))
+    width, committed = string_lengths()
     sys.path.insert(0, str(ROOT / "records" / "tapsweep"))
     from tapsweep import segment_model  # noqa: E402
     a, b = segment_model(width)
-    r4cum = a * sum(committed[:4]) + 4 * b            # resistance up to TH4 now
     total = a * sum(committed) + 5 * b
+    get = {(r["name"], r["temp"]): r for r in rows if r["kind"] == "corner"}
+    # u = VS / R4 = VS / (I x total): threshold k at u_k needs I x R(VSS..THk) = u_k x I x total, whatever R4 becomes
     total_new = total * R4_TARGET / get["tt", 27]["r4"]
-    cum = [(f * r4cum - (k + 1) * b) / a for k, f in enumerate(fr)]
+    cum = [(f * total - (k + 1) * b) / a for k, f in enumerate(fr)]
     lens = [cum[0]] + [cum[k] - cum[k - 1] for k in range(1, 4)]
     lens.append((total_new - 5 * b) / a - cum[3])
     if min(lens) <= 0:
         sys.exit(f"placement: a segment of {min(lens):.2f} um")
-    windows = []
-    for k, (lo, hi) in enumerate(zip(ORDER[:4], ORDER[1:])):
-        windows.append((lo, hi, worst_lo(lo, fr[k]), worst_hi(hi, fr[k])))
-    return dict(fractions=fr, lengths=[round(l, 1) for l in lens], committed=committed, a=a, b=b,
-                windows=windows, r4_tt27=get["tt", 27]["r4"])
+    table = {c: nearest_tap(law(CORNER_POINTS[c])[0]) for c in ORDER}
+    return dict(alpha=alpha, beta=beta, resid=resid, fractions=fr, lengths=[round(x, 1) for x in lens],
+                committed=committed, a=a, b=b, r4_tt27=get["tt", 27]["r4"], table=table,
+                grad=gradient(rows))
 
 
-def write_md(rows, off, pglabel):
-    cr = [r for r in rows if r["kind"] == "corner"]
+def write_table(pl):
+    if pl["table"]["tt"] != 2:
+        sys.exit(f"the law gives tt code {pl['table']['tt']}: the typical reset code is 2")
+    text = "process,code\n" + "".join(f"{c},{pl['table'][c]}\n" for c in ("tt", "ss", "ff", "sf", "fs"))
+    (ROOT / "model" / "code_table.csv").write_text(text)
+
+
+def write_md(rows, off, pl):
+    get = {(r["name"], r["temp"]): r for r in rows}
     mc = [r for r in rows if r["kind"] == "mismatch"]
-    get = {(r["corner"], r["temp"]): r for r in cr}
     L = ["# Sensor sweep (schematic)", "",
-         "Run: `make sensorsweep` (records/sensorsweep/sensorsweep.py) on the schematic netlists of ladder, sensor",
-         f"and comp (build/cells), kit models from records/kitcorner.py's header. PG from: {pglabel}.",
-         "Each corner at its own supply (tt 1.8, ss 1.5, ff 1.95, sf 1.5, fs 1.95 V; ss/ff with res/cap high/low),",
-         "operating points at -40, 27 and 85 C. Margin = VS - THk at the comparator inputs; one step = the mean",
-         "threshold spacing (TH4 - TH1)/3 at that corner and temperature. Expected codes: sf 0, ff 1, tt 2, ss 3, fs 4.",
-         "", "## Margins VS - THk, mV (steps)", "",
-         "| corner | T (C) | code | step mV | VS mV | TH1 | TH2 | TH3 | TH4 |", "|---|---|---|---|---|---|---|---|---|"]
+         "Run: `make sensorsweep` (records/sensorsweep/sensorsweep.py) on the schematic netlists of core, ladder,",
+         "sensor and comp (build/cells), kit models from records/kitcorner.py's header; process points from",
+         "benches/processpoint.py (tt's header, its fet and res parameters mixed from the corner deltas, 1.8 V).",
+         "Corners at their own supply (tt 1.8, ss 1.5, ff 1.95, sf 1.5, fs 1.95 V; ss/ff with res/cap high/low),",
+         "operating points at -40, 27 and 85 C, the core's body on T2. Margin = VS - THk; one step = (TH4 - TH1)/3",
+         "at that point and temperature; u = VS/R4, the reading that each comparator compares with its fraction fk = THk/R4.",
+         f"b* is the calibration law's optimum: {LAW['B0']:g} mV + {LAW['AN']:g} dVthn + {LAW['AP']:g} dVthp + "
+         f"{LAW['AR']:g} mV x dRs/Rs {LAW['CURV']:+g} mV x (sum of fet weights)^2, the first estimate from the",
+         "corners' measured optima (sf 38, ff 80, tt 130, ss 151, fs 185 mV); nearest tap: the code the part should latch.",
+         "", "## Corners: margins VS - THk, mV (steps)", "",
+         "| corner | T (C) | b* (mV) | law code | code | VS mV | u | TH1 | TH2 | TH3 | TH4 |",
+         "|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in ORDER:
         for t in TEMPS:
-            r = get[(c, t)]
+            r = get[c, t]
             cells = [f"{r[f'margin{k}_mv']:+.1f} ({r[f'margin{k}_steps']:+.2f})" for k in range(1, 5)]
-            L.append(f"| {c} | {t} | {r['code']} | {r['step_mv']:.1f} | {r['vs']*1e3:.1f} | " + " | ".join(cells) + " |")
-    L += ["", "## Temperature: each margin's movement from -40 to 85 C (F2: under a quarter step)", "",
+            L.append(f"| {c} | {t} | {r['bstar_mv']:.1f} | {nearest_tap(r['bstar_mv'])} | {r['code']} | "
+                     f"{r['vs'] * 1e3:.1f} | {r['u']:.4f} | " + " | ".join(cells) + " |")
+    gn, gp, gr = pl["grad"]
+    cosang = ((gn * LAW["AN"] + gp * LAW["AP"] + gr / 100 * LAW["AR"] / 100)
+              / math.sqrt(gn ** 2 + gp ** 2 + (gr / 100) ** 2)
+              / math.sqrt(LAW["AN"] ** 2 + LAW["AP"] ** 2 + (LAW["AR"] / 100) ** 2))
+    L += ["", "## Gradient of the margin against the law's (tt, 27 C, points n+, p+, r+, r-)", "",
+          "| | dVthn (mV/mV) | dVthp (mV/mV) | dRs/Rs (mV per unit) | ratio p/n | ratio r/n (mV) |",
+          "|---|---|---|---|---|---|",
+          f"| VS - TH2 | {gn:+.3f} | {gp:+.3f} | {gr:+.1f} | {gp / gn:+.3f} | {gr / gn:+.1f} |",
+          f"| law, b* | {LAW['AN']:+.3f} | {LAW['AP']:+.3f} | {LAW['AR']:+.1f} | {LAW['AP'] / LAW['AN']:+.3f} | "
+          f"{LAW['AR'] / LAW['AN']:+.1f} |", "",
+          f"Cosine of the angle between the two (dRs/Rs taken in units of 0.01): {cosang:.3f}.", ""]
+    L += ["## Process points (1.8 V): reading, law and code", "",
+          "| point | b* (mV) | law code | code -40/27/85 C | VS mV at 27 C | u at 27 C |", "|---|---|---|---|---|---|"]
+    wrong = 0
+    for name in POINTS:
+        r = get[name, 27]
+        codes = [get[name, t]["code"] for t in TEMPS]
+        lc = nearest_tap(r["bstar_mv"])
+        wrong += sum(1 for x in codes if x != lc)
+        L.append(f"| {name} | {r['bstar_mv']:.1f} | {lc} | {'/'.join(map(str, codes))} | {r['vs'] * 1e3:.1f} | "
+                 f"{r['u']:.4f} |")
+    L += ["", f"Codes off the law's nearest tap at the points: {wrong} of {3 * len(POINTS)} (point x temperature).", ""]
+    L += ["## Temperature: each margin's movement from -40 to 85 C (F2: under a quarter step)", "",
           "| corner | TH1 | TH2 | TH3 | TH4 | worst, steps | deciding thresholds, steps |",
           "|---|---|---|---|---|---|---|"]
     worst_all = worst_dec = 0
-    for i, c in enumerate(ORDER):
-        mv = []
-        for k in range(1, 5):
-            ms = [get[(c, t)][f"margin{k}_mv"] for t in TEMPS]
-            mv.append(max(ms) - min(ms))
-        w = max(mv) / get[(c, 27)]["step_mv"]
-        # code i lies between TH(i) and TH(i+1): the two comparators that decide this corner's code
-        dec = max(mv[k - 1] for k in (i, i + 1) if 1 <= k <= 4) / get[(c, 27)]["step_mv"]
+    for c in ORDER:
+        mv = [max(get[c, t][f"margin{k}_mv"] for t in TEMPS) - min(get[c, t][f"margin{k}_mv"] for t in TEMPS)
+              for k in range(1, 5)]
+        i = pl["table"][c]
+        w = max(mv) / get[c, 27]["step_mv"]
+        dec = max(mv[k - 1] for k in (i, i + 1) if 1 <= k <= 4) / get[c, 27]["step_mv"]
         worst_all, worst_dec = max(worst_all, w), max(worst_dec, dec)
         L.append(f"| {c} | " + " | ".join(f"{x:.1f} mV" for x in mv) + f" | {w:.3f} | {dec:.3f} |")
-    L += ["", "## Signal: VS at 27 C and the distance between neighbouring corners (F1: at least 10 mV)", ""]
-    vs27 = [get[(c, 27)]["vs"] * 1e3 for c in ORDER]
-    marg27 = {c: get[(c, 27)]["margin2_mv"] for c in ORDER}
-    L.append("| " + " | ".join(ORDER) + " |"); L.append("|" + "---|" * len(ORDER))
-    L.append("| " + " | ".join(f"{v:.1f}" for v in vs27) + " |")
-    L.append("")
-    gaps = [marg27[ORDER[i + 1]] - marg27[ORDER[i]] for i in range(4)]
-    L.append("Distance between neighbouring corners in VS - TH2 at 27 C (thresholds move with the corner too), mV: "
-             + ", ".join(f"{ORDER[i]}-{ORDER[i+1]} {g:.1f}" for i, g in enumerate(gaps)))
-    codes = {c: [get[(c, t)]["code"] for t in TEMPS] for c in ORDER}
-    L += ["", "Codes at -40/27/85 C: " + ", ".join(f"{c} {codes[c]}" for c in ORDER), ""]
-    # mismatch
-    import statistics as st
-    L += ["## Mismatch at ss (1.5 V, -40 C), 40 fixed seeds (header mismatch=True, seed=1..40)", ""]
-    cs = [r["code"] for r in mc]
-    L.append("Codes: " + " ".join(str(x) for x in cs))
-    miss = sum(1 for x in cs if abs(x - 3) > 1)
-    off3 = sum(1 for x in cs if x != 3)
-    L.append(f"Samples off code 3: {off3} of 40; more than one step off: {miss} of 40.")
-    nom = get[("ss", -40)]
-    for k in range(1, 5):
-        ms = [r[f"margin{k}_mv"] for r in mc]
-        L.append(f"- margin{k}: nominal {nom[f'margin{k}_mv']:+.1f} mV, samples mean {st.mean(ms):+.1f}, "
-                 f"sigma {st.stdev(ms):.2f} mV ({st.stdev(ms)/nom['step_mv']:.3f} step)")
-    L += ["", "## Currents (from the same runs)", ""]
-    L.append("| corner | sensor uA (EN high, 27 C) | comp uA each | ladder uA | sensor nA (EN low) | comp nA each (EN low) |")
-    L.append("|---|---|---|---|---|---|")
+    L += ["", f"Worst: {worst_all:.3f} step over all four margins, {worst_dec:.3f} step over the two thresholds beside "
+          "each corner's table code.", ""]
+    L += ["## Line: tt at 1.5 and 1.95 V against 1.8 V", "",
+          "| T (C) | codes 1.5/1.8/1.95 V | largest margin change, mV |", "|---|---|---|"]
+    for t in TEMPS:
+        rs = [get["tt_1.5V", t], get["tt", t], get["tt_1.95V", t]]
+        dm = max(abs(rs[i][f"margin{k}_mv"] - rs[1][f"margin{k}_mv"]) for i in (0, 2) for k in range(1, 5))
+        L.append(f"| {t} | {'/'.join(str(r['code']) for r in rs)} | {dm:.2f} |")
+    L += ["", "## Input range: highest VS and TH4 (mV) at each corner over temperature", "",
+          "| corner | VS max | TH4 max | VS min |", "|---|---|---|---|"]
     for c in ORDER:
-        r = get[(c, 27)]
-        L.append(f"| {c} | {r['isens_ua']:.3f} | {r['icomp_ua']:.3f} | {r['ilad_ua']:.3f} | "
-                 f"{off[c]['isens_ua']*1e3:.3f} | {off[c]['icomp_ua']*1e3:.3f} |")
-    L += ["", f"Worst margin movement over temperature: {worst_all:.3f} step over all four margins, {worst_dec:.3f} "
-          "step over the margins to the thresholds that decide each corner's code.", ""]
-    pl = placement(rows)
-    sig4 = st.stdev([r["margin4_mv"] for r in mc])
-    L += ["## Placement of the thresholds (reference string RA1..RA5)", "",
-          "Rules (this script's docstring): TH1..TH3 centred between the corners beside them over -40/27/85 C; "
-          f"TH4 as far above ss as fs allows with fs keeping {FS_MIN_MV:g} mV at each temperature; R4 = "
-          f"{R4_TARGET * 1e3:.0f} mV at tt, 27 C (now {pl['r4_tt27'] * 1e3:.1f} mV). Segment R = {pl['a']:.1f} Ohm/um x L "
-          f"+ {pl['b']:.0f} Ohm (res_high_po W=0.35, tt, 27 C).", "",
-          "| threshold | between | fraction of TH4's resistance | worst margin below (mV) | worst margin above (mV) | gap (mV) |",
+        L.append(f"| {c} | {max(get[c, t]['vs'] for t in TEMPS) * 1e3:.1f} | "
+                 f"{max(get[c, t]['th4'] for t in TEMPS) * 1e3:.1f} | {min(get[c, t]['vs'] for t in TEMPS) * 1e3:.1f} |")
+    sig = {}
+    if mc:
+        L += ["", "## Mismatch at ss (1.5 V, -40 C), 40 fixed seeds (header mismatch=True, seed=1..40)", ""]
+        cs = [r["code"] for r in mc]
+        L.append("Codes: " + " ".join(str(x) for x in cs))
+        tc = pl["table"]["ss"]
+        L.append(f"Samples off the table's code {tc}: {sum(1 for x in cs if x != tc)} of 40; more than one step off: "
+                 f"{sum(1 for x in cs if abs(x - tc) > 1)} of 40.")
+        nom = get["ss", -40]
+        for k in range(1, 5):
+            ms = [r[f"margin{k}_mv"] for r in mc]
+            sig[k] = st.stdev(ms)
+            L.append(f"- margin{k}: nominal {nom[f'margin{k}_mv']:+.1f} mV, samples mean {st.mean(ms):+.1f}, "
+                     f"sigma {sig[k]:.2f} mV ({sig[k] / nom['step_mv']:.3f} step)")
+        L += ["", "Deciding margins in sigmas of these samples (each corner at its start-up temperature, against the two "
+              "thresholds beside its table code):", "",
+              "| corner | table code | margin below (mV, sigma) | margin above (mV, sigma) |", "|---|---|---|---|"]
+        for c in ORDER:
+            r = get[c, CORNERS[c][3]]
+            i = pl["table"][c]
+            lo = f"{r[f'margin{i}_mv']:+.1f}, {abs(r[f'margin{i}_mv']) / sig[i]:.1f}" if i >= 1 else "-"
+            hi = (f"{r[f'margin{i + 1}_mv']:+.1f}, {abs(r[f'margin{i + 1}_mv']) / sig[i + 1]:.1f}"
+                  if i <= 3 else "-")
+            L.append(f"| {c} | {i} | {lo} | {hi} |")
+    L += ["", "## Currents (the same runs)", "",
+          "| corner | sensor uA (EN high, 27 C) | comp uA each | ladder uA | sensor nA (EN low) | comp nA each (EN low) |",
           "|---|---|---|---|---|---|"]
-    for k, (lo, hi, mlo, mhi) in enumerate(pl["windows"]):
-        L.append(f"| TH{k + 1} | {lo}/{hi} | {pl['fractions'][k]:.4f} | {mlo:+.1f} | {mhi:+.1f} | {mhi - mlo:.1f} |")
+    for c in ORDER:
+        r = get[c, 27]
+        L.append(f"| {c} | {r['isens_ua']:.3f} | {r['icomp_ua']:.3f} | {r['ilad_ua']:.3f} | "
+                 f"{off[c]['isens_ua'] * 1e3:.3f} | {off[c]['icomp_ua'] * 1e3:.3f} |")
+    L += ["", "## Placement of the thresholds (reference string RA1..RA5) and the code table", "",
+          f"Fit over the corners and points at -40/27/85 C: u = {pl['alpha']:.5f} + {pl['beta'] * 1e3:.5f}e-3 x b* (mV); "
+          f"residual sigma {st.pstdev(pl['resid']):.4f} (in b*: {st.pstdev(pl['resid']) / pl['beta']:.1f} mV), "
+          f"largest {max(abs(x) for x in pl['resid']) / pl['beta']:.1f} mV of b*.", "",
+          "Thresholds at the boundaries, interpolated between the corners' readings (F4_MAX where a boundary lies "
+          f"beyond the last corner: {F4_MAX:g}):", "",
+          "| threshold | boundary b* (mV) | taps | fraction fk of R4 |", "|---|---|---|---|"]
+    for k in range(4):
+        L.append(f"| TH{k + 1} | {BOUNDS_MV[k]:.2f} | T{k}/T{k + 1} | {pl['fractions'][k]:.4f} |")
     L += ["", f"Proposed segment lengths (um): {', '.join(f'{x:g}' for x in pl['lengths'])}; committed in "
-          f"cells/ladder.sch: {', '.join(f'{x:g}' for x in pl['committed'])}.", "",
-          f"ss against TH4 at -40 C: nominal {nom['margin4_mv']:+.1f} mV with the committed string, samples' sigma "
-          f"{sig4:.2f} mV: {abs(nom['margin4_mv']) / sig4:.1f} sigma. The gap between ss and fs at TH4 (worst "
-          "temperatures) bounds it: ss gets the gap less fs's share.", ""]
+          f"cells/ladder.sch: {', '.join(f'{x:g}' for x in pl['committed'])} (R4 at tt, 27 C now "
+          f"{pl['r4_tt27'] * 1e3:.1f} mV, target {R4_TARGET * 1e3:.0f}).", "",
+          "Code table from the law (model/code_table.csv, written by this script): "
+          + ", ".join(f"{c} {pl['table'][c]}" for c in ("tt", "ss", "ff", "sf", "fs")) + ".", ""]
     (HERE / "sensorsweep.md").write_text("\n".join(L) + "\n")
-    print("proposed RA lengths:", pl["lengths"], "committed:", pl["committed"],
-          "windows:", [(lo, hi, round(a, 1), round(b, 1)) for lo, hi, a, b in pl["windows"]])
+    print("proposed RA lengths:", pl["lengths"], "committed:", pl["committed"], "table:", pl["table"],
+          "gradient:", [round(x, 3) for x in pl["grad"]])
 
 
-def plot(rows):
+def plot(rows, pl):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    cr = [r for r in rows if r["kind"] == "corner"]
     fig, ax = plt.subplots(figsize=(8, 5), dpi=100)
-    colors = dict(sf="tab:blue", ff="tab:cyan", tt="tab:green", ss="tab:orange", fs="tab:red")
-    for c in ORDER:
-        rr = [r for r in cr if r["corner"] == c]
-        t = [r["temp"] for r in rr]
-        ax.plot(t, [r["vs"] * 1e3 for r in rr], "o-", color=colors[c], label=f"VS {c}")
-        for k in range(1, 5):
-            ax.plot(t, [r[f"th{k}"] * 1e3 for r in rr], "--", color=colors[c], lw=0.8)
-    ax.set_xlabel("temperature (C)"); ax.set_ylabel("mV")
-    ax.set_title("VS (solid) and TH1..TH4 (dashed) per corner, schematic (sensorsweep.py)")
-    ax.legend(fontsize=8); ax.grid(alpha=0.3)
+    marks = {-40: "v", 27: "o", 85: "^"}
+    for kind, color in (("corner", "tab:red"), ("point", "tab:blue")):
+        for t in TEMPS:
+            rr = [r for r in rows if r["kind"] == kind and r["temp"] == t]
+            ax.plot([r["bstar_mv"] for r in rr], [r["u"] for r in rr], marks[t], color=color, ls="none",
+                    label=f"{kind}s, {t} C")
+    xs = [0, 300]
+    ax.plot(xs, [pl["alpha"] + pl["beta"] * x for x in xs], "k-", lw=0.8, label="fit")
+    for k, bk in enumerate(BOUNDS_MV):
+        ax.axvline(bk, color="0.6", lw=0.6, ls="--")
+        ax.axhline(pl["fractions"][k], color="0.6", lw=0.6, ls=":")
+    ax.set_xlabel("b* from the calibration law (mV)"); ax.set_ylabel("u = VS / R4")
+    ax.set_title("Sensor reading against the law's optimum (schematic, sensorsweep.py); dashed: tap boundaries")
+    ax.legend(fontsize=7); ax.grid(alpha=0.3)
     fig.tight_layout(); fig.savefig(HERE / "sensorsweep.png")
     try:  # a palette PNG keeps the committed plot small
         from PIL import Image
