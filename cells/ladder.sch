@@ -258,31 +258,31 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 220 400 0 0 {name=RA1
 W=0.35
-L=138.8
+L=142.3
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 220 300 0 0 {name=RA2
 W=0.35
-L=175.5
+L=184.9
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 220 200 0 0 {name=RA3
 W=0.35
-L=38.7
+L=53.8
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 220 100 0 0 {name=RA4
 W=0.35
-L=264
+L=235.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 220 0 0 0 {name=RA5
 W=0.35
-L=31.2
+L=31.7
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -330,8 +330,8 @@ T4 = R4} -300 -70 0 0 0.2 0.2 {}
 T {RA1..RA5: reference string,
 res_high_po W=0.35 (about 0.93 kOhm/um).
 L in um sets the thresholds:
-RA1 138.8 (VSS..TH1), RA2 175.5,
-RA3 38.7, RA4 264, RA5 31.2
+RA1 142.3 (VSS..TH1), RA2 184.9,
+RA3 53.8, RA4 235.5, RA5 31.7
 (TH4..R4): each threshold at the
 sensor's reading of the boundary between
 two taps' optima, TH4 at 0.95 R4

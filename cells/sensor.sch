@@ -9,8 +9,9 @@ T {VS = I Rs + VGS(MD1) + VGS(MD2) - VSG(MPF)} -700 -720 0 0 0.3 0.3 {}
 T {The two lvt nfet diodes carry the nfet threshold shift (both add); the pfet_01v8 diode MPF, a follower
 from A down to VS, subtracts its VSG and so adds the pfet threshold shift with the sign of the optimum bias
 (a faster pfet wants more bias). MPF's CTAT slope cancels most of the diodes'; I Rs, which falls with
-temperature like the ladder's I R, sets the rest, so VS - THk stays flat (F2). MP1, MP2 (0.44 uA) feed A;
-MNE, a copy of MD1, sinks MPF's share, so the stack and MPF each carry about 0.22 uA.
+temperature like the ladder's I R, sets the rest, so VS - THk stays flat (F2). MP1, MP2 (1.25 PG copies,
+0.28 uA) feed A; MNE, a quarter copy of MD1, sinks MPF's share: the stack carries 0.22 uA and MPF 0.055 uA,
+so the MNE/MD1 mismatch moves the stack's current, and I Rs, a quarter as much as with equal shares (F4).
 EN low: MS1 opens, MOA holds A and MOV holds VS at VSS, and the cell draws no current.} -700 -680 0 0 0.25 0.25 {}
 T {signal  dir  description
 VDD     io   supply, 1.5 to 1.95 V
@@ -108,7 +109,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet3_01v8.sym} 140 -200 0 0 {name=MP2
 L=16
-W=20
+W=5
 body=VDD
 nf=1
 mult=1
@@ -124,13 +125,13 @@ spiceprefix=X
 C {lab_pin.sym} 100 -200 0 0 {name=l10 sig_type=std_logic lab=PG}
 C {sky130_fd_pr/res_high_po.sym} 20 -70 0 0 {name=R1
 W=0.35
-L=1300
+L=1100
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 0 50 0 0 {name=MD2
 L=1.4
-W=40
+W=160
 body=VSS
 nf=1
 mult=1
@@ -145,7 +146,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 0 180 0 0 {name=MD1
 L=1.4
-W=40
+W=160
 body=VSS
 nf=1
 mult=1
@@ -174,8 +175,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 380 200 0 0 {name=MNE
-L=1.4
-W=40
+L=2.8
+W=20
 body=VSS
 nf=1
 mult=1
@@ -262,29 +263,31 @@ C {lab_wire.sym} 150 110 0 0 {name=l9 sig_type=std_logic lab=N1}
 T {MS1: EN switch on the source side, W/L 53:
 under 0.2 mV drop at 0.22 uA, so MP1 still
 copies PG; leaves no charge on A while off} 110 -340 0 0 0.2 0.2 {}
-T {MP1, MP2: PG copies W=20 L=16, about
-0.22 uA each (the W=10 L=8 density): four
-times the area for the current's mismatch
-(F4), whose I Rs of about 0.3 V carries it} 200 -300 0 0 0.2 0.2 {}
-T {R1: Rs W=0.35 L=1300, about 1.3 MOhm:
-I Rs (about 0.29 V) lifts VS over MPF's VSG
+T {MP1: PG copy W=20 L=16, about 0.22 uA
+(the W=10 L=8 density), four times the unit's
+area for the current's mismatch (F4), which
+I Rs of about 0.25 V carries; MP2: W=5 L=16,
+a quarter copy for MPF's share} 200 -300 0 0 0.2 0.2 {}
+T {R1: Rs W=0.35 L=1100, about 1.1 MOhm:
+I Rs (about 0.25 V) lifts VS over MPF's VSG
 and, falling with temperature as I R does,
 sets the margins flat (F2); the ladder's width} -420 -100 0 0 0.2 0.2 {}
-T {MD2: sensing diode nfet_01v8_lvt W=40 L=1.4
+T {MD2: sensing diode nfet_01v8_lvt W=160 L=1.4
 at about 0.22 uA, deep in weak inversion: the
 nfet threshold shift at about 1.1 mV/mV, and a
-CTAT slope that MPF and I Rs balance (F2);
-56 um2 for F4} -420 20 0 0 0.2 0.2 {}
+CTAT slope steep enough to balance MPF's at a
+quarter of the current (F2); 224 um2 (F4)} -420 20 0 0 0.2 0.2 {}
 T {MD1: sensing diode, as MD2;
 also the mirror input of MNE} -420 170 0 0 0.2 0.2 {}
 T {MPF: pfet_01v8 follower W=10 L=0.5,
 body on its source A (no supply in VSG):
-subtracts VSG, +1.1 mV per mV of the pfet
+subtracts VSG, +1.2 mV per mV of the pfet
 threshold shift (L=0.5 raises the kit's shift
-by its 8/L term); W/L 20 at 0.22 uA keeps its
-CTAT slope near two lvt diodes'} 430 -280 0 0 0.2 0.2 {}
-T {MNE: sink W=40 L=1.4, a copy of MD1:
-MPF's current equals the stack's} 420 260 0 0 0.2 0.2 {}
+by its 8/L term); 5 um2, 2.6 mV of the
+sensor's 4.3 mV mismatch sigma (F4)} 430 -280 0 0 0.2 0.2 {}
+T {MNE: sink W=20 L=2.8, a quarter
+copy of MD1 (W/L 7.1 against 114),
+56 um2: MPF carries 0.055 uA} 420 260 0 0 0.2 0.2 {}
 T {MOA: W=0.42 L=0.5, EN low:
 holds A at VSS, MPF off} 235 260 0 0 0.2 0.2 {}
 T {MOV: W=0.42 L=0.5,

@@ -21,8 +21,10 @@ so threshold k belongs at the boundary Bk = (T(k-1) + Tk)/2 between neighbouring
   sets it beside the law's (AN, AP, AR);
 - places threshold k at the reading u of its boundary Bk, interpolated between the two corners whose b*
   lie on either side (u of a corner: mean over -40/27/85 C); a boundary beyond the last corner (B4 lies above
-  fs today) takes F4_MAX; and proposes the reference string RA1..RA5 that puts the thresholds there, with R4
-  at R4_TARGET at tt, 27 C;
+  fs today) takes F4_MAX; then keeps MARGIN_SIGMAS sigma of the ss mismatch samples between each threshold
+  and the readings of the corners beside it at their start-up temperatures (the corner must latch its
+  table code there), or the middle of the window where it is narrower; and proposes the reference string
+  RA1..RA5 that puts the thresholds there, with R4 at R4_TARGET at tt, 27 C;
 - fits u = alpha + beta b* over every corner and process point at -40, 27 and 85 C (least squares) and
   reports how far the points lie from one line: the part of b* that the sensor does not read;
 - writes the code table: each corner's nearest tap to its b* from the law.
@@ -30,6 +32,7 @@ Rerun until the proposal equals what cells/ladder.sch holds.
 """
 import csv
 import math
+import os
 import re
 import statistics as st
 import subprocess
@@ -47,12 +50,16 @@ import processpoint as pp  # noqa: E402
 CELLS = ROOT / "build" / "cells"
 WELL = ROOT / "build" / "models" / "well_pw2dn.spice"
 CORE_PORTS = "VDD VSS PG PX PT VBODY T0 T1 T2 T3 T4 SEL0 SEL1 SEL2 SEL3 SEL4"
-WORK = ROOT / "build" / "sensorsweep"
+WORK = Path(os.environ.get("SENSORSWEEP_WORK", ROOT / "build" / "sensorsweep"))
+# A trial sensor netlist in place of build/cells/sensor.spice while sizing (the record is made without it).
+SENSOR = Path(os.environ.get("SENSOR_NETLIST", CELLS / "sensor.spice"))
 ORDER = ["sf", "ff", "tt", "ss", "fs"]
 TEMPS = [-40, 27, 85]
 SEEDS = range(1, 41)
 R4_TARGET = 0.300    # V, R4 at tt, 27 C (the top of the taps, T4)
 F4_MAX = 0.95        # highest TH4 / R4: RA5 keeps 5 % of the string
+MARGIN_SIGMAS = 4.0  # deciding margin of a corner at its start-up temperature, in sigmas of the ss samples
+SIGMA_DEFAULT_MV = 3.7   # that sigma when the run has no mismatch samples (the last full run's)
 TAPS_MV = [0.0, 77.5, 115.3, 152.5, 295.1]   # T0..T4 at 27 C (cells/ladder.sch, records/tapsweep)
 BOUNDS_MV = [(a + b) / 2 for a, b in zip(TAPS_MV[:-1], TAPS_MV[1:])]
 
@@ -114,7 +121,7 @@ def core_text():
 
 
 def deck(head, vdd, temps, en=1, title=""):
-    inc = "".join(f".include {CELLS / c}.spice\n" for c in ("ladder", "sensor", "comp"))
+    inc = "".join(f".include {CELLS / c}.spice\n" for c in ("ladder", "comp")) + f".include {SENSOR}\n"
     lines = [f"* sensorsweep {title}", head, inc, core_text(),
              f"Vdd vdd 0 {vdd}", f"Vsen vdds 0 {vdd}", f"Vcmp vddc 0 {vdd}", f"Vlad vddl 0 {vdd}",
              f"Ven en 0 {vdd * en}",
@@ -211,8 +218,11 @@ def main():
         if not (CELLS / f"{c}.spice").is_file():
             sys.exit(f"missing {CELLS / c}.spice: run make netlists")
     mismatch = "--no-mismatch" not in sys.argv
+    trial = "SENSOR_NETLIST" in os.environ
+    if trial:
+        print(f"trial sensor {SENSOR}: nothing written beside the record")
     jobs = jobs_all(mismatch)
-    with ThreadPoolExecutor(max_workers=2) as ex:
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("SENSORSWEEP_JOBS", 2))) as ex:
         out = dict(zip(jobs, ex.map(lambda kv: run(kv[0], *kv[1]), jobs.items())))
     rows = []
     for c in ORDER:
@@ -231,12 +241,15 @@ def main():
         for s in SEEDS:
             rows.append(row_of("mismatch", f"ss_seed{s}", out[f"mc_{s:02d}"][t], t, CORNERS["ss"][2]))
     off = {c: out[f"off_{c}"][CORNERS[c][3]] for c in ORDER}
+    pl = placement(rows)
+    if trial:
+        write_md(rows, off, pl, WORK / "trial.md")
+        return
     fields = list(rows[0].keys())
     with open(HERE / "sensorsweep.csv", "w", newline="") as f:
         f.write("# run: records/sensorsweep/sensorsweep.py (make sensorsweep), schematic netlists, PG from the core\n")
         w = csv.DictWriter(f, fieldnames=fields)
         w.writeheader(); w.writerows(rows)
-    pl = placement(rows)
     write_table(pl)
     write_md(rows, off, pl)
     plot(rows, pl)
@@ -291,6 +304,32 @@ def placement(rows):
             continue
         (b0, u0), (b1, u1) = cu[seg], cu[seg + 1]
         fr.append(min(F4_MAX, u0 + (u1 - u0) * (bk - b0) / (b1 - b0)))
+    # each corner must latch its table code at its own start-up temperature (row code_table): threshold k
+    # keeps MARGIN_SIGMAS sigma of the ss samples from the readings of the corners beside it there; where the
+    # window between those corners is narrower than twice that, the threshold goes to its middle
+    table = {c: nearest_tap(law(CORNER_POINTS[c])[0]) for c in ORDER}
+    mc = [r for r in rows if r["kind"] == "mismatch"]
+    sigma_mv = max(st.stdev([r[f"margin{k}_mv"] for r in mc]) for k in range(1, 5)) if mc else SIGMA_DEFAULT_MV
+    own = {c: next(r for r in pts if r["kind"] == "corner" and r["name"] == c and r["temp"] == CORNERS[c][3])
+           for c in ORDER}
+    r4 = {c: own[c]["r4"] for c in ORDER}
+    need = MARGIN_SIGMAS * sigma_mv * 1e-3
+    clamps = []
+    for k in range(1, 5):
+        below = [own[c]["u"] + need / r4[c] for c in ORDER if table[c] < k]
+        above = [own[c]["u"] - need / r4[c] for c in ORDER if table[c] >= k]
+        lo, hi = max(below, default=0.0), min(above, default=F4_MAX)
+        f = fr[k - 1]
+        if lo > hi:
+            f, how = (lo + hi) / 2, "middle of a window narrower than the margin"
+        elif f < lo:
+            f, how = lo, "raised to keep the corner below its margin"
+        elif f > hi:
+            f, how = hi, "lowered to keep the corner above its margin"
+        else:
+            how = "at its boundary"
+        clamps.append((fr[k - 1], f, how))
+        fr[k - 1] = min(f, F4_MAX)
     width, committed = string_lengths()
     sys.path.insert(0, str(ROOT / "records" / "tapsweep"))
     from tapsweep import segment_model  # noqa: E402
@@ -304,8 +343,7 @@ def placement(rows):
     lens.append((total_new - 5 * b) / a - cum[3])
     if min(lens) <= 0:
         sys.exit(f"placement: a segment of {min(lens):.2f} um")
-    table = {c: nearest_tap(law(CORNER_POINTS[c])[0]) for c in ORDER}
-    return dict(alpha=alpha, beta=beta, resid=resid, fractions=fr, lengths=[round(x, 1) for x in lens],
+    return dict(clamps=clamps, sigma_mv=sigma_mv, alpha=alpha, beta=beta, resid=resid, fractions=fr, lengths=[round(x, 1) for x in lens],
                 committed=committed, a=a, b=b, r4_tt27=get["tt", 27]["r4"], table=table,
                 grad=gradient(rows))
 
@@ -317,7 +355,7 @@ def write_table(pl):
     (ROOT / "model" / "code_table.csv").write_text(text)
 
 
-def write_md(rows, off, pl):
+def write_md(rows, off, pl, path=HERE / "sensorsweep.md"):
     get = {(r["name"], r["temp"]): r for r in rows}
     mc = [r for r in rows if r["kind"] == "mismatch"]
     L = ["# Sensor sweep (schematic)", "",
@@ -423,15 +461,18 @@ def write_md(rows, off, pl):
           f"largest {max(abs(x) for x in pl['resid']) / pl['beta']:.1f} mV of b*.", "",
           "Thresholds at the boundaries, interpolated between the corners' readings (F4_MAX where a boundary lies "
           f"beyond the last corner: {F4_MAX:g}):", "",
-          "| threshold | boundary b* (mV) | taps | fraction fk of R4 |", "|---|---|---|---|"]
+          f"Then each threshold keeps {MARGIN_SIGMAS:g} sigma ({pl['sigma_mv']:.2f} mV, the largest of the ss samples' four) "
+          "from the readings of the corners beside it, at their start-up temperatures, where the window between them allows:", "",
+          "| threshold | boundary b* (mV) | taps | at the boundary, fk | placed, fk of R4 | how |", "|---|---|---|---|---|---|"]
     for k in range(4):
-        L.append(f"| TH{k + 1} | {BOUNDS_MV[k]:.2f} | T{k}/T{k + 1} | {pl['fractions'][k]:.4f} |")
+        f0, f, how = pl["clamps"][k]
+        L.append(f"| TH{k + 1} | {BOUNDS_MV[k]:.2f} | T{k}/T{k + 1} | {f0:.4f} | {pl['fractions'][k]:.4f} | {how} |")
     L += ["", f"Proposed segment lengths (um): {', '.join(f'{x:g}' for x in pl['lengths'])}; committed in "
           f"cells/ladder.sch: {', '.join(f'{x:g}' for x in pl['committed'])} (R4 at tt, 27 C now "
           f"{pl['r4_tt27'] * 1e3:.1f} mV, target {R4_TARGET * 1e3:.0f}).", "",
           "Code table from the law (model/code_table.csv, written by this script): "
           + ", ".join(f"{c} {pl['table'][c]}" for c in ("tt", "ss", "ff", "sf", "fs")) + ".", ""]
-    (HERE / "sensorsweep.md").write_text("\n".join(L) + "\n")
+    path.write_text("\n".join(L) + "\n")
     print("proposed RA lengths:", pl["lengths"], "committed:", pl["committed"], "table:", pl["table"],
           "gradient:", [round(x, 3) for x in pl["grad"]])
 
