@@ -334,7 +334,8 @@ RA1 142.3 (VSS..TH1), RA2 184.9,
 RA3 53.8, RA4 235.5, RA5 31.7
 (TH4..R4): each threshold at the
 sensor's reading of the boundary between
-two taps' optima, TH4 at 0.95 R4
+two taps' optima, or 4 sigma clear of the
+corners beside it; TH4 at 0.95 R4
 (records/sensorsweep proposes them)} -300 100 0 0 0.2 0.2 {}
 T {MF1..MF4: followers W=4 L=1, four
 copies of MRD: 1.76 uA in the tap

@@ -284,7 +284,7 @@ body on its source A (no supply in VSG):
 subtracts VSG, +1.2 mV per mV of the pfet
 threshold shift (L=0.5 raises the kit's shift
 by its 8/L term); 5 um2, 2.6 mV of the
-sensor's 4.3 mV mismatch sigma (F4)} 430 -280 0 0 0.2 0.2 {}
+sensor's 4.3 mV mismatch sigma (F4)} 520 -280 0 0 0.2 0.2 {}
 T {MNE: sink W=20 L=2.8, a quarter
 copy of MD1 (W/L 7.1 against 114),
 56 um2: MPF carries 0.055 uA} 420 260 0 0 0.2 0.2 {}

@@ -623,3 +623,62 @@ gates, 100 ps on the flops): glitches are not counted. No hot corner: the flow h
   comes from the flop named en_q in the netlist. The counter no longer holds at SETTLE - 1: it
   counts on to SETTLE on the latch edge, where the closed gate holds it; the clock enable of the
   first form is gone with it (1245 um2 of cells against 1469).
+
+## Sensor and thresholds against the calibration law
+
+Figures from `make sensorsweep` (records/sensorsweep, schematic of core, ladder, sensor and comp)
+unless a run is named; the law is the first estimate b* = 130 + 1.5 dVthn + 0.9 dVthp + 160 mV x
+dRs/Rs - 19 mV at a full corner (architecture, "The calibration law"), not yet the fitted one.
+
+- **VS followed the nfet threshold alone: gradient of VS - TH2 at tt, 27 C (+2.27, +0.00, -73)
+  against the law's (+1.5, +0.9, +160) per mV of dVthn, per mV of dVthp, per unit of dRs/Rs;
+  cosine 0.40; at 14 process points 25 of 42 point-temperatures off the law's nearest tap.**
+  Cause: nothing in VS sees the pfet; the npn's VBE carries no threshold, and the lvt diodes'
+  2 nVT ln I follows the sheet with the wrong sign. Fix (the pfet direction): a pfet_01v8
+  follower MPF from A down to VS in place of the npn, body on its own source: VS = I Rs + 2
+  VGS(lvt) - VSG(MPF). Gradient now (+2.33, +1.20, -33), ratio p/n 0.51 against the law's 0.60,
+  cosine 0.65. MPF at L=0.5 (the kit scales the pfet shift by 0.023 x 8/L + 0.977, 1.35 at
+  L=0.5); pfet_01v8_lvt and _hvt were not used: their corner shifts are not proportional to
+  pfet_01v8's (lvt 9 times at ss and ff, 4 times at sf and fs).
+- **The first MPF sensor moved its margins 1.3 steps from -40 to 85 C (F2 asks under 0.25).**
+  Cause: MPF's VSG (about -2.1 mV/C) cancels more than the two lvt diodes' slope (-0.94 mV/C
+  each), so VS rose about 25 mV while the thresholds (I x R) fell about 15 mV. Fix: lvt diodes
+  wider (W=40, then 160: lower density, steeper CTAT) and a longer Rs (L=1300, then 1100), whose
+  I Rs falls with temperature as I R does. Deciding thresholds now move at most 0.18 step, all
+  four at most 0.23.
+- **Mismatch sigma at the comparator inputs rose from 2.4 to 6.5 mV (ss, 40 seeds) with the
+  first MPF sensor.** Cause (20 seeds, node by node): I Rs carried 5.9 mV of it. The sink MNE
+  copies MD1, so the stack takes I(MP)/(1 + k), k = MNE/MD1; with k = 1 a 4 % error of k (two
+  W=40 L=1.4 lvt devices, 0.73 mV each at about 26 mV per e-fold) moves the stack's current 2 %,
+  and I Rs with it. Fix: MPF takes a quarter of the stack's current (MNE W=20 L=2.8 against MD1
+  W=160 L=1.4, MP2 a W=5 copy beside MP1 W=20 L=16): 3.7 to 4.4 mV. Left: MPF itself (5 um2,
+  about 2.6 mV); a larger MPF at the same current density changes its short-channel threshold
+  and was not tried to the end (two trials at W=20 failed to converge at sf).
+- **No sheet term with the right sign was built (three attempts).** The margin still moves -33 mV
+  per unit of dRs/Rs, against +160 x (2.33 / 1.5) for the law's direction. (1) A p-well
+  resistor (res_iso_pw), whose sheet moves +27/-27 % against res_high_po's +14/-15 %, fed by the
+  PG copy: in ngspice the kit's model gave false operating points (16 V across 432 kOhm at 1 nA
+  for L=300; a string of 24 units of L=40 read 12 mV at 0.22 uA), while units of L=3 and L=30
+  read their resistance. (2) An nfet in triode in the follower path (VS = A - VSG - I R_mos,
+  R_mos not res_high_po): its gate-source is MPF's VSG less an nfet threshold, about 0.2 to
+  0.35 V, so R_mos moved about three times over -40..85 C (threshold and mobility) and A lacked
+  the headroom at 1.5 V, ss, -40 C. (3) A square-law nfet current against the PG copy (gate at
+  I R plus an nfet diode's VGS): 20.6, 10.6 and 6.8 nA at -40, 27 and 85 C (tt), and still
+  -12 % at res high. Every other resistor of the kit moves with the sheet in its corner files
+  (diffusion +10 %, poly +15 %), so a PG copy into another resistor gives under a quarter of the
+  needed term. Kept: the MPF sensor; the passives crossings stay off their nearest tap (the
+  process-point table of the record).
+- **tt sat 0.1 mV under TH3 at 27 C with the thresholds at the law's boundaries (drift bench at
+  tt: code 3, table_step 1).** Cause: by the law tt's optimum lies 3.9 mV of b* under the T2/T3
+  boundary (130 against 133.9), about 5 mV of VS, while tt's reading wanders 11 mV over
+  temperature and 3.2 mV over supply. Fix: each threshold keeps 4 sigma of the ss samples from
+  the readings of the corners beside it at their start-up temperatures where the window allows,
+  else the middle of the window: TH3 and TH2 sit in the middle (tt 9.5 mV under TH3, ss 9.3 above,
+  2.5 sigma), TH1 is raised to keep sf 4 sigma under it. tt and ss are thus on a boundary: tt's
+  code 3 drifts 20.9 ppm/C, ss's code 2 20.0 (records/tapsweep, stage 2).
+- **fs took code 4 (85 ppm/C) where code 3 gives 13.8.** Fix: TH4 at 0.95 of R4, since the
+  T3/T4 boundary (223.8 mV) lies above every corner's optimum (fs 185): fs 26.5 mV (7 sigma)
+  under TH4 at -40 C, and the code table (from the law) gives fs code 3.
+- Seen, not fixed: the margins move about 3.2 to 3.8 mV between 1.5 and 1.95 V at tt (the
+  sensor's PG copies see VDD - A of 0.3 to 0.75 V, the ladder's 1.2 to 1.7 V); no code moves
+  at tt, but a part within that of a threshold can.

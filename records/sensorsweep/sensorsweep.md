@@ -137,3 +137,14 @@ Proposed segment lengths (um): 141.8, 185.4, 53.8, 235.5, 31.7; committed in cel
 
 Code table from the law (model/code_table.csv, written by this script): tt 2, ss 3, ff 1, sf 0, fs 3.
 
+## Departures from the specification's sensor (for the datasheet)
+
+The specification names a subthreshold threshold sensor on nfet_01v8_lvt / nfet_01v8, four comparators and thresholds from the res_high_po ladder carrying PG copies; all of that stays. Departures in cells/sensor.sch and cells/ladder.sch:
+
+- VS = I Rs + VGS(MD1) + VGS(MD2) - VSG(MPF): a pfet_01v8 follower MPF (W=10 L=0.5, body on its source) subtracts its VSG in place of the npn's VBE, so VS follows the pfet threshold too, with the law's sign;
+- the stack carries 1 of 1.25 PG copies (MP1 W=20 L=16, MP2 W=5 L=16), MPF the quarter (its sink MNE a quarter copy of MD1), so the sink's mismatch moves I Rs a quarter as much;
+- the lvt diodes are W=160 L=1.4 and Rs is 1.1 MOhm (L=1100), which hold the margins flat over temperature against MPF's slope;
+- no term follows the res_high_po sheet with the right sign: the margin moves against the law's direction along dRs/Rs (gradient table above);
+- the thresholds are no longer centred between the corners' VS: each sits at the sensor's reading of the boundary between two taps' optima, or 4 sigma clear of the corners beside it (placement table), and TH4 at 0.95 of R4, above fs;
+- the code table follows from the law's nearest tap at each corner, not from the corners' order.
+
