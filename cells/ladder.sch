@@ -258,13 +258,13 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 220 400 0 0 {name=RA1
 W=0.35
-L=142.3
+L=31.7
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 220 300 0 0 {name=RA2
 W=0.35
-L=184.9
+L=295.6
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -330,12 +330,13 @@ T4 = R4} -300 -70 0 0 0.2 0.2 {}
 T {RA1..RA5: reference string,
 res_high_po W=0.35 (about 0.93 kOhm/um).
 L in um sets the thresholds:
-RA1 142.3 (VSS..TH1), RA2 184.9,
+RA1 31.7 (VSS..TH1), RA2 295.6,
 RA3 53.8, RA4 235.5, RA5 31.7
 (TH4..R4): each threshold at the
 sensor's reading of the boundary between
 two taps' optima, or 4 sigma clear of the
-corners beside it; TH4 at 0.95 R4
+corners beside it; TH1 at 0.05 R4 and
+TH4 at 0.95 R4, beyond every corner
 (records/sensorsweep proposes them)} -300 100 0 0 0.2 0.2 {}
 T {MF1..MF4: followers W=4 L=1, four
 copies of MRD: 1.76 uA in the tap

@@ -20,8 +20,8 @@ so threshold k belongs at the boundary Bk = (T(k-1) + Tk)/2 between neighbouring
 - measures the gradient of VS - TH2 along dVthn, dVthp and dRs/Rs at tt, 27 C (points n+, p+, r+, r-) and
   sets it beside the law's (AN, AP, AR);
 - places threshold k at the reading u of its boundary Bk, interpolated between the two corners whose b*
-  lie on either side (u of a corner: mean over -40/27/85 C); a boundary beyond the last corner (B4 lies above
-  fs today) takes F4_MAX; then keeps MARGIN_SIGMAS sigma of the ss mismatch samples between each threshold
+  lie on either side (u of a corner: mean over -40/27/85 C); beyond the first or last corner on the line of
+  the two end corners, held between F_MIN and F4_MAX (B4 lies above fs today); then keeps MARGIN_SIGMAS sigma of the ss mismatch samples between each threshold
   and the readings of the corners beside it at their start-up temperatures (the corner must latch its
   table code there), or the middle of the window where it is narrower; and proposes the reference string
   RA1..RA5 that puts the thresholds there, with R4 at R4_TARGET at tt, 27 C;
@@ -58,14 +58,18 @@ TEMPS = [-40, 27, 85]
 SEEDS = range(1, 41)
 R4_TARGET = 0.300    # V, R4 at tt, 27 C (the top of the taps, T4)
 F4_MAX = 0.95        # highest TH4 / R4: RA5 keeps 5 % of the string
+F_MIN = 0.05         # lowest TH1 / R4
 MARGIN_SIGMAS = 4.0  # deciding margin of a corner at its start-up temperature, in sigmas of the ss samples
 SIGMA_DEFAULT_MV = 3.7   # that sigma when the run has no mismatch samples (the last full run's)
 TAPS_MV = [0.0, 77.5, 115.3, 152.5, 295.1]   # T0..T4 at 27 C (cells/ladder.sch, records/tapsweep)
 BOUNDS_MV = [(a + b) / 2 for a, b in zip(TAPS_MV[:-1], TAPS_MV[1:])]
 
-# The calibration law, first estimate from the corners' measured optima (architecture, "The calibration law";
-# tap sweep and crossings): mV, mV/mV, mV/mV, mV per unit of dRs/Rs, mV at a full corner.
-LAW = dict(B0=130.0, AN=1.5, AP=0.9, AR=160.0, CURV=-19.0)
+# The calibration law as fitted by the process-point record (its section "The calibration law, fitted": least
+# squares of b* over 33 points of the whole held circuit with the extracted core, calibrated at 1.8 V and 27 C,
+# rms residual 1.2 mV): mV, mV/mV, mV/mV, mV per unit of dRs/Rs. It has no curvature term (CURV = 0); the
+# corners at their own supply and temperature lie 4 to 21 mV under it there. The first estimate from the
+# corners' optima alone was 130 + 1.5 dVthn + 0.9 dVthp + 160 dRs/Rs - 19 mV at a full corner.
+LAW = dict(B0=126.0, AN=1.62, AP=0.209, AR=89.3, CURV=0.0)
 
 # Each corner as a process point, with its resistor corner (kitcorner.CORNERS).
 CORNER_POINTS = {
@@ -298,12 +302,11 @@ def placement(rows):
                 for c in ORDER)
     fr = []
     for bk in BOUNDS_MV:
-        seg = next((i for i in range(len(cu) - 1) if cu[i][0] <= bk <= cu[i + 1][0]), None)
-        if seg is None:
-            fr.append(F4_MAX)
-            continue
+        # the segment of corners around the boundary; beyond the first or last corner, the end segment's line
+        seg = next((i for i in range(len(cu) - 1) if cu[i][0] <= bk <= cu[i + 1][0]),
+                   0 if bk < cu[0][0] else len(cu) - 2)
         (b0, u0), (b1, u1) = cu[seg], cu[seg + 1]
-        fr.append(min(F4_MAX, u0 + (u1 - u0) * (bk - b0) / (b1 - b0)))
+        fr.append(min(F4_MAX, max(F_MIN, u0 + (u1 - u0) * (bk - b0) / (b1 - b0))))
     # each corner must latch its table code at its own start-up temperature (row code_table): threshold k
     # keeps MARGIN_SIGMAS sigma of the ss samples from the readings of the corners beside it there; where the
     # window between those corners is narrower than twice that, the threshold goes to its middle
@@ -366,8 +369,8 @@ def write_md(rows, off, pl, path=HERE / "sensorsweep.md"):
          "operating points at -40, 27 and 85 C, the core's body on T2. Margin = VS - THk; one step = (TH4 - TH1)/3",
          "at that point and temperature; u = VS/R4, the reading that each comparator compares with its fraction fk = THk/R4.",
          f"b* is the calibration law's optimum: {LAW['B0']:g} mV + {LAW['AN']:g} dVthn + {LAW['AP']:g} dVthp + "
-         f"{LAW['AR']:g} mV x dRs/Rs {LAW['CURV']:+g} mV x (sum of fet weights)^2, the first estimate from the",
-         "corners' measured optima (sf 38, ff 80, tt 130, ss 151, fs 185 mV); nearest tap: the code the part should latch.",
+         f"{LAW['AR']:g} mV x dRs/Rs {LAW['CURV']:+g} mV x (sum of fet weights)^2, the law fitted by the process-point",
+         "record (whole held circuit, extracted core, 1.8 V, 27 C); nearest tap: the code the part should latch.",
          "", "## Corners: margins VS - THk, mV (steps)", "",
          "| corner | T (C) | b* (mV) | law code | code | VS mV | u | TH1 | TH2 | TH3 | TH4 |",
          "|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -459,8 +462,8 @@ def write_md(rows, off, pl, path=HERE / "sensorsweep.md"):
           f"Fit over the corners and points at -40/27/85 C: u = {pl['alpha']:.5f} + {pl['beta'] * 1e3:.5f}e-3 x b* (mV); "
           f"residual sigma {st.pstdev(pl['resid']):.4f} (in b*: {st.pstdev(pl['resid']) / pl['beta']:.1f} mV), "
           f"largest {max(abs(x) for x in pl['resid']) / pl['beta']:.1f} mV of b*.", "",
-          "Thresholds at the boundaries, interpolated between the corners' readings (F4_MAX where a boundary lies "
-          f"beyond the last corner: {F4_MAX:g}):", "",
+          "Thresholds at the boundaries, interpolated between the corners' readings (beyond the end corners on their "
+          f"line, held between {F_MIN:g} and {F4_MAX:g} of R4).", "",
           f"Then each threshold keeps {MARGIN_SIGMAS:g} sigma ({pl['sigma_mv']:.2f} mV, the largest of the ss samples' four) "
           "from the readings of the corners beside it, at their start-up temperatures, where the window between them allows:", "",
           "| threshold | boundary b* (mV) | taps | at the boundary, fk | placed, fk of R4 | how |", "|---|---|---|---|---|---|"]
@@ -485,9 +488,12 @@ def write_md(rows, off, pl, path=HERE / "sensorsweep.md"):
           "- no term follows the res_high_po sheet with the right sign: the margin moves against the law's direction "
           "along dRs/Rs (gradient table above);",
           "- the thresholds are no longer centred between the corners' VS: each sits at the sensor's reading of the "
-          "boundary between two taps' optima, or 4 sigma clear of the corners beside it (placement table), and TH4 at "
-          "0.95 of R4, above fs;",
-          "- the code table follows from the law's nearest tap at each corner, not from the corners' order.", ""]
+          "boundary between two taps' optima, or 4 sigma clear of the corners beside it (placement table); TH1 at "
+          "0.05 and TH4 at 0.95 of R4, beyond every corner (by the law no corner's nearest tap is T0 or T4);",
+          "- MPF's weight follows the first estimate of the law (pfet 0.9 mV/mV), four times the fitted law's 0.209: "
+          "between the corners a pfet shift reads too strongly;",
+          "- the code table follows from the law's nearest tap at each corner, not from the corners' order: "
+          + ", ".join(f"{c} {pl['table'][c]}" for c in ("tt", "ss", "ff", "sf", "fs")) + ".", ""]
     path.write_text("\n".join(L) + "\n")
     print("proposed RA lengths:", pl["lengths"], "committed:", pl["committed"], "table:", pl["table"],
           "gradient:", [round(x, 3) for x in pl["grad"]])

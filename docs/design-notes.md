@@ -627,8 +627,11 @@ gates, 100 ps on the flops): glitches are not counted. No hot corner: the flow h
 ## Sensor and thresholds against the calibration law
 
 Figures from `make sensorsweep` (records/sensorsweep, schematic of core, ladder, sensor and comp)
-unless a run is named; the law is the first estimate b* = 130 + 1.5 dVthn + 0.9 dVthp + 160 mV x
-dRs/Rs - 19 mV at a full corner (architecture, "The calibration law"), not yet the fitted one.
+unless a run is named. The sensor was sized against the first estimate of the law, b* = 130 + 1.5
+dVthn + 0.9 dVthp + 160 mV x dRs/Rs - 19 mV at a full corner (architecture, "The calibration law");
+the thresholds and the code table were then placed by the law as the process-point record fits it
+(whole held circuit, extracted core, 1.8 V, 27 C): b* = 126 + 1.62 dVthn + 0.209 dVthp + 89.3 mV x
+dRs/Rs.
 
 - **VS followed the nfet threshold alone: gradient of VS - TH2 at tt, 27 C (+2.27, +0.00, -73)
   against the law's (+1.5, +0.9, +160) per mV of dVthn, per mV of dVthp, per unit of dRs/Rs;
@@ -682,3 +685,15 @@ dRs/Rs - 19 mV at a full corner (architecture, "The calibration law"), not yet t
 - Seen, not fixed: the margins move about 3.2 to 3.8 mV between 1.5 and 1.95 V at tt (the
   sensor's PG copies see VDD - A of 0.3 to 0.75 V, the ladder's 1.2 to 1.7 V); no code moves
   at tt, but a part within that of a threshold can.
+- **Against the fitted law the pfet term is four times too strong.** The fitted law's pfet
+  coefficient is 0.209 mV/mV (ratio p/n 0.13), not the first estimate's 0.9 (0.60) that MPF was
+  sized for: the margin's gradient (+2.33, +1.20, -33) has ratio p/n 0.51, so between the corners a
+  pfet shift of 37 mV reads as about 23 mV of b* too much (the npn sensor's reading erred by about
+  8 mV the other way). The cosine against the fitted law is 0.76 (npn sensor 0.68, the same
+  points); 16 of 42 point-temperatures latch off the fitted law's nearest tap. The corners are
+  placed from their own readings and latch their table codes. Next step, not tried: MPF's VSG
+  weighted by about a quarter (the npn follower back for the CTAT, MPF's VSG across a divider).
+- **By the fitted law sf's nearest tap is T1, not T0** (law 74.5 mV; the process-point record
+  measures 53 mV at sf's own supply and temperature, also nearest T1). Fix: the code table gives sf
+  code 1; TH1 no longer sits between two corners and goes to 0.05 of R4 (15 mV), where no corner
+  comes near it (sf 30 mV above it at 85 C, 6 sigma).
