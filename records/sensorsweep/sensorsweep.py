@@ -513,10 +513,11 @@ def plot(rows, pl):
     xs = [0, 300]
     ax.plot(xs, [pl["alpha"] + pl["beta"] * x for x in xs], "k-", lw=0.8, label="fit")
     for k, bk in enumerate(BOUNDS_MV):
-        ax.axvline(bk, color="0.6", lw=0.6, ls="--")
+        ax.axvline(bk, color="0.6", lw=0.6, ls="--")  # boundary between two taps
         ax.axhline(pl["fractions"][k], color="0.6", lw=0.6, ls=":")
     ax.set_xlabel("b* from the calibration law (mV)"); ax.set_ylabel("u = VS / R4")
-    ax.set_title("Sensor reading against the law's optimum (schematic, sensorsweep.py); dashed: tap boundaries")
+    ax.set_title("Sensor reading u against the law's b* (schematic, sensorsweep.py)", fontsize=10)
+    ax.set_xlim(0, 250)
     ax.legend(fontsize=7); ax.grid(alpha=0.3)
     fig.tight_layout(); fig.savefig(HERE / "sensorsweep.png")
     try:  # a palette PNG keeps the committed plot small
