@@ -697,3 +697,7 @@ dRs/Rs.
   measures 53 mV at sf's own supply and temperature, also nearest T1). Fix: the code table gives sf
   code 1; TH1 no longer sits between two corners and goes to 0.05 of R4 (15 mV), where no corner
   comes near it (sf 30 mV above it at 85 C, 6 sigma).
+- Seen, not fixed: with TH1 at 0.05 and TH4 at 0.95 of R4 the record's step, (TH4 - TH1)/3, is
+  about 90 mV, so F2's quarter step (about 23 mV) is loose beside the corners' own gaps: the
+  deciding margins move 9 to 17 mV from -40 to 85 C (at most 0.19 step), while tt and ss lie only
+  18.6 mV apart at their start-up temperatures (TH3 in the middle, 2.5 sigma each side).
