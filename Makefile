@@ -98,6 +98,7 @@ tapsweep: $(NETLISTS) models rtl record-deps
 
 sensorsweep: $(NETLISTS) models record-deps
 	$(PYTHON) records/sensorsweep/sensorsweep.py
+	$(PYTHON) records/sensorsweep/taps.py > records/sensorsweep/taps.txt
 
 # Each block's shortest bench once at the crossings (ss cold, ff hot at 1.5 V, passives against
 # transistors, sf and fs at the other supply), through signoff with records/crossings/crossings.toml.

@@ -19,8 +19,8 @@ VDD     io   supply, 1.5 to 1.95 V
 VSS     io   ground
 PG      in   core mirror gate
 TH1..TH4 out thresholds for the comparators
-T0..T4  out body-bias taps: 0, 77.5, 115.3,
-             152.5, 295.1 mV at 27 C} 1180 -720 0 0 0.25 0.25 {}
+T0..T4  out body-bias taps: 0, 84, 119,
+             139, 295.1 mV at 27 C} 1180 -720 0 0 0.25 0.25 {}
 N -300 -400 1620 -400 {lab=VDD}
 N -300 600 1620 600 {lab=VSS}
 N 20 -330 20 -400 {lab=VDD}
@@ -258,25 +258,25 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 220 400 0 0 {name=RA1
 W=0.35
-L=31.7
+L=109.1
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 220 300 0 0 {name=RA2
 W=0.35
-L=295.6
+L=245.8
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 220 200 0 0 {name=RA3
 W=0.35
-L=53.8
+L=60.0
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 220 100 0 0 {name=RA4
 W=0.35
-L=235.5
+L=202.1
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -288,25 +288,25 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1100 290 0 0 {name=RT1
 W=0.35
-L=45.75
+L=49.46
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1100 190 0 0 {name=RT2
 W=0.35
-L=22.39
+L=20.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1100 90 0 0 {name=RT3
 W=0.35
-L=22.39
+L=11.55
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1100 -10 0 0 {name=RT4
 W=0.35
-L=92.47
+L=101.48
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -330,13 +330,13 @@ T4 = R4} -300 -70 0 0 0.2 0.2 {}
 T {RA1..RA5: reference string,
 res_high_po W=0.35 (about 0.93 kOhm/um).
 L in um sets the thresholds:
-RA1 31.7 (VSS..TH1), RA2 295.6,
-RA3 53.8, RA4 235.5, RA5 31.7
+RA1 109.1 (VSS..TH1), RA2 245.8,
+RA3 60.0, RA4 202.1, RA5 31.7
 (TH4..R4): each threshold at the
 sensor's reading of the boundary between
 two taps' optima, or 4 sigma clear of the
-corners beside it; TH1 at 0.05 R4 and
-TH4 at 0.95 R4, beyond every corner
+corners beside it; TH4 at 0.95 R4, beyond
+every corner
 (records/sensorsweep proposes them)} -300 100 0 0 0.2 0.2 {}
 T {MF1..MF4: followers W=4 L=1, four
 copies of MRD: 1.76 uA in the tap
@@ -352,15 +352,15 @@ which rang at fs, -40 C,
 code 4 without them} 880 300 0 0 0.2 0.2 {}
 T {RT1..RT4: tap string W=0.35, about 170 kOhm
 in all: 1.76 uA at 0.3 V, four followers at
-MRD's density. L in um: RT1 45.75 (VSS..T1),
-RT2 22.39, RT3 22.39, RT4 92.47 (T3..T4):
-taps at 6/24, 9/24, 12/24 of T4 (records/
-tapsweep, stage 1). T1, T3 on the optima of
-ff and ss; T2 one node under tt's (tt 9.7
-against 7.0 ppm/C), which keeps ss at code 2
-one node further from its own optimum (22.1
-against 16.7 ppm/C), so ss's calibrated
-drift is 0.45 of its code-2 drift, not 0.59} 1340 -60 0 0 0.2 0.2 {}
+MRD's density. L in um: RT1 49.46 (VSS..T1),
+RT2 20.5, RT3 11.55, RT4 101.48 (T3..T4):
+T1, T2, T3 about 84, 119, 139 mV at 27 C,
+chosen against the measured calibration law
+and the sensor's own reading error so that
+the worst drift over the process points is
+least (records/sensorsweep, taps.py); T3
+sits under ss's and fs's optima, where the
+points that read as code 3 lie from 123 mV up} 1340 -60 0 0 0.2 0.2 {}
 T {R0: metal-1 strap
 (about 0.1 Ohm) joining
 the T0 port to VSS:

@@ -5,12 +5,13 @@ V {}
 S {}
 E {}
 T {sensor: process-corner signal (nfet and pfet thresholds)} -700 -780 0 0 0.5 0.5 {}
-T {VS = I Rs + VGS(MD1) + VGS(MD2) - VSG(MPF)} -700 -720 0 0 0.3 0.3 {}
-T {The two lvt nfet diodes carry the nfet threshold shift (both add); the pfet_01v8 diode MPF, a follower
-from A down to VS, subtracts its VSG and so adds the pfet threshold shift with the sign of the optimum bias
-(a faster pfet wants more bias). MPF's CTAT slope cancels most of the diodes'; I Rs, which falls with
-temperature like the ladder's I R, sets the rest, so VS - THk stays flat (F2). MP1, MP2 (1.25 PG copies,
-0.28 uA) feed A; MNE, a quarter copy of MD1, sinks MPF's share: the stack carries 0.22 uA and MPF 0.055 uA,
+T {VS = I Rs + VGS(MD1) + VGS(MD2) - V(MPF || Q1)} -700 -720 0 0 0.3 0.3 {}
+T {The two lvt nfet diodes carry the nfet threshold shift (both add). From A down to VS the pfet_01v8 diode MPF
+and the npn diode Q1 share one drop: the two junctions in parallel carry MNE's current between them, so the
+drop follows the pfet threshold by the pfet's share of the conductance (about a quarter), the calibration
+law's weight (0.13 of the nfet's), with the law's sign (a faster pfet wants more bias). The shared drop's
+CTAT slope cancels the diodes'; VS / R4 then stays flat (F2), and I Rs sets the level. MP1, MP2 (1.25 PG copies,
+0.28 uA) feed A; MNE, a quarter copy of MD1, sinks the follower share: the stack 0.22 uA, MPF and Q1 0.055 uA,
 so the MNE/MD1 mismatch moves the stack's current, and I Rs, a quarter as much as with equal shares (F4).
 EN low: MS1 opens, MOA holds A and MOV holds VS at VSS, and the cell draws no current.} -700 -680 0 0 0.25 0.25 {}
 T {signal  dir  description
@@ -64,6 +65,12 @@ N 340 110 340 200 {lab=N1}
 N 340 200 360 200 {lab=N1}
 N 20 210 20 500 {lab=VSS}
 N 400 -110 400 -80 {lab=VS}
+N 400 -190 600 -190 {lab=A}
+N 600 -190 600 -170 {lab=A}
+N 560 -140 560 -190 {lab=A}
+N 600 -110 600 -80 {lab=VS}
+N 400 -80 600 -80 {lab=VS}
+N 600 -140 640 -140 {lab=VSS}
 N 400 -80 400 0 {lab=VS}
 N 400 0 400 170 {lab=VS}
 N 400 230 400 500 {lab=VSS}
@@ -125,13 +132,13 @@ spiceprefix=X
 C {lab_pin.sym} 100 -200 0 0 {name=l10 sig_type=std_logic lab=PG}
 C {sky130_fd_pr/res_high_po.sym} 20 -70 0 0 {name=R1
 W=0.35
-L=1100
+L=470
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 0 50 0 0 {name=MD2
 L=1.4
-W=160
+W=70
 body=VSS
 nf=1
 mult=1
@@ -146,7 +153,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 0 180 0 0 {name=MD1
 L=1.4
-W=160
+W=70
 body=VSS
 nf=1
 mult=1
@@ -161,7 +168,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet3_01v8.sym} 380 -140 0 0 {name=MPF
 L=0.5
-W=10
+W=36
 body=A
 nf=1
 mult=1
@@ -174,9 +181,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
+C {sky130_fd_pr/npn_05v5.sym} 580 -140 0 0 {name=Q1
+model=npn_05v5_W1p00L1p00
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 640 -140 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 380 200 0 0 {name=MNE
 L=2.8
-W=20
+W=8.75
 body=VSS
 nf=1
 mult=1
@@ -266,28 +279,31 @@ copies PG; leaves no charge on A while off} 110 -340 0 0 0.2 0.2 {}
 T {MP1: PG copy W=20 L=16, about 0.22 uA
 (the W=10 L=8 density), four times the unit's
 area for the current's mismatch (F4), which
-I Rs of about 0.25 V carries; MP2: W=5 L=16,
+I Rs of about 0.1 V carries; MP2: W=5 L=16,
 a quarter copy for MPF's share} 200 -300 0 0 0.2 0.2 {}
-T {R1: Rs W=0.35 L=1100, about 1.1 MOhm:
-I Rs (about 0.25 V) lifts VS over MPF's VSG
-and, falling with temperature as I R does,
-sets the margins flat (F2); the ladder's width} -420 -100 0 0 0.2 0.2 {}
-T {MD2: sensing diode nfet_01v8_lvt W=160 L=1.4
+T {R1: Rs W=0.35 L=470, about 0.47 MOhm:
+I Rs (about 0.1 V) sets VS's level, tt at
+0.57 of R4 between sf 0.34 and fs 0.82; as a
+fraction of R4 it does not move with
+temperature; the ladder's width} -420 -100 0 0 0.2 0.2 {}
+T {MD2: sensing diode nfet_01v8_lvt W=70 L=1.4
 at about 0.22 uA, deep in weak inversion: the
-nfet threshold shift at about 1.1 mV/mV, and a
-CTAT slope steep enough to balance MPF's at a
-quarter of the current (F2); 224 um2 (F4)} -420 20 0 0 0.2 0.2 {}
+nfet threshold shift at about 1.1 mV/mV; W sets
+the CTAT slope against the shared drop's (W=40
+rises, W=160 falls over temperature at tt;
+W=70 splits sf's fall and fs's rise); 98 um2} -420 20 0 0 0.2 0.2 {}
 T {MD1: sensing diode, as MD2;
 also the mirror input of MNE} -420 170 0 0 0.2 0.2 {}
-T {MPF: pfet_01v8 follower W=10 L=0.5,
-body on its source A (no supply in VSG):
-subtracts VSG, +1.2 mV per mV of the pfet
-threshold shift (L=0.5 raises the kit's shift
-by its 8/L term); 5 um2, 2.6 mV of the
-sensor's 4.3 mV mismatch sigma (F4)} 520 -280 0 0 0.2 0.2 {}
-T {MNE: sink W=20 L=2.8, a quarter
-copy of MD1 (W/L 7.1 against 114),
-56 um2: MPF carries 0.055 uA} 420 260 0 0 0.2 0.2 {}
+T {MPF: pfet_01v8 diode W=36 L=0.5, body
+on its source A, beside Q1: W sets its share
+of the drop (W=10: 0.01 mV/mV, 40: 0.30,
+100: 0.55, 400: 0.98 of margin per mV of
+the pfet shift); at W=36 +0.30 (0.13 of the
+nfet's); 18 um2. Q1: npn_05v5 W1 L1 as a
+diode (collector and base on A): the rest} 520 -280 0 0 0.2 0.2 {}
+T {MNE: sink W=8.75 L=2.8, a quarter
+copy of MD1 (the same ratio to it as
+before), 25 um2: MPF and Q1 carry 0.055 uA} 420 260 0 0 0.2 0.2 {}
 T {MOA: W=0.42 L=0.5, EN low:
 holds A at VSS, MPF off} 235 260 0 0 0.2 0.2 {}
 T {MOV: W=0.42 L=0.5,

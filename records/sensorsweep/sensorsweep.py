@@ -61,7 +61,7 @@ F4_MAX = 0.95        # highest TH4 / R4: RA5 keeps 5 % of the string
 F_MIN = 0.05         # lowest TH1 / R4
 MARGIN_SIGMAS = 4.0  # deciding margin of a corner at its start-up temperature, in sigmas of the ss samples
 SIGMA_DEFAULT_MV = 3.7   # that sigma when the run has no mismatch samples (the last full run's)
-TAPS_MV = [0.0, 77.5, 115.3, 152.5, 295.1]   # T0..T4 at 27 C (cells/ladder.sch, records/tapsweep)
+TAPS_MV = [0.0, 84.0, 119.0, 139.0, 295.1]   # T0..T4 at 27 C, the tap string's targets (taps.py; cells/ladder.sch)
 BOUNDS_MV = [(a + b) / 2 for a, b in zip(TAPS_MV[:-1], TAPS_MV[1:])]
 
 # The calibration law as fitted by the process-point record (its section "The calibration law, fitted": least
@@ -308,17 +308,17 @@ def placement(rows):
         (b0, u0), (b1, u1) = cu[seg], cu[seg + 1]
         fr.append(min(F4_MAX, max(F_MIN, u0 + (u1 - u0) * (bk - b0) / (b1 - b0))))
     # each corner must latch its table code at its own start-up temperature (row code_table): threshold k
-    # keeps MARGIN_SIGMAS sigma of the ss samples from the readings of the corners beside it there; where the
-    # window between those corners is narrower than twice that, the threshold goes to its middle
+    # keeps MARGIN_SIGMAS sigma of its own margin's ss samples (VS - THk) from the readings of the corners beside
+    # it there; where the window between those corners is narrower than twice that, the threshold goes to its middle
     table = {c: nearest_tap(law(CORNER_POINTS[c])[0]) for c in ORDER}
     mc = [r for r in rows if r["kind"] == "mismatch"]
-    sigma_mv = max(st.stdev([r[f"margin{k}_mv"] for r in mc]) for k in range(1, 5)) if mc else SIGMA_DEFAULT_MV
+    sigmas = {k: st.stdev([r[f"margin{k}_mv"] for r in mc]) if mc else SIGMA_DEFAULT_MV for k in range(1, 5)}
     own = {c: next(r for r in pts if r["kind"] == "corner" and r["name"] == c and r["temp"] == CORNERS[c][3])
            for c in ORDER}
     r4 = {c: own[c]["r4"] for c in ORDER}
-    need = MARGIN_SIGMAS * sigma_mv * 1e-3
     clamps = []
     for k in range(1, 5):
+        need = MARGIN_SIGMAS * sigmas[k] * 1e-3
         below = [own[c]["u"] + need / r4[c] for c in ORDER if table[c] < k]
         above = [own[c]["u"] - need / r4[c] for c in ORDER if table[c] >= k]
         lo, hi = max(below, default=0.0), min(above, default=F4_MAX)
@@ -346,7 +346,7 @@ def placement(rows):
     lens.append((total_new - 5 * b) / a - cum[3])
     if min(lens) <= 0:
         sys.exit(f"placement: a segment of {min(lens):.2f} um")
-    return dict(clamps=clamps, sigma_mv=sigma_mv, alpha=alpha, beta=beta, resid=resid, fractions=fr, lengths=[round(x, 1) for x in lens],
+    return dict(clamps=clamps, sigmas=sigmas, alpha=alpha, beta=beta, resid=resid, fractions=fr, lengths=[round(x, 1) for x in lens],
                 committed=committed, a=a, b=b, r4_tt27=get["tt", 27]["r4"], table=table,
                 grad=gradient(rows))
 
@@ -464,7 +464,8 @@ def write_md(rows, off, pl, path=HERE / "sensorsweep.md"):
           f"largest {max(abs(x) for x in pl['resid']) / pl['beta']:.1f} mV of b*.", "",
           "Thresholds at the boundaries, interpolated between the corners' readings (beyond the end corners on their "
           f"line, held between {F_MIN:g} and {F4_MAX:g} of R4).", "",
-          f"Then each threshold keeps {MARGIN_SIGMAS:g} sigma ({pl['sigma_mv']:.2f} mV, the largest of the ss samples' four) "
+          f"Then each threshold k keeps {MARGIN_SIGMAS:g} sigma of its own margin VS - THk in the ss samples ("
+          + ", ".join(f"{pl['sigmas'][k]:.2f}" for k in range(1, 5)) + " mV for TH1..TH4) "
           "from the readings of the corners beside it, at their start-up temperatures, where the window between them allows:", "",
           "| threshold | boundary b* (mV) | taps | at the boundary, fk | placed, fk of R4 | how |", "|---|---|---|---|---|---|"]
     for k in range(4):
@@ -479,19 +480,20 @@ def write_md(rows, off, pl, path=HERE / "sensorsweep.md"):
           "The specification names a subthreshold threshold sensor on nfet_01v8_lvt / nfet_01v8, four comparators and "
           "thresholds from the res_high_po ladder carrying PG copies; all of that stays. Departures in cells/sensor.sch and "
           "cells/ladder.sch:", "",
-          "- VS = I Rs + VGS(MD1) + VGS(MD2) - VSG(MPF): a pfet_01v8 follower MPF (W=10 L=0.5, body on its source) "
-          "subtracts its VSG in place of the npn's VBE, so VS follows the pfet threshold too, with the law's sign;",
+          "- VS = I Rs + VGS(MD1) + VGS(MD2) - V(MPF || Q1): a pfet_01v8 diode MPF (W=36 L=0.5, body on its source) "
+          "beside the npn diode Q1 (collector and base on A) shares the drop from A to VS, so VS follows the pfet "
+          "threshold by the pfet's share of the conductance, with the law's sign and about its weight (gradient table);",
           "- the stack carries 1 of 1.25 PG copies (MP1 W=20 L=16, MP2 W=5 L=16), MPF the quarter (its sink MNE a quarter "
           "copy of MD1), so the sink's mismatch moves I Rs a quarter as much;",
-          "- the lvt diodes are W=160 L=1.4 and Rs is 1.1 MOhm (L=1100), which hold the margins flat over temperature "
-          "against MPF's slope;",
+          "- the lvt diodes are W=70 L=1.4 (their CTAT against the shared drop's splits sf's fall of u over temperature and fs's rise) "
+          "and Rs is 0.47 MOhm (L=470, the level of u);",
           "- no term follows the res_high_po sheet with the right sign: the margin moves against the law's direction "
           "along dRs/Rs (gradient table above);",
           "- the thresholds are no longer centred between the corners' VS: each sits at the sensor's reading of the "
-          "boundary between two taps' optima, or 4 sigma clear of the corners beside it (placement table); TH1 at "
-          "0.05 and TH4 at 0.95 of R4, beyond every corner (by the law no corner's nearest tap is T0 or T4);",
-          "- MPF's weight follows the first estimate of the law (pfet 0.9 mV/mV), four times the fitted law's 0.209: "
-          "between the corners a pfet shift reads too strongly;",
+          "boundary between two taps' optima, or 4 sigma clear of the corners beside it (placement table); TH4 at "
+          "0.95 of R4, beyond every corner (by the law no corner's nearest tap is T4);",
+          "- T1, T2, T3 (about 84, 119, 139 mV at 27 C) are chosen by taps.py against the measured law and the "
+          "sensor's own reading error, not on the corners' optima;",
           "- the code table follows from the law's nearest tap at each corner, not from the corners' order: "
           + ", ".join(f"{c} {pl['table'][c]}" for c in ("tt", "ss", "ff", "sf", "fs")) + ".", ""]
     path.write_text("\n".join(L) + "\n")

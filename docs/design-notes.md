@@ -701,3 +701,44 @@ dRs/Rs.
   about 90 mV, so F2's quarter step (about 23 mV) is loose beside the corners' own gaps: the
   deciding margins move 9 to 17 mV from -40 to 85 C (at most 0.19 step), while tt and ss lie only
   18.6 mV apart at their start-up temperatures (TH3 in the middle, 2.5 sigma each side).
+- **The MPF sensor weighted the pfet four times the fitted law (gradient of VS - TH2 at tt, 27 C:
+  +2.33, +1.20, -33 per mV dVthn, per mV dVthp, per unit dRs/Rs; ratio p/n 0.51 against the
+  law's 0.13).** Cause: a pfet diode's VSG follows the pfet threshold one to one (1.35 at L=0.5 by
+  the kit's 8/L term), and neither its current density nor its length moves that weight by the
+  factor of four needed. Fix: the npn diode Q1 (npn_05v5 W1 L1, collector and base on A) beside
+  MPF, both from A down to VS, carrying MNE's current between them. Two junctions in parallel set
+  one drop, which follows the pfet threshold by the pfet's share of the conductance; MPF's width
+  sets the share (sensor sweep trials, W at L=0.5: 10 gives +0.01, 40 +0.30, 100 +0.55, 400 +0.98
+  mV of margin per mV of dVthp). MPF W=36: gradient +2.24, +0.30, -80, ratio p/n 0.133.
+  Q1 alone set a drop about 110 mV under MPF's, so Rs went from 1100 to 470 um to bring tt back to
+  0.61 of R4; the lvt diodes from W=160 to 70, since the shared drop's slope is smaller than MPF's
+  (W=160: u falls 0.08 at tt from -40 to 85 C; W=40 rises 0.06; W=80 left sf falling 0.27 step on
+  its deciding margin; W=70 splits sf's fall, 0.23 step, and fs's rise, 0.22). Mismatch at the
+  comparator inputs (ss, 40 seeds) fell from 3.7..4.7 to 2.1..3.5 mV: MPF is 18 um2 against 5.
+  The sheet term got worse (-33 to -80 mV per unit dRs/Rs): the lvt diodes' 2 n VT ln I, with I
+  about 1/R, is now offset by a drop whose slope factor is the npn's 1.0, not the pfet's 1.3.
+  Cosine against the law 0.667 (0.758 before, the sheet direction).
+- **tt and ss sat 2.5 sigma either side of TH3 (tt's code 3 drifts 20.9, ss's code 2 20.0 ppm/C).**
+  Cause: the MPF sensor read tt and ss only 18.6 mV apart at their start-up temperatures. With the
+  shared drop they read 31 mV apart (u 0.605 against 0.730), ff and tt 27 mV (0.514, 0.605).
+  Fix: the taps and thresholds chosen together (records/sensorsweep/taps.py, the law's V from the
+  process-point record, each point's reading u from this sensor's gradient, the corners' own
+  readings at their supply and temperature): T1, T2, T3 84, 119, 139 mV at 27 C (string RT1..RT4
+  49.46, 20.5, 11.55, 101.48 um) in place of 77.8, 116, 153. Worst model drift over the box and
+  the corners 27.2 ppm/C against 29.2 with the old taps (mean 14.9 against 16.7); the passives
+  crossings are left out of that choice (with them 54 against 63: ss with res low reads as ss).
+  Each corner now holds 4.0 sigma of its own margin's ss samples (2.1 to 3.5 mV) to its deciding
+  thresholds (TH2 4 sigma over ff, TH3 4 sigma over tt: the placement's clamp), the closest
+  tt 10.2 mV under TH3 and ff 9.4 mV under TH2. The clamp now takes each threshold's own sigma,
+  not the largest of the four (TH4's 3.5 mV is the ladder's top segment, no other threshold's).
+- Seen, not fixed: the box points that set the worst drift (lhs22, lhs01: b* 120 to 123 mV, read
+  as code 1; lhs03, lhs17: b* 123 to 125, read as code 3) are the sensor's own error against the law
+  (16.8 mV of b* rms over the sweep's points), not the taps; so T3 sits at 139, under ss's and fs's
+  optima, and fs's drift rose from 9.9 to 16.7 ppm/C, sf's from 16.8 to 20.7 with T1 at 84.
+  Whole circuit, schematic sensor and ladder, extracted core (`signoff sim signoff/chebbiref.toml
+  drift --corner C --samples 0`, one corner a run): tt code 2, 8.10 ppm/C; ss code 3, 10.32, ratio
+  0.55; ff code 1, 8.55, ratio 0.34; sf code 1, 20.70, ratio 0.46; fs code 3, 16.68, ratio 0.63;
+  table_step 0 at all five (before: 9.32, 11.21, 10.42, 16.77, 9.94). ss's 40 mismatch seeds of
+  the sensor sweep all latch code 3.
+- Seen, not fixed: at 1.5 V b* lies about 20 mV under the 1.8 V law (process-point record; 54 mV
+  at ss with res low); the sensor has no supply term (tt moves at most 3.0 mV from 1.5 to 1.95 V).
