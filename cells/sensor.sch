@@ -280,7 +280,7 @@ T {MP1: PG copy W=20 L=16, about 0.22 uA
 (the W=10 L=8 density), four times the unit's
 area for the current's mismatch (F4), which
 I Rs of about 0.1 V carries; MP2: W=5 L=16,
-a quarter copy for MPF's share} 200 -300 0 0 0.2 0.2 {}
+a quarter copy for MPF's and Q1's share} 200 -300 0 0 0.2 0.2 {}
 T {R1: Rs W=0.35 L=470, about 0.47 MOhm:
 I Rs (about 0.1 V) sets VS's level, tt at
 0.57 of R4 between sf 0.34 and fs 0.82; as a
@@ -305,7 +305,7 @@ T {MNE: sink W=8.75 L=2.8, a quarter
 copy of MD1 (the same ratio to it as
 before), 25 um2: MPF and Q1 carry 0.055 uA} 420 260 0 0 0.2 0.2 {}
 T {MOA: W=0.42 L=0.5, EN low:
-holds A at VSS, MPF off} 235 260 0 0 0.2 0.2 {}
+holds A at VSS, MPF and Q1 off} 235 260 0 0 0.2 0.2 {}
 T {MOV: W=0.42 L=0.5,
 EN low: parks VS at VSS} 740 240 0 0 0.2 0.2 {}
 T {MIP, MIN: EN inverter,
