@@ -96,6 +96,7 @@ def test_read_wrdata(tmp_path):
 
 
 def test_code_table_has_every_corner():
-    assert [wc.table_code(p) for p in ("sf", "ff", "tt", "ss", "fs")] == [0, 1, 2, 3, 4]
+    # model/code_table.csv: each corner's nearest tap by the calibration law (records/sensorsweep)
+    assert [wc.table_code(p) for p in ("sf", "ff", "tt", "ss", "fs")] == [1, 1, 2, 3, 3]
     with pytest.raises(wc.BenchError):
         wc.table_code("nokit")

@@ -703,3 +703,122 @@ same draws without mismatch) gives 14.6 and 27.7 ppm/C, and the best code would 
 cannot see, and the sensor's wrong pfet and sheet directions. With the mismatch draw fitted instead
 from the mismatch record's 20 seeds at ss (schematic, `--mismatch ss-record`: b* sigma 38.9 mV) the
 figures are 23.9 and 50.3 ppm/C and 1.00.
+
+## Sensor and thresholds against the calibration law
+
+Figures from `make sensorsweep` (records/sensorsweep, schematic of core, ladder, sensor and comp)
+unless a run is named. The sensor was sized against the first estimate of the law, b* = 130 + 1.5
+dVthn + 0.9 dVthp + 160 mV x dRs/Rs - 19 mV at a full corner (architecture, "The calibration law");
+the thresholds and the code table were then placed by the law as the process-point record fits it
+(whole held circuit, extracted core, 1.8 V, 27 C): b* = 126 + 1.62 dVthn + 0.209 dVthp + 89.3 mV x
+dRs/Rs.
+
+- **VS followed the nfet threshold alone: gradient of VS - TH2 at tt, 27 C (+2.27, +0.00, -73)
+  against the law's (+1.5, +0.9, +160) per mV of dVthn, per mV of dVthp, per unit of dRs/Rs;
+  cosine 0.40; at 14 process points 25 of 42 point-temperatures off the law's nearest tap.**
+  Cause: nothing in VS sees the pfet; the npn's VBE carries no threshold, and the lvt diodes'
+  2 nVT ln I follows the sheet with the wrong sign. Fix (the pfet direction): a pfet_01v8
+  follower MPF from A down to VS in place of the npn, body on its own source: VS = I Rs + 2
+  VGS(lvt) - VSG(MPF). Gradient now (+2.33, +1.20, -33), ratio p/n 0.51 against the law's 0.60,
+  cosine 0.65. MPF at L=0.5 (the kit scales the pfet shift by 0.023 x 8/L + 0.977, 1.35 at
+  L=0.5); pfet_01v8_lvt and _hvt were not used: their corner shifts are not proportional to
+  pfet_01v8's (lvt 9 times at ss and ff, 4 times at sf and fs).
+- **The first MPF sensor moved its margins 1.3 steps from -40 to 85 C (F2 asks under 0.25).**
+  Cause: MPF's VSG (about -2.1 mV/C) cancels more than the two lvt diodes' slope (-0.94 mV/C
+  each), so VS rose about 25 mV while the thresholds (I x R) fell about 15 mV. Fix: lvt diodes
+  wider (W=40, then 160: lower density, steeper CTAT) and a longer Rs (L=1300, then 1100), whose
+  I Rs falls with temperature as I R does. Deciding thresholds now move at most 0.18 step, all
+  four at most 0.23.
+- **Mismatch sigma at the comparator inputs rose from 2.4 to 6.5 mV (ss, 40 seeds) with the
+  first MPF sensor.** Cause (20 seeds, node by node): I Rs carried 5.9 mV of it. The sink MNE
+  copies MD1, so the stack takes I(MP)/(1 + k), k = MNE/MD1; with k = 1 a 4 % error of k (two
+  W=40 L=1.4 lvt devices, 0.73 mV each at about 26 mV per e-fold) moves the stack's current 2 %,
+  and I Rs with it. Fix: MPF takes a quarter of the stack's current (MNE W=20 L=2.8 against MD1
+  W=160 L=1.4, MP2 a W=5 copy beside MP1 W=20 L=16): 3.7 to 4.4 mV. Left: MPF itself (5 um2,
+  about 2.6 mV); a larger MPF at the same current density changes its short-channel threshold
+  and was not tried to the end (two trials at W=20 failed to converge at sf).
+- **No sheet term with the right sign was built (three attempts).** The margin still moves -33 mV
+  per unit of dRs/Rs, against +160 x (2.33 / 1.5) for the law's direction. (1) A p-well
+  resistor (res_iso_pw), whose sheet moves +27/-27 % against res_high_po's +14/-15 %, fed by the
+  PG copy: in ngspice the kit's model gave false operating points (16 V across 432 kOhm at 1 nA
+  for L=300; a string of 24 units of L=40 read 12 mV at 0.22 uA), while units of L=3 and L=30
+  read their resistance. (2) An nfet in triode in the follower path (VS = A - VSG - I R_mos,
+  R_mos not res_high_po): its gate-source is MPF's VSG less an nfet threshold, about 0.2 to
+  0.35 V, so R_mos moved about three times over -40..85 C (threshold and mobility) and A lacked
+  the headroom at 1.5 V, ss, -40 C. (3) A square-law nfet current against the PG copy (gate at
+  I R plus an nfet diode's VGS): 20.6, 10.6 and 6.8 nA at -40, 27 and 85 C (tt), and still
+  -12 % at res high. Every other resistor of the kit moves with the sheet in its corner files
+  (diffusion +10 %, poly +15 %), so a PG copy into another resistor gives under a quarter of the
+  needed term. Kept: the MPF sensor; the passives crossings stay off their nearest tap (the
+  process-point table of the record).
+- **tt sat 0.1 mV under TH3 at 27 C with the thresholds at the law's boundaries (drift bench at
+  tt: code 3, table_step 1).** Cause: by the law tt's optimum lies 3.9 mV of b* under the T2/T3
+  boundary (130 against 133.9), about 5 mV of VS, while tt's reading wanders 11 mV over
+  temperature and 3.2 mV over supply. Fix: each threshold keeps 4 sigma of the ss samples from
+  the readings of the corners beside it at their start-up temperatures where the window allows,
+  else the middle of the window: TH3 and TH2 sit in the middle (tt 9.5 mV under TH3, ss 9.3 above,
+  2.5 sigma), TH1 is raised to keep sf 4 sigma under it. tt and ss are thus on a boundary: tt's
+  code 3 drifts 20.9 ppm/C, ss's code 2 20.0 (records/tapsweep, stage 2).
+- **fs took code 4 (85 ppm/C) where code 3 gives 13.8.** Fix: TH4 at 0.95 of R4, since the
+  T3/T4 boundary (223.8 mV) lies above every corner's optimum (fs 185): fs 26.5 mV (7 sigma)
+  under TH4 at -40 C, and the code table (from the law) gives fs code 3.
+- Seen, not fixed: the margins move about 3.2 to 3.8 mV between 1.5 and 1.95 V at tt (the
+  sensor's PG copies see VDD - A of 0.3 to 0.75 V, the ladder's 1.2 to 1.7 V); no code moves
+  at tt, but a part within that of a threshold can.
+- **Against the fitted law the pfet term is four times too strong.** The fitted law's pfet
+  coefficient is 0.209 mV/mV (ratio p/n 0.13), not the first estimate's 0.9 (0.60) that MPF was
+  sized for: the margin's gradient (+2.33, +1.20, -33) has ratio p/n 0.51, so between the corners a
+  pfet shift of 37 mV reads as about 23 mV of b* too much (the npn sensor's reading erred by about
+  8 mV the other way). The cosine against the fitted law is 0.76 (npn sensor 0.68, the same
+  points); 16 of 42 point-temperatures latch off the fitted law's nearest tap. The corners are
+  placed from their own readings and latch their table codes. Next step, not tried: MPF's VSG
+  weighted by about a quarter (the npn follower back for the CTAT, MPF's VSG across a divider).
+- **By the fitted law sf's nearest tap is T1, not T0** (law 74.5 mV; the process-point record
+  measures 53 mV at sf's own supply and temperature, also nearest T1). Fix: the code table gives sf
+  code 1; TH1 no longer sits between two corners and goes to 0.05 of R4 (15 mV), where no corner
+  comes near it (sf 30 mV above it at 85 C, 6 sigma).
+- Seen, not fixed: with TH1 at 0.05 and TH4 at 0.95 of R4 the record's step, (TH4 - TH1)/3, is
+  about 90 mV, so F2's quarter step (about 23 mV) is loose beside the corners' own gaps: the
+  deciding margins move 9 to 17 mV from -40 to 85 C (at most 0.19 step), while tt and ss lie only
+  18.6 mV apart at their start-up temperatures (TH3 in the middle, 2.5 sigma each side).
+- **The MPF sensor weighted the pfet four times the fitted law (gradient of VS - TH2 at tt, 27 C:
+  +2.33, +1.20, -33 per mV dVthn, per mV dVthp, per unit dRs/Rs; ratio p/n 0.51 against the
+  law's 0.13).** Cause: a pfet diode's VSG follows the pfet threshold one to one (1.35 at L=0.5 by
+  the kit's 8/L term), and neither its current density nor its length moves that weight by the
+  factor of four needed. Fix: the npn diode Q1 (npn_05v5 W1 L1, collector and base on A) beside
+  MPF, both from A down to VS, carrying MNE's current between them. Two junctions in parallel set
+  one drop, which follows the pfet threshold by the pfet's share of the conductance; MPF's width
+  sets the share (sensor sweep trials, W at L=0.5: 10 gives +0.01, 40 +0.30, 100 +0.55, 400 +0.98
+  mV of margin per mV of dVthp). MPF W=36: gradient +2.24, +0.30, -80, ratio p/n 0.133.
+  Q1 alone set a drop about 110 mV under MPF's, so Rs went from 1100 to 470 um to bring tt back to
+  0.61 of R4; the lvt diodes from W=160 to 70, since the shared drop's slope is smaller than MPF's
+  (W=160: u falls 0.08 at tt from -40 to 85 C; W=40 rises 0.06; W=80 left sf falling 0.27 step on
+  its deciding margin; W=70 splits sf's fall, 0.23 step, and fs's rise, 0.22). Mismatch at the
+  comparator inputs (ss, 40 seeds) fell from 3.7..4.7 to 2.1..3.5 mV: MPF is 18 um2 against 5.
+  The sheet term got worse (-33 to -80 mV per unit dRs/Rs): the lvt diodes' 2 n VT ln I, with I
+  about 1/R, is now offset by a drop whose slope factor is the npn's 1.0, not the pfet's 1.3.
+  Cosine against the law 0.667 (0.758 before, the sheet direction).
+- **tt and ss sat 2.5 sigma either side of TH3 (tt's code 3 drifts 20.9, ss's code 2 20.0 ppm/C).**
+  Cause: the MPF sensor read tt and ss only 18.6 mV apart at their start-up temperatures. With the
+  shared drop they read 31 mV apart (u 0.605 against 0.730), ff and tt 27 mV (0.514, 0.605).
+  Fix: the taps and thresholds chosen together (records/sensorsweep/taps.py, the law's V from the
+  process-point record, each point's reading u from this sensor's gradient, the corners' own
+  readings at their supply and temperature): T1, T2, T3 84, 119, 139 mV at 27 C (string RT1..RT4
+  49.46, 20.5, 11.55, 101.48 um) in place of 77.8, 116, 153. Worst model drift over the box and
+  the corners 27.2 ppm/C against 29.2 with the old taps (mean 14.9 against 16.7); the passives
+  crossings are left out of that choice (with them 54 against 63: ss with res low reads as ss).
+  Each corner now holds 4.0 sigma of its own margin's ss samples (2.1 to 3.5 mV) to its deciding
+  thresholds (TH2 4 sigma over ff, TH3 4 sigma over tt: the placement's clamp), the closest
+  tt 10.2 mV under TH3 and ff 9.4 mV under TH2. The clamp now takes each threshold's own sigma,
+  not the largest of the four (TH4's 3.5 mV is the ladder's top segment, no other threshold's).
+- Seen, not fixed: the box points that set the worst drift (lhs22, lhs01: b* 120 to 123 mV, read
+  as code 1; lhs03, lhs17: b* 123 to 125, read as code 3) are the sensor's own error against the law
+  (16.8 mV of b* rms over the sweep's points), not the taps; so T3 sits at 139, under ss's and fs's
+  optima, and fs's drift rose from 9.9 to 16.7 ppm/C, sf's from 16.8 to 20.7 with T1 at 84.
+  Whole circuit, schematic sensor and ladder, extracted core (`signoff sim signoff/chebbiref.toml
+  drift --corner C --samples 0`, one corner a run): tt code 2, 8.10 ppm/C; ss code 3, 10.32, ratio
+  0.55; ff code 1, 8.55, ratio 0.34; sf code 1, 20.70, ratio 0.46; fs code 3, 16.68, ratio 0.63;
+  table_step 0 at all five (before: 9.32, 11.21, 10.42, 16.77, 9.94). ss's 40 mismatch seeds of
+  the sensor sweep all latch code 3.
+- Seen, not fixed: at 1.5 V b* lies about 20 mV under the 1.8 V law (process-point record; 54 mV
+  at ss with res low); the sensor has no supply term (tt moves at most 3.0 mV from 1.5 to 1.95 V).
