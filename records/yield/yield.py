@@ -56,7 +56,6 @@ OUT = ROOT / "records" / "yield"
 BLOCKS = ROOT / "build" / "yield" / "blocks" / "spec" / "model"
 WORK = ROOT / "build" / "yield" / "mismatch"
 CORNERS = ("sf", "ff", "tt", "ss", "fs")
-TABLE = {"sf": 0, "ff": 1, "tt": 2, "ss": 3, "fs": 4}           # model/code_table.csv
 SEED = 20261225
 TEMPS = [-40.0 + 10 * k for k in range(13)] + [85.0]
 LIMIT = 250.0
