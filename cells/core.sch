@@ -45,9 +45,9 @@ C {ipin.sym} 3760 -800 0 0 {name=p_SEL1 lab=SEL1}
 C {ipin.sym} 4200 -800 0 0 {name=p_SEL2 lab=SEL2}
 C {ipin.sym} 4640 -800 0 0 {name=p_SEL3 lab=SEL3}
 C {ipin.sym} 5080 -800 0 0 {name=p_SEL4 lab=SEL4}
-C {sky130_fd_pr/pfet3_01v8.sym} 0 -900 0 0 {name=MP1A
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -960 0 0 {name=MP1A_0
 L=4
-W=20
+W=40
 body=VDD
 nf=1
 mult=1
@@ -60,9 +60,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 150 -900 0 0 {name=MP1B
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -900 0 0 {name=MP1A_1
 L=4
-W=20
+W=40
 body=VDD
 nf=1
 mult=1
@@ -75,9 +75,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 600 -900 0 0 {name=MP2A
+C {sky130_fd_pr/pfet3_01v8.sym} 150 -960 0 0 {name=MP1B_0
 L=4
-W=20
+W=40
 body=VDD
 nf=1
 mult=1
@@ -90,9 +90,69 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 750 -900 0 0 {name=MP2B
+C {sky130_fd_pr/pfet3_01v8.sym} 150 -900 0 0 {name=MP1B_1
 L=4
-W=20
+W=40
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 600 -960 0 0 {name=MP2A_0
+L=4
+W=40
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 600 -900 0 0 {name=MP2A_1
+L=4
+W=40
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 750 -960 0 0 {name=MP2B_0
+L=4
+W=40
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 750 -900 0 0 {name=MP2B_1
+L=4
+W=40
 body=VDD
 nf=1
 mult=1
@@ -582,9 +642,24 @@ model=res_high_po
 spiceprefix=X
 mult=1
 hide_texts=true}
-C {sky130_fd_pr/pfet3_01v8.sym} 2300 -900 0 0 {name=MR3
+C {sky130_fd_pr/pfet3_01v8.sym} 2300 -960 0 0 {name=MR3_0
 L=4
-W=20
+W=40
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 2300 -900 0 0 {name=MR3_1
+L=4
+W=40
 body=VDD
 nf=1
 mult=1
@@ -711,9 +786,24 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 2500 -900 0 0 {name=MPX
+C {sky130_fd_pr/pfet3_01v8.sym} 2500 -960 0 0 {name=MPX_0
 L=4
-W=20
+W=40
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 2500 -900 0 0 {name=MPX_1
+L=4
+W=40
 body=VDD
 nf=1
 mult=1
@@ -728,7 +818,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8.sym} 2750 580 2 1 {name=MT
 L=4
-W=10
+W=8
 body=VBODY
 nf=2
 mult=1
@@ -756,9 +846,24 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 2750 -900 0 0 {name=MPT
+C {sky130_fd_pr/pfet3_01v8.sym} 2750 -960 0 0 {name=MPT_0
 L=4
-W=20
+W=40
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 2750 -900 0 0 {name=MPT_1
+L=4
+W=40
 body=VDD
 nf=1
 mult=1
@@ -1116,14 +1221,18 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 20 -930 20 -1000 {lab=VDD}
-N 170 -930 170 -1000 {lab=VDD}
-N 620 -930 620 -1000 {lab=VDD}
-N 770 -930 770 -1000 {lab=VDD}
+N 20 -990 20 -1000 {lab=VDD}
+N 170 -990 170 -1000 {lab=VDD}
+N 620 -990 620 -1000 {lab=VDD}
+N 770 -990 770 -1000 {lab=VDD}
 N -20 -900 -20 -820 {lab=PG}
+N -20 -960 -20 -900 {lab=PG}
 N 130 -900 130 -820 {lab=PG}
+N 130 -960 130 -900 {lab=PG}
 N 580 -900 580 -820 {lab=PG}
+N 580 -960 580 -900 {lab=PG}
 N 730 -900 730 -820 {lab=PG}
+N 730 -960 730 -900 {lab=PG}
 N 20 -870 20 -780 {lab=C}
 N 170 -870 170 -780 {lab=C}
 N 20 -780 250 -780 {lab=C}
@@ -1154,8 +1263,9 @@ N 1880 720 1880 900 {lab=VSS}
 N 2070 420 2070 390 {lab=PG}
 N 2070 480 2070 550 {lab=D4}
 N 2070 610 2070 900 {lab=VSS}
-N 2320 -930 2320 -1000 {lab=VDD}
+N 2320 -990 2320 -1000 {lab=VDD}
 N 2280 -900 2280 -820 {lab=PG}
+N 2280 -960 2280 -900 {lab=PG}
 N 2320 -870 2320 -840 {lab=VG}
 N 2320 -840 2320 -810 {lab=VG}
 N 2320 -840 2400 -840 {lab=VG}
@@ -1164,15 +1274,17 @@ N 2400 580 2480 580 {lab=VG}
 N 2320 -90 2320 900 {lab=VSS}
 N 2300 -780 2300 -60 {lab=VSS}
 N 2300 -60 2320 -60 {lab=VSS}
-N 2520 -930 2520 -1000 {lab=VDD}
+N 2520 -990 2520 -1000 {lab=VDD}
 N 2480 -900 2480 -850 {lab=PX}
+N 2480 -960 2480 -900 {lab=PX}
 N 2480 -850 2520 -850 {lab=PX}
 N 2520 -870 2520 420 {lab=PX}
 N 2520 -700 2620 -700 {lab=PX}
 N 2520 480 2520 550 {lab=DX}
 N 2520 610 2520 900 {lab=VSS}
-N 2770 -930 2770 -1000 {lab=VDD}
+N 2770 -990 2770 -1000 {lab=VDD}
 N 2730 -900 2730 -850 {lab=PT}
+N 2730 -960 2730 -900 {lab=PT}
 N 2730 -850 2770 -850 {lab=PT}
 N 2770 -870 2770 420 {lab=PT}
 N 2770 -700 2870 -700 {lab=PT}

@@ -25,23 +25,30 @@ PT      in   core PT diode gate (CTAT trim)
 IOUT    out  reference current, about 4 uA} 900 -660 0 0 0.25 0.25 {}
 N -200 -400 1920 -400 {lab=VDD}
 N -200 200 1920 200 {lab=VSS}
-N 20 -330 20 -400 {lab=VDD}
-N 220 -330 220 -400 {lab=VDD}
-N 420 -330 420 -400 {lab=VDD}
-N 620 -330 620 -400 {lab=VDD}
-N 820 -330 820 -400 {lab=VDD}
-N 1020 -330 1020 -400 {lab=VDD}
-N 1220 -330 1220 -400 {lab=VDD}
+N 20 -390 20 -400 {lab=VDD}
+N 220 -390 220 -400 {lab=VDD}
+N 420 -390 420 -400 {lab=VDD}
+N 620 -390 620 -400 {lab=VDD}
+N 820 -390 820 -400 {lab=VDD}
+N 1020 -390 1020 -400 {lab=VDD}
+N 1220 -390 1220 -400 {lab=VDD}
 N -200 -240 580 -240 {lab=PG}
 N -20 -300 -20 -240 {lab=PG}
+N -20 -360 -20 -300 {lab=PG}
 N 180 -300 180 -240 {lab=PG}
+N 180 -360 180 -300 {lab=PG}
 N 380 -300 380 -240 {lab=PG}
+N 380 -360 380 -300 {lab=PG}
 N 580 -300 580 -240 {lab=PG}
+N 580 -360 580 -300 {lab=PG}
 N 730 -240 980 -240 {lab=PX}
 N 780 -300 780 -240 {lab=PX}
+N 780 -360 780 -300 {lab=PX}
 N 980 -300 980 -240 {lab=PX}
+N 980 -360 980 -300 {lab=PX}
 N 1130 -240 1180 -240 {lab=PT}
 N 1180 -300 1180 -240 {lab=PT}
+N 1180 -360 1180 -300 {lab=PT}
 N 20 -270 20 -180 {lab=X}
 N 220 -270 220 -180 {lab=X}
 N 420 -270 420 -180 {lab=X}
@@ -75,9 +82,9 @@ C {ipin.sym} -200 -240 0 0 {name=p3 lab=PG}
 C {ipin.sym} 730 -240 0 0 {name=p4 lab=PX}
 C {ipin.sym} 1130 -240 0 0 {name=p5 lab=PT}
 C {opin.sym} 680 40 0 0 {name=p6 lab=IOUT}
-C {sky130_fd_pr/pfet3_01v8.sym} 0 -300 0 0 {name=MO1
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -360 0 0 {name=MO1_0
 L=4
-W=20
+W=40
 body=VDD
 nf=1
 mult=1
@@ -90,9 +97,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 200 -300 0 0 {name=MO2
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -300 0 0 {name=MO1_1
 L=4
-W=20
+W=40
 body=VDD
 nf=1
 mult=1
@@ -105,9 +112,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 400 -300 0 0 {name=MO3
+C {sky130_fd_pr/pfet3_01v8.sym} 200 -360 0 0 {name=MO2_0
 L=4
-W=20
+W=40
 body=VDD
 nf=1
 mult=1
@@ -120,9 +127,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 600 -300 0 0 {name=MO4
+C {sky130_fd_pr/pfet3_01v8.sym} 200 -300 0 0 {name=MO2_1
 L=4
-W=20
+W=40
 body=VDD
 nf=1
 mult=1
@@ -135,9 +142,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 800 -300 0 0 {name=MX1
+C {sky130_fd_pr/pfet3_01v8.sym} 400 -360 0 0 {name=MO3_0
 L=4
-W=20
+W=40
 body=VDD
 nf=1
 mult=1
@@ -150,9 +157,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 1000 -300 0 0 {name=MX2
+C {sky130_fd_pr/pfet3_01v8.sym} 400 -300 0 0 {name=MO3_1
 L=4
-W=20
+W=40
 body=VDD
 nf=1
 mult=1
@@ -165,9 +172,114 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 1200 -300 0 0 {name=MT1
+C {sky130_fd_pr/pfet3_01v8.sym} 600 -360 0 0 {name=MO4_0
 L=4
-W=20
+W=40
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 600 -300 0 0 {name=MO4_1
+L=4
+W=40
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 800 -360 0 0 {name=MX1_0
+L=4
+W=40
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 800 -300 0 0 {name=MX1_1
+L=4
+W=40
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 1000 -360 0 0 {name=MX2_0
+L=4
+W=40
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 1000 -300 0 0 {name=MX2_1
+L=4
+W=40
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 1200 -360 0 0 {name=MT1_0
+L=4
+W=40
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 1200 -300 0 0 {name=MT1_1
+L=4
+W=40
 body=VDD
 nf=1
 mult=1

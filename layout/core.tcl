@@ -147,34 +147,47 @@ set yB [+ $ybp 3.6]             ;# row B, the lower main row
 set yM [+ $yB 21.9]             ;# middle row
 set yA [+ $yM 11.4]             ;# row A, the upper main row
 set yP [+ $yA 23.0]             ;# pfet mirror row
-set ytop [+ $yP 21.5]
-set xL [- $X0 2.31]; set xRR [+ $XR 2.31]       ;# outer edges of the n-well
+set LP 4; set WP 40             ;# its devices: the PG unit of cells/core.sch is two W = 40, L = 4 in series
+set gp 1.0                      ;# gap between its diffusions, which holds an n+ tap column
+set RW [+ 69.73 [* 4 $gp]]      ;# the row: sixteen gates in five diffusions
+set xp $X0                      ;# its left end, over the channel's end
+set xq1 [+ $xp $RW 1.0]         ;# outer right edge of the row's n+ ring
+set ytop [+ $yP $WP 1.5]
+set xL [- $X0 2.31]; set xRR [+ $XR 2.31]       ;# outer edges of the n-well below the row
+set xRq [+ $xq1 0.79]                           ;# and beside the row
 
 # --- Wells, guard rings and rails ---------------------------------------------------------------
 # One n-well (VDD) holds the pfet mirror, rings the deep n-well and holds the switch pfets; the
 # deep n-well's edge lies 1.06 um inside the ring's inner edge and 0.44 um inside its outer one.
 # The isolated p-well is VBODY, tapped by its p+ ring; the substrate's only taps are the VSS rings.
-P nwell $xL [- $ybp 1.28] $xRR $ytop
+P nwell $xL [- $ybp 1.28] $xRR [+ $yA 22.5]
+P nwell $xL [+ $yA 21.0] $xRq $ytop
 box values [g [- $X0 0.81]] [g [- $yB 1.19]] [g [+ $XR 0.81]] [g [+ $yA 21.19]]; erase nwell
 P dnwell [- $X0 1.87] [- $yB 2.25] [+ $XR 1.87] [+ $yA 22.25]
 frame psd psc [- $X0 0.68] [- $yB 1.06] [+ $XR 0.68] [+ $yA 21.06]
 # n+ taps (VDD) as a ladder: rows under the VDD rail, on both sides of the p-well and under the
 # switch pfets, joined by two columns, so that every pfet sits inside a ring.
 set nx0 [- $X0 1.52]; set nx1 [+ $XR 1.52]
-frame nsd nsc $nx0 [- $ybp 1.1] $nx1 [+ $yP 21.16]
+frame nsd nsc $nx0 [- $ybp 1.1] $nx1 [+ $yA 22.01]
+frame nsd nsc $nx0 [+ $yA 21.6] $xq1 [+ $yP $WP 1.16]  ;# the pfet row's own ring, on the top row
 foreach y0 [list [+ $yA 21.6] [- $yB 1.85]] {
     P nsd $nx0 $y0 $nx1 [+ $y0 0.41]; P nsc [+ $nx0 0.12] [+ $y0 0.12] [- $nx1 0.12] [+ $y0 0.29]
     P li [+ $nx0 0.04] [+ $y0 0.12] [- $nx1 0.04] [+ $y0 0.29]
 }
 frame psd psc [+ $RXR 0.4] 0.22 $xRR [- $ybp 1.41]     ;# p+ ring (VSS) round the small nfets
-P m1 $xL [+ $yP 20.7] $xRR $ytop                        ;# VDD rail on the top tap row
-for {set x [+ $nx0 0.5]} {$x < $nx1 - 0.4} {set x [+ $x 1.0]} { mc $x [+ $yP 20.955] }
+P m1 $xL [+ $yP $WP 0.7] $xRq $ytop                     ;# VDD rail on the top tap row
+for {set x [+ $nx0 0.5]} {$x < $xq1 - 0.4} {set x [+ $x 1.0]} { mc $x [+ $yP $WP 0.955] }
 P m1 [- $RXR 1.5] 0 $xRR 0.75                           ;# VSS rail on the bottom tap row
 for {set x [+ $RXR 1.0]} {$x < $xRR - 0.4} {set x [+ $x 1.0]} { mc $x 0.425 }
 # VDD also runs down the ring's right column to the switch pfets, on metal1 over the taps
-P m1 [+ $XR 1.165] [- $yB 1.8] [+ $XR 1.465] [+ $yP 21]
-for {set y [- $yB 1.645]} {$y < $yP + 20} {set y [+ $y 2.0]} { mc [+ $XR 1.315] $y }
-pin VDD m1 $xL [+ $yP 20.7] $xRR $ytop
+# and up the pfet row's ring: its right column and the tap row under the row
+P m1 [+ $XR 1.165] [- $yB 1.8] [+ $XR 1.465] [+ $yA 21.96]
+for {set y [- $yB 1.645]} {$y < $yA + 21.2} {set y [+ $y 2.0]} { mc [+ $XR 1.315] $y }
+P m1 [+ $XR 1.165] [+ $yA 21.65] [- $xq1 0.075] [+ $yA 21.96]
+for {set x [+ $XR 1.315]} {$x < $xq1 - 0.4} {set x [+ $x 1.0]} { mc $x [+ $yA 21.805] }
+P m1 [- $xq1 0.335] [+ $yA 21.65] [- $xq1 0.075] [+ $yP $WP 0.8]
+for {set y [+ $yA 22.9]} {$y < $yP + $WP} {set y [+ $y 2.0]} { mc [- $xq1 0.205] $y }
+pin VDD m1 $xL [+ $yP $WP 0.7] $xRq $ytop
 pin VSS m1 [- $RXR 1.5] 0 $xRR 0.75
 set xV [+ $XR 1.315]                                    ;# VSS metal3 line down the right side
 v3 $xV 0.2 [+ $yA 19.2]; v2 $xV 0.375; h2 [- $xV 0.8] $xV 0.375; v1 [- $xV 0.65] 0.375
@@ -290,15 +303,17 @@ foreach y0 [list [+ $yB 20.65] [+ $yM 10.3]] {
         P psc [+ $a 0.08] [+ $y0 0.12] [- $e 0.08] [+ $y0 0.29]; P li $a [+ $y0 0.12] $e [+ $y0 0.29]
     }
 }
-# MT: outer strips DT joined under the device, inner strip VSS, gate bar A. It stands 2.25 um up
-# the row, so its centre is the array's centre in both directions (midway between M1 and M4).
-set yT [+ $yM 2.25]
-set s [fets n $xG4 $yT 5 {4 4} 0.5]
-gbar 0 1 [+ $yT 5.15]
-P li $xA3 [+ $yT 5.24] [+ [gx 0] 0.1] [+ $yT 5.41]
-foreach i {0 2} { stub [lindex $s $i] [+ $yT 0.1] [+ $yT 4.9] [- $yT 0.55] }
+# MT: outer strips DT joined under the device, inner strip VSS, gate bar A; two fingers of WT = 4
+# um (W = 8). It stands 4.75 - WT / 2 um up the row, so its centre is the array's centre in both
+# directions (midway between M1 and M4).
+set WT 4
+set yT [+ $yM 4.75 [- [/ $WT 2.0]]]
+set s [fets n $xG4 $yT $WT {4 4} 0.5]
+gbar 0 1 [+ $yT $WT 0.15]
+P li $xA3 [+ $yT $WT 0.24] [+ [gx 0] 0.1] [+ $yT $WT 0.41]
+foreach i {0 2} { stub [lindex $s $i] [+ $yT 0.1] [+ $yT $WT -0.1] [- $yT 0.55] }
 P m1 [- [lindex $s 0] 0.115] [- $yT 0.55] [+ [lindex $s 2] 0.115] [- $yT 0.32]
-stub [lindex $s 1] [+ $yT 0.1] [+ $yT 4.9]; v1 [lindex $s 1] [tm VSS]
+stub [lindex $s 1] [+ $yT 0.1] [+ $yT $WT -0.1] {} [+ [tm VSS] 0.2]; v1 [lindex $s 1] [tm VSS]
 set xDT [lindex $s 2]
 # MCT: source DT (li from MT's strip), drain PT (metal3 up to the pfet row)
 set s [fets n $xG5 $yM 10 {1} 0.13 0.65]
@@ -335,48 +350,63 @@ P li [- $x 0.165] [- $yM 0.585] [+ $x 0.165] [- $yM 0.415]
 mc $x [- $yM 0.5]; v1 $x [- $yM 0.5]; h2 [- $xCG 0.2] [+ $x 0.16] [- $yM 0.5]; v2 $xCG [- $yM 0.5]
 
 # --- pfet mirror row --------------------------------------------------------------------------------
-# MP1A MP2A MR3 MP2B MP1B about the centre, MPX and MPT beside them, a dummy at each end (gate
-# and strips on VDD): the C and PG pairs are common-centroid about MR3. Pairs share their VDD
-# strip; every device is W = 20 um, L = 4 um, one finger. Gates PG, PX and PT have bars under the
-# row, the dummies' over it.
-set xp [- $Xc 20.425]
-set I1 [fets p $xp $yP 20 {4 4} 0.5 0.5]
-gbar 0 0 [+ $yP 20.15]; gbar 1 1 [- $yP 0.5]
-set I2 [fets p [+ $xp 9.08] $yP 20 {4 4} 0.13 0.5]; set gpg0 [gx 0]
-set I3 [fets p [+ $xp 18.16] $yP 20 {4} 0.13 0.5]
-set I4 [fets p [+ $xp 22.96] $yP 20 {4 4} 0.13 0.5]; set gpg1 [gx 1 1]
-set I5 [fets p [+ $xp 32.04] $yP 20 {4 4} 0.5 0.5]
-gbar 0 0 [- $yP 0.5]; gbar 1 1 [+ $yP 20.15]
+# Every PG unit is two pfets W = 40 um, L = 4 um in series (source side _0, drain side _1), drawn
+# as two gates on one diffusion with their middle strip between them. MP1A MP2A MR3 MP2B MP1B
+# stand about the centre, MPX and MPT beside them, a dummy gate at each end (gate and strips on
+# VDD): the C and PG pairs are common-centroid about MR3. Pairs share their VDD strip. Gates PG,
+# PX and PT have bars under the row, the dummies' over it. The row is wider than the p-well under
+# it: it starts over the channel's end and runs past the array's right side.
+set l3 [list $LP $LP $LP]; set l4 [list $LP $LP $LP $LP]
+set I1 [fets p $xp $yP $WP $l3 0.5 0.5]                         ;# strips VDD VDD M PX
+gbar 0 0 [+ $yP $WP 0.15]; gbar 1 2 [- $yP 0.5]; set gpx [gx 2 1]
+set xg2 [+ $xp 13.09 $gp]; set xg3 [+ $xg2 17.37 $gp]; set xg4 [+ $xg3 8.81 $gp]; set xg5 [+ $xg4 17.37 $gp]
+set I2 [fets p $xg2 $yP $WP $l4 0.13 0.5]; set gpg0 [gx 0]      ;# C M VDD M PG
+set I3 [fets p $xg3 $yP $WP [list $LP $LP] 0.13 0.5]           ;# VG M VDD
+set I4 [fets p $xg4 $yP $WP $l4 0.13 0.5]; set gpg1 [gx 3 1]    ;# PG M VDD M C
+set I5 [fets p $xg5 $yP $WP $l3 0.5 0.5]                       ;# PT M VDD VDD
+# n+ tap columns (VDD) in the gaps, so that no p+ of the 40 um tall row lies 15 um or more from a
+# tap (LU.3); metal1 takes each up into the VDD rail
+foreach xt [list $xg2 $xg3 $xg4 $xg5] {
+    set xc [- $xt [/ $gp 2.0]]
+    P nsd [- $xc 0.205] $yP [+ $xc 0.205] [+ $yP $WP]
+    P nsc [- $xc 0.085] [+ $yP 0.12] [+ $xc 0.085] [+ $yP $WP -0.12]
+    P li [- $xc 0.085] [+ $yP 0.04] [+ $xc 0.085] [+ $yP $WP -0.04]
+    stub $xc [+ $yP 4.0] [+ $yP $WP -0.2] {} [+ $yP $WP 0.8]
+}
+gbar 0 1 [- $yP 0.5]; gbar 2 2 [+ $yP $WP 0.15]; set gpt [gx 0]
 P poly $gpg0 [- $yP 0.5] $gpg1 [- $yP 0.15]
-for {set k 0} {$k < 5} {incr k} {
-    set x [+ $gpg0 [lindex {0 4.28 9.08 13.88 18.16} $k]]
-    pcon [+ $x 0.1] [+ $x 3.9] [- $yP 0.325]
+foreach xg [list $I2 $I3 $I4] n {4 2 4} {
+    for {set k 0} {$k < $n} {incr k} {
+        set x [+ [lindex $xg $k] 0.14]               ;# gate k starts 0.14 um past strip k's centre
+        pcon [+ $x 0.1] [- [+ $x $LP] 0.1] [- $yP 0.325]
+    }
 }
 P li [+ $gpg0 0.02] [- $yP 0.41] [- $gpg1 0.02] [- $yP 0.24]
 # diode connections and dummies by li: strip into its bar
-foreach {x y0 y1} [list [lindex $I2 2] [- $yP 0.41] [+ $yP 1] [lindex $I4 0] [- $yP 0.41] [+ $yP 1] \
-        [lindex $I1 2] [- $yP 0.41] [+ $yP 1] [lindex $I5 0] [- $yP 0.41] [+ $yP 1] \
-        [lindex $I1 0] [+ $yP 19] [+ $yP 20.41] [lindex $I1 1] [+ $yP 19] [+ $yP 20.41] \
-        [lindex $I5 1] [+ $yP 19] [+ $yP 20.41] [lindex $I5 2] [+ $yP 19] [+ $yP 20.41]] {
+set yd [+ $yP $WP -1]; set yd1 [+ $yP $WP 0.41]
+foreach {x y0 y1} [list [lindex $I2 4] [- $yP 0.41] [+ $yP 1] [lindex $I4 0] [- $yP 0.41] [+ $yP 1] \
+        [lindex $I1 3] [- $yP 0.41] [+ $yP 1] [lindex $I5 0] [- $yP 0.41] [+ $yP 1] \
+        [lindex $I1 0] $yd $yd1 [lindex $I1 1] $yd $yd1 [lindex $I5 2] $yd $yd1 [lindex $I5 3] $yd $yd1] {
     P li [- $x 0.085] $y0 [+ $x 0.085] $y1
 }
-P li [lindex $I1 0] [+ $yP 20.24] [lindex $I1 1] [+ $yP 20.41]
-P li [lindex $I5 1] [+ $yP 20.24] [lindex $I5 2] [+ $yP 20.41]
-P li [+ $xp 8.4] [- $yP 0.41] [+ $xp 8.77] [- $yP 0.24]          ;# MPX's gate to PX
-P li [+ $xp 32.08] [- $yP 0.41] [+ $xp 32.45] [- $yP 0.24]        ;# MPT's gate to PT
-# drains to tracks under the row, sources up into the VDD rail
+P li [lindex $I1 0] [+ $yP $WP 0.24] [lindex $I1 1] $yd1
+P li [lindex $I5 2] [+ $yP $WP 0.24] [lindex $I5 3] $yd1
+P li [- $gpx 0.3] [- $yP 0.41] [+ [lindex $I1 3] 0.085] [- $yP 0.24]   ;# MPX's gates to PX
+P li [- [lindex $I5 0] 0.085] [- $yP 0.41] [+ $gpt 0.3] [- $yP 0.24]   ;# MPT's gates to PT
+# drains to tracks under the row, sources up into the VDD rail; middle strips (M) stay on li
 set tp {C 0.8 PG 1.4 VG 2.0 PX 2.6 PT 3.2}
-foreach {I nets} [list $I1 {VDD VDD PX} $I2 {C VDD PG} $I3 {VG VDD} $I4 {PG VDD C} $I5 {PT VDD VDD}] {
+foreach {I nets} [list $I1 {VDD VDD M PX} $I2 {C M VDD M PG} $I3 {VG M VDD} $I4 {PG M VDD M C} $I5 {PT M VDD VDD}] {
     foreach x $I n $nets {
-        if {$n eq "VDD"} { stub $x [+ $yP 0.1] [+ $yP 19.9] {} [+ $yP 20.8] } \
-        else { stub $x [+ $yP 0.1] [+ $yP 19.9]; v1 $x [+ $yP [dict get $tp $n]] }
+        if {$n eq "VDD"} { stub $x [+ $yP 0.1] [- [+ $yP $WP] 0.1] {} [+ $yP $WP 0.8] } \
+        elseif {$n ne "M"} { stub $x [+ $yP 0.1] [- [+ $yP $WP] 0.1]; v1 $x [+ $yP [dict get $tp $n]] }
     }
 }
-h2 [- $xC 0.2] [+ [lindex $I4 2] 0.2] [+ $yP 0.8]; v2 $xC [+ $yP 0.8]
-h2 [- [lindex $I2 2] 0.2] [+ $xPG 0.2] [+ $yP 1.4]; v2 $xPG [+ $yP 1.4]
-h2 [- $xVG 0.2] [+ [lindex $I3 0] 0.2] [+ $yP 2.0]; v2 $xVG [+ $yP 2.0]
-h2 [- [lindex $I1 2] 0.2] [+ $xPX 0.2] [+ $yP 2.6]; v2 $xPX [+ $yP 2.6]
-h2 [- $xPT 0.2] [+ [lindex $I5 0] 0.2] [+ $yP 3.2]; v2 $xPT [+ $yP 3.2]
+proc track {y args} { h2 [- [min {*}$args] 0.2] [+ [max {*}$args] 0.2] $y }   ;# m2 track over its ends
+track [+ $yP 0.8] $xC [lindex $I2 0] [lindex $I4 4]; v2 $xC [+ $yP 0.8]
+track [+ $yP 1.4] [lindex $I2 4] [lindex $I4 0] $xPG; v2 $xPG [+ $yP 1.4]
+track [+ $yP 2.0] $xVG [lindex $I3 0]; v2 $xVG [+ $yP 2.0]
+track [+ $yP 2.6] [lindex $I1 3] $xPX; v2 $xPX [+ $yP 2.6]
+track [+ $yP 3.2] $xPT [lindex $I5 0]; v2 $xPT [+ $yP 3.2]
 # PG, PX and PT leave on metal3 at the top edge, over the VDD rail
 v3 $xPG [+ $ybp 0.2] $ytop; v3 $xPT [+ $yM 1.4] $ytop; v3 $xPX [+ $yM 1.4] $ytop
 foreach {n x} [list PG $xPG PT $xPT PX $xPX] { pin $n m3 [- $x 0.17] [- $ytop 0.5] [+ $x 0.17] $ytop }

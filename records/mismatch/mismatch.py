@@ -18,12 +18,14 @@ the mix of the output's parts). The variant "none" is the netlists as they are. 
 its own draw (same seed, same instance order).
 
     python3 records/mismatch/mismatch.py [--seeds 20] [--factor 2] [--groups a,b] [--codes 3,4] [--tag NAME]
-                                         [--cells FOLDER]
+                                         [--cells FOLDER] [--corner ss] [-j 2]
     python3 records/mismatch/mismatch.py --report
 
-The first writes NAME.csv (variant, seed, tc3, tc4, margins) beside this file and prints a summary; --report
-writes mismatch.md from the CSVs beside this file. One ngspice
-thread a run, five runs at a time. A failed run stops the script (exit 1).
+A variant names one group, or several joined by '+'; a group may carry its own factor as NAME*F
+(for example "PG-unit pfets (core and output mirror)*4+ratio M1/M2/M4*2"), else it takes --factor.
+The first writes NAME.csv (variant, seed, tc3, tc4, margins) beside this file and prints a summary
+(min, median, 90 % point, max, sd); --report writes mismatch.md from the CSVs beside this file. One
+ngspice thread a run, -j runs at a time (default 2). A failed run stops the script (exit 1).
 """
 import argparse
 import csv
@@ -48,7 +50,7 @@ WELL = ROOT / "build" / "models" / "well_pw2dn.spice"
 TOP = ROOT / "spice" / "chebbiref_ana.spice"
 STD = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 WORK = ROOT / "build" / "mismatch"
-CORNER = "ss"
+CORNER = "ss"                       # --corner sets it: a key of records/kitcorner.py's CORNERS
 TEMPS = list(range(-40, 86, 5))
 
 # group: [(cell, instance-name regex)], instance names as netlisted (leading X)
@@ -98,15 +100,27 @@ def scaled(line, factor):
     return out.rstrip()
 
 
+def parts(variant, factor):
+    """[(group, factor)] of a variant: groups joined by '+', each NAME or NAME*F."""
+    out = []
+    for part in variant.split("+"):
+        name, _, f = part.partition("*")
+        if name not in GROUPS:
+            raise StudyError(f"unknown group {name!r}")
+        out.append((name, float(f) if f else factor))
+    return out
+
+
 def cells_text(group=None, factor=2.0):
-    """The cells' netlists, with `group` (a name of GROUPS, or several joined by '+') at F times the area."""
-    targets = [t for g in group.split("+") for t in GROUPS[g]] if group else []
+    """The cells' netlists, with `group` (a variant: see parts) at F times the area."""
+    targets = [(c, rx, f) for g, f in parts(group, factor) for c, rx in GROUPS[g]] if group else []
     lines, hits = [], 0
     for cell in CELLS:
         for l in netlist_lines(cell):
             name = l.split()[0]
-            if any(c == cell and re.fullmatch(rx, name) for c, rx in targets):
-                l = scaled(l, factor)
+            fs = [f for c, rx, f in targets if c == cell and re.fullmatch(rx, name)]
+            if fs:
+                l = scaled(l, fs[-1])
                 hits += 1
             lines.append(l)
     if group and hits == 0:
@@ -114,11 +128,15 @@ def cells_text(group=None, factor=2.0):
     return "\n".join(lines) + "\n", hits
 
 
-def held(cells_file, seed, code, en, control):
-    vdd = CORNERS[CORNER][2]
-    lines = [f"* mismatch study, {CORNER}, seed {seed}, code {code}", header(CORNER, mismatch=True, seed=seed).rstrip(),
-             f".temp {CORNERS[CORNER][3]}", f".param vdd={vdd}", ".param vout=0.9", f'.include "{WELL}"',
-             f".include {cells_file}", f".include {TOP}", f".include {STD}", ".option method=gear",
+def held(cells_file, seed, code, en, control, corner=None, options=()):
+    """The held whole circuit at `corner` (default CORNER), SEL at one-hot(code), EN as given; the
+    kit's mismatch on with `seed`, or off where seed is None."""
+    corner = corner or CORNER
+    vdd = CORNERS[corner][2]
+    lines = [f"* mismatch study, {corner}, seed {seed}, code {code}",
+             header(corner, mismatch=seed is not None, seed=seed).rstrip(),
+             f".temp {CORNERS[corner][3]}", f".param vdd={vdd}", ".param vout=0.9", f'.include "{WELL}"',
+             f".include {cells_file}", f".include {TOP}", f".include {STD}", ".option method=gear", *options,
              f".param vdd={vdd}", f"Vsup vdd 0 DC {vdd}",
              "Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 chebbiref_ana"]
     for k in range(5):
@@ -182,8 +200,16 @@ def summary(rows, key):
     return min(v), max(v), st.mean(v), st.stdev(v)
 
 
+def p90(values):
+    """The 90 % point: the value that 90 % of the sample lies at or below (nearest rank)."""
+    v = sorted(values)
+    if not v:
+        raise StudyError("no values")
+    return v[max(0, -(-9 * len(v) // 10) - 1)]
+
+
 def main():
-    global BUILD
+    global BUILD, CORNER, WORK
     ap = argparse.ArgumentParser()
     ap.add_argument("--seeds", type=int, default=20)
     ap.add_argument("--factor", type=float, default=2.0)
@@ -191,14 +217,17 @@ def main():
     ap.add_argument("--codes", default="3,4")
     ap.add_argument("--tag", default="mismatch")
     ap.add_argument("--cells", default=str(BUILD), help="folder of the cells' netlists (default build/cells)")
+    ap.add_argument("--corner", default=CORNER, choices=list(CORNERS))
+    ap.add_argument("-j", type=int, default=2, help="ngspice runs at a time")
     a = ap.parse_args()
     BUILD = Path(a.cells).resolve()
+    CORNER = a.corner
+    WORK = WORK / CORNER
     codes = [int(c) for c in a.codes.split(",") if c]
     groups = [g for g in a.groups.split(",") if g] or [g for g in GROUPS if "(" not in g]
     for g in groups:
-        for part in g.split("+"):
-            if g != "none" and part not in GROUPS:
-                raise StudyError(f"unknown group {part!r}")
+        if g != "none":
+            parts(g, a.factor)
     WORK.mkdir(parents=True, exist_ok=True)
     variants = ["none"] + [g for g in groups if g != "none"]
     files, hits = {}, {}
@@ -207,7 +236,7 @@ def main():
         files[v] = WORK / f"cells_{slug(v)}.spice"
         files[v].write_text(text)
     jobs = [(v, files[v], s, codes) for v in variants for s in range(1, a.seeds + 1)]
-    with ThreadPoolExecutor(max_workers=5) as ex:
+    with ThreadPoolExecutor(max_workers=a.j) as ex:
         rows = list(ex.map(one, jobs))
     keys = [f"tc{c}" for c in codes] + [f"m{k}" for k in range(1, 5)]
     with open(HERE / f"{a.tag}.csv", "w", newline="") as f:
@@ -218,14 +247,15 @@ def main():
         for r in rows:
             w.writerow({k: (f"{r[k]:.3f}" if isinstance(r[k], float) else r[k]) for k in ["variant", "seed"] + keys})
     base = {r["seed"]: r for r in rows if r["variant"] == "none"}
-    print(f"{'variant':30s} {'n':>3s} " + " ".join(f"{k + ' min..max (sd)':>26s}" for k in keys))
+    print(f"{'variant':30s} {'n':>3s} " + " ".join(f"{k + ' min/median/90%/max (sd)':>36s}" for k in keys))
     for v in variants:
         rr = [r for r in rows if r["variant"] == v]
         cells = []
         for k in keys:
             lo, hi, mu, sd = summary(rr, k)
-            cells.append(f"{lo:8.1f}..{hi:7.1f} ({sd:5.1f})")
-        print(f"{v:30s} {hits[v]:3d} " + " ".join(f"{c:>26s}" for c in cells))
+            vals = [r[k] for r in rr]
+            cells.append(f"{lo:6.1f}/{st.median(vals):6.1f}/{p90(vals):6.1f}/{hi:6.1f} ({sd:5.1f})")
+        print(f"{v:30s} {hits[v]:3d} " + " ".join(f"{c:>36s}" for c in cells))
     return rows
 
 
