@@ -9,7 +9,7 @@ L 4 5600 -1560 5600 1300 {}
 L 4 5600 1300 -700 1300 {}
 L 4 -700 1300 -700 -1560 {}
 T {core: cross-coupled subthreshold current reference with a movable body (VBODY)} -640 -1520 0 0 0.6 0.6 {}
-T {I(PG unit) = I(M2) + I(M4) = nVT ln(K I1/I2) / R2 + (VGS3a + VGS3b - VGS1) / R1,  K = 8;   I(MX) ~ exp((VG - VTH) / nVT), VG = I R3;   I(MT) = I(M1) / 4} -640 -1450 0 0 0.3 0.3 {}
+T {I(PG unit) = I(M2) + I(M4) = nVT ln(K I1/I2) / R2 + (VGS3a + VGS3b - VGS1) / R1,  K = 8;   I(MX) ~ exp((VG - VTH) / nVT), VG = I R3;   I(MT) = I(M1) / 5} -640 -1450 0 0 0.3 0.3 {}
 T {A PTAT part through M2 (eight units) and R2, and a CTAT part copied by M4 from M1, whose current is set by R1 across the two-VGS stack M3A/M3B.
 PX carries MX's exponential share, PT a CTAT trim copied from M1 by MT. The output mirror sums PG, PX and PT units: IOUT = 4 I(PG unit) + 2 I(MX) + I(MT).
 M1, M2, M4, MT, MX, M3A, M3B and the cascodes share one isolated p-well in deep n-well (body VBODY): forward bias lowers their thresholds, and MX's
@@ -1464,16 +1464,17 @@ C {lab_wire.sym} 2360 -840 0 0 {name=l_vg sig_type=std_logic lab=VG}
 C {lab_wire.sym} 2520 520 0 0 {name=l_dx sig_type=std_logic lab=DX}
 C {lab_wire.sym} 2770 520 0 0 {name=l_dt sig_type=std_logic lab=DT}
 C {lab_wire.sym} 3060 300 0 0 {name=l_x sig_type=std_logic lab=X}
-T {MP1A, MP1B, MP2A, MP2B: PG units W=20 L=4 (W/L 5, 80 um2), two units a branch, about 1.9 uA at tt. One pfet unit serves
-every copy of the core current (MP1A/B, MP2A/B, MR3, MPX, MPT here; MO, MX, MT in the output mirror). Its area is set by
-mismatch: the output is a balance of parts with slopes of 80 to 170 ppm/C (PG part, MX's share, the trim), and a unit's
-threshold mismatch (5.9 mV um / sqrt(W L)) gives a copy error near weak inversion that changes with temperature (gm/I goes
-as 1/T), so it moves the balance, most through the output units and MR3 (VG, then MX's share): records/mismatch, 4 times
-the area of the first unit (W=10 L=2) took the drift's spread over the ss samples from 26 to 15 ppm/C at code 3. W/L = 5
-is kept: VSG at ss, -40 C is 1.20 V at 1.5 V, which leaves the cascodes their headroom. Longer units were tried and not
-kept: W=40 L=8 moved the core's own slope out of the body's reach (docs/design-notes.md). The quarter copies elsewhere
-(W=10 L=8) are of another length and fall 12 % against this unit from -40 to 85 C; the tap sweep and the sensor sweep
-place the taps and thresholds with that slope.} 680 -790 0 0 0.2 0.2 {}
+T {MP1A, MP1B, MP2A, MP2B: PG units, each two pfets W=40 L=4 in series (_0 on VDD, _1 on the drain; together about
+W/L 5 as before, 320 um2), two units a branch, about 1.9 uA at tt. One pfet unit serves every copy of the core current
+(MP1A/B, MP2A/B, MR3, MPX, MPT here; MO, MX, MT in the output mirror). Its area is set by mismatch: the output is a
+balance of parts with slopes of 80 to 170 ppm/C (PG part, MX's share, the trim), and a unit's threshold mismatch
+(5.9 mV um / sqrt(W L)) gives a copy error that changes with temperature, so it moves the balance, most through the
+output units and MR3 (VG, then MX's share). records/mismatch, held at code 3, 40 seeds: the single W=20 L=4 unit drifted
+5.4 to 96 ppm/C at ss (sd 18.2), this unit 5.1 to 55 (sd 12.6); at fs 4.8 to 78 against 7.2 to 48. The unit keeps L = 4:
+a single W=40 L=8 device moved every corner's drift above 170 ppm/C (its own slope and its quarter copies' slope change
+with L); the series pair keeps the L = 4 device and moved the optima up by about 35 mV, which MT at W=8 takes back
+(docs/design-notes.md). VSG at ss, -40 C leaves the cascodes their headroom. The quarter copies elsewhere (W=10 L=8) are of
+another length; the tap sweep and the sensor sweep place the taps and thresholds with their slope} 680 -790 0 0 0.2 0.2 {}
 T {M3A: stack top, W=10 L=2 nf=2 (the same unit as M3B, so the
 two VGS match): with M3B sets C = 2 VGS; in the well, so
 body bias moves the CTAT voltage} -640 -700 0 0 0.2 0.2 {}
@@ -1520,7 +1521,7 @@ current into the PG branch
 MC4: M4's cascode, the MC1 unit:
 D4 = D1, so M4 copies M1 at equal
 drain voltage} 1950 100 0 0 0.2 0.2 {}
-T {MR3: PG unit W=20 L=4: feeds R3
+T {MR3: PG unit (two W=40 L=4 in series): feeds R3
 with the core current, so VG = I R3
 is a resistor ratio, not a
 threshold; its copy error moves VG
@@ -1541,17 +1542,19 @@ threshold and the body bias set its size.
 MCX: MX's cascode, the MC1 unit: MX's
 drain at D1's voltage, away from the
 PX diode.} 2420 940 0 0 0.2 0.2 {}
-T {MT: W=10 L=4 nf=2, a quarter of M1
-(about 0.23 uA at tt), gate A: the
+T {MT: W=8 L=4 nf=2, a fifth of M1
+(about 0.19 uA at tt), gate A: the
 CTAT trim that cancels the slope the
-exponential share adds; VSS on the
+exponential share adds; W=8 (was 10)
+holds the optima where the single
+pfet unit had them; VSS on the
 inner diffusion, as in M1 (F7).
 MCT: MT's cascode, the MC1 unit:
 MT copies M1 at M1's drain voltage.} 2680 940 0 0 0.2 0.2 {}
-T {MPX: PX diode, a PG unit W=20 L=4:
+T {MPX: PX diode, a PG unit:
 the output mirror copies MX's current
 with PX units} 2420 -1130 0 0 0.2 0.2 {}
-T {MPT: PT diode, a PG unit W=20 L=4:
+T {MPT: PT diode, a PG unit:
 the output mirror adds the trim
 with one PT unit} 2680 -1130 0 0 0.2 0.2 {}
 T {MS1: weak pull-up W=0.5 L=20, gate
