@@ -58,13 +58,13 @@ GROUPS = {
     "ratio M1/M2/M4": [("core", r"XM1|XM2_\d+|XM4")],
     "trim MT": [("core", r"XMT")],
     "share MX": [("core", r"XMX")],
-    "R3 feed MR3": [("core", r"XMR3")],
-    "core mirror MP1/MP2": [("core", r"XMP1A|XMP1B|XMP2A|XMP2B")],
-    "PX diode and copies": [("core", r"XMPX"), ("outmirror", r"XMX\d")],
-    "PT diode and copy": [("core", r"XMPT"), ("outmirror", r"XMT1")],
-    "output PG units": [("outmirror", r"XMO\d")],
-    "PG-unit pfets (core and output mirror)": [("core", r"XMP1A|XMP1B|XMP2A|XMP2B|XMR3|XMPX|XMPT"),
-                                               ("outmirror", r"XMO\d|XMX\d|XMT1")],
+    "R3 feed MR3": [("core", r"XMR3(_\d)?")],
+    "core mirror MP1/MP2": [("core", r"XMP[12][AB](_\d)?")],
+    "PX diode and copies": [("core", r"XMPX(_\d)?"), ("outmirror", r"XMX\d(_\d)?")],
+    "PT diode and copy": [("core", r"XMPT(_\d)?"), ("outmirror", r"XMT1(_\d)?")],
+    "output PG units": [("outmirror", r"XMO\d(_\d)?")],
+    "PG-unit pfets (core and output mirror)": [("core", r"XMP[12][AB](_\d)?|XMR3(_\d)?|XMPX(_\d)?|XMPT(_\d)?"),
+                                               ("outmirror", r"XMO\d(_\d)?|XMX\d(_\d)?|XMT1(_\d)?")],
     "stack M3A/M3B": [("core", r"XM3A|XM3B")],
     "cascodes": [("core", r"XMC1|XMC4|XMC2_\d+|XMCX|XMCT"), ("outmirror", r"XMC")],
     "resistors R1/R2/R3": [("core", r"XR[123]_\d+")],
@@ -288,31 +288,100 @@ def table(path, codes=(3, 4)):
     return out
 
 
+# Netlist folders named in the CSVs' headers: how each was made.
+FOLDERS = {
+    "build/cells": "the committed cells (the PG unit two W=40 L=4 pfets in series, MT W=8)",
+    "build/before_cells": "tree ff9ffba's cells (the PG unit one W=20 L=4 pfet, MT W=10)",
+    "build/try_l8": "variants.py l8 on tree ff9ffba's cells (one W=40 L=8 pfet)",
+    "build/try_2p": "variants.py 2p on tree ff9ffba's cells (two W=20 L=4 in parallel)",
+    "build/try_2s": "variants.py 2s on tree ff9ffba's cells (two W=40 L=4 in series, MT W=10)",
+    "build/try_2s2p": "variants.py 2s2p on tree ff9ffba's cells (two series pairs of W=20 L=4)",
+    "build/try_2s_mt8": "variants.py 2s --mt 8 on tree ff9ffba's cells (the committed form)",
+    "build/try_2s_mt12": "variants.py 2s --mt 12 on tree ff9ffba's cells",
+}
+
+
+def where(folder):
+    return f"{folder}: {FOLDERS[folder]}" if folder in FOLDERS else folder
+
+
+def population(paths, code=3):
+    """Markdown rows: variant, area factors, drift at `code` over the seeds: min, median, 90 %, max, sd."""
+    out = []
+    for path in paths:
+        factor, folder, seeds, rows = read_csv(path)
+        corner = re.search(r", (\w+), seeds", path.read_text().splitlines()[0])[1]
+        for v in dict.fromkeys(r["variant"] for r in rows):
+            vals = [r[f"tc{code}"] for r in rows if r["variant"] == v]
+            name = "as netlisted" if v == "none" else v
+            out.append(f"| {corner} | {FOLDERS.get(folder, folder).split(' (')[0] if folder in FOLDERS else folder} | {name} | "
+                       f"{len(vals)} | {min(vals):.1f} | {st.median(vals):.1f} | {p90(vals):.1f} | {max(vals):.1f} | "
+                       f"{st.stdev(vals):.1f} |")
+    return out
+
+
+def nominal_rows(path):
+    lines = path.read_text().splitlines()
+    m = re.search(r"netlists in (\S+),", lines[0])
+    if not m:
+        raise StudyError(f"{path}: no header line naming the netlists")
+    rows = list(csv.DictReader(lines[1:]))
+    if len(rows) != 25:
+        raise StudyError(f"{path}: {len(rows)} rows, not 25")
+    out = []
+    for c in ["sf", "ff", "tt", "ss", "fs"]:
+        tcs = [float(r["tc_ppm"]) for r in rows if r["corner"] == c]
+        out.append(f"| {c} | " + " | ".join(f"{t:.1f}" for t in tcs) + " |")
+    return m[1], out
+
+
 def report():
     """Writes mismatch.md from the CSVs beside this script."""
     head = ["| group | area factor | drift at code 3, ppm/C: min..max (sd) | drift at code 4 (ss's upper neighbour) | "
             "sd of VS - TH4 at -40 C (mV) |", "|---|---|---|---|---|"]
-    L = ["# Mismatch study at ss (schematic)", "",
-         "Made by `records/mismatch/mismatch.py` (its docstring says how): the held whole circuit at ss (1.5 V, "
-         "res/cap high) with the kit's mismatch and fixed seeds 1..20, the same draws as the drift bench's samples of "
-         "those seeds; drift by the box method at codes 3 and 4, and the margin VS - TH4 at -40 C while sensing. A "
+    phead = ["| corner | netlists | variant (group at area factor) | seeds | min | median | 90 % | max | sd |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    L = ["# Mismatch study of the core (schematic)", "",
+         "Made by `records/mismatch/mismatch.py` (its docstring says how): the held whole circuit (1.5 V, res/cap high at "
+         "ss; 1.95 V at fs) with the kit's mismatch and fixed seeds 1..N, the same draws as the drift bench's samples of "
+         "those seeds; drift by the box method (ppm/C) with SEL held at code 3, ss's own code and fs's better one. A "
          "group at area factor F has the mismatch of devices F times as large (the kit's threshold mismatch goes as "
-         "1/sqrt(W L mult); mult=F on the group's instances, operating points unchanged). ngspice's default "
-         "tolerances, as in the drift bench.", ""]
-    parts = [("before_groups.csv", "## Before: each group at twice its area (PG unit W=10 L=2, tree 2bc61d1)"),
-             ("before_family_x4.csv", "## Before: all PG-unit pfets (core and output mirror) at 4 times their area, "
-                                      "and other groups on top of that"),
-             ("before_family_x8.csv", "## Before: all PG-unit pfets at 8 times their area"),
-             ("before_family_x16.csv", "## Before: all PG-unit pfets at 16 times their area"),
-             ("after_groups.csv", "## After: PG unit W=20 L=4 (cells as committed), each group at twice its area")]
+         "1/sqrt(W L mult); mult=F on the group's instances, operating points unchanged): a model of resizing, not a "
+         "resized circuit. ngspice's default tolerances, as in the drift bench. `records/mismatch/nominal.py` gives the "
+         "drift at codes 0..4 and the five corners with mismatch off (reltol=1e-5, as records/tapsweep); "
+         "`records/mismatch/variants.py` typed out the tried forms of the PG unit as netlists.", "",
+         "Budget (the architecture, \"The calibration law\"): over process and mismatch, median calibrated drift at most "
+         "15 ppm/C and 90 % at most 30 ppm/C.", "",
+         "## Held at code 3, 40 seeds", "",
+         "The single W=20 L=4 unit with area factors (what sizing could buy, operating points kept), the forms tried "
+         "for real, and the committed one.", ""] + phead
+    pop = [n for n in ["explore_ss.csv", "explore_ss2.csv", "explore_fs.csv", "try_2s_ss.csv", "try_2s_mt8_ss.csv",
+                       "try_2s_mt8_fs.csv", "after_ss.csv", "after_fs.csv", "after_groups_ss.csv"] if (HERE / n).is_file()]
+    L += population([HERE / n for n in pop]) + [""]
+    L += ["Netlists: " + "; ".join(f"{k}, {v}" for k, v in FOLDERS.items()) + ".", ""]
+    L += ["## Nominal drift of the tried forms, codes 0..4 (ppm/C, mismatch off)", ""]
+    for n in ["nominal_before.csv", "nominal_try_l8.csv", "nominal_try_2p.csv", "nominal_try_2s2p.csv",
+              "nominal_try_2s.csv", "nominal_try_2s_mt12.csv", "nominal_try_2s_mt8.csv", "nominal_after.csv"]:
+        if not (HERE / n).is_file():
+            continue
+        folder, rows = nominal_rows(HERE / n)
+        L += [f"`{n}`, {where(folder)}:", "", "| corner | code 0 | code 1 | code 2 | code 3 | code 4 |",
+              "|---|---|---|---|---|---|"] + rows + [""]
+    L += ["## Earlier studies, 20 seeds at ss, codes 3 and 4", ""]
+    parts = [("before_groups.csv", "### Each group at twice its area (PG unit W=10 L=2, tree 2bc61d1)"),
+             ("before_family_x4.csv", "### All PG-unit pfets (core and output mirror) at 4 times their area, "
+                                      "and other groups on top of that (tree 2bc61d1)"),
+             ("before_family_x8.csv", "### All PG-unit pfets at 8 times their area (tree 2bc61d1)"),
+             ("before_family_x16.csv", "### All PG-unit pfets at 16 times their area (tree 2bc61d1)"),
+             ("after_groups.csv", "### PG unit W=20 L=4 (tree ff9ffba), each group at twice its area")]
     for name, title in parts:
         path = HERE / name
         if not path.is_file():
             continue
-        factor, where, seeds, _ = read_csv(path)
-        L += [title, "", f"`{name}`: netlists in {where}, seeds 1..{seeds}.", ""] + head + table(path) + [""]
+        factor, folder, seeds, _ = read_csv(path)
+        L += [title, "", f"`{name}`: netlists in {folder}, seeds 1..{seeds}.", ""] + head + table(path) + [""]
     L += ["A group whose doubled area leaves the spread where it is does not set it. The spread of a sample set of "
-          "20 is itself uncertain by about 16 %.", ""]
+          "20 is itself uncertain by about 16 %, of 40 by about 11 %.", ""]
     (HERE / "mismatch.md").write_text("\n".join(L) + "\n")
 
 

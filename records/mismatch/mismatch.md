@@ -1,8 +1,121 @@
-# Mismatch study at ss (schematic)
+# Mismatch study of the core (schematic)
 
-Made by `records/mismatch/mismatch.py` (its docstring says how): the held whole circuit at ss (1.5 V, res/cap high) with the kit's mismatch and fixed seeds 1..20, the same draws as the drift bench's samples of those seeds; drift by the box method at codes 3 and 4, and the margin VS - TH4 at -40 C while sensing. A group at area factor F has the mismatch of devices F times as large (the kit's threshold mismatch goes as 1/sqrt(W L mult); mult=F on the group's instances, operating points unchanged). ngspice's default tolerances, as in the drift bench.
+Made by `records/mismatch/mismatch.py` (its docstring says how): the held whole circuit (1.5 V, res/cap high at ss; 1.95 V at fs) with the kit's mismatch and fixed seeds 1..N, the same draws as the drift bench's samples of those seeds; drift by the box method (ppm/C) with SEL held at code 3, ss's own code and fs's better one. A group at area factor F has the mismatch of devices F times as large (the kit's threshold mismatch goes as 1/sqrt(W L mult); mult=F on the group's instances, operating points unchanged): a model of resizing, not a resized circuit. ngspice's default tolerances, as in the drift bench. `records/mismatch/nominal.py` gives the drift at codes 0..4 and the five corners with mismatch off (reltol=1e-5, as records/tapsweep); `records/mismatch/variants.py` typed out the tried forms of the PG unit as netlists.
 
-## Before: each group at twice its area (PG unit W=10 L=2, tree 2bc61d1)
+Budget (the architecture, "The calibration law"): over process and mismatch, median calibrated drift at most 15 ppm/C and 90 % at most 30 ppm/C.
+
+## Held at code 3, 40 seeds
+
+The single W=20 L=4 unit with area factors (what sizing could buy, operating points kept), the forms tried for real, and the committed one.
+
+| corner | netlists | variant (group at area factor) | seeds | min | median | 90 % | max | sd |
+|---|---|---|---|---|---|---|---|---|
+| ss | tree ff9ffba's cells | as netlisted | 40 | 5.4 | 23.7 | 49.1 | 96.2 | 18.2 |
+| ss | tree ff9ffba's cells | PG-unit pfets (core and output mirror)*2.25 | 40 | 5.4 | 18.4 | 40.0 | 72.5 | 14.1 |
+| ss | tree ff9ffba's cells | PG-unit pfets (core and output mirror)*4 | 40 | 5.6 | 17.6 | 35.6 | 60.9 | 12.2 |
+| ss | tree ff9ffba's cells | PG-unit pfets (core and output mirror)*9 | 40 | 6.4 | 16.7 | 31.2 | 49.3 | 10.2 |
+| ss | tree ff9ffba's cells | PG-unit pfets (core and output mirror)*4+ratio M1/M2/M4*2 | 40 | 5.6 | 16.8 | 30.7 | 54.4 | 10.1 |
+| ss | tree ff9ffba's cells | PG-unit pfets (core and output mirror)*4+ratio M1/M2/M4*4 | 40 | 5.6 | 16.1 | 27.3 | 49.9 | 8.8 |
+| ss | tree ff9ffba's cells | PG-unit pfets (core and output mirror)*4+ratio M1/M2/M4*4+share MX*4+trim MT*4 | 40 | 6.5 | 15.4 | 27.2 | 51.9 | 8.9 |
+| ss | tree ff9ffba's cells | PG-unit pfets (core and output mirror)*4+ratio M1/M2/M4*4+share MX*4+trim MT*4+stack M3A/M3B*4+cascodes*4+resistors R1/R2/R3*4+sensor MP1 and ladder MR1/MR2*4 | 40 | 6.2 | 14.9 | 26.4 | 50.0 | 8.6 |
+| ss | tree ff9ffba's cells | as netlisted | 40 | 5.4 | 23.7 | 49.1 | 96.2 | 18.2 |
+| ss | tree ff9ffba's cells | PG-unit pfets (core and output mirror)*4+share MX*4 | 40 | 6.7 | 17.4 | 34.2 | 62.1 | 12.2 |
+| ss | tree ff9ffba's cells | PG-unit pfets (core and output mirror)*4+ratio M1/M2/M4*2+share MX*4 | 40 | 6.8 | 16.9 | 29.6 | 55.6 | 10.0 |
+| ss | tree ff9ffba's cells | PG-unit pfets (core and output mirror)*16 | 40 | 5.6 | 15.1 | 30.0 | 43.5 | 9.2 |
+| fs | tree ff9ffba's cells | as netlisted | 40 | 4.8 | 27.4 | 47.0 | 78.1 | 15.5 |
+| fs | tree ff9ffba's cells | PG-unit pfets (core and output mirror)*4 | 40 | 6.2 | 19.6 | 34.2 | 51.5 | 10.1 |
+| fs | tree ff9ffba's cells | PG-unit pfets (core and output mirror)*4+ratio M1/M2/M4*4 | 40 | 5.7 | 16.5 | 28.5 | 35.4 | 7.9 |
+| ss | variants.py 2s on tree ff9ffba's cells | as netlisted | 40 | 9.8 | 20.5 | 32.7 | 43.7 | 8.6 |
+| ss | variants.py 2s --mt 8 on tree ff9ffba's cells | as netlisted | 40 | 5.1 | 18.1 | 41.4 | 55.1 | 12.6 |
+| fs | variants.py 2s --mt 8 on tree ff9ffba's cells | as netlisted | 40 | 7.2 | 18.7 | 34.6 | 48.3 | 10.0 |
+
+Netlists: build/cells, the committed cells (the PG unit two W=40 L=4 pfets in series, MT W=8); build/before_cells, tree ff9ffba's cells (the PG unit one W=20 L=4 pfet, MT W=10); build/try_l8, variants.py l8 on tree ff9ffba's cells (one W=40 L=8 pfet); build/try_2p, variants.py 2p on tree ff9ffba's cells (two W=20 L=4 in parallel); build/try_2s, variants.py 2s on tree ff9ffba's cells (two W=40 L=4 in series, MT W=10); build/try_2s2p, variants.py 2s2p on tree ff9ffba's cells (two series pairs of W=20 L=4); build/try_2s_mt8, variants.py 2s --mt 8 on tree ff9ffba's cells (the committed form); build/try_2s_mt12, variants.py 2s --mt 12 on tree ff9ffba's cells.
+
+## Nominal drift of the tried forms, codes 0..4 (ppm/C, mismatch off)
+
+`nominal_before.csv`, build/before_cells: tree ff9ffba's cells (the PG unit one W=20 L=4 pfet, MT W=10):
+
+| corner | code 0 | code 1 | code 2 | code 3 | code 4 |
+|---|---|---|---|---|---|
+| sf | 22.5 | 22.6 | 48.7 | 77.8 | 195.1 |
+| ff | 45.5 | 8.9 | 26.0 | 55.8 | 173.2 |
+| tt | 66.4 | 28.3 | 9.7 | 20.9 | 122.3 |
+| ss | 62.1 | 37.6 | 22.3 | 10.0 | 87.4 |
+| fs | 82.1 | 50.7 | 32.5 | 13.8 | 78.4 |
+
+`nominal_try_l8.csv`, build/try_l8: variants.py l8 on tree ff9ffba's cells (one W=40 L=8 pfet):
+
+| corner | code 0 | code 1 | code 2 | code 3 | code 4 |
+|---|---|---|---|---|---|
+| sf | 239.5 | 273.8 | 296.0 | 321.6 | 396.9 |
+| ff | 204.4 | 249.1 | 277.6 | 310.1 | 394.8 |
+| tt | 190.3 | 224.4 | 246.6 | 272.2 | 334.9 |
+| ss | 204.5 | 220.8 | 233.9 | 250.0 | 286.2 |
+| fs | 168.5 | 197.6 | 217.2 | 240.0 | 286.5 |
+
+`nominal_try_2p.csv`, build/try_2p: variants.py 2p on tree ff9ffba's cells (two W=20 L=4 in parallel):
+
+| corner | code 0 | code 1 | code 2 | code 3 | code 4 |
+|---|---|---|---|---|---|
+| sf | 24.1 | 8.6 | 10.8 | 23.7 | 82.7 |
+| ff | 36.7 | 16.6 | 7.7 | 11.6 | 72.7 |
+| tt | 53.8 | 34.6 | 24.5 | 15.2 | 40.1 |
+| ss | 58.0 | 46.0 | 39.1 | 31.8 | 15.9 |
+| fs | 70.1 | 54.8 | 46.7 | 38.3 | 11.5 |
+
+`nominal_try_2s2p.csv`, build/try_2s2p: variants.py 2s2p on tree ff9ffba's cells (two series pairs of W=20 L=4):
+
+| corner | code 0 | code 1 | code 2 | code 3 | code 4 |
+|---|---|---|---|---|---|
+| sf | 45.9 | 9.0 | 28.0 | 57.7 | 185.2 |
+| ff | 62.0 | 18.5 | 14.6 | 43.7 | 172.5 |
+| tt | 83.9 | 42.7 | 19.8 | 7.9 | 119.6 |
+| ss | 84.1 | 55.2 | 37.6 | 19.2 | 78.4 |
+| fs | 99.5 | 64.9 | 44.5 | 24.2 | 75.3 |
+
+`nominal_try_2s.csv`, build/try_2s: variants.py 2s on tree ff9ffba's cells (two W=40 L=4 in series, MT W=10):
+
+| corner | code 0 | code 1 | code 2 | code 3 | code 4 |
+|---|---|---|---|---|---|
+| sf | 45.9 | 9.5 | 30.7 | 61.5 | 192.0 |
+| ff | 62.2 | 17.0 | 16.3 | 48.1 | 180.0 |
+| tt | 84.1 | 41.1 | 17.4 | 11.7 | 126.3 |
+| ss | 84.1 | 53.9 | 35.6 | 16.8 | 85.0 |
+| fs | 99.8 | 63.2 | 42.0 | 21.1 | 83.1 |
+
+`nominal_try_2s_mt12.csv`, build/try_2s_mt12: variants.py 2s --mt 12 on tree ff9ffba's cells:
+
+| corner | code 0 | code 1 | code 2 | code 3 | code 4 |
+|---|---|---|---|---|---|
+| sf | 73.7 | 28.8 | 12.8 | 34.0 | 164.7 |
+| ff | 89.5 | 40.7 | 17.7 | 21.9 | 153.4 |
+| tt | 111.3 | 68.0 | 42.7 | 17.7 | 100.6 |
+| ss | 110.9 | 79.8 | 59.9 | 38.1 | 60.7 |
+| fs | 126.4 | 89.4 | 67.6 | 43.5 | 60.1 |
+
+`nominal_try_2s_mt8.csv`, build/try_2s_mt8: variants.py 2s --mt 8 on tree ff9ffba's cells (the committed form):
+
+| corner | code 0 | code 1 | code 2 | code 3 | code 4 |
+|---|---|---|---|---|---|
+| sf | 27.1 | 23.1 | 51.6 | 82.8 | 214.6 |
+| ff | 42.6 | 10.0 | 37.0 | 69.2 | 202.2 |
+| tt | 64.8 | 21.5 | 5.1 | 32.5 | 148.1 |
+| ss | 66.5 | 36.8 | 19.8 | 12.1 | 105.5 |
+| fs | 81.0 | 44.2 | 25.1 | 9.4 | 102.7 |
+
+`nominal_after.csv`, build/cells: the committed cells (the PG unit two W=40 L=4 pfets in series, MT W=8):
+
+| corner | code 0 | code 1 | code 2 | code 3 | code 4 |
+|---|---|---|---|---|---|
+| sf | 27.1 | 23.1 | 51.6 | 82.8 | 214.6 |
+| ff | 42.6 | 10.0 | 37.0 | 69.2 | 202.2 |
+| tt | 64.8 | 21.5 | 5.1 | 32.5 | 148.1 |
+| ss | 66.5 | 36.8 | 19.8 | 12.1 | 105.5 |
+| fs | 81.0 | 44.2 | 25.1 | 9.4 | 102.7 |
+
+## Earlier studies, 20 seeds at ss, codes 3 and 4
+
+### Each group at twice its area (PG unit W=10 L=2, tree 2bc61d1)
 
 `before_groups.csv`: netlists in build/cells (tree 2bc61d1), seeds 1..20.
 
@@ -24,7 +137,7 @@ Made by `records/mismatch/mismatch.py` (its docstring says how): the held whole 
 | sensor lvt diodes | 2 | 10.9..113.4 (26.0) | 13.4..159.4 (46.2) | 2.64 |
 | sensor Rs, ladder string | 2 | 10.9..113.3 (26.0) | 13.4..159.4 (46.2) | 2.55 |
 
-## Before: all PG-unit pfets (core and output mirror) at 4 times their area, and other groups on top of that
+### All PG-unit pfets (core and output mirror) at 4 times their area, and other groups on top of that (tree 2bc61d1)
 
 `before_family_x4.csv`: netlists in build/cells (tree 2bc61d1), seeds 1..20.
 
@@ -41,7 +154,7 @@ Made by `records/mismatch/mismatch.py` (its docstring says how): the held whole 
 | PG-unit pfets (core and output mirror)+resistors R1/R2/R3 | 4 | 7.7..63.4 (14.9) | 12.3..107.7 (27.5) | 2.00 |
 | PG-unit pfets (core and output mirror)+sensor MP1 and ladder MR1/MR2 | 4 | 7.8..62.7 (14.7) | 12.4..107.0 (27.9) | 1.47 |
 
-## Before: all PG-unit pfets at 8 times their area
+### All PG-unit pfets at 8 times their area (tree 2bc61d1)
 
 `before_family_x8.csv`: netlists in build/cells (tree 2bc61d1), seeds 1..20.
 
@@ -50,7 +163,7 @@ Made by `records/mismatch/mismatch.py` (its docstring says how): the held whole 
 | none | 1 | 10.9..113.4 (26.0) | 13.4..159.4 (46.2) | 2.55 |
 | PG-unit pfets (core and output mirror) | 8 | 6.5..47.6 (12.5) | 12.7..93.2 (22.5) | 1.93 |
 
-## Before: all PG-unit pfets at 16 times their area
+### All PG-unit pfets at 16 times their area (tree 2bc61d1)
 
 `before_family_x16.csv`: netlists in build/cells (tree 2bc61d1), seeds 1..20.
 
@@ -59,7 +172,7 @@ Made by `records/mismatch/mismatch.py` (its docstring says how): the held whole 
 | none | 1 | 10.9..113.4 (26.0) | 13.4..159.4 (46.2) | 2.55 |
 | PG-unit pfets (core and output mirror) | 16 | 6.5..39.2 (11.0) | 14.4..87.1 (19.1) | 1.90 |
 
-## After: PG unit W=20 L=4 (cells as committed), each group at twice its area
+### PG unit W=20 L=4 (tree ff9ffba), each group at twice its area
 
 `after_groups.csv`: netlists in build/cells, seeds 1..20.
 
@@ -86,5 +199,5 @@ Made by `records/mismatch/mismatch.py` (its docstring says how): the held whole 
 | ladder followers MRD/MF | 2 | 6.0..62.9 (15.3) | 18.4..112.5 (27.2) | 2.19 |
 | comparators | 2 | 6.0..62.7 (15.3) | 18.2..112.3 (27.2) | 2.19 |
 
-A group whose doubled area leaves the spread where it is does not set it. The spread of a sample set of 20 is itself uncertain by about 16 %.
+A group whose doubled area leaves the spread where it is does not set it. The spread of a sample set of 20 is itself uncertain by about 16 %, of 40 by about 11 %.
 
