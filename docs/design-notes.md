@@ -623,3 +623,50 @@ gates, 100 ps on the flops): glitches are not counted. No hot corner: the flow h
   comes from the flop named en_q in the netlist. The counter no longer holds at SETTLE - 1: it
   counts on to SETTLE on the latch edge, where the closed gate holds it; the clock enable of the
   first form is gone with it (1245 um2 of cells against 1469).
+
+## Mismatch sizing of the PG unit (cells/core.sch, cells/outmirror.sch, layout/core.tcl)
+
+The core's own mismatch moves the drift's optimum by about a tap step, which the sensor cannot see.
+Held at code 3 over seeds 1..40 (records/mismatch, schematic), the single W=20 L=4 unit drifted 5.4
+to 96.2 ppm/C at ss (median 23.7, 90 % 49.1, sd 18.2) and 4.8 to 78.1 at fs (27.4, 47.0, 15.5). The
+area model (mult on the kit's mismatch term, operating points kept) ranks the groups as before: all
+PG-unit pfets at 4 times their area give median 17.6 and 90 % 35.6 at ss; the ratio pair M1/M2/M4
+at 4 times on top gives 16.1 and 27.3; every core group at 4 times 14.9 and 26.4. So area on the PG
+unit first, and the ratio pair next.
+
+- **W and L scaled together (one W=40 L=8 pfet, four times the area) broke the balance again: 168
+  to 397 ppm/C at every corner and code** (records/mismatch/nominal_try_l8.csv). Cause: as noted
+  under the core, the balance rests on the L = 4 device (its copy error at unequal drain voltages
+  and its temperature slope against the W=10 L=8 quarter copies of the ladder, sensor and
+  comparators). Not adopted.
+- **Two W=20 L=4 units in parallel (W/L doubled) moved the optima up by more than a step: ss least
+  at code 4 (15.9 ppm/C), code 3 31.8** (nominal_try_2p.csv). Cause: the unit's inversion level
+  sets the core's slope too. Not adopted.
+- **Two W=40 L=4 pfets in series (W/L kept, four times the area, the L = 4 device kept) shrank the
+  spread to sd 8.6 at ss but moved every optimum up by about 35 mV: tt least at code 3, ss 16.8
+  ppm/C at code 3, fs 21.1** (nominal_try_2s.csv, try_2s_ss.csv). Cause: the pair's output
+  conductance is that of a longer device, so the copy errors at unequal drain voltages shrink and
+  the core's slope moves. Fix: the CTAT trim MT from W=10 to W=8 (nf=2, a fifth of M1), which
+  takes the optima back: own-code drift sf 23.1 (22.6 before), ff 10.0 (8.9), tt 5.1 (9.7), ss 12.1
+  (10.0), fs 9.4 at code 3 (13.8) (nominal_after.csv against nominal_before.csv; W=12 moved them
+  the other way, nominal_try_2s_mt12.csv). This is the committed unit: MP1A/B, MP2A/B, MR3, MPX, MPT
+  and MO1..MO4, MX1/MX2, MT1, each NAME_0 (source on VDD) over NAME_1 (drain side), 320 um2 a unit.
+- **With the optima taken back the spread grew again: sd 12.6 at ss (5.1 to 55.1, median 18.1, 90 %
+  41.4), 10.0 at fs (7.2 to 48.3, 18.7, 34.6).** Cause: the V is steeper above its optimum (about
+  0.7 ppm/C per mV) than below (0.2 to 0.5): with the optimum above T3 (MT at W=10) the seeds fall
+  mostly on the shallow side of code 3, with it on T3 half fall on the steep side. Kept: the
+  taps and thresholds are placed on the nominal optima, which this keeps; the population budget
+  (median 15, 90 % 30) is not met by this step alone at either corner.
+- **The 40 um tall pfet row failed LU.3 (p+ more than 15 um from an n tap) at 11 places.** Fix: the
+  gaps between the row's five diffusions widened from 0.27 to 1.0 um, each holding an n+ tap column
+  on VDD led up into the rail by metal1.
+- **Bench coredrift (signoff/core.toml) sums plain W=20 L=4 copies on the core's PG, PX and PT: on
+  the series-pair diodes it reads 415 to 482 ppm/C.** Cause: its copy is the old unit; the copies must
+  be the unit itself (two W=40 L=4 in series), as the output mirror has them. Open: the bench and
+  the model's pfet block (benches/model_blocks.py, the unit and MT's W=10) follow the cells.
+
+Layout: the pfet row is now 40 um tall and 73.7 um wide (two gates a unit, the middle strip between
+them, the C and PG pairs common-centroid about MR3, a dummy gate at each end), wider than the p-well:
+it starts over the channel's end and runs 19.0 um past the array's right side; the cell grew from
+101.77 x 85.75 to 120.13 x 105.75 um (12703 um2). The isolated p-well is unchanged (3137.6 um2,
+224.06 um), so the well junction's model is too.
