@@ -9,7 +9,7 @@ L 4 5600 -1560 5600 1300 {}
 L 4 5600 1300 -700 1300 {}
 L 4 -700 1300 -700 -1560 {}
 T {core: cross-coupled subthreshold current reference with a movable body (VBODY)} -640 -1520 0 0 0.6 0.6 {}
-T {I(PG unit) = I(M2) + I(M4) = nVT ln(K I1/I2) / R2 + (VGS3a + VGS3b - VGS1) / R1,  K = 8;   I(MX) ~ exp((VG - VTH) / nVT), VG = I R3;   I(MT) = I(M1) / 5} -640 -1450 0 0 0.3 0.3 {}
+T {I(PG unit) = I(M2) + I(M4) = nVT ln(K I1/I2) / R2 + (VGS3a + VGS3b - VGS1) / R1,  K = 8;   I(MX) ~ exp((VG - VTH) / nVT), VG = I R3;   I(MT) = 0.225 I(M1)} -640 -1450 0 0 0.3 0.3 {}
 T {A PTAT part through M2 (eight units) and R2, and a CTAT part copied by M4 from M1, whose current is set by R1 across the two-VGS stack M3A/M3B.
 PX carries MX's exponential share, PT a CTAT trim copied from M1 by MT. The output mirror sums PG, PX and PT units: IOUT = 4 I(PG unit) + 2 I(MX) + I(MT).
 M1, M2, M4, MT, MX, M3A, M3B and the cascodes share one isolated p-well in deep n-well (body VBODY): forward bias lowers their thresholds, and MX's
@@ -818,7 +818,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8.sym} 2750 580 2 1 {name=MT
 L=4
-W=8
+W=9
 body=VBODY
 nf=2
 mult=1
@@ -1470,9 +1470,9 @@ W/L 5 as before, 320 um2), two units a branch, about 1.9 uA at tt. One pfet unit
 balance of parts with slopes of 80 to 170 ppm/C (PG part, MX's share, the trim), and a unit's threshold mismatch
 (5.9 mV um / sqrt(W L)) gives a copy error that changes with temperature, so it moves the balance, most through the
 output units and MR3 (VG, then MX's share). records/mismatch, held at code 3, 40 seeds: the single W=20 L=4 unit drifted
-5.4 to 96 ppm/C at ss (sd 18.2), this unit 5.1 to 55 (sd 12.6); at fs 4.8 to 78 against 7.2 to 48. The unit keeps L = 4:
+5.4 to 96 ppm/C at ss (sd 18.2), this unit 9.2 to 45 (sd 9.3); at fs 4.8 to 78 against 7.0 to 40. The unit keeps L = 4:
 a single W=40 L=8 device moved every corner's drift above 170 ppm/C (its own slope and its quarter copies' slope change
-with L); the series pair keeps the L = 4 device and moved the optima up by about 35 mV, which MT at W=8 takes back
+with L); the series pair keeps the L = 4 device and moved the optima up by about 35 mV, which MT at W=9 takes back
 (docs/design-notes.md). VSG at ss, -40 C leaves the cascodes their headroom. The quarter copies elsewhere (W=10 L=8) are of
 another length; the tap sweep and the sensor sweep place the taps and thresholds with their slope} 680 -790 0 0 0.2 0.2 {}
 T {M3A: stack top, W=10 L=2 nf=2 (the same unit as M3B, so the
@@ -1542,10 +1542,10 @@ threshold and the body bias set its size.
 MCX: MX's cascode, the MC1 unit: MX's
 drain at D1's voltage, away from the
 PX diode.} 2420 940 0 0 0.2 0.2 {}
-T {MT: W=8 L=4 nf=2, a fifth of M1
-(about 0.19 uA at tt), gate A: the
+T {MT: W=9 L=4 nf=2, 0.225 of M1
+(about 0.21 uA at tt), gate A: the
 CTAT trim that cancels the slope the
-exponential share adds; W=8 (was 10)
+exponential share adds; W=9 (was 10)
 holds the optima where the single
 pfet unit had them; VSS on the
 inner diffusion, as in M1 (F7).

@@ -303,10 +303,10 @@ foreach y0 [list [+ $yB 20.65] [+ $yM 10.3]] {
         P psc [+ $a 0.08] [+ $y0 0.12] [- $e 0.08] [+ $y0 0.29]; P li $a [+ $y0 0.12] $e [+ $y0 0.29]
     }
 }
-# MT: outer strips DT joined under the device, inner strip VSS, gate bar A; two fingers of WT = 4
-# um (W = 8). It stands 4.75 - WT / 2 um up the row, so its centre is the array's centre in both
+# MT: outer strips DT joined under the device, inner strip VSS, gate bar A; two fingers of WT =
+# 4.5 um (W = 9). It stands 4.75 - WT / 2 um up the row, so its centre is the array's centre in both
 # directions (midway between M1 and M4).
-set WT 4
+set WT 4.5
 set yT [+ $yM 4.75 [- [/ $WT 2.0]]]
 set s [fets n $xG4 $yT $WT {4 4} 0.5]
 gbar 0 1 [+ $yT $WT 0.15]

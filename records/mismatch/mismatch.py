@@ -290,13 +290,14 @@ def table(path, codes=(3, 4)):
 
 # Netlist folders named in the CSVs' headers: how each was made.
 FOLDERS = {
-    "build/cells": "the committed cells (the PG unit two W=40 L=4 pfets in series, MT W=8)",
+    "build/cells": "the committed cells (the PG unit two W=40 L=4 pfets in series, MT W=9)",
     "build/before_cells": "tree ff9ffba's cells (the PG unit one W=20 L=4 pfet, MT W=10)",
     "build/try_l8": "variants.py l8 on tree ff9ffba's cells (one W=40 L=8 pfet)",
     "build/try_2p": "variants.py 2p on tree ff9ffba's cells (two W=20 L=4 in parallel)",
     "build/try_2s": "variants.py 2s on tree ff9ffba's cells (two W=40 L=4 in series, MT W=10)",
     "build/try_2s2p": "variants.py 2s2p on tree ff9ffba's cells (two series pairs of W=20 L=4)",
-    "build/try_2s_mt8": "variants.py 2s --mt 8 on tree ff9ffba's cells (the committed form)",
+    "build/try_2s_mt8": "variants.py 2s --mt 8 on tree ff9ffba's cells",
+    "build/try_2s_mt9": "variants.py 2s --mt 9 on tree ff9ffba's cells (the committed form)",
     "build/try_2s_mt12": "variants.py 2s --mt 12 on tree ff9ffba's cells",
 }
 
@@ -354,14 +355,14 @@ def report():
          "15 ppm/C and 90 % at most 30 ppm/C.", "",
          "## Held at code 3, 40 seeds", "",
          "The single W=20 L=4 unit with area factors (what sizing could buy, operating points kept), the forms tried "
-         "for real, and the committed one.", ""] + phead
+         "for real, and the committed one (the series pair with MT at W=9).", ""] + phead
     pop = [n for n in ["explore_ss.csv", "explore_ss2.csv", "explore_fs.csv", "try_2s_ss.csv", "try_2s_mt8_ss.csv",
-                       "try_2s_mt8_fs.csv", "after_ss.csv", "after_fs.csv", "after_groups_ss.csv"] if (HERE / n).is_file()]
+                       "try_2s_mt8_fs.csv", "try_2s_mt9_ss.csv", "try_2s_mt9_fs.csv", "after_ss.csv", "after_fs.csv", "after_groups_ss.csv"] if (HERE / n).is_file()]
     L += population([HERE / n for n in pop]) + [""]
     L += ["Netlists: " + "; ".join(f"{k}, {v}" for k, v in FOLDERS.items()) + ".", ""]
     L += ["## Nominal drift of the tried forms, codes 0..4 (ppm/C, mismatch off)", ""]
     for n in ["nominal_before.csv", "nominal_try_l8.csv", "nominal_try_2p.csv", "nominal_try_2s2p.csv",
-              "nominal_try_2s.csv", "nominal_try_2s_mt12.csv", "nominal_try_2s_mt8.csv", "nominal_after.csv"]:
+              "nominal_try_2s.csv", "nominal_try_2s_mt12.csv", "nominal_try_2s_mt8.csv", "nominal_try_2s_mt9.csv", "nominal_after.csv"]:
         if not (HERE / n).is_file():
             continue
         folder, rows = nominal_rows(HERE / n)

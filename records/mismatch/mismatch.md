@@ -6,7 +6,7 @@ Budget (the architecture, "The calibration law"): over process and mismatch, med
 
 ## Held at code 3, 40 seeds
 
-The single W=20 L=4 unit with area factors (what sizing could buy, operating points kept), the forms tried for real, and the committed one.
+The single W=20 L=4 unit with area factors (what sizing could buy, operating points kept), the forms tried for real, and the committed one (the series pair with MT at W=9).
 
 | corner | netlists | variant (group at area factor) | seeds | min | median | 90 % | max | sd |
 |---|---|---|---|---|---|---|---|---|
@@ -28,8 +28,10 @@ The single W=20 L=4 unit with area factors (what sizing could buy, operating poi
 | ss | variants.py 2s on tree ff9ffba's cells | as netlisted | 40 | 9.8 | 20.5 | 32.7 | 43.7 | 8.6 |
 | ss | variants.py 2s --mt 8 on tree ff9ffba's cells | as netlisted | 40 | 5.1 | 18.1 | 41.4 | 55.1 | 12.6 |
 | fs | variants.py 2s --mt 8 on tree ff9ffba's cells | as netlisted | 40 | 7.2 | 18.7 | 34.6 | 48.3 | 10.0 |
+| ss | variants.py 2s --mt 9 on tree ff9ffba's cells | as netlisted | 40 | 9.2 | 18.4 | 32.5 | 44.9 | 9.3 |
+| fs | variants.py 2s --mt 9 on tree ff9ffba's cells | as netlisted | 40 | 7.0 | 19.0 | 31.9 | 39.8 | 8.3 |
 
-Netlists: build/cells, the committed cells (the PG unit two W=40 L=4 pfets in series, MT W=8); build/before_cells, tree ff9ffba's cells (the PG unit one W=20 L=4 pfet, MT W=10); build/try_l8, variants.py l8 on tree ff9ffba's cells (one W=40 L=8 pfet); build/try_2p, variants.py 2p on tree ff9ffba's cells (two W=20 L=4 in parallel); build/try_2s, variants.py 2s on tree ff9ffba's cells (two W=40 L=4 in series, MT W=10); build/try_2s2p, variants.py 2s2p on tree ff9ffba's cells (two series pairs of W=20 L=4); build/try_2s_mt8, variants.py 2s --mt 8 on tree ff9ffba's cells (the committed form); build/try_2s_mt12, variants.py 2s --mt 12 on tree ff9ffba's cells.
+Netlists: build/cells, the committed cells (the PG unit two W=40 L=4 pfets in series, MT W=9); build/before_cells, tree ff9ffba's cells (the PG unit one W=20 L=4 pfet, MT W=10); build/try_l8, variants.py l8 on tree ff9ffba's cells (one W=40 L=8 pfet); build/try_2p, variants.py 2p on tree ff9ffba's cells (two W=20 L=4 in parallel); build/try_2s, variants.py 2s on tree ff9ffba's cells (two W=40 L=4 in series, MT W=10); build/try_2s2p, variants.py 2s2p on tree ff9ffba's cells (two series pairs of W=20 L=4); build/try_2s_mt8, variants.py 2s --mt 8 on tree ff9ffba's cells; build/try_2s_mt9, variants.py 2s --mt 9 on tree ff9ffba's cells (the committed form); build/try_2s_mt12, variants.py 2s --mt 12 on tree ff9ffba's cells.
 
 ## Nominal drift of the tried forms, codes 0..4 (ppm/C, mismatch off)
 
@@ -93,7 +95,7 @@ Netlists: build/cells, the committed cells (the PG unit two W=40 L=4 pfets in se
 | ss | 110.9 | 79.8 | 59.9 | 38.1 | 60.7 |
 | fs | 126.4 | 89.4 | 67.6 | 43.5 | 60.1 |
 
-`nominal_try_2s_mt8.csv`, build/try_2s_mt8: variants.py 2s --mt 8 on tree ff9ffba's cells (the committed form):
+`nominal_try_2s_mt8.csv`, build/try_2s_mt8: variants.py 2s --mt 8 on tree ff9ffba's cells:
 
 | corner | code 0 | code 1 | code 2 | code 3 | code 4 |
 |---|---|---|---|---|---|
@@ -103,15 +105,25 @@ Netlists: build/cells, the committed cells (the PG unit two W=40 L=4 pfets in se
 | ss | 66.5 | 36.8 | 19.8 | 12.1 | 105.5 |
 | fs | 81.0 | 44.2 | 25.1 | 9.4 | 102.7 |
 
-`nominal_after.csv`, build/cells: the committed cells (the PG unit two W=40 L=4 pfets in series, MT W=8):
+`nominal_try_2s_mt9.csv`, build/try_2s_mt9: variants.py 2s --mt 9 on tree ff9ffba's cells (the committed form):
 
 | corner | code 0 | code 1 | code 2 | code 3 | code 4 |
 |---|---|---|---|---|---|
-| sf | 27.1 | 23.1 | 51.6 | 82.8 | 214.6 |
-| ff | 42.6 | 10.0 | 37.0 | 69.2 | 202.2 |
-| tt | 64.8 | 21.5 | 5.1 | 32.5 | 148.1 |
-| ss | 66.5 | 36.8 | 19.8 | 12.1 | 105.5 |
-| fs | 81.0 | 44.2 | 25.1 | 9.4 | 102.7 |
+| sf | 36.3 | 13.3 | 41.2 | 72.2 | 203.3 |
+| ff | 52.2 | 9.1 | 26.8 | 58.8 | 191.2 |
+| tt | 74.5 | 31.1 | 9.7 | 22.1 | 137.2 |
+| ss | 75.3 | 45.2 | 27.5 | 9.9 | 95.2 |
+| fs | 90.3 | 53.4 | 33.2 | 13.6 | 92.9 |
+
+`nominal_after.csv`, build/cells: the committed cells (the PG unit two W=40 L=4 pfets in series, MT W=9):
+
+| corner | code 0 | code 1 | code 2 | code 3 | code 4 |
+|---|---|---|---|---|---|
+| sf | 36.3 | 13.3 | 41.2 | 72.2 | 203.3 |
+| ff | 52.2 | 9.1 | 26.8 | 58.8 | 191.2 |
+| tt | 74.5 | 31.1 | 9.7 | 22.1 | 137.2 |
+| ss | 75.3 | 45.2 | 27.5 | 9.9 | 95.2 |
+| fs | 90.3 | 53.4 | 33.2 | 13.6 | 92.9 |
 
 ## Earlier studies, 20 seeds at ss, codes 3 and 4
 
