@@ -646,17 +646,24 @@ unit first, and the ratio pair next.
   spread to sd 8.6 at ss but moved every optimum up by about 35 mV: tt least at code 3, ss 16.8
   ppm/C at code 3, fs 21.1** (nominal_try_2s.csv, try_2s_ss.csv). Cause: the pair's output
   conductance is that of a longer device, so the copy errors at unequal drain voltages shrink and
-  the core's slope moves. Fix: the CTAT trim MT from W=10 to W=8 (nf=2, a fifth of M1), which
-  takes the optima back: own-code drift sf 23.1 (22.6 before), ff 10.0 (8.9), tt 5.1 (9.7), ss 12.1
-  (10.0), fs 9.4 at code 3 (13.8) (nominal_after.csv against nominal_before.csv; W=12 moved them
-  the other way, nominal_try_2s_mt12.csv). This is the committed unit: MP1A/B, MP2A/B, MR3, MPX, MPT
-  and MO1..MO4, MX1/MX2, MT1, each NAME_0 (source on VDD) over NAME_1 (drain side), 320 um2 a unit.
-- **With the optima taken back the spread grew again: sd 12.6 at ss (5.1 to 55.1, median 18.1, 90 %
-  41.4), 10.0 at fs (7.2 to 48.3, 18.7, 34.6).** Cause: the V is steeper above its optimum (about
-  0.7 ppm/C per mV) than below (0.2 to 0.5): with the optimum above T3 (MT at W=10) the seeds fall
-  mostly on the shallow side of code 3, with it on T3 half fall on the steep side. Kept: the
-  taps and thresholds are placed on the nominal optima, which this keeps; the population budget
-  (median 15, 90 % 30) is not met by this step alone at either corner.
+  the core's slope moves. Fix: the CTAT trim MT from W=10 to W=9 (nf=2, 0.225 of M1), which takes
+  the optima back at four corners: ff 9.1 ppm/C at code 1 (8.9 before), tt 9.7 at code 2 (9.7), ss
+  9.9 at code 3 (10.0) with code 2 at 27.5 (22.3), fs 13.6 at code 3 (13.8) and 92.9 at code 4
+  (78.4) (nominal_after.csv against nominal_before.csv). sf's optimum moved up by about 20 mV,
+  towards T1: 36.3 at code 0 (22.5) and 13.3 at code 1 (22.6). Open: sf latches code 0 today; the
+  thresholds, which are being re-placed by the calibration law, must take sf's new optimum. This is the committed unit: MP1A/B, MP2A/B, MR3, MPX, MPT and MO1..MO4,
+  MX1/MX2, MT1, each NAME_0 (source on VDD) over NAME_1 (drain side), 320 um2 a unit. Held at code
+  3 over the 40 seeds it drifts 9.2 to 44.9 ppm/C at ss (median 18.4, 90 % 32.5, sd 9.3) and 7.0 to
+  39.8 at fs (19.0, 31.9, 8.3) (try_2s_mt9_ss.csv, try_2s_mt9_fs.csv: netlists equal to the committed
+  cells but for the names of the middle nodes). The budget (median 15, 90 % 30) is not met by this
+  step alone; the area model puts the ratio pair at 4 times its area next (about 8 ppm/C off the
+  90 % point at ss).
+- **MT at W=8 took the optima a little too far down and widened the spread: ss 5.1 to 55.1 ppm/C
+  (sd 12.6, 90 % 41.4), and in the extracted drift bench the ratio to code 2 rose to 0.77 at ss
+  (over the 0.7 row).** Cause: the V is steeper above its optimum (about 0.7 ppm/C per mV) than
+  below (0.2 to 0.5): with the optimum on T3 half the seeds fall on the steep side of code 3, and
+  code 2 came within 6 ppm/C of code 3. Fix: W=9, above (W=12 moved the optima the other way,
+  nominal_try_2s_mt12.csv).
 - **The 40 um tall pfet row failed LU.3 (p+ more than 15 um from an n tap) at 11 places.** Fix: the
   gaps between the row's five diffusions widened from 0.27 to 1.0 um, each holding an n+ tap column
   on VDD led up into the rail by metal1.
