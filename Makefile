@@ -114,9 +114,13 @@ yield: $(NETLISTS) models rtl layout record-deps
 	signoff sim signoff/chebbiref.toml model --corner tt,ss,ff,sf,fs --samples 0 -j 3 --out build/yield/blocks
 	$(PYTHON) records/yield/yield.py --samples 10000 --ss-samples 2000 -j 3
 
-# Mismatch study at ss (about 16 minutes on five cores): each device group at twice its area.
+# Mismatch study of the committed cells (about 4 minutes on two cores): the held circuit at code 3
+# over seeds 1..40 at ss and at fs, the nominal drift at codes 0..4 and the five corners, then
+# records/mismatch/mismatch.md from every CSV there.
 mismatch: $(NETLISTS) models
-	$(PYTHON) records/mismatch/mismatch.py --seeds 20 --factor 2 --tag after_groups
+	$(PYTHON) records/mismatch/mismatch.py --seeds 40 --codes 3 --groups none --tag after_ss -j 2
+	$(PYTHON) records/mismatch/mismatch.py --corner fs --seeds 40 --codes 3 --groups none --tag after_fs -j 2
+	$(PYTHON) records/mismatch/nominal.py --tag nominal_after -j 2
 	$(PYTHON) records/mismatch/mismatch.py --report
 
 # The whole circuit at typical: the function bench (supply ramp, calibration, 300 us).
