@@ -20,12 +20,17 @@ its own draw (same seed, same instance order).
     python3 records/mismatch/mismatch.py [--seeds 20] [--factor 2] [--groups a,b] [--codes 3,4] [--tag NAME]
                                          [--cells FOLDER] [--corner ss] [-j 2]
     python3 records/mismatch/mismatch.py --report
+    python3 records/mismatch/mismatch.py --bench RUN --tag NAME --about TEXT
 
 A variant names one group, or several joined by '+'; a group may carry its own factor as NAME*F
 (for example "PG-unit pfets (core and output mirror)*4+ratio M1/M2/M4*2"), else it takes --factor.
 The first writes NAME.csv (variant, seed, tc3, tc4, margins) beside this file and prints a summary
 (min, median, 90 % point, max, sd); --report writes mismatch.md from the CSVs beside this file. One
 ngspice thread a run, -j runs at a time (default 2). A failed run stops the script (exit 1).
+--bench reads the samples of a run of the drift bench (`signoff sim signoff/chebbiref.toml drift
+--corner ss --out RUN`: start-up calibration, then the latched code held, the core extracted from
+its layout) from RUN/spec/drift/ss_sample_N/command.log and writes NAME.csv (seed, code, tc)
+beside this file, with TEXT (what was simulated) in its header.
 """
 import argparse
 import csv
@@ -336,6 +341,42 @@ def nominal_rows(path):
     return m[1], out
 
 
+def bench_csv(run, tag, about):
+    """Writes TAG.csv from a drift bench run's samples (seed, latched code, drift)."""
+    rows = []
+    for log in sorted(Path(run).glob("spec/drift/*_sample_*/command.log")):
+        text = log.read_text()
+        seed = int(re.search(r"_sample_(\d+)", str(log))[1])
+        tc, code = re.search(r"^tc_ppm = ([0-9.]+)$", text, re.M), re.search(r"^code = (\d)$", text, re.M)
+        if not tc or not code:
+            raise StudyError(f"{log}: no tc_ppm or code")
+        rows.append((seed, int(code[1]), float(tc[1])))
+    if not rows:
+        raise StudyError(f"{run}: no samples of the drift bench")
+    corner = re.search(r"/(\w+)_sample_", str(log))[1]
+    with open(HERE / f"{tag}.csv", "w") as f:
+        f.write(f"# drift bench samples, {corner}, seeds 1..{len(rows)}: {about}\n")
+        f.write("seed,code,tc_ppm\n")
+        for seed, code, tc in sorted(rows):
+            f.write(f"{seed},{code},{tc:.3f}\n")
+
+
+def bench_rows(paths):
+    out = []
+    for path in paths:
+        lines = path.read_text().splitlines()
+        m = re.match(r"# drift bench samples, (\w+), seeds 1\.\.(\d+): (.*)", lines[0])
+        if not m:
+            raise StudyError(f"{path}: no header line")
+        rows = list(csv.DictReader(lines[1:]))
+        vals = [float(r["tc_ppm"]) for r in rows]
+        worst = max(rows, key=lambda r: float(r["tc_ppm"]))
+        codes = ",".join(sorted({r["code"] for r in rows}))
+        out.append(f"| {m[1]} | {m[3]} | {len(vals)} | {codes} | {min(vals):.1f} | {st.median(vals):.1f} | "
+                   f"{p90(vals):.1f} | {max(vals):.1f} | {st.stdev(vals):.1f} | {worst['seed']} ({float(worst['tc_ppm']):.1f}) |")
+    return out
+
+
 def report():
     """Writes mismatch.md from the CSVs beside this script."""
     head = ["| group | area factor | drift at code 3, ppm/C: min..max (sd) | drift at code 4 (ss's upper neighbour) | "
@@ -360,6 +401,14 @@ def report():
                        "try_2s_mt8_fs.csv", "try_2s_mt9_ss.csv", "try_2s_mt9_fs.csv", "after_ss.csv", "after_fs.csv", "after_groups_ss.csv"] if (HERE / n).is_file()]
     L += population([HERE / n for n in pop]) + [""]
     L += ["Netlists: " + "; ".join(f"{k}, {v}" for k, v in FOLDERS.items()) + ".", ""]
+    bench = [HERE / n for n in ["bench_ss_before.csv", "bench_ss_after.csv"] if (HERE / n).is_file()]
+    if bench:
+        L += ["## Confirmed in the drift bench (calibrated, core extracted from its layout)", "",
+              "`signoff sim signoff/chebbiref.toml drift --corner ss -j 2`: each of the 40 mismatch samples starts up, "
+              "calibrates and holds its latched code for the temperature sweep; the core is the netlist extracted from "
+              "build/layout/core.gds, the other blocks their schematics. Read by `mismatch.py --bench`.", "",
+              "| corner | tree | samples | codes | min | median | 90 % | max | sd | worst seed (ppm/C) |",
+              "|---|---|---|---|---|---|---|---|---|---|"] + bench_rows(bench) + [""]
     L += ["## Nominal drift of the tried forms, codes 0..4 (ppm/C, mismatch off)", ""]
     for n in ["nominal_before.csv", "nominal_try_l8.csv", "nominal_try_2p.csv", "nominal_try_2s2p.csv",
               "nominal_try_2s.csv", "nominal_try_2s_mt12.csv", "nominal_try_2s_mt8.csv", "nominal_try_2s_mt9.csv", "nominal_after.csv"]:
@@ -387,6 +436,17 @@ def report():
 
 
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["--bench"]:
+        ap = argparse.ArgumentParser()
+        ap.add_argument("--bench", required=True); ap.add_argument("--tag", required=True)
+        ap.add_argument("--about", required=True)
+        b = ap.parse_args()
+        try:
+            bench_csv(b.bench, b.tag, b.about)
+        except StudyError as e:
+            print(f"mismatch: {e}", file=sys.stderr)
+            sys.exit(1)
+        sys.exit(0)
     if sys.argv[1:] == ["--report"]:
         try:
             report()

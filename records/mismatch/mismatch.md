@@ -33,6 +33,15 @@ The single W=20 L=4 unit with area factors (what sizing could buy, operating poi
 
 Netlists: build/cells, the committed cells (the PG unit two W=40 L=4 pfets in series, MT W=9); build/before_cells, tree ff9ffba's cells (the PG unit one W=20 L=4 pfet, MT W=10); build/try_l8, variants.py l8 on tree ff9ffba's cells (one W=40 L=8 pfet); build/try_2p, variants.py 2p on tree ff9ffba's cells (two W=20 L=4 in parallel); build/try_2s, variants.py 2s on tree ff9ffba's cells (two W=40 L=4 in series, MT W=10); build/try_2s2p, variants.py 2s2p on tree ff9ffba's cells (two series pairs of W=20 L=4); build/try_2s_mt8, variants.py 2s --mt 8 on tree ff9ffba's cells; build/try_2s_mt9, variants.py 2s --mt 9 on tree ff9ffba's cells (the committed form); build/try_2s_mt12, variants.py 2s --mt 12 on tree ff9ffba's cells.
 
+## Confirmed in the drift bench (calibrated, core extracted from its layout)
+
+`signoff sim signoff/chebbiref.toml drift --corner ss -j 2`: each of the 40 mismatch samples starts up, calibrates and holds its latched code for the temperature sweep; the core is the netlist extracted from build/layout/core.gds, the other blocks their schematics. Read by `mismatch.py --bench`.
+
+| corner | tree | samples | codes | min | median | 90 % | max | sd | worst seed (ppm/C) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss | tree ff9ffba's core (PG unit one W=20 L=4, MT W=10) | 40 | 3 | 6.0 | 24.7 | 54.4 | 64.9 | 16.5 | 10 (64.9) |
+| ss | the committed core (PG unit two W=40 L=4 in series, MT W=9) | 40 | 3 | 6.6 | 17.2 | 36.9 | 53.8 | 11.5 | 9 (53.8) |
+
 ## Nominal drift of the tried forms, codes 0..4 (ppm/C, mismatch off)
 
 `nominal_before.csv`, build/before_cells: tree ff9ffba's cells (the PG unit one W=20 L=4 pfet, MT W=10):
