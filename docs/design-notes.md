@@ -672,6 +672,12 @@ unit first, and the ratio pair next.
   be the unit itself (two W=40 L=4 in series), as the output mirror has them. Open: the bench and
   the model's pfet block (benches/model_blocks.py, the unit and MT's W=10) follow the cells.
 
+Confirmed in the drift bench at ss (`signoff sim signoff/chebbiref.toml drift --corner ss -j 2`,
+40 samples, start-up calibration, the core extracted from its layout; records/mismatch,
+bench_ss_*.csv): before 6.0 to 64.9 ppm/C (median 24.7, 90 % 54.4, sd 16.5, worst seed 10), after
+6.6 to 53.8 (17.2, 36.9, 11.5, worst seed 9), every sample at code 3; the nominal ss part 11.2 before
+and 9.6 ppm/C after, 0.56 and 0.38 of its code-2 drift.
+
 Layout: the pfet row is now 40 um tall and 73.7 um wide (two gates a unit, the middle strip between
 them, the C and PG pairs common-centroid about MR3, a dummy gate at each end), wider than the p-well:
 it starts over the channel's end and runs 19.0 um past the array's right side; the cell grew from
