@@ -304,6 +304,8 @@ FOLDERS = {
     "build/try_2s_mt8": "variants.py 2s --mt 8 on tree ff9ffba's cells",
     "build/try_2s_mt9": "variants.py 2s --mt 9 on tree ff9ffba's cells (the committed form)",
     "build/try_2s_mt12": "variants.py 2s --mt 12 on tree ff9ffba's cells",
+    "build/try_ratio_l8": "variants.py none --ratio-l8 on the committed cells (M1, M2, M4, MT at twice W and L)",
+    "build/try_ratio_l8_mt14": "variants.py none --ratio-l8 --mt 14 on the committed cells (MT W=14 L=8)",
 }
 
 
@@ -394,6 +396,15 @@ def report():
          "`records/mismatch/variants.py` typed out the tried forms of the PG unit as netlists.", "",
          "Budget (the architecture, \"The calibration law\"): over process and mismatch, median calibrated drift at most "
          "15 ppm/C and 90 % at most 30 ppm/C.", "",
+         "Reading. Area on the PG unit buys the most, but the unit cannot change its length: one W=40 L=8 pfet "
+         "moves every corner's drift above 168 ppm/C, and two in parallel move the optima up by more than a step. "
+         "Two W=40 L=4 in series (the L = 4 device kept, four times the area) with the trim MT at W=9 keep four "
+         "corners' optima (sf's moves up about 20 mV) and take the spread at ss from sd 18.2 to 9.3 (held) and "
+         "16.5 to 11.5 (drift bench); median and 90 % stay above the budget (ss held 18.4 and 32.5, fs 19.0 and "
+         "31.9). The group study on the committed cells (after_groups_ss.csv, each group at twice its area) puts the "
+         "ratio pair M1/M2/M4 first now (sd 9.3 to 8.0, worst 44.9 to 36.4 ppm/C) and leaves every PG-unit group "
+         "within 0.5 ppm/C of sd; the ratio pair at twice its W and L (nominal_try_ratio_l8*.csv) moves the optima "
+         "up by about a step and raises the minima, so it too needs its own form, not a longer device.", "",
          "## Held at code 3, 40 seeds", "",
          "The single W=20 L=4 unit with area factors (what sizing could buy, operating points kept), the forms tried "
          "for real, and the committed one (the series pair with MT at W=9).", ""] + phead
@@ -411,7 +422,8 @@ def report():
               "|---|---|---|---|---|---|---|---|---|---|"] + bench_rows(bench) + [""]
     L += ["## Nominal drift of the tried forms, codes 0..4 (ppm/C, mismatch off)", ""]
     for n in ["nominal_before.csv", "nominal_try_l8.csv", "nominal_try_2p.csv", "nominal_try_2s2p.csv",
-              "nominal_try_2s.csv", "nominal_try_2s_mt12.csv", "nominal_try_2s_mt8.csv", "nominal_try_2s_mt9.csv", "nominal_after.csv"]:
+              "nominal_try_2s.csv", "nominal_try_2s_mt12.csv", "nominal_try_2s_mt8.csv", "nominal_try_2s_mt9.csv", "nominal_after.csv",
+              "nominal_try_ratio_l8.csv", "nominal_try_ratio_l8_mt14.csv"]:
         if not (HERE / n).is_file():
             continue
         folder, rows = nominal_rows(HERE / n)

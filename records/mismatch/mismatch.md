@@ -4,6 +4,8 @@ Made by `records/mismatch/mismatch.py` (its docstring says how): the held whole 
 
 Budget (the architecture, "The calibration law"): over process and mismatch, median calibrated drift at most 15 ppm/C and 90 % at most 30 ppm/C.
 
+Reading. Area on the PG unit buys the most, but the unit cannot change its length: one W=40 L=8 pfet moves every corner's drift above 168 ppm/C, and two in parallel move the optima up by more than a step. Two W=40 L=4 in series (the L = 4 device kept, four times the area) with the trim MT at W=9 keep four corners' optima (sf's moves up about 20 mV) and take the spread at ss from sd 18.2 to 9.3 (held) and 16.5 to 11.5 (drift bench); median and 90 % stay above the budget (ss held 18.4 and 32.5, fs 19.0 and 31.9). The group study on the committed cells (after_groups_ss.csv, each group at twice its area) puts the ratio pair M1/M2/M4 first now (sd 9.3 to 8.0, worst 44.9 to 36.4 ppm/C) and leaves every PG-unit group within 0.5 ppm/C of sd; the ratio pair at twice its W and L (nominal_try_ratio_l8*.csv) moves the optima up by about a step and raises the minima, so it too needs its own form, not a longer device.
+
 ## Held at code 3, 40 seeds
 
 The single W=20 L=4 unit with area factors (what sizing could buy, operating points kept), the forms tried for real, and the committed one (the series pair with MT at W=9).
@@ -30,8 +32,21 @@ The single W=20 L=4 unit with area factors (what sizing could buy, operating poi
 | fs | variants.py 2s --mt 8 on tree ff9ffba's cells | as netlisted | 40 | 7.2 | 18.7 | 34.6 | 48.3 | 10.0 |
 | ss | variants.py 2s --mt 9 on tree ff9ffba's cells | as netlisted | 40 | 9.2 | 18.4 | 32.5 | 44.9 | 9.3 |
 | fs | variants.py 2s --mt 9 on tree ff9ffba's cells | as netlisted | 40 | 7.0 | 19.0 | 31.9 | 39.8 | 8.3 |
+| ss | the committed cells | as netlisted | 40 | 9.2 | 18.4 | 32.5 | 44.9 | 9.3 |
+| fs | the committed cells | as netlisted | 40 | 7.0 | 19.0 | 31.9 | 39.8 | 8.3 |
+| ss | the committed cells | as netlisted | 40 | 9.2 | 18.4 | 32.5 | 44.9 | 9.3 |
+| ss | the committed cells | ratio M1/M2/M4 | 40 | 8.2 | 16.8 | 31.0 | 36.4 | 8.0 |
+| ss | the committed cells | R3 feed MR3 | 40 | 8.9 | 18.3 | 32.5 | 43.3 | 8.8 |
+| ss | the committed cells | output PG units | 40 | 9.4 | 17.6 | 32.8 | 45.5 | 9.0 |
+| ss | the committed cells | share MX | 40 | 9.5 | 19.5 | 32.1 | 44.7 | 8.9 |
+| ss | the committed cells | trim MT | 40 | 9.4 | 18.2 | 32.5 | 44.7 | 9.1 |
+| ss | the committed cells | PT diode and copy | 40 | 9.3 | 18.3 | 32.7 | 44.9 | 9.2 |
+| ss | the committed cells | PX diode and copies | 40 | 9.2 | 18.3 | 32.9 | 44.8 | 9.3 |
+| ss | the committed cells | core mirror MP1/MP2 | 40 | 8.7 | 17.9 | 33.0 | 44.2 | 9.2 |
+| ss | the committed cells | stack M3A/M3B | 40 | 9.0 | 18.5 | 33.6 | 43.8 | 9.2 |
+| ss | the committed cells | resistors R1/R2/R3 | 40 | 9.0 | 18.4 | 32.1 | 44.5 | 9.2 |
 
-Netlists: build/cells, the committed cells (the PG unit two W=40 L=4 pfets in series, MT W=9); build/before_cells, tree ff9ffba's cells (the PG unit one W=20 L=4 pfet, MT W=10); build/try_l8, variants.py l8 on tree ff9ffba's cells (one W=40 L=8 pfet); build/try_2p, variants.py 2p on tree ff9ffba's cells (two W=20 L=4 in parallel); build/try_2s, variants.py 2s on tree ff9ffba's cells (two W=40 L=4 in series, MT W=10); build/try_2s2p, variants.py 2s2p on tree ff9ffba's cells (two series pairs of W=20 L=4); build/try_2s_mt8, variants.py 2s --mt 8 on tree ff9ffba's cells; build/try_2s_mt9, variants.py 2s --mt 9 on tree ff9ffba's cells (the committed form); build/try_2s_mt12, variants.py 2s --mt 12 on tree ff9ffba's cells.
+Netlists: build/cells, the committed cells (the PG unit two W=40 L=4 pfets in series, MT W=9); build/before_cells, tree ff9ffba's cells (the PG unit one W=20 L=4 pfet, MT W=10); build/try_l8, variants.py l8 on tree ff9ffba's cells (one W=40 L=8 pfet); build/try_2p, variants.py 2p on tree ff9ffba's cells (two W=20 L=4 in parallel); build/try_2s, variants.py 2s on tree ff9ffba's cells (two W=40 L=4 in series, MT W=10); build/try_2s2p, variants.py 2s2p on tree ff9ffba's cells (two series pairs of W=20 L=4); build/try_2s_mt8, variants.py 2s --mt 8 on tree ff9ffba's cells; build/try_2s_mt9, variants.py 2s --mt 9 on tree ff9ffba's cells (the committed form); build/try_2s_mt12, variants.py 2s --mt 12 on tree ff9ffba's cells; build/try_ratio_l8, variants.py none --ratio-l8 on the committed cells (M1, M2, M4, MT at twice W and L); build/try_ratio_l8_mt14, variants.py none --ratio-l8 --mt 14 on the committed cells (MT W=14 L=8).
 
 ## Confirmed in the drift bench (calibrated, core extracted from its layout)
 
@@ -124,7 +139,7 @@ Netlists: build/cells, the committed cells (the PG unit two W=40 L=4 pfets in se
 | ss | 75.3 | 45.2 | 27.5 | 9.9 | 95.2 |
 | fs | 90.3 | 53.4 | 33.2 | 13.6 | 92.9 |
 
-`nominal_after.csv`, build/cells: the committed cells (the PG unit two W=40 L=4 pfets in series, MT W=9):
+`nominal_after.csv`, /work/wt-c/build/cells:
 
 | corner | code 0 | code 1 | code 2 | code 3 | code 4 |
 |---|---|---|---|---|---|
@@ -133,6 +148,26 @@ Netlists: build/cells, the committed cells (the PG unit two W=40 L=4 pfets in se
 | tt | 74.5 | 31.1 | 9.7 | 22.1 | 137.2 |
 | ss | 75.3 | 45.2 | 27.5 | 9.9 | 95.2 |
 | fs | 90.3 | 53.4 | 33.2 | 13.6 | 92.9 |
+
+`nominal_try_ratio_l8.csv`, build/try_ratio_l8: variants.py none --ratio-l8 on the committed cells (M1, M2, M4, MT at twice W and L):
+
+| corner | code 0 | code 1 | code 2 | code 3 | code 4 |
+|---|---|---|---|---|---|
+| sf | 69.6 | 26.6 | 27.0 | 51.3 | 172.2 |
+| ff | 88.4 | 38.5 | 17.7 | 38.0 | 156.3 |
+| tt | 112.0 | 63.3 | 37.8 | 15.2 | 105.4 |
+| ss | 113.8 | 78.0 | 55.5 | 30.9 | 66.4 |
+| fs | 131.9 | 90.1 | 65.7 | 39.2 | 63.5 |
+
+`nominal_try_ratio_l8_mt14.csv`, build/try_ratio_l8_mt14: variants.py none --ratio-l8 --mt 14 on the committed cells (MT W=14 L=8):
+
+| corner | code 0 | code 1 | code 2 | code 3 | code 4 |
+|---|---|---|---|---|---|
+| sf | 54.0 | 18.5 | 37.4 | 69.4 | 190.6 |
+| ff | 72.0 | 25.8 | 25.5 | 52.5 | 173.5 |
+| tt | 95.6 | 47.3 | 23.8 | 18.0 | 122.3 |
+| ss | 97.5 | 61.2 | 38.4 | 15.4 | 82.4 |
+| fs | 115.9 | 73.7 | 49.0 | 22.6 | 78.5 |
 
 ## Earlier studies, 20 seeds at ss, codes 3 and 4
 
