@@ -672,6 +672,15 @@ unit first, and the ratio pair next.
   be the unit itself (two W=40 L=4 in series), as the output mirror has them. Open: the bench and
   the model's pfet block (benches/model_blocks.py, the unit and MT's W=10) follow the cells.
 
+- **The next group, the ratio pair M1/M2/M4, cannot simply be lengthened either: at twice W and L
+  (W=80 nf=2 L=8, MT W=18 L=8) the optima move up by about a step (tt least at code 3, ss between 3
+  and 4) and the minima rise (ff 17.7, tt 15.3 ppm/C at their best codes); MT at W=14 L=8 takes the
+  optima back down but leaves ff at 25.5 and tt at 18.0** (records/mismatch,
+  nominal_try_ratio_l8*.csv). Open: with the series-pair unit the group study at twice each group's
+  area (after_groups_ss.csv, 40 seeds at ss) ranks the ratio pair first (sd 9.3 to 8.0, worst 44.9
+  to 36.4 ppm/C) and every PG-unit group within 0.5 ppm/C of sd, so the population budget needs a
+  form of the ratio pair that keeps the core's balance, which is not drawn here.
+
 Confirmed in the drift bench at ss (`signoff sim signoff/chebbiref.toml drift --corner ss -j 2`,
 40 samples, start-up calibration, the core extracted from its layout; records/mismatch,
 bench_ss_*.csv): before 6.0 to 64.9 ppm/C (median 24.7, 90 % 54.4, sd 16.5, worst seed 10), after
