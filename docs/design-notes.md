@@ -687,6 +687,19 @@ bench_ss_*.csv): before 6.0 to 64.9 ppm/C (median 24.7, 90 % 54.4, sd 16.5, wors
 6.6 to 53.8 (17.2, 36.9, 11.5, worst seed 9), every sample at code 3; the nominal ss part 11.2 before
 and 9.6 ppm/C after, 0.56 and 0.38 of its code-2 drift.
 
+The drift bench at the five corners, no mismatch (`signoff sim signoff/chebbiref.toml drift --corner
+tt,ss,ff,sf,fs --samples 0 -j 2`, extracted core, latched code; before: the README's figures of tree
+ff9ffba), drift in ppm/C:
+
+| corner (code) | tt (2) | ss (3) | ff (1) | sf (0) | fs (4) |
+|---|---|---|---|---|---|
+| before | 9.29 | 11.22 | 10.40 | 26.91 | 84.98 |
+| after | 9.32 | 9.58 | 10.64 | 41.12 | 99.69 |
+| after, code forced to 2 | 9.32 | 25.01 | 24.07 | 35.19 | 28.85 |
+
+drift_ratio 0.383 at ss and 0.442 at ff (0.562 and 0.449 before). sf is the cost: its optimum moved
+towards T1 (held, schematic: 13.3 ppm/C at code 1), so at its code 0 it drifts 41.1 against 26.9.
+
 Layout: the pfet row is now 40 um tall and 73.7 um wide (two gates a unit, the middle strip between
 them, the C and PG pairs common-centroid about MR3, a dummy gate at each end), wider than the p-well:
 it starts over the channel's end and runs 19.0 um past the array's right side; the cell grew from
