@@ -786,24 +786,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 2500 -960 0 0 {name=MPX_0
+C {sky130_fd_pr/pfet3_01v8.sym} 2500 -900 0 0 {name=MPX
 L=4
-W=40
-body=VDD
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet3_01v8.sym} 2500 -900 0 0 {name=MPX_1
-L=4
-W=40
+W=20
 body=VDD
 nf=1
 mult=1
@@ -1274,9 +1259,8 @@ N 2400 580 2480 580 {lab=VG}
 N 2320 -90 2320 900 {lab=VSS}
 N 2300 -780 2300 -60 {lab=VSS}
 N 2300 -60 2320 -60 {lab=VSS}
-N 2520 -990 2520 -1000 {lab=VDD}
+N 2520 -930 2520 -1000 {lab=VDD}
 N 2480 -900 2480 -850 {lab=PX}
-N 2480 -960 2480 -900 {lab=PX}
 N 2480 -850 2520 -850 {lab=PX}
 N 2520 -870 2520 420 {lab=PX}
 N 2520 -700 2620 -700 {lab=PX}

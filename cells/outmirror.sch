@@ -29,8 +29,8 @@ N 20 -390 20 -400 {lab=VDD}
 N 220 -390 220 -400 {lab=VDD}
 N 420 -390 420 -400 {lab=VDD}
 N 620 -390 620 -400 {lab=VDD}
-N 820 -390 820 -400 {lab=VDD}
-N 1020 -390 1020 -400 {lab=VDD}
+N 820 -330 820 -400 {lab=VDD}
+N 1020 -330 1020 -400 {lab=VDD}
 N 1220 -390 1220 -400 {lab=VDD}
 N -200 -240 580 -240 {lab=PG}
 N -20 -300 -20 -240 {lab=PG}
@@ -43,9 +43,7 @@ N 580 -300 580 -240 {lab=PG}
 N 580 -360 580 -300 {lab=PG}
 N 730 -240 980 -240 {lab=PX}
 N 780 -300 780 -240 {lab=PX}
-N 780 -360 780 -300 {lab=PX}
 N 980 -300 980 -240 {lab=PX}
-N 980 -360 980 -300 {lab=PX}
 N 1130 -240 1180 -240 {lab=PT}
 N 1180 -300 1180 -240 {lab=PT}
 N 1180 -360 1180 -300 {lab=PT}
@@ -202,9 +200,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 800 -360 0 0 {name=MX1_0
+C {sky130_fd_pr/pfet3_01v8.sym} 800 -300 0 0 {name=MX1
 L=4
-W=40
+W=20
 body=VDD
 nf=1
 mult=1
@@ -217,39 +215,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 800 -300 0 0 {name=MX1_1
+C {sky130_fd_pr/pfet3_01v8.sym} 1000 -300 0 0 {name=MX2
 L=4
-W=40
-body=VDD
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet3_01v8.sym} 1000 -360 0 0 {name=MX2_0
-L=4
-W=40
-body=VDD
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet3_01v8.sym} 1000 -300 0 0 {name=MX2_1
-L=4
-W=40
+W=20
 body=VDD
 nf=1
 mult=1

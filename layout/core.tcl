@@ -149,7 +149,8 @@ set yA [+ $yM 11.4]             ;# row A, the upper main row
 set yP [+ $yA 23.0]             ;# pfet mirror row
 set LP 4; set WP 40             ;# its devices: the PG unit of cells/core.sch is two W = 40, L = 4 in series
 set gp 1.0                      ;# gap between its diffusions, which holds an n+ tap column
-set RW [+ 69.73 [* 4 $gp]]      ;# the row: sixteen gates in five diffusions
+set WX 20                       ;# MPX, the PX diode: one W = 20 um, L = 4 um pfet
+set RW [+ 65.45 [* 4 $gp]]      ;# the row: fifteen gates in five diffusions
 set xp $X0                      ;# its left end, over the channel's end
 set xq1 [+ $xp $RW 1.0]         ;# outer right edge of the row's n+ ring
 set ytop [+ $yP $WP 1.5]
@@ -351,15 +352,16 @@ mc $x [- $yM 0.5]; v1 $x [- $yM 0.5]; h2 [- $xCG 0.2] [+ $x 0.16] [- $yM 0.5]; v
 
 # --- pfet mirror row --------------------------------------------------------------------------------
 # Every PG unit is two pfets W = 40 um, L = 4 um in series (source side _0, drain side _1), drawn
-# as two gates on one diffusion with their middle strip between them. MP1A MP2A MR3 MP2B MP1B
-# stand about the centre, MPX and MPT beside them, a dummy gate at each end (gate and strips on
-# VDD): the C and PG pairs are common-centroid about MR3. Pairs share their VDD strip. Gates PG,
+# as two gates on one diffusion with their middle strip between them; the PX diode MPX is one W =
+# 20 um, L = 4 um pfet on a diffusion of its own height. MP1A MP2A MR3 MP2B MP1B stand about the
+# centre, MPX and MPT beside them, a dummy gate at each end (gate and strips on VDD): the C and PG
+# pairs are common-centroid about MR3. Pairs share their VDD strip. Gates PG,
 # PX and PT have bars under the row, the dummies' over it. The row is wider than the p-well under
 # it: it starts over the channel's end and runs past the array's right side.
 set l3 [list $LP $LP $LP]; set l4 [list $LP $LP $LP $LP]
-set I1 [fets p $xp $yP $WP $l3 0.5 0.5]                         ;# strips VDD VDD M PX
-gbar 0 0 [+ $yP $WP 0.15]; gbar 1 2 [- $yP 0.5]; set gpx [gx 2 1]
-set xg2 [+ $xp 13.09 $gp]; set xg3 [+ $xg2 17.37 $gp]; set xg4 [+ $xg3 8.81 $gp]; set xg5 [+ $xg4 17.37 $gp]
+set I1 [fets p $xp $yP $WX [list $LP $LP] 0.5 0.5]               ;# strips VDD VDD PX
+gbar 0 0 [+ $yP $WX 0.15]; gbar 1 1 [- $yP 0.5]; set gpx [gx 1 1]
+set xg2 [+ $xp 8.81 $gp]; set xg3 [+ $xg2 17.37 $gp]; set xg4 [+ $xg3 8.81 $gp]; set xg5 [+ $xg4 17.37 $gp]
 set I2 [fets p $xg2 $yP $WP $l4 0.13 0.5]; set gpg0 [gx 0]      ;# C M VDD M PG
 set I3 [fets p $xg3 $yP $WP [list $LP $LP] 0.13 0.5]           ;# VG M VDD
 set I4 [fets p $xg4 $yP $WP $l4 0.13 0.5]; set gpg1 [gx 3 1]    ;# PG M VDD M C
@@ -383,29 +385,30 @@ foreach xg [list $I2 $I3 $I4] n {4 2 4} {
 }
 P li [+ $gpg0 0.02] [- $yP 0.41] [- $gpg1 0.02] [- $yP 0.24]
 # diode connections and dummies by li: strip into its bar
-set yd [+ $yP $WP -1]; set yd1 [+ $yP $WP 0.41]
+set yd [+ $yP $WP -1]; set yd1 [+ $yP $WP 0.41]; set yx [+ $yP $WX -1]; set yx1 [+ $yP $WX 0.41]
 foreach {x y0 y1} [list [lindex $I2 4] [- $yP 0.41] [+ $yP 1] [lindex $I4 0] [- $yP 0.41] [+ $yP 1] \
-        [lindex $I1 3] [- $yP 0.41] [+ $yP 1] [lindex $I5 0] [- $yP 0.41] [+ $yP 1] \
-        [lindex $I1 0] $yd $yd1 [lindex $I1 1] $yd $yd1 [lindex $I5 2] $yd $yd1 [lindex $I5 3] $yd $yd1] {
+        [lindex $I1 2] [- $yP 0.41] [+ $yP 1] [lindex $I5 0] [- $yP 0.41] [+ $yP 1] \
+        [lindex $I1 0] $yx $yx1 [lindex $I1 1] $yx $yx1 [lindex $I5 2] $yd $yd1 [lindex $I5 3] $yd $yd1] {
     P li [- $x 0.085] $y0 [+ $x 0.085] $y1
 }
-P li [lindex $I1 0] [+ $yP $WP 0.24] [lindex $I1 1] $yd1
+P li [lindex $I1 0] [+ $yP $WX 0.24] [lindex $I1 1] $yx1
 P li [lindex $I5 2] [+ $yP $WP 0.24] [lindex $I5 3] $yd1
-P li [- $gpx 0.3] [- $yP 0.41] [+ [lindex $I1 3] 0.085] [- $yP 0.24]   ;# MPX's gates to PX
+P li [- $gpx 0.3] [- $yP 0.41] [+ [lindex $I1 2] 0.085] [- $yP 0.24]   ;# MPX's gate to PX
 P li [- [lindex $I5 0] 0.085] [- $yP 0.41] [+ $gpt 0.3] [- $yP 0.24]   ;# MPT's gates to PT
 # drains to tracks under the row, sources up into the VDD rail; middle strips (M) stay on li
 set tp {C 0.8 PG 1.4 VG 2.0 PX 2.6 PT 3.2}
-foreach {I nets} [list $I1 {VDD VDD M PX} $I2 {C M VDD M PG} $I3 {VG M VDD} $I4 {PG M VDD M C} $I5 {PT M VDD VDD}] {
+foreach {I nets h} [list $I1 {VDD VDD PX} $WX $I2 {C M VDD M PG} $WP $I3 {VG M VDD} $WP \
+        $I4 {PG M VDD M C} $WP $I5 {PT M VDD VDD} $WP] {
     foreach x $I n $nets {
-        if {$n eq "VDD"} { stub $x [+ $yP 0.1] [- [+ $yP $WP] 0.1] {} [+ $yP $WP 0.8] } \
-        elseif {$n ne "M"} { stub $x [+ $yP 0.1] [- [+ $yP $WP] 0.1]; v1 $x [+ $yP [dict get $tp $n]] }
+        if {$n eq "VDD"} { stub $x [+ $yP 0.1] [- [+ $yP $h] 0.1] {} [+ $yP $WP 0.8] } \
+        elseif {$n ne "M"} { stub $x [+ $yP 0.1] [- [+ $yP $h] 0.1]; v1 $x [+ $yP [dict get $tp $n]] }
     }
 }
 proc track {y args} { h2 [- [min {*}$args] 0.2] [+ [max {*}$args] 0.2] $y }   ;# m2 track over its ends
 track [+ $yP 0.8] $xC [lindex $I2 0] [lindex $I4 4]; v2 $xC [+ $yP 0.8]
 track [+ $yP 1.4] [lindex $I2 4] [lindex $I4 0] $xPG; v2 $xPG [+ $yP 1.4]
 track [+ $yP 2.0] $xVG [lindex $I3 0]; v2 $xVG [+ $yP 2.0]
-track [+ $yP 2.6] [lindex $I1 3] $xPX; v2 $xPX [+ $yP 2.6]
+track [+ $yP 2.6] [lindex $I1 2] $xPX; v2 $xPX [+ $yP 2.6]
 track [+ $yP 3.2] $xPT [lindex $I5 0]; v2 $xPT [+ $yP 3.2]
 # PG, PX and PT leave on metal3 at the top edge, over the VDD rail
 v3 $xPG [+ $ybp 0.2] $ytop; v3 $xPT [+ $yM 1.4] $ytop; v3 $xPX [+ $yM 1.4] $ytop
