@@ -1449,8 +1449,9 @@ C {lab_wire.sym} 2520 520 0 0 {name=l_dx sig_type=std_logic lab=DX}
 C {lab_wire.sym} 2770 520 0 0 {name=l_dt sig_type=std_logic lab=DT}
 C {lab_wire.sym} 3060 300 0 0 {name=l_x sig_type=std_logic lab=X}
 T {MP1A, MP1B, MP2A, MP2B: PG units, each two pfets W=40 L=4 in series (_0 on VDD, _1 on the drain; together about
-W/L 5 as before, 320 um2), two units a branch, about 1.9 uA at tt. One pfet unit serves every copy of the core current
-(MP1A/B, MP2A/B, MR3, MPX, MPT here; MO, MX, MT in the output mirror). Its area is set by mismatch: the output is a
+W/L 5 as before, 320 um2), two units a branch, about 1.9 uA at tt. The unit serves every copy of the core current
+(MP1A/B, MP2A/B, MR3, MPT here; MO, MT in the output mirror); the PX mirror (MPX here, MX1/MX2 there) keeps the single
+W=20 L=4 pfet. Its area is set by mismatch: the output is a
 balance of parts with slopes of 80 to 170 ppm/C (PG part, MX's share, the trim), and a unit's threshold mismatch
 (5.9 mV um / sqrt(W L)) gives a copy error that changes with temperature, so it moves the balance, most through the
 output units and MR3 (VG, then MX's share). records/mismatch, held at code 3, 40 seeds: the single W=20 L=4 unit drifted
@@ -1535,9 +1536,14 @@ pfet unit had them; VSS on the
 inner diffusion, as in M1 (F7).
 MCT: MT's cascode, the MC1 unit:
 MT copies M1 at M1's drain voltage.} 2680 940 0 0 0.2 0.2 {}
-T {MPX: PX diode, a PG unit:
-the output mirror copies MX's current
-with PX units} 2420 -1130 0 0 0.2 0.2 {}
+T {MPX: PX diode, W=20 L=4 (the
+single unit, a quarter of the PG
+unit's gate): MX's nA charge PX, and
+the pair's gate left the output 0.6 %
+low 90 us after the ramp (noclock);
+its mismatch does not move the drift.
+The output mirror copies MX's current
+with two PX units} 2420 -1130 0 0 0.2 0.2 {}
 T {MPT: PT diode, a PG unit:
 the output mirror adds the trim
 with one PT unit} 2680 -1130 0 0 0.2 0.2 {}

@@ -10,7 +10,7 @@ L 4 2220 260 -330 260 {}
 L 4 -330 260 -330 -800 {}
 T {outmirror: wide-swing cascoded output mirror} -200 -760 0 0 0.5 0.5 {}
 T {IOUT = 4 I(PG unit) + 2 I(MX) + I(MT), about 4 uA into 0.9 V (within 1 % from 0.6 to 1.2 V)} -200 -700 0 0 0.3 0.3 {}
-T {Four PG units (two W=40 L=4 pfets in series each, the core's mirror unit: two units a core branch), two PX units (the core's
+T {Four PG units (two W=40 L=4 pfets in series each, the core's mirror unit: two units a core branch), two PX units (one W=20 L=4 pfet each, as the core's PX diode; the core's
 exponential share) and one PT unit (its CTAT trim) sum into X; the cascode MC passes the sum to IOUT.
 Cascode bias: MS1 (about 0.25 uA off PG) into the nfet mirror MN1/MN2, which pulls the same current
 through the starved diode MB, so VC sits one MB gate-source voltage below VDD, 0.2 to 0.33 V under PG
@@ -344,7 +344,7 @@ in series (_0 on VDD), the core's mirror
 unit; separate instances (no m=), 320 um2 each: their copy error moves the mix
 of PG, PX and PT parts and so the drift
 (records/mismatch)} -180 -160 0 0 0.2 0.2 {}
-T {MX1, MX2: PX units (the PG unit), the core's
+T {MX1, MX2: PX units W=20 L=4, the core's
 PX diode: twice MX's current, the share
 that the tap sweep sized} 760 -160 0 0 0.2 0.2 {}
 T {MT1: PT unit (the PG unit), the core's

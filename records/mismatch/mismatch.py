@@ -295,14 +295,14 @@ def table(path, codes=(3, 4)):
 
 # Netlist folders named in the CSVs' headers: how each was made.
 FOLDERS = {
-    "build/cells": "the committed cells (the PG unit two W=40 L=4 pfets in series, MT W=9)",
+    "build/cells": "the committed cells (the PG unit two W=40 L=4 pfets in series, MT W=9, the PX mirror one W=20 L=4)",
     "build/before_cells": "tree ff9ffba's cells (the PG unit one W=20 L=4 pfet, MT W=10)",
     "build/try_l8": "variants.py l8 on tree ff9ffba's cells (one W=40 L=8 pfet)",
     "build/try_2p": "variants.py 2p on tree ff9ffba's cells (two W=20 L=4 in parallel)",
     "build/try_2s": "variants.py 2s on tree ff9ffba's cells (two W=40 L=4 in series, MT W=10)",
     "build/try_2s2p": "variants.py 2s2p on tree ff9ffba's cells (two series pairs of W=20 L=4)",
     "build/try_2s_mt8": "variants.py 2s --mt 8 on tree ff9ffba's cells",
-    "build/try_2s_mt9": "variants.py 2s --mt 9 on tree ff9ffba's cells (the committed form)",
+    "build/try_2s_mt9": "variants.py 2s --mt 9 on tree ff9ffba's cells (the committed form but for the PX mirror, here a pair too)",
     "build/try_2s_mt12": "variants.py 2s --mt 12 on tree ff9ffba's cells",
     "build/try_ratio_l8": "variants.py none --ratio-l8 on the committed cells (M1, M2, M4, MT at twice W and L)",
     "build/try_ratio_l8_mt14": "variants.py none --ratio-l8 --mt 14 on the committed cells (MT W=14 L=8)",

@@ -651,8 +651,8 @@ unit first, and the ratio pair next.
   9.9 at code 3 (10.0) with code 2 at 27.5 (22.3), fs 13.6 at code 3 (13.8) and 92.9 at code 4
   (78.4) (nominal_after.csv against nominal_before.csv). sf's optimum moved up by about 20 mV,
   towards T1: 36.3 at code 0 (22.5) and 13.3 at code 1 (22.6). Open: sf latches code 0 today; the
-  thresholds, which are being re-placed by the calibration law, must take sf's new optimum. This is the committed unit: MP1A/B, MP2A/B, MR3, MPX, MPT and MO1..MO4,
-  MX1/MX2, MT1, each NAME_0 (source on VDD) over NAME_1 (drain side), 320 um2 a unit. Held at code
+  thresholds, which are being re-placed by the calibration law, must take sf's new optimum. This is the committed unit: MP1A/B, MP2A/B, MR3, MPT and MO1..MO4, MT1,
+  each NAME_0 (source on VDD) over NAME_1 (drain side), 320 um2 a unit (the PX mirror: below). Held at code
   3 over the 40 seeds it drifts 9.2 to 44.9 ppm/C at ss (median 18.4, 90 % 32.5, sd 9.3) and 7.0 to
   39.8 at fs (19.0, 31.9, 8.3) (try_2s_mt9_ss.csv, try_2s_mt9_fs.csv: netlists equal to the committed
   cells but for the names of the middle nodes). The budget (median 15, 90 % 30) is not met by this
@@ -664,6 +664,13 @@ unit first, and the ratio pair next.
   below (0.2 to 0.5): with the optimum on T3 half the seeds fall on the steep side of code 3, and
   code 2 came within 6 ppm/C of code 3. Fix: W=9, above (W=12 moved the optima the other way,
   nominal_try_2s_mt12.csv).
+- **With the PX diode and its copies as series pairs too, the output stood 0.61 % under its
+  operating point at tt 90 to 100 us after the supply ramp (bench noclock, over its 0.5 % row) and
+  was still rising at 140 us.** Cause: PX carries only MX's share (nA), which charges the gates of
+  MPX, MX1 and MX2; at four times the unit's gate PX was still at 1.29 V at 90 us and 1.00 V at 140
+  us. Fix: the PX mirror keeps the single W=20 L=4 pfet (its mismatch does not move the drift:
+  group "PX diode and copies"); noclock then 0.00 % at tt, 0.04 % at ss, 0.034 % at fs, and the
+  nominal drift moved under 0.4 ppm/C.
 - **The 40 um tall pfet row failed LU.3 (p+ more than 15 um from an n tap) at 11 places.** Fix: the
   gaps between the row's five diffusions widened from 0.27 to 1.0 um, each holding an n+ tap column
   on VDD led up into the rail by metal1.
@@ -700,8 +707,9 @@ ff9ffba), drift in ppm/C:
 drift_ratio 0.383 at ss and 0.442 at ff (0.562 and 0.449 before). sf is the cost: its optimum moved
 towards T1 (held, schematic: 13.3 ppm/C at code 1), so at its code 0 it drifts 41.1 against 26.9.
 
-Layout: the pfet row is now 40 um tall and 73.7 um wide (two gates a unit, the middle strip between
-them, the C and PG pairs common-centroid about MR3, a dummy gate at each end), wider than the p-well:
-it starts over the channel's end and runs 19.0 um past the array's right side; the cell grew from
-101.77 x 85.75 to 120.13 x 105.75 um (12703 um2). The isolated p-well is unchanged (3137.6 um2,
-224.06 um), so the well junction's model is too.
+Layout: the pfet row is now 40 um tall and 69.45 um wide (two gates a unit, the middle strip between
+them, the C and PG pairs common-centroid about MR3, MPX one 20 um tall gate, a dummy gate at each
+end, n+ tap columns in the 1 um gaps), wider than the p-well: it starts over the channel's end and
+runs 14.7 um past the array's right side; the cell grew from 101.77 x 85.75 to 115.85 x 105.75 um
+(12251 um2, over the plan's 10000 um2: area is reported, not bound, here). The isolated p-well is
+unchanged (3137.6 um2, 224.06 um), so the well junction's model is too.
