@@ -1455,7 +1455,7 @@ W=20 L=4 pfet. Its area is set by mismatch: the output is a
 balance of parts with slopes of 80 to 170 ppm/C (PG part, MX's share, the trim), and a unit's threshold mismatch
 (5.9 mV um / sqrt(W L)) gives a copy error that changes with temperature, so it moves the balance, most through the
 output units and MR3 (VG, then MX's share). records/mismatch, held at code 3, 40 seeds: the single W=20 L=4 unit drifted
-5.4 to 96 ppm/C at ss (sd 18.2), this unit 9.2 to 45 (sd 9.3); at fs 4.8 to 78 against 7.0 to 40. The unit keeps L = 4:
+5.4 to 96 ppm/C at ss (sd 18.2), this unit 9.9 to 50 (sd 9.7); at fs 4.8 to 78 against 7.9 to 44. The unit keeps L = 4:
 a single W=40 L=8 device moved every corner's drift above 170 ppm/C (its own slope and its quarter copies' slope change
 with L); the series pair keeps the L = 4 device and moved the optima up by about 35 mV, which MT at W=9 takes back
 (docs/design-notes.md). VSG at ss, -40 C leaves the cascodes their headroom. The quarter copies elsewhere (W=10 L=8) are of

@@ -653,9 +653,10 @@ unit first, and the ratio pair next.
   towards T1: 36.3 at code 0 (22.5) and 13.3 at code 1 (22.6). Open: sf latches code 0 today; the
   thresholds, which are being re-placed by the calibration law, must take sf's new optimum. This is the committed unit: MP1A/B, MP2A/B, MR3, MPT and MO1..MO4, MT1,
   each NAME_0 (source on VDD) over NAME_1 (drain side), 320 um2 a unit (the PX mirror: below). Held at code
-  3 over the 40 seeds it drifts 9.2 to 44.9 ppm/C at ss (median 18.4, 90 % 32.5, sd 9.3) and 7.0 to
-  39.8 at fs (19.0, 31.9, 8.3) (try_2s_mt9_ss.csv, try_2s_mt9_fs.csv: netlists equal to the committed
-  cells but for the names of the middle nodes). The budget (median 15, 90 % 30) is not met by this
+  3 over the 40 seeds, with the PX mirror a pair too, it drifts 9.2 to 44.9 ppm/C at ss (median
+  18.4, 90 % 32.5, sd 9.3) and 7.0 to 39.8 at fs (19.0, 31.9, 8.3) (try_2s_mt9_*.csv); as committed
+  (the PX mirror one W=20 L=4, below) 9.9 to 49.5 at ss (17.6, 35.9, 9.7) and 7.9 to 43.7 at fs
+  (17.8, 29.4, 8.5) (after_ss.csv, after_fs.csv). The budget (median 15, 90 % 30) is not met by this
   step alone; the area model puts the ratio pair at 4 times its area next (about 8 ppm/C off the
   90 % point at ss).
 - **MT at W=8 took the optima a little too far down and widened the spread: ss 5.1 to 55.1 ppm/C
@@ -691,8 +692,8 @@ unit first, and the ratio pair next.
 Confirmed in the drift bench at ss (`signoff sim signoff/chebbiref.toml drift --corner ss -j 2`,
 40 samples, start-up calibration, the core extracted from its layout; records/mismatch,
 bench_ss_*.csv): before 6.0 to 64.9 ppm/C (median 24.7, 90 % 54.4, sd 16.5, worst seed 10), after
-6.6 to 53.8 (17.2, 36.9, 11.5, worst seed 9), every sample at code 3; the nominal ss part 11.2 before
-and 9.6 ppm/C after, 0.56 and 0.38 of its code-2 drift.
+6.7 to 47.5 (16.0, 39.4, 11.1, worst seed 39), every sample at code 3; the nominal ss part 11.2 before
+and 9.5 ppm/C after, 0.56 and 0.38 of its code-2 drift.
 
 The drift bench at the five corners, no mismatch (`signoff sim signoff/chebbiref.toml drift --corner
 tt,ss,ff,sf,fs --samples 0 -j 2`, extracted core, latched code; before: the README's figures of tree

@@ -4,7 +4,7 @@ Made by `records/mismatch/mismatch.py` (its docstring says how): the held whole 
 
 Budget (the architecture, "The calibration law"): over process and mismatch, median calibrated drift at most 15 ppm/C and 90 % at most 30 ppm/C.
 
-Reading. Area on the PG unit buys the most, but the unit cannot change its length: one W=40 L=8 pfet moves every corner's drift above 168 ppm/C, and two in parallel move the optima up by more than a step. Two W=40 L=4 in series (the L = 4 device kept, four times the area) with the trim MT at W=9 keep four corners' optima (sf's moves up about 20 mV) and take the spread at ss from sd 18.2 to 9.3 (held) and 16.5 to 11.5 (drift bench); median and 90 % stay above the budget (ss held 18.4 and 32.5, fs 19.0 and 31.9). The group study on the committed cells (after_groups_ss.csv, each group at twice its area) puts the ratio pair M1/M2/M4 first now (sd 9.3 to 8.0, worst 44.9 to 36.4 ppm/C) and leaves every PG-unit group within 0.5 ppm/C of sd; the ratio pair at twice its W and L (nominal_try_ratio_l8*.csv) moves the optima up by about a step and raises the minima, so it too needs its own form, not a longer device.
+Reading. Area on the PG unit buys the most, but the unit cannot change its length: one W=40 L=8 pfet moves every corner's drift above 168 ppm/C, and two in parallel move the optima up by more than a step. Two W=40 L=4 in series (the L = 4 device kept, four times the area) with the trim MT at W=9 keep four corners' optima (sf's moves up about 20 mV); the PX mirror keeps the single W=20 L=4 pfet (its gate, charged by MX's nA, settled too slowly as a pair; its mismatch does not move the drift). The committed cells take the spread at ss from sd 18.2 to 9.7 (held; median 23.7 to 17.6, 90 % 49.1 to 35.9) and from 16.5 to 11.1 in the drift bench (median 24.7 to 16.0, 90 % 54.4 to 39.4); at fs held from 15.5 to 8.5 (median 27.4 to 17.8, 90 % 47.0 to 29.4). The median stays above the budget at both corners, the 90 % point at ss. The group study on the series-pair cells (after_groups_ss.csv, each group at twice its area) puts the ratio pair M1/M2/M4 first now (sd 9.3 to 8.0, worst 44.9 to 36.4 ppm/C) and leaves every PG-unit group within 0.5 ppm/C of sd; the ratio pair at twice its W and L (nominal_try_ratio_l8*.csv) moves the optima up by about a step and raises the minima, so it too needs its own form, not a longer device.
 
 ## Held at code 3, 40 seeds
 
@@ -32,21 +32,21 @@ The single W=20 L=4 unit with area factors (what sizing could buy, operating poi
 | fs | variants.py 2s --mt 8 on tree ff9ffba's cells | as netlisted | 40 | 7.2 | 18.7 | 34.6 | 48.3 | 10.0 |
 | ss | variants.py 2s --mt 9 on tree ff9ffba's cells | as netlisted | 40 | 9.2 | 18.4 | 32.5 | 44.9 | 9.3 |
 | fs | variants.py 2s --mt 9 on tree ff9ffba's cells | as netlisted | 40 | 7.0 | 19.0 | 31.9 | 39.8 | 8.3 |
-| ss | the committed cells | as netlisted | 40 | 9.2 | 18.4 | 32.5 | 44.9 | 9.3 |
-| fs | the committed cells | as netlisted | 40 | 7.0 | 19.0 | 31.9 | 39.8 | 8.3 |
-| ss | the committed cells | as netlisted | 40 | 9.2 | 18.4 | 32.5 | 44.9 | 9.3 |
-| ss | the committed cells | ratio M1/M2/M4 | 40 | 8.2 | 16.8 | 31.0 | 36.4 | 8.0 |
-| ss | the committed cells | R3 feed MR3 | 40 | 8.9 | 18.3 | 32.5 | 43.3 | 8.8 |
-| ss | the committed cells | output PG units | 40 | 9.4 | 17.6 | 32.8 | 45.5 | 9.0 |
-| ss | the committed cells | share MX | 40 | 9.5 | 19.5 | 32.1 | 44.7 | 8.9 |
-| ss | the committed cells | trim MT | 40 | 9.4 | 18.2 | 32.5 | 44.7 | 9.1 |
-| ss | the committed cells | PT diode and copy | 40 | 9.3 | 18.3 | 32.7 | 44.9 | 9.2 |
-| ss | the committed cells | PX diode and copies | 40 | 9.2 | 18.3 | 32.9 | 44.8 | 9.3 |
-| ss | the committed cells | core mirror MP1/MP2 | 40 | 8.7 | 17.9 | 33.0 | 44.2 | 9.2 |
-| ss | the committed cells | stack M3A/M3B | 40 | 9.0 | 18.5 | 33.6 | 43.8 | 9.2 |
-| ss | the committed cells | resistors R1/R2/R3 | 40 | 9.0 | 18.4 | 32.1 | 44.5 | 9.2 |
+| ss | the committed cells | as netlisted | 40 | 9.9 | 17.6 | 35.9 | 49.5 | 9.7 |
+| fs | the committed cells | as netlisted | 40 | 7.9 | 17.8 | 29.4 | 43.7 | 8.5 |
+| ss | variants.py 2s --mt 9 on tree ff9ffba's cells | as netlisted | 40 | 9.2 | 18.4 | 32.5 | 44.9 | 9.3 |
+| ss | variants.py 2s --mt 9 on tree ff9ffba's cells | ratio M1/M2/M4 | 40 | 8.2 | 16.8 | 31.0 | 36.4 | 8.0 |
+| ss | variants.py 2s --mt 9 on tree ff9ffba's cells | R3 feed MR3 | 40 | 8.9 | 18.3 | 32.5 | 43.3 | 8.8 |
+| ss | variants.py 2s --mt 9 on tree ff9ffba's cells | output PG units | 40 | 9.4 | 17.6 | 32.8 | 45.5 | 9.0 |
+| ss | variants.py 2s --mt 9 on tree ff9ffba's cells | share MX | 40 | 9.5 | 19.5 | 32.1 | 44.7 | 8.9 |
+| ss | variants.py 2s --mt 9 on tree ff9ffba's cells | trim MT | 40 | 9.4 | 18.2 | 32.5 | 44.7 | 9.1 |
+| ss | variants.py 2s --mt 9 on tree ff9ffba's cells | PT diode and copy | 40 | 9.3 | 18.3 | 32.7 | 44.9 | 9.2 |
+| ss | variants.py 2s --mt 9 on tree ff9ffba's cells | PX diode and copies | 40 | 9.2 | 18.3 | 32.9 | 44.8 | 9.3 |
+| ss | variants.py 2s --mt 9 on tree ff9ffba's cells | core mirror MP1/MP2 | 40 | 8.7 | 17.9 | 33.0 | 44.2 | 9.2 |
+| ss | variants.py 2s --mt 9 on tree ff9ffba's cells | stack M3A/M3B | 40 | 9.0 | 18.5 | 33.6 | 43.8 | 9.2 |
+| ss | variants.py 2s --mt 9 on tree ff9ffba's cells | resistors R1/R2/R3 | 40 | 9.0 | 18.4 | 32.1 | 44.5 | 9.2 |
 
-Netlists: build/cells, the committed cells (the PG unit two W=40 L=4 pfets in series, MT W=9); build/before_cells, tree ff9ffba's cells (the PG unit one W=20 L=4 pfet, MT W=10); build/try_l8, variants.py l8 on tree ff9ffba's cells (one W=40 L=8 pfet); build/try_2p, variants.py 2p on tree ff9ffba's cells (two W=20 L=4 in parallel); build/try_2s, variants.py 2s on tree ff9ffba's cells (two W=40 L=4 in series, MT W=10); build/try_2s2p, variants.py 2s2p on tree ff9ffba's cells (two series pairs of W=20 L=4); build/try_2s_mt8, variants.py 2s --mt 8 on tree ff9ffba's cells; build/try_2s_mt9, variants.py 2s --mt 9 on tree ff9ffba's cells (the committed form); build/try_2s_mt12, variants.py 2s --mt 12 on tree ff9ffba's cells; build/try_ratio_l8, variants.py none --ratio-l8 on the committed cells (M1, M2, M4, MT at twice W and L); build/try_ratio_l8_mt14, variants.py none --ratio-l8 --mt 14 on the committed cells (MT W=14 L=8).
+Netlists: build/cells, the committed cells (the PG unit two W=40 L=4 pfets in series, MT W=9, the PX mirror one W=20 L=4); build/before_cells, tree ff9ffba's cells (the PG unit one W=20 L=4 pfet, MT W=10); build/try_l8, variants.py l8 on tree ff9ffba's cells (one W=40 L=8 pfet); build/try_2p, variants.py 2p on tree ff9ffba's cells (two W=20 L=4 in parallel); build/try_2s, variants.py 2s on tree ff9ffba's cells (two W=40 L=4 in series, MT W=10); build/try_2s2p, variants.py 2s2p on tree ff9ffba's cells (two series pairs of W=20 L=4); build/try_2s_mt8, variants.py 2s --mt 8 on tree ff9ffba's cells; build/try_2s_mt9, variants.py 2s --mt 9 on tree ff9ffba's cells (the committed form but for the PX mirror, here a pair too); build/try_2s_mt12, variants.py 2s --mt 12 on tree ff9ffba's cells; build/try_ratio_l8, variants.py none --ratio-l8 on the committed cells (M1, M2, M4, MT at twice W and L); build/try_ratio_l8_mt14, variants.py none --ratio-l8 --mt 14 on the committed cells (MT W=14 L=8).
 
 ## Confirmed in the drift bench (calibrated, core extracted from its layout)
 
@@ -55,7 +55,7 @@ Netlists: build/cells, the committed cells (the PG unit two W=40 L=4 pfets in se
 | corner | tree | samples | codes | min | median | 90 % | max | sd | worst seed (ppm/C) |
 |---|---|---|---|---|---|---|---|---|---|
 | ss | tree ff9ffba's core (PG unit one W=20 L=4, MT W=10) | 40 | 3 | 6.0 | 24.7 | 54.4 | 64.9 | 16.5 | 10 (64.9) |
-| ss | the committed core (PG unit two W=40 L=4 in series, MT W=9) | 40 | 3 | 6.6 | 17.2 | 36.9 | 53.8 | 11.5 | 9 (53.8) |
+| ss | the committed core (PG unit two W=40 L=4 in series, MT W=9, PX mirror W=20 L=4) | 40 | 3 | 6.7 | 16.0 | 39.4 | 47.5 | 11.1 | 39 (47.5) |
 
 ## Nominal drift of the tried forms, codes 0..4 (ppm/C, mismatch off)
 
@@ -129,7 +129,7 @@ Netlists: build/cells, the committed cells (the PG unit two W=40 L=4 pfets in se
 | ss | 66.5 | 36.8 | 19.8 | 12.1 | 105.5 |
 | fs | 81.0 | 44.2 | 25.1 | 9.4 | 102.7 |
 
-`nominal_try_2s_mt9.csv`, build/try_2s_mt9: variants.py 2s --mt 9 on tree ff9ffba's cells (the committed form):
+`nominal_try_2s_mt9.csv`, build/try_2s_mt9: variants.py 2s --mt 9 on tree ff9ffba's cells (the committed form but for the PX mirror, here a pair too):
 
 | corner | code 0 | code 1 | code 2 | code 3 | code 4 |
 |---|---|---|---|---|---|
@@ -143,11 +143,11 @@ Netlists: build/cells, the committed cells (the PG unit two W=40 L=4 pfets in se
 
 | corner | code 0 | code 1 | code 2 | code 3 | code 4 |
 |---|---|---|---|---|---|
-| sf | 36.3 | 13.3 | 41.2 | 72.2 | 203.3 |
-| ff | 52.2 | 9.1 | 26.8 | 58.8 | 191.2 |
-| tt | 74.5 | 31.1 | 9.7 | 22.1 | 137.2 |
-| ss | 75.3 | 45.2 | 27.5 | 9.9 | 95.2 |
-| fs | 90.3 | 53.4 | 33.2 | 13.6 | 92.9 |
+| sf | 36.7 | 13.0 | 40.6 | 71.5 | 202.4 |
+| ff | 52.5 | 9.3 | 26.4 | 58.4 | 190.5 |
+| tt | 74.7 | 31.4 | 9.9 | 21.8 | 136.6 |
+| ss | 75.5 | 45.5 | 27.8 | 10.2 | 94.6 |
+| fs | 90.5 | 53.6 | 33.4 | 13.9 | 92.6 |
 
 `nominal_try_ratio_l8.csv`, build/try_ratio_l8: variants.py none --ratio-l8 on the committed cells (M1, M2, M4, MT at twice W and L):
 
