@@ -702,11 +702,11 @@ ff9ffba), drift in ppm/C:
 | corner (code) | tt (2) | ss (3) | ff (1) | sf (0) | fs (4) |
 |---|---|---|---|---|---|
 | before | 9.29 | 11.22 | 10.40 | 26.91 | 84.98 |
-| after | 9.32 | 9.58 | 10.64 | 41.12 | 99.69 |
-| after, code forced to 2 | 9.32 | 25.01 | 24.07 | 35.19 | 28.85 |
+| after | 9.56 | 9.51 | 10.84 | 41.54 | 99.30 |
+| after, code forced to 2 | 9.56 | 25.33 | 23.69 | 34.60 | 29.07 |
 
-drift_ratio 0.383 at ss and 0.442 at ff (0.562 and 0.449 before). sf is the cost: its optimum moved
-towards T1 (held, schematic: 13.3 ppm/C at code 1), so at its code 0 it drifts 41.1 against 26.9.
+drift_ratio 0.376 at ss and 0.458 at ff (0.562 and 0.449 before). sf is the cost: its optimum moved
+towards T1 (held, schematic: 13.0 ppm/C at code 1), so at its code 0 it drifts 41.5 against 26.9.
 
 Layout: the pfet row is now 40 um tall and 69.45 um wide (two gates a unit, the middle strip between
 them, the C and PG pairs common-centroid about MR3, MPX one 20 um tall gate, a dummy gate at each
