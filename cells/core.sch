@@ -9,7 +9,7 @@ L 4 5600 -1560 5600 1300 {}
 L 4 5600 1300 -700 1300 {}
 L 4 -700 1300 -700 -1560 {}
 T {core: cross-coupled subthreshold current reference with a movable body (VBODY)} -640 -1520 0 0 0.6 0.6 {}
-T {I(PG unit) = I(M2) + I(M4) = nVT ln(K I1/I2) / R2 + (VGS3a + VGS3b - VGS1) / R1,  K = 8;   I(MX) ~ exp((VG - VTH) / nVT), VG = I R3;   I(MT) = I(M1) / 4} -640 -1450 0 0 0.3 0.3 {}
+T {I(PG unit) = I(M2) + I(M4) = nVT ln(K I1/I2) / R2 + (VGS3a + VGS3b - VGS1) / R1,  K = 8;   I(MX) ~ exp((VG - VTH) / nVT), VG = I R3;   I(MT) = 0.225 I(M1)} -640 -1450 0 0 0.3 0.3 {}
 T {A PTAT part through M2 (eight units) and R2, and a CTAT part copied by M4 from M1, whose current is set by R1 across the two-VGS stack M3A/M3B.
 PX carries MX's exponential share, PT a CTAT trim copied from M1 by MT. The output mirror sums PG, PX and PT units: IOUT = 4 I(PG unit) + 2 I(MX) + I(MT).
 M1, M2, M4, MT, MX, M3A, M3B and the cascodes share one isolated p-well in deep n-well (body VBODY): forward bias lowers their thresholds, and MX's
@@ -45,9 +45,9 @@ C {ipin.sym} 3760 -800 0 0 {name=p_SEL1 lab=SEL1}
 C {ipin.sym} 4200 -800 0 0 {name=p_SEL2 lab=SEL2}
 C {ipin.sym} 4640 -800 0 0 {name=p_SEL3 lab=SEL3}
 C {ipin.sym} 5080 -800 0 0 {name=p_SEL4 lab=SEL4}
-C {sky130_fd_pr/pfet3_01v8.sym} 0 -900 0 0 {name=MP1A
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -960 0 0 {name=MP1A_0
 L=4
-W=20
+W=40
 body=VDD
 nf=1
 mult=1
@@ -60,9 +60,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 150 -900 0 0 {name=MP1B
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -900 0 0 {name=MP1A_1
 L=4
-W=20
+W=40
 body=VDD
 nf=1
 mult=1
@@ -75,9 +75,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 600 -900 0 0 {name=MP2A
+C {sky130_fd_pr/pfet3_01v8.sym} 150 -960 0 0 {name=MP1B_0
 L=4
-W=20
+W=40
 body=VDD
 nf=1
 mult=1
@@ -90,9 +90,69 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 750 -900 0 0 {name=MP2B
+C {sky130_fd_pr/pfet3_01v8.sym} 150 -900 0 0 {name=MP1B_1
 L=4
-W=20
+W=40
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 600 -960 0 0 {name=MP2A_0
+L=4
+W=40
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 600 -900 0 0 {name=MP2A_1
+L=4
+W=40
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 750 -960 0 0 {name=MP2B_0
+L=4
+W=40
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 750 -900 0 0 {name=MP2B_1
+L=4
+W=40
 body=VDD
 nf=1
 mult=1
@@ -582,9 +642,24 @@ model=res_high_po
 spiceprefix=X
 mult=1
 hide_texts=true}
-C {sky130_fd_pr/pfet3_01v8.sym} 2300 -900 0 0 {name=MR3
+C {sky130_fd_pr/pfet3_01v8.sym} 2300 -960 0 0 {name=MR3_0
 L=4
-W=20
+W=40
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 2300 -900 0 0 {name=MR3_1
+L=4
+W=40
 body=VDD
 nf=1
 mult=1
@@ -728,7 +803,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8.sym} 2750 580 2 1 {name=MT
 L=4
-W=10
+W=9
 body=VBODY
 nf=2
 mult=1
@@ -756,9 +831,24 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 2750 -900 0 0 {name=MPT
+C {sky130_fd_pr/pfet3_01v8.sym} 2750 -960 0 0 {name=MPT_0
 L=4
-W=20
+W=40
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 2750 -900 0 0 {name=MPT_1
+L=4
+W=40
 body=VDD
 nf=1
 mult=1
@@ -1116,14 +1206,18 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 20 -930 20 -1000 {lab=VDD}
-N 170 -930 170 -1000 {lab=VDD}
-N 620 -930 620 -1000 {lab=VDD}
-N 770 -930 770 -1000 {lab=VDD}
+N 20 -990 20 -1000 {lab=VDD}
+N 170 -990 170 -1000 {lab=VDD}
+N 620 -990 620 -1000 {lab=VDD}
+N 770 -990 770 -1000 {lab=VDD}
 N -20 -900 -20 -820 {lab=PG}
+N -20 -960 -20 -900 {lab=PG}
 N 130 -900 130 -820 {lab=PG}
+N 130 -960 130 -900 {lab=PG}
 N 580 -900 580 -820 {lab=PG}
+N 580 -960 580 -900 {lab=PG}
 N 730 -900 730 -820 {lab=PG}
+N 730 -960 730 -900 {lab=PG}
 N 20 -870 20 -780 {lab=C}
 N 170 -870 170 -780 {lab=C}
 N 20 -780 250 -780 {lab=C}
@@ -1154,8 +1248,9 @@ N 1880 720 1880 900 {lab=VSS}
 N 2070 420 2070 390 {lab=PG}
 N 2070 480 2070 550 {lab=D4}
 N 2070 610 2070 900 {lab=VSS}
-N 2320 -930 2320 -1000 {lab=VDD}
+N 2320 -990 2320 -1000 {lab=VDD}
 N 2280 -900 2280 -820 {lab=PG}
+N 2280 -960 2280 -900 {lab=PG}
 N 2320 -870 2320 -840 {lab=VG}
 N 2320 -840 2320 -810 {lab=VG}
 N 2320 -840 2400 -840 {lab=VG}
@@ -1171,8 +1266,9 @@ N 2520 -870 2520 420 {lab=PX}
 N 2520 -700 2620 -700 {lab=PX}
 N 2520 480 2520 550 {lab=DX}
 N 2520 610 2520 900 {lab=VSS}
-N 2770 -930 2770 -1000 {lab=VDD}
+N 2770 -990 2770 -1000 {lab=VDD}
 N 2730 -900 2730 -850 {lab=PT}
+N 2730 -960 2730 -900 {lab=PT}
 N 2730 -850 2770 -850 {lab=PT}
 N 2770 -870 2770 420 {lab=PT}
 N 2770 -700 2870 -700 {lab=PT}
@@ -1352,16 +1448,18 @@ C {lab_wire.sym} 2360 -840 0 0 {name=l_vg sig_type=std_logic lab=VG}
 C {lab_wire.sym} 2520 520 0 0 {name=l_dx sig_type=std_logic lab=DX}
 C {lab_wire.sym} 2770 520 0 0 {name=l_dt sig_type=std_logic lab=DT}
 C {lab_wire.sym} 3060 300 0 0 {name=l_x sig_type=std_logic lab=X}
-T {MP1A, MP1B, MP2A, MP2B: PG units W=20 L=4 (W/L 5, 80 um2), two units a branch, about 1.9 uA at tt. One pfet unit serves
-every copy of the core current (MP1A/B, MP2A/B, MR3, MPX, MPT here; MO, MX, MT in the output mirror). Its area is set by
-mismatch: the output is a balance of parts with slopes of 80 to 170 ppm/C (PG part, MX's share, the trim), and a unit's
-threshold mismatch (5.9 mV um / sqrt(W L)) gives a copy error near weak inversion that changes with temperature (gm/I goes
-as 1/T), so it moves the balance, most through the output units and MR3 (VG, then MX's share): records/mismatch, 4 times
-the area of the first unit (W=10 L=2) took the drift's spread over the ss samples from 26 to 15 ppm/C at code 3. W/L = 5
-is kept: VSG at ss, -40 C is 1.20 V at 1.5 V, which leaves the cascodes their headroom. Longer units were tried and not
-kept: W=40 L=8 moved the core's own slope out of the body's reach (docs/design-notes.md). The quarter copies elsewhere
-(W=10 L=8) are of another length and fall 12 % against this unit from -40 to 85 C; the tap sweep and the sensor sweep
-place the taps and thresholds with that slope.} 680 -790 0 0 0.2 0.2 {}
+T {MP1A, MP1B, MP2A, MP2B: PG units, each two pfets W=40 L=4 in series (_0 on VDD, _1 on the drain; together about
+W/L 5 as before, 320 um2), two units a branch, about 1.9 uA at tt. The unit serves every copy of the core current
+(MP1A/B, MP2A/B, MR3, MPT here; MO, MT in the output mirror); the PX mirror (MPX here, MX1/MX2 there) keeps the single
+W=20 L=4 pfet. Its area is set by mismatch: the output is a
+balance of parts with slopes of 80 to 170 ppm/C (PG part, MX's share, the trim), and a unit's threshold mismatch
+(5.9 mV um / sqrt(W L)) gives a copy error that changes with temperature, so it moves the balance, most through the
+output units and MR3 (VG, then MX's share). records/mismatch, held at code 3, 40 seeds: the single W=20 L=4 unit drifted
+5.4 to 96 ppm/C at ss (sd 18.2), this unit 9.9 to 50 (sd 9.7); at fs 4.8 to 78 against 7.9 to 44. The unit keeps L = 4:
+a single W=40 L=8 device moved every corner's drift above 170 ppm/C (its own slope and its quarter copies' slope change
+with L); the series pair keeps the L = 4 device and moved the optima up by about 35 mV, which MT at W=9 takes back
+(docs/design-notes.md). VSG at ss, -40 C leaves the cascodes their headroom. The quarter copies elsewhere (W=10 L=8) are of
+another length; the tap sweep and the sensor sweep place the taps and thresholds with their slope} 680 -790 0 0 0.2 0.2 {}
 T {M3A: stack top, W=10 L=2 nf=2 (the same unit as M3B, so the
 two VGS match): with M3B sets C = 2 VGS; in the well, so
 body bias moves the CTAT voltage} -640 -700 0 0 0.2 0.2 {}
@@ -1408,7 +1506,7 @@ current into the PG branch
 MC4: M4's cascode, the MC1 unit:
 D4 = D1, so M4 copies M1 at equal
 drain voltage} 1950 100 0 0 0.2 0.2 {}
-T {MR3: PG unit W=20 L=4: feeds R3
+T {MR3: PG unit (two W=40 L=4 in series): feeds R3
 with the core current, so VG = I R3
 is a resistor ratio, not a
 threshold; its copy error moves VG
@@ -1429,17 +1527,24 @@ threshold and the body bias set its size.
 MCX: MX's cascode, the MC1 unit: MX's
 drain at D1's voltage, away from the
 PX diode.} 2420 940 0 0 0.2 0.2 {}
-T {MT: W=10 L=4 nf=2, a quarter of M1
-(about 0.23 uA at tt), gate A: the
+T {MT: W=9 L=4 nf=2, 0.225 of M1
+(about 0.21 uA at tt), gate A: the
 CTAT trim that cancels the slope the
-exponential share adds; VSS on the
+exponential share adds; W=9 (was 10)
+holds the optima where the single
+pfet unit had them; VSS on the
 inner diffusion, as in M1 (F7).
 MCT: MT's cascode, the MC1 unit:
 MT copies M1 at M1's drain voltage.} 2680 940 0 0 0.2 0.2 {}
-T {MPX: PX diode, a PG unit W=20 L=4:
-the output mirror copies MX's current
-with PX units} 2420 -1130 0 0 0.2 0.2 {}
-T {MPT: PT diode, a PG unit W=20 L=4:
+T {MPX: PX diode, W=20 L=4 (the
+single unit, a quarter of the PG
+unit's gate): MX's nA charge PX, and
+the pair's gate left the output 0.6 %
+low 90 us after the ramp (noclock);
+its mismatch does not move the drift.
+The output mirror copies MX's current
+with two PX units} 2420 -1130 0 0 0.2 0.2 {}
+T {MPT: PT diode, a PG unit:
 the output mirror adds the trim
 with one PT unit} 2680 -1130 0 0 0.2 0.2 {}
 T {MS1: weak pull-up W=0.5 L=20, gate

@@ -10,7 +10,7 @@ L 4 2220 260 -330 260 {}
 L 4 -330 260 -330 -800 {}
 T {outmirror: wide-swing cascoded output mirror} -200 -760 0 0 0.5 0.5 {}
 T {IOUT = 4 I(PG unit) + 2 I(MX) + I(MT), about 4 uA into 0.9 V (within 1 % from 0.6 to 1.2 V)} -200 -700 0 0 0.3 0.3 {}
-T {Four PG units (W=20 L=4, the core's mirror unit: two units a core branch), two PX units (the core's
+T {Four PG units (two W=40 L=4 pfets in series each, the core's mirror unit: two units a core branch), two PX units (one W=20 L=4 pfet each, as the core's PX diode; the core's
 exponential share) and one PT unit (its CTAT trim) sum into X; the cascode MC passes the sum to IOUT.
 Cascode bias: MS1 (about 0.25 uA off PG) into the nfet mirror MN1/MN2, which pulls the same current
 through the starved diode MB, so VC sits one MB gate-source voltage below VDD, 0.2 to 0.33 V under PG
@@ -25,23 +25,28 @@ PT      in   core PT diode gate (CTAT trim)
 IOUT    out  reference current, about 4 uA} 900 -660 0 0 0.25 0.25 {}
 N -200 -400 1920 -400 {lab=VDD}
 N -200 200 1920 200 {lab=VSS}
-N 20 -330 20 -400 {lab=VDD}
-N 220 -330 220 -400 {lab=VDD}
-N 420 -330 420 -400 {lab=VDD}
-N 620 -330 620 -400 {lab=VDD}
+N 20 -390 20 -400 {lab=VDD}
+N 220 -390 220 -400 {lab=VDD}
+N 420 -390 420 -400 {lab=VDD}
+N 620 -390 620 -400 {lab=VDD}
 N 820 -330 820 -400 {lab=VDD}
 N 1020 -330 1020 -400 {lab=VDD}
-N 1220 -330 1220 -400 {lab=VDD}
+N 1220 -390 1220 -400 {lab=VDD}
 N -200 -240 580 -240 {lab=PG}
 N -20 -300 -20 -240 {lab=PG}
+N -20 -360 -20 -300 {lab=PG}
 N 180 -300 180 -240 {lab=PG}
+N 180 -360 180 -300 {lab=PG}
 N 380 -300 380 -240 {lab=PG}
+N 380 -360 380 -300 {lab=PG}
 N 580 -300 580 -240 {lab=PG}
+N 580 -360 580 -300 {lab=PG}
 N 730 -240 980 -240 {lab=PX}
 N 780 -300 780 -240 {lab=PX}
 N 980 -300 980 -240 {lab=PX}
 N 1130 -240 1180 -240 {lab=PT}
 N 1180 -300 1180 -240 {lab=PT}
+N 1180 -360 1180 -300 {lab=PT}
 N 20 -270 20 -180 {lab=X}
 N 220 -270 220 -180 {lab=X}
 N 420 -270 420 -180 {lab=X}
@@ -75,9 +80,9 @@ C {ipin.sym} -200 -240 0 0 {name=p3 lab=PG}
 C {ipin.sym} 730 -240 0 0 {name=p4 lab=PX}
 C {ipin.sym} 1130 -240 0 0 {name=p5 lab=PT}
 C {opin.sym} 680 40 0 0 {name=p6 lab=IOUT}
-C {sky130_fd_pr/pfet3_01v8.sym} 0 -300 0 0 {name=MO1
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -360 0 0 {name=MO1_0
 L=4
-W=20
+W=40
 body=VDD
 nf=1
 mult=1
@@ -90,9 +95,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 200 -300 0 0 {name=MO2
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -300 0 0 {name=MO1_1
 L=4
-W=20
+W=40
 body=VDD
 nf=1
 mult=1
@@ -105,9 +110,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 400 -300 0 0 {name=MO3
+C {sky130_fd_pr/pfet3_01v8.sym} 200 -360 0 0 {name=MO2_0
 L=4
-W=20
+W=40
 body=VDD
 nf=1
 mult=1
@@ -120,9 +125,69 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 600 -300 0 0 {name=MO4
+C {sky130_fd_pr/pfet3_01v8.sym} 200 -300 0 0 {name=MO2_1
 L=4
-W=20
+W=40
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 400 -360 0 0 {name=MO3_0
+L=4
+W=40
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 400 -300 0 0 {name=MO3_1
+L=4
+W=40
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 600 -360 0 0 {name=MO4_0
+L=4
+W=40
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 600 -300 0 0 {name=MO4_1
+L=4
+W=40
 body=VDD
 nf=1
 mult=1
@@ -165,9 +230,24 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 1200 -300 0 0 {name=MT1
+C {sky130_fd_pr/pfet3_01v8.sym} 1200 -360 0 0 {name=MT1_0
 L=4
-W=20
+W=40
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 1200 -300 0 0 {name=MT1_1
+L=4
+W=40
 body=VDD
 nf=1
 mult=1
@@ -259,15 +339,15 @@ C {lab_wire.sym} 1100 -180 0 0 {name=l1 sig_type=std_logic lab=X}
 C {lab_wire.sym} 1700 -60 0 0 {name=l2 sig_type=std_logic lab=VC}
 C {lab_wire.sym} 1700 40 0 0 {name=l3 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 1440 -300 0 0 {name=l4 sig_type=std_logic lab=PG}
-T {MO1..MO4: PG units W=20 L=4, the core's
-mirror unit; four separate instances (no m=).
-80 um2 each: their copy error moves the mix
+T {MO1..MO4: PG units, each two W=40 L=4
+in series (_0 on VDD), the core's mirror
+unit; separate instances (no m=), 320 um2 each: their copy error moves the mix
 of PG, PX and PT parts and so the drift
 (records/mismatch)} -180 -160 0 0 0.2 0.2 {}
 T {MX1, MX2: PX units W=20 L=4, the core's
 PX diode: twice MX's current, the share
 that the tap sweep sized} 760 -160 0 0 0.2 0.2 {}
-T {MT1: PT unit W=20 L=4, the core's
+T {MT1: PT unit (the PG unit), the core's
 PT diode: adds the CTAT trim once} 1130 -160 0 0 0.2 0.2 {}
 T {MC: cascode W=40 L=1. Wide, so that at ss,
 -40 C, 1.5 V its VSG at 4 uA leaves the units

@@ -822,3 +822,94 @@ dRs/Rs.
   the sensor sweep all latch code 3.
 - Seen, not fixed: at 1.5 V b* lies about 20 mV under the 1.8 V law (process-point record; 54 mV
   at ss with res low); the sensor has no supply term (tt moves at most 3.0 mV from 1.5 to 1.95 V).
+
+## Mismatch sizing of the PG unit (cells/core.sch, cells/outmirror.sch, layout/core.tcl)
+
+The core's own mismatch moves the drift's optimum by about a tap step, which the sensor cannot see.
+Held at code 3 over seeds 1..40 (records/mismatch, schematic), the single W=20 L=4 unit drifted 5.4
+to 96.2 ppm/C at ss (median 23.7, 90 % 49.1, sd 18.2) and 4.8 to 78.1 at fs (27.4, 47.0, 15.5). The
+area model (mult on the kit's mismatch term, operating points kept) ranks the groups as before: all
+PG-unit pfets at 4 times their area give median 17.6 and 90 % 35.6 at ss; the ratio pair M1/M2/M4
+at 4 times on top gives 16.1 and 27.3; every core group at 4 times 14.9 and 26.4. So area on the PG
+unit first, and the ratio pair next.
+
+- **W and L scaled together (one W=40 L=8 pfet, four times the area) broke the balance again: 168
+  to 397 ppm/C at every corner and code** (records/mismatch/nominal_try_l8.csv). Cause: as noted
+  under the core, the balance rests on the L = 4 device (its copy error at unequal drain voltages
+  and its temperature slope against the W=10 L=8 quarter copies of the ladder, sensor and
+  comparators). Not adopted.
+- **Two W=20 L=4 units in parallel (W/L doubled) moved the optima up by more than a step: ss least
+  at code 4 (15.9 ppm/C), code 3 31.8** (nominal_try_2p.csv). Cause: the unit's inversion level
+  sets the core's slope too. Not adopted.
+- **Two W=40 L=4 pfets in series (W/L kept, four times the area, the L = 4 device kept) shrank the
+  spread to sd 8.6 at ss but moved every optimum up by about 35 mV: tt least at code 3, ss 16.8
+  ppm/C at code 3, fs 21.1** (nominal_try_2s.csv, try_2s_ss.csv). Cause: the pair's output
+  conductance is that of a longer device, so the copy errors at unequal drain voltages shrink and
+  the core's slope moves. Fix: the CTAT trim MT from W=10 to W=9 (nf=2, 0.225 of M1), which takes
+  the optima back at four corners: ff 9.1 ppm/C at code 1 (8.9 before), tt 9.7 at code 2 (9.7), ss
+  9.9 at code 3 (10.0) with code 2 at 27.5 (22.3), fs 13.6 at code 3 (13.8) and 92.9 at code 4
+  (78.4) (nominal_after.csv against nominal_before.csv). sf's optimum moved up by about 20 mV,
+  towards T1: 36.3 at code 0 (22.5) and 13.3 at code 1 (22.6). Open: sf latches code 0 today; the
+  thresholds, which are being re-placed by the calibration law, must take sf's new optimum. This is the committed unit: MP1A/B, MP2A/B, MR3, MPT and MO1..MO4, MT1,
+  each NAME_0 (source on VDD) over NAME_1 (drain side), 320 um2 a unit (the PX mirror: below). Held at code
+  3 over the 40 seeds, with the PX mirror a pair too, it drifts 9.2 to 44.9 ppm/C at ss (median
+  18.4, 90 % 32.5, sd 9.3) and 7.0 to 39.8 at fs (19.0, 31.9, 8.3) (try_2s_mt9_*.csv); as committed
+  (the PX mirror one W=20 L=4, below) 9.9 to 49.5 at ss (17.6, 35.9, 9.7) and 7.9 to 43.7 at fs
+  (17.8, 29.4, 8.5) (after_ss.csv, after_fs.csv). The budget (median 15, 90 % 30) is not met by this
+  step alone; the area model puts the ratio pair at 4 times its area next (about 8 ppm/C off the
+  90 % point at ss).
+- **MT at W=8 took the optima a little too far down and widened the spread: ss 5.1 to 55.1 ppm/C
+  (sd 12.6, 90 % 41.4), and in the extracted drift bench the ratio to code 2 rose to 0.77 at ss
+  (over the 0.7 row).** Cause: the V is steeper above its optimum (about 0.7 ppm/C per mV) than
+  below (0.2 to 0.5): with the optimum on T3 half the seeds fall on the steep side of code 3, and
+  code 2 came within 6 ppm/C of code 3. Fix: W=9, above (W=12 moved the optima the other way,
+  nominal_try_2s_mt12.csv).
+- **With the PX diode and its copies as series pairs too, the output stood 0.61 % under its
+  operating point at tt 90 to 100 us after the supply ramp (bench noclock, over its 0.5 % row) and
+  was still rising at 140 us.** Cause: PX carries only MX's share (nA), which charges the gates of
+  MPX, MX1 and MX2; at four times the unit's gate PX was still at 1.29 V at 90 us and 1.00 V at 140
+  us. Fix: the PX mirror keeps the single W=20 L=4 pfet (its mismatch does not move the drift:
+  group "PX diode and copies"); noclock then 0.00 % at tt, 0.04 % at ss, 0.034 % at fs, and the
+  nominal drift moved under 0.4 ppm/C.
+- **The 40 um tall pfet row failed LU.3 (p+ more than 15 um from an n tap) at 11 places.** Fix: the
+  gaps between the row's five diffusions widened from 0.27 to 1.0 um, each holding an n+ tap column
+  on VDD led up into the rail by metal1.
+- **Bench coredrift (signoff/core.toml) sums plain W=20 L=4 copies on the core's PG, PX and PT: on
+  the series-pair diodes it reads 415 to 482 ppm/C.** Cause: its copy is the old unit; the copies must
+  be the unit itself (two W=40 L=4 in series), as the output mirror has them. Open: the bench and
+  the model's pfet block (benches/model_blocks.py, the unit and MT's W=10) follow the cells.
+
+- **The next group, the ratio pair M1/M2/M4, cannot simply be lengthened either: at twice W and L
+  (W=80 nf=2 L=8, MT W=18 L=8) the optima move up by about a step (tt least at code 3, ss between 3
+  and 4) and the minima rise (ff 17.7, tt 15.3 ppm/C at their best codes); MT at W=14 L=8 takes the
+  optima back down but leaves ff at 25.5 and tt at 18.0** (records/mismatch,
+  nominal_try_ratio_l8*.csv). Open: with the series-pair unit the group study at twice each group's
+  area (after_groups_ss.csv, 40 seeds at ss) ranks the ratio pair first (sd 9.3 to 8.0, worst 44.9
+  to 36.4 ppm/C) and every PG-unit group within 0.5 ppm/C of sd, so the population budget needs a
+  form of the ratio pair that keeps the core's balance, which is not drawn here.
+
+Confirmed in the drift bench at ss (`signoff sim signoff/chebbiref.toml drift --corner ss -j 2`,
+40 samples, start-up calibration, the core extracted from its layout; records/mismatch,
+bench_ss_*.csv): before 6.0 to 64.9 ppm/C (median 24.7, 90 % 54.4, sd 16.5, worst seed 10), after
+6.7 to 47.5 (16.0, 39.4, 11.1, worst seed 39), every sample at code 3; the nominal ss part 11.2 before
+and 9.5 ppm/C after, 0.56 and 0.38 of its code-2 drift.
+
+The drift bench at the five corners, no mismatch (`signoff sim signoff/chebbiref.toml drift --corner
+tt,ss,ff,sf,fs --samples 0 -j 2`, extracted core, latched code; before: the README's figures of tree
+ff9ffba), drift in ppm/C:
+
+| corner (code) | tt (2) | ss (3) | ff (1) | sf (0) | fs (4) |
+|---|---|---|---|---|---|
+| before | 9.29 | 11.22 | 10.40 | 26.91 | 84.98 |
+| after | 9.56 | 9.51 | 10.84 | 41.54 | 99.30 |
+| after, code forced to 2 | 9.56 | 25.33 | 23.69 | 34.60 | 29.07 |
+
+drift_ratio 0.376 at ss and 0.458 at ff (0.562 and 0.449 before). sf is the cost: its optimum moved
+towards T1 (held, schematic: 13.0 ppm/C at code 1), so at its code 0 it drifts 41.5 against 26.9.
+
+Layout: the pfet row is now 40 um tall and 69.45 um wide (two gates a unit, the middle strip between
+them, the C and PG pairs common-centroid about MR3, MPX one 20 um tall gate, a dummy gate at each
+end, n+ tap columns in the 1 um gaps), wider than the p-well: it starts over the channel's end and
+runs 14.7 um past the array's right side; the cell grew from 101.77 x 85.75 to 115.85 x 105.75 um
+(12251 um2, over the plan's 10000 um2: area is reported, not bound, here). The isolated p-well is
+unchanged (3137.6 um2, 224.06 um), so the well junction's model is too.
