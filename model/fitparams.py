@@ -7,8 +7,8 @@ object of model/refmodel.py, with its fit residual:
                 least squares on ln ID (Levenberg-Marquardt) over the currents, body biases and
                 drain voltages that one role of the geometry works at with the body on the code's
                 tap (nfet_windows; the drain's terms sigma and sigma2)
-  fit_pfet_table  rows (T, VSG, ID) of the pfet unit's diode -> PfetTable, the same way over the
-                diodes' currents (PFET_WINDOW)
+  fit_pfet_table  rows (T, VSG, ID) of a pfet unit's diode -> PfetTable, the same way over the
+                diode's currents (PFET_WINDOWS: the pair unit for PG and PT, the single for PX)
   copy_gain     the copy block's gains against VSD -> CopyGain (tabulated, interpolated)
   fit_resistor  (T, R) of one unit -> Resistor; linear least squares on R0 (1 + tc1 dT + tc2 dT^2)
   fit_gain      (T, g) -> Gain, the same quadratic
@@ -157,7 +157,7 @@ def nfet_windows(vb):
     to 0.125 uA, source S 0.06 to 0.08 V above VSS, drain 0.12 to 0.17 V above S; stack: M3B, its
     source on VSS, 0.85 to 1 uA; stack_a: M3A, its source (MID) 0.45 to 0.57 V up (one fit over both
     body biases left C 0.6 mV off at fs, -40 C); share: MX, about 1 to 65 nA, drain
-    0.22 to 0.34 V; trim: MT, 0.2 to 0.25 uA, drain 0.18 to 0.21 V; casc: the cascodes over M1, M4
+    0.22 to 0.34 V; trim: MT (W=9), 0.2 to 0.23 uA, drain 0.18 to 0.21 V; casc: the cascodes over M1, M4
     (1 uA), the M2 units (0.1 uA) and MT, their sources 0.12 to 0.23 V above VSS, VDS 0.3 to 0.9 V;
     casc_x: MCX (nA), its source 0.22 to 0.34 V up. Each window holds at least three of the block's
     body-bias steps (0.05 V) at every tap and three of its drain voltages.
@@ -177,8 +177,10 @@ def nfet_windows(vb):
 ROLE_GEOMETRY = {"unit": "unit", "unit_m2": "unit", "stack": "stack", "stack_a": "stack", "share": "share", "trim": "trim",
                  "casc": "cascode", "casc_x": "cascode"}
 
-# The pfet unit's diode fit: currents (A) of PX (nA), PT (0.25 uA) and PG's units (0.95 uA).
-PFET_WINDOW = (1e-9, 3e-6)
+# The pfet diodes' fits, currents (A): the pair unit as PG's units (0.95 uA) and PT (0.22 uA); the
+# single unit as PX (MX's share, about 1 to 65 nA).
+PFET_WINDOWS = {"pfet": (3e-8, 3e-6), "pfet_x": (1e-10, 3e-7)}
+PFET_WINDOW = (1e-9, 3e-6)   # both together (the fit's default)
 # Points a temperature above which a fit takes every k-th one (the rows' order): the fit's time.
 FIT_POINTS = 240
 
@@ -310,10 +312,10 @@ def fit_core(blocks, area_s, code, vdd):
     """CoreParams from the block data of one corner for the body on tap `code`, and a report of each
     fit's residual.
 
-    blocks: {"unit"/"stack"/"share"/"trim"/"cascode": rows (T, VDS, VGS, VB, ID), "pfet": rows (T,
-    VSG, ID), "copy": {T: [(VSD, gain)]}, "junction": rows (T, V, J), "res": (temps, ohms), "ladder": rows (T, I_PG,
+    blocks: {"unit"/"stack"/"share"/"trim"/"cascode": rows (T, VDS, VGS, VB, ID), "pfet" (the pair
+    unit's diode), "pfet_x" (the single unit's): rows (T, VSG, ID), "copy": {T: [(VSD, gain)]}, "junction": rows (T, V, J), "res": (temps, ohms), "ladder": rows (T, I_PG,
     [T1..T4]), "gains": (temps, {"pg", "px", "pt": [g]})}; vdd the corner's supply (V)."""
-    need = ["unit", "stack", "share", "trim", "cascode", "pfet", "copy", "junction", "res", "ladder", "gains"]
+    need = ["unit", "stack", "share", "trim", "cascode", "pfet", "pfet_x", "copy", "junction", "res", "ladder", "gains"]
     missing = [k for k in need if k not in blocks]
     if missing:
         raise FitError(f"block data missing: {', '.join(missing)}")
@@ -338,8 +340,9 @@ def fit_core(blocks, area_s, code, vdd):
         table, rms_v = fit_nfet_table(blocks[geometry], windows[name], diode=(geometry == "stack"))
         parts[name] = table
         report[f"{name}_fit_mv"] = rms_v * 1e3
-    parts["pfet"], rms_v = fit_pfet_table(blocks["pfet"])
-    report["pfet_fit_mv"] = rms_v * 1e3
+    for name, window in PFET_WINDOWS.items():
+        parts[name], rms_v = fit_pfet_table(blocks[name], window)
+        report[f"{name}_fit_mv"] = rms_v * 1e3
     parts["copy"] = copy_gain(blocks["copy"])
     try:
         return rm.CoreParams(taps=taps, area_s=area_s, vdd=vdd, **parts), report

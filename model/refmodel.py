@@ -12,7 +12,7 @@ parameters fitted from block simulations at the same corner (model/fitparams.py)
   M4 copies I1 into PG, so the PG diode carries I_PG = I1 + I2, one unit of it I_PG/2.
   MR3 copies one unit into R3:  VG = (I_PG/2) R3.
   MX (gate VG, in the well) gives the exponential share   I_X ~ exp((VG - VTH)/(n VT)).
-  MT (gate A) copies a quarter of M1:                       I_T = I_MT(VGS1).
+  MT (gate A, W=9 against M1's W=40) copies 0.225 of M1:    I_T = I_MT(VGS1).
   The output mirror sums four PG units, two PX units and one PT unit:
       IOUT = g_PG 2 I_PG + g_PX 2 I_X + g_PT I_T                           (3)
   with each input's copy gain g (the output mirror's block simulation).
@@ -20,13 +20,14 @@ parameters fitted from block simulations at the same corner (model/fitparams.py)
 Drain voltages. M1, the M2 units, M4, MT and MX sit under W=10 L=1 cascodes whose gate CG is a tap
 of R1, six of its nineteen units above A:  CG = A + 6 R I1. Each cascode's source is its device's
 drain:  D = CG - VGS_casc(I, VSB = D - Vb, VDS = X - D), X the cascode's own drain (A, PG, PX, PT).
-The pfet copies see their own drains: MP1A/B copy PG's two units into C with VSD = VDD - C, MR3 one
+The PG unit is two W=40 L=4 pfets in series (MP1A/B, MP2A/B, MR3, MPT; the output mirror's
+MO1..MO4, MT1), the PX unit one W=20 L=4 (MPX; MX1, MX2). The pfet copies see their own drains: MP1A/B copy PG's two units into C with VSD = VDD - C, MR3 one
 unit into R3 with VSD = VDD - VG, against the diode's VSD = VSG. With g(T, VSD) a unit's current
 over the diode unit's, its gate on PG (the copy block, tabulated: CopyGain):
       g_C = g(T, VDD - C),  g_R3 = g(T, VDD - VG)                                    (4)
       I3 = g_C I_PG - I1,   VG = g_R3 (I_PG / 2) R3.
-The diodes' own voltages, VDD - VSG at I_PG/2 (PG), I_X (PX) and I_T (PT), come from the unit's
-diode law (Pfet) and set the cascodes' drains.
+The diodes' own voltages, VDD - VSG at I_PG/2 (PG) and I_T (PT) from the pair unit's diode law,
+at I_X (PX) from the single unit's (Pfet each), set the cascodes' drains.
 These voltages depend on the solution itself; operating_point iterates them together with the body
 tap until neither moves (Bias).
 
@@ -43,7 +44,7 @@ the forward and reverse halves of the channel (in weak inversion F(x_r) / F(x_f)
 with the drain's lowering of the threshold (DIBL) for the drain's own slope. That slope falls with
 VDS in the kit's L=4 devices (at tt, 85 C: 0.96 mV of threshold from 0.10 to 0.15 V, 0.40 mV from
 0.15 to 0.20 V), so the lowering is sigma VDS + sigma2 VDS^2, not one slope. A diode (the stack;
-Pfet, the pfet unit as PG's, PX's and PT's diode) is saturated: I_D = I_spec F(x_f). VSB is the
+Pfet, a pfet unit as PG's, PX's or PT's diode) is saturated: I_D = I_spec F(x_f). VSB is the
 source-to-body voltage (negative when the body is forward-biased). The fits take these
 parameters at each block-simulation temperature (NfetTable: the drift sweep's 5 C points), so the
 temperature law is the kit's as the block simulations show it; a single Nfet carries the law above.
@@ -179,7 +180,8 @@ class Nfet(Params):
 
 
 class Pfet(Params):
-    """The pfet mirror unit (W=20 L=4) as a diode, body on its source: I = I_spec F((VSG - |VTH|) / (2 n VT))."""
+    """A pfet mirror unit as a diode, body on its source: I = I_spec F((VSG - |VTH|) / (2 n VT)). For the
+    pair unit the law is the pair's as one device: its lower pfet's body effect is in |VTH| and n."""
     FIELDS = {"vth0": (0.0, 3.0),       # V, |VTH|
               "n": (1.0, 3.0),
               "ispec0": (0.0, 1.0)}     # A
@@ -404,14 +406,14 @@ class CoreParams:
     """Everything the model needs at one corner.
 
     unit: M1 and M4 (W=40 nf=2 L=4); unit_m2: one M2 unit, the same geometry fitted at its own current
-    and body bias; stack: M3B (W=10 nf=2 L=2), source on VSS; stack_a: M3A, its source on MID; share: MX (W=2 L=4); trim: MT (W=10 nf=2 L=4);
+    and body bias; stack: M3B (W=10 nf=2 L=2), source on VSS; stack_a: M3A, its source on MID; share: MX (W=2 L=4); trim: MT (W=9 nf=2 L=4);
     casc: the W=10 L=1 cascodes over M1, the M2 units, M4 and MT; casc_x: the same device over MX
-    (nA); pfet: the W=20 L=4 mirror unit as a diode (PG, PX, PT); copy: its copy gain against its
-    drain voltage (CopyGain); res: one resistor unit; taps: five Tap (codes 0..4);
+    (nA); pfet: the PG unit (two W=40 L=4 in series) as a diode (PG, PT); pfet_x: the PX unit (one
+    W=20 L=4) as a diode (PX); copy: the PG unit's copy gain against its drain voltage (CopyGain); res: one resistor unit; taps: five Tap (codes 0..4);
     gain_pg, gain_px, gain_pt: output mirror copy gains; junction and area_s (um2 of n+ on S, the M2
     units' sources); vdd: the supply (V)."""
     PARTS = {"unit": Nfet, "unit_m2": Nfet, "stack": Nfet, "stack_a": Nfet, "share": Nfet, "trim": Nfet, "casc": Nfet,
-             "casc_x": Nfet, "pfet": Pfet, "copy": CopyGain, "res": Resistor, "gain_pg": Gain, "gain_px": Gain, "gain_pt": Gain,
+             "casc_x": Nfet, "pfet": Pfet, "pfet_x": Pfet, "copy": CopyGain, "res": Resistor, "gain_pg": Gain, "gain_px": Gain, "gain_pt": Gain,
              "junction": Junction}
 
     def __init__(self, taps, area_s, vdd, **parts):
@@ -586,7 +588,7 @@ def solve_core(p, t_c, vb, mm=None, bias=None):
     nxt = Bias(vds1=source(p.casc, i1, bias.vds1, a), vds2=d2 - s,
                vds4=source(p.casc, i4, bias.vds4, v_pg),
                vdst=source(p.casc, i_t, bias.vdst, p.vdd - p.pfet.vsg(i_t, t_c)),
-               vdsx=source(p.casc_x, i_x, bias.vdsx, p.vdd - p.pfet.vsg(i_x, t_c)),
+               vdsx=source(p.casc_x, i_x, bias.vdsx, p.vdd - p.pfet_x.vsg(i_x, t_c)),
                g_c=p.copy.gain(t_c, p.vdd - c), g_r3=p.copy.gain(t_c, p.vdd - vg))
     return Point(t=t_c, vb=vb, i1=i1, i2=i2, i_pg=i_pg, i_x=i_x, i_t=i_t, iout=iout, a=a, s=s, vg=vg,
                  c=c, cg=cg, r_unit=r_unit, bias=bias, next_bias=nxt)

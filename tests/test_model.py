@@ -93,6 +93,7 @@ def designed():
     p = rm.CoreParams(taps=[zero_tap, tap, tap, tap, tap], area_s=46.4, vdd=VDD,
                       unit=fet(), unit_m2=fet(), stack=rm.NfetTable(stack), stack_a=rm.NfetTable(stack), share=fet(vth=VTH_X, ispec=IS_X), trim=fet(ispec=IS / 4),
                       casc=fet(vth=VTH_CASC), casc_x=fet(vth=VTH_CASC), pfet=rm.Pfet(vth0=0.8, n=N, ispec0=IS),
+                      pfet_x=rm.Pfet(vth0=0.8, n=N, ispec0=IS),
                       copy=flat_copy(), res=rm.Resistor(r0=r0, tc1=slope / r0, tc2=0.0),
                       gain_pg=unit_gain, gain_px=unit_gain, gain_pt=unit_gain,
                       junction=rm.Junction(js0=1e-25, eg=1.1, nj=1.0))
@@ -325,6 +326,23 @@ def test_cascodes_set_the_drains_known_answer_and_sign():
     assert rm.operating_point(q, t, 0).bias.vds1 - d1 == pytest.approx(0.01, abs=1e-5)
 
 
+def test_px_drain_takes_the_single_unit_and_pt_the_pair():
+    # PX's diode is the single W=20 L=4 unit (pfet_x), PG's and PT's the pair (pfet): each law is
+    # asked for its own diodes' currents only
+    class Asked(rm.Pfet):
+        def vsg(self, i_d, t_c):
+            self.asked.append(i_d)
+            return super().vsg(i_d, t_c)
+    p, _ = designed()
+    pair, single = Asked(vth0=0.8, n=N, ispec0=IS), Asked(vth0=0.8, n=N, ispec0=IS)
+    pair.asked, single.asked = [], []
+    parts = {k: getattr(p, k) for k in rm.CoreParams.PARTS}
+    q = rm.CoreParams(taps=p.taps, area_s=p.area_s, vdd=p.vdd, **dict(parts, pfet=pair, pfet_x=single))
+    pt = rm.solve_core(q, -40.0, 0.0)
+    assert single.asked == [pytest.approx(pt.i_x, rel=1e-12)]
+    assert sorted(pair.asked) == [pytest.approx(pt.i_t, rel=1e-12), pytest.approx(pt.i_pg / 2, rel=1e-12)]
+    assert pt.i_t != pytest.approx(pt.i_pg / 2, rel=0.1)
+
 def test_m3a_takes_its_own_fit_on_mid():
     # C = VGS3B(I3, VSB = 0) + VGS3A(I3, VSB = VGS3B): M3A's fit (stack_a) with a body factor, M3B's without
     p, _ = designed()
@@ -424,6 +442,8 @@ def test_core_params_incomplete_fail():
         rm.CoreParams(taps=p.taps, area_s=1.0, vdd=VDD, **dict(parts, res=p.gain_pg))
     with pytest.raises(rm.ModelError, match="not a Pfet"):
         rm.CoreParams(taps=p.taps, area_s=1.0, vdd=VDD, **dict(parts, pfet=fet()))
+    with pytest.raises(rm.ModelError, match="missing part"):
+        rm.CoreParams(taps=p.taps, area_s=1.0, vdd=VDD, **{k: v for k, v in parts.items() if k != "pfet_x"})
     with pytest.raises(rm.ModelError, match="not a CopyGain"):
         rm.CoreParams(taps=p.taps, area_s=1.0, vdd=VDD, **dict(parts, copy=p.gain_pg))
     with pytest.raises(rm.ModelError, match="vdd"):
@@ -515,8 +535,8 @@ def test_fit_pfet_table_recovers_known_parameters():
 
 
 def test_fit_core_names_missing_blocks():
-    for name in ("cascode", "pfet", "copy"):
-        blocks = {k: [] for k in ("unit", "stack", "share", "trim", "cascode", "pfet", "copy", "junction",
+    for name in ("cascode", "pfet", "pfet_x", "copy"):
+        blocks = {k: [] for k in ("unit", "stack", "share", "trim", "cascode", "pfet", "pfet_x", "copy", "junction",
                                   "res", "ladder", "gains") if k != name}
         with pytest.raises(fp.FitError, match=f"missing: {name}"):
             fp.fit_core(blocks, 46.4, 2, 1.8)
@@ -634,8 +654,13 @@ def test_read_drain_pfet_and_copy_tables_known_answers():
     assert [r[1] for r in rows] == [0.1, 0.1, 0.15, 0.15, 0.2, 0.2]
     assert rows[3] == pytest.approx((27.0, 0.15, 0.405, 0.05, 1.11e-7))
     assert rows[4] == pytest.approx((27.0, 0.2, 0.4, 0.0, 1.02e-7))
-    pf = mb.read_pfet(CASES / "model_blocks_good", temps=(27.0,))
+    pf = mb.read_pfet(CASES / "model_blocks_good", "pair", temps=(27.0,))
     assert pf == [pytest.approx((27.0, 1.0, 2.5e-6)), pytest.approx((27.0, 0.995, 2.4e-6))]
+    # the single unit's table is its own (PX's diode), not the pair's
+    px = mb.read_pfet(CASES / "model_blocks_good", "single", temps=(27.0,))
+    assert px == [pytest.approx((27.0, 1.19, 9.5e-7)), pytest.approx((27.0, 1.185, 9.0e-7))]
+    with pytest.raises(wc.BenchError):
+        mb.read_pfet(CASES / "model_blocks_good", "quad", temps=(27.0,))
     cp = mb.read_copy(CASES / "model_blocks_good", 1.8, temps=(27.0,))
     # VSD = VDD - the drain; the gain over one diode unit's 0.95 uA
     assert cp[27.0] == [pytest.approx((1.5, 0.94e-6 / 0.95e-6)), pytest.approx((0.5, 1.0))]
@@ -649,8 +674,9 @@ def test_read_block_tables_reject_bad_input(folder):
         mb.read_outmirror(CASES / folder)
     with pytest.raises(wc.BenchError):
         mb.read_nfet(CASES / folder, "unit", temps=(27.0,))
-    with pytest.raises(wc.BenchError):
-        mb.read_pfet(CASES / folder, temps=(27.0,))
+    for kind in ("pair", "single"):
+        with pytest.raises(wc.BenchError):
+            mb.read_pfet(CASES / folder, kind, temps=(27.0,))
     with pytest.raises(wc.BenchError):
         mb.read_copy(CASES / folder, 1.8, temps=(27.0,))
 
@@ -680,11 +706,26 @@ def test_block_decks_name_the_kit_devices():
     assert "Xm0 d g s b sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1" in casc and "alter vd dc = 0.9" in casc
     assert "alter" not in deck
     cd = mb.copy_deck(C)
-    assert "XPA pg pg vdd vdd" in cd and "XC cd pg vdd vdd" in cd and "Ipg pg 0 DC 1.9e-06" in cd
+    # the PG unit: two W=40 L=4 pfets in series, the upper one's source on VDD, both bodies on VDD
+    pair = "sky130_fd_pr__pfet_01v8 L=4 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58"
+    for name, drain in (("XPA", "pg"), ("XPB", "pg"), ("XC", "cd")):
+        assert f"{name}_0 {name}_m pg vdd vdd {pair}" in cd and f"{name}_1 {drain} pg {name}_m vdd {pair}" in cd
+    assert "W=20" not in cd and "Ipg pg 0 DC 1.9e-06" in cd
     assert "dc vc 0.2000 1.7000 0.025" in cd                       # VSD 1.6 down to 0.1 V
-    assert "Xp g g 0 0 sky130_fd_pr__pfet_01v8 L=4 W=20" in mb.pfet_deck(C)
+    assert "Xp g g 0 0 sky130_fd_pr__pfet_01v8 L=4 W=20 nf=1" in mb.pfet_deck(C, "single")
+    pd = mb.pfet_deck(C, "pair")
+    assert f"Xp_0 Xp_m g 0 0 {pair}" in pd and f"Xp_1 g g Xp_m 0 {pair}" in pd and "W=20" not in pd
+    assert "wrdata pfet_pair_0.txt" in pd and "wrdata pfet_single_25.txt" in mb.pfet_deck(C, "single")
+    assert "XPA_1 pg pg XPA_m vdd" in lad and "XPB_1 pg pg XPB_m vdd" in lad and "W=20" not in lad
     om = mb.outmirror_deck(C, "px")
     assert "Ipx px 0 DC 5e-09" in om and "Ipg pg 0 DC 1.9e-06" in om and "Ipt pt 0 DC 1e-12" in om
+    # the diodes as the core draws them: PG two pairs, PX one single unit, PT one pair
+    assert "XDpg0_1 pg pg XDpg0_m vdd" in om and "XDpg1_1 pg pg XDpg1_m vdd" in om and "XDpg2" not in om
+    assert "XDpx0 px px vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=20" in om and "XDpx0_" not in om
+    assert "XDpt0_1 pt pt XDpt0_m vdd" in om and "XDpt1" not in om
+    # MT: W=9 as two W=4.5 fingers
+    trim = mb.nfet_deck(C, "trim")
+    assert trim.count("sky130_fd_pr__nfet_01v8 L=4 W=4.5 nf=1") == 2 and "W=5 " not in trim
 
 
 # ---- one sample's device errors ---------------------------------------------------------------------------
