@@ -4,17 +4,19 @@ The block under test is the core as signoff gives it in $SIGNOFF_NETLIST: in sig
 netlist extracted from its layout. Around it, only fixtures:
 * the p-well / deep n-well junction, the kit's card (well_pw2dn, from $SIGNOFF_HEADER's include)
   with the drawn well's area and perimeter, as in the analog top;
-* the five taps at their 27 C values (the ladder's T0..T4: 0, 77.5, 115.3, 152.5 and 295.1 mV),
-  each through the ladder's output resistance at T2 (R_TAP below), so that the body's junction
-  current sags the tap as in the part;
+* the five taps at their 27 C values at tt (the ladder's T0..T4 with the core at code 2: 0, 83.3,
+  118.7, 139.4 and 308.5 mV), each through the ladder's output resistance at T2 (R_TAP below), so
+  that the body's junction current sags the tap as in the part;
 * the selects driven as in the part's held benches, by kit sky130_fd_sc_hd__buf_2 cells whose
   inputs are tied to the rails: SEL2 high, the others low, so the body switch of the typical code
   joins T2 to VBODY;
-* the output mirror's sum taken by plain kit pfet_01v8 copies (W=20 L=4, the core's unit): four on
-  PG, two on PX, one on PT, as the output mirror weights them, their drains on a 0.9 V source.
+* the output mirror's sum taken by copies of its own units (cells/outmirror.sch), each a kit
+  pfet_01v8 as drawn there: four PG units (MO1..MO4, each two W=40 L=4 in series) on PG, two PX
+  units (MX1, MX2, one W=20 L=4 each) on PX, one PT unit (MT1, a pair) on PT, their drains on a
+  0.9 V source (the mirror's cascode MC left out).
 A .dc temperature sweep, -40 to 85 C in 5 C steps, gives the summed current; the box method
-(model/drift.py) gives tc_ppm. Also printed: iout_ua at 25 C (a point of the sweep) (the fixed taps and plain copies set
-it apart from the part's output, so it is reported, not bound).
+(model/drift.py) gives tc_ppm. Also printed: iout_ua at 25 C (a point of the sweep) (the fixed taps and the copies
+without the mirror's cascode set it apart from the part's output, so it is reported, not bound).
 """
 import sys
 from pathlib import Path
@@ -22,19 +24,23 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import drift as boxdrift  # noqa: E402
+import model_blocks as mb  # noqa: E402
 import wholecircuit as wc  # noqa: E402
 
-TAPS_V = (0.0, 0.0775, 0.1153, 0.1525, 0.2951)   # T0..T4 at 27 C (records/tapsweep)
-# The ladder's Thevenin resistance at T2: its tap string is about 170 kOhm (cells/ladder.sch), T2
-# lies 68 of its 183 length units above T0, and T4 is held by the followers' 1/gm, about 22 kOhm
-# (bench f7's r_t4_kohm): 63 kOhm below in parallel with 107 + 22 kOhm above, about 42 kOhm.
-R_TAP = "42k"
+# T0..T4 at tt, 27 C, the core's body on T2 (records/sensorsweep, its corner tt row at 27 C:
+# schematic ladder fed by the core's PG)
+TAPS_V = (0.0, 0.0833, 0.1187, 0.1394, 0.3085)
+# The ladder's Thevenin resistance at T2: its tap string RT1..RT4 (cells/ladder.sch: 49.46, 20.5,
+# 11.55 and 101.48 um of one width, 183 in all) carries T4 / 1.76 uA, about 175 kOhm; T2 lies 70
+# of the 183 above T0, and T4 is held by the followers' 1/gm, about 22 kOhm (bench f7's
+# r_t4_kohm): 67 kOhm below in parallel with 108 + 22 kOhm above, about 44 kOhm.
+R_TAP = "44k"
 TYPICAL_CODE = 2
 # The drawn isolated p-well under the core (layout/core.tcl), as in spice/chebbiref_ana.spice.
 WELL_AREA_UM2 = 3137.6
 WELL_PERIM_UM = 224.06
-COPY = "sky130_fd_pr__pfet_01v8 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58"
-WEIGHTS = (("PG", 4), ("PX", 2), ("PT", 1))
+# The output mirror's inputs: units, and the kind of unit (benches/model_blocks.py pfet_unit).
+WEIGHTS = (("PG", 4, "pair"), ("PX", 2, "single"), ("PT", 1, "pair"))
 
 
 def deck(corner):
@@ -52,10 +58,10 @@ def deck(corner):
         tie = "vdd" if k == TYPICAL_CODE else "0"
         lines.append(f"Xbsel{k} {tie} 0 0 vdd vdd sel{k} sky130_fd_sc_hd__buf_2")
     n = 0
-    for net, weight in WEIGHTS:
+    for net, weight, kind in WEIGHTS:
         for _ in range(weight):
             n += 1
-            lines.append(f"XMO{n} nout {net.lower()} vdd vdd {COPY}")
+            lines += mb.pfet_unit(f"XMO{n}", "nout", net.lower(), "vdd", kind)
     lines += [f"Vout nout 0 DC {corner.vout}",
               ".control",
               "set num_threads=1",

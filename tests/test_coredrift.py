@@ -22,16 +22,21 @@ class FakeCorner:
 
 def test_deck_sums_the_output_mirror_weights_at_the_typical_code():
     deck = coredrift.deck(FakeCorner())
-    copies = re.findall(r"^XMO\d+ nout (\w+) vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=20", deck, re.M)
-    assert sorted(copies) == sorted(["pg"] * 4 + ["px"] * 2 + ["pt"])
+    # the output mirror's units: PG and PT units two W=40 L=4 in series, PX units one W=20 L=4
+    single = re.findall(r"^XMO\d+ nout (\w+) vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=20 ", deck, re.M)
+    upper = re.findall(r"^XMO(\d+)_0 XMO\1_m (\w+) vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=40 ", deck, re.M)
+    lower = re.findall(r"^XMO(\d+)_1 nout (\w+) XMO\1_m vdd sky130_fd_pr__pfet_01v8 L=4 W=40 ", deck, re.M)
+    assert sorted(single) == ["px", "px"]
+    assert sorted(upper) == sorted(lower) and sorted(g for _, g in upper) == sorted(["pg"] * 4 + ["pt"])
+    assert len(re.findall(r"^XMO", deck, re.M)) == 2 * 5 + 2
     # the selects through kit buffers, only SEL2's input on VDD
     sel = {k: tie for k, tie, out in re.findall(r"^Xbsel(\d) (\w+) 0 0 vdd vdd sel(\d) sky130_fd_sc_hd__buf_2",
                                                    deck, re.M) if k == out}
     assert sel == {"0": "0", "1": "0", "2": "vdd", "3": "0", "4": "0"}
     # each tap at its 27 C value through the ladder's output resistance
     taps = dict(re.findall(r"^Vt(\d) tsrc\d 0 DC (\S+)", deck, re.M))
-    assert taps == {"0": "0.0", "1": "0.0775", "2": "0.1153", "3": "0.1525", "4": "0.2951"}
-    assert len(re.findall(r"^Rt(\d) tsrc\1 t\1 42k$", deck, re.M)) == 5
+    assert taps == {"0": "0.0", "1": "0.0833", "2": "0.1187", "3": "0.1394", "4": "0.3085"}
+    assert len(re.findall(r"^Rt(\d) tsrc\1 t\1 44k$", deck, re.M)) == 5
 
 
 def test_deck_well_equals_the_analog_top():
