@@ -6,8 +6,9 @@
    with SEL at that latched code: the transistors' output current into 0.9 V.
 3. The model's block simulations at this corner (benches/model_blocks.py: each core geometry as drawn,
    its fingers as nf=1 kit nfets, over gate voltage, body bias, drain voltage and temperature, the
-   cascode among them; the pfet unit as a diode and as a copy of PG's diode against its drain
-   voltage; the forward-biased junction of a unit's inner diffusion; one resistor unit; the ladder;
+   cascode among them; the PG unit, two W=40 L=4 pfets in series, and the PX unit, one W=20 L=4, as
+   diodes, and the PG unit as a copy of PG's diode against its drain voltage; the forward-biased
+   junction of a unit's inner diffusion; one resistor unit; the ladder;
    the output mirror), its
    parameters fitted from them alone around the latched code's tap (model/fitparams.py), and its
    output current at that code (model/refmodel.py). No figure of the whole-circuit sweep of step 2

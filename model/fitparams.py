@@ -179,8 +179,8 @@ ROLE_GEOMETRY = {"unit": "unit", "unit_m2": "unit", "stack": "stack", "stack_a":
 
 # The pfet diodes' fits, currents (A): the pair unit as PG's units (0.95 uA) and PT (0.22 uA); the
 # single unit as PX (MX's share, about 1 to 65 nA).
-PFET_WINDOWS = {"pfet": (3e-8, 3e-6), "pfet_x": (1e-10, 3e-7)}
-PFET_WINDOW = (1e-9, 3e-6)   # both together (the fit's default)
+PFET_WINDOWS = {"pfet": (3e-8, 3e-6), "pfet_x": (3e-10, 1e-7)}
+PFET_WINDOW = (1e-9, 3e-6)   # fit_pfet_table's default window: the diode currents of both units
 # Points a temperature above which a fit takes every k-th one (the rows' order): the fit's time.
 FIT_POINTS = 240
 
