@@ -913,3 +913,40 @@ end, n+ tap columns in the 1 um gaps), wider than the p-well: it starts over the
 runs 14.7 um past the array's right side; the cell grew from 101.77 x 85.75 to 115.85 x 105.75 um
 (12251 um2, over the plan's 10000 um2: area is reported, not bound, here). The isolated p-well is
 unchanged (3137.6 um2, 224.06 um), so the well junction's model is too.
+
+## The model and the core-alone bench on the series-pair unit (benches/model_blocks.py, benches/coredrift.py)
+
+- **Row model missed at every corner after the PG unit became a series pair: err_pct 5.61 (tt),
+  5.67 (ss), 5.54 (ff), 5.76 (sf), 5.46 % (fs), the model 3.7 to 4.2 % above the transistors and
+  drifting 349 to 364 ppm/C against their 8 to 17.** Cause: the model's block simulations still
+  built the old devices: every pfet diode and copy as one W=20 L=4, and MT as W=10. The output
+  mirror block fed the mirror's pair copies from single-unit diodes, so its PG gain read 1.026
+  where the part's is 0.995 (tt), and PT carried MT's old 0.25 of M1. Fix: the blocks build each
+  unit as cells/core.sch and cells/outmirror.sch draw it (pfet_unit: the PG unit two W=40 L=4 in
+  series, its upper pfet's source and both bodies on VDD; the PX unit one W=20 L=4), with a diode
+  block of each (pfet_pair, pfet_single), the copy, ladder and output mirror blocks on pair-unit
+  diodes (PX's on the single unit), and MT at W=9 (two W=4.5 fingers). The model takes PG's and
+  PT's diode voltages from the pair's law and PX's from the single unit's (CoreParams.pfet,
+  pfet_x). The pair's diode law fits within 0.63 mV rms (fs), against 3.2 mV for the old single
+  unit over both units' currents; the single unit, fitted over PX's own 0.3 to 100 nA, within 1.7
+  mV (it sets only MCX's drain). After (`signoff sim signoff/chebbiref.toml model --corner C
+  --samples 0`, extracted core, latched code):
+
+  | corner (code) | tt (2) | ss (3) | ff (1) | sf (1) | fs (3) |
+  |---|---|---|---|---|---|
+  | err_pct before | 5.6137 | 5.6665 | 5.5351 | 5.7552 | 5.4557 |
+  | err_pct after | 0.0513 | 0.0448 | 0.0693 | 0.0399 | 0.0583 |
+  | drift, model / transistors (ppm/C) | 7.27 / 8.21 | 13.74 / 14.37 | 7.25 / 7.93 | 12.35 / 12.23 | 15.96 / 17.21 |
+
+  The planted fault core_mt_short (MT drawn at L = 1 um) is still caught, on a copy of the tree
+  with its patch applied: err_pct 3.61 % at tt and 3.36 % at ss (the same command).
+- **Row core_drift (signoff/core.toml) read 393 to 475 ppm/C on the series-pair core.** Cause: its
+  output sum was plain W=20 L=4 copies on diodes that are now pairs, and its taps the old ladder's.
+  Fix: the sum is the output mirror's own units (four PG pairs, two PX single units, one PT pair,
+  the mirror's cascode left out), the taps the new ladder's tt, 27 C values with the core on T2
+  (records/sensorsweep: 0, 83.3, 118.7, 139.4, 308.5 mV), and the Thevenin resistance at T2 44
+  kOhm (the tap string RT1..RT4 now 49.46, 20.5, 11.55, 101.48 um: 67 kOhm below T2 against 108 +
+  22 kOhm above). `signoff run signoff/core.toml`: SIGNOFF PASS, core_drift 34.9 (tt), 55.4 (ss),
+  17.1 (ff), 18.5 (sf), 56.5 ppm/C (fs) at code 2 (extracted core), DRC and LVS clean, the fault
+  core_no_dnwell caught by LVS (VSS and VBODY shorted); its patch was rebased on the redrawn
+  layout script and applies without fuzz.
