@@ -917,8 +917,8 @@ unchanged (3137.6 um2, 224.06 um), so the well junction's model is too.
 ## The model and the core-alone bench on the series-pair unit (benches/model_blocks.py, benches/coredrift.py)
 
 - **Row model missed at every corner after the PG unit became a series pair: err_pct 5.61 (tt),
-  5.67 (ss), 5.54 (ff), 5.76 (sf), 5.46 % (fs), the model 3.7 to 4.2 % above the transistors and
-  drifting 349 to 364 ppm/C against their 8 to 17.** Cause: the model's block simulations still
+  5.67 (ss), 5.54 (ff), 5.76 (sf), 5.46 % (fs), the model 3.8 to 4.3 % above the transistors at
+  25 C and drifting 349 to 364 ppm/C against their 8 to 17.** Cause: the model's block simulations still
   built the old devices: every pfet diode and copy as one W=20 L=4, and MT as W=10. The output
   mirror block fed the mirror's pair copies from single-unit diodes, so its PG gain read 1.026
   where the part's is 0.995 (tt), and PT carried MT's old 0.25 of M1. Fix: the blocks build each
