@@ -939,7 +939,8 @@ unchanged (3137.6 um2, 224.06 um), so the well junction's model is too.
   | drift, model / transistors (ppm/C) | 7.27 / 8.21 | 13.74 / 14.37 | 7.25 / 7.93 | 12.35 / 12.23 | 15.96 / 17.21 |
 
   The planted fault core_mt_short (MT drawn at L = 1 um) is still caught, on a copy of the tree
-  with its patch applied: err_pct 3.61 % at tt and 3.36 % at ss (the same command).
+  with its patch applied (the same command): err_pct 3.61 (tt), 3.36 (ss), 3.92 (ff), 4.00 (sf),
+  3.27 % (fs).
 - **Row core_drift (signoff/core.toml) read 393 to 475 ppm/C on the series-pair core.** Cause: its
   output sum was plain W=20 L=4 copies on diodes that are now pairs, and its taps the old ladder's.
   Fix: the sum is the output mirror's own units (four PG pairs, two PX single units, one PT pair,
