@@ -71,7 +71,6 @@ JUNCTION_VB = (0.0, 0.4, 0.01)
 # gates charged by MX's nA share alone.
 PAIR_PFET = "sky130_fd_pr__pfet_01v8 L=4 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58"
 SINGLE_PFET = "sky130_fd_pr__pfet_01v8 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58"
-UNIT_PFET = SINGLE_PFET      # the name records/yield/yield.py reads
 PFET_UNITS = ("pair", "single")
 # The output mirror's inputs: weight (units), diode units in the core, the kind of unit, the bench's
 # input current (PT: MT's 0.225 of M1's 1 uA).

@@ -109,11 +109,12 @@ def mismatch_deck(corner, params):
                 lines.append(f"X{kind}{k}f{f} d_{kind}{k} g_{kind} 0 0 sky130_fd_pr__nfet_01v8 {mb._mos_geometry(w, 1, l)}")
             probes.append(f"i(v{kind}{k})")
     # pfet unit: gate from a diode of two units at the PG current, each copy's drain at 0.5 V below VDD
-    lines += [f"Ipd pgd 0 DC {2 * PFET_I}", f"XPD1 pgd pgd vdd vdd {mb.UNIT_PFET}", f"XPD2 pgd pgd vdd vdd {mb.UNIT_PFET}",
-              "Vdp dp 0 DC 1.3"]
+    # (the PG unit as drawn: two W=40 L=4 pfets in series, benches/model_blocks.py pfet_unit)
+    lines += [f"Ipd pgd 0 DC {2 * PFET_I}", *mb.pfet_unit("XPD1", "pgd", "pgd", "vdd", "pair"),
+              *mb.pfet_unit("XPD2", "pgd", "pgd", "vdd", "pair"), "Vdp dp 0 DC 1.3"]
     for k in range(N_INST):
         lines.append(f"Vp{k} pd{k} dp DC 0")
-        lines.append(f"XP{k} pd{k} pgd vdd vdd {mb.UNIT_PFET}")
+        lines += mb.pfet_unit(f"XP{k}", f"pd{k}", "pgd", "vdd", "pair")
         probes.append(f"i(vp{k})")
     lines.append("Vr r 0 DC 0.5")
     for k in range(N_INST):
