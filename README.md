@@ -34,11 +34,11 @@ diodes.
 
 | block | file | what it is |
 |---|---|---|
-| core | cells/core.sch, layout/core.tcl | beta-multiplier PTAT part (M1 against eight M2 units, R2) plus a CTAT part (R1 across a two-VGS stack into M1, copied into the PG branch by M4), nfet cascodes under PG gated from a tap of R1; an exponential share (MX, weak inversion in the well, gate on VG = I R3) into its pfet diode PX and a CTAT trim (MT) into PT; pfet_01v8 mirror (gate PG, W=20 L=4 units, sized for mismatch: records/mismatch); start-up; five body transmission gates (the p-well/DNW kit diode sits beside the core in the analog top). Drawn: one Magic Tcl script (below, Layout of the core) |
-| ladder | cells/ladder.sch | two PG copies into a res_high_po threshold string (TH1..TH4 placed by the sensor sweep, and a 0.3 V top R4), four nfet followers (their gate node held by a 5 pF MOS capacitor) copying R4 onto the tap string T0..T4 (0, 77.5, 115.3, 152.5, 295.1 mV at 27 C, T1..T3 placed by the tap sweep) |
-| sensor | cells/sensor.sch | VS = I Rs + 2 VGS(nfet_01v8_lvt) - VBE(npn): the nfet threshold's corner signal, with the temperature slope cancelled, on the ladder's current |
+| core | cells/core.sch, layout/core.tcl | beta-multiplier PTAT part (M1 against eight M2 units, R2) plus a CTAT part (R1 across a two-VGS stack into M1, copied into the PG branch by M4), nfet cascodes under PG gated from a tap of R1; an exponential share (MX, weak inversion in the well, gate on VG = I R3) into its pfet diode PX and a CTAT trim (MT) into PT; pfet_01v8 mirror (gate PG; each unit two W=40 L=4 pfets in series, sized for mismatch: records/mismatch; the PX diode and its copies one W=20 L=4); start-up; five body transmission gates (the p-well/DNW kit diode sits beside the core in the analog top). Drawn: one Magic Tcl script (below, Layout of the core) |
+| ladder | cells/ladder.sch | two PG copies into a res_high_po threshold string (TH1..TH4 at the sensor's reading of the boundaries between neighbouring taps, placed by the sensor sweep, and a 0.3 V top R4), four nfet followers (their gate node held by a 5 pF MOS capacitor) copying R4 onto the tap string T0..T4 (0, 83.3, 118.7, 139.4 mV and the 0.3 V end at 27 C; T1..T3 chosen against the calibration law by records/sensorsweep/taps.py) |
+| sensor | cells/sensor.sch | VS = I Rs + VGS(MD1) + VGS(MD2) - V(MPF \|\| Q1): two nfet_01v8_lvt diodes give the nfet threshold's corner signal, a pfet_01v8 diode beside an npn diode shares the drop that cancels their temperature slope, so VS follows the pfet threshold too, at the calibration law's weight; on a copy of the core's current |
 | comp (x4) | cells/comp.sch | PMOS-input five-transistor OTA, a trip stage biased at the OTA's balance level, an inverter; EN low parks OUT low |
-| outmirror | cells/outmirror.sch | four PG units, two PX units and one PT unit summed into a wide-swing cascode with its own 0.5 uA bias |
+| outmirror | cells/outmirror.sch | four PG units and one PT unit (each two W=40 L=4 pfets in series) and two PX units (one W=20 L=4 each) summed into a wide-swing cascode with its own 0.5 uA bias |
 | chebbiref_ana | spice/chebbiref_ana.spice | the analog top, hand-written: one of each cell, four comparators written out, estimated wire loads |
 | chebbiref_seq | rtl/chebbiref_seq.sv, flow/ | the sequencer (reset at the typical code, 96-cycle settle, two-flop synchroniser, ones-count decode, latch, one-hot SEL, EN low, READY, then its own clock gated off); placed and routed with sky130_fd_sc_hd by the kit's stock OpenROAD flow (flow/, bench flow) |
 | chebbiref_seq_ams | spice/seq_cosim.spice | the sequencer run as RTL in Icarus through ngspice's d_cosim, behind kit sky130_fd_sc_hd cells as transistors |
@@ -69,46 +69,69 @@ curves, schematics and layout.
 ## Results
 
 The core is drawn: every whole-circuit figure below simulates the netlist extracted from its layout
-(Magic, capacitance only) with the other blocks' schematics; only the model row compares the Python
-model (model/) with them, and the flow rows come from the sequencer's routed design. Source of the table: `signoff sim signoff/chebbiref.toml BENCH --corner
-tt,ss,ff,sf,fs --samples 0` of every bench on this tree, each corner once (the mismatch row: bench
-drift at ss with its 40 seeds), and `signoff sim signoff/core.toml coredrift` for the core alone;
-the same benches and rows that `signoff run` runs in CI, whose verdict is recorded below under
-Commands. Where the schematic gave another figure, it stands in brackets (the same runs with
-`--schematic`, tree ce26bf8 and this one).
+(Magic, capacitance only) with the other blocks' schematics; only the model rows compare the Python
+model (model/) with them, and the flow rows come from the sequencer's routed design. Source of the
+table: `signoff sim signoff/chebbiref.toml BENCH --corner tt,ss,ff,sf,fs --samples 0` of every bench
+on this tree, each corner once (the mismatch rows: bench drift at ss and at fs with 40 seeds each;
+the points rows: bench points at tt), and `signoff sim signoff/core.toml coredrift` for the core
+alone; the same benches and rows that `signoff run` runs in CI, whose verdict is recorded below
+under Commands. The landed design before the calibration work (tree 928e7b6) stands in brackets
+where it differs.
 
 | row (limit) | tt | ss | ff | sf | fs | status |
 |---|---|---|---|---|---|---|
-| code latched at start-up (table: model/code_table.csv) | 2 | 3 | 1 | 0 | 4 | met (code_table row: 0 steps everywhere) |
-| drift, box -40..85 C, latched code (<= 250 ppm/C) | 9.29 (9.66) | 11.22 (10.03) | 10.40 (8.88) | 26.91 (22.53) | 84.98 (78.44) | met, extracted core |
-| drift with the code forced to 2 (ppm/C) | 9.29 | 19.98 (22.27) | 23.17 (25.98) | 42.67 (48.74) | 28.08 (32.49) | reported |
-| drift_ratio, calibrated / code 2 (<= 0.7 at ss, ff) | - | 0.562 (0.450) | 0.449 (0.342) | - | - | met, extracted core |
-| mismatch: 40 fixed seeds at ss, share within one step and <= 250 ppm/C (>= 0.9) | | 1.00 (40/40 at code 3; drift 6.0 to 64.9 ppm/C, standard deviation 16.3; worst seed 10; schematic: 5.4 to 96.2, worst seed 31) | | | | met, extracted core |
-| line, 1.5..1.95 V at 27 C (<= 8 %/V) | 0.59 | 0.55 | 0.67 | 0.89 | 0.25 | met |
+| code latched at start-up (table: model/code_table.csv, each corner's nearest tap by the calibration law) | 2 | 3 | 1 | 1 (0) | 3 (4) | met (code_table row: 0 steps everywhere) |
+| drift, box -40..85 C, latched code (<= 250 ppm/C) | 8.21 (9.29) | 14.37 (11.22) | 7.93 (10.40) | 12.23 (26.91) | 17.21 (84.98) | met, extracted core |
+| drift with the code forced to 2 (ppm/C) | 8.21 | 23.95 | 26.06 | 36.89 | 27.57 | reported |
+| drift_ratio, calibrated / code 2 (<= 0.7 at ss, ff; own row drift_ratio_skewed <= 0.7 at sf, fs) | - | 0.600 (0.562) | 0.305 (0.449) | 0.332 (0.631) | 0.624 (3.03) | met, extracted core |
+| mismatch: 40 fixed seeds at ss, share within one step and <= 250 ppm/C (>= 0.9) | | 1.00 (40/40 at code 3; drift 8.1 to 62.2 ppm/C, median 19.5, standard deviation 12.3; worst seed 39) | | | | met, extracted core |
+| mismatch_fs (own row): 40 fixed seeds at fs, the same figure (>= 0.9) | | | | | 1.00 (40/40 at code 3; drift 9.0 to 67.3 ppm/C, median 22.4, standard deviation 13.1; worst seed 39) | met, extracted core |
+| points (own rows): 8 process points mixed from the kit's corner deltas, each calibrated at its supply and temperature: share within 25 ppm/C (>= 0.9); median of calibrated / code 2 where code 2 > 15 ppm/C (<= 0.7) | 0.875 (0.5); 0.62 (2.38) | | | | | share missed, listed in signoff/pending (ff with res high: 26.4 ppm/C); ratio met |
+| line, 1.5..1.95 V at 27 C (<= 8 %/V) | 0.33 | 0.31 | 0.39 | 0.46 | 0.25 | met |
 | start-up, 10 us ramp to 1.5 V, -40 and 85 C: latch cycle (<= 200; own row <= 115) | 110 | 110 | 110 | 110 | 110 | met |
-| start-up: settle from cycle 200 against the final operating point, worst of -40 and 85 C (<= 2 %) | 0.054 | 0.052 | 0.056 | 0.046 | 0.005 | met |
+| start-up: settle from cycle 200 against the final operating point, worst of -40 and 85 C (<= 2 %) | 0.053 | 0.044 | 0.057 | 0.073 | 0.035 | met |
 | start-up: code step against 27 C (<= 1) | 0 | 0 | 0 | 0 | 0 | met |
 | function from a supply ramp (= 1) | 1 | 1 | 1 | 1 | 1 | met |
-| output current into 0.9 V after calibration, uA (tt: 3.8..4.2; others reported, not bound) | 4.036 | 3.598 | 4.662 | 3.983 | 3.979 | met at tt |
-| supply current after calibration, 4 uA delivered, uA (<= 17) | 11.74 | 10.56 | 13.39 | 11.33 | 11.82 | met |
-| output noise 10 Hz..100 kHz, .noise estimate, % (stretch <= 0.2) | 0.036 | 0.037 | 0.037 | 0.038 | 0.037 | met (stretch) |
-| drift stretch (<= 120 ppm/C) | 9.29 | 11.22 | 10.40 | 26.91 | 84.98 | met (stretch) |
-| comparator systematic trip error at 1.5/1.95 V, -40/85 C, mV (own row <= 1) | 0.0735 | 0.0755 | 0.0712 | 0.0736 | 0.0744 | met |
+| output current into 0.9 V after calibration, uA (tt: 3.8..4.2; others reported, not bound) | 4.022 | 3.605 | 4.640 | 3.926 | 4.127 | met at tt |
+| supply current after calibration, 4 uA delivered, uA (<= 17) | 11.63 | 10.56 | 13.22 | 11.03 | 12.28 | met |
+| supply current while sensing (reset and sensing, EN high), uA (calibration budget: at most 3 uA over run mode) | 13.13 | 12.17 | 14.54 | 12.10 | 14.16 | reported (1.1 to 1.9 uA over run mode) |
+| output noise 10 Hz..100 kHz, .noise estimate, % (stretch <= 0.2) | 0.034 | 0.035 | 0.035 | 0.038 | 0.033 | met (stretch) |
+| drift stretch (<= 120 ppm/C) | 8.21 | 14.37 | 7.93 | 12.23 | 17.21 | met (stretch) |
+| comparator systematic trip error at 1.5/1.95 V, -40/85 C, mV (own row <= 1) | 0.0785 | 0.0805 | 0.0765 | 0.0865 | 0.0765 | met |
 | comparator trip resolution, mV (own row <= 0.01) | 0.001 | 0.001 | 0.001 | 0.001 | 0.001 | met |
-| no clock edge ever, RST_N held low then released: output against the code-2 operating point, % (own row <= 0.5) | 0.000 | 0.040 | 0.000 | 0.000 | 0.035 | met |
+| no clock edge ever, RST_N held low then released: output against the code-2 operating point, % (own row <= 0.5) | 0.006 | 0.041 | 0.000 | 0.000 | 0.035 | met |
 | no clock edge ever: SEL2 and EN high, other SEL and READY low (own row = 1) | 1 | 1 | 1 | 1 | 1 | met |
 | body loop, codes 0..4 at -40 and 85 C: phase margin, deg (own row >= 45; 180: the loop gain never reaches unity) | 180 | 180 | 180 | 180 | 180 | met |
-| body loop: gain margin, worst case (code 4, -40 C), dB | 13.2 | 13.6 | 13.0 | 13.2 | 13.4 | reported |
-| T4 sag at 85 C from the body's own current at code 4, mV (own row <= 1, F7) | 0.66 | 0.62 | 0.66 | 0.52 | 0.79 | met |
-| output current change, IOUT 0.6..1.2 V, code 2, % (own row <= 1) | 0.004 | 0.045 | 0.004 | 0.307 | 0.003 | met |
-| core alone (signoff/core.toml): drift at code 2, T2 at its 27 C value through the ladder's 42 kOhm, selects through kit buffers, output mirror's weights by plain copies, ppm/C (own row <= 250) | 37.7 | 56.1 | 19.7 | 20.0 | 59.2 | met, extracted core |
+| body loop: gain margin, worst case (code 4, -40 C), dB | 13.2 | 13.6 | 13.0 | 13.3 | 13.3 | reported |
+| T4 sag at 85 C from the body's own current at code 4, mV (own row <= 1, F7) | 0.49 | 0.45 | 0.51 | 0.38 | 0.60 | met |
+| output current change, IOUT 0.6..1.2 V, code 2, % (own row <= 1) | 0.002 | 0.027 | 0.002 | 0.193 | 0.002 | met |
+| core alone (signoff/core.toml): drift at code 2, T2 at its 27 C value through the ladder's 44 kOhm, selects through kit buffers, the output mirror's own units as copies, ppm/C (own row <= 250) | 34.9 | 55.4 | 17.1 | 18.5 | 56.5 | met, extracted core |
 | sequencer bench in Icarus: failures (0), codes checked (16) | 0, 16 | | | | | met |
-| model: largest distance of the Python model's output current from the transistors', -40..85 C, at the latched code, % (<= 3) | 0.0554 | 0.0567 | 0.0934 | 0.0459 | 0.0455 | met, model against extracted core |
-| model's drift against the transistors' (ppm/C, model / transistors; reported, not bound) | 8.3 / 9.3 | 9.7 / 11.2 | 9.2 / 10.4 | 26.6 / 26.9 | 80.0 / 85.0 | within 5 ppm/C or 30 % at every corner (model) |
+| model: largest distance of the Python model's output current from the transistors', -40..85 C, at the latched code, % (<= 3) | 0.0513 | 0.0448 | 0.0693 | 0.0399 | 0.0583 | met, model against extracted core |
+| model's drift against the transistors' (ppm/C, model / transistors; reported, not bound) | 7.3 / 8.2 | 13.7 / 14.4 | 7.2 / 7.9 | 12.4 / 12.2 | 16.0 / 17.2 | within 1.3 ppm/C at every corner (model) |
 | sequencer through OpenROAD (bench flow, no analog corner): routing violations and unrouted nets (0), worst setup and hold slack at ss -40 C 1.44 V and ff -40 C 1.95 V with a 5 % derate (>= 0) | 0; setup 4.99 ns, hold 0.155 ns | | | | | met (flow) |
 | the routed netlist in the sequencer's Icarus bench with the kit's cell models: failures (own row 0), codes checked (own row 16) | 0, 16 | | | | | met (flow) |
 | sequencer: cell area; current while sensing and in run mode (clock gated off), from the gate-level run's activity at ff -40 C 1.95 V | 1245 um2; 0.94 uA, 0.015 uA | | | | | reported (flow) |
-| supply current while sensing (reset and sensing, EN high), uA | 13.36 | 12.33 | 14.89 | 12.32 | 14.49 | reported |
+
+### Calibration between the corners
+
+`make processpoints TAG=new` (records/processpoints/new.md beside old.md; whole circuit, extracted
+core, no mismatch): 41 process points mixed from the kit's corner deltas (24 of a fixed-seed Latin
+hypercube inside the box of the five corners and the sheet's high and low, four that move a
+mobility alone, the five corners, their processes again at 1.8 V and 27 C, and the four passives
+crossings), each calibrated by the whole circuit, its drift at every code, b* from a 48-node tap
+sweep. The law that b* follows (model/law.py, records/processpoints/law.md):
+b* = 126 + 1.62 dVthn + 0.209 dVthp + 89.3 mV x dRs/Rs on the landed design.
+
+| over the 41 points | landed design (tree 7dc91d2) | this design |
+|---|---|---|
+| calibrated drift at most 25 ppm/C | 66 % | 93 % (misses: lhs22 29.0, ff with res high 26.4, lhs23 25.5 ppm/C) |
+| median of calibrated / code 2, where code 2 > 15 ppm/C | 1.01 | 0.51 |
+| worst calibrated drift | 96.3 ppm/C (fs with res low, code 4) | 29.0 ppm/C (lhs22, code 1 where code 2 gives 9.6) |
+
+The sensor follows the nfet and pfet thresholds with the law's signs and ratio; it follows the sheet
+with the wrong sign, which sets the misses (signoff/pending). Over mismatch the core's own spread
+dominates (records/yield; signoff/pending, design:population).
 
 ### Layout of the core
 
@@ -119,7 +142,8 @@ layout-png` draws docs/core_layout.png with KLayout). Left: R1 (19 units), R2 (2
 res_high_po unit (0.69 x 78 um) interdigitated over 33 bars, each resistor's centroid on the centre
 bar, a dummy bar at each end, in a p+ ring at VSS. Right, from the top: the VDD rail; the pfet
 mirror in its n-well, symmetric about MR3 (MPX, MP1A, MP2A, MR3, MP2B, MP1B, MPT, a dummy at each
-end); the deep n-well whose one isolated p-well (VBODY, p+ ring and two tap rows) holds two rows of
+end; each unit two W=40 L=4 gates in series, the C and PG pairs common-centroid about MR3, MPX one gate,
+n+ tap columns in the gaps between the diffusions); the deep n-well whose one isolated p-well (VBODY, p+ ring and two tap rows) holds two rows of
 M2 units with M1 (upper row) and M4 (lower row) at the centre and nfet dummies on VBODY at the ends,
 and between them the stack, the cascodes, MX and MT (at the centre); at the bottom the start-up and
 the five body switches with their inverters over the VSS rail. PG, PX and PT leave on metal3 at the
@@ -128,11 +152,11 @@ top, T0..T4, SEL0..SEL4 and VBODY on metal2 at the bottom.
 | figure (`signoff run signoff/core.toml` on this tree, unless the row names another run) | value |
 |---|---|
 | DRC: kit KLayout deck (one thread) and Magic's full rules | 0 errors in each |
-| LVS (Magic extraction, Netgen) | match: 89 devices, 16 ports |
-| cell size, area | 101.77 x 85.75 um, 8727 um2 (plan's budget 10000 um2) |
-| wiring capacitance, extracted (capacitance only) | 1409 fF in all; VBODY 477 fF, PG 66 fF within the cell (the run's extracted netlist, its capacitors summed by net) |
+| LVS (Magic extraction, Netgen) | match: 95 devices, 16 ports |
+| cell size, area | 115.85 x 105.75 um, 12251 um2 (8727 um2 before the PG unit's resizing; the plan's budget of 10000 um2 is exceeded, area is reported, not bound, where it buys the mismatch spread) |
+| wiring capacitance, extracted (capacitance only) | 1705 fF in all; VBODY 477 fF, PG 120 fF within the cell (the run's extracted netlist, its capacitors summed by each net they touch) |
 | isolated p-well (VBODY) | 56.35 x 55.68 um: 3137.6 um2, perimeter 224.06 um, as `make layout` prints them (build/layout/core.log); the well junction's model beside the core in spice/chebbiref_ana.spice takes them |
-| n+ at VSS inside the well (forward-biased when the body is raised) | 14.5 um2, on inner diffusions but MX's source: the drain and source areas on VSS of the nfets whose body is VBODY in `signoff extract signoff/core.toml core` |
+| n+ at VSS inside the well (forward-biased when the body is raised) | 14.4 um2, on inner diffusions but MX's source: the drain and source areas on VSS of the nfets whose body is VBODY in `signoff extract signoff/core.toml core` |
 | planted layout fault (the deep n-well left out) | caught by LVS: VBODY and VSS shorted |
 
 The whole-circuit figures (function, drift, line, start-up, no clock, loop) run every analog block
@@ -140,25 +164,27 @@ as transistors with the sequencer co-simulated as RTL (Icarus through d_cosim) b
 sky130_fd_sc_hd cells as transistors. The mismatch samples draw the kit's device mismatch with fixed
 seeds 1 to 40.
 
-Design records (schematic, each from its make target on this tree): `make tapsweep` placed the taps
-at 0, 77.5, 115.3, 152.5 and 295.1 mV of forward bias at 27 C and sets the old and new core side by
-side (records/tapsweep/tapsweep.md); `make sensorsweep` places the thresholds and gives 19 to 34 mV
-between neighbouring corners at the deciding comparator's input, margins to the deciding thresholds
-that move at most 0.19 step from -40 to 85 C (0.27 step over all four), ss 15.3 mV (5.9 sigma of
-its samples) under TH4, fs 3.8 mV above it, and 40 of 40 correct codes at ss with mismatch
-(records/sensorsweep/sensorsweep.md); records/mismatch/mismatch.md holds the study that sized the
-pfet mirror unit for the drift's mismatch spread; `make crossings` runs each block's shortest bench
-at six crossings of process, passives, supply and temperature (records/crossings/crossings.md:
-every block works at every crossing and the drift row holds, at most 72.0 ppm/C; at the two passives
-crossings, ss with low and ff with high resistors, the calibration picks a tap one to two codes from
-the best one, drift_ratio 1.71 and 3.75, listed in signoff/pending).
+Design records (each from its make target): `make processpoints TAG=new` (above; extracted core);
+`make sensorsweep` (schematic, this tree) sizes the sensor against the law, chooses the taps T1..T3
+(records/sensorsweep/taps.py, model figures over the process points) and places the thresholds: the
+margin follows dVthn, dVthp and dRs/Rs at +2.24, +0.30 and -80 mV (the law's b*: +1.62, +0.209,
++89.3), the deciding margins keep 4 sigma of their 40 mismatch samples at ss (2.1 to 3.5 mV), and
+they move at most 0.234 of the mean threshold spacing from -40 to 85 C (records/sensorsweep/
+sensorsweep.md); records/mismatch/mismatch.md holds the study that sized the PG unit (two W=40 L=4
+in series) for the drift's mismatch spread; `make crossings` (schematic, this tree) runs each
+block's shortest bench at six crossings of process, passives, supply and temperature
+(records/crossings/crossings.md: every block works at every crossing and the drift row holds, at
+most 24.3 ppm/C; at the two passives crossings the calibration is one code from the best tap,
+drift_ratio 1.31 and 1.55, listed in signoff/pending); `make tapsweep` (records/tapsweep, run on the
+previous taps and PG unit) sets the first core and the exponential-share core side by side.
 
 ## Commands
 
 - `make sim`: the whole circuit at typical: supply ramp, calibration with the sequencer
   co-simulated, 300 us (`signoff sim signoff/chebbiref.toml func --corner tt`).
 - `make test`: the tests (pytest), then `signoff run` on each configuration in signoff/, then the
-  list of open items (signoff/pending). This is the command that CI (`.ci/run`) runs.
+  list of open items (signoff/pending). CI (`.ci/run`) runs both commands, `make sim` first, from a
+  fresh clone.
 
 The project needs `signoff`, the machine's sign-off command, with ngspice 45, xschem, Magic,
 Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD and OpenSTA with ORFS in `$FLOW_HOME` (default
@@ -172,8 +198,13 @@ Other targets: `make netlists` (xschem netlists of the leaf cells into build/cel
 committed under records/; they install matplotlib for their plots), `make crossings` (each block's
 shortest bench once at the crossings of process, passives, supply and temperature, through
 `signoff sim` with records/crossings/crossings.toml, outside CI; results in records/crossings/),
-`make mismatch` (the mismatch study at ss, records/mismatch), `make yield` (the Python model over
-10,000 samples of process and mismatch, records/yield, outside CI), `make flow` (bench flow alone: the
+`make mismatch` (the mismatch study at ss and fs, records/mismatch), `make processpoints TAG=NAME`
+(the calibration at 41 process points mixed from the kit's corner deltas, its mismatch samples and
+the law's fit, through `signoff sim` with records/processpoints/processpoints.toml, about an hour on
+three cores, outside CI; results under records/processpoints/ with every tag side by side), `make
+yield [TAG=NAME]` (the Python model over 10,000 samples of process and mismatch, and the
+calibration law's yield over independent nfet, pfet and sheet draws with mismatch, records/yield,
+outside CI), `make flow` (bench flow alone: the
 sequencer through ORFS into build/flow, its timing, gate-level run and power), `make schematic-png`
 (docs/schematics/, needs ImageMagick's convert) and `python3 docs/plot_drift.py SPEC docs/iout_vs_temp.png`
 (the datasheet's curves from a run's drift folders). Hand runs outside sign-off:

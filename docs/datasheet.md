@@ -2,7 +2,7 @@
 
 Self-calibrating 4 uA current reference for SKY130 (sky130A), 1.5 to 1.95 V, -40 to 85 C.
 
-At start-up chebbiref senses its process corner from the nfet_01v8 threshold and moves the common
+At start-up chebbiref senses its process from the nfet_01v8 and pfet_01v8 thresholds and moves the common
 body of its core nfets (one isolated p-well in deep n-well) to one of five forward-bias taps, so that
 the output current's temperature drift stays below 250 ppm/C at every corner. Calibration is the
 only trim: there is no fuse, register or tester step. The technique follows "A Current Reference
@@ -30,16 +30,17 @@ same tree gave the same figures (README, Commands). The corners:
 
 ## Features
 
-- 4.04 uA into 0.9 V at typical (3.8 to 4.2 uA specified; bench func, sign-off run, extracted);
+- 4.02 uA into 0.9 V at typical (3.8 to 4.2 uA specified; bench func, sign-off run, extracted);
   1.5 to 1.95 V; -40 to 85 C.
-- Drift after calibration 9.3 to 85.0 ppm/C over the five corners (box method, -40 to 85 C; bench
-  drift, sign-off run, extracted core), against 250 ppm/C specified.
+- Drift after calibration 7.9 to 17.2 ppm/C over the five corners (box method, -40 to 85 C; bench
+  drift, sign-off run, extracted core), against 250 ppm/C specified; within 25 ppm/C at 38 of 41
+  process points between and across the corners (records/processpoints, extracted core).
 - One-shot calibration at start-up from a 1 MHz clock: the code latches on clock edge 110 from the
   start of a 10 us supply ramp (bench startup, sign-off run, extracted); afterwards only the core, the ladder and the output mirror draw
   current.
-- 11.7 uA from the supply after calibration at typical, with the 4 uA delivered (17 uA specified;
+- 11.6 uA from the supply after calibration at typical, with the 4 uA delivered (17 uA specified;
   bench func, sign-off run, extracted).
-- Core drawn in 8727 um2 (one Magic Tcl script, `signoff run signoff/core.toml`); the sequencer is 25
+- Core drawn in 12251 um2 (one Magic Tcl script, `signoff run signoff/core.toml`); the sequencer is 25
   flops and a clock gate, 1245 um2 of sky130_fd_sc_hd cells (bench flow, routed).
 
 ## Pins
@@ -84,33 +85,43 @@ A new low pulse on RST_N calibrates again; during it the output sits at the code
 
 ## Calibration: codes and comparator margins
 
-The corner signal is the nfet_01v8 threshold at the core pair's geometry and current density
-(see Departures). The sensor's VS is compared with four thresholds TH1..TH4 of the ladder; the code
-is the number of comparators whose VS lies above their threshold, so one wrong comparator moves the
-code at most one step. Code k joins tap Tk to the body.
+The part must take the tap nearest its own optimum b*, the forward bias of least drift. Over 33
+process points mixed from the kit's corner deltas (benches/processpoint.py) and calibrated at 1.8 V
+and 27 C, b* follows (`make processpoints TAG=old`, records/processpoints/law.md; whole held circuit,
+extracted core, b* from a 48-node tap sweep, rms residual 1.2 mV):
 
-| code | tap at 27 C (forward bias) | corner that selects it | VS - THk at 27 C, mV: TH1 / TH2 / TH3 / TH4 | deciding margins, mV (steps) |
-|---|---|---|---|---|
-| 0 | T0, 0 mV | sf | -16.6 / -45.2 / -78.0 / -112.1 | 16.6 below TH1 (0.52) |
-| 1 | T1, 77.5 mV | ff | +11.6 / -18.6 / -53.2 / -89.3 | 11.6 above TH1 (0.34), 18.6 below TH2 (0.55) |
-| 2 | T2, 115.3 mV | tt | +45.6 / +15.8 / -18.3 / -53.8 | 15.8 above TH2 (0.48), 18.3 below TH3 (0.55) |
-| 3 | T3, 152.5 mV | ss | +80.1 / +51.0 / +17.6 / -17.2 | 17.6 above TH3 (0.54), 17.2 below TH4 (0.53) |
-| 4 | T4, 295.1 mV | fs | +107.8 / +77.2 / +42.0 / +5.4 | 5.4 above TH4 (0.16) |
+    b* = 126 mV + 1.62 dVthn + 0.209 dVthp + 89.3 mV x dRs/Rs
 
-Source: `make sensorsweep` (records/sensorsweep/sensorsweep.md), schematic, each corner at its own
-supply, 27 C; one step is the mean threshold spacing at that corner (31 to 36 mV). The smallest
-margin is fs against TH4: 3.8 mV at -40 C. From -40 to 85 C the deciding margins move at most 0.19
-step. At ss with 40 fixed-seed mismatch samples the margins' sigma is 2.36 to 2.62 mV and all 40
-samples decide code 3 (same record). The sign-off run's drift bench prints the margin nearest a
-decision at each corner's own calibration temperature in the whole circuit (vs_margin_mv, extracted):
-tt +15.9, ss -15.4 (under TH4), ff +13.5, sf -17.7, fs +3.7 mV (above TH4).
-The taps were placed by `make tapsweep` (records/tapsweep/tapsweep.md, schematic) on the optima of
-ff, tt and ss; T0 and T4 are the ends that the specification names (0 and 0.3 V).
+with dVthn, dVthp the vth0 shifts of nfet_01v8 and pfet_01v8 in mV (a faster pfet is positive) and
+dRs/Rs the res_high_po sheet's relative shift. The kit's mobility corner terms move nothing (the
+model file applies them only in comments). Drift rises about 0.45 ppm/C per mV below b* and 0.65
+above. The sensor's VS is compared with four thresholds TH1..TH4 of the ladder; the code is the
+number of comparators whose VS lies above their threshold, so one wrong comparator moves the code at
+most one step. Code k joins tap Tk to the body. Each threshold sits at the sensor's reading of the
+boundary (T(k-1) + Tk)/2 between two taps, or 4 sigma of its mismatch clear of the corner beside it
+(records/sensorsweep); the code table (model/code_table.csv) is each corner's nearest tap by the law.
 
-![Drift against the body tap at each corner](../records/tapsweep/tapsweep.png)
+| code | tap at 27 C, tt (forward bias) | corners that take it | VS - THk at 27 C, mV: TH1 / TH2 / TH3 / TH4 (the corner's own) |
+|---|---|---|---|
+| 0 | T0, 0 mV | none (by the law no corner's nearest tap is T0) | |
+| 1 | T1, 81.4 mV | ff, sf | ff +97.8 / -9.9 / -36.5 / -125.1; sf +52.9 / -47.5 / -72.3 / -154.9 |
+| 2 | T2, 115.2 mV | tt | +127.5 / +17.6 / -9.5 / -99.9 |
+| 3 | T3, 134.7 mV | ss, fs | ss +172.4 / +56.6 / +27.9 / -67.4; fs +208.4 / +85.0 / +54.4 / -47.2 |
+| 4 | T4, 287.2 mV | none | |
 
-*Tap sweep: drift against a continuous body tap at each corner, with the taps T0..T4 marked
-(`make tapsweep`, schematic, whole held circuit).*
+Source: `make processpoints TAG=new` (records/processpoints/new.md): the whole circuit, extracted
+core, each corner at its own supply and calibration temperature; margins 1.5 us before the latch;
+taps are the held circuit's at 27 C and tt (they move with the corner by I x R). The comparators
+decide at a margin of about -1.7 mV (records/processpoints/law.md). The smallest deciding margins
+are ff's 9.9 mV under TH2 and tt's 9.5 mV under TH3; the sensor sweep (records/sensorsweep,
+schematic) gives their mismatch sigmas (2.4 and 2.5 mV at ss, 40 seeds): 4 sigma. At tt the
+neighbouring code 3 drifts 11.1 ppm/C, and at ff code 2 drifts 26.1, so ff's margin is the one that
+matters. The taps T1..T3 were chosen by records/sensorsweep/taps.py against the law and the
+sensor's own reading error over the process points (model figures), not on the corners' optima.
+
+The sensor follows the nfet threshold (+2.24 mV of margin per mV) and the pfet threshold (+0.30)
+at the law's ratio, but the sheet with the wrong sign (-80 mV per unit dRs/Rs; records/sensorsweep):
+parts whose sheet lies far from typical take a tap one code from their best (signoff/pending).
 
 ## Electrical characteristics
 
@@ -119,22 +130,22 @@ extracted unless marked.
 
 | parameter | tt | ss | ff | sf | fs | limit | run |
 |---|---|---|---|---|---|---|---|
-| latched code | 2 | 3 | 1 | 0 | 4 | table: 2 3 1 0 4 | drift |
-| output current after calibration, uA (untrimmed, at the corner's supply and temperature, end of a 300 us start-up) | 4.036 | 3.598 | 4.662 | 3.984 | 3.979 | 3.8..4.2 at tt | func |
-| output current at 25 C at the latched code, uA | 4.036 | 3.604 | 4.659 | 3.991 | 4.006 | reported | drift |
-| drift after calibration, ppm/C (box, -40..85 C) | 9.29 | 11.22 | 10.40 | 26.91 | 84.98 | <= 250 | drift |
-| drift with the code forced to 2, ppm/C | 9.29 | 19.98 | 23.17 | 42.67 | 28.08 | reported | drift |
-| calibrated / code-2 drift | 1 | 0.562 | 0.449 | 0.631 | 3.03 | <= 0.7 at ss, ff | drift |
-| line sensitivity, 1.5..1.95 V at 27 C, %/V | 0.59 | 0.55 | 0.67 | 0.89 | 0.25 | <= 8 | line |
-| supply current after calibration (run), uA | 11.74 | 10.56 | 13.39 | 11.33 | 11.82 | <= 17 at tt | func |
-| supply current while sensing (reset and sensing, EN high), uA | 13.36 | 12.33 | 14.89 | 12.32 | 14.49 | reported | func |
-| output current change, IOUT 0.6..1.2 V, code 2, % | 0.004 | 0.045 | 0.004 | 0.307 | 0.003 | <= 1 | outmirror |
-| output resistance, 0.6 V over the current's change between 0.6 and 1.2 V, GOhm | 3.6 | 0.37 | 3.7 | 0.050 | 4.4 | reported | outmirror |
-| output noise 10 Hz..100 kHz, % rms of IOUT (.noise estimate) | 0.036 | 0.037 | 0.037 | 0.038 | 0.037 | <= 0.2 (stretch) | noise |
+| latched code | 2 | 3 | 1 | 1 | 3 | table: 2 3 1 1 3 | drift |
+| output current after calibration, uA (untrimmed, at the corner's supply and temperature, end of a 300 us start-up) | 4.022 | 3.605 | 4.640 | 3.926 | 4.127 | 3.8..4.2 at tt | func |
+| output current at 25 C at the latched code, uA | 4.022 | 3.609 | 4.637 | 3.920 | 4.129 | reported | drift |
+| drift after calibration, ppm/C (box, -40..85 C) | 8.21 | 14.37 | 7.93 | 12.23 | 17.21 | <= 250 | drift |
+| drift with the code forced to 2, ppm/C | 8.21 | 23.95 | 26.06 | 36.89 | 27.57 | reported | drift |
+| calibrated / code-2 drift | 1 | 0.600 | 0.305 | 0.332 | 0.624 | <= 0.7 at ss, ff (and at sf, fs: own row) | drift |
+| line sensitivity, 1.5..1.95 V at 27 C, %/V | 0.33 | 0.31 | 0.39 | 0.46 | 0.25 | <= 8 | line |
+| supply current after calibration (run), uA | 11.63 | 10.56 | 13.22 | 11.03 | 12.28 | <= 17 at tt | func |
+| supply current while sensing (reset and sensing, EN high), uA | 13.13 | 12.17 | 14.54 | 12.10 | 14.16 | reported | func |
+| output current change, IOUT 0.6..1.2 V, code 2, % | 0.002 | 0.027 | 0.002 | 0.193 | 0.002 | <= 1 | outmirror |
+| output resistance, 0.6 V over the current's change between 0.6 and 1.2 V, GOhm | 6.4 | 0.60 | 6.0 | 0.080 | 7.7 | reported | outmirror |
+| output noise 10 Hz..100 kHz, % rms of IOUT (.noise estimate) | 0.034 | 0.035 | 0.035 | 0.038 | 0.033 | <= 0.2 (stretch) | noise |
 | latch, clock cycle from the start of the supply ramp | 110 | 110 | 110 | 110 | 110 | <= 200 | startup |
-| settling from cycle 200, % of final | 0.054 | 0.052 | 0.056 | 0.046 | 0.005 | <= 2 | startup |
+| settling from cycle 200, % of final | 0.053 | 0.044 | 0.057 | 0.073 | 0.035 | <= 2 | startup |
 | body loop phase margin, codes 0..4, -40 and 85 C, deg (180: loop gain below unity) | 180 | 180 | 180 | 180 | 180 | >= 45 | loop |
-| body loop gain margin, worst code and temperature, dB | 13.2 | 13.6 | 13.0 | 13.2 | 13.4 | reported | loop |
+| body loop gain margin, worst code and temperature, dB | 13.2 | 13.6 | 13.0 | 13.3 | 13.3 | reported | loop |
 
 Supply current: the func bench's supply includes the analog top and the kit buffer cells at the
 sequencer's boundary, not the sequencer's flops, which run as RTL. The sequencer's own dynamic
@@ -151,19 +162,30 @@ point (EN low, SEL at the corner's code), integrated from 10 Hz to 100 kHz.
 each curve about its own mean: the drift bench's .dc sweeps of the held circuit, sign-off run,
 extracted core (`python3 docs/plot_drift.py build/signoff/chebbiref/spec docs/iout_vs_temp.png`).*
 
-What the body bias buys: at ss and ff the calibrated drift is 0.56 (ss, 11.2 against 20.0 ppm/C) and 0.45 (ff, 10.4 against 23.2 ppm/C) of the drift at code 2. At sf
-the latched code 0 drifts 26.9 ppm/C against 42.7 at code 2 (0.63). At fs the latched code 4 (the 0.3 V end tap that the
-specification names) drifts more than code 2 would (85.0 against 28.1 ppm/C); the tap sweep puts fs's optimum
-near 185 mV, between T3 and T4, and the code table gives fs the end tap; the drift row (250 ppm/C)
-holds there, and no row bounds the ratio at fs.
+What the body bias buys:
+
+- At the corners (sign-off run, extracted): the calibrated drift is 0.60 (ss, 14.4 against 24.0
+  ppm/C), 0.30 (ff, 7.9 against 26.1), 0.33 (sf, 12.2 against 36.9) and 0.62 (fs, 17.2 against 27.6)
+  of the drift at code 2; at tt the latched code is code 2 (8.2).
+- At 41 process points between and across the corners (`make processpoints TAG=new`, extracted,
+  nominal): the calibrated drift is at most 25 ppm/C at 93 % of them (66 % before this design), its
+  median over code 2's is 0.51 where code 2 drifts over 15 ppm/C (1.01 before), the worst 29.0 ppm/C
+  (96.3 before). At each point's best code the worst would be 19.3 ppm/C (fs27): the remaining loss is
+  the sensor's wrong sign along the resistor sheet.
+- Over the population (process and mismatch): see the yield estimate below. The core's own mismatch
+  moves the optimum by more than a tap step, which no sensor sees: at ss and fs the 40 mismatch seeds
+  drift 8.1 to 62.2 and 9.0 to 67.3 ppm/C at their latched code 3 (medians 19.5 and 22.4).
 
 ## Absolute current: untrimmed spread (reported, not bound)
 
 Over the corners (each at its own supply and calibration temperature, sign-off run, extracted):
-3.598 uA (ss) to 4.662 uA (ff) against 4.036 uA at tt, -10.9 % to +15.5 % (func, end of the start-up run).
-Over mismatch at ss, 1.5 V (the mismatch row's 40 fixed-seed samples, drift bench, current at 25 C,
-extracted): 3.512 to 3.690 uA over the 40 samples, mean 3.603 uA, standard deviation 0.042 uA (1.2 %); all 40 latch code 3 and drift 6.0 to 64.9 ppm/C (standard deviation 16.3).
-From the model over process and mismatch (`make yield`, model): mean 4.042 uA, standard deviation 4.54 %, 3.529 to 4.683 uA between the 0.1 % and 99.9 % points, over 10,000 samples (records/yield/yield.md).
+3.605 uA (ss) to 4.640 uA (ff) against 4.022 uA at tt, -10.4 % to +15.4 % (func, end of the start-up run).
+Over mismatch at ss, 1.5 V and at fs, 1.95 V (40 fixed-seed samples each, drift bench, current at 25 C,
+extracted): ss 3.536 to 3.690 uA (standard deviation 0.037 uA, 1.0 %), fs 4.047 to 4.221 uA
+(0.042 uA, 1.0 %); every sample at code 3.
+From the model over process and mismatch (`make yield`, model; records/yield/yield.md): the earlier
+record (tree 928e7b6, the single PG unit) gave a mean of 4.042 uA and a standard deviation of 4.54 %;
+it was not rerun on this design.
 
 ## Yield estimate
 
@@ -217,7 +239,7 @@ counts the clock gate's own clock pin and leakage; the clock port's net is drive
 
 | block | area | source |
 |---|---|---|
-| core (with its five body switches) | 8727 um2 (101.77 x 85.75 um) | layout/core.tcl, `make layout` (drawn) |
+| core (with its five body switches) | 12251 um2 (115.85 x 105.75 um; 8727 um2 with the single PG unit) | layout/core.tcl, `make layout` (drawn) |
 | sequencer | 1245 um2 of cells; die 3810 um2 (61.7 um square at 30 % target utilisation) | bench flow (routed) |
 | ladder, sensor, four comparators, output mirror | not drawn | their schematics only |
 
@@ -237,41 +259,57 @@ written from these files).
 ![The core's layout](core_layout.png)
 
 `make layout-png` from build/layout/core.gds (`make layout`): resistors R1, R2, R3 interdigitated on
-the left; on the right the pfet mirror, the deep n-well with the isolated p-well (VBODY) holding M1,
+the left; on the right the pfet mirror, each PG unit two W=40 L=4 gates in series; the deep n-well with the isolated p-well (VBODY) holding M1,
 the eight M2 units, M4, MT and MX common-centroid with dummies, and the start-up and body switches at
-the bottom. DRC clean (kit KLayout deck and Magic), LVS match (89 devices, 16 ports):
+the bottom. DRC clean (kit KLayout deck and Magic), LVS match (95 devices, 16 ports):
 `signoff run signoff/core.toml` in CI on the same tree (README, Commands).
 
 ## Where the design departs from the specification's wording
 
-- **The corner sensor (F1).** The specification describes a sensor "built on the subthreshold
-  threshold difference between nfet_01v8_lvt and nfet_01v8". In this kit the two thresholds shift
-  almost together at every corner (+15/+19 mV at ss, -15/-19 at ff, -27/-27 at sf, +27/+27 at fs), so
-  their difference carries 0.5 to 8 mV of corner signal, under its own mismatch. The sensor takes the
-  nfet threshold's shift itself as the signal: VS = I Rs + VGS(MD1) + VGS(MD2) - VBE(Q1), two
-  nfet_01v8_lvt diodes (whose shift follows nfet_01v8's, both adding) and a kit npn whose VBE cancels
-  their temperature slope, on a copy of the core's current. The process-stable side is the ladder's
-  thresholds, I x R of the same current, so that VS and the thresholds follow the same resistor and
-  current (F2). Neighbouring corners lie 19 to 34 mV apart at the deciding
-  comparator, at their worst temperature (records/sensorsweep, schematic).
+- **The corner sensor (F1, and the calibration law).** The specification describes a sensor "built on
+  the subthreshold threshold difference between nfet_01v8_lvt and nfet_01v8". In this kit the two
+  thresholds shift almost together at every corner (+15/+19 mV at ss, -15/-19 at ff, -27/-27 at sf,
+  +27/+27 at fs), so their difference carries 0.5 to 8 mV of corner signal, under its own mismatch.
+  The sensor takes the nfet threshold's shift itself as the signal, and the pfet's at the weight
+  that the calibration law gives it: VS = I Rs + VGS(MD1) + VGS(MD2) - V(MPF || Q1), two
+  nfet_01v8_lvt diodes (whose shift follows nfet_01v8's), and a pfet_01v8 diode MPF (W=36 L=0.5)
+  beside a kit npn diode Q1 sharing the drop that cancels the diodes' temperature slope, so that VS
+  follows the pfet threshold by MPF's share (0.30 mV per mV against 2.24 for the nfet; the law wants
+  0.13 of the nfet's, the sensor gives 0.133). The stack carries 1 of 1.25 PG copies and MPF the
+  quarter. The process-stable side is the ladder's thresholds, I x R of the same current, so that VS
+  and the thresholds follow the same resistor and current (F2). No term follows the res_high_po sheet
+  with the law's sign (three recorded attempts; signoff/pending).
+- **Thresholds and code table.** The thresholds are not centred between the corners' VS: each sits at
+  the sensor's reading of the boundary between two taps' optima, or 4 sigma clear of the corner beside
+  it; TH1 and TH4 lie at 0.05 and 0.95 of R4, beyond every corner. The code table follows from the
+  law's nearest tap at each corner (tt 2, ss 3, ff 1, sf 1, fs 3), not from the corners' order: no
+  corner takes the end taps T0 and T4, which serve parts beyond the corners.
 - **The core.** Beside the cross-coupled pair M1/M2 with R1/R2, the core carries an exponential
   share (MX in the same well, gate on I x R3) and a CTAT trim (MT): with res_high_po's tc2 the plain
   pair's drift was 90 % curvature, which a threshold shift, and so the body, could not move
-  (docs/review.md, R1). The share's size follows the well's threshold, so the body tap sets it.
-- **Taps.** The taps between the ends are not evenly spaced: 0, 77.5, 115.3, 152.5 and 295.1 mV at
-  27 C, placed on the corners' optima (F3).
+  (docs/review.md, R1). The share's size follows the well's threshold, so the body tap sets it. Each
+  PG-unit pfet is two W=40 L=4 in series (the mismatch of the PG units moves the optimum; C6).
+- **Taps.** The taps between the ends are not evenly spaced: about 0, 81, 115, 135 mV and the 0.29 to
+  0.3 V end at 27 C (tt), chosen against the calibration law and the sensor's reading error
+  (records/sensorsweep/taps.py).
 - **Not drawn:** only the core is laid out, as the specification asks; the ladder, sensor,
   comparators and output mirror are simulated from their schematics with estimated wire loads.
 
 ## Open items
 
-signoff/pending lists what is not met, each with its reason. Every row of the specification is met;
-three design misses of the project's own stay listed there:
+signoff/pending lists what is not met, each with its reason and figure. Every row of the
+specification is met. Open:
 
-- at the passives crossings (ss with low resistors, ff with high ones; `make crossings`, schematic)
-  the calibration picks a tap one to two codes from the best one; the drift row still holds (at most
-  72.0 ppm/C over the crossings);
-- the sensor's margins move up to 0.27 step from -40 to 85 C over all four thresholds (0.19 over the
-  deciding ones), against a quarter step asked by the design review (F2);
-- a comparator driven high by the start-up overshoot of VS recovers slowly (about 7 mV/us at 2 mV of
-  overdrive at ss, -40 C), so at ss it decides as if its threshold were about 4 mV lower.
+- the project's own row points_share: 7 of the 8 CI process points within 25 ppm/C (0.875 against
+  0.9); ff with res high drifts 26.4 ppm/C at code 1, where code 2 gives 14.0;
+- the sensor follows the res_high_po sheet with the wrong sign, so parts with a sheet far from
+  typical, and the passives crossings, take a tap one code from their best (within 25 ppm/C at 38 of
+  41 process points; worst 29.0 ppm/C);
+- the population budget (median 15, 90 % 30 ppm/C) is missed: the core's own mismatch moves the
+  optimum by more than a tap step (40 seeds at ss: median 19.5, 90 % 35.9 ppm/C; at fs 22.4 and
+  37.2);
+- b* follows the supply, which the sensor does not read (about 10 to 20 mV lower at 1.5 V);
+- the margins' movement over temperature, against the narrowest tap step (T2 to T3), reaches 0.37
+  of it (fs, TH3);
+- a comparator driven high by the start-up overshoot of VS recovers slowly (measured on the npn
+  sensor; not rerun).

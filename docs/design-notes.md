@@ -951,3 +951,24 @@ unchanged (3137.6 um2, 224.06 um), so the well junction's model is too.
   17.1 (ff), 18.5 (sf), 56.5 ppm/C (fs) at code 2 (extracted core), DRC and LVS clean, the fault
   core_no_dnwell caught by LVS (VSS and VBODY shorted); its patch was rebased on the redrawn
   layout script and applies without fuzz.
+
+## Integration of the calibration work (the merged sensor, taps and core)
+
+Figures: `make processpoints TAG=new` (records/processpoints/new.md) and the sign-off benches at the
+five corners on the merged tree (extracted core), unless named.
+
+- **Merged, ss and fs drift more than either part alone gave: ss 14.4 ppm/C at code 3 (9.5 with the
+  resized core on the old taps, 10.3 with the new taps on the old core), fs 17.2 at code 3 (13.6 held at code 3 on the resized core with the old taps, 16.7 with the new
+  taps on the old core).**
+  Cause: the taps were chosen against the old core's law, and the resized core's optima sit a little
+  higher (ss 146 mV at its own 1.5 V, -40 C), while T3 at ss is 130.4 mV: ss and fs sit 16 to 22 mV
+  under their optima, on the V's gentle side. Not changed: both stay within 25 ppm/C and 0.7 of code
+  2 (0.60 and 0.62), and tt, ff and sf improved (8.2, 7.9, 12.2 ppm/C).
+- **Row points_share (own) reads 0.875: ff with res high drifts 26.4 ppm/C at code 1, where code 2
+  gives 14.0.** Cause: its b* (109.5 mV) lies past the T1/T2 boundary, but the sensor, which follows
+  the sheet with the wrong sign, reads it below ff itself, and ff must keep code 1 (26.1 ppm/C at code
+  2 would break the locked drift_ratio row). Not fixed; listed. Next step, not run: T1 moved up
+  towards 90 mV would put ff with res high and the box points read as code 1 (lhs13, lhs14, lhs21,
+  lhs22, lhs23, b* 107 to 119 mV) nearer their optima on the V's gentle side (about 0.45 ppm/C per mV:
+  about 22 ppm/C for ff with res high), at the cost of sf (b* 65 mV, the V's steep side), with the
+  thresholds re-placed and the record rerun.

@@ -2,8 +2,12 @@
 
 The faults found in the plan (design review F1 to F8, and a second review's cases S1 and S2), and
 the findings of the review of the landed project (R1 to R10), the drawn core's rows (L1 to L4), and
-the model, the sequencer's flow and the last planted faults (M1 to M3, Q1 to Q3),
-each with the test or run that covers it and its result now. Results name the run that made them and
+the model, the sequencer's flow and the last planted faults (M1 to M3, Q1 to Q3), the third
+design round's G9 and the findings of the calibration between the corners (C1 to C8),
+each with the test or run that covers it and its result. The rows F1 to Q3 give the results of tree
+928e7b6 (the npn sensor, taps 0, 77.5, 115.3, 152.5, 295.1 mV, the single W=20 L=4 PG unit) unless
+they name this tree; where the calibration work changed a figure, rows G9 and C1 to C8, the README
+and the datasheet give the new one. Results name the run that made them and
 say whether they come from the schematic or the extracted core (nothing is modelled yet). "Bench runs
 on this tree" means `signoff sim signoff/chebbiref.toml BENCH --corner tt,ss,ff,sf,fs --samples 0`
 of the benches named, each corner once, and for the mismatch row the drift bench at ss with its 40
@@ -33,13 +37,22 @@ study) ran on the schematic.
 | R8 | F7 had no bench: the sag of T4 under the well's forward-biased n+ junctions at 85 C was only estimated by proportion (1.1 to 1.5 mV). | bench f7 at 85 C: T4 loaded by one kit n+/p-well diode (diode_pw2nd_05v5, T4 to VSS) with the area and perimeter of every n+ diffusion of the nfets in the core's p-well, computed from the core's netlist (known-answer test tests/test_bench_derive.py); row ladder_f7 (at most 1 mV) | Met (bench runs on this tree, 85 C, extracted core): t4_sag_mv (the body's own current at code 4 through T4's output resistance) 0.66 (tt), 0.62 (ss), 0.66 (ff), 0.52 (sf), 0.79 mV (fs: 36.8 nA through 21.6 kOhm); on the schematic 0.55 to 0.82 mV; it was 1.08 mV at fs before the stack and trim went to nf=2 with VSS inside (docs/design-notes.md). The bound with every n+ diffusion of the well at 0 V (285 um2 and 2158 um as drawn, dummies included) is 17.1 to 23.2 mV, reported, not bound. |
 | R9 | The crossings had not been run. | `make crossings` (records/crossings/crossings.py with its own configuration records/crossings/crossings.toml, outside CI): each block's shortest bench once at ss -40 C, ff 85 C at 1.5 V, ss with res/cap low, ff with res/cap high, sf at 1.95 V and fs at 1.5 V, results and failures in records/crossings | Run (`make crossings` on tree e1317b6, schematic; 42 runs). Every block works at every crossing: function met everywhere, loop gain margin 13.0 dB at least, comparator trip at most 0.078 mV, T4 sag at most 0.80 mV, drift at most 72.0 ppm/C (limit 250), no-clock deviation at most 0.40 % (ss_rclow, in reset with EN high; limit 0.5 %). **Missed at the two passives crossings, listed (signoff/pending, crossings-passives), not mended:** ss with res/cap low latches its table code 3 and drifts 31.3 ppm/C against 18.3 at code 2 (ratio 1.71; least at code 1, 17.3); ff with res/cap high latches 0, a step off the table, and drifts 66.4 against 17.7 at code 2 (ratio 3.75): the resistor corner moves the best tap by one to two codes while the sensor's margin moves the other way (+13.0 mV at ss_rclow, -26.6 mV at ff_rchigh). Analysis in records/crossings/crossings.md. |
 | R10 | The comparator bench printed a trip error of 0.070 mV at every corner: its single 20 uV sweep put every trip at a step's middle, so row comp_trip judged the sweep's quantisation. | bench comp: a coarse sweep (50 uV steps) and a fine one (1 uV steps over 55 uV either side of the coarse crossing); the bench prints trip_resolution_mv, held by row comp_resolution (at most 0.01 mV) | Fixed (bench runs on this tree, extracted core): trip error at most 0.0735 (tt), 0.0755 (ss), 0.0711 (ff), 0.0737 (sf), 0.0744 (fs) mV, resolved to 0.001 mV (limit 1 mV). |
-| L1 | The core had no layout: every row judged the schematic, with an estimated well and wire loads. | layout/core.tcl (one Magic Tcl script, `make layout`): the core and its five body switches; signoff/core.toml (kind analog): DRC with the kit's KLayout deck on one thread and Magic's full rules, LVS with Magic and Netgen, the extracted netlist, and row core_drift on the core alone (bench coredrift: the core at code 2, T2 at its 27 C value through the ladder's output resistance (42 kOhm), the selects through kit buffer cells, the output mirror's weights taken by plain kit pfet copies, -40 to 85 C, at most 250 ppm/C) | Done (`signoff run signoff/core.toml`, this tree): SIGNOFF PASS; DRC clean in both decks, LVS matches (89 devices and 16 ports; the four nfet dummies on VBODY, the two pfet dummies on VDD and the two dummy resistor bars are dropped as shorted); core_drift 37.7 (tt), 56.1 (ss), 19.7 (ff), 20.0 (sf), 59.2 (fs) ppm/C on the extracted core (`signoff sim signoff/core.toml coredrift`). Cell 101.77 x 85.75 um, 8727 um2 (budget 0.01 mm2); 1409 fF of wiring capacitance, 477 fF of it on VBODY. |
+| L1 | The core had no layout: every row judged the schematic, with an estimated well and wire loads. | layout/core.tcl (one Magic Tcl script, `make layout`): the core and its five body switches; signoff/core.toml (kind analog): DRC with the kit's KLayout deck on one thread and Magic's full rules, LVS with Magic and Netgen, the extracted netlist, and row core_drift on the core alone (bench coredrift: the core at code 2, T2 at its 27 C value through the ladder's output resistance (42 kOhm), the selects through kit buffer cells, the output mirror's weights taken by plain kit pfet copies, -40 to 85 C, at most 250 ppm/C) | Done (`signoff run signoff/core.toml`, this tree): SIGNOFF PASS; DRC clean in both decks, LVS matches (89 devices and 16 ports; the four nfet dummies on VBODY, the two pfet dummies on VDD and the two dummy resistor bars are dropped as shorted); core_drift 37.7 (tt), 56.1 (ss), 19.7 (ff), 20.0 (sf), 59.2 (fs) ppm/C on the extracted core (`signoff sim signoff/core.toml coredrift`). Cell 101.77 x 85.75 um, 8727 um2 (budget 0.01 mm2); 1409 fF of wiring capacitance, 477 fF of it on VBODY. On this tree (the PG unit a series pair, C6): 115.85 x 105.75 um, 12251 um2, over the plan's budget; LVS 95 devices, 16 ports; core_drift 34.9 (tt), 55.4 (ss), 17.1 (ff), 18.5 (sf), 56.5 (fs) ppm/C (C7). |
 | L2 | The drift rows are specified on the extracted core. | signoff/chebbiref.toml gives the core its layout key, so every whole-circuit row simulates the extracted core; the analog top drops VBODY's estimated load and carries the well junction with the drawn p-well's area and perimeter | Met (bench runs on this tree, extracted core): drift 9.3 to 85.0 ppm/C at every corner, drift_ratio 0.562 (ss) and 0.449 (ff), mismatch 40 of 40, line 0.25 to 0.89 %/V, every other row as in the README. The change from the schematic and its check are in docs/design-notes.md (Core layout). |
 | L3 | Matching and junctions in the drawing: the ratio pair, the mirror and the resistors must match, and n+ in the raised well is a forward-biased junction. | layout/core.tcl: one isolated p-well in deep n-well (VBODY) with p+ ring and two tap rows; M1, eight M2 units, M4 and MT common-centroid in two rows with dummies whose terminals are all on VBODY; VSS and S on the inner diffusions; R1, R2 and R3 interdigitated over 33 bars of one 0.69 x 78 um unit, each resistor's centroid on the centre bar, a dummy bar at each end; the pfet mirror symmetric about MR3 with dummies on VDD; rings at VSS and VDD | Drawn as planned except the cascodes, which stand in one middle row between their units' drain tracks, and M1 and M4, 16.6 um above and below the M2 group's centroid (docs/design-notes.md says why). Not simulated: gradients (the kit's models carry none); the mismatch row draws each finger's mismatch. |
 | L4 | A layout fault must be caught. | tests/faults/core_no_dnwell.patch (the deep n-well left out), planted by signoff's fault check in signoff/core.toml, fails = "lvs" | Caught (`signoff run signoff/core.toml`, this tree): LVS fails with the ports VBODY and VSS shorted through the substrate. |
-| M1 | The model must hold the transistors' output current within 3 % over -40 to 85 C at every corner, with its parameters from block simulations at that corner and compared at the code the transistors latch. | bench model (benches/model.py, model/refmodel.py, model/fitparams.py): start-up to the latched code, the held circuit's temperature sweep, the model fitted from its own block simulations (benches/model_blocks.py), never from that sweep; row model; tests/test_model.py | Met (bench model on this tree, model against the extracted core at the latched code): err_pct 0.0554 (tt), 0.0567 (ss), 0.0934 (ff), 0.0459 (sf), 0.0455 (fs); the model's drift 8.3, 9.7, 9.2, 26.6, 80.0 ppm/C against the transistors' 9.3, 11.2, 10.4, 26.9, 85.0 (three recorded forms in docs/design-notes.md, Model). |
+| M1 | The model must hold the transistors' output current within 3 % over -40 to 85 C at every corner, with its parameters from block simulations at that corner and compared at the code the transistors latch. | bench model (benches/model.py, model/refmodel.py, model/fitparams.py): start-up to the latched code, the held circuit's temperature sweep, the model fitted from its own block simulations (benches/model_blocks.py), never from that sweep; row model; tests/test_model.py | Met (bench model on this tree, model against the extracted core at the latched code): err_pct 0.0513 (tt), 0.0448 (ss), 0.0693 (ff), 0.0399 (sf), 0.0583 (fs); the model's drift 7.3, 13.7, 7.2, 12.4, 16.0 ppm/C against the transistors' 8.2, 14.4, 7.9, 12.2, 17.2 (three recorded forms in docs/design-notes.md, Model; the series-pair unit in C7). |
 | M2 | Records too long for CI use the model: yield over many samples, the code table over a continuum of threshold shifts, the untrimmed spread. | `make yield` (records/yield/) | Recorded (`make yield` on this tree, model): 10,000 of 10,000 samples within one step and 250 ppm/C; drift median 26.8, 99 % 100.8 ppm/C; untrimmed current 4.042 uA mean, sigma 4.54 %; code boundaries at -18, -6, +8 and +24 mV of nfet threshold shift; at ss the model's mismatch spread (standard deviation 19.8 ppm/C over 2000 samples) against the transistors' 16.3 over 40. |
-| M3 | A planted circuit fault must move a figure of the model. | tests/faults/core_mt_short.patch (MT drawn at the cascodes' L = 1 um instead of 4 um in layout/core.tcl), fails = "spec:model" | Caught at every corner (`signoff run signoff/chebbiref.toml`, fault check): err_pct 3.42 to 4.27 % (limit 3), the worst at sf (clean-clone CI runs on 55e80a8 and 43588d7). |
+| M3 | A planted circuit fault must move a figure of the model. | tests/faults/core_mt_short.patch (MT drawn at the cascodes' L = 1 um instead of 4 um in layout/core.tcl), fails = "spec:model" | Caught at every corner: err_pct 3.42 to 4.27 % (limit 3) in the clean-clone CI runs on 55e80a8 and 43588d7; on this tree 3.27 (fs) to 4.00 % (sf) (bench model on a copy with the patch applied; the CI run in the README). |
 | Q1 | The sequencer must go through the kit's stock OpenROAD flow: routed with no violation, no negative slack at slow and fast corners with a 5 % derate. | bench flow (flow/, benches/flow.py): ORFS sky130hd with CORNERS slow fast, OpenSTA one corner a session; rows flow_violations, flow_setup, flow_hold | Met (bench flow on this tree, routed design): 0 violations, setup 4.99 ns (ss -40 C 1.44 V), hold 0.155 ns (ff -40 C 1.95 V). |
 | Q2 | The flow's netlist must pass the sequencer's bench with the kit's cell models, with a reset held and no clock edge; the architecture's run mode gates the sequencer's clock. | bench flow's gate-level run (tests/rtl/tb_chebbiref_seq.sv with GATE_LEVEL on 6_final.v), rows flow_gl_bench and flow_gl_codes; the clock gate (docs/design-notes.md, Sequencer clock gate) | Met: 0 failures, 16 of 16 codes, the no-clock instance included; the SETTLE = 3 instance and the checks of inner flops by name run on the RTL only. Run-mode current 0.015 uA at ff -40 C 1.95 V (0.954 uA with the earlier clock enable). |
 | Q3 | A planted logic fault must be caught. | tests/faults/seq_priority_decode.patch (the code decoded by the highest high comparator, not by the count of ones), fails = "spec:seq_bench" | Caught (`signoff run signoff/chebbiref.toml`, fault check): the patched bench prints failures = 34 (limit 0) and codes_checked = 5 (clean-clone CI runs on 55e80a8 and 43588d7). The first form of bench seq (`make -s seqtest`, which stops on a failed check) gave sign-off no value, so the fault was not caught; benches/seq.py mends it (docs/design-notes.md, Sequencer flow). |
+| G9 | The calibration law would be tuned to nominal points while the core's mismatch moves the optimum by about a tap step. | the population budget on the model (records/yield, the law's yield over independent nfet, pfet and sheet draws with mismatch) and on the transistors (rows mismatch at ss and mismatch_fs, 40 seeds each); b* under mismatch from each sample's own fine tap sweep (records/processpoints, TAG_mismatch.csv); the PG unit at four times its area (records/mismatch) | Missed, listed (signoff/pending, design:population). The core's mismatch moves b* by a sigma of 46 to 50 mV on tree 7dc91d2 (20 samples at tt, ss27, fs27). The PG unit as two W=40 L=4 pfets in series took the drift bench's spread at ss from 6.0..64.9 ppm/C (sd 16.5) to 8.1..62.2 (sd 12.3) on this tree; medians 19.5 at ss, 22.4 at fs, 90 % 35.9 and 37.2 (`signoff sim signoff/chebbiref.toml drift --corner ss,fs`, 40 seeds each, extracted core; worst seed 39 at both); every seed latches code 3 at both corners (rows mismatch and mismatch_fs 1.0). |
+| C1 | fs latched the 0.3 V end tap and drifted 85.0 ppm/C where code 3 gave 13.8: the thresholds sat between the corners' VS, not at the boundaries between the taps' optima. | thresholds at the sensor's reading of the boundaries b* = (T(k-1) + Tk)/2 (records/sensorsweep); code table from the law's nearest tap (model/code_table.csv: tt 2, ss 3, ff 1, sf 1, fs 3); own rows drift_ratio_skewed (sf, fs, at most 0.7) and mismatch_fs | Met (bench runs on this tree, extracted core): fs latches 3 and drifts 17.2 ppm/C against 27.6 at code 2 (ratio 0.624), sf latches 1 and drifts 12.2 against 36.9 (0.33); ss 14.4 (0.60), ff 7.9 (0.30), tt 8.2. |
+| C2 | The best tap follows the nfet and pfet thresholds and the res_high_po sheet; VS followed the nfet alone (and the sheet with the wrong sign). | `make processpoints` (records/processpoints: 41 points mixed from the kit's corner deltas, benches/processpoint.py, each calibrated on the whole circuit, its drift at every code, b* from a 48-node tap sweep); model/law.py (the law's fit, tests/test_law.py); the sensor's pfet diode MPF beside an npn diode (cells/sensor.sch) | Law (tree 7dc91d2, extracted core, 33 points at 1.8 V, 27 C): b* = 126 + 1.62 dVthn + 0.209 dVthp + 89.3 dRs/Rs mV, rms 1.2 mV. The sensor (`make sensorsweep`, schematic) now follows the nfet (+2.24 mV/mV) and pfet (+0.30) thresholds at the law's ratio (0.133 against 0.129); the sheet stays wrong (-80 mV per unit against +89 of b*): three recorded attempts failed (docs/design-notes.md), listed (design:sensor-sheet). |
+| C3 | The calibration must hold nominal points between and across the corners: at most 25 ppm/C, and at most 0.7 of code 2 where code 2 exceeds 15 ppm/C. | `make processpoints TAG=new` (records/processpoints/new.md, old and new side by side); bench points in CI (8 of the points), own rows points_share (at least 0.9) and points_ratio (at most 0.7) | Improved, one row missed and listed (chebbiref:spec:points_share). Over the 41 points (extracted core): within 25 ppm/C at 66 % before, 93 % now (worst 96.3 ppm/C before, 29.0 now); median of calibrated over code 2 1.01 before, 0.51 now. CI's 8 points: share 0.875 (ff with res high drifts 26.4 ppm/C at code 1), median ratio 0.62. |
+| C4 | The kit's mobility corner terms were assumed to move the devices. | the process points nmob_slow, nmob_fast, pmob_fast, pmob_slow (u0 and vsat alone at fs's and sf's deltas) | Found: they give tt's figures to every digit: the kit's continuous models_fet.spice carries the lines that would apply sw_u0 and sw_vsat as comments. The law has no mobility terms; the yield's mobility draws move nothing, and its record says so. |
+| C5 | b* was taken as a property of the process alone. | the corners and passives crossings at their own supply and temperature against the 1.8 V, 27 C law (records/processpoints) | Found, listed (design:supply-bstar): at 1.5 V the optima lie about 10 to 20 mV under the 1.8 V law (ss 146 against 156, sf 65 against 77 mV on this tree); the sensor reads no supply. |
+| C6 | The PG unit could not be enlarged by scaling W and L, nor by paralleling units, without moving every corner's optimum. | records/mismatch (nominal.py, variants.py: the tried forms at the five corners and codes 0..4) | Fixed: one W=40 L=8 pfet drifted 168 to 397 ppm/C at every corner; two W=20 L=4 in parallel moved the optima a step up; two W=40 L=4 in series with the trim MT at W=9 kept four corners' optima. The PX mirror stays one W=20 L=4: as a pair its gate, charged by MX's nA, left the output 0.61 % low 90 us after the ramp (bench noclock). |
+| C7 | After the resizing the model's blocks and the core-alone bench still built the old unit: row model 5.5 to 5.8 %, core_drift 393 to 475 ppm/C. | benches/model_blocks.py (pfet_unit: the pair and the single unit as drawn), model/refmodel.py (PX's own diode law), benches/coredrift.py (the output mirror's own units, the new taps) | Fixed: err_pct 0.04 to 0.07 % at the five corners (bench model); core_drift 17.1 to 56.5 ppm/C (`signoff sim signoff/core.toml coredrift`); core_mt_short still caught at every corner (3.27 to 4.00 %). |
+| C8 | `make sim` on a fresh clone stopped on a missing build/layout/core.gds; Magic read PDK_ROOT only from the environment. | the Makefile's sim target builds the layout; the Makefile exports PDK_ROOT; .ci/run runs `make sim` before `make test` from its clean checkout | Fixed: `make sim` on a fresh clone with an empty HOME and no PDK_ROOT ran through (tt: code 2, 4.036 uA, ok 1, tree ff9ffba); CI runs both README commands. |
