@@ -160,7 +160,7 @@ point (EN low, SEL at the corner's code), integrated from 10 Hz to 100 kHz.
 
 *Output current against temperature, calibrated (solid) and with the code forced to 2 (dashed), and
 each curve about its own mean: the drift bench's .dc sweeps of the held circuit, sign-off run,
-extracted core (`python3 docs/plot_drift.py build/signoff/chebbiref/spec docs/iout_vs_temp.png`).*
+extracted core (the drift bench at the five corners, `signoff sim signoff/chebbiref.toml drift --corner tt,ss,ff,sf,fs --samples 0 --out build/processpoints/control`, as `make processpoints` runs it; `python3 docs/plot_drift.py build/processpoints/control/spec docs/iout_vs_temp.png`).*
 
 What the body bias buys:
 
