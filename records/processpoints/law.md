@@ -4,6 +4,78 @@ Least squares over each tag's calibration set (the points calibrated at 1.8 V an
 
 The mobility points (nfet u0 -/+5 %, pfet u0 +/-10 %, vsat with them) give tt's figures to every digit: the kit's continuous models_fet.spice holds the lines that would apply sw_u0 and sw_vsat (mulu0, mulvsat) as comments, so its corners move thresholds, oxide, critical dimensions and junctions, not mobility. The law is therefore written without mobility terms; the fit with them shows them as zero.
 
+## Design new (33 points in the calibration set)
+
+### b*
+
+| terms | equation | rms residual (mV) | worst (mV) |
+|---|---|---|---|
+| thresholds and sheet (the law) | bstar_mv = 123 + 1.45 dvthn_mv + 0.138 dvthp_mv + 85.5 drs | 1.6 | -3.6 at lhs11 |
+| with the mobilities | bstar_mv = 123 + 1.45 dvthn_mv + 0.138 dvthp_mv + 85.5 drs - 1.13e-12 dun + 3.66e-13 dup | 1.6 | -3.6 at lhs11 |
+| with the mobilities and quadratic terms | bstar_mv = 125 + 1.45 dvthn_mv + 0.142 dvthp_mv + 86.9 drs - 1.12e-12 dun + 3.71e-13 dup - 0.00855 dvthn_mv^2 + 0.00329 dvthp_mv^2 - 67.1 drs^2 - 0.00297 dvthn_mv*dvthp_mv | 0.8 | +1.4 at ss27 |
+
+### The sensor (VS - THk just before the latch)
+
+| margin | equation | rms residual (mV) | worst (mV) |
+|---|---|---|---|
+| VS - TH1 | margin1_mv = 128 + 2.77 dvthn_mv - 0.13 dvthp_mv - 91.8 drs | 1.00 | +3.50 at fs27 |
+| VS - TH2 | margin2_mv = 18.5 + 2.71 dvthn_mv - 0.168 dvthp_mv - 77.5 drs | 1.01 | +3.57 at fs27 |
+| VS - TH3 | margin3_mv = -8.66 + 2.7 dvthn_mv - 0.177 dvthp_mv - 73.9 drs | 1.01 | +3.59 at fs27 |
+| VS - TH4 | margin4_mv = -99.1 + 2.65 dvthn_mv - 0.209 dvthp_mv - 62.2 drs | 1.02 | +3.65 at fs27 |
+
+Gradients per unit shift (b* in mV of bias; VS - TH2 in mV of margin) and their ratio:
+
+| shift | b* | VS - TH2 | margin per mV of b* |
+|---|---|---|---|
+| dvthn_mv | +1.45 | +2.71 | +1.87 |
+| dvthp_mv | +0.138 | -0.168 | -1.21 |
+| drs | +85.5 | -77.5 | -0.906 |
+
+### Taps at 27 C and the V
+
+| tap | equation | rms (mV) |
+|---|---|---|
+| T0 | tap0_mv = 4.94e-09 + 1.18e-12 dvthn_mv + 1.32e-12 dvthp_mv + 6.11e-09 drs | 0.00 |
+| T1 | tap1_mv = 81.5 + 0.0408 dvthn_mv + 0.0282 dvthp_mv - 10.3 drs | 0.05 |
+| T2 | tap2_mv = 115 + 0.0594 dvthn_mv + 0.0393 dvthp_mv - 14.6 drs | 0.07 |
+| T3 | tap3_mv = 135 + 0.0707 dvthn_mv + 0.0454 dvthp_mv - 17.1 drs | 0.08 |
+| T4 | tap4_mv = 287 + 0.166 dvthn_mv + 0.0927 dvthp_mv - 35.6 drs | 0.16 |
+
+- V: slope 0.530 ppm/C per mV below b* (360 sweeps), 0.739 above (346 sweeps), within 100 mV of b*; rms residual 3.2 ppm/C
+- least drift: fine_min_ppm = 7.03 - 0.0995 dvthn_mv + 0.0227 dvthp_mv + 8.7 drs, rms 1.6 ppm/C
+
+### What the sensor must follow
+
+The code must be the tap nearest b*: code(x) = #{k : b*(x) > B_k}, with the boundaries B_k = (T(k-1) + T_k) / 2 between the taps at tt, 27 C: B1 = 40.7, B2 = 98.4, B3 = 125.0, B4 = 211.1 mV. So each margin must vanish where b*(x) = B_k and move along the shifts as b* does (the table above, b*'s column). Over the record's points, the code of the tap nearest the measured b* against the latched code and the best: nearest = best at 36 of 41 points, latched = nearest at 23.
+
+### Points outside the calibration set
+
+| point | group | V, C | b*: measured, law (mV) | code: latched, law | VS - TH2: measured, law (mV) |
+|---|---|---|---|---|---|
+| ss | corner | 1.5, -40 | 146, 155 | 3, 3 | +56.6, +50.1 |
+| ff | corner | 1.95, 85 | 87, 90 | 1, 1 | -9.9, -12.4 |
+| sf | corner | 1.5, 85 | 65, 79 | 1, 1 | -47.5, -48.5 |
+| fs | corner | 1.95, -40 | 162, 167 | 3, 3 | +85.0, +85.5 |
+| ss_rlow | crossing | 1.5, -40 | 104, 131 | 3, 3 | +76.8, +72.3 |
+| ff_rhigh | crossing | 1.95, 85 | 109, 115 | 1, 1 | -34.7, -34.6 |
+| sf_rhigh | crossing | 1.5, 85 | 79, 91 | 1, 1 | -59.9, -59.2 |
+| fs_rlow | crossing | 1.95, -40 | 144, 155 | 3, 3 | +95.0, +96.9 |
+Points whose latched code is not the count of their positive margins: lhs07.
+The law against the record over the calibration set: drift at the latched code, measured minus law, rms 2.5 ppm/C (worst -4.5 at lhs12); at every code, rms 8.1 ppm/C (the V's slopes are fitted within 100 mV of b*, and the far codes lie beyond).
+
+The comparators' trip, from the record: VS - THk = -6.95 mV (midway between the least margin that decided above and the largest that decided below).
+Codes that the sensor law (with that trip) gets wrong in the calibration set: none.
+
+### Mismatch samples (the kit's mismatch, signoff's seeds 1..20)
+
+From `new_mismatch.csv`; shifts against the point's nominal in `new.csv`:
+
+| point | samples | b* shift: mean, sigma, range (mV) | VS - TH2 shift: mean, sigma (mV) | codes latched | drift at the latched code: median, worst (ppm/C) |
+|---|---|---|---|---|---|
+| tt | 20 | -1.5, 24.6, -64 to +43 | +0.49, 1.65 | 2: 20 | 15.9, 41.4 |
+| ss27 | 20 | -2.4, 26.4, -69 to +44 | +0.49, 1.64 | 3: 20 | 18.5, 49.2 |
+| fs27 | 20 | -0.4, 29.3, -77 to +52 | +0.43, 1.83 | 3: 20 | 22.5, 53.4 |
+
 ## Design old (33 points in the calibration set)
 
 ### b*
