@@ -13,7 +13,7 @@ Inputs, all made by `make yield` before this script runs, none kept between runs
     spread of ln I over the instances, divided by the device's gm/I from the fitted model, is its
     threshold mismatch sigma; the pfet unit's spread of ln I at each temperature is its copy error.
   * records/sensorsweep/sensorsweep.csv (committed, schematic): the comparator margins VS - THk of
-    the five corners at 27 C, and the sigma of VS - TH4 over its 40 samples at ss (2.6 mV).
+    the five corners at 27 C, and the largest sigma of a margin VS - THk over its 40 samples at ss (VS - TH4, 3.5 mV).
 
 Samples (fixed seed 20261225):
   * process: a global nfet threshold shift dVn ~ N(0, s_n) with s_n a third of the largest corner
@@ -170,7 +170,7 @@ def sensor_margins():
     with open(ROOT / "records" / "sensorsweep" / "sensorsweep.csv") as f:
         for r in csv.DictReader(l for l in f if not l.startswith("#")):
             if r["kind"] == "corner" and float(r["temp"]) == 27.0:
-                rows[r["corner"]] = [float(r[f"margin{k}_mv"]) * 1e-3 for k in range(1, 5)]
+                rows[r["name"]] = [float(r[f"margin{k}_mv"]) * 1e-3 for k in range(1, 5)]
     missing = [c for c in CORNERS if c not in rows]
     if missing:
         raise SystemExit(f"sensorsweep.csv has no 27 C row for {missing}")
@@ -279,7 +279,7 @@ def main():
     s_n = max(abs(shifts["sf"]), abs(shifts["fs"])) / 3
     s_r = (params["ss"][0].res.r0 / r_tt - 1) / 3
     margins = sensor_margins()
-    s_vs = 2.62e-3        # sensorsweep: sigma of VS - TH4 over its 40 samples at ss
+    s_vs = 3.54e-3        # sensorsweep: the largest margin sigma over its 40 samples at ss (VS - TH4)
     sig = {c: mismatch_sigmas(Corner(c, BLOCKS / c), params[c][0]) for c in ("tt", "ss")}
 
     # code table over a continuum of threshold shifts (nominal sensor, no mismatch)

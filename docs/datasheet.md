@@ -189,31 +189,27 @@ it was not rerun on this design.
 
 ## Yield estimate
 
-From the model (`make yield`, records/yield/yield.md; model figures): 10,000 samples of process
-(nfet threshold shift, sigma 8.8 mV, a third of fs's shift; resistor sheet, sigma 4.0 %, a third of
-ss's) and mismatch (sigmas from the model bench's mismatch block simulation of the kit's devices),
-the sensor's margins from the sensor sweep with its 2.62 mV mismatch sigma.
+From the calibration law (`make yield TAG=new`, records/yield/law_new.md; model figures): 20,000
+samples with the process drawn independently, each sigma a third of the kit's largest corner delta
+(nfet vth0 9.0 mV, pfet vth0 12.3 mV, the res_high_po sheet 4.6 %; the mobility draws move nothing
+in this kit's models), and the mismatch drawn from the whole circuit's own samples (records/processpoints/
+new_mismatch.csv: 20 fixed seeds at tt, ss27 and fs27, each sample's b* from its own tap sweep, the
+extracted core): b* moves with a sigma of 26.4 mV (the single PG unit: 47.4 mV), VS with 1.7 mV.
+Each sample latches the code that the sensor's law gives it and drifts by the law's V at its tap.
 
-| figure | value |
-|---|---|
-| share within one step of the corner's code and at most 250 ppm/C | 10,000 of 10,000 (100 %) |
-| codes more than one step from the corner's code | 0 |
-| drift at the latched code: median, 90 %, 99 %, largest (ppm/C) | 26.8, 63.2, 100.8, 178.6 |
-| code table over the nfet threshold shift against tt | code 0 below -18 mV, 1 from -18, 2 from -6, 3 from +8, 4 from +24 mV |
+| figure | this design | landed design (law_old.md) | budget |
+|---|---|---|---|
+| calibrated drift: median, 90 %, 99 % (ppm/C) | 19.0, 37.3, 55.9 | 27.5, 61.2, 110.7 | median <= 15, 90 % <= 30 (missed) |
+| the same draws without mismatch: median, 90 % | 11.5, 20.4 | 14.6, 27.7 | |
+| the best code for each sample: median, 90 % | 12.1, 21.9 | 13.8, 24.7 | |
+| median calibrated over code 2 (samples where code 2 > 15 ppm/C) | 1.00 | 1.00 | <= 0.7 (missed) |
 
-How far the model can be trusted here: at the five corners its output current lies within 0.09 %
-of the transistors' over -40 to 85 C (row model), and its drift within 5 ppm/C or 30 % of theirs
-(model / transistors: tt 8.3 / 9.3, ss 9.7 / 11.2, ff 9.2 / 10.4, sf 26.6 / 26.9, fs 80.0 / 85.0
-ppm/C). At ss its mismatch spread (2000 samples: standard deviation 19.8 ppm/C, median 24.4) is a
-little wider than the transistors' 40 seeds (16.3, median 24.7, largest 64.9). Its process draws move
-only the nfet threshold and the resistor sheet, on tt's parameter set; the drift after calibration
-against code 2 over such draws (median ratio 1.12 over the samples that latch another code) is
-therefore not the corners' figure, which the transistors give in the table above.
-
-![Yield: drift histograms](../records/yield/yield.png)
-
-*Drift at the latched code over the 10,000 samples (left) and over 2000 mismatch samples at ss
-(right): model (`make yield`).*
+With mismatch the calibrated code beats code 2 at most by the process's share: the core's own
+mismatch moves b* by more than half a tap step, and neither the sensor nor a second decision sees
+it. The transistors agree at the two corners run with 40 seeds (drift bench, extracted core): at ss
+median 19.5 and 90 % 35.9 ppm/C, at fs 22.4 and 37.2 (the law's model at ss27 and fs27: 18.5 and
+22.5 over 20 seeds). The earlier model yield over nfet-threshold and sheet draws (records/yield/
+yield.md, model/refmodel.py) is kept beside it (see that record for its tree).
 
 ## The sequencer
 
