@@ -121,7 +121,8 @@ hypercube inside the box of the five corners and the sheet's high and low, four 
 mobility alone, the five corners, their processes again at 1.8 V and 27 C, and the four passives
 crossings), each calibrated by the whole circuit, its drift at every code, b* from a 48-node tap
 sweep. The law that b* follows (model/law.py, records/processpoints/law.md):
-b* = 126 + 1.62 dVthn + 0.209 dVthp + 89.3 mV x dRs/Rs on the landed design.
+b* = 126 + 1.62 dVthn + 0.209 dVthp + 89.3 mV x dRs/Rs on the landed design, 123 + 1.45 dVthn +
+0.138 dVthp + 85.5 mV x dRs/Rs on this one (the resized core).
 
 | over the 41 points | landed design (tree 7dc91d2) | this design |
 |---|---|---|

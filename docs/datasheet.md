@@ -93,7 +93,8 @@ extracted core, b* from a 48-node tap sweep, rms residual 1.2 mV):
     b* = 126 mV + 1.62 dVthn + 0.209 dVthp + 89.3 mV x dRs/Rs
 
 with dVthn, dVthp the vth0 shifts of nfet_01v8 and pfet_01v8 in mV (a faster pfet is positive) and
-dRs/Rs the res_high_po sheet's relative shift. The kit's mobility corner terms move nothing (the
+dRs/Rs the res_high_po sheet's relative shift; on this design (`make processpoints TAG=new`, the
+resized core) b* = 123 + 1.45 dVthn + 0.138 dVthp + 85.5 mV x dRs/Rs (rms 1.6 mV). The kit's mobility corner terms move nothing (the
 model file applies them only in comments). Drift rises about 0.45 ppm/C per mV below b* and 0.65
 above. The sensor's VS is compared with four thresholds TH1..TH4 of the ladder; the code is the
 number of comparators whose VS lies above their threshold, so one wrong comparator moves the code at
