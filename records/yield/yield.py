@@ -368,7 +368,7 @@ def write(res, ss_res, table, shifts, s_n, s_r, s_vs, sig, params):
         ax[0].set_title(f"{n} samples of process and mismatch", fontsize=9)
         ax[1].hist(ss_tc, bins=40, color="C1", label="model, ss, mismatch")
         ax[1].set_xlabel("drift at ss, ppm/C (model)")
-        ax[1].set_title("ss: model samples (transistors: 6.0 to 64.9)", fontsize=9)
+        ax[1].set_title("ss: model samples (transistors: 8.1 to 62.2)", fontsize=9)
         fig.tight_layout()
         fig.savefig(OUT / "yield.png", dpi=80)
     except ImportError:
@@ -460,7 +460,7 @@ def write(res, ss_res, table, shifts, s_n, s_r, s_vs, sig, params):
               f"Model: {len(ss_res)} samples of mismatch alone on ss's own parameter set (ss's block simulations, "
               f"ss's mismatch sigmas), the sensor at ss's margins with a VS draw. Codes: "
               + ", ".join(f"{c}: {v}" for c, v in ss_codes.items() if v) + ". "
-              f"Nominal model drift at code 3: {nominal_ss:.1f} ppm/C (transistors, extracted core, bench drift: 11.2).",
+              f"Nominal model drift at code 3: {nominal_ss:.1f} ppm/C (transistors, extracted core, bench drift: 14.4).",
               "",
               "| | min | 5 % | median | 95 % | max | standard deviation |",
               "|---|---|---|---|---|---|---|",
@@ -468,7 +468,7 @@ def write(res, ss_res, table, shifts, s_n, s_r, s_vs, sig, params):
               f"{pct(ss_tc, 0.95):.1f} | {max(ss_tc):.1f} | {statistics.stdev(ss_tc):.1f} |",
               f"| model, first 40 samples | {min(ss_tc[:40]):.1f} | | {pct(ss_tc[:40], 0.5):.1f} | | {max(ss_tc[:40]):.1f} | "
               f"{statistics.stdev(ss_tc[:40]):.1f} |",
-              "| transistors, 40 seeds (extracted core, bench drift at ss) | 6.0 | | | | 64.9 | 16.3 |",
+              "| transistors, 40 seeds (extracted core, bench drift at ss) | 8.1 | | 19.5 | | 62.2 | 12.3 |",
               "",
               "![drift histograms](yield.png)",
               ""]
