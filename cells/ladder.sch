@@ -19,8 +19,8 @@ VDD     io   supply, 1.5 to 1.95 V
 VSS     io   ground
 PG      in   core mirror gate
 TH1..TH4 out thresholds for the comparators
-T0..T4  out body-bias taps: 0, 84, 119,
-             139, 295.1 mV at 27 C} 1180 -720 0 0 0.25 0.25 {}
+T0..T4  out body-bias taps: 0, 81, 115, 135,
+             287 mV at tt, 27 C (held circuit)} 1180 -720 0 0 0.25 0.25 {}
 N -300 -400 1620 -400 {lab=VDD}
 N -300 600 1620 600 {lab=VSS}
 N 20 -330 20 -400 {lab=VDD}
