@@ -19,7 +19,7 @@ VDD     io   supply, 1.5 to 1.95 V
 VSS     io   ground
 PG      in   core mirror gate
 TH1..TH4 out thresholds for the comparators
-T0..T4  out body-bias taps: 0, 81, 115, 135,
+T0..T4  out body-bias taps: 0, 90, 115, 135,
              287 mV at tt, 27 C (held circuit)} 1180 -720 0 0 0.25 0.25 {}
 N -300 -400 1620 -400 {lab=VDD}
 N -300 600 1620 600 {lab=VSS}
@@ -288,13 +288,13 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1100 290 0 0 {name=RT1
 W=0.35
-L=49.46
+L=54.79
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1100 190 0 0 {name=RT2
 W=0.35
-L=20.5
+L=15.17
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -352,15 +352,18 @@ which rang at fs, -40 C,
 code 4 without them} 880 300 0 0 0.2 0.2 {}
 T {RT1..RT4: tap string W=0.35, about 170 kOhm
 in all: 1.76 uA at 0.3 V, four followers at
-MRD's density. L in um: RT1 49.46 (VSS..T1),
-RT2 20.5, RT3 11.55, RT4 101.48 (T3..T4):
-T1, T2, T3 about 84, 119, 139 mV at 27 C,
-chosen against the measured calibration law
-and the sensor's own reading error so that
-the worst drift over the process points is
-least (records/sensorsweep, taps.py); T3
-sits under ss's and fs's optima, where the
-points that read as code 3 lie from 123 mV up} 1340 -60 0 0 0.2 0.2 {}
+MRD's density. L in um: RT1 54.79 (VSS..T1),
+RT2 15.17, RT3 11.55, RT4 101.48 (T3..T4):
+T1, T2, T3 about 90, 115, 135 mV at 27 C in
+the held circuit at tt. T2, T3 chosen against
+the measured calibration law and the sensor's
+own reading error (records/sensorsweep,
+taps.py); T3 sits under ss's and fs's optima,
+where the points that read as code 3 lie from
+123 mV up. T1 then raised from 81 mV: the parts
+read as code 1 mostly lie above it (the sensor
+reads the sheet with the wrong sign), on the
+V's gentle side (records/processpoints)} 1340 -60 0 0 0.2 0.2 {}
 T {R0: metal-1 strap
 (about 0.1 Ohm) joining
 the T0 port to VSS:

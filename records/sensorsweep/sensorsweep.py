@@ -61,15 +61,16 @@ F4_MAX = 0.95        # highest TH4 / R4: RA5 keeps 5 % of the string
 F_MIN = 0.05         # lowest TH1 / R4
 MARGIN_SIGMAS = 4.0  # deciding margin of a corner at its start-up temperature, in sigmas of the ss samples
 SIGMA_DEFAULT_MV = 3.7   # that sigma when the run has no mismatch samples (the last full run's)
-TAPS_MV = [0.0, 84.0, 119.0, 139.0, 295.1]   # T0..T4 at 27 C, the tap string's targets (taps.py; cells/ladder.sch)
+TAPS_MV = [0.0, 89.4, 115.3, 135.3, 299.6]   # T0..T4 at tt, 27 C as this sweep simulates them (T2, T3: taps.py; T1 raised, cells/ladder.sch)
 BOUNDS_MV = [(a + b) / 2 for a, b in zip(TAPS_MV[:-1], TAPS_MV[1:])]
 
-# The calibration law as fitted by the process-point record (its section "The calibration law, fitted": least
-# squares of b* over 33 points of the whole held circuit with the extracted core, calibrated at 1.8 V and 27 C,
-# rms residual 1.2 mV): mV, mV/mV, mV/mV, mV per unit of dRs/Rs. It has no curvature term (CURV = 0); the
-# corners at their own supply and temperature lie 4 to 21 mV under it there. The first estimate from the
+# The calibration law as fitted by the process-point record on this design (records/processpoints/law.md,
+# design new: least squares of b* over 33 points of the whole held circuit with the extracted core, calibrated
+# at 1.8 V and 27 C, rms residual 1.6 mV): mV, mV/mV, mV/mV, mV per unit of dRs/Rs. It has no curvature term
+# (CURV = 0); the corners at their own supply and temperature lie 3 to 14 mV under it there. On the landed
+# design (the single PG unit) it was 126 + 1.62 dVthn + 0.209 dVthp + 89.3 dRs/Rs; the first estimate from the
 # corners' optima alone was 130 + 1.5 dVthn + 0.9 dVthp + 160 dRs/Rs - 19 mV at a full corner.
-LAW = dict(B0=126.0, AN=1.62, AP=0.209, AR=89.3, CURV=0.0)
+LAW = dict(B0=123.0, AN=1.45, AP=0.138, AR=85.5, CURV=0.0)
 
 # Each corner as a process point, with its resistor corner (kitcorner.CORNERS).
 CORNER_POINTS = {
@@ -492,8 +493,10 @@ def write_md(rows, off, pl, path=HERE / "sensorsweep.md"):
           "- the thresholds are no longer centred between the corners' VS: each sits at the sensor's reading of the "
           "boundary between two taps' optima, or 4 sigma clear of the corners beside it (placement table); TH4 at "
           "0.95 of R4, beyond every corner (by the law no corner's nearest tap is T4);",
-          "- T1, T2, T3 (about 84, 119, 139 mV at 27 C) are chosen by taps.py against the measured law and the "
-          "sensor's own reading error, not on the corners' optima;",
+          "- T2 and T3 (about 115 and 135 mV at 27 C) are chosen by taps.py against the measured law and the "
+          "sensor's own reading error, not on the corners' optima; T1 (about 89 mV) sits above taps.py's 84 mV, "
+          "where the whole circuit's process points read as code 1 hold their drift within 25 ppm/C "
+          "(records/processpoints);",
           "- the code table follows from the law's nearest tap at each corner, not from the corners' order: "
           + ", ".join(f"{c} {pl['table'][c]}" for c in ("tt", "ss", "ff", "sf", "fs")) + ".", ""]
     path.write_text("\n".join(L) + "\n")

@@ -35,7 +35,7 @@ diodes.
 | block | file | what it is |
 |---|---|---|
 | core | cells/core.sch, layout/core.tcl | beta-multiplier PTAT part (M1 against eight M2 units, R2) plus a CTAT part (R1 across a two-VGS stack into M1, copied into the PG branch by M4), nfet cascodes under PG gated from a tap of R1; an exponential share (MX, weak inversion in the well, gate on VG = I R3) into its pfet diode PX and a CTAT trim (MT) into PT; pfet_01v8 mirror (gate PG; each unit two W=40 L=4 pfets in series, sized for mismatch: records/mismatch; the PX diode and its copies one W=20 L=4); start-up; five body transmission gates (the p-well/DNW kit diode sits beside the core in the analog top). Drawn: one Magic Tcl script (below, Layout of the core) |
-| ladder | cells/ladder.sch | two PG copies into a res_high_po threshold string (TH1..TH4 at the sensor's reading of the boundaries between neighbouring taps, placed by the sensor sweep, and a 0.3 V top R4), four nfet followers (their gate node held by a 5 pF MOS capacitor) copying R4 onto the tap string T0..T4 (0, 83.3, 118.7, 139.4 mV and the 0.3 V end at 27 C; T1..T3 chosen against the calibration law by records/sensorsweep/taps.py) |
+| ladder | cells/ladder.sch | two PG copies into a res_high_po threshold string (TH1..TH4 at the sensor's reading of the boundaries between neighbouring taps, placed by the sensor sweep, and a 0.3 V top R4), four nfet followers (their gate node held by a 5 pF MOS capacitor) copying R4 onto the tap string T0..T4 (about 0, 90, 115, 135 and 287 mV in the held circuit at tt, 27 C; T2, T3 chosen against the calibration law by records/sensorsweep/taps.py, T1 raised over its choice where the process points read as code 1 lie) |
 | sensor | cells/sensor.sch | VS = I Rs + VGS(MD1) + VGS(MD2) - V(MPF \|\| Q1): two nfet_01v8_lvt diodes give the nfet threshold's corner signal, a pfet_01v8 diode beside an npn diode shares the drop that cancels their temperature slope, so VS follows the pfet threshold too, at the calibration law's weight; on a copy of the core's current |
 | comp (x4) | cells/comp.sch | PMOS-input five-transistor OTA, a trip stage biased at the OTA's balance level, an inverter; EN low parks OUT low |
 | outmirror | cells/outmirror.sch | four PG units and one PT unit (each two W=40 L=4 pfets in series) and two PX units (one W=20 L=4 each) summed into a wide-swing cascode with its own 0.5 uA bias |
@@ -81,22 +81,22 @@ where it differs.
 | row (limit) | tt | ss | ff | sf | fs | status |
 |---|---|---|---|---|---|---|
 | code latched at start-up (table: model/code_table.csv, each corner's nearest tap by the calibration law) | 2 | 3 | 1 | 1 (0) | 3 (4) | met (code_table row: 0 steps everywhere) |
-| drift, box -40..85 C, latched code (<= 250 ppm/C) | 8.21 (9.29) | 14.37 (11.22) | 7.93 (10.40) | 12.23 (26.91) | 17.21 (84.98) | met, extracted core |
+| drift, box -40..85 C, latched code (<= 250 ppm/C) | 8.21 (9.29) | 14.37 (11.22) | 9.61 (10.40) | 17.07 (26.91) | 17.21 (84.98) | met, extracted core |
 | drift with the code forced to 2 (ppm/C) | 8.21 | 23.95 | 26.06 | 36.89 | 27.57 | reported |
-| drift_ratio, calibrated / code 2 (<= 0.7 at ss, ff; own row drift_ratio_skewed <= 0.7 at sf, fs) | - | 0.600 (0.562) | 0.305 (0.449) | 0.332 (0.631) | 0.624 (3.03) | met, extracted core |
+| drift_ratio, calibrated / code 2 (<= 0.7 at ss, ff; own row drift_ratio_skewed <= 0.7 at sf, fs) | - | 0.600 (0.562) | 0.369 (0.449) | 0.463 (0.631) | 0.624 (3.03) | met, extracted core |
 | mismatch: 40 fixed seeds at ss, share within one step and <= 250 ppm/C (>= 0.9) | | 1.00 (40/40 at code 3; drift 8.1 to 62.2 ppm/C, median 19.5, standard deviation 12.3; worst seed 39) | | | | met, extracted core |
 | mismatch_fs (own row): 40 fixed seeds at fs, the same figure (>= 0.9) | | | | | 1.00 (40/40 at code 3; drift 9.0 to 67.3 ppm/C, median 22.4, standard deviation 13.1; worst seed 39) | met, extracted core |
-| points (own rows): 8 process points mixed from the kit's corner deltas, each calibrated at its supply and temperature: share within 25 ppm/C (>= 0.9); median of calibrated / code 2 where code 2 > 15 ppm/C (<= 0.7) | 0.875 (0.5); 0.62 (2.38) | | | | | share missed, listed in signoff/pending (ff with res high: 26.4 ppm/C); ratio met |
-| line, 1.5..1.95 V at 27 C (<= 8 %/V) | 0.33 | 0.31 | 0.39 | 0.46 | 0.25 | met |
+| points (own rows): 8 process points mixed from the kit's corner deltas, each calibrated at its supply and temperature: share within 25 ppm/C (>= 0.9); median of calibrated / code 2 where code 2 > 15 ppm/C (<= 0.7) | 1.00 (0.5); 0.62 (2.38) | | | | | met (worst point ff with res high, 21.5 ppm/C) |
+| line, 1.5..1.95 V at 27 C (<= 8 %/V) | 0.33 | 0.31 | 0.38 | 0.45 | 0.25 | met |
 | start-up, 10 us ramp to 1.5 V, -40 and 85 C: latch cycle (<= 200; own row <= 115) | 110 | 110 | 110 | 110 | 110 | met |
-| start-up: settle from cycle 200 against the final operating point, worst of -40 and 85 C (<= 2 %) | 0.053 | 0.044 | 0.057 | 0.073 | 0.035 | met |
+| start-up: settle from cycle 200 against the final operating point, worst of -40 and 85 C (<= 2 %) | 0.053 | 0.044 | 0.060 | 0.077 | 0.035 | met |
 | start-up: code step against 27 C (<= 1) | 0 | 0 | 0 | 0 | 0 | met |
 | function from a supply ramp (= 1) | 1 | 1 | 1 | 1 | 1 | met |
-| output current into 0.9 V after calibration, uA (tt: 3.8..4.2; others reported, not bound) | 4.022 | 3.605 | 4.640 | 3.926 | 4.127 | met at tt |
-| supply current after calibration, 4 uA delivered, uA (<= 17) | 11.63 | 10.56 | 13.22 | 11.03 | 12.28 | met |
+| output current into 0.9 V after calibration, uA (tt: 3.8..4.2; others reported, not bound) | 4.022 | 3.605 | 4.634 | 3.921 | 4.127 | met at tt |
+| supply current after calibration, 4 uA delivered, uA (<= 17) | 11.63 | 10.56 | 13.20 | 11.01 | 12.28 | met |
 | supply current while sensing (reset and sensing, EN high), uA (calibration budget: at most 3 uA over run mode) | 13.13 | 12.17 | 14.54 | 12.10 | 14.16 | reported (1.1 to 1.9 uA over run mode) |
-| output noise 10 Hz..100 kHz, .noise estimate, % (stretch <= 0.2) | 0.034 | 0.035 | 0.035 | 0.038 | 0.033 | met (stretch) |
-| drift stretch (<= 120 ppm/C) | 8.21 | 14.37 | 7.93 | 12.23 | 17.21 | met (stretch) |
+| output noise 10 Hz..100 kHz, .noise estimate, % (stretch <= 0.2) | 0.034 | 0.035 | 0.036 | 0.038 | 0.033 | met (stretch) |
+| drift stretch (<= 120 ppm/C) | 8.21 | 14.37 | 9.61 | 17.07 | 17.21 | met (stretch) |
 | comparator systematic trip error at 1.5/1.95 V, -40/85 C, mV (own row <= 1) | 0.0785 | 0.0805 | 0.0765 | 0.0865 | 0.0765 | met |
 | comparator trip resolution, mV (own row <= 0.01) | 0.001 | 0.001 | 0.001 | 0.001 | 0.001 | met |
 | no clock edge ever, RST_N held low then released: output against the code-2 operating point, % (own row <= 0.5) | 0.006 | 0.041 | 0.000 | 0.000 | 0.035 | met |
@@ -107,8 +107,8 @@ where it differs.
 | output current change, IOUT 0.6..1.2 V, code 2, % (own row <= 1) | 0.002 | 0.027 | 0.002 | 0.193 | 0.002 | met |
 | core alone (signoff/core.toml): drift at code 2, T2 at its 27 C value through the ladder's 44 kOhm, selects through kit buffers, the output mirror's own units as copies, ppm/C (own row <= 250) | 34.9 | 55.4 | 17.1 | 18.5 | 56.5 | met, extracted core |
 | sequencer bench in Icarus: failures (0), codes checked (16) | 0, 16 | | | | | met |
-| model: largest distance of the Python model's output current from the transistors', -40..85 C, at the latched code, % (<= 3) | 0.0513 | 0.0448 | 0.0693 | 0.0399 | 0.0583 | met, model against extracted core |
-| model's drift against the transistors' (ppm/C, model / transistors; reported, not bound) | 7.3 / 8.2 | 13.7 / 14.4 | 7.2 / 7.9 | 12.4 / 12.2 | 16.0 / 17.2 | within 1.3 ppm/C at every corner (model) |
+| model: largest distance of the Python model's output current from the transistors', -40..85 C, at the latched code, % (<= 3) | 0.0513 | 0.0448 | 0.0830 | 0.0488 | 0.0583 | met, model against extracted core |
+| model's drift against the transistors' (ppm/C, model / transistors; reported, not bound) | 7.3 / 8.2 | 13.7 / 14.4 | 10.6 / 9.6 | 18.4 / 17.1 | 16.0 / 17.2 | within 1.4 ppm/C at every corner (model) |
 | sequencer through OpenROAD (bench flow, no analog corner): routing violations and unrouted nets (0), worst setup and hold slack at ss -40 C 1.44 V and ff -40 C 1.95 V with a 5 % derate (>= 0) | 0; setup 4.99 ns, hold 0.155 ns | | | | | met (flow) |
 | the routed netlist in the sequencer's Icarus bench with the kit's cell models: failures (own row 0), codes checked (own row 16) | 0, 16 | | | | | met (flow) |
 | sequencer: cell area; current while sensing and in run mode (clock gated off), from the gate-level run's activity at ff -40 C 1.95 V | 1245 um2; 0.94 uA, 0.015 uA | | | | | reported (flow) |

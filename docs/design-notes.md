@@ -963,12 +963,14 @@ five corners on the merged tree (extracted core), unless named.
   Cause: the taps were chosen against the old core's law, and the resized core's optima sit a little
   higher (ss 146 mV at its own 1.5 V, -40 C), while T3 at ss is 130.4 mV: ss and fs sit 16 to 22 mV
   under their optima, on the V's gentle side. Not changed: both stay within 25 ppm/C and 0.7 of code
-  2 (0.60 and 0.62), and tt, ff and sf improved (8.2, 7.9, 12.2 ppm/C).
-- **Row points_share (own) reads 0.875: ff with res high drifts 26.4 ppm/C at code 1, where code 2
+  2 (0.60 and 0.62), and tt improved (8.2 ppm/C; ff and sf in the next note).
+- **Row points_share (own) read 0.875: ff with res high drifted 26.4 ppm/C at code 1, where code 2
   gives 14.0.** Cause: its b* (109.5 mV) lies past the T1/T2 boundary, but the sensor, which follows
   the sheet with the wrong sign, reads it below ff itself, and ff must keep code 1 (26.1 ppm/C at code
-  2 would break the locked drift_ratio row). Not fixed; listed. Next step, not run: T1 moved up
-  towards 90 mV would put ff with res high and the box points read as code 1 (lhs13, lhs14, lhs21,
-  lhs22, lhs23, b* 107 to 119 mV) nearer their optima on the V's gentle side (about 0.45 ppm/C per mV:
-  about 22 ppm/C for ff with res high), at the cost of sf (b* 65 mV, the V's steep side), with the
-  thresholds re-placed and the record rerun.
+  2 would break the locked drift_ratio row); the box points read as code 1 (lhs13, lhs14, lhs21,
+  lhs22, lhs23, b* 107 to 119 mV) lie above T1 too. Fix: T1 raised from 81.4 to about 90 mV (RT1
+  54.79 um, RT2 15.17 um; T2, T3 and the thresholds unchanged), which puts those parts nearer their
+  optima on the V's gentle side (about 0.5 ppm/C per mV) at the cost of sf and ff, whose optima lie
+  under T1 (the V's steep side). Bench points (`signoff sim signoff/chebbiref.toml points --corner
+  tt`): share 1.0, ff with res high 21.5 ppm/C, median ratio 0.62; the corners (drift bench): ff 9.6
+  (was 7.9), sf 17.1 (was 12.2) ppm/C, ratios 0.37 and 0.46.
