@@ -126,12 +126,13 @@ b* = 126 + 1.62 dVthn + 0.209 dVthp + 89.3 mV x dRs/Rs on the landed design, 123
 
 | over the 41 points | landed design (tree 7dc91d2) | this design |
 |---|---|---|
-| calibrated drift at most 25 ppm/C | 66 % | 93 % (misses: lhs22 29.0, ff with res high 26.4, lhs23 25.5 ppm/C) |
-| median of calibrated / code 2, where code 2 > 15 ppm/C | 1.01 | 0.51 |
-| worst calibrated drift | 96.3 ppm/C (fs with res low, code 4) | 29.0 ppm/C (lhs22, code 1 where code 2 gives 9.6) |
+| calibrated drift at most 25 ppm/C | 66 % | 100 % |
+| median of calibrated / code 2, where code 2 > 15 ppm/C | 1.01 | 0.53 |
+| worst calibrated drift | 96.3 ppm/C (fs with res low, code 4) | 23.9 ppm/C (lhs22, code 1 where code 2 gives 9.6) |
 
 The sensor follows the nfet and pfet thresholds with the law's signs and ratio; it follows the sheet
-with the wrong sign, which sets the misses (signoff/pending). Over mismatch the core's own spread
+with the wrong sign, which keeps the parts whose sheet lies far from typical, and the passives
+crossings, a code from their best tap (signoff/pending). Over mismatch the core's own spread
 dominates (records/yield; signoff/pending, design:population).
 
 ### Layout of the core

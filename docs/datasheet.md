@@ -33,7 +33,7 @@ same tree gave the same figures (README, Commands). The corners:
 - 4.02 uA into 0.9 V at typical (3.8 to 4.2 uA specified; bench func, sign-off run, extracted);
   1.5 to 1.95 V; -40 to 85 C.
 - Drift after calibration 8.2 to 17.2 ppm/C over the five corners (box method, -40 to 85 C; bench
-  drift, sign-off run, extracted core), against 250 ppm/C specified; within 25 ppm/C at 38 of 41
+  drift, sign-off run, extracted core), against 250 ppm/C specified; within 25 ppm/C at all 41
   process points between and across the corners (records/processpoints, extracted core).
 - One-shot calibration at start-up from a 1 MHz clock: the code latches on clock edge 110 from the
   start of a 10 us supply ramp (bench startup, sign-off run, extracted); afterwards only the core, the ladder and the output mirror draw
@@ -105,15 +105,14 @@ boundary (T(k-1) + Tk)/2 between two taps, or 4 sigma of its mismatch clear of t
 | code | tap at 27 C, tt (forward bias) | corners that take it | VS - THk at 27 C, mV: TH1 / TH2 / TH3 / TH4 (the corner's own) |
 |---|---|---|---|
 | 0 | T0, 0 mV | none (by the law no corner's nearest tap is T0) | |
-| 1 | T1, about 90 mV | ff, sf | ff +97.8 / -9.9 / -36.5 / -125.1; sf +52.9 / -47.5 / -72.3 / -154.9 |
+| 1 | T1, 89.9 mV | ff, sf | ff +97.8 / -9.9 / -36.5 / -125.1; sf +52.9 / -47.5 / -72.3 / -154.9 |
 | 2 | T2, 115.2 mV | tt | +127.5 / +17.6 / -9.5 / -99.9 |
 | 3 | T3, 134.7 mV | ss, fs | ss +172.4 / +56.6 / +27.9 / -67.4; fs +208.4 / +85.0 / +54.4 / -47.2 |
 | 4 | T4, 287.2 mV | none | |
 
 Source: `make processpoints TAG=new` (records/processpoints/new.md): the whole circuit, extracted
 core, each corner at its own supply and calibration temperature; margins 1.5 us before the latch;
-taps are the held circuit's at 27 C and tt (they move with the corner by I x R); T1 as raised to
-about 90 mV (the record ran with T1 at 81.4 mV; the codes and margins do not depend on the taps).
+taps are the held circuit's at 27 C and tt (they move with the corner by I x R).
 The comparators decide at a margin of about -2 to -7 mV (records/processpoints/law.md; a comparator
 recovers slowly from the start-up overshoot, signoff/pending). The smallest deciding margins are
 ff's 9.9 mV under TH2 and tt's 9.5 mV under TH3; the sensor sweep (records/sensorsweep, schematic)
@@ -173,8 +172,8 @@ What the body bias buys:
   ppm/C), 0.37 (ff, 9.6 against 26.1), 0.46 (sf, 17.1 against 36.9) and 0.62 (fs, 17.2 against 27.6)
   of the drift at code 2; at tt the latched code is code 2 (8.2).
 - At 41 process points between and across the corners (`make processpoints TAG=new`, extracted,
-  nominal): the calibrated drift is at most 25 ppm/C at 93 % of them (66 % before this design), its
-  median over code 2's is 0.51 where code 2 drifts over 15 ppm/C (1.01 before), the worst 29.0 ppm/C
+  nominal): the calibrated drift is at most 25 ppm/C at all of them (66 % before this design), its
+  median over code 2's is 0.53 where code 2 drifts over 15 ppm/C (1.01 before), the worst 23.9 ppm/C
   (96.3 before). At each point's best code the worst would be 19.3 ppm/C (fs27): the remaining loss is
   the sensor's wrong sign along the resistor sheet.
 - Over the population (process and mismatch): see the yield estimate below. The core's own mismatch
@@ -204,9 +203,9 @@ Each sample latches the code that the sensor's law gives it and drifts by the la
 
 | figure | this design | landed design (law_old.md) | budget |
 |---|---|---|---|
-| calibrated drift: median, 90 %, 99 % (ppm/C) | 19.0, 37.3, 55.9 | 27.5, 61.2, 110.7 | median <= 15, 90 % <= 30 (missed) |
-| the same draws without mismatch: median, 90 % | 11.5, 20.4 | 14.6, 27.7 | |
-| the best code for each sample: median, 90 % | 12.1, 21.9 | 13.8, 24.7 | |
+| calibrated drift: median, 90 %, 99 % (ppm/C) | 18.9, 36.9, 55.9 | 27.5, 61.2, 110.7 | median <= 15, 90 % <= 30 (missed) |
+| the same draws without mismatch: median, 90 % | 11.4, 18.1 | 14.6, 27.7 | |
+| the best code for each sample: median, 90 % | 11.7, 23.5 | 13.8, 24.7 | |
 | median calibrated over code 2 (samples where code 2 > 15 ppm/C) | 1.00 | 1.00 | <= 0.7 (missed) |
 
 With mismatch the calibrated code beats code 2 at most by the process's share: the core's own
@@ -302,8 +301,8 @@ signoff/pending lists what is not met, each with its reason and figure. Every ro
 specification is met. Open:
 
 - the sensor follows the res_high_po sheet with the wrong sign, so parts with a sheet far from
-  typical, and the passives crossings, take a tap one code from their best (within 25 ppm/C at 38 of
-  41 process points; worst 29.0 ppm/C);
+  typical, and the passives crossings, take a tap one code from their best (all 41 process points
+  still within 25 ppm/C; worst 23.9 ppm/C);
 - the population budget (median 15, 90 % 30 ppm/C) is missed: the core's own mismatch moves the
   optimum by more than a tap step (40 seeds at ss: median 19.5, 90 % 35.9 ppm/C; at fs 22.4 and
   37.2);

@@ -47,10 +47,10 @@ study) ran on the schematic.
 | Q1 | The sequencer must go through the kit's stock OpenROAD flow: routed with no violation, no negative slack at slow and fast corners with a 5 % derate. | bench flow (flow/, benches/flow.py): ORFS sky130hd with CORNERS slow fast, OpenSTA one corner a session; rows flow_violations, flow_setup, flow_hold | Met (bench flow on this tree, routed design): 0 violations, setup 4.99 ns (ss -40 C 1.44 V), hold 0.155 ns (ff -40 C 1.95 V). |
 | Q2 | The flow's netlist must pass the sequencer's bench with the kit's cell models, with a reset held and no clock edge; the architecture's run mode gates the sequencer's clock. | bench flow's gate-level run (tests/rtl/tb_chebbiref_seq.sv with GATE_LEVEL on 6_final.v), rows flow_gl_bench and flow_gl_codes; the clock gate (docs/design-notes.md, Sequencer clock gate) | Met: 0 failures, 16 of 16 codes, the no-clock instance included; the SETTLE = 3 instance and the checks of inner flops by name run on the RTL only. Run-mode current 0.015 uA at ff -40 C 1.95 V (0.954 uA with the earlier clock enable). |
 | Q3 | A planted logic fault must be caught. | tests/faults/seq_priority_decode.patch (the code decoded by the highest high comparator, not by the count of ones), fails = "spec:seq_bench" | Caught (`signoff run signoff/chebbiref.toml`, fault check): the patched bench prints failures = 34 (limit 0) and codes_checked = 5 (clean-clone CI runs on 55e80a8 and 43588d7). The first form of bench seq (`make -s seqtest`, which stops on a failed check) gave sign-off no value, so the fault was not caught; benches/seq.py mends it (docs/design-notes.md, Sequencer flow). |
-| G9 | The calibration law would be tuned to nominal points while the core's mismatch moves the optimum by about a tap step. | the population budget on the model (records/yield, the law's yield over independent nfet, pfet and sheet draws with mismatch) and on the transistors (rows mismatch at ss and mismatch_fs, 40 seeds each); b* under mismatch from each sample's own fine tap sweep (records/processpoints, TAG_mismatch.csv); the PG unit at four times its area (records/mismatch) | Missed, listed (signoff/pending, design:population). The core's mismatch moves b* by a sigma of 46 to 50 mV on tree 7dc91d2 and 24.6 to 29.3 mV on this tree (20 samples at tt, ss27, fs27 each, `make processpoints`); the law's yield (records/yield/law_*.md, model) goes from median 27.5 and 90 % 61.2 ppm/C to 19.0 and 37.3 (budget 15 and 30), the median ratio to code 2 stays 1.00. The PG unit as two W=40 L=4 pfets in series took the drift bench's spread at ss from 6.0..64.9 ppm/C (sd 16.5) to 8.1..62.2 (sd 12.3) on this tree; medians 19.5 at ss, 22.4 at fs, 90 % 35.9 and 37.2 (`signoff sim signoff/chebbiref.toml drift --corner ss,fs`, 40 seeds each, extracted core; worst seed 39 at both); every seed latches code 3 at both corners (rows mismatch and mismatch_fs 1.0). |
+| G9 | The calibration law would be tuned to nominal points while the core's mismatch moves the optimum by about a tap step. | the population budget on the model (records/yield, the law's yield over independent nfet, pfet and sheet draws with mismatch) and on the transistors (rows mismatch at ss and mismatch_fs, 40 seeds each); b* under mismatch from each sample's own fine tap sweep (records/processpoints, TAG_mismatch.csv); the PG unit at four times its area (records/mismatch) | Missed, listed (signoff/pending, design:population). The core's mismatch moves b* by a sigma of 46 to 50 mV on tree 7dc91d2 and 24.6 to 29.3 mV on this tree (20 samples at tt, ss27, fs27 each, `make processpoints`); the law's yield (records/yield/law_*.md, model) goes from median 27.5 and 90 % 61.2 ppm/C to 18.9 and 36.9 (budget 15 and 30), the median ratio to code 2 stays 1.00. The PG unit as two W=40 L=4 pfets in series took the drift bench's spread at ss from 6.0..64.9 ppm/C (sd 16.5) to 8.1..62.2 (sd 12.3) on this tree; medians 19.5 at ss, 22.4 at fs, 90 % 35.9 and 37.2 (`signoff sim signoff/chebbiref.toml drift --corner ss,fs`, 40 seeds each, extracted core; worst seed 39 at both); every seed latches code 3 at both corners (rows mismatch and mismatch_fs 1.0). |
 | C1 | fs latched the 0.3 V end tap and drifted 85.0 ppm/C where code 3 gave 13.8: the thresholds sat between the corners' VS, not at the boundaries between the taps' optima. | thresholds at the sensor's reading of the boundaries b* = (T(k-1) + Tk)/2 (records/sensorsweep); code table from the law's nearest tap (model/code_table.csv: tt 2, ss 3, ff 1, sf 1, fs 3); own rows drift_ratio_skewed (sf, fs, at most 0.7) and mismatch_fs | Met (bench runs on this tree, extracted core): fs latches 3 and drifts 17.2 ppm/C against 27.6 at code 2 (ratio 0.624), sf latches 1 and drifts 17.1 against 36.9 (0.46); ss 14.4 (0.60), ff 9.6 (0.37), tt 8.2. |
 | C2 | The best tap follows the nfet and pfet thresholds and the res_high_po sheet; VS followed the nfet alone (and the sheet with the wrong sign). | `make processpoints` (records/processpoints: 41 points mixed from the kit's corner deltas, benches/processpoint.py, each calibrated on the whole circuit, its drift at every code, b* from a 48-node tap sweep); model/law.py (the law's fit, tests/test_law.py); the sensor's pfet diode MPF beside an npn diode (cells/sensor.sch) | Law (tree 7dc91d2, extracted core, 33 points at 1.8 V, 27 C): b* = 126 + 1.62 dVthn + 0.209 dVthp + 89.3 dRs/Rs mV, rms 1.2 mV. The sensor (`make sensorsweep` on this tree, schematic, one direction at a time at tt) follows the nfet (+2.24 mV/mV) and pfet (+0.30) thresholds at the law's ratio (0.134 against 0.129); the sheet stays wrong (-80 mV per unit against +89 of b*): three recorded attempts failed (docs/design-notes.md), listed (design:sensor-sheet). The whole-circuit record's least-squares fit over the box on this tree (records/processpoints/law.md, design new) reads VS - TH2 = 18.5 + 2.71 dVthn - 0.168 dVthp - 77.5 dRs/Rs with a 1.0 mV rms residual (0.06 mV for the npn sensor): the pfet term's sign differs from the sweep's; not resolved (the box moves the nfet and pfet together in part, and the new reading is not linear). The law on this tree: b* = 123 + 1.45 dVthn + 0.138 dVthp + 85.5 dRs/Rs. |
-| C3 | The calibration must hold nominal points between and across the corners: at most 25 ppm/C, and at most 0.7 of code 2 where code 2 exceeds 15 ppm/C. | `make processpoints TAG=new` (records/processpoints/new.md, old and new side by side); bench points in CI (8 of the points), own rows points_share (at least 0.9) and points_ratio (at most 0.7) | Improved, one row missed and listed (chebbiref:spec:points_share). Over the 41 points (extracted core): within 25 ppm/C at 66 % before, 93 % now (worst 96.3 ppm/C before, 29.0 now); median of calibrated over code 2 1.01 before, 0.51 now. CI's 8 points: share 0.875 (ff with res high drifts 26.4 ppm/C at code 1), median ratio 0.62. |
+| C3 | The calibration must hold nominal points between and across the corners: at most 25 ppm/C, and at most 0.7 of code 2 where code 2 exceeds 15 ppm/C. | `make processpoints TAG=new` (records/processpoints/new.md, old and new side by side); bench points in CI (8 of the points), own rows points_share (at least 0.9) and points_ratio (at most 0.7) | Met. Over the 41 points (extracted core): within 25 ppm/C at 66 % before, all 41 now (worst 96.3 ppm/C before, 23.9 now, lhs22 at code 1); median of calibrated over code 2 1.01 before, 0.53 now. CI's 8 points: share 1.0, median ratio 0.62 (bench points). With T1 at 81.4 mV (the taps as first chosen) the record gave 93 % and CI's points 0.875 (ff with res high 26.4 ppm/C at code 1); T1 raised to 89.9 mV (docs/design-notes.md, Integration). |
 | C4 | The kit's mobility corner terms were assumed to move the devices. | the process points nmob_slow, nmob_fast, pmob_fast, pmob_slow (u0 and vsat alone at fs's and sf's deltas) | Found: they give tt's figures to every digit: the kit's continuous models_fet.spice carries the lines that would apply sw_u0 and sw_vsat as comments. The law has no mobility terms; the yield's mobility draws move nothing, and its record says so. |
 | C5 | b* was taken as a property of the process alone. | the corners and passives crossings at their own supply and temperature against the 1.8 V, 27 C law (records/processpoints) | Found, listed (design:supply-bstar): at 1.5 V the optima lie about 10 to 20 mV under the 1.8 V law (ss 146 against 156, sf 65 against 77 mV on this tree); the sensor reads no supply. |
 | C6 | The PG unit could not be enlarged by scaling W and L, nor by paralleling units, without moving every corner's optimum. | records/mismatch (nominal.py, variants.py: the tried forms at the five corners and codes 0..4) | Fixed: one W=40 L=8 pfet drifted 168 to 397 ppm/C at every corner; two W=20 L=4 in parallel moved the optima a step up; two W=40 L=4 in series with the trim MT at W=9 kept four corners' optima. The PX mirror stays one W=20 L=4: as a pair its gate, charged by MX's nA, left the output 0.61 % low 90 us after the ramp (bench noclock). |

@@ -35,18 +35,18 @@ Gradients per unit shift (b* in mV of bias; VS - TH2 in mV of margin) and their 
 
 | tap | equation | rms (mV) |
 |---|---|---|
-| T0 | tap0_mv = 4.94e-09 + 1.18e-12 dvthn_mv + 1.32e-12 dvthp_mv + 6.11e-09 drs | 0.00 |
-| T1 | tap1_mv = 81.5 + 0.0408 dvthn_mv + 0.0282 dvthp_mv - 10.3 drs | 0.05 |
+| T0 | tap0_mv = 4.94e-09 + 1.17e-12 dvthn_mv + 1.32e-12 dvthp_mv + 6.11e-09 drs | 0.00 |
+| T1 | tap1_mv = 89.9 + 0.0452 dvthn_mv + 0.0311 dvthp_mv - 11.3 drs | 0.05 |
 | T2 | tap2_mv = 115 + 0.0594 dvthn_mv + 0.0393 dvthp_mv - 14.6 drs | 0.07 |
 | T3 | tap3_mv = 135 + 0.0707 dvthn_mv + 0.0454 dvthp_mv - 17.1 drs | 0.08 |
 | T4 | tap4_mv = 287 + 0.166 dvthn_mv + 0.0927 dvthp_mv - 35.6 drs | 0.16 |
 
-- V: slope 0.530 ppm/C per mV below b* (360 sweeps), 0.739 above (346 sweeps), within 100 mV of b*; rms residual 3.2 ppm/C
+- V: slope 0.530 ppm/C per mV below b* (359 sweeps), 0.739 above (347 sweeps), within 100 mV of b*; rms residual 3.2 ppm/C
 - least drift: fine_min_ppm = 7.03 - 0.0995 dvthn_mv + 0.0227 dvthp_mv + 8.7 drs, rms 1.6 ppm/C
 
 ### What the sensor must follow
 
-The code must be the tap nearest b*: code(x) = #{k : b*(x) > B_k}, with the boundaries B_k = (T(k-1) + T_k) / 2 between the taps at tt, 27 C: B1 = 40.7, B2 = 98.4, B3 = 125.0, B4 = 211.1 mV. So each margin must vanish where b*(x) = B_k and move along the shifts as b* does (the table above, b*'s column). Over the record's points, the code of the tap nearest the measured b* against the latched code and the best: nearest = best at 36 of 41 points, latched = nearest at 23.
+The code must be the tap nearest b*: code(x) = #{k : b*(x) > B_k}, with the boundaries B_k = (T(k-1) + T_k) / 2 between the taps at tt, 27 C: B1 = 45.0, B2 = 102.6, B3 = 125.0, B4 = 211.1 mV. So each margin must vanish where b*(x) = B_k and move along the shifts as b* does (the table above, b*'s column). Over the record's points, the code of the tap nearest the measured b* against the latched code and the best: nearest = best at 36 of 41 points, latched = nearest at 24.
 
 ### Points outside the calibration set
 
@@ -61,7 +61,7 @@ The code must be the tap nearest b*: code(x) = #{k : b*(x) > B_k}, with the boun
 | sf_rhigh | crossing | 1.5, 85 | 79, 91 | 1, 1 | -59.9, -59.2 |
 | fs_rlow | crossing | 1.95, -40 | 144, 155 | 3, 3 | +95.0, +96.9 |
 Points whose latched code is not the count of their positive margins: lhs07.
-The law against the record over the calibration set: drift at the latched code, measured minus law, rms 2.5 ppm/C (worst -4.5 at lhs12); at every code, rms 8.1 ppm/C (the V's slopes are fitted within 100 mV of b*, and the far codes lie beyond).
+The law against the record over the calibration set: drift at the latched code, measured minus law, rms 2.5 ppm/C (worst -4.5 at lhs12); at every code, rms 8.2 ppm/C (the V's slopes are fitted within 100 mV of b*, and the far codes lie beyond).
 
 The comparators' trip, from the record: VS - THk = -6.95 mV (midway between the least margin that decided above and the largest that decided below).
 Codes that the sensor law (with that trip) gets wrong in the calibration set: none.
