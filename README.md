@@ -214,16 +214,17 @@ sequencer through ORFS into build/flow, its timing, gate-level run and power), `
 benches/seq_cosim_check.spice (the sequencer harness alone, with a fixed comparator word; the
 command is in its header).
 
-CI wall time: 605 s for the whole `.ci/run` (pytest, netlists, RTL build, the core's layout and
-`signoff run` on both configurations; the specification's benches took 468 s, the three planted
-faults of signoff/chebbiref.toml 125 s, the drawn core's DRC, LVS, extraction, row and fault a few
-seconds) on a clean clone of tree 43588d7 on 8 cores, with an empty HOME (earlier: 527 s on
-55e80a8 with the same figures; 362 s on 11514e3, before the model and flow benches). Verdicts:
-signoff/chebbiref.toml SIGNOFF PASS (27 of 27 rows; faults caught: seq_priority_decode by
-seq_bench, 34 failures; ladder_mcc_on_vss by loop_pm, -41.0 to -34.1 deg at every corner;
-core_mt_short by model, 3.42 to 4.27 % at every corner); signoff/core.toml SIGNOFF PASS. Its figures
-equal those in the Results table above and in the datasheet. signoff/pending holds three design
-misses of the project's own (design:NAME), no row of the specification.
+CI wall time: 984 s for the whole `.ci/run` (pytest, `make sim`, netlists, RTL build, the core's
+layout and `signoff run` on both configurations; the specification's and the project's rows took
+739 s, the three planted faults of signoff/chebbiref.toml 174 s, the drawn core's DRC, LVS,
+extraction, row and fault a few seconds) on a clean clone of tree 80d4b4d on 8 cores, with an empty
+HOME and CI=true (earlier: 871 s on tree 901fece, before T1 was raised, SIGNOFF OPEN on the points_share row; 605 s on 43588d7,
+before the process points, the fs mismatch row and `make sim` in CI). Verdicts:
+signoff/chebbiref.toml SIGNOFF PASS (31 of 31 rows; faults caught: seq_priority_decode by
+seq_bench, 34 failures; ladder_mcc_on_vss by loop_pm at three of the five corners, down to -3.9 deg
+at ff; core_mt_short by model, 3.27 to 4.00 % at every corner); signoff/core.toml SIGNOFF PASS. Its
+figures equal those in the Results table above and in the datasheet. signoff/pending holds design
+misses of the project's own (design:NAME), no row of the specification or of the project.
 
 ## Layout of the project
 

@@ -33,7 +33,7 @@ study) ran on the schematic.
 | R4 | The sensor and thresholds were centred for the previous core: at ss, -40 C VS sat 6.5 mV under TH4 and 10 of 40 mismatch samples latched code 4 (0.29 V, ss's worst tap); and local mismatch of the core moved the drift far more than the corner: 8.8 to 227.7 ppm/C over the 40 samples at ss (sigma 44.5), 105 at code 3 and 228 at code 4, against the 250 ppm/C row. | records/mismatch (mismatch.py: each device group's mismatch scaled as if its area were 2 to 16 times, same seeds, held whole circuit at ss); cells/core.sch and cells/outmirror.sch (PG unit W=20 L=4); `make sensorsweep` (thresholds placed by rule, TH4 as far above ss as fs allows); `make tapsweep`; drift bench, row mismatch | Fixed. The PG-unit pfets set the spread (output PG units, MR3, PT copy; records/mismatch, schematic); at W=20 L=4 the drift bench at ss (`signoff sim signoff/chebbiref.toml drift --corner ss`, 40 seeds, this tree, extracted core) gives 6.0 to 64.9 ppm/C (standard deviation 16.3), all 40 at code 3; worst sample seed 10 (64.9 ppm/C); the sample nearest a threshold, seed 16, sits 7.0 mV under TH4; row mismatch 1.0. On the schematic: 5.4 to 96.2 ppm/C, worst seed 31 (the extracted core draws each finger's mismatch on its own). ss sits 15.3 mV under TH4 at start-up (vs_margin_mv) and in the sensor sweep, 5.9 sigma of its samples (2.62 mV); fs keeps 3.8 to 8.1 mV above TH4. Not fixed: the comparators recover slowly from the start-up overshoot (about 4 mV of effective shift towards the upper code at ss, -40 C; signoff/pending, comp-recovery). |
 | R5 | The well diode was the wrong device: diode_pw2nd_05v5 (n+ diffusion, about 1.35 fF/um2) in the core, not the p-well/deep n-well junction, and a drawn core has no such device, so LVS would fail. | spice/chebbiref_ana.spice: Xdpw, the kit's p-well/DNW card diode_pw2dn (as well_pw2dn, its series resistance removed by spice/well_diode.py, `make models`, on which ngspice cannot converge) beside the core instance, with the drawn p-well's area and perimeter (3137.6 um2, 224.06 um; first estimated at 4500 um2 and 270 um); the core cell holds drawn devices only | Fixed: every whole-circuit bench, record and the crossings carry the junction beside the core; the core's schematic and its extracted netlist have no diode, and LVS matches (signoff/core.toml). The records ran with the estimated well. The series-resistance trap and its fix are in docs/design-notes.md. |
 | R6 | Resistor width: R1 and R2 used W = 1 um, not one of the kit's discrete p+ poly widths, which Magic's DRC does not check beyond the minimum. | cells/core.sch: R1 (19 units), R2 (2) and R3 (12) from one res_high_po unit W=0.69 L=78 (a kit width); the ladder's strings at W=0.35 (a kit width) | Fixed: every res_high_po in the project has a kit width (0.69 in the core, 0.35 in the ladder and sensor). |
-| R7 | The body loop (body, core current, PG, ladder, follower gate RT, followers, taps, body switch) rang once (fs, -40 C, code 4) before the MOS capacitors on RT were added; its stability was shown at no other code or temperature. | bench loop: loop broken at the followers' gates in a copy of the ladder derived from the netlist, Middlebrook double injection on the held circuit, codes 0 to 4 at -40 and 85 C; row loop_pm (at least 45 degrees); known-answer tests tests/test_loopgain.py; planted fault tests/faults/ladder_mcc_on_vss.patch | Holds (bench runs on this tree, extracted core): the loop gain never reaches unity at any corner, code or temperature, so pm_deg prints 180; its largest value is -13.0 dB (ff) to -13.5 dB (ss), at code 4 and -40 C: a gain margin of 13.0 to 13.6 dB (schematic: 13.2 to 13.8 dB); at the crossings 13.0 dB at least (records/crossings). With the capacitors' gates on VSS (the planted fault, applied to a copy by signoff's fault check in the `.ci/run` of trees 1baf912 and ce26bf8) row loop_pm fails at every corner: -32.3 to -40.3 degrees. |
+| R7 | The body loop (body, core current, PG, ladder, follower gate RT, followers, taps, body switch) rang once (fs, -40 C, code 4) before the MOS capacitors on RT were added; its stability was shown at no other code or temperature. | bench loop: loop broken at the followers' gates in a copy of the ladder derived from the netlist, Middlebrook double injection on the held circuit, codes 0 to 4 at -40 and 85 C; row loop_pm (at least 45 degrees); known-answer tests tests/test_loopgain.py; planted fault tests/faults/ladder_mcc_on_vss.patch | Holds (bench runs on this tree, extracted core): the loop gain never reaches unity at any corner, code or temperature, so pm_deg prints 180; its largest value is -13.0 dB (ff) to -13.5 dB (ss), at code 4 and -40 C: a gain margin of 13.0 to 13.6 dB (schematic: 13.2 to 13.8 dB); at the crossings 13.0 dB at least (records/crossings). With the capacitors' gates on VSS (the planted fault, applied to a copy by signoff's fault check in the `.ci/run` of trees 1baf912 and ce26bf8) row loop_pm fails at every corner: -32.3 to -40.3 degrees; on tree 80d4b4d (the new taps and thresholds) at three of the five corners, down to -3.9 degrees at ff: still caught. |
 | R8 | F7 had no bench: the sag of T4 under the well's forward-biased n+ junctions at 85 C was only estimated by proportion (1.1 to 1.5 mV). | bench f7 at 85 C: T4 loaded by one kit n+/p-well diode (diode_pw2nd_05v5, T4 to VSS) with the area and perimeter of every n+ diffusion of the nfets in the core's p-well, computed from the core's netlist (known-answer test tests/test_bench_derive.py); row ladder_f7 (at most 1 mV) | Met (bench runs on this tree, 85 C, extracted core): t4_sag_mv (the body's own current at code 4 through T4's output resistance) 0.66 (tt), 0.62 (ss), 0.66 (ff), 0.52 (sf), 0.79 mV (fs: 36.8 nA through 21.6 kOhm); on the schematic 0.55 to 0.82 mV; it was 1.08 mV at fs before the stack and trim went to nf=2 with VSS inside (docs/design-notes.md). The bound with every n+ diffusion of the well at 0 V (285 um2 and 2158 um as drawn, dummies included) is 17.1 to 23.2 mV, reported, not bound. |
 | R9 | The crossings had not been run. | `make crossings` (records/crossings/crossings.py with its own configuration records/crossings/crossings.toml, outside CI): each block's shortest bench once at ss -40 C, ff 85 C at 1.5 V, ss with res/cap low, ff with res/cap high, sf at 1.95 V and fs at 1.5 V, results and failures in records/crossings | Run (`make crossings` on tree e1317b6, schematic; 42 runs). Every block works at every crossing: function met everywhere, loop gain margin 13.0 dB at least, comparator trip at most 0.078 mV, T4 sag at most 0.80 mV, drift at most 72.0 ppm/C (limit 250), no-clock deviation at most 0.40 % (ss_rclow, in reset with EN high; limit 0.5 %). **Missed at the two passives crossings, listed (signoff/pending, crossings-passives), not mended:** ss with res/cap low latches its table code 3 and drifts 31.3 ppm/C against 18.3 at code 2 (ratio 1.71; least at code 1, 17.3); ff with res/cap high latches 0, a step off the table, and drifts 66.4 against 17.7 at code 2 (ratio 3.75): the resistor corner moves the best tap by one to two codes while the sensor's margin moves the other way (+13.0 mV at ss_rclow, -26.6 mV at ff_rchigh). Analysis in records/crossings/crossings.md. |
 | R10 | The comparator bench printed a trip error of 0.070 mV at every corner: its single 20 uV sweep put every trip at a step's middle, so row comp_trip judged the sweep's quantisation. | bench comp: a coarse sweep (50 uV steps) and a fine one (1 uV steps over 55 uV either side of the coarse crossing); the bench prints trip_resolution_mv, held by row comp_resolution (at most 0.01 mV) | Fixed (bench runs on this tree, extracted core): trip error at most 0.0735 (tt), 0.0755 (ss), 0.0711 (ff), 0.0737 (sf), 0.0744 (fs) mV, resolved to 0.001 mV (limit 1 mV). |
