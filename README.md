@@ -2,10 +2,11 @@
 
 chebbiref is a self-calibrating 4 uA current reference IP on SKY130 (sky130A), for an always-on
 wake-up receiver and low-power timer. It runs from 1.5 to 1.95 V over -40 to 85 C and drives its
-output into a 0.9 V node. At start-up it senses its process corner and moves the common body of its
-core nfet pair M1/M2 (one isolated p-well in deep n-well) to one of five forward-bias taps, so that
-the output current's temperature drift (box method, -40 to 85 C) stays below 250 ppm/C at every
-corner. Calibration is the only trim.
+output into a 0.9 V node. At start-up it senses its process (the nfet and pfet thresholds) and
+moves the common body of its core nfet pair M1/M2 (one isolated p-well in deep n-well) to one of five
+forward-bias taps, the one nearest the part's own optimum by a calibration law measured over process
+points between and across the corners, so that the output current's temperature drift (box method,
+-40 to 85 C) stays below 250 ppm/C at every corner. Calibration is the only trim.
 
 The technique follows "A Current Reference Utilizing Body Bias to Improve Temperature
 Characteristic" (Zhang, Chen and Chen, Journal of Chongqing Technology and Business University,
