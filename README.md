@@ -174,11 +174,11 @@ margin follows dVthn, dVthp and dRs/Rs at +2.24, +0.30 and -80 mV (the law's b*:
 +89.3), the deciding margins keep 4 sigma of their 40 mismatch samples at ss (2.1 to 3.5 mV), and
 they move at most 0.234 of the mean threshold spacing from -40 to 85 C (records/sensorsweep/
 sensorsweep.md); records/mismatch/mismatch.md holds the study that sized the PG unit (two W=40 L=4
-in series) for the drift's mismatch spread; `make crossings` (schematic, tree 2b986e7, T1 at 81.4 mV) runs each
+in series) for the drift's mismatch spread; `make crossings` (schematic, this tree) runs each
 block's shortest bench at six crossings of process, passives, supply and temperature
 (records/crossings/crossings.md: every block works at every crossing and the drift row holds, at
-most 24.3 ppm/C; at the two passives crossings the calibration is one code from the best tap,
-drift_ratio 1.31 and 1.55, listed in signoff/pending); `make tapsweep` (records/tapsweep, run on the
+most 23.1 ppm/C; at the two passives crossings the calibration is one code from the best tap,
+drift_ratio 1.31 and 1.25, listed in signoff/pending); `make tapsweep` (records/tapsweep, run on the
 previous taps and PG unit) sets the first core and the exponential-share core side by side.
 
 ## Commands

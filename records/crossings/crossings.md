@@ -1,6 +1,6 @@
 # Crossings: each block's shortest bench at the crossings (schematic)
 
-Made by `records/crossings/crossings.py` (`make crossings`, outside CI) on tree 2b986e7, from the schematic netlists in build/cells: every figure below comes from the schematic, in one `signoff sim` run per bench and crossing, each once, with no mismatch:
+Made by `records/crossings/crossings.py` (`make crossings`, outside CI) on tree 79a8aa9, from the schematic netlists in build/cells: every figure below comes from the schematic, in one `signoff sim` run per bench and crossing, each once, with no mismatch:
 
     signoff sim records/crossings/crossings.toml BENCH --corner CROSSING --samples 0
 
@@ -34,7 +34,7 @@ Made by `records/crossings/crossings.py` (`make crossings`, outside CI) on tree 
 | outmirror | sf_highv | iout_swing_pct 0.00216722; iout_ua 3.92207 | outmirror_swing met (<= 1 %) |
 | outmirror | fs_lowv | iout_swing_pct 0.0541869; iout_ua 4.13938 | outmirror_swing met (<= 1 %) |
 | comp | ss_cold | trip_worst_mv 0.0805057, trip_resolution_mv 0.001; the 16 trips 0.0306 to 0.0805 mV | comp_trip met (<= 1 mV); comp_resolution met (<= 0.01 mV) |
-| comp | ff_hot_lowv | trip_worst_mv 0.0765146, trip_resolution_mv 0.001; the 16 trips 0.0335 to 0.0765 mV | comp_trip met (<= 1 mV); comp_resolution met (<= 0.01 mV) |
+| comp | ff_hot_lowv | trip_worst_mv 0.0765147, trip_resolution_mv 0.001; the 16 trips 0.0335 to 0.0765 mV | comp_trip met (<= 1 mV); comp_resolution met (<= 0.01 mV) |
 | comp | ss_rclow | trip_worst_mv 0.0828697, trip_resolution_mv 0.001; the 16 trips 0.0295 to 0.0829 mV | comp_trip met (<= 1 mV); comp_resolution met (<= 0.01 mV) |
 | comp | ff_rchigh | trip_worst_mv 0.0805012, trip_resolution_mv 0.001; the 16 trips 0.0346 to 0.0805 mV | comp_trip met (<= 1 mV); comp_resolution met (<= 0.01 mV) |
 | comp | sf_highv | trip_worst_mv 0.0865036, trip_resolution_mv 0.001; the 16 trips 0.0296 to 0.0865 mV | comp_trip met (<= 1 mV); comp_resolution met (<= 0.01 mV) |
@@ -58,17 +58,17 @@ Made by `records/crossings/crossings.py` (`make crossings`, outside CI) on tree 
 | noclock | sf_highv | iout_dev_pct 0, sel_ok 1; iout_ua 3.92207, iout_code2_ua 3.92207 | noclock_iout met (<= 0.5 %); noclock_sel met (>= 1) |
 | noclock | fs_lowv | iout_dev_pct 0.032, sel_ok 1; iout_ua 4.13805, iout_code2_ua 4.13938 | noclock_iout met (<= 0.5 %); noclock_sel met (>= 1) |
 | func | ss_cold | ok 1; code 3, iout_ua 3.60541, idd_ua 10.5617 | function met (>= 1) |
-| func | ff_hot_lowv | ok 1; code 1, iout_ua 4.63494, idd_ua 13.0827 | function met (>= 1) |
+| func | ff_hot_lowv | ok 1; code 1, iout_ua 4.62903, idd_ua 13.0627 | function met (>= 1) |
 | func | ss_rclow | ok 1; code 3, iout_ua 4.88921, idd_ua 14.2977 | function met (>= 1) |
-| func | ff_rchigh | ok 1; code 1, iout_ua 3.41022, idd_ua 9.68889 | function met (>= 1) |
-| func | sf_highv | ok 1; code 1, iout_ua 3.9409, idd_ua 11.1768 | function met (>= 1) |
+| func | ff_rchigh | ok 1; code 1, iout_ua 3.406, idd_ua 9.67449 | function met (>= 1) |
+| func | sf_highv | ok 1; code 1, iout_ua 3.93614, idd_ua 11.16 | function met (>= 1) |
 | func | fs_lowv | ok 1; code 3, iout_ua 4.11944, idd_ua 12.0911 | function met (>= 1) |
 | drift | ss_cold | tc_ppm 16.713, ratio 0.6331, table_step 0; code 3, tc_typical_code_ppm 26.401, vs_margin_mv 27.954 | drift met (<= 250 ppm/C); drift_ratio met (<= 0.7); code_table met (<= 0 steps) |
-| drift | ff_hot_lowv | tc_ppm 6.223, ratio 0.2134, table_step 0; code 1, tc_typical_code_ppm 29.159, vs_margin_mv -9.551 | drift met (<= 250 ppm/C); drift_ratio met (<= 0.7); code_table met (<= 0 steps) |
+| drift | ff_hot_lowv | tc_ppm 10.401, ratio 0.3567, table_step 0; code 1, tc_typical_code_ppm 29.159, vs_margin_mv -9.551 | drift met (<= 250 ppm/C); drift_ratio met (<= 0.7); code_table met (<= 0 steps) |
 | drift | ss_rclow | tc_ppm 17.87, ratio 1.3135, table_step 0; code 3, tc_typical_code_ppm 13.605, vs_margin_mv 47.317 | drift met (<= 250 ppm/C); drift_ratio **missed** (<= 0.7); code_table met (<= 0 steps) |
-| drift | ff_rchigh | tc_ppm 24.269, ratio 1.5537, table_step 0; code 1, tc_typical_code_ppm 15.621, vs_margin_mv -34.66 | drift met (<= 250 ppm/C); drift_ratio **missed** (<= 0.7); code_table met (<= 0 steps) |
-| drift | sf_highv | tc_ppm 17.528, table_step 0; ratio 0.4303, code 1, tc_typical_code_ppm 40.738, vs_margin_mv -47.78 | drift met (<= 250 ppm/C); code_table met (<= 0 steps) |
-| drift | fs_lowv | tc_ppm 23.091, table_step 0; ratio 0.7235, code 3, tc_typical_code_ppm 31.913, vs_margin_mv -42.244 | drift met (<= 250 ppm/C); code_table met (<= 0 steps) |
+| drift | ff_rchigh | tc_ppm 19.525, ratio 1.2499, table_step 0; code 1, tc_typical_code_ppm 15.621, vs_margin_mv -34.66 | drift met (<= 250 ppm/C); drift_ratio **missed** (<= 0.7); code_table met (<= 0 steps) |
+| drift | sf_highv | tc_ppm 21.373, table_step 0; ratio 0.5246, code 1, tc_typical_code_ppm 40.738, vs_margin_mv -47.78 | drift met (<= 250 ppm/C); code_table met (<= 0 steps) |
+| drift | fs_lowv | tc_ppm 23.091, table_step 0; ratio 0.7236, code 3, tc_typical_code_ppm 31.913, vs_margin_mv -42.244 | drift met (<= 250 ppm/C); code_table met (<= 0 steps) |
 
 ## Drift at every code
 
@@ -76,37 +76,37 @@ The held circuit (SEL held at one code, EN low, output into 0.9 V) swept from -4
 
 | crossing | latched | table | code 0 | code 1 | code 2 | code 3 | code 4 | least at |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 3 | 3 | 75.5 | 42.7 | 26.4 | **16.7** | 94.6 | code 3 |
-| ff_hot_lowv | 1 | 1 | 43.8 | **6.2** | 29.2 | 44.6 | 180.0 | code 1 |
-| ss_rclow | 3 | 3 | 47.7 | 20.8 | 13.6 | **17.9** | 121.9 | code 2 |
-| ff_rchigh | 1 | 1 | 74.5 | **24.3** | 15.6 | 26.4 | 170.6 | code 2 |
-| sf_highv | 1 | 1 | 47.0 | **17.5** | 40.7 | 58.7 | 212.2 | code 1 |
-| fs_lowv | 3 | 3 | 71.6 | 46.3 | 31.9 | **23.1** | 84.1 | code 3 |
+| ss_cold | 3 | 3 | 75.5 | 38.8 | 26.4 | **16.7** | 94.6 | code 3 |
+| ff_hot_lowv | 1 | 1 | 43.8 | **10.4** | 29.2 | 44.6 | 180.0 | code 1 |
+| ss_rclow | 3 | 3 | 47.7 | 17.6 | 13.6 | **17.9** | 121.9 | code 2 |
+| ff_rchigh | 1 | 1 | 74.5 | **19.5** | 15.6 | 26.4 | 170.6 | code 2 |
+| sf_highv | 1 | 1 | 47.0 | **21.4** | 40.7 | 58.7 | 212.2 | code 1 |
+| fs_lowv | 3 | 3 | 71.6 | 42.9 | 31.9 | **23.1** | 84.1 | code 3 |
 
 ## Rows missed and runs failed
 
 - drift_ratio missed at ss_rclow (ss, res/cap low, 1.5 V, -40 C): ratio = 1.3135 against <= 0.7 (bench drift).
-- drift_ratio missed at ff_rchigh (ff, res/cap high, 1.95 V, 85 C): ratio = 1.5537 against <= 0.7 (bench drift).
+- drift_ratio missed at ff_rchigh (ff, res/cap high, 1.95 V, 85 C): ratio = 1.2499 against <= 0.7 (bench drift).
 
 Full figures: `crossings.csv`.
 
 <!-- hand-written below -->
-## Reading (tree 2b986e7, the run above)
+## Reading (the run above)
 
-Figures are from the schematic, `make crossings` on tree 2b986e7 (the sensor with the pfet follower
-and npn diode, the taps at 0, 83.3, 118.7, 139.4 and 296 mV, the PG unit as a series pair), the run
-above. The run before it (tree e1317b6, the npn sensor and the single PG unit) is in git history.
+Figures are from the schematic, `make crossings` on the tree named above (the sensor with the pfet
+follower and npn diode, the taps at about 0, 90, 115, 135 and 287 mV, the PG unit as a series pair).
+The run before it (tree e1317b6, the npn sensor and the single PG unit) is in git history.
 
 - Every block works at every crossing: the function row holds everywhere; the body loop never
   reaches unity gain; the comparators trip within 0.087 mV; T4 sags at most 0.57 mV at 85 C; the
   output mirror holds its current within 0.2 % over 0.6 to 1.2 V; the no-clock mode holds the code-2
-  current within 0.041 %; and the drift row holds (24.3 ppm/C at most, ff_rchigh, against 250).
+  current within 0.041 %; and the drift row holds (23.1 ppm/C at most, fs_lowv, against 250).
 - **The passives crossings still miss their nearest tap, by one code each** (drift_ratio missed at
   both; before: one to two codes): ss with res/cap low latches 3 and drifts 17.9 ppm/C where code 2
-  gives 13.6 (ratio 1.31, was 1.71); ff with res/cap high latches 1 and drifts 24.3 where code 2 gives
-  15.6 (ratio 1.55, was 3.75). Both now stay within 25 ppm/C. Cause, as before: the sensor follows the
-  res_high_po sheet with the wrong sign (VS - TH2: -80 mV per unit dRs/Rs against the law's +89 mV of
-  b*, records/sensorsweep), since every current in the part is set by the same sheet and every other
-  kit resistor moves with it in the corner files. Listed in signoff/pending (crossings-passives).
-- ss at its corner (ss_cold) drifts 16.7 ppm/C at code 3 on the schematic (26.4 at code 2): T3 moved
-  down to 139.4 mV, under ss's 1.5 V optimum, so that tt and the box's middle keep code 2.
+  gives 13.6 (ratio 1.31, was 1.71); ff with res/cap high latches 1 and drifts 19.5 where code 2 gives
+  15.6 (ratio 1.25, was 3.75). Both stay within 25 ppm/C. Cause: the sensor follows the res_high_po
+  sheet with the wrong sign (VS - TH2: -80 mV per unit dRs/Rs against the law's +85 mV of b*,
+  records/sensorsweep), since every current in the part is set by the same sheet and every other kit
+  resistor moves with it in the corner files. Listed in signoff/pending (crossings-passives).
+- ss at its corner (ss_cold) drifts 16.7 ppm/C at code 3 on the schematic (26.4 at code 2; the
+  extracted core gives 14.4).
