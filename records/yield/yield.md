@@ -21,14 +21,14 @@ seed 1) and the sensor's margins from records/sensorsweep (schematic). Seed of t
 - samples: 10000; the model solved 10000 (0 failed to solve: counted as misses)
 - **yield** (code within one step of the corner's code and drift at most 250 ppm/C): 10000 of 10000 = 100.00 %
 - codes more than one step from the corner's code: 0
-- drift at the latched code, ppm/C: median 17.5, 90 % 41.0, 99 % 64.4, largest 105.1
-- drift after calibration against the drift at code 2, over the 4822 samples that latch another code: ratio median 0.720, 10 % 0.343, 90 % 2.594; calibration better than code 2 in 2707 of them
+- drift at the latched code, ppm/C: median 17.6, 90 % 41.1, 99 % 64.4, largest 120.7
+- drift after calibration against the drift at code 2, over the 4969 samples that latch another code: ratio median 0.725, 10 % 0.344, 90 % 2.606; calibration better than code 2 in 2768 of them
 
 | latched code | samples | drift at that code: median, 95 %, largest (ppm/C) | drift at code 2: median, 95 %, largest |
 |---|---|---|---|
-| 1 | 1774 | 19.6, 53.0, 105.1 | 19.9, 53.6, 99.4 |
-| 2 | 5178 | 17.1, 49.2, 96.9 | 17.1, 49.2, 96.9 |
-| 3 | 3048 | 17.1, 46.3, 86.9 | 19.5, 52.4, 95.6 |
+| 1 | 1780 | 19.6, 53.3, 120.7 | 19.9, 53.7, 99.4 |
+| 2 | 5031 | 17.1, 48.9, 85.1 | 17.1, 48.9, 85.1 |
+| 3 | 3189 | 17.2, 46.4, 86.9 | 19.4, 52.4, 95.6 |
 
 - untrimmed output current at 25 C (reported, not bound), uA: mean 4.026, sigma 0.180 (4.47 %), 0.1 % 3.528, 99.9 % 4.642
 
