@@ -160,25 +160,31 @@ def _number(text, where):
     return v
 
 
-def read_points(path):
-    """The record's per-point table (records/processpoints/TAG.csv): every column a number but the names."""
+def _table(path, columns):
+    """(path, [(line number, row), ...]) of a record's CSV (comment lines skipped) that holds every column."""
     path = Path(path)
     if not path.is_file():
         raise LawError(f"missing {path}")
     with open(path, newline="") as f:
         reader = csv.DictReader(l for l in f if not l.startswith("#"))
-        missing = [c for c in POINT_COLUMNS if c not in (reader.fieldnames or [])]
+        missing = [c for c in columns if c not in (reader.fieldnames or [])]
         if missing:
             raise LawError(f"{path}: no column {', '.join(missing)}")
-        rows = []
-        for n, r in enumerate(reader, 2):
-            row = {c: r[c] for c in TEXT}
-            for c in POINT_COLUMNS:
-                if c not in TEXT:
-                    row[c] = _number(r[c], f"{path.name}:{n} {c}")
-            if not row["point"]:
-                raise LawError(f"{path.name}:{n}: a row without a point")
-            rows.append(row)
+        return path, list(enumerate(reader, 2))
+
+
+def read_points(path):
+    """The record's per-point table (records/processpoints/TAG.csv): every column a number but the names."""
+    path, table = _table(path, POINT_COLUMNS)
+    rows = []
+    for n, r in table:
+        row = {c: r[c] for c in TEXT}
+        for c in POINT_COLUMNS:
+            if c not in TEXT:
+                row[c] = _number(r[c], f"{path.name}:{n} {c}")
+        if not row["point"]:
+            raise LawError(f"{path.name}:{n}: a row without a point")
+        rows.append(row)
     if not rows:
         raise LawError(f"{path}: no points")
     return rows
@@ -186,19 +192,13 @@ def read_points(path):
 
 def read_sweeps(path):
     """The record's held sweeps (records/processpoints/TAG_sweep.csv): {point: [(tap_mv, tc_ppm), ...]}."""
-    path = Path(path)
-    if not path.is_file():
-        raise LawError(f"missing {path}")
+    path, table = _table(path, ("point", "kind", "index", "tap_mv", "tc_ppm"))
     out = {}
-    with open(path, newline="") as f:
-        reader = csv.DictReader(l for l in f if not l.startswith("#"))
-        if [c for c in ("point", "kind", "index", "tap_mv", "tc_ppm") if c not in (reader.fieldnames or [])]:
-            raise LawError(f"{path}: not point, kind, index, tap_mv, tc_ppm")
-        for n, r in enumerate(reader, 2):
-            if r["kind"] not in ("code", "node"):
-                raise LawError(f"{path.name}:{n}: kind {r['kind']!r}")
-            out.setdefault(r["point"], []).append((_number(r["tap_mv"], f"{path.name}:{n}"),
-                                                   _number(r["tc_ppm"], f"{path.name}:{n}")))
+    for n, r in table:
+        if r["kind"] not in ("code", "node"):
+            raise LawError(f"{path.name}:{n}: kind {r['kind']!r}")
+        out.setdefault(r["point"], []).append((_number(r["tap_mv"], f"{path.name}:{n}"),
+                                               _number(r["tc_ppm"], f"{path.name}:{n}")))
     if not out:
         raise LawError(f"{path}: no sweeps")
     return out
