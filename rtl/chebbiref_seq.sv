@@ -1,34 +1,85 @@
-// chebbiref_seq: start-up sequencer of the chebbiref current reference.
+// chebbiref_seq: start-up sequencer and re-decision of the chebbiref current reference.
 //
-// Modes (see the architecture's "Modes" and "Code table"):
+// Modes (see the architecture's "Modes", "Code table" and "Temperature-triggered recalibration"):
 //   1. Reset, rst_n low (asynchronous, active low): sel = 5'b00100 (typical tap T2), en_sense = 1,
-//      ready = 0, code = 2, set by the level of rst_n. A part that never sees a clock stays here
-//      and delivers the typical-code current, held in reset or with rst_n released.
+//      ready = 0, code = 2, clkreq = 1, set by the level of rst_n. A part that never sees a clock
+//      stays here and delivers the typical-code current, held in reset or with rst_n released.
 //   2. Sensing: after rst_n rises, SETTLE clock cycles with T2 applied and the sensor powered. The
 //      comparator word cmp is asynchronous to clk and passes a two-flop synchroniser.
-//   3. Latch: on one clock edge the synchronised word is decoded, code = number of ones in cmp[3:0]
+//   3. Latch: on one clock edge the synchronised word is decoded, new = number of ones in cmp[3:0]
 //      (bit 0 the lowest threshold), so a broken thermometer word maps to the valid word with the
 //      same count and any word one wrong comparator can make lies within one step of the true
-//      code. The same edge sets sel = one-hot(code), drops en_sense and raises ready.
-//   4. Run: the sequencer gates its own clock. A latch-based clock gate closed by ready stops the
-//      clock of every flop, so no flop sees a clock edge after the latch edge. A new rst_n pulse
-//      opens the gate again and repeats 1 to 3.
+//      code. After a reset the decision is full: the same edge sets code = new, sel = one-hot(new),
+//      drops en_sense and raises ready.
+//   4. Zone wait and load: the gate stays open for WAIT more cycles while the new SEL settles; the
+//      WAIT-th edge after the latch edge loads the zone register (zone_q) and the recal register
+//      from their synchronisers and ends the sequence; the gate closes after that edge.
+//   5. Run: every flop behind the clock gate is still. Only the two-flop synchronisers of zone[1:0]
+//      and recal_n run on the free clock (when the SoC gives one).
+//   6. Re-decision: TRIG = (synchronised zone != zone_q) | (synchronised recal request != its
+//      register) opens the clock gate; it does nothing else. The first gated edge that finds the
+//      zone changed, or a new RECAL_N request (recal_n low, synchronised, while its register holds
+//      "released"), starts a re-decision: ready falls and en_sense rises on that edge, sel stays at
+//      the held code (the sensor senses on the held tap), SETTLE cycles of settling follow, and on
+//      the latch edge new = ones(cmp_s) as in 3. The held code stays unless |new - held| >= 2 (one
+//      wrong comparator moves one step; two mean an upset or a wrong first decision); then code and
+//      sel change at that edge only. A RECAL_N request seen at the start edge or during sensing
+//      makes the decision full: code = new whatever its distance. The latch edge raises ready and
+//      drops en_sense; then 4 as after a reset. A gated edge that finds only a RECAL_N release
+//      (recal_n back high) loads the recal register and starts nothing. The zone register takes
+//      the synchronised zone at the load edge, whatever it did during the sequence: a zone that
+//      moved because SEL moved (the watch reads a node that the tap can touch), or during sensing,
+//      starts no second re-decision. A RECAL_N request met during the zone wait is held (the recal
+//      register follows recal_n only while idle or sensing) and starts one full decision when the
+//      wait ends. So each change of the zone after a load starts one re-decision, and each fall
+//      of RECAL_N one full decision however long RECAL_N stays low.
+//   A new rst_n pulse at any time repeats 1 to 4: rst_n overrides all.
 //
-// Timing from rst_n's rise to ready (exact): ready rises on the (SETTLE + 2)-th rising clock edge
-// after rst_n rises: two edges release the reset synchroniser, then SETTLE edges of settling, the
-// last of which latches. With SETTLE = 96 that is the 98th edge. In the benches rst_n is released
-// at 12 us with rising clock edges at 0.5, 1.5, 2.5 ... us (edge k at k - 0.5 us), so the first
-// edge after the release is edge 13 and ready rises on edge 13 + 97 = 110 counted from the start
-// of the supply ramp (within the 115 the whole-circuit start-up needs). The word latched is cmp as
-// sampled two edges before the latch edge.
+// Timing from rst_n's rise to ready (exact, as before the re-decision was added): ready rises on
+// the (SETTLE + 2)-th rising clock edge after rst_n rises: two edges release the reset synchroniser,
+// then SETTLE edges of settling, the last of which latches. With SETTLE = 96 that is the 98th edge.
+// In the benches rst_n is released at 12 us with rising clock edges at 0.5, 1.5, 2.5 ... us (edge k
+// at k - 0.5 us), so the first edge after the release is edge 13 and ready rises on edge 13 + 97 =
+// 110 counted from the start of the supply ramp. The word latched is cmp as sampled two edges
+// before the latch edge. The zone register loads on the (SETTLE + 2 + WAIT)-th edge (the 130th edge
+// of the start-up benches).
+//
+// Timing of a re-decision (exact, with the free clock running): a zone change, or a fall of
+// recal_n, sampled by rising edge e1 passes the synchroniser on e2, which raises TRIG; the gate opens
+// in the low phase after e2, and e3, the first gated edge, is the start edge (ready falls, en_sense
+// rises). The latch edge is the SETTLE-th gated edge after the start edge, and the load edge the
+// WAIT-th after the latch edge. A clock stopped at any point moves nothing: every flop waits for its
+// next edge, and the sequence continues with the same count of edges when the clock returns.
+//
+// WAIT = 32: after a code change the output and the body loop settle with the follower gate RT as
+// the dominant node (5 pF, a time constant of about 5 us; the design notes, "Ladder, sensor and
+// comparators"); the zone sampled by the load edge is the watch's output about 30 us after SEL
+// moved, six of those time constants, where a 2.9 % step (codes 3 and 4) has settled to under
+// 0.01 % (the design notes, "Re-decision", give the measured step).
+//
+// CLKREQ (asynchronous output, no clock edge needed to raise it): clkreq = 1 while rst_n is low,
+// while a sequence runs (from the reset or from a start edge until its load edge), while the zone
+// input or either stage of its synchroniser differs from zone_q, while recal_n is low, and while
+// either stage of the recal synchroniser or its register holds a request (recal_n seen low). It
+// falls one clock-to-Q after the load edge when nothing is pending at that edge; when something is,
+// it falls after the last pending item is resolved: a zone or recal_n that has moved and come back
+// when its synchroniser and register agree again, a RECAL_N release on the gated edge that loads
+// the recal register (the third rising edge after recal_n rises), and a new change after the
+// re-decision it starts. So clkreq low means that every stage of both synchronisers and both inputs
+// agree with the registers and no sequence runs: a clock stopped while clkreq is low loses no event.
+// clkreq is the one output that is not a flop through one gate: it must follow asynchronous inputs
+// without a clock. It can glitch while an input moves, which only asks for the clock early.
 //
 // Reset: rst_n is asserted asynchronously (every flop clears at once) and released synchronously
-// through a two-flop reset synchroniser, so no flop leaves reset on a clock edge that races the
-// release. Every flop resets to 0: the outputs are each one flop through one gate with rst_n,
+// through a two-flop reset synchroniser, so no flop behind the gate leaves reset on a clock edge
+// that races the release. The synchronisers on the free clock clear on rst_n's level too and
+// leave reset with it (their data is asynchronous anyway; the next stage resolves a release that
+// races an edge). Every flop resets to 0: the outputs are each one flop through one gate with rst_n,
 //   sel[2] = ~(sel_q[2] & rst_n), sel[k] = sel_q[k] & rst_n (k != 2),
 //   en_sense = ~(en_q & rst_n), ready = ready_q & rst_n, code = code_q ^ 3'b010 gated the same way,
 // so the stored state of mode 1 is all zeros and the outputs take their reset values from the level
 // of rst_n alone, whatever the flops hold (no decoder between a flop and an output, so no glitch).
+// (clkreq: see above; its term ~(idle_q & rst_n) makes it 1 from the level of rst_n.)
 //
 // No clock: a part held in reset and never clocked, or whose rst_n rises with no clock edge after
 // it, sits in mode 1 (typical tap, sensor on) until its clock starts. The flops reset on the level
@@ -38,48 +89,50 @@
 // on it, still clears the flops at time zero, and a rst_n high from time zero resets nothing (the
 // flops stay unknown, as an unreset part's would).
 //
-// Clock gate: the gate's enable run = ~ready_q is latched while clk is low and ANDed with clk, so
-// the gated clock gclk carries whole high phases of clk or none, and a change of run while clk is
-// high (the latch edge, or rst_n clearing ready_q asynchronously) acts from the next low phase on.
-// ready_q rises on the latch edge; the latch takes run = 0 in the low phase after it, so the next
-// rising edge and every one after it stop at the gate. rst_n's fall clears ready_q at once
-// (through rsync) and the gate opens in the next low phase of clk at the latest, which comes before
-// the first rising edge after rst_n's rise however short the pulse: every flop sees the same edges
-// after the release as without the gate. (rst_n is asynchronous: a fall just before a rising edge
-// can leave the latch undecided for that one edge, which falls inside the reset and is resolved in
-// the half period that follows.)
+// Clock gate: the gate's enable run = ~idle_q | trig is latched while clk is low and ANDed with
+// clk, so the gated clock gclk carries whole high phases of clk or none, and a change of run while
+// clk is high (the load edge, TRIG from the free-clock synchronisers, or rst_n clearing idle_q
+// asynchronously) acts from the next low phase on. idle_q rises on the load edge; unless TRIG is
+// up, the latch takes run = 0 in the low phase after it, so the next rising edge and every one after
+// it stop at the gate. rst_n's fall clears idle_q at once (through rsync) and the gate opens in the
+// next low phase of clk at the latest, which comes before the first rising edge after rst_n's rise
+// however short the pulse: every flop sees the same edges after the release as without the gate.
+// (rst_n is asynchronous: a fall just before a rising edge can leave the latch undecided for that
+// one edge, which falls inside the reset and is resolved in the half period that follows.)
 // The reset synchroniser sits behind the gate too. The reset itself opens the gate: rsync clears on
-// the level of rst_n and clears ready_q, so the gate is open before rsync needs its first edge, and
-// nothing on the way from rst_n to the open gate waits for a clock. On the ungated clock its two
-// flops made the flow balance their clock against the gate's delay with a chain of clock buffers
-// that never stops (the design notes, "Sequencer clock gate").
-// Synthesis (SYNTHESIS defined) places the kit's integrated clock gate sky130_fd_sc_hd__dlclkp_1,
-// whose Liberty view carries the gate's setup and hold check for the timer; simulation runs the
-// same latch and AND written out.
+// the level of rst_n and clears idle_q, so the gate is open before rsync needs its first edge, and
+// nothing on the way from rst_n to the open gate waits for a clock (the design notes, "Sequencer
+// clock gate"). Synthesis (SYNTHESIS defined) places the kit's integrated clock gate
+// sky130_fd_sc_hd__dlclkp_1, whose Liberty view carries the gate's setup and hold check for the
+// timer; simulation runs the same latch and AND written out.
 //
 // Power-up: RST_N must stay low until VDD has reached 1.5 V. The flops' state at a low supply is
 // not defined and their asynchronous reset cannot be relied on there; holding RST_N low until the
 // supply is within the specified range is what puts the part in mode 1.
 //
-// Synthesisable: plain flops with asynchronous reset, plain gates at the outputs, and one
-// integrated clock gate cell; no latch outside it.
+// Synthesisable: plain flops with asynchronous reset, plain gates, and one integrated clock gate
+// cell; no latch outside it.
 `timescale 1ns / 1ps
 
 module chebbiref_seq #(
-    parameter int SETTLE = 96  // clock cycles of settling with the typical tap before the latch
+    parameter int SETTLE = 96,  // clock cycles of settling on the applied tap before a latch
+    parameter int WAIT   = 32   // clock cycles from a latch edge to the zone load (see the header)
 ) (
     input  logic       clk,
     input  logic       rst_n,     // asynchronous, active low
     input  logic [3:0] cmp,       // thermometer word from the comparators, asynchronous to clk
+    input  logic [1:0] zone,      // the watch: zone[0] above the cold trip, zone[1] above the hot one
+    input  logic       recal_n,   // asynchronous, active low: a full decision on the held tap
     output logic       en_sense,  // 1: sensor and comparators powered
     output logic [4:0] sel,       // one-hot body tap select, sel[k] joins tap Tk to the body
     output logic [2:0] code,      // latched code 0..4
-    output logic       ready      // 1: code latched, sensor off
+    output logic       ready,     // 1: code latched, sensor off
+    output logic       clkreq     // 1: the sequencer needs clock edges (see the header)
 );
 
   localparam logic [2:0] CODE_TYP = 3'd2;
   localparam logic [4:0] SEL_TYP = 5'b00100;
-  localparam int CW = $clog2(SETTLE + 1);  // counter width: holds 0 .. SETTLE
+  localparam int CW = $clog2(SETTLE + WAIT);  // counter width: holds 0 .. SETTLE + WAIT - 1
 
   // ones count of the comparator word: the code table (16 words -> 0..4)
   function automatic logic [2:0] ones(input logic [3:0] w);
@@ -89,6 +142,11 @@ module chebbiref_seq #(
   // one-hot of a code 0..4
   function automatic logic [4:0] onehot(input logic [2:0] c);
     onehot = 5'b00001 << c;
+  endfunction
+
+  // two or more steps between two codes 0..4
+  function automatic logic far(input logic [2:0] a, input logic [2:0] b);
+    far = (a > b) ? (a - b >= 3'd2) : (b - a >= 3'd2);
   endfunction
 
   // rst_n as the flops and the output gates see it: a buffer (see the header, "No clock")
@@ -102,9 +160,36 @@ module chebbiref_seq #(
   logic       en_q;    // ~en_sense
   logic       ready_q; // ready
 
-  // the clock gate (see the header, "Clock gate"): every flop runs on gclk, which stops once the
-  // code is latched and starts again once rst_n has cleared ready_q
-  wire run = ~ready_q;
+  // sequence state behind the gate, all zeros in mode 1
+  logic       idle_q;  // 1: the sequence has ended (zone loaded), 0: a sequence runs
+  logic       keep_q;  // 1: a code is held (0 only until the first latch after a reset)
+  logic [1:0] zone_q;  // the zone register
+  logic       rl_q;    // the recal register: the synchronised request as of the last gated edge
+  logic       req_q;   // a recal request not yet served by a latch
+
+  // synchronisers on the free clock: the watch's zone and the recal request (recal_n low)
+  logic [1:0] zs_m, zs_s;
+  logic       rs_m, rs_s;
+  always_ff @(posedge clk or negedge arst_n)
+    if (!arst_n) begin
+      zs_m <= 2'b00;
+      zs_s <= 2'b00;
+      rs_m <= 1'b0;
+      rs_s <= 1'b0;
+    end else begin
+      zs_m <= zone;
+      zs_s <= zs_m;
+      rs_m <= ~recal_n;
+      rs_s <= rs_m;
+    end
+
+  wire zdiff = (zs_s != zone_q);   // the synchronised zone differs from the register
+  wire rfall = rs_s & ~rl_q;       // a new recal request (recal_n has fallen)
+  wire trig = zdiff | (rs_s != rl_q) | req_q;
+
+  // the clock gate (see the header, "Clock gate"): every flop below runs on gclk, which stops once
+  // the zone is loaded and starts again on TRIG or once rst_n has cleared idle_q
+  wire run = ~idle_q | trig;
   logic gclk;
 `ifdef SYNTHESIS
   sky130_fd_sc_hd__dlclkp_1 cg (
@@ -136,26 +221,57 @@ module chebbiref_seq #(
       cmp_s <= cmp_m;
     end
 
-  // settling counter: counts edges after the reset release; the edge that finds SETTLE - 1 latches
-  // (and counts on to SETTLE, where the closed gate holds it)
+  // phases of a sequence: sensing (ready_q low), then the zone wait (ready_q high) up to the load
   logic [CW-1:0] cnt;
-  wire last = (cnt == CW'(SETTLE - 1));
+  wire sensing = ~idle_q & ~ready_q;
+  wire last = sensing & (cnt == CW'(SETTLE - 1));                  // the latch edge
+  wire load = ~idle_q & ready_q & (cnt == CW'(SETTLE + WAIT - 1)); // the zone load edge
+  wire start = idle_q & (zdiff | rfall | req_q);                   // a re-decision's first edge
+
+  // sequence counter: counts the edges of a sequence from 0, back to 0 on the load edge
   always_ff @(posedge gclk or negedge rst_i_n)
     if (!rst_i_n) cnt <= '0;
-    else cnt <= cnt + 1'b1;
+    else if (load) cnt <= '0;
+    else if (!idle_q) cnt <= cnt + 1'b1;
 
-  // the latch: one edge sets the code, one-hot sel, en_sense low and ready
+  // the held code and the decision at the latch edge
+  wire [2:0] held = code_q ^ CODE_TYP;
+  wire [2:0] new_code = ones(cmp_s);
+  wire take = ~keep_q | req_q | rfall | far(new_code, held);
+
   always_ff @(posedge gclk or negedge rst_i_n)
     if (!rst_i_n) begin
       code_q  <= 3'b000;
       sel_q   <= 5'b00000;
       en_q    <= 1'b0;
       ready_q <= 1'b0;
-    end else if (last) begin
-      code_q  <= ones(cmp_s) ^ CODE_TYP;
-      sel_q   <= onehot(ones(cmp_s)) ^ SEL_TYP;
-      en_q    <= 1'b1;
-      ready_q <= 1'b1;
+      idle_q  <= 1'b0;
+      keep_q  <= 1'b0;
+      zone_q  <= 2'b00;
+      rl_q    <= 1'b0;
+      req_q   <= 1'b0;
+    end else begin
+      if (start) begin  // ready falls, the sensor is powered, sel stays
+        ready_q <= 1'b0;
+        en_q    <= 1'b0;
+        idle_q  <= 1'b0;
+      end else if (last) begin  // the latch
+        if (take) begin
+          code_q <= new_code ^ CODE_TYP;
+          sel_q  <= onehot(new_code) ^ SEL_TYP;
+        end
+        ready_q <= 1'b1;
+        en_q    <= 1'b1;
+        keep_q  <= 1'b1;
+      end else if (load) begin  // the zone register, after the wait
+        zone_q <= zs_s;
+        idle_q <= 1'b1;
+      end
+      rl_q <= rs_s;  // the recal register follows the synchroniser on every gated edge
+      // a request is held until a latch serves it: one met at the latch edge or before is served
+      // by that latch, one met in the zone wait or while idle by the next decision
+      if (last) req_q <= 1'b0;
+      else if (rfall) req_q <= 1'b1;
     end
 
   // outputs: each one flop through one gate with rst_n, AND for a reset value of 0, NAND for 1
@@ -164,5 +280,8 @@ module chebbiref_seq #(
   assign code = (code_q & {3{arst_n}}) ^ CODE_TYP;
   assign en_sense = ~(en_q & arst_n);
   assign ready = ready_q & arst_n;
+  // the clock request (see the header, "CLKREQ")
+  assign clkreq = ~(idle_q & arst_n) | (zone != zone_q) | (zs_m != zone_q) | zdiff | ~recal_n
+                  | rs_m | rs_s | rl_q | req_q;
 
 endmodule
