@@ -26,7 +26,15 @@ Rclk clksrc clk 1k
 Vrst rstsrc 0 PWL(0 0 12u 0 12.001u {vdd})
 Rrst rstsrc rst_n 1k
 Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 chebbiref_ana
-Xseq vdd 0 clk rst_n cmp0 cmp1 cmp2 cmp3 en sel0 sel1 sel2 sel3 sel4 ready code0 code1 code2 chebbiref_seq_ams
+Xseq vdd 0 clk rst_n cmp0 cmp1 cmp2 cmp3 z0 z1 recal_n en sel0 sel1 sel2 sel3 sel4 ready code0 code1 code2 clkreq chebbiref_seq_ams
+* RECAL_N high through 1 kOhm (no request); CLKREQ into a kit buffer's input, as the SoC's receiver
+Rrecal vdd recal_n 1k
+Xbclkreq clkreq 0 0 vdd vdd clkreq_r sky130_fd_sc_hd__buf_1
+* zone bits held low by the bench (the cold zone): the analog top's watch outputs Z0 Z1 replace these
+Vz0 z0src 0 DC 0
+Rz0 z0src z0 1k
+Vz1 z1src 0 DC 0
+Rz1 z1src z1 1k
 Vload nload 0 {vout}
 Rload iout nload 1k
 Cload iout 0 2p

@@ -129,10 +129,20 @@ ANA = "Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 chebbiref
 
 
 def dut_lines(vout):
-    """The part as a user wires it: analog top, co-simulated sequencer, output into its load."""
+    """The part as a user wires it: analog top, co-simulated sequencer, output into its load.
+    RECAL_N is tied high through 1 kOhm (no recalibration request) and CLKREQ drives a kit buffer's
+    input, as the SoC's receiver. The zone inputs z0 z1 are bench sources held low (the cold zone,
+    through 1 kOhm) until the analog top drives them from its watch."""
     return [ANA,
-            "Xseq vdd 0 clk rst_n cmp0 cmp1 cmp2 cmp3 en sel0 sel1 sel2 sel3 sel4 ready code0 code1 code2 "
-            "chebbiref_seq_ams",
+            "Xseq vdd 0 clk rst_n cmp0 cmp1 cmp2 cmp3 z0 z1 recal_n en sel0 sel1 sel2 sel3 sel4 ready "
+            "code0 code1 code2 clkreq chebbiref_seq_ams",
+            "Rrecal vdd recal_n 1k",
+            "Xbclkreq clkreq 0 0 vdd vdd clkreq_r sky130_fd_sc_hd__buf_1",
+            "* zone bits held low by the bench: the analog top's watch outputs Z0 Z1 replace these",
+            "Vz0 z0src 0 DC 0",
+            "Rz0 z0src z0 1k",
+            "Vz1 z1src 0 DC 0",
+            "Rz1 z1src z1 1k",
             *_load(vout)]
 
 

@@ -22,7 +22,7 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v44.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Floorplan: about 80 cells after synthesis (25 flops, one clock gate); 30 % utilisation leaves
+# Floorplan: about 130 cells after synthesis (38 flops, one clock gate); 30 % utilisation leaves
 # the router room and keeps the block under 0.005 mm2. A placement density a little above it
 # spreads the cells.
 export CORE_UTILIZATION = 30

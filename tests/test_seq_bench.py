@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import seq  # noqa: E402
 
-PASS = "failures = 0\ncodes_checked = 16\n184 passed, 0 failed\n"
+PASS = "failures = 0\ncodes_checked = 16\n729 passed, 0 failed\n"
 FAIL = "FAIL at 1 ns: word 0011\nfailures = 34\ncodes_checked = 5\n150 passed, 34 failed\n"
 
 
