@@ -12,14 +12,18 @@
 //      code. After a reset the decision is full: the same edge sets code = new, sel = one-hot(new),
 //      drops en_sense and raises ready.
 //   4. Zone wait and load: the gate stays open for WAIT more cycles while the new SEL settles; the
-//      WAIT-th edge after the latch edge loads the zone register (zone_q) and the recal register
-//      from their synchronisers and ends the sequence; the gate closes after that edge.
-//   5. Run: every flop behind the clock gate is still. Only the two-flop synchronisers of zone[1:0]
-//      and recal_n run on the free clock (when the SoC gives one).
-//   6. Re-decision: TRIG = (synchronised zone != zone_q) | (synchronised recal request != its
-//      register) opens the clock gate; it does nothing else. The first gated edge that finds the
-//      zone changed, or a new RECAL_N request (recal_n low, synchronised, while its register holds
-//      "released"), starts a re-decision: ready falls and en_sense rises on that edge, sel stays at
+//      WAIT-th edge after the latch edge loads the zone register (zone_q) from the zone's two-flop
+//      synchroniser and ends the sequence (idle_q); the gate closes once TRIG's synchroniser is low.
+//   5. Run: every flop behind the clock gate is still. Only TRIG's two-flop synchroniser runs on
+//      the free clock (when the SoC gives one).
+//   6. Re-decision: TRIG (asynchronous) is high while the zone input or either stage of its
+//      synchroniser differs from zone_q, or the recal input or either stage of its synchroniser
+//      differs from the recal register, or a recal request waits. TRIG passes a two-flop
+//      synchroniser on the free clock and only opens the clock gate. The zone and recal_n
+//      synchronisers sit behind the gate, so with the gate open they catch up, and the first gated
+//      edge that finds the synchronised zone changed, or a new RECAL_N request (recal_n low,
+//      synchronised, while the recal register holds "released"), starts a re-decision: ready falls
+//      and en_sense rise on that edge, sel stays at
 //      the held code (the sensor senses on the held tap), SETTLE cycles of settling follow, and on
 //      the latch edge new = ones(cmp_s) as in 3. The held code stays unless |new - held| >= 2 (one
 //      wrong comparator moves one step; two mean an upset or a wrong first decision); then code and
@@ -44,12 +48,15 @@
 // before the latch edge. The zone register loads on the (SETTLE + 2 + WAIT)-th edge (the 130th edge
 // of the start-up benches).
 //
-// Timing of a re-decision (exact, with the free clock running): a zone change, or a fall of
-// recal_n, sampled by rising edge e1 passes the synchroniser on e2, which raises TRIG; the gate opens
-// in the low phase after e2, and e3, the first gated edge, is the start edge (ready falls, en_sense
-// rises). The latch edge is the SETTLE-th gated edge after the start edge, and the load edge the
-// WAIT-th after the latch edge. A clock stopped at any point moves nothing: every flop waits for its
-// next edge, and the sequence continues with the same count of edges when the clock returns.
+// Timing of a re-decision (exact, with the free clock running and the gate closed): a zone change,
+// or a fall of recal_n, raises TRIG at once; rising edge e1 takes it into t_m, e2 into t_s, and the
+// gate opens in the low phase after e2; gated edges e3 and e4 pass the input through its
+// synchroniser behind the gate, and e5 is the start edge (ready falls, en_sense rises). The latch
+// edge is the SETTLE-th gated edge after the start edge, and the load edge the WAIT-th after the
+// latch edge. If TRIG was high at the load edge (the zone register took a new zone), the gate
+// passes two more edges while t_m and t_s fall, and closes; if TRIG was low, it closes after the
+// load edge. A clock stopped at any point moves nothing: every flop waits for its next edge, and the
+// sequence continues with the same count of edges when the clock returns.
 //
 // WAIT = 32: after a code change the output and the body loop settle with the follower gate RT as
 // the dominant node (5 pF, a time constant of about 5 us; the design notes, "Ladder, sensor and
@@ -57,24 +64,27 @@
 // moved, six of those time constants, where a 2.9 % step (codes 3 and 4) has settled to under
 // 0.01 % (the design notes, "Re-decision", give the measured step).
 //
-// CLKREQ (asynchronous output, no clock edge needed to raise it): clkreq = 1 while rst_n is low,
-// while a sequence runs (from the reset or from a start edge until its load edge), while the zone
-// input or either stage of its synchroniser differs from zone_q, while recal_n is low, and while
-// either stage of the recal synchroniser or its register holds a request (recal_n seen low). It
-// falls one clock-to-Q after the load edge when nothing is pending at that edge; when something is,
-// it falls after the last pending item is resolved: a zone or recal_n that has moved and come back
-// when its synchroniser and register agree again, a RECAL_N release on the gated edge that loads
-// the recal register (the third rising edge after recal_n rises), and a new change after the
-// re-decision it starts. So clkreq low means that every stage of both synchronisers and both inputs
-// agree with the registers and no sequence runs: a clock stopped while clkreq is low loses no event.
-// clkreq is the one output that is not a flop through one gate: it must follow asynchronous inputs
-// without a clock. It can glitch while an input moves, which only asks for the clock early.
+// CLKREQ (asynchronous output, no clock edge needed to raise it):
+//   clkreq = ~(idle_q & rst_n) | TRIG | t_m | t_s | ~recal_n,
+// high while rst_n is low, while a sequence runs (from the reset, or from a start edge, up to its
+// load edge), while TRIG is high (a zone change, a recal_n change, a request waiting), while TRIG's
+// synchroniser holds a 1 (the gate still open), and while recal_n is low. It falls on the first
+// rising edge of clk after which idle_q is 1, TRIG is 0 and t_m and t_s are 0, one clock-to-Q after
+// that edge: the load edge itself if TRIG was low for the two edges before it, else the second edge
+// after TRIG falls (after a zone re-decision, the second edge after the load edge; after RECAL_N
+// rises, the seventh edge: two for t_m and t_s, two for the recal synchroniser, one that updates
+// the recal register, two for t_m and t_s to fall). The gate closes on the same edge. So clkreq low
+// means that both inputs and every stage of both synchronisers agree with the registers and the
+// gate is closed: a clock stopped while clkreq is low loses no event. clkreq is the one output that
+// is not a flop through one gate: it must follow asynchronous inputs without a clock. It can glitch
+// while an input moves, which only asks for the clock early.
 //
 // Reset: rst_n is asserted asynchronously (every flop clears at once) and released synchronously
 // through a two-flop reset synchroniser, so no flop behind the gate leaves reset on a clock edge
-// that races the release. The synchronisers on the free clock clear on rst_n's level too and
+// that races the release. The input synchronisers clear on rst_n's level too and
 // leave reset with it (their data is asynchronous anyway; the next stage resolves a release that
-// races an edge). Every flop resets to 0: the outputs are each one flop through one gate with rst_n,
+// races an edge). That holds for TRIG's synchroniser on clk and for the zone and recal synchronisers
+// behind the gate. Every flop resets to 0: the outputs are each one flop through one gate with rst_n,
 //   sel[2] = ~(sel_q[2] & rst_n), sel[k] = sel_q[k] & rst_n (k != 2),
 //   en_sense = ~(en_q & rst_n), ready = ready_q & rst_n, code = code_q ^ 3'b010 gated the same way,
 // so the stored state of mode 1 is all zeros and the outputs take their reset values from the level
@@ -89,12 +99,13 @@
 // on it, still clears the flops at time zero, and a rst_n high from time zero resets nothing (the
 // flops stay unknown, as an unreset part's would).
 //
-// Clock gate: the gate's enable run = ~idle_q | trig is latched while clk is low and ANDed with
+// Clock gate: the gate's enable run = ~idle_q | t_s is latched while clk is low and ANDed with
 // clk, so the gated clock gclk carries whole high phases of clk or none, and a change of run while
-// clk is high (the load edge, TRIG from the free-clock synchronisers, or rst_n clearing idle_q
-// asynchronously) acts from the next low phase on. idle_q rises on the load edge; unless TRIG is
-// up, the latch takes run = 0 in the low phase after it, so the next rising edge and every one after
-// it stop at the gate. rst_n's fall clears idle_q at once (through rsync) and the gate opens in the
+// clk is high (the load edge, t_s on the free clock, or rst_n clearing idle_q asynchronously) acts
+// from the next low phase on. run comes from flops only (TRIG, which reads asynchronous inputs,
+// reaches it through t_m and t_s), so the gate's latch never samples an asynchronous signal. idle_q
+// rises on the load edge; once t_s is low too, the latch takes run = 0 in the low phase after it,
+// so the next rising edge and every one after it stop at the gate. rst_n's fall clears idle_q at once (through rsync) and the gate opens in the
 // next low phase of clk at the latest, which comes before the first rising edge after rst_n's rise
 // however short the pulse: every flop sees the same edges after the release as without the gate.
 // (rst_n is asynchronous: a fall just before a rising edge can leave the latch undecided for that
@@ -167,10 +178,41 @@ module chebbiref_seq #(
   logic       rl_q;    // the recal register: the synchronised request as of the last gated edge
   logic       req_q;   // a recal request not yet served by a latch
 
-  // synchronisers on the free clock: the watch's zone and the recal request (recal_n low)
-  logic [1:0] zs_m, zs_s;
-  logic       rs_m, rs_s;
+  // TRIG (asynchronous): something differs from the registers, at the inputs or in any stage of
+  // their synchronisers behind the gate; it only opens the gate, through two flops on the free clock
+  logic [1:0] zs_m, zs_s;  // the zone's synchroniser, behind the gate
+  logic       rs_m, rs_s;  // the recal request's (recal_n low), behind the gate
+  wire trig = (zone != zone_q) | (zs_m != zone_q) | (zs_s != zone_q)
+              | (~recal_n != rl_q) | (rs_m != rl_q) | (rs_s != rl_q) | req_q;
+  logic t_m, t_s;  // TRIG's synchroniser on the free clock
   always_ff @(posedge clk or negedge arst_n)
+    if (!arst_n) begin
+      t_m <= 1'b0;
+      t_s <= 1'b0;
+    end else begin
+      t_m <= trig;
+      t_s <= t_m;
+    end
+
+  // the clock gate (see the header, "Clock gate"): every flop below runs on gclk, which stops once
+  // the zone is loaded and TRIG has been low for two edges, and starts again on TRIG or once rst_n
+  // has cleared idle_q
+  wire run = ~idle_q | t_s;
+  logic gclk;
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlclkp_1 cg (
+      .CLK (clk),
+      .GATE(run),
+      .GCLK(gclk)
+  );
+`else
+  logic run_l;  // run, latched while clk is low
+  always_latch if (!clk) run_l <= run;
+  assign gclk = clk & run_l;
+`endif
+
+  // two-flop synchronisers of the zone and of the recal request, on the gated clock
+  always_ff @(posedge gclk or negedge arst_n)
     if (!arst_n) begin
       zs_m <= 2'b00;
       zs_s <= 2'b00;
@@ -185,23 +227,6 @@ module chebbiref_seq #(
 
   wire zdiff = (zs_s != zone_q);   // the synchronised zone differs from the register
   wire rfall = rs_s & ~rl_q;       // a new recal request (recal_n has fallen)
-  wire trig = zdiff | (rs_s != rl_q) | req_q;
-
-  // the clock gate (see the header, "Clock gate"): every flop below runs on gclk, which stops once
-  // the zone is loaded and starts again on TRIG or once rst_n has cleared idle_q
-  wire run = ~idle_q | trig;
-  logic gclk;
-`ifdef SYNTHESIS
-  sky130_fd_sc_hd__dlclkp_1 cg (
-      .CLK (clk),
-      .GATE(run),
-      .GCLK(gclk)
-  );
-`else
-  logic run_l;  // run, latched while clk is low
-  always_latch if (!clk) run_l <= run;
-  assign gclk = clk & run_l;
-`endif
 
   // reset synchroniser: asserts with rst_n, releases two clock edges after rst_n rises
   logic [1:0] rsync;
@@ -281,7 +306,6 @@ module chebbiref_seq #(
   assign en_sense = ~(en_q & arst_n);
   assign ready = ready_q & arst_n;
   // the clock request (see the header, "CLKREQ")
-  assign clkreq = ~(idle_q & arst_n) | (zone != zone_q) | (zs_m != zone_q) | zdiff | ~recal_n
-                  | rs_m | rs_s | rl_q | req_q;
+  assign clkreq = ~(idle_q & arst_n) | trig | t_m | t_s | ~recal_n;
 
 endmodule

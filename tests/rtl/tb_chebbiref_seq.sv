@@ -20,13 +20,14 @@
 //     them too (the flops reset on the level, not on an edge); when its clock then starts, ready
 //     rises on the (SETTLE + 2)-th edge with the code of its comparator word;
 //   - no X or Z on any output at any clock edge from the first reset on;
-//   - the zone wait: after every latch the gated clock runs exactly WAIT more edges, clkreq stays
-//     high through them and falls right after the WAIT-th, and the zone register takes the
-//     synchronised zone on that edge only (RTL: zone_q by name); a zone change in the wait is
+//   - the zone wait: after every latch the gated clock runs exactly WAIT more edges (two more when
+//     the load takes a new zone, while TRIG's synchroniser falls), clkreq stays high through them
+//     and falls right after the last, and the zone register takes the synchronised zone on the
+//     WAIT-th only (RTL: zone_q by name); a zone change in the wait is
 //     absorbed by the load, one that has passed only the first synchroniser stage by the load edge
 //     is not loaded and starts a re-decision on the second edge after the load;
 //   - re-decision on a zone change, for all 25 pairs of held and new code: clkreq rises at once
-//     with no clock edge, nothing moves for two edges, ready falls and en_sense rises on the third,
+//     with no clock edge, nothing moves for four edges, ready falls and en_sense rises on the fifth,
 //     sel and code stay at the held code through SETTLE edges of sensing, the latch edge keeps the
 //     held code unless the new one lies two or more steps away (then code and sel change on that
 //     edge), en_sense falls and ready rises; then the zone wait as above; over two more sequence
@@ -34,7 +35,7 @@
 //     (no second re-decision);
 //   - RECAL_N: a pulse forces a full decision on the held tap (one step away, and no step); its
 //     release starts nothing; RECAL_N held low gives one full decision, clkreq stays high while it
-//     is low and falls on the third edge after it rises; a request during the sensing of a zone
+//     is low and falls on the seventh edge after it rises; a request during the sensing of a zone
 //     re-decision makes that decision full; a request during the zone wait gives one full decision
 //     after the load;
 //   - the clock stopped for 1 ms in run mode with a zone change, in mid sensing and in the zone
@@ -64,7 +65,8 @@ module tb_chebbiref_seq;
   localparam int SETTLE = 96;
   localparam int WAIT = 32;  // the RTL's zone wait: edges from a latch edge to the zone load
   localparam int LATCH_EDGE = SETTLE + 2;  // rising edges from rst_n's rise to ready
-  localparam int SEQ = 3 + SETTLE + WAIT;  // edges of a re-decision from the zone change to the load
+  localparam int START = 5;  // edges from a zone or recal_n change to the start edge (the RTL's header)
+  localparam int SEQ = START + SETTLE + WAIT + 2;  // edges of a re-decision, change to closed gate
   localparam int SHORT = 3;  // SETTLE of the second instance
   localparam real T = 1000.0;  // clock period, ns (1 MHz)
 
@@ -240,7 +242,7 @@ module tb_chebbiref_seq;
                                                     table_code(w)));
     check(en === 1'b0, $sformatf("word %b: en_sense still high after ready", w));
     if (code === table_code(w) && sel === (5'b00001 << table_code(w))) codes_checked++;
-    zone_wait(z, $sformatf("word %b", w));
+    zone_wait(z, (z != 2'b00) ? 2 : 0, $sformatf("word %b", w));
     // run mode: no output and no inner flop moves while cmp changes and the clock runs
 `ifndef GATE_LEVEL
     state = {dut.rsync, dut.cmp_m, dut.cmp_s, dut.cnt, dut.zone_q, dut.idle_q};
@@ -302,15 +304,16 @@ module tb_chebbiref_seq;
     run_clk = 1'b1;
   endtask
 
-  // right after a latch edge (#1 after it): the gated clock runs exactly WAIT more edges, clkreq is
-  // high through them and falls after the WAIT-th, on which zone_q takes z (RTL)
-  task automatic zone_wait(input logic [1:0] z, input string tag);
+  // right after a latch edge (#1 after it): the gated clock runs exactly WAIT + extra more edges
+  // (extra = 2 when the load edge takes a new zone: TRIG's synchroniser falls after it), clkreq is
+  // high through them and falls after the last, and zone_q takes z on the WAIT-th (RTL)
+  task automatic zone_wait(input logic [1:0] z, input int extra, input string tag);
     int edges;
     bit req;
     edges = 0;
     req = 1;
     gclk_edges = 0;
-    while (clkreq === 1'b1 && edges < WAIT + 5) begin
+    while (clkreq === 1'b1 && edges < WAIT + 8) begin
       @(posedge clk);
       edges++;
       #1;
@@ -319,10 +322,10 @@ module tb_chebbiref_seq;
       if (edges < WAIT && dut.idle_q !== 1'b0) req = 0;
 `endif
     end
-    check(edges == WAIT && req, $sformatf("%s: clkreq falls on edge %0d after the latch, want %0d", tag,
-                                          edges, WAIT));
-    check(gclk_edges == WAIT, $sformatf("%s: %0d gated edges in the zone wait, want %0d", tag,
-                                        gclk_edges, WAIT));
+    check(edges == WAIT + extra && req, $sformatf("%s: clkreq falls on edge %0d after the latch, want %0d",
+                                                  tag, edges, WAIT + extra));
+    check(gclk_edges == WAIT + extra, $sformatf("%s: %0d gated edges after the latch, want %0d", tag,
+                                                gclk_edges, WAIT + extra));
 `ifndef GATE_LEVEL
     check(dut.zone_q === z, $sformatf("%s: zone register %b after the load, want %b", tag, dut.zone_q, z));
 `endif
@@ -342,7 +345,7 @@ module tb_chebbiref_seq;
       #1;
     end
     check(edges == LATCH_EDGE && holds(c, 1), $sformatf("start-up at code %0d", c));
-    zone_wait(z, $sformatf("start-up at code %0d", c));
+    zone_wait(z, (z != 2'b00) ? 2 : 0, $sformatf("start-up at code %0d", c));
   endtask
 
   // From run mode at held code h (zone register zq): a quarter period after a rising edge cmp
@@ -364,16 +367,16 @@ module tb_chebbiref_seq;
     #1;
     check(clkreq === 1'b1, $sformatf("%s: clkreq up with no clock edge", tag));
     ok_hold = 1;
-    repeat (2) begin
+    repeat (START - 1) begin
       @(posedge clk);
       #1;
-      if (!holds(h, 1)) ok_hold = 0;
+      if (!holds(h, 1) || clkreq !== 1'b1) ok_hold = 0;
     end
-    check(ok_hold, $sformatf("%s: outputs held for the two synchroniser edges", tag));
+    check(ok_hold, $sformatf("%s: outputs held for the four synchroniser edges", tag));
     @(posedge clk);
     #1;
     check(ready === 1'b0 && en === 1'b1 && sel === oh(h) && code === 3'(h) && clkreq === 1'b1,
-          $sformatf("%s: the third edge starts: ready low, en_sense high, sel and code held", tag));
+          $sformatf("%s: the fifth edge starts: ready low, en_sense high, sel and code held", tag));
     edges = 1;  // the start edge is the first edge of the sequence's count
     ok_sense = 1;
     while (ready !== 1'b1 && edges < SETTLE + 5) begin
@@ -391,7 +394,7 @@ module tb_chebbiref_seq;
                                          edges - 1, SETTLE));
     check(holds(want, 1), $sformatf("%s: held %0d, new %0d: code %0d sel %b, want %0d", tag, h, nw,
                                     code, sel, want));
-    zone_wait(by_recal ? zone : znew, tag);
+    zone_wait(by_recal ? zone : znew, by_recal ? 0 : 2, tag);
     gclk_edges = 0;
     ok_hold = 1;
     repeat (2 * SEQ) begin
@@ -431,7 +434,7 @@ module tb_chebbiref_seq;
     redecide(3, 2, 2'b11, 1'b0, 1'b1, "zone 01 -> 11 with RECAL_N while sensing, held 3 new 2");
 
     // RECAL_N held low: one full decision; clkreq high while low; its release starts nothing and
-    // clkreq falls on the third edge after it
+    // clkreq falls on the seventh edge after it (the RTL's header), five of them gated
     ready_rises = 0;
     ready_falls = 0;
     @(posedge clk);
@@ -444,7 +447,7 @@ module tb_chebbiref_seq;
       edges++;
       #1;
     end
-    check(edges == 3, $sformatf("RECAL_N held low: start on edge %0d, want 3", edges));
+    check(edges == START, $sformatf("RECAL_N held low: start on edge %0d, want %0d", edges, START));
     repeat (SETTLE + WAIT + 2 * SEQ) @(posedge clk);
     #1;
     check(holds(1, 1) && clkreq === 1'b1 && ready_rises == 1 && ready_falls == 1,
@@ -453,13 +456,13 @@ module tb_chebbiref_seq;
     #(T / 4) recal_n = 1'b1;
     gclk_edges = 0;
     edges = 0;
-    while (clkreq !== 1'b0 && edges < 10) begin
+    while (clkreq !== 1'b0 && edges < 12) begin
       @(posedge clk);
       edges++;
       #1;
     end
-    check(edges == 3 && gclk_edges == 1 && holds(1, 1) && ready_falls == 1,
-          $sformatf("RECAL_N released: clkreq falls on edge %0d (want 3), %0d gated edges (want 1)",
+    check(edges == 7 && gclk_edges == 5 && holds(1, 1) && ready_falls == 1,
+          $sformatf("RECAL_N released: clkreq falls on edge %0d (want 7), %0d gated edges (want 5)",
                     edges, gclk_edges));
 
     // a request during the zone wait: held until the load, then one full decision
@@ -469,7 +472,7 @@ module tb_chebbiref_seq;
     #(T / 4);
     zone = 2'b01;  // from 11
     cmp = th(2);  // one step from 1: kept by the zone re-decision
-    repeat (3 + SETTLE) @(posedge clk);
+    repeat (START + SETTLE) @(posedge clk);
     #1;
     check(holds(1, 1), "RECAL_N in the zone wait: the zone re-decision kept code 1");
     repeat (WAIT / 2) @(posedge clk);
@@ -494,7 +497,7 @@ module tb_chebbiref_seq;
     @(posedge clk);
     #(T / 4);
     zone = 2'b00;  // the start-up above ended its wait: redo one with a change inside it
-    repeat (3) @(posedge clk);
+    repeat (START) @(posedge clk);
     #1;
     check(ready === 1'b0, "zone change: a re-decision starts");
     repeat (SETTLE) @(posedge clk);
@@ -519,7 +522,7 @@ module tb_chebbiref_seq;
     #(T / 4);
     zone = 2'b01;
     cmp = th(4);
-    repeat (3 + SETTLE) @(posedge clk);
+    repeat (START + SETTLE) @(posedge clk);
     #1;
     check(holds(4, 1), "zone change: latched, code kept");
     repeat (WAIT - 2) @(posedge clk);
@@ -535,9 +538,9 @@ module tb_chebbiref_seq;
       #1;
     end
     check(edges == 2 && ready_falls == 1,
-          $sformatf("a change too late for the load: re-decision on edge %0d after the load, want 2",
+          $sformatf("a change too late for the load: re-decision on edge %0d from the one before the load, want 2 (the edge after the load)",
                     edges));
-    repeat (SETTLE + WAIT) @(posedge clk);
+    repeat (SETTLE + WAIT + 2) @(posedge clk);
     #1;
     check(clkreq === 1'b0 && holds(4, 1), "after the late change: run mode at code 4");
 
@@ -563,7 +566,7 @@ module tb_chebbiref_seq;
       edges++;
       #1;
     end
-    check(edges == 3, $sformatf("clock back: the re-decision starts on edge %0d, want 3", edges));
+    check(edges == START, $sformatf("clock back: the re-decision starts on edge %0d, want %0d", edges, START));
     repeat (40) @(posedge clk);
     ev = out_events;
     stop_clock(1000);
@@ -588,9 +591,9 @@ module tb_chebbiref_seq;
       edges++;
       #1;
     end
-    check(edges == WAIT && ready_rises == 1 && ready_falls == 1,
-          $sformatf("clock back in the zone wait: load on edge %0d after the latch, want %0d", edges,
-                    WAIT));
+    check(edges == WAIT + 2 && ready_rises == 1 && ready_falls == 1,
+          $sformatf("clock back in the zone wait: clkreq falls on edge %0d after the latch, want %0d",
+                    edges, WAIT + 2));
   endtask
 
   initial begin
