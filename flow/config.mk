@@ -53,10 +53,10 @@ export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(FLOW_DIR)/padding.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/padding.tcl
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/unrouted.tcl
 
-# Clock tree: the six flops of the zone and recal_n synchronisers run on clk beside the clock gate,
-# and the stock tree balanced them against the gate's delay with delay buffers and dummy loads on
-# a clkbuf_8 tree that never stops (0.73 uA of run-mode current at ff -40 C 1.95 V; the design
-# notes, "Re-decision"). At 1 MHz a skew of a few hundred ps costs nothing in setup and hold is
-# repaired after the tree, so the tree is built without insertion-delay balancing or dummy loads,
-# from clkbuf_2 cells.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load -root_buf sky130_fd_sc_hd__clkbuf_2 -buf_list sky130_fd_sc_hd__clkbuf_2
+# Clock tree: only the gated clock gets a tree. The port clk drives three pins, the clock gate and
+# TRIG's two synchroniser flops, which run in run mode; a stock tree on it (clkbuf_8 cells, delay
+# buffers and dummy loads that balance those flops against the gate's delay) never stops and held
+# 0.73 uA of run-mode current at ff -40 C 1.95 V (the design notes, "Re-decision"). At 1 MHz a
+# skew of a few hundred ps costs nothing in setup, and hold is repaired after the tree, so the tree
+# on gclk is built from clkbuf_2 cells without insertion-delay balancing or dummy loads.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load -root_buf sky130_fd_sc_hd__clkbuf_2 -buf_list sky130_fd_sc_hd__clkbuf_2 -clk_nets gclk
