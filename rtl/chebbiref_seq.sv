@@ -58,12 +58,15 @@
 // load edge. A clock stopped at any point moves nothing: every flop waits for its next edge, and the
 // sequence continues with the same count of edges when the clock returns.
 //
-// WAIT = 32: after a code change the output and the body loop settle with the follower gate RT as
-// the dominant node (5 pF, a time constant of about 5 us; the design notes, "Ladder, sensor and
-// comparators"); the zone sampled by the load edge is the watch's output about 30 us after SEL
-// moved, six of those time constants, where a 2.9 % step (codes 3 and 4) has settled to under
-// 0.01 % (the design notes, "Re-decision", give the measured step).
-//
+// WAIT = 32: the zone that the load edge takes is the watch's output as sampled two edges before
+// it, 30 us after SEL moved. After a code change the output settles with the follower gate RT as
+// the body loop's dominant node (5 pF, about 5 us) and then a slow tail of the exponential share at
+// -40 C. The held circuit at tt, -40 C, 1.5 V with SEL stepped from code 2 (the design notes,
+// "Re-decision"): to code 4 (-4.3 %) the output lies 0.013 % from its final value 20 us after the
+// step and 0.003 % after 30 us; to code 0 (+2.6 %) 0.012 % and 0.008 %. The watch's reference
+// follows the same mirror, so 30 us leaves its input within 0.01 % of a current step, far inside
+// its hysteresis; a shorter wait would sample the tail, a longer one only keeps the clock longer.
+
 // CLKREQ (asynchronous output, no clock edge needed to raise it):
 //   clkreq = ~(idle_q & rst_n) | TRIG | t_m | t_s | ~recal_n,
 // high while rst_n is low, while a sequence runs (from the reset, or from a start edge, up to its
