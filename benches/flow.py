@@ -15,9 +15,11 @@
    6_final.v with the kit's functional cell models (FUNCTIONAL; UNIT_DELAY = #0.1, a 100 ps
    clock-to-Q on every flop and zero delay in the gates, so that a flop's new output cannot race the
    zero-delay clock tree into the next flop). It covers the product's SETTLE = 96 in the timed
-   instance and the no-clock instance (rst_n low from time zero, no edge on it); not the RTL's
-   SETTLE = 3 instance, nor the checks on inner flops by name. Prints gl_failures (failed checks,
-   unknown outputs at clock edges included) and gl_codes_checked.
+   instance and the no-clock instance (rst_n low from time zero, no edge on it), the zone wait, the
+   re-decisions on a zone change (all 25 pairs of held and new code), RECAL_N, CLKREQ and the
+   stopped clock, all from the ports; not the RTL's SETTLE = 3 instance, nor the checks on inner
+   flops by name. Prints gl_failures (failed checks, unknown outputs at clock edges included) and
+   gl_codes_checked.
 5. Activity: the same gate-level bench twice more, with +power=run and +power=sense, each ending in
    a window of 50 clock periods (1 MHz, cmp held still) dumped to a VCD of every signal under the
    instance dut: run mode (code latched, clock running at the port) and sensing (10 edges after a
