@@ -974,3 +974,66 @@ five corners on the merged tree (extracted core), unless named.
   under T1 (the V's steep side). Bench points (`signoff sim signoff/chebbiref.toml points --corner
   tt`): share 1.0, ff with res high 21.5 ppm/C, median ratio 0.62; the corners (drift bench): ff 9.6
   (was 7.9), sf 17.1 (was 12.2) ppm/C, ratios 0.37 and 0.46.
+
+## Re-decision (rtl/chebbiref_seq.sv, tests/rtl/tb_chebbiref_seq.sv, flow/)
+
+The sequencer gains the architecture's temperature-triggered re-decision ("Temperature-triggered
+recalibration"; the review's G7 and G8): inputs zone[1:0] and recal_n, output clkreq. After every
+latch the gate stays open WAIT = 32 cycles and the WAIT-th edge loads the zone register from the
+zone's synchroniser. In run mode TRIG (the zone input or a stage of its synchroniser against the
+register, recal_n likewise, or a waiting request) passes a two-flop synchroniser on the free clock
+and only opens the gate; the zone and recal_n synchronisers sit behind it. A re-decision senses on
+the held tap and keeps the held code unless the new one lies two or more steps away; a fall of
+RECAL_N makes it a full decision. The reset sequence and READY's edge are as before (the 98th edge
+after RST_N rises). The header gives every edge count and when CLKREQ falls.
+
+Runs on the final RTL: `make seqtest` (729 checks, 0 failed; 16 codes); `signoff sim
+signoff/chebbiref.toml seq --out build/sim_redecide_seq` gave failures 0, codes_checked 16;
+`signoff sim signoff/chebbiref.toml flow --out build/sim_redecide_flow`: violations 0, setup slack
+1.772 ns at ss -40 C 1.44 V (zone[1] to clkreq, port to port, against the 20 ns bound less the 10 ns
+output budget), hold slack 0.154 ns at ff -40 C 1.95 V, gate level 637 checks passed, 0 failed, 16
+codes; 39 flops and one clock gate, 2011 um2 of cells in a 5473 um2 core (die 6221 um2); current
+from the gate-level activity windows, run mode 0.064 uA at ff -40 C 1.95 V and 0.037 uA at ss
+-40 C 1.44 V, sensing 1.400 uA and 0.811 uA; OpenSTA's default activity 1.934 uA and 1.242 uA.
+These replace the figures of the section "Sequencer flow" for the present RTL.
+The planted fault seq_priority_decode (rebased onto the new RTL, one hunk) applied to a copy of the
+tree fails the seq bench with failures 34, codes_checked 5.
+
+WAIT from the output's settling after a code change. Trial runs, not kept in the project: the held
+circuit of bench startup's final operating point (tt, -40 C, 1.5 V, schematic) with the inputs of
+the SEL buffers stepped at 20 us, a 100 us transient, and the final value from an operating point
+at the new code. Code 2 to 4 (-4.3 %): 0.013 % from the final value 20 us after the step, 0.0034 %
+after 30 us. Code 2 to 0 (+2.6 %): 0.012 % and 0.0083 %, with a slow tail (0.003 % after 60 us,
+the exponential share at -40 C). The load edge takes the zone as sampled two edges before it, 30 us
+after SEL moved, so WAIT = 32.
+
+- **The zone and recal_n synchronisers on the free clock held 0.73 uA of run-mode current (ff
+  -40 C 1.95 V; 0.015 uA before the re-decision).** Cause: the first form ran their six flops on
+  clk and compared their outputs with the registers; the stock clock tree then gave clk a tree of
+  its own with three clkbuf_8 delay buffers balancing those flops against the gate's delay, and
+  dummy loads, all toggling every cycle. Fix in three steps, each a full flow run: the tree built
+  without insertion-delay balancing or dummy loads, from clkbuf_2 (0.275 uA); only TRIG's two flops
+  on clk, the input synchronisers behind the gate, and TRIG covering every stage of them so that
+  the gate stays open until they agree with the registers (0.153 uA); no tree on clk at all, only
+  on gclk (flow/config.mk, CTS_ARGS; 0.064 uA, of which the two flops 95 nW and the gate 29 nW of
+  the 125 nW).
+- **A RECAL_N pulse during the zone wait was lost.** Cause: in the first form the recal register
+  followed its synchroniser only while idle or sensing, so a pulse that ended before the load left
+  both equal when the wait ended. Fix: req_q holds a request until a latch serves it, and the
+  register follows on every gated edge. Caught by the bench's "RECAL_N in the zone wait" check.
+- **The bench could not tell a zone register loaded from the first synchroniser stage.** Cause:
+  its late zone change came one edge too late for both stages. Fix: the change lands one edge before
+  the load edge, where the first stage has it and the second not; that load then fails one check.
+  Mutants of the RTL run on copies outside the tree against the final bench: two-step rule at one
+  step (17 failed checks), RECAL_N not forcing (13), gate always open (119), gate enable from the
+  first TRIG flop (123), load one edge early (145), zone from the first stage (1), request never
+  cleared (21), clkreq without TRIG (28). Not caught: TRIG without the first zone stage's term;
+  that term matters only when a zone edge at one clock edge resolves differently in zs_m and t_m,
+  which zero-delay simulation cannot make. It stays for that case.
+- Seen, not changed: the sensing current rose from 0.94 to 1.40 uA at ff (14 more flops behind the
+  gate: the input synchronisers, the zone, recal, request, idle and keep registers, a wider
+  counter); it flows only for the 96 cycles of a decision. clkreq is combinational from the
+  asynchronous inputs (it must rise with no clock) and can glitch while an input moves, which only
+  asks for the clock early.
+- benches/seq_cosim_check.spice (a hand-run deck) still instances chebbiref_seq_ams with the old
+  ports and was not run.
