@@ -988,8 +988,8 @@ RECAL_N makes it a full decision. The reset sequence and READY's edge are as bef
 after RST_N rises). The header gives every edge count and when CLKREQ falls.
 
 Runs on the final RTL: `make seqtest` (729 checks, 0 failed; 16 codes); `signoff sim
-signoff/chebbiref.toml seq --out build/sim_redecide_seq` gave failures 0, codes_checked 16;
-`signoff sim signoff/chebbiref.toml flow --out build/sim_redecide_flow`: violations 0, setup slack
+signoff/chebbiref.toml seq` gave failures 0, codes_checked 16;
+`signoff sim signoff/chebbiref.toml flow`: violations 0, setup slack
 1.772 ns at ss -40 C 1.44 V (zone[1] to clkreq, port to port, against the 20 ns bound less the 10 ns
 output budget), hold slack 0.154 ns at ff -40 C 1.95 V, gate level 637 checks passed, 0 failed, 16
 codes; 39 flops and one clock gate, 2011 um2 of cells in a 5473 um2 core (die 6221 um2); current
