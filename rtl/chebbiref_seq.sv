@@ -13,7 +13,8 @@
 //      drops en_sense and raises ready.
 //   4. Zone wait and load: the gate stays open for WAIT more cycles while the new SEL settles; the
 //      WAIT-th edge after the latch edge loads the zone register (zone_q) from the zone's two-flop
-//      synchroniser and ends the sequence (idle_q); the gate closes once TRIG's synchroniser is low.
+//      synchroniser and ends the sequence (idle_q); the same edge clears TRIG's synchroniser, and
+//      the gate closes after it.
 //   5. Run: every flop behind the clock gate is still. Only TRIG's two-flop synchroniser runs on
 //      the free clock (when the SoC gives one).
 //   6. Re-decision: TRIG (asynchronous) is high while the zone input or either stage of its
@@ -53,9 +54,9 @@
 // gate opens in the low phase after e2; gated edges e3 and e4 pass the input through its
 // synchroniser behind the gate, and e5 is the start edge (ready falls, en_sense rises). The latch
 // edge is the SETTLE-th gated edge after the start edge, and the load edge the WAIT-th after the
-// latch edge. If TRIG was high at the load edge (the zone register took a new zone), the gate
-// passes two more edges while t_m and t_s fall, and closes; if TRIG was low, it closes after the
-// load edge. A clock stopped at any point moves nothing: every flop waits for its next edge, and the
+// latch edge; the gate closes after it. A change that the load edge did not take (the zone, in the
+// second stage of its synchroniser only after that edge) keeps TRIG high: t_m and t_s take it on
+// the next two edges, and the third edge after the load edge starts a re-decision. A clock stopped at any point moves nothing: every flop waits for its next edge, and the
 // sequence continues with the same count of edges when the clock returns.
 //
 // WAIT = 32: the zone that the load edge takes is the watch's output as sampled two edges before
@@ -71,12 +72,13 @@
 //   clkreq = ~(idle_q & rst_n) | TRIG | t_m | t_s | ~recal_n,
 // high while rst_n is low, while a sequence runs (from the reset, or from a start edge, up to its
 // load edge), while TRIG is high (a zone change, a recal_n change, a request waiting), while TRIG's
-// synchroniser holds a 1 (the gate still open), and while recal_n is low. It falls on the first
-// rising edge of clk after which idle_q is 1, TRIG is 0 and t_m and t_s are 0, one clock-to-Q after
-// that edge: the load edge itself if TRIG was low for the two edges before it, else the second edge
-// after TRIG falls (after a zone re-decision, the second edge after the load edge; after RECAL_N
-// rises, the seventh edge: two for t_m and t_s, two for the recal synchroniser, one that updates
-// the recal register, two for t_m and t_s to fall). The gate closes on the same edge. So clkreq low
+// synchroniser holds a 1 (the gate open), and while recal_n is low. It falls on the first rising
+// edge of clk after which idle_q is 1, TRIG is 0 and t_m and t_s are 0, one clock-to-Q after that
+// edge: after a start-up or a re-decision the load edge itself, unless a change is pending then
+// (recal_n low, or a change the load did not take: it falls after the sequence that change starts);
+// after RECAL_N rises following a full decision, the seventh edge: two for t_m and t_s, two for the
+// recal synchroniser behind the gate, one that updates the recal register, two for t_m and t_s to
+// fall. The gate closes on the same edge. So clkreq low
 // means that both inputs and every stage of both synchronisers agree with the registers and the
 // gate is closed: a clock stopped while clkreq is low loses no event. clkreq is the one output that
 // is not a flop through one gate: it must follow asynchronous inputs without a clock. It can glitch
@@ -107,7 +109,7 @@
 // clk is high (the load edge, t_s on the free clock, or rst_n clearing idle_q asynchronously) acts
 // from the next low phase on. run comes from flops only (TRIG, which reads asynchronous inputs,
 // reaches it through t_m and t_s), so the gate's latch never samples an asynchronous signal. idle_q
-// rises on the load edge; once t_s is low too, the latch takes run = 0 in the low phase after it,
+// rises on the load edge, which clears t_s, and the latch takes run = 0 in the low phase after it,
 // so the next rising edge and every one after it stop at the gate. rst_n's fall clears idle_q at once (through rsync) and the gate opens in the
 // next low phase of clk at the latest, which comes before the first rising edge after rst_n's rise
 // however short the pulse: every flop sees the same edges after the release as without the gate.
@@ -187,19 +189,21 @@ module chebbiref_seq #(
   logic       rs_m, rs_s;  // the recal request's (recal_n low), behind the gate
   wire trig = (zone != zone_q) | (zs_m != zone_q) | (zs_s != zone_q)
               | (~recal_n != rl_q) | (rs_m != rl_q) | (rs_s != rl_q) | req_q;
-  logic t_m, t_s;  // TRIG's synchroniser on the free clock
+  // TRIG's synchroniser on the free clock; the load edge clears it, so the gate closes right after
+  // that edge (a TRIG still high after it, from a change the load did not take, is sampled again)
+  logic t_m, t_s;
+  wire load;
   always_ff @(posedge clk or negedge arst_n)
     if (!arst_n) begin
       t_m <= 1'b0;
       t_s <= 1'b0;
     end else begin
-      t_m <= trig;
-      t_s <= t_m;
+      t_m <= trig & ~load;
+      t_s <= t_m & ~load;
     end
 
   // the clock gate (see the header, "Clock gate"): every flop below runs on gclk, which stops once
-  // the zone is loaded and TRIG has been low for two edges, and starts again on TRIG or once rst_n
-  // has cleared idle_q
+  // the zone is loaded, and starts again on TRIG or once rst_n has cleared idle_q
   wire run = ~idle_q | t_s;
   logic gclk;
 `ifdef SYNTHESIS
@@ -253,7 +257,7 @@ module chebbiref_seq #(
   logic [CW-1:0] cnt;
   wire sensing = ~idle_q & ~ready_q;
   wire last = sensing & (cnt == CW'(SETTLE - 1));                  // the latch edge
-  wire load = ~idle_q & ready_q & (cnt == CW'(SETTLE + WAIT - 1)); // the zone load edge
+  assign load = ~idle_q & ready_q & (cnt == CW'(SETTLE + WAIT - 1)); // the zone load edge
   wire start = idle_q & (zdiff | rfall | req_q);                   // a re-decision's first edge
 
   // sequence counter: counts the edges of a sequence from 0, back to 0 on the load edge

@@ -20,12 +20,11 @@
 //     them too (the flops reset on the level, not on an edge); when its clock then starts, ready
 //     rises on the (SETTLE + 2)-th edge with the code of its comparator word;
 //   - no X or Z on any output at any clock edge from the first reset on;
-//   - the zone wait: after every latch the gated clock runs exactly WAIT more edges (two more when
-//     the load takes a new zone, while TRIG's synchroniser falls), clkreq stays high through them
-//     and falls right after the last, and the zone register takes the synchronised zone on the
-//     WAIT-th only (RTL: zone_q by name); a zone change in the wait is
+//   - the zone wait: after every latch the gated clock runs exactly WAIT more edges, clkreq stays
+//     high through them and falls right after the WAIT-th, and the zone register takes the
+//     synchronised zone on that edge only (RTL: zone_q by name); a zone change in the wait is
 //     absorbed by the load, one that has passed only the first synchroniser stage by the load edge
-//     is not loaded and starts a re-decision on the second edge after the load;
+//     is not loaded and starts a re-decision on the third edge after the load;
 //   - re-decision on a zone change, for all 25 pairs of held and new code: clkreq rises at once
 //     with no clock edge, nothing moves for four edges, ready falls and en_sense rises on the fifth,
 //     sel and code stay at the held code through SETTLE edges of sensing, the latch edge keeps the
@@ -66,7 +65,7 @@ module tb_chebbiref_seq;
   localparam int WAIT = 32;  // the RTL's zone wait: edges from a latch edge to the zone load
   localparam int LATCH_EDGE = SETTLE + 2;  // rising edges from rst_n's rise to ready
   localparam int START = 5;  // edges from a zone or recal_n change to the start edge (the RTL's header)
-  localparam int SEQ = START + SETTLE + WAIT + 2;  // edges of a re-decision, change to closed gate
+  localparam int SEQ = START + SETTLE + WAIT;  // edges of a re-decision, change to closed gate
   localparam int SHORT = 3;  // SETTLE of the second instance
   localparam real T = 1000.0;  // clock period, ns (1 MHz)
 
@@ -242,7 +241,7 @@ module tb_chebbiref_seq;
                                                     table_code(w)));
     check(en === 1'b0, $sformatf("word %b: en_sense still high after ready", w));
     if (code === table_code(w) && sel === (5'b00001 << table_code(w))) codes_checked++;
-    zone_wait(z, (z != 2'b00) ? 2 : 0, $sformatf("word %b", w));
+    zone_wait(z, $sformatf("word %b", w));
     // run mode: no output and no inner flop moves while cmp changes and the clock runs
 `ifndef GATE_LEVEL
     state = {dut.rsync, dut.cmp_m, dut.cmp_s, dut.cnt, dut.zone_q, dut.idle_q};
@@ -304,10 +303,9 @@ module tb_chebbiref_seq;
     run_clk = 1'b1;
   endtask
 
-  // right after a latch edge (#1 after it): the gated clock runs exactly WAIT + extra more edges
-  // (extra = 2 when the load edge takes a new zone: TRIG's synchroniser falls after it), clkreq is
-  // high through them and falls after the last, and zone_q takes z on the WAIT-th (RTL)
-  task automatic zone_wait(input logic [1:0] z, input int extra, input string tag);
+  // right after a latch edge (#1 after it): the gated clock runs exactly WAIT more edges, clkreq is
+  // high through them and falls after the WAIT-th, on which zone_q takes z (RTL)
+  task automatic zone_wait(input logic [1:0] z, input string tag);
     int edges;
     bit req;
     edges = 0;
@@ -322,10 +320,10 @@ module tb_chebbiref_seq;
       if (edges < WAIT && dut.idle_q !== 1'b0) req = 0;
 `endif
     end
-    check(edges == WAIT + extra && req, $sformatf("%s: clkreq falls on edge %0d after the latch, want %0d",
-                                                  tag, edges, WAIT + extra));
-    check(gclk_edges == WAIT + extra, $sformatf("%s: %0d gated edges after the latch, want %0d", tag,
-                                                gclk_edges, WAIT + extra));
+    check(edges == WAIT && req, $sformatf("%s: clkreq falls on edge %0d after the latch, want %0d", tag,
+                                          edges, WAIT));
+    check(gclk_edges == WAIT, $sformatf("%s: %0d gated edges after the latch, want %0d", tag,
+                                        gclk_edges, WAIT));
 `ifndef GATE_LEVEL
     check(dut.zone_q === z, $sformatf("%s: zone register %b after the load, want %b", tag, dut.zone_q, z));
 `endif
@@ -345,7 +343,7 @@ module tb_chebbiref_seq;
       #1;
     end
     check(edges == LATCH_EDGE && holds(c, 1), $sformatf("start-up at code %0d", c));
-    zone_wait(z, (z != 2'b00) ? 2 : 0, $sformatf("start-up at code %0d", c));
+    zone_wait(z, $sformatf("start-up at code %0d", c));
   endtask
 
   // From run mode at held code h (zone register zq): a quarter period after a rising edge cmp
@@ -394,7 +392,7 @@ module tb_chebbiref_seq;
                                          edges - 1, SETTLE));
     check(holds(want, 1), $sformatf("%s: held %0d, new %0d: code %0d sel %b, want %0d", tag, h, nw,
                                     code, sel, want));
-    zone_wait(by_recal ? zone : znew, by_recal ? 0 : 2, tag);
+    zone_wait(by_recal ? zone : znew, tag);
     gclk_edges = 0;
     ok_hold = 1;
     repeat (2 * SEQ) begin
@@ -537,10 +535,10 @@ module tb_chebbiref_seq;
       edges++;
       #1;
     end
-    check(edges == 2 && ready_falls == 1,
-          $sformatf("a change too late for the load: re-decision on edge %0d from the one before the load, want 2 (the edge after the load)",
+    check(edges == 4 && ready_falls == 1,
+          $sformatf("a change too late for the load: re-decision on edge %0d from the one before the load, want 4 (the third after the load)",
                     edges));
-    repeat (SETTLE + WAIT + 2) @(posedge clk);
+    repeat (SETTLE + WAIT) @(posedge clk);
     #1;
     check(clkreq === 1'b0 && holds(4, 1), "after the late change: run mode at code 4");
 
@@ -591,9 +589,9 @@ module tb_chebbiref_seq;
       edges++;
       #1;
     end
-    check(edges == WAIT + 2 && ready_rises == 1 && ready_falls == 1,
+    check(edges == WAIT && ready_rises == 1 && ready_falls == 1,
           $sformatf("clock back in the zone wait: clkreq falls on edge %0d after the latch, want %0d",
-                    edges, WAIT + 2));
+                    edges, WAIT));
   endtask
 
   initial begin
