@@ -982,20 +982,25 @@ recalibration"; the review's G7 and G8): inputs zone[1:0] and recal_n, output cl
 latch the gate stays open WAIT = 32 cycles and the WAIT-th edge loads the zone register from the
 zone's synchroniser. In run mode TRIG (the zone input or a stage of its synchroniser against the
 register, recal_n likewise, or a waiting request) passes a two-flop synchroniser on the free clock
-and only opens the gate; the zone and recal_n synchronisers sit behind it. A re-decision senses on
+and only opens the gate; the zone and recal_n synchronisers sit behind it, and the load edge clears
+TRIG's synchroniser, so the gate closes right after that edge. A re-decision senses on
 the held tap and keeps the held code unless the new one lies two or more steps away; a fall of
 RECAL_N makes it a full decision. The reset sequence and READY's edge are as before (the 98th edge
 after RST_N rises). The header gives every edge count and when CLKREQ falls.
 
 Runs on the final RTL: `make seqtest` (729 checks, 0 failed; 16 codes); `signoff sim
 signoff/chebbiref.toml seq` gave failures 0, codes_checked 16;
-`signoff sim signoff/chebbiref.toml flow`: violations 0, setup slack
-1.772 ns at ss -40 C 1.44 V (zone[1] to clkreq, port to port, against the 20 ns bound less the 10 ns
-output budget), hold slack 0.154 ns at ff -40 C 1.95 V, gate level 637 checks passed, 0 failed, 16
-codes; 39 flops and one clock gate, 2011 um2 of cells in a 5473 um2 core (die 6221 um2); current
+`signoff sim signoff/chebbiref.toml flow`: violations 0, setup slack 1.845 ns at ss -40 C 1.44 V
+(zone[0] to clkreq, port to port, against the 20 ns bound less the 10 ns output budget), hold slack
+0.172 ns at ff -40 C 1.95 V (cmp_m[2] to cmp_s[2]), gate level 637 checks passed, 0 failed, 16
+codes; 39 flops and one clock gate, 2068 um2 of cells in a 5540 um2 core (die 6391 um2); current
 from the gate-level activity windows, run mode 0.064 uA at ff -40 C 1.95 V and 0.037 uA at ss
--40 C 1.44 V, sensing 1.400 uA and 0.811 uA; OpenSTA's default activity 1.934 uA and 1.242 uA.
-These replace the figures of the section "Sequencer flow" for the present RTL.
+-40 C 1.44 V, sensing 1.396 uA and 0.808 uA; OpenSTA's default activity 1.466 uA and 0.890 uA.
+These replace the figures of the section "Sequencer flow" for the present RTL. The whole circuit
+at tt with the zone inputs held low and RECAL_N high (schematic, `signoff sim
+signoff/chebbiref.toml startup --corner tt --samples 0`, and the same for func and noclock): latch
+cycle 110 at -40 and 85 C, settle 0.053 % and 0.0016 %, code 2; func READY at 109.5 us, IOUT
+4.0221 uA, supply 11.626 uA; noclock 0.0064 %, SEL right: as before the re-decision.
 The planted fault seq_priority_decode (rebased onto the new RTL, one hunk) applied to a copy of the
 tree fails the seq bench with failures 34, codes_checked 5.
 
@@ -1017,6 +1022,13 @@ after SEL moved, so WAIT = 32.
   the gate stays open until they agree with the registers (0.153 uA); no tree on clk at all, only
   on gclk (flow/config.mk, CTS_ARGS; 0.064 uA, of which the two flops 95 nW and the gate 29 nW of
   the 125 nW).
+- **With TRIG's synchroniser on the free clock the gate stayed open two edges after the load.**
+  Cause: TRIG is high through the whole sequence of a zone change (the register holds the old zone
+  until the load), so t_m and t_s still held 1 at the load edge and kept the gate open while they
+  fell; CLKREQ then fell two edges after the load. Fix: the load edge clears t_m and t_s (a change
+  that the load did not take keeps TRIG high, is sampled again and starts its re-decision on the
+  third edge after the load); the bench counts exactly WAIT gated edges after every latch, and
+  either flop without the clear fails 131 checks.
 - **A RECAL_N pulse during the zone wait was lost.** Cause: in the first form the recal register
   followed its synchroniser only while idle or sensing, so a pulse that ended before the load left
   both equal when the wait ended. Fix: req_q holds a request until a latch serves it, and the
@@ -1025,12 +1037,12 @@ after SEL moved, so WAIT = 32.
   its late zone change came one edge too late for both stages. Fix: the change lands one edge before
   the load edge, where the first stage has it and the second not; that load then fails one check.
   Mutants of the RTL run on copies outside the tree against the final bench: two-step rule at one
-  step (17 failed checks), RECAL_N not forcing (13), gate always open (119), gate enable from the
-  first TRIG flop (123), load one edge early (145), zone from the first stage (1), request never
-  cleared (21), clkreq without TRIG (28). Not caught: TRIG without the first zone stage's term;
-  that term matters only when a zone edge at one clock edge resolves differently in zs_m and t_m,
-  which zero-delay simulation cannot make. It stays for that case.
-- Seen, not changed: the sensing current rose from 0.94 to 1.40 uA at ff (14 more flops behind the
+  step (17 failed checks), RECAL_N not forcing (13), gate always open (120), gate enable from t_m
+  (60), load one edge early (145), zone from the first stage (1), request never cleared (21), clkreq
+  without TRIG (28). Not caught: TRIG without the first zone stage's term; that term matters only
+  when a zone edge at one clock edge resolves differently in zs_m and t_m, which zero-delay
+  simulation cannot make. It stays for that case.
+- Seen, not changed: the sensing current rose from 0.945 to 1.396 uA at ff (14 more flops behind the
   gate: the input synchronisers, the zone, recal, request, idle and keep registers, a wider
   counter); it flows only for the 96 cycles of a decision. clkreq is combinational from the
   asynchronous inputs (it must rise with no clock) and can glitch while an input moves, which only
