@@ -9,14 +9,14 @@ create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
-# The clock gate. Every flop but the six of the zone and recal_n synchronisers runs on the output
-# of the kit's integrated clock gate cg (sky130_fd_sc_hd__dlclkp_1), whose enable ~idle_q | TRIG
-# closes it in run mode; those six run on clk itself. Its Liberty view makes it
+# The clock gate. Every flop but the two of TRIG's synchroniser runs on the output of the kit's
+# integrated clock gate cg (sky130_fd_sc_hd__dlclkp_1), whose enable ~idle_q | t_s closes it in run
+# mode; those two run on clk itself. Its Liberty view makes it
 # a clock gating check: OpenSTA times the enable at GATE against the rising edge of CLK (setup, and
 # hold after the edge) and carries clk through CLK to GCLK as the same clock, the gate's delay in
 # the latency of the flops behind it. So no generated clock and no set_clock_gating_check: the gate
-# is timed as it is built. The enable comes from flops behind the gate and from the synchronisers
-# on clk (TRIG), each a timed path to the gate's GATE pin; rst_n reaches it only by
+# is timed as it is built. The enable comes from a flop behind the gate and from t_s on clk, each a
+# timed path to the gate's GATE pin; rst_n reaches it only by
 # that flop's asynchronous clear, an arc OpenSTA does not trace (preset and clear arcs are off by
 # default), as it traces no other asynchronous assertion: the latch takes it in the next low phase
 # of clk (the RTL's header, "Clock gate").
@@ -52,7 +52,8 @@ set_output_delay -clock clk -max 10.0 $outputs
 set_output_delay -clock clk -min 0.0 $outputs
 
 # Asynchronous inputs. cmp[3:0], zone[1:0] and recal_n have no phase relation to clk and each enters
-# a two-flop synchroniser (zone and recal_n also reach clkreq through gates, with no clock).
+# a two-flop synchroniser; zone and recal_n also reach TRIG's synchroniser on clk, and clkreq through
+# gates with no clock.
 # rst_n clears every flop on its level and gates the outputs; its release is re-timed by the
 # two-flop reset synchroniser rsync, whose second stage releases the other flops under timed
 # recovery and removal checks. A setup or hold window against clk means nothing for either, but
