@@ -24,30 +24,30 @@
 //      synchronisers sit behind the gate, so with the gate open they catch up, and the first gated
 //      edge that finds the synchronised zone changed, or a new RECAL_N request (recal_n low,
 //      synchronised, while the recal register holds "released"), starts a re-decision: ready falls
-//      and en_sense rise on that edge, sel stays at
-//      the held code (the sensor senses on the held tap), SETTLE cycles of settling follow, and on
-//      the latch edge new = ones(cmp_s) as in 3. The held code stays unless |new - held| >= 2 (one
-//      wrong comparator moves one step; two mean an upset or a wrong first decision); then code and
-//      sel change at that edge only. A RECAL_N request seen at the start edge or during sensing
-//      makes the decision full: code = new whatever its distance. The latch edge raises ready and
-//      drops en_sense; then 4 as after a reset. A gated edge that finds only a RECAL_N release
-//      (recal_n back high) loads the recal register and starts nothing. The zone register takes
-//      the synchronised zone at the load edge, whatever it did during the sequence: a zone that
-//      moved because SEL moved (the watch reads a node that the tap can touch), or during sensing,
-//      starts no second re-decision. A RECAL_N request met during the zone wait is held (the recal
-//      register follows recal_n only while idle or sensing) and starts one full decision when the
-//      wait ends. So each change of the zone after a load starts one re-decision, and each fall
-//      of RECAL_N one full decision however long RECAL_N stays low.
+//      and en_sense rises on that edge, sel stays at the held code (the sensor senses on the held
+//      tap), SETTLE cycles of settling follow, and on the latch edge new = ones(cmp_s) as in 3. The
+//      held code stays unless |new - held| >= 2 (one wrong comparator moves one step; two mean an
+//      upset or a wrong first decision); then code and sel change at that edge only. A RECAL_N
+//      request seen at the start edge, during sensing or at the latch edge makes the decision full:
+//      code = new whatever its distance. The latch edge raises ready and drops en_sense; then 4 as
+//      after a reset. A gated edge that finds only a RECAL_N release (recal_n back high) loads the
+//      recal register and starts nothing. The zone register takes the synchronised zone at the load
+//      edge, whatever it did during the sequence: a zone that moved because SEL moved (the watch
+//      reads a node that the tap can touch), or during sensing, starts no second re-decision. A
+//      RECAL_N request met during the zone wait is held (req_q) until a latch serves it, and starts
+//      one full decision when the wait ends, however short the pulse once its synchroniser has
+//      taken it. So each change of the zone after a load starts one re-decision, and each fall of
+//      RECAL_N one full decision however long RECAL_N stays low.
 //   A new rst_n pulse at any time repeats 1 to 4: rst_n overrides all.
 //
 // Timing from rst_n's rise to ready (exact, as before the re-decision was added): ready rises on
-// the (SETTLE + 2)-th rising clock edge after rst_n rises: two edges release the reset synchroniser,
-// then SETTLE edges of settling, the last of which latches. With SETTLE = 96 that is the 98th edge.
-// In the benches rst_n is released at 12 us with rising clock edges at 0.5, 1.5, 2.5 ... us (edge k
-// at k - 0.5 us), so the first edge after the release is edge 13 and ready rises on edge 13 + 97 =
-// 110 counted from the start of the supply ramp. The word latched is cmp as sampled two edges
-// before the latch edge. The zone register loads on the (SETTLE + 2 + WAIT)-th edge (the 130th edge
-// of the start-up benches).
+// the (SETTLE + 2)-th rising clock edge after rst_n rises: two edges release the reset
+// synchroniser, then SETTLE edges of settling, the last of which latches. With SETTLE = 96 that is
+// the 98th edge. In the benches rst_n is released at 12 us with rising clock edges at 0.5, 1.5, 2.5
+// ... us (edge k at k - 0.5 us), so the first edge after the release is edge 13 and ready rises on
+// edge 13 + 97 = 110 counted from the start of the supply ramp. The word latched is cmp as sampled
+// two edges before the latch edge. The zone register loads on the (SETTLE + 2 + WAIT)-th edge (the
+// 130th edge of the start-up benches).
 //
 // Timing of a re-decision (exact, with the free clock running and the gate closed): a zone change,
 // or a fall of recal_n, raises TRIG at once; rising edge e1 takes it into t_m, e2 into t_s, and the
@@ -56,8 +56,9 @@
 // edge is the SETTLE-th gated edge after the start edge, and the load edge the WAIT-th after the
 // latch edge; the gate closes after it. A change that the load edge did not take (the zone, in the
 // second stage of its synchroniser only after that edge) keeps TRIG high: t_m and t_s take it on
-// the next two edges, and the third edge after the load edge starts a re-decision. A clock stopped at any point moves nothing: every flop waits for its next edge, and the
-// sequence continues with the same count of edges when the clock returns.
+// the next two edges, and the third edge after the load edge starts a re-decision. A clock stopped
+// at any point moves nothing: every flop waits for its next edge, and the sequence continues with
+// the same count of edges when the clock returns.
 //
 // WAIT = 32: the zone that the load edge takes is the watch's output as sampled two edges before
 // it, 30 us after SEL moved. After a code change the output settles with the follower gate RT as
@@ -67,7 +68,7 @@
 // step and 0.003 % after 30 us; to code 0 (+2.6 %) 0.012 % and 0.008 %. The watch's reference
 // follows the same mirror, so 30 us leaves its input within 0.01 % of a current step, far inside
 // its hysteresis; a shorter wait would sample the tail, a longer one only keeps the clock longer.
-
+//
 // CLKREQ (asynchronous output, no clock edge needed to raise it):
 //   clkreq = ~(idle_q & rst_n) | TRIG | t_m | t_s | ~recal_n,
 // high while rst_n is low, while a sequence runs (from the reset, or from a start edge, up to its
@@ -78,18 +79,18 @@
 // (recal_n low, or a change the load did not take: it falls after the sequence that change starts);
 // after RECAL_N rises following a full decision, the seventh edge: two for t_m and t_s, two for the
 // recal synchroniser behind the gate, one that updates the recal register, two for t_m and t_s to
-// fall. The gate closes on the same edge. So clkreq low
-// means that both inputs and every stage of both synchronisers agree with the registers and the
-// gate is closed: a clock stopped while clkreq is low loses no event. clkreq is the one output that
-// is not a flop through one gate: it must follow asynchronous inputs without a clock. It can glitch
-// while an input moves, which only asks for the clock early.
+// fall. The gate closes on the same edge. So clkreq low means that both inputs and every stage of
+// both synchronisers agree with the registers and the gate is closed: a clock stopped while clkreq
+// is low loses no event. clkreq is the one output that is not a flop through one gate: it must
+// follow asynchronous inputs without a clock. It can glitch while an input moves, which only asks
+// for the clock early.
 //
 // Reset: rst_n is asserted asynchronously (every flop clears at once) and released synchronously
 // through a two-flop reset synchroniser, so no flop behind the gate leaves reset on a clock edge
-// that races the release. The input synchronisers clear on rst_n's level too and
-// leave reset with it (their data is asynchronous anyway; the next stage resolves a release that
-// races an edge). That holds for TRIG's synchroniser on clk and for the zone and recal synchronisers
-// behind the gate. Every flop resets to 0: the outputs are each one flop through one gate with rst_n,
+// that races the release. The input synchronisers (TRIG's on clk, the zone's and recal_n's behind
+// the gate) clear on rst_n's level too and leave reset with it (their data is asynchronous anyway;
+// the next stage resolves a release that races an edge). Every flop resets to 0: the outputs are
+// each one flop through one gate with rst_n,
 //   sel[2] = ~(sel_q[2] & rst_n), sel[k] = sel_q[k] & rst_n (k != 2),
 //   en_sense = ~(en_q & rst_n), ready = ready_q & rst_n, code = code_q ^ 3'b010 gated the same way,
 // so the stored state of mode 1 is all zeros and the outputs take their reset values from the level
@@ -110,17 +111,17 @@
 // from the next low phase on. run comes from flops only (TRIG, which reads asynchronous inputs,
 // reaches it through t_m and t_s), so the gate's latch never samples an asynchronous signal. idle_q
 // rises on the load edge, which clears t_s, and the latch takes run = 0 in the low phase after it,
-// so the next rising edge and every one after it stop at the gate. rst_n's fall clears idle_q at once (through rsync) and the gate opens in the
-// next low phase of clk at the latest, which comes before the first rising edge after rst_n's rise
-// however short the pulse: every flop sees the same edges after the release as without the gate.
-// (rst_n is asynchronous: a fall just before a rising edge can leave the latch undecided for that
-// one edge, which falls inside the reset and is resolved in the half period that follows.)
-// The reset synchroniser sits behind the gate too. The reset itself opens the gate: rsync clears on
-// the level of rst_n and clears idle_q, so the gate is open before rsync needs its first edge, and
-// nothing on the way from rst_n to the open gate waits for a clock (the design notes, "Sequencer
-// clock gate"). Synthesis (SYNTHESIS defined) places the kit's integrated clock gate
-// sky130_fd_sc_hd__dlclkp_1, whose Liberty view carries the gate's setup and hold check for the
-// timer; simulation runs the same latch and AND written out.
+// so the next rising edge and every one after it stop at the gate. rst_n's fall clears idle_q at
+// once (through rsync) and the gate opens in the next low phase of clk at the latest, which comes
+// before the first rising edge after rst_n's rise however short the pulse: every flop sees the same
+// edges after the release as without the gate. (rst_n is asynchronous: a fall just before a rising
+// edge can leave the latch undecided for that one edge, which falls inside the reset and is
+// resolved in the half period that follows.) The reset synchroniser sits behind the gate too. The
+// reset itself opens the gate: rsync clears on the level of rst_n and clears idle_q, so the gate is
+// open before rsync needs its first edge, and nothing on the way from rst_n to the open gate waits
+// for a clock (the design notes, "Sequencer clock gate"). Synthesis (SYNTHESIS defined) places the
+// kit's integrated clock gate sky130_fd_sc_hd__dlclkp_1, whose Liberty view carries the gate's
+// setup and hold check for the timer; simulation runs the same latch and AND written out.
 //
 // Power-up: RST_N must stay low until VDD has reached 1.5 V. The flops' state at a low supply is
 // not defined and their asynchronous reset cannot be relied on there; holding RST_N low until the
@@ -137,7 +138,7 @@ module chebbiref_seq #(
     input  logic       clk,
     input  logic       rst_n,     // asynchronous, active low
     input  logic [3:0] cmp,       // thermometer word from the comparators, asynchronous to clk
-    input  logic [1:0] zone,      // the watch: zone[0] above the cold trip, zone[1] above the hot one
+    input  logic [1:0] zone,      // the watch: zone[0] above the cold trip, zone[1] above the hot
     input  logic       recal_n,   // asynchronous, active low: a full decision on the held tap
     output logic       en_sense,  // 1: sensor and comparators powered
     output logic [4:0] sel,       // one-hot body tap select, sel[k] joins tap Tk to the body
@@ -184,7 +185,8 @@ module chebbiref_seq #(
   logic       req_q;   // a recal request not yet served by a latch
 
   // TRIG (asynchronous): something differs from the registers, at the inputs or in any stage of
-  // their synchronisers behind the gate; it only opens the gate, through two flops on the free clock
+  // their synchronisers behind the gate; it only opens the gate, through two flops on the free
+  // clock
   logic [1:0] zs_m, zs_s;  // the zone's synchroniser, behind the gate
   logic       rs_m, rs_s;  // the recal request's (recal_n low), behind the gate
   wire trig = (zone != zone_q) | (zs_m != zone_q) | (zs_s != zone_q)
