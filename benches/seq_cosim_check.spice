@@ -52,8 +52,13 @@ rc1 cmph_s cmp1 1k
 rc2 cmph_s cmp2 1k
 rc3 cmp3 0 1k
 
-xseq vdd 0 clk rst_n cmp0 cmp1 cmp2 cmp3 en sel0 sel1 sel2 sel3 sel4 ready code0 code1 code2
-+ chebbiref_seq_ams
+* Zone word 00 (the cold zone) and RECAL_N high, each through 1 kOhm: no re-decision in this run.
+rz0 z0 0 1k
+rz1 z1 0 1k
+rrecal vdd recal_n 1k
+
+xseq vdd 0 clk rst_n cmp0 cmp1 cmp2 cmp3 z0 z1 recal_n en sel0 sel1 sel2 sel3 sel4 ready code0 code1
++ code2 clkreq chebbiref_seq_ams
 
 * Estimated loads: SELk drives one body transmission gate and its local inverter (about 10 fF of
 * gates) plus about 100 um of wire (about 10 fF); EN drives the sensor and four comparators' enable
@@ -68,6 +73,7 @@ crdy ready 0 20f
 ck0 code0 0 20f
 ck1 code1 0 20f
 ck2 code2 0 20f
+cclkreq clkreq 0 20f
 
 .tran 10n 130u 0 50n
 
