@@ -10,7 +10,7 @@
 .param vdd=1.8
 
 Vsup vdd 0 {vdd}
-Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 chebbiref_ana
+Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 z0 z1 chebbiref_ana
 Xbsel0 0 0 0 vdd vdd sel0 sky130_fd_sc_hd__buf_2
 Xbsel1 0 0 0 vdd vdd sel1 sky130_fd_sc_hd__buf_2
 Xbsel2 vdd 0 0 vdd vdd sel2 sky130_fd_sc_hd__buf_2

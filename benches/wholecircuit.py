@@ -125,12 +125,15 @@ def _load(vout):
             "Cload iout 0 2p"]
 
 
-ANA = "Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 chebbiref_ana"
+ANA = "Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 z0 z1 chebbiref_ana"
+# The watch's zone bits each drive a kit buffer input, as the comparator outputs do.
+ZONE_LOADS = [f"Xbz{k} z{k} 0 0 vdd vdd zq{k} sky130_fd_sc_hd__buf_1" for k in range(2)]
 
 
 def dut_lines(vout):
     """The part as a user wires it: analog top, co-simulated sequencer, output into its load."""
     return [ANA,
+            *ZONE_LOADS,
             "Xseq vdd 0 clk rst_n cmp0 cmp1 cmp2 cmp3 en sel0 sel1 sel2 sel3 sel4 ready code0 code1 code2 "
             "chebbiref_seq_ams",
             *_load(vout)]
@@ -184,6 +187,7 @@ def held_deck(corner, code, vdd, analysis, title, extra=(), options=(), supply_a
     lines.append("Xben 0 0 0 vdd vdd en sky130_fd_sc_hd__buf_2")
     for k in range(4):
         lines.append(f"Xbcmp{k} cmp{k} 0 0 vdd vdd cmpq{k} sky130_fd_sc_hd__buf_1")
+    lines += ZONE_LOADS
     lines += _load(corner.vout)
     lines += [".control", "set num_threads=1", *analysis, *extra, ".endc", ".end"]
     return "\n".join(lines) + "\n"
