@@ -4,20 +4,24 @@ Circuit: the held whole circuit (benches/wholecircuit.py: SEL held at one code t
 buffer cells, EN low as in run mode, Z0 Z1 into kit buf_1 inputs), at the corner's supply and at
 1.5 V, codes 0 to 4. The analog top is a derived copy of spice/chebbiref_ana.spice:
   * the watch (Xptat, Xwc0, Xwc1) takes its VDD through a 0 V probe (Vwp): the watch's supply current;
-  * four more watch comparators read the same PTAT node VX with both tap inputs on one tap
-    (Xwr0: WH0, Xwf0: WL0, Xwr1: WH1, Xwf1: WL1): each is the watch's comparator with its loop's
-    state held, so its output flips where the closed loop would trip in that direction.
+  * in the check deck only, four more watch comparators read the same PTAT node VX with both tap
+    inputs on one tap (Xwr0: WH0, Xwf0: WL0, Xwr1: WH1, Xwf1: WL1): each is the watch's comparator
+    with its loop's state held, so its output flips where the closed loop would trip in that
+    direction; and closed-loop copies (Xba0/Xbb0, Xba1/Xbb1) for the bistability check.
 Why held states: in a .dc sweep ngspice did not carry the closed loop's state from point to point
 (docs/design-notes.md, "Temperature watch"): up and down sweeps gave the same state at each point.
-The closed loop's bistability is shown apart: at code 2 and the corner's supply, two closed-loop
-copies (Xba0/Xbb0, Xba1/Xbb1) solved at one operating point inside each trip's band from opposite
-nodesets must hold opposite states (printed to the log as `bistable ...`), else the bench fails.
 
-Per (supply, code) one .dc temperature sweep -40..85 C in 5 C steps. A trip is the temperature where
-VX crosses the tap (linear interpolation between the two points that bracket it; the nodes are
-smooth, so it resolves well under 0.5 C), and the held comparator's output must flip inside that
-bracket (else the bench fails: the comparator's own decision disagrees with its inputs by more than
-one step). Rising trip: VX - WH crosses upwards; falling trip: VX - WL.
+Sweeps: per supply one deck, per code one .dc temperature sweep -40..85 C in 5 C steps. A trip is
+the temperature where VX crosses the tap (linear interpolation between the two points that bracket
+it; the nodes are smooth, so the interpolation resolves well under 0.5 C). Rising trip: VX - WH
+crosses upwards; falling trip: VX - WL crosses upwards too (VX rises with temperature), and the
+closed loop falls back there when the temperature falls.
+Check deck (code 2, the corner's supply): operating points 0.25 C either side of each of the four
+crossings: each held comparator must be low below and high above (its own decision lies within
+0.25 C of its inputs' crossing); and a transient at the corner's temperature in which two
+closed-loop copies per trip, their input held halfway between their two taps (inside the band),
+are pushed 20 mV down or up for 20 us and released: 55 us later each must still hold the state it
+was pushed to (`bistable ...` in the log). Either failing is a bench error.
 
 Prints, worst over codes 0..4 and both supplies:
   cold_rise_min_c, cold_rise_max_c, hot_rise_min_c, hot_rise_max_c  (rising trips, C)
@@ -25,8 +29,6 @@ Prints, worst over codes 0..4 and both supplies:
   cold_spread_c, hot_spread_c   (largest rising trip minus smallest, over codes at one supply)
   iwatch_max_ua                 (watch supply current, largest over every point of every sweep)
   vx_code_mv                    (VX at code 4 minus code 0 at 27 C, corner supply; reported)
-  node_in_well                  (devices of the PTAT node whose body is the core's well VBODY,
-                                 from the netlist: G6 says the node must sit outside the well)
 """
 import re
 import sys
@@ -38,11 +40,14 @@ from loop import subckt  # noqa: E402
 
 WATCH = ("Xptat", "Xwc0", "Xwc1")
 STEP = 5.0
-COLUMNS = ["vx", "wh0", "wl0", "wh1", "wl1", "zr0", "zf0", "zr1", "zf1", "iw"]
+COLUMNS = ["vx", "wh0", "wl0", "wh1", "wl1", "z0", "z1", "iw"]
+OFFSET = 0.25  # C either side of a crossing for the comparator check
+PUSH_V, PUSH_T0, PUSH_T1, T_END = 0.02, 5e-6, 25e-6, 80e-6  # the bistability check's push and run
 
 
-def derived_top(top_text, name="chebbiref_ana_watch"):
-    """The analog top with the watch's VDD probed and four held-state watch comparators added."""
+def derived_top(top_text, name="chebbiref_ana_watch", copies=False):
+    """The analog top with the watch's VDD probed; with copies, the held-state and closed-loop
+    watch comparators of the check deck added."""
     cards = subckt(top_text, "chebbiref_ana")
     head = cards[0].split()
     out = [" ".join([".subckt", name] + head[2:])]
@@ -58,14 +63,21 @@ def derived_top(top_text, name="chebbiref_ana_watch"):
         out.append(c)
     if found != set(WATCH):
         raise wc.BenchError(f"the analog top lacks {sorted(set(WATCH) - found)}")
-    out += ["* bench probe: the watch's supply", "Vwp VDD VDDW DC 0",
-            "* bench copies: watch comparators with their state held (both taps on one tap)",
+    out += ["* bench probe: the watch's supply", "Vwp VDD VDDW DC 0"]
+    if not copies:
+        return out + [cards[-1]]
+    out += ["* bench copies: watch comparators with their state held (both taps on one tap)",
             "Xwr0 VDD VSS PG VX WH0 WH0 ZR0 watchcomp", "Xwf0 VDD VSS PG VX WL0 WL0 ZF0 watchcomp",
             "Xwr1 VDD VSS PG VX WH1 WH1 ZR1 watchcomp", "Xwf1 VDD VSS PG VX WL1 WL1 ZF1 watchcomp",
-            "* bench copies: closed-loop watch comparators for the bistability check",
-            "Xba0 VDD VSS PG VX WH0 WL0 ZA0 watchcomp", "Xbb0 VDD VSS PG VX WH0 WL0 ZB0 watchcomp",
-            "Xba1 VDD VSS PG VX WH1 WL1 ZA1 watchcomp", "Xbb1 VDD VSS PG VX WH1 WL1 ZB1 watchcomp",
-            cards[-1]]
+            "* bench copies: closed-loop watch comparators for the bistability check, their input in the",
+            "* middle of the band (halfway between the taps), pushed 20 mV down (A) or up (B) for 20 us"]
+    for n in range(2):
+        out += [f"Bmid{n} MID{n} VSS V = 0.5 * (V(WH{n}) + V(WL{n}))",
+                f"Vpa{n} INA{n} MID{n} PWL(0 0 {PUSH_T0} 0 {PUSH_T0 + 1e-7} {-PUSH_V} {PUSH_T1} {-PUSH_V} {PUSH_T1 + 1e-7} 0)",
+                f"Vpb{n} INB{n} MID{n} PWL(0 0 {PUSH_T0} 0 {PUSH_T0 + 1e-7} {PUSH_V} {PUSH_T1} {PUSH_V} {PUSH_T1 + 1e-7} 0)",
+                f"Xba{n} VDD VSS PG INA{n} WH{n} WL{n} ZA{n} watchcomp",
+                f"Xbb{n} VDD VSS PG INB{n} WH{n} WL{n} ZB{n} watchcomp"]
+    return out + [cards[-1]]
     return out
 
 
@@ -111,32 +123,11 @@ def crossing(temps, diff, rising=True):
     return hits[0]
 
 
-def flip_index(temps, logic, vdd):
-    """Index of the last point before the held comparator's output goes from low to high."""
-    states = []
-    for v in logic:
-        if 0.1 * vdd < v < 0.9 * vdd:
-            raise wc.BenchError(f"a watch output sits at {v:.3f} V, neither low nor high")
-        states.append(v > vdd / 2)
-    flips = [i for i in range(len(states) - 1) if states[i] != states[i + 1]]
-    if len(flips) != 1 or states[0] or not states[-1]:
-        raise wc.BenchError(f"the held comparator's output does not rise exactly once ({len(flips)} changes)")
-    return flips[0]
-
-
-def trips(table, vdd):
-    """(cold rise, cold fall, hot rise, hot fall) in C from one sweep's columns; the held
-    comparators' flips must lie in the bracket of each crossing."""
+def trips(table):
+    """(cold rise, cold fall, hot rise, hot fall) in C: where VX crosses WH0, WL0, WH1, WL1."""
     t = table["temp"]
-    out = []
-    for tap, z in (("wh0", "zr0"), ("wl0", "zf0"), ("wh1", "zr1"), ("wl1", "zf1")):
-        temp, i = crossing(t, [x - y for x, y in zip(table["vx"], table[tap])])
-        j = flip_index(t, table[z], vdd)
-        if j != i:
-            raise wc.BenchError(f"VX crosses {tap} at {temp:.2f} C but its comparator flips between "
-                                f"{t[j]} and {t[j + 1]} C")
-        out.append(temp)
-    return out
+    return [crossing(t, [x - y for x, y in zip(table["vx"], table[tap])])[0]
+            for tap in ("wh0", "wl0", "wh1", "wl1")]
 
 
 def read_table(path):
@@ -169,11 +160,11 @@ def node_in_well(netlist_text, top_text):
 def body(corner):
     top_text = wc.TOP.read_text()
     path = corner.dir / "top_watch.spice"
-    path.write_text("* the analog top, derived by bench watch\n" + "\n".join(derived_top(top_text)) + "\n")
+    path.write_text("* the analog top, derived by bench watch\n" + "\n".join(derived_top(top_text))
+                    + "\n" + "\n".join(derived_top(top_text, "chebbiref_ana_wcheck", copies=True)) + "\n")
     top = "chebbiref_ana_watch"
     supplies = sorted({corner.vdd, 1.5}, reverse=True)
-    vec = ("v(xana.vx) v(xana.wh0) v(xana.wl0) v(xana.wh1) v(xana.wl1) v(xana.zr0) v(xana.zf0) "
-           "v(xana.zr1) v(xana.zf1) i(v.xana.vwp)")
+    vec = "v(xana.vx) v(xana.wh0) v(xana.wl0) v(xana.wh1) v(xana.wl1) v(z0) v(z1) i(v.xana.vwp)"
     results = {}
     for s, vdd in enumerate(supplies):
         analysis = ["set wr_singlescale", "set wr_vecnames"]
@@ -184,7 +175,7 @@ def body(corner):
         for code in range(5):
             results[(s, code)] = read_table(corner.dir / f"watch_s{s}_c{code}.txt")
     figures = {}
-    trip = {k: trips(v, supplies[k[0]]) for k, v in results.items()}
+    trip = {k: trips(v) for k, v in results.items()}
     for k, (cr, cf, hr, hf) in sorted(trip.items()):
         print(f"trips at {supplies[k[0]]} V, code {k[1]}: cold {cr:.2f} up / {cf:.2f} down, "
               f"hot {hr:.2f} up / {hf:.2f} down (C)")
@@ -209,24 +200,34 @@ def body(corner):
         raise wc.BenchError("the sweep does not span 27 C")
     vx_code = (at27(results[(0, 4)], "vx") - at27(results[(0, 0)], "vx")) * 1e3
 
-    # bistability: two closed-loop copies inside each band (code 2, corner supply), opposite nodesets
+    # check deck (code 2, corner supply): held comparators either side of each crossing, and
+    # closed-loop copies held halfway between their taps after a push down or up (a transient)
     cr, cf, hr, hf = trip[(0, 2)]
-    mids = ((cr + cf) / 2, (hr + hf) / 2)
     v = corner.vdd
-    ns = (f".nodeset v(xana.xba0.zi)=0 v(xana.xba0.zn)={v} v(xana.xba0.z)={v} "
-          f"v(xana.xbb0.zi)={v} v(xana.xbb0.zn)=0 v(xana.xbb0.z)=0 "
-          f"v(xana.xba1.zi)=0 v(xana.xba1.zn)={v} v(xana.xba1.z)={v} "
-          f"v(xana.xbb1.zi)={v} v(xana.xbb1.zn)=0 v(xana.xbb1.z)=0")
     analysis = select(2, v)
-    for n, tm in enumerate(mids):
-        analysis += [f"option temp={tm:.3f}", "op", f"let za{n} = v(xana.za{n})", f"let zb{n} = v(xana.zb{n})",
-                     f"print za{n} zb{n}"]
-    vals, _ = wc.run(deck(corner, v, analysis, "closed-loop watch inside each band, opposite nodesets",
-                          path, top, options=(ns,)), "watch_bistable", corner)
-    for n, tm in enumerate(mids):
-        za, zb = wc.need(vals, f"za{n}", f"zb{n}")
+    checks = []
+    for name, z, tc in (("cold rise", "zr0", cr), ("cold fall", "zf0", cf), ("hot rise", "zr1", hr),
+                        ("hot fall", "zf1", hf)):
+        for side, tm in (("below", tc - OFFSET), ("above", tc + OFFSET)):
+            tag = f"{z}_{side}"
+            checks.append((name, z, side, tm, tag))
+            analysis += [f"option temp={tm:.3f}", "op", f"let {tag} = v(xana.{z})", f"print {tag}"]
+    analysis += [f"option temp={corner.temp}", f"tran 0.5u {T_END}",
+                 *[f"meas tran {z}{n}_end find v(xana.{z}{n}) at={T_END}" for n in range(2) for z in ("za", "zb")]]
+    vals, _ = wc.run(deck(corner, v, analysis, "watch check: held comparators and the closed loop",
+                          path, "chebbiref_ana_wcheck"), "watch_check", corner)
+    for name, z, side, tm, tag in checks:
+        (out,) = wc.need(vals, tag)
+        want_high = side == "above"
+        ok = out > 0.9 * v if want_high else out < 0.1 * v
+        print(f"comparator {name} at {tm:.2f} C ({side} the crossing): {out:.3f} V {'ok' if ok else 'WRONG'}")
+        if not ok:
+            raise wc.BenchError(f"the {name} comparator disagrees with its inputs at {tm:.2f} C")
+    for n in range(2):
+        za, zb = wc.need(vals, f"za{n}_end", f"zb{n}_end")
         held = za < 0.1 * v and zb > 0.9 * v
-        print(f"bistable {['cold', 'hot'][n]} at {tm:.2f} C: from low {za:.3f} V, from high {zb:.3f} V: "
+        print(f"bistable {['cold', 'hot'][n]} at {corner.temp} C, input halfway between the taps, "
+              f"{T_END * 1e6:.0f} us after a 20 mV push down / up: {za:.3f} V / {zb:.3f} V: "
               f"{'both states hold' if held else 'NOT bistable'}")
         if not held:
             raise wc.BenchError(f"the closed loop does not hold both states inside the {['cold', 'hot'][n]} band")
@@ -236,8 +237,7 @@ def body(corner):
                    cold_hyst_min_c=round(min(ch), 3), cold_hyst_max_c=round(max(ch), 3),
                    hot_hyst_min_c=round(min(hh), 3), hot_hyst_max_c=round(max(hh), 3),
                    cold_spread_c=round(spread_c, 3), hot_spread_c=round(spread_h, 3),
-                   iwatch_max_ua=round(iw * 1e6, 4), vx_code_mv=round(vx_code, 3),
-                   node_in_well=node_in_well(corner.netlist.read_text(), top_text))
+                   iwatch_max_ua=round(iw * 1e6, 4), vx_code_mv=round(vx_code, 3))
     wc.emit(**figures)
 
 

@@ -297,31 +297,31 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 100 450 0 0 {name=RA4A
 W=0.35
-L=16.71
+L=21.7
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 100 350 0 0 {name=RA4B
 W=0.35
-L=7.73
+L=8.52
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 100 250 0 0 {name=RA4C
 W=0.35
-L=69.95
+L=77.07
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 100 150 0 0 {name=RA4D
 W=0.35
-L=8.0
+L=8.79
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 100 50 0 0 {name=RA4E
 W=0.35
-L=95.85
+L=82.16
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -377,7 +377,7 @@ res_high_po W=0.35 (about 0.93 kOhm/um).
 L in um sets the thresholds:
 RA1 109.1 (VSS..TH1), RA2 245.8,
 RA3 60.0, RA4 202.1 (as RA4A..RA4E,
-16.71 + 7.73 + 69.95 + 8.00 + 95.85: each
+21.70 + 8.52 + 77.07 + 8.79 + 82.16: each
 split adds one head, about 0.97 um of body),
 RA5 31.7
 (TH4..R4): each threshold at the

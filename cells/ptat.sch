@@ -38,7 +38,7 @@ C {iopin.sym} -300 300 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -120 -200 0 0 {name=p3 lab=PG}
 C {opin.sym} 160 30 0 0 {name=p4 lab=VX}
 C {sky130_fd_pr/pfet3_01v8.sym} 0 -200 0 0 {name=MC
-L=8
+L=20
 W=1
 body=VDD
 nf=1
@@ -54,9 +54,9 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet3_01v8.sym} 0 -40 0 0 {name=M2
 L=1
-W=40
+W=80
 body=VSS
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -83,11 +83,11 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_wire.sym} -60 -70 0 0 {name=l1 sig_type=std_logic lab=VG}
-T {MC: W=1 L=8, PG copy of about 22 nA
-(a tenth of a ladder unit W=10 L=8):
-the node's whole budget} 60 -250 0 0 0.2 0.2 {}
-T {M2: W=40 L=1 (S2 = 40), saturated,
+T {MC: W=1 L=20, PG copy of about 30 nA
+at tt (the watch's unit; a narrow pfet
+carries far more than W/L says)} 60 -250 0 0 0.2 0.2 {}
+T {M2: W=80 L=1 nf=4 (S2 = 80), saturated,
 deep in weak inversion} 60 -70 0 0 0.2 0.2 {}
 T {M1: W=1 L=20 (S1 = 0.05), linear region;
-S2/S1 = 800 puts VX at about 0.2 V at 0 C,
+S2/S1 = 1600 puts VX at about 0.2 V at 0 C,
 inside the ladder span TH3..TH4} 60 80 0 0 0.2 0.2 {}

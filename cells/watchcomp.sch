@@ -14,7 +14,7 @@ trips at RHI and a falling one at RLO: the hysteresis is RHI - RLO at the input.
 PMOS-input five-transistor OTA (M1..M4, tail MT from PG, tens of nA) for inputs near 0.2 V at 1.5 V and -40 C;
 a common-source stage M5, a copy of M4 biased by MCL at half the tail, trips where the OTA balances;
 three inverters: ZI (OUT's polarity), ZN (its complement) drive the tap switches, the last one buffers OUT.
-The cell runs whenever the part is powered (no enable): about 66 nA.} -280 -700 0 0 0.22 0.22 {}
+The cell runs whenever the part is powered (no enable): about 45 nA at tt.} -280 -700 0 0 0.22 0.22 {}
 T {signal  dir  description
 VDD     io   supply, 1.5 to 1.95 V
 VSS     io   ground
@@ -27,7 +27,11 @@ N -200 -400 1460 -400 {lab=VDD}
 N -200 400 1460 400 {lab=VSS}
 N 100 -300 180 -300 {lab=PG}
 N 220 -330 220 -400 {lab=VDD}
-N 220 -270 220 -200 {lab=CS}
+N 220 -270 220 -230 {lab=CS}
+N 220 -230 220 -200 {lab=CS}
+N 220 -230 280 -230 {lab=CS}
+N 280 -270 280 -230 {lab=CS}
+N 280 -330 280 -400 {lab=VDD}
 N 20 -200 220 -200 {lab=CS}
 N 220 -200 380 -200 {lab=CS}
 N 20 -200 20 -180 {lab=CS}
@@ -51,8 +55,9 @@ N 380 0 440 0 {lab=Y}
 N 440 0 440 150 {lab=Y}
 N 440 150 680 150 {lab=Y}
 N 380 80 380 400 {lab=VSS}
-N 720 -330 720 -400 {lab=VDD}
-N 720 -270 720 -50 {lab=Z}
+N 720 -380 720 -400 {lab=VDD}
+N 720 -320 720 -310 {lab=MCM}
+N 720 -250 720 -50 {lab=Z}
 N 720 -50 720 120 {lab=Z}
 N 720 180 720 400 {lab=VSS}
 N 720 -50 860 -50 {lab=Z}
@@ -91,8 +96,8 @@ C {ipin.sym} 520 40 3 0 {name=p5 lab=RHI}
 C {ipin.sym} 640 40 3 0 {name=p6 lab=RLO}
 C {opin.sym} 1420 -50 0 0 {name=p7 lab=OUT}
 C {sky130_fd_pr/pfet3_01v8.sym} 200 -300 0 0 {name=MT
-L=8
-W=2
+L=20
+W=1
 body=VDD
 nf=1
 mult=1
@@ -195,8 +200,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 700 -300 0 0 {name=MCL
-L=8
+C {sky130_fd_pr/pfet3_01v8.sym} 700 -350 0 0 {name=MCL1
+L=20
 W=1
 body=VDD
 nf=1
@@ -315,7 +320,39 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 680 -300 0 0 {name=l1 sig_type=std_logic lab=PG}
+C {sky130_fd_pr/pfet3_01v8.sym} 300 -300 0 1 {name=MT2
+L=20
+W=1
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8.sym} 700 -280 0 0 {name=MCL2
+L=20
+W=1
+body=VDD
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 680 -350 0 0 {name=l1 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 680 -280 0 0 {name=l11 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 320 -300 0 1 {name=l12 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 480 -50 0 0 {name=l2 sig_type=std_logic lab=ZN}
 C {lab_pin.sym} 600 -50 0 0 {name=l3 sig_type=std_logic lab=ZI}
 C {lab_wire.sym} 120 -200 0 0 {name=l4 sig_type=std_logic lab=CS}
@@ -325,8 +362,9 @@ C {lab_wire.sym} 800 -50 0 0 {name=l7 sig_type=std_logic lab=Z}
 C {lab_wire.sym} 1000 -50 0 0 {name=l8 sig_type=std_logic lab=ZI}
 C {lab_wire.sym} 1200 -50 0 0 {name=l9 sig_type=std_logic lab=ZN}
 C {lab_wire.sym} 580 -150 0 0 {name=l10 sig_type=std_logic lab=INN}
-T {MT: tail W=2 L=8, PG copy of about 44 nA
-(a fifth of a ladder unit): tens of nA} 240 -380 0 0 0.2 0.2 {}
+T {MT, MT2: tail, two PG-copy units in parallel
+(unit W=1 L=20, about 30 nA at tt: narrow pfets
+carry far more than W/L says, so whole units)} 240 -380 0 0 0.2 0.2 {}
 T {M1, M2: input pair W=10 L=4, 40 um2
 each: about 1 mV of offset sigma,
 1.4 C at the node's 0.7 mV/C;
@@ -337,7 +375,8 @@ T {M4: mirror load, matched to M3} 240 100 0 0 0.2 0.2 {}
 T {MSH, MSL: tap switches W=0.42 L=0.5;
 the taps sit near 0.2 V, so nfets
 pass them and the inputs are gates} 470 40 0 0 0.2 0.2 {}
-T {MCL: W=1 L=8, half the tail} 740 -300 0 0 0.2 0.2 {}
+T {MCL1, MCL2: two units in series,
+half the tail} 740 -300 0 0 0.2 0.2 {}
 T {M5: W=4 L=8, copy of M4 at M4's
 current: trips where the OTA balances} 740 160 0 0 0.2 0.2 {}
 T {MP1, MN1: W=0.42 L=1, long so that

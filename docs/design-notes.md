@@ -974,3 +974,45 @@ five corners on the merged tree (extracted core), unless named.
   under T1 (the V's steep side). Bench points (`signoff sim signoff/chebbiref.toml points --corner
   tt`): share 1.0, ff with res high 21.5 ppm/C, median ratio 0.62; the corners (drift bench): ff 9.6
   (was 7.9), sf 17.1 (was 12.2) ppm/C, ratios 0.37 and 0.46.
+
+## Temperature watch (cells/ptat.sch, cells/watchcomp.sch, ladder taps WL0 WH0 WL1 WH1, benches/watch.py)
+
+- **A CTAT node compared with ladder taps could not hold its trips inside +-15 C.** Cause: every
+  ladder voltage is a PG copy times res_high_po, and it moves with the code and the corner: TH4 at
+  tt, 27 C, held circuit, is 283.7 mV at code 0 and 264.7 mV at code 4 (6.9 %), and at 0 C the
+  corners move it by -2.7 % (sf) to +2.7 % (fs). A trip sits where V(T) = k I R; an error of x % in
+  I R moves it by about x % of V / (dV/dT), about 5 C per % for a VBE (0.73 V, -2 mV/C, against a
+  ladder that itself falls about 1000 ppm/C) and about 4 C per % for a substrate nfet VGS; so the
+  code alone spreads the trips by 20 to 39 C. The nfet VGS also carries its threshold: nfet_01v8_lvt
+  at W=40 L=1 on a 22 nA PG copy moved -32 / +32 mV at sf / fs at 0 C (26 C of trip at its 1.2 mV/C).
+  A VBE (pnp, 0.73 V) is also far above a PMOS pair's input range at 1.5 V and -40 C.
+  (Exploration decks on the held circuit at the five corners, schematic; not committed.)
+  Fix: the watch's node is PTAT, VX = UT ln(1 + S2/S1) of a substrate self-cascode pair on a PG
+  copy (cells/ptat.sch): first-order free of the threshold, of the current (so of the code) and of
+  the body, about 0.2 V, so inside the PMOS pair's range; its error against I R is then about 2 C
+  per % (V/(dV/dT) is T itself, helped by the ladder falling with temperature). Its residual
+  threshold leak is +-5.6 mV at sf / fs (the bottom device sits near moderate inversion), in the
+  same direction as the ladder's move there.
+- **Adding taps moves the string above them.** Cause: each res_high_po instance carries a head
+  (345.8 Ohm um / (weff + 0.156), about 0.72 kOhm at W=0.35) and 0.247 um of extra body; splitting
+  one resistor into five adds four of each. Fix: the pieces RA4A..RA4E total 202.1 um less four
+  times 0.966 um (21.70 + 8.52 + 77.07 + 8.79 + 82.16). The head's temperature coefficient differs
+  from the body's, so TH4 and R4 move by tens of ppm over temperature: checked on the locked rows
+  (see the README's watch rows and the report of bench drift, func, comp, loop at tt).
+- **In a .dc sweep ngspice did not carry the closed loop's state from point to point.** Seen on the
+  watch comparator alone (taps 2.45 mV apart as fixed sources, PG from a pfet diode): sweeping VX
+  up and down in 0.5 mV steps (or the temperature in 0.5 C steps) switched at the same point in
+  both directions (between 0.1835 and 0.184 V, near the upper tap), so the sweep showed no
+  hysteresis; in the whole held circuit the outputs even toggled from point to point inside the
+  band, with gmin-stepping fallbacks. Two operating points from opposite nodesets at VX inside
+  the band held opposite states on the comparator alone, so the loop is bistable and the sweep
+  loses it. Fix (bench watch): the trips are taken where VX crosses each tap, each confirmed by a
+  comparator with both tap inputs on that tap (its loop's state held) at operating points 0.25 C
+  either side; the bistability is shown by a transient in which closed-loop copies, their input
+  held halfway between their taps, keep the state a 20 mV push left them in. In the whole circuit,
+  nodesets did not survive the operating point's gmin stepping (both copies came out low), so the
+  transient replaced them.
+- **Comparators with a held state in every sweep made the sweeps slow and one fall to a transient
+  operating point at 1.5 V** (3 min at tt for one run). Cause: four more high-gain outputs switching
+  within 5 C steps; Newton from the previous point failed and gmin stepping followed. Fix: the
+  held comparators sit only in the check deck at code 2; the sweeps read the smooth nodes.
