@@ -385,7 +385,7 @@ sensor's reading of the boundary between
 two taps' optima, or 4 sigma clear of the
 corners beside it; TH4 at 0.95 R4, beyond
 every corner
-(records/sensorsweep proposes them)} -400 480 0 0 0.2 0.2 {}
+(records/sensorsweep proposes them)} -400 120 0 0 0.2 0.2 {}
 T {MF1..MF4: followers W=4 L=1, four
 copies of MRD: 1.76 uA in the tap
 string, 1/gm about 22 kOhm at T4, so the

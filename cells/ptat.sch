@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-L 4 -420 -520 700 -520 {}
-L 4 700 -520 700 380 {}
-L 4 700 380 -420 380 {}
+L 4 -420 -520 800 -520 {}
+L 4 800 -520 800 380 {}
+L 4 800 380 -420 380 {}
 L 4 -420 380 -420 -520 {}
 T {ptat: the watch's temperature node (a self-cascode pair of substrate nfets)} -400 -500 0 0 0.4 0.4 {}
 T {VX = UT ln(1 + S2/S1) in weak inversion (S = W/L): M1 and M2 share the gate VG, M1 runs in its
@@ -85,9 +85,9 @@ spiceprefix=X
 C {lab_wire.sym} -60 -70 0 0 {name=l1 sig_type=std_logic lab=VG}
 T {MC: W=1 L=20, PG copy of about 30 nA
 at tt (the watch's unit; a narrow pfet
-carries far more than W/L says)} 60 -250 0 0 0.2 0.2 {}
+carries far more than W/L says)} 110 -250 0 0 0.2 0.2 {}
 T {M2: W=80 L=1 nf=4 (S2 = 80), saturated,
-deep in weak inversion} 60 -70 0 0 0.2 0.2 {}
+deep in weak inversion} 110 -70 0 0 0.2 0.2 {}
 T {M1: W=1 L=20 (S1 = 0.05), linear region;
 S2/S1 = 1600 puts VX at about 0.2 V at 0 C,
-inside the ladder span TH3..TH4} 60 80 0 0 0.2 0.2 {}
+inside the ladder span TH3..TH4} 110 80 0 0 0.2 0.2 {}

@@ -29,9 +29,9 @@ N 100 -300 180 -300 {lab=PG}
 N 220 -330 220 -400 {lab=VDD}
 N 220 -270 220 -230 {lab=CS}
 N 220 -230 220 -200 {lab=CS}
-N 220 -230 280 -230 {lab=CS}
-N 280 -270 280 -230 {lab=CS}
-N 280 -330 280 -400 {lab=VDD}
+N 220 -230 320 -230 {lab=CS}
+N 320 -270 320 -230 {lab=CS}
+N 320 -330 320 -400 {lab=VDD}
 N 20 -200 220 -200 {lab=CS}
 N 220 -200 380 -200 {lab=CS}
 N 20 -200 20 -180 {lab=CS}
@@ -320,7 +320,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet3_01v8.sym} 300 -300 0 1 {name=MT2
+C {sky130_fd_pr/pfet3_01v8.sym} 340 -300 0 1 {name=MT2
 L=20
 W=1
 body=VDD
@@ -352,7 +352,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 680 -350 0 0 {name=l1 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 680 -280 0 0 {name=l11 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 320 -300 0 1 {name=l12 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 360 -300 0 1 {name=l12 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 480 -50 0 0 {name=l2 sig_type=std_logic lab=ZN}
 C {lab_pin.sym} 600 -50 0 0 {name=l3 sig_type=std_logic lab=ZI}
 C {lab_wire.sym} 120 -200 0 0 {name=l4 sig_type=std_logic lab=CS}
@@ -364,7 +364,7 @@ C {lab_wire.sym} 1200 -50 0 0 {name=l9 sig_type=std_logic lab=ZN}
 C {lab_wire.sym} 580 -150 0 0 {name=l10 sig_type=std_logic lab=INN}
 T {MT, MT2: tail, two PG-copy units in parallel
 (unit W=1 L=20, about 30 nA at tt: narrow pfets
-carry far more than W/L says, so whole units)} 240 -380 0 0 0.2 0.2 {}
+carry far more than W/L says, so whole units)} 400 -380 0 0 0.2 0.2 {}
 T {M1, M2: input pair W=10 L=4, 40 um2
 each: about 1 mV of offset sigma,
 1.4 C at the node's 0.7 mV/C;
@@ -376,9 +376,9 @@ T {MSH, MSL: tap switches W=0.42 L=0.5;
 the taps sit near 0.2 V, so nfets
 pass them and the inputs are gates} 470 40 0 0 0.2 0.2 {}
 T {MCL1, MCL2: two units in series,
-half the tail} 740 -300 0 0 0.2 0.2 {}
+half the tail} 760 -320 0 0 0.2 0.2 {}
 T {M5: W=4 L=8, copy of M4 at M4's
-current: trips where the OTA balances} 740 160 0 0 0.2 0.2 {}
+current: trips where the OTA balances} 560 220 0 0 0.2 0.2 {}
 T {MP1, MN1: W=0.42 L=1, long so that
 a slow Z draws little through them} 850 200 0 0 0.2 0.2 {}
 T {MP2..MN3: W=0.84/0.42 L=0.15:
