@@ -1016,3 +1016,33 @@ five corners on the merged tree (extracted core), unless named.
   operating point at 1.5 V** (3 min at tt for one run). Cause: four more high-gain outputs switching
   within 5 C steps; Newton from the previous point failed and gmin stepping followed. Fix: the
   held comparators sit only in the check deck at code 2; the sweeps read the smooth nodes.
+- **The watch drew 0.371 uA at tt against its 0.3 uA budget.** Cause: narrow pfets carry far more
+  than W/L says: on PG at tt, 85 C, a W=1 L=8 copy carried 67 nA and a W=2 L=8 tail 74 nA, not the
+  22 and 44 nA that a tenth and a fifth of the ladder's W=10 L=8 unit (216 nA) would give; W=1 L=20
+  carried 27 nA (30 nA at -40 C). Fix: one unit, W=1 L=20, for every PG copy of the watch: the PTAT
+  node's copy is one unit, each comparator's tail two in parallel and its second-stage load two in
+  series (half the tail, as the balance of M5 against M4 needs). Bench watch: 0.15 to 0.25 uA.
+  The lower current moved VX down by 18 mV (nearer ideal weak inversion), so S2 went from 40 to 80
+  (M2 W=80 nf=4) to bring VX back inside TH3..TH4, and the taps were re-placed.
+- **The trips leave their windows at ss and ff (open).** `signoff sim signoff/chebbiref.toml watch
+  --corner tt,ss,ff,sf,fs --samples 0` (schematic cells, extracted core): rising cold trip -15.68 C
+  (ss, 1.5 V, code 4) to +19.35 C (ff, 1.95 V, code 0) against -15..+15; rising hot trip 27.05 C
+  (ss, code 4) to 67.44 C (ff, code 0) against 30..60; at tt -9.70..9.89 and 34.15..56.18, at sf
+  -9.52..5.68 and 32.80..50.07, at fs -10.03..11.94 and 35.34..59.94. Hysteresis 4.63 to 5.33 C
+  everywhere; watch current at most 0.254 uA (ff). Cause: the reference is I R of a PG copy, and
+  the PTAT node turns 1 % of I R into about 2.1 C (cold) and 2.4 C (hot) of trip. Over the codes
+  the trips spread 14.5 to 19.3 C (code 4 alone lies 8.6 to 9.6 C below code 3: the 2.9 % step);
+  the supply moves them 4 to 6 C between 1.5 and 1.95 V (the ladder's PG copies, L=8, see their
+  drain move by 0.45 V; the PTAT node itself moves 0.8 mV over codes 0..4); the corners add -6.5
+  (ss) to +7 C (ff). Moving both windows' trips together cannot help: the spans (35 and 40 C) are
+  wider than the windows (30 C). What would: a reference that does not follow the part's current
+  (the PTAT node against a fraction of a VBE on its own PG copy: both free of the code to first
+  order), a cascoded ladder copy for the supply part, or rows bound at the latched code and its
+  neighbours instead of every code.
+- **The planted fault (watch node in the well) hardly moves the node.** With both bodies of the
+  self-cascode pair on VBODY, VX moved +1.8 mV from code 0 to code 4 at tt (bench watchwell on the
+  patched copy), against -0.8 mV outside the well: the pair's VX does not depend on a body that
+  both devices share. With only M1's body on VBODY (a first, partial patch) VX moved -59 mV. The row
+  that catches the fault therefore counts the node's devices whose body reaches VBODY (bench
+  watchwell, node_in_well, limit 0, from G6's rule that the node sits outside the well); the fault
+  gives 2 at every corner.
