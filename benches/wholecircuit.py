@@ -125,24 +125,21 @@ def _load(vout):
             "Cload iout 0 2p"]
 
 
-ANA = "Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 chebbiref_ana"
+ANA = "Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 z0 z1 chebbiref_ana"
+# The watch's zone bits each drive a kit buffer input, as the comparator outputs do.
+ZONE_LOADS = [f"Xbz{k} z{k} 0 0 vdd vdd zq{k} sky130_fd_sc_hd__buf_1" for k in range(2)]
 
 
 def dut_lines(vout):
     """The part as a user wires it: analog top, co-simulated sequencer, output into its load.
     RECAL_N is tied high through 1 kOhm (no recalibration request) and CLKREQ drives a kit buffer's
-    input, as the SoC's receiver. The zone inputs z0 z1 are bench sources held low (the cold zone,
-    through 1 kOhm) until the analog top drives them from its watch."""
+    input, as the SoC's receiver. The watch's zone bits Z0 Z1 drive the sequencer's zone inputs
+    (its kit receivers are their load)."""
     return [ANA,
             "Xseq vdd 0 clk rst_n cmp0 cmp1 cmp2 cmp3 z0 z1 recal_n en sel0 sel1 sel2 sel3 sel4 ready "
             "code0 code1 code2 clkreq chebbiref_seq_ams",
             "Rrecal vdd recal_n 1k",
             "Xbclkreq clkreq 0 0 vdd vdd clkreq_r sky130_fd_sc_hd__buf_1",
-            "* zone bits held low by the bench: the analog top's watch outputs Z0 Z1 replace these",
-            "Vz0 z0src 0 DC 0",
-            "Rz0 z0src z0 1k",
-            "Vz1 z1src 0 DC 0",
-            "Rz1 z1src z1 1k",
             *_load(vout)]
 
 
@@ -194,6 +191,7 @@ def held_deck(corner, code, vdd, analysis, title, extra=(), options=(), supply_a
     lines.append("Xben 0 0 0 vdd vdd en sky130_fd_sc_hd__buf_2")
     for k in range(4):
         lines.append(f"Xbcmp{k} cmp{k} 0 0 vdd vdd cmpq{k} sky130_fd_sc_hd__buf_1")
+    lines += ZONE_LOADS
     lines += _load(corner.vout)
     lines += [".control", "set num_threads=1", *analysis, *extra, ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -699,7 +699,7 @@ def test_block_decks_name_the_kit_devices():
     assert "Xm d 0 s b sky130_fd_pr__nfet_01v8 L=4 W=40 nf=2 ad=5.8 as=11.6" in jd and "i(vd)" in jd
     assert mb.junction_area_inner() == pytest.approx(5.8)
     lad = mb.ladder_deck(C)
-    assert "Xlad vdd 0 pg th1 th2 th3 th4 t0 t1 t2 t3 t4 ladder" in lad
+    assert "Xlad vdd 0 pg th1 th2 th3 th4 t0 t1 t2 t3 t4 wl0 wh0 wl1 wh1 ladder" in lad
     # the L=4 devices at three drain voltages, the cascode (W=10 L=1) at three more
     assert [l for l in unit.splitlines() if l.startswith("alter")][:3] == ["alter vd dc = 0.1", "alter vd dc = 0.15", "alter vd dc = 0.2"]
     casc = mb.nfet_deck(C, "cascode")

@@ -1049,3 +1049,75 @@ after SEL moved, so WAIT = 32.
   asks for the clock early.
 - benches/seq_cosim_check.spice (a hand-run deck) still instances chebbiref_seq_ams with the old
   ports and was not run.
+
+## Temperature watch (cells/ptat.sch, cells/watchcomp.sch, ladder taps WL0 WH0 WL1 WH1, benches/watch.py)
+
+- **A CTAT node compared with ladder taps could not hold its trips inside +-15 C.** Cause: every
+  ladder voltage is a PG copy times res_high_po, and it moves with the code and the corner: TH4 at
+  tt, 27 C, held circuit, is 283.7 mV at code 0 and 264.7 mV at code 4 (6.9 %), and at 0 C the
+  corners move it by -2.7 % (sf) to +2.7 % (fs). A trip sits where V(T) = k I R; an error of x % in
+  I R moves it by about x % of V / (dV/dT), about 5 C per % for a VBE (0.73 V, -2 mV/C, against a
+  ladder that itself falls about 1000 ppm/C) and about 4 C per % for a substrate nfet VGS; so the
+  code alone spreads the trips by 20 to 39 C. The nfet VGS also carries its threshold: nfet_01v8_lvt
+  at W=40 L=1 on a 22 nA PG copy moved -32 / +32 mV at sf / fs at 0 C (26 C of trip at its 1.2 mV/C).
+  A VBE (pnp, 0.73 V) is also far above a PMOS pair's input range at 1.5 V and -40 C.
+  (Exploration decks on the held circuit at the five corners, schematic; not committed.)
+  Fix: the watch's node is PTAT, VX = UT ln(1 + S2/S1) of a substrate self-cascode pair on a PG
+  copy (cells/ptat.sch): first-order free of the threshold, of the current (so of the code) and of
+  the body, about 0.2 V, so inside the PMOS pair's range; its error against I R is then about 2 C
+  per % (V/(dV/dT) is T itself, helped by the ladder falling with temperature). Its residual
+  threshold leak is +-5.6 mV at sf / fs (the bottom device sits near moderate inversion), in the
+  same direction as the ladder's move there.
+- **Adding taps moves the string above them.** Cause: each res_high_po instance carries a head
+  (345.8 Ohm um / (weff + 0.156), about 0.72 kOhm at W=0.35) and 0.247 um of extra body; splitting
+  one resistor into five adds four of each. Fix: the pieces RA4A..RA4E total 202.1 um less four
+  times 0.966 um (21.70 + 8.52 + 77.07 + 8.79 + 82.16). The head's temperature coefficient differs
+  from the body's, so TH4 and R4 move by tens of ppm over temperature: checked on the locked rows
+  (see the README's watch rows and the report of bench drift, func, comp, loop at tt).
+- **In a .dc sweep ngspice did not carry the closed loop's state from point to point.** Seen on the
+  watch comparator alone (taps 2.45 mV apart as fixed sources, PG from a pfet diode): sweeping VX
+  up and down in 0.5 mV steps (or the temperature in 0.5 C steps) switched at the same point in
+  both directions (between 0.1835 and 0.184 V, near the upper tap), so the sweep showed no
+  hysteresis; in the whole held circuit the outputs even toggled from point to point inside the
+  band, with gmin-stepping fallbacks. Two operating points from opposite nodesets at VX inside
+  the band held opposite states on the comparator alone, so the loop is bistable and the sweep
+  loses it. Fix (bench watch): the trips are taken where VX crosses each tap, each confirmed by a
+  comparator with both tap inputs on that tap (its loop's state held) at operating points 0.25 C
+  either side; the bistability is shown by a transient in which closed-loop copies, their input
+  held halfway between their taps, keep the state a 20 mV push left them in. In the whole circuit,
+  nodesets did not survive the operating point's gmin stepping (both copies came out low), so the
+  transient replaced them.
+- **Comparators with a held state in every sweep made the sweeps slow and one fall to a transient
+  operating point at 1.5 V** (3 min at tt for one run). Cause: four more high-gain outputs switching
+  within 5 C steps; Newton from the previous point failed and gmin stepping followed. Fix: the
+  held comparators sit only in the check deck at code 2; the sweeps read the smooth nodes.
+- **The watch drew 0.371 uA at tt against its 0.3 uA budget.** Cause: narrow pfets carry far more
+  than W/L says: on PG at tt, 85 C, a W=1 L=8 copy carried 67 nA and a W=2 L=8 tail 74 nA, not the
+  22 and 44 nA that a tenth and a fifth of the ladder's W=10 L=8 unit (216 nA) would give; W=1 L=20
+  carried 27 nA (30 nA at -40 C). Fix: one unit, W=1 L=20, for every PG copy of the watch: the PTAT
+  node's copy is one unit, each comparator's tail two in parallel and its second-stage load two in
+  series (half the tail, as the balance of M5 against M4 needs). Bench watch: 0.15 to 0.25 uA.
+  The lower current moved VX down by 18 mV (nearer ideal weak inversion), so S2 went from 40 to 80
+  (M2 W=80 nf=4) to bring VX back inside TH3..TH4, and the taps were re-placed.
+- **The trips leave their windows at ss and ff (open).** `signoff sim signoff/chebbiref.toml watch
+  --corner tt,ss,ff,sf,fs --samples 0` (schematic cells, extracted core): rising cold trip -15.68 C
+  (ss, 1.5 V, code 4) to +19.35 C (ff, 1.95 V, code 0) against -15..+15; rising hot trip 27.05 C
+  (ss, code 4) to 67.44 C (ff, code 0) against 30..60; at tt -9.70..9.89 and 34.15..56.18, at sf
+  -9.52..5.68 and 32.80..50.07, at fs -10.03..11.94 and 35.34..59.94. Hysteresis 4.63 to 5.33 C
+  everywhere; watch current at most 0.254 uA (ff). Cause: the reference is I R of a PG copy, and
+  the PTAT node turns 1 % of I R into about 2.1 C (cold) and 2.4 C (hot) of trip. Over the codes
+  the trips spread 14.5 to 19.3 C (code 4 alone lies 8.6 to 9.6 C below code 3: the 2.9 % step);
+  the supply moves them 4 to 6 C between 1.5 and 1.95 V (the ladder's PG copies, L=8, see their
+  drain move by 0.45 V; the PTAT node itself moves 0.8 mV over codes 0..4); the corners add -6.5
+  (ss) to +7 C (ff). Moving both windows' trips together cannot help: the spans (35 and 40 C) are
+  wider than the windows (30 C). What would: a reference that does not follow the part's current
+  (the PTAT node against a fraction of a VBE on its own PG copy: both free of the code to first
+  order), a cascoded ladder copy for the supply part, or rows bound at the latched code and its
+  neighbours instead of every code.
+- **The planted fault (watch node in the well) hardly moves the node.** With both bodies of the
+  self-cascode pair on VBODY, VX moved +1.8 mV from code 0 to code 4 at tt (bench watchwell on the
+  patched copy), against -0.8 mV outside the well: the pair's VX does not depend on a body that
+  both devices share. With only M1's body on VBODY (a first, partial patch) VX moved -59 mV. The row
+  that catches the fault therefore counts the node's devices whose body reaches VBODY (bench
+  watchwell, node_in_well, limit 0, from G6's rule that the node sits outside the well); the fault
+  gives 2 at every corner.
