@@ -5,10 +5,11 @@
 * The core is drawn (layout/core.tcl): signoff simulates the netlist extracted from its layout, with
 * its own wiring capacitance, so its own net VBODY carries no estimate here. The other blocks are not
 * drawn yet, so the long nets between blocks carry estimated wire loads as small capacitors:
-*   PG    runs from the core to the ladder, sensor, four comparators and output mirror: about 0.4 mm
-*         of metal 1/2 at about 0.05 fF/um -> 20 fF.
+*   PG    runs from the core to the ladder, sensor, four comparators, output mirror and timer: about
+*         0.5 mm of metal 1/2 at about 0.05 fF/um -> 25 fF.
 *   T0..T4 from the ladder to the core's body switches, about 0.1 mm each -> 5 fF.
-*   PX, PT from the core's two small pfet diodes to the output mirror, about 0.1 mm -> 5 fF.
+*   PX, PT from the core's two small pfet diodes to the output mirror and on to the timer beside it,
+*         about 0.2 mm -> 10 fF.
 *
 * The junction between the core's isolated p-well (VBODY) and its deep n-well (VDD) is no drawn device
 * (an extraction of the core gives none), so it sits here beside the core: the kit's p-well/DNW
@@ -19,12 +20,16 @@
 * the cascodes and their dummies).
 *   VS    from the sensor to four comparator inputs: 10 fF; TH1..TH4 ladder to one comparator: 5 fF.
 *   SEL0..SEL4, EN, CMP0..CMP3 to and from the sequencer's boundary cells: 10 fF each.
+*   TEN   from its boundary buffer to the timer: 10 fF; ITMR from the timer to its pin: 10 fF (the
+*         timer capacitor outside the part is the user's).
 *
-* Ports: VDD VSS IOUT EN SEL0 SEL1 SEL2 SEL3 SEL4 CMP0 CMP1 CMP2 CMP3
+* Ports: VDD VSS IOUT EN SEL0 SEL1 SEL2 SEL3 SEL4 CMP0 CMP1 CMP2 CMP3 ITMR TEN
 *   EN high powers the sensor and comparators; SELk high joins tap Tk to the core pair's body;
-*   CMP[k-1] is high when VS > THk (a thermometer word, bit 0 the lowest threshold).
+*   CMP[k-1] is high when VS > THk (a thermometer word, bit 0 the lowest threshold);
+*   TEN high turns on the timer output ITMR (about IOUT / 16, 250 nA into 0.2 to 1.2 V); TEN low
+*   turns it off (under 1 nA out, under 10 nA of supply).
 
-.subckt chebbiref_ana VDD VSS IOUT EN SEL0 SEL1 SEL2 SEL3 SEL4 CMP0 CMP1 CMP2 CMP3
+.subckt chebbiref_ana VDD VSS IOUT EN SEL0 SEL1 SEL2 SEL3 SEL4 CMP0 CMP1 CMP2 CMP3 ITMR TEN
 Xcore   VDD VSS PG PX PT VBODY T0 T1 T2 T3 T4 SEL0 SEL1 SEL2 SEL3 SEL4 core
 Xdpw    VBODY VDD well_pw2dn area=3137.6 perim=224.06
 Xladder VDD VSS PG TH1 TH2 TH3 TH4 T0 T1 T2 T3 T4 ladder
@@ -34,11 +39,12 @@ Xcomp2  VDD VSS EN PG VS TH2 CMP1 comp
 Xcomp3  VDD VSS EN PG VS TH3 CMP2 comp
 Xcomp4  VDD VSS EN PG VS TH4 CMP3 comp
 Xout    VDD VSS PG PX PT IOUT outmirror
+Xtimer  VDD VSS PG PX PT TEN ITMR timer
 
 * estimated wire loads (see the header)
-Cw_pg    PG    VSS 20f
-Cw_px    PX    VSS 5f
-Cw_pt    PT    VSS 5f
+Cw_pg    PG    VSS 25f
+Cw_px    PX    VSS 10f
+Cw_pt    PT    VSS 10f
 Cw_t0    T0    VSS 5f
 Cw_t1    T1    VSS 5f
 Cw_t2    T2    VSS 5f
@@ -59,4 +65,6 @@ Cw_cmp0  CMP0  VSS 10f
 Cw_cmp1  CMP1  VSS 10f
 Cw_cmp2  CMP2  VSS 10f
 Cw_cmp3  CMP3  VSS 10f
+Cw_ten   TEN   VSS 10f
+Cw_itmr  ITMR  VSS 10f
 .ends chebbiref_ana
