@@ -13,6 +13,11 @@ Two circuits, both the analog top `chebbiref_ana` as transistors:
 
 In both, the output drives 0.9 V (the corner's vout) through its real load: 1 kOhm of wiring and
 receiver input and 2 pF, into the 0.9 V node; the output current is the current into that node.
+The timer output ITMR drives a source at 0.6 V (ITMR_NODE, inside a timer capacitor's 0.2 to 1.2 V
+ramp) through 1 kOhm and 1 pF; its current is the current into that source (i(vtload)). TEN comes
+through a kit buffer cell as SEL does, its input tied low in every deck unless a bench asks for the
+timer (ten=True): TEN low leaves the output and every figure of the benches that do not use the
+timer as they were.
 
 Every run checks its log: an ngspice error, a failed measure, a failed operating point that fell
 back to a transient one, or a co-simulation port mismatch is an error, never a figure.
@@ -118,21 +123,35 @@ def _common(corner, title):
             ".option method=gear"]
 
 
-def _load(vout):
-    # Output into 0.9 V through its real load: wiring plus receiver input.
+ITMR_NODE = 0.6      # V, the source that ITMR drives in every deck (a timer capacitor's mid-ramp)
+
+
+def _load(vout, vtmr=ITMR_NODE):
+    # Output into 0.9 V through its real load: wiring plus receiver input. ITMR into a source at
+    # vtmr through a small load of its own.
     return [f"Vload nload 0 {vout}",
             "Rload iout nload 1k",
-            "Cload iout 0 2p"]
+            "Cload iout 0 2p",
+            f"Vtload ntload 0 {vtmr}",
+            "Rtload itmr ntload 1k",
+            "Ctload itmr 0 1p"]
 
 
-ANA = "Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 chebbiref_ana"
+ANA = "Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 itmr ten chebbiref_ana"
 
 
-def dut_lines(vout):
-    """The part as a user wires it: analog top, co-simulated sequencer, output into its load."""
+def ten_line(ten):
+    """TEN through a kit buffer cell, its input tied to the supply (ten=True) or to ground."""
+    return f"Xbten {'vdd' if ten else '0'} 0 0 vdd vdd ten sky130_fd_sc_hd__buf_2"
+
+
+def dut_lines(vout, ten=False):
+    """The part as a user wires it: analog top, co-simulated sequencer, output into its load, TEN
+    through a kit buffer (low unless ten=True), ITMR into its source."""
     return [ANA,
             "Xseq vdd 0 clk rst_n cmp0 cmp1 cmp2 cmp3 en sel0 sel1 sel2 sel3 sel4 ready code0 code1 code2 "
             "chebbiref_seq_ams",
+            ten_line(ten),
             *_load(vout)]
 
 
@@ -169,40 +188,48 @@ def startup_deck(corner, vdd, temp, t_stop, extra=()):
     return "\n".join(lines) + "\n"
 
 
-def held_deck(corner, code, vdd, analysis, title, extra=(), options=(), supply_ac=False):
-    """The analog top with SEL held at one-hot(code) and EN low, through the kit buffer cells."""
+def held_deck(corner, code, vdd, analysis, title, extra=(), options=(), supply_ac=False, ten=False,
+              vtmr=ITMR_NODE, top_name="chebbiref_ana"):
+    """The analog top with SEL held at one-hot(code) and EN low, through the kit buffer cells; TEN
+    low unless ten=True; ITMR into a source at vtmr. top_name instantiates a derived copy of the top
+    (same ports) instead, which the caller includes."""
     if not 0 <= code <= 4:
         raise BenchError(f"code {code} is not 0..4")
     lines = _common(corner, title)
     lines += list(options)
     lines += [f".param vdd={vdd}",
               f"Vsup vdd 0 DC {vdd}" + (" AC 1" if supply_ac else ""),
-              ANA]
+              ANA if top_name == "chebbiref_ana" else ANA[: -len("chebbiref_ana")] + top_name]
     for k in range(5):
         tie = "vdd" if k == code else "0"
         lines.append(f"Xbsel{k} {tie} 0 0 vdd vdd sel{k} sky130_fd_sc_hd__buf_2")
     lines.append("Xben 0 0 0 vdd vdd en sky130_fd_sc_hd__buf_2")
+    lines.append(ten_line(ten))
     for k in range(4):
         lines.append(f"Xbcmp{k} cmp{k} 0 0 vdd vdd cmpq{k} sky130_fd_sc_hd__buf_1")
-    lines += _load(corner.vout)
+    lines += _load(corner.vout, vtmr)
     lines += [".control", "set num_threads=1", *analysis, *extra, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 
-def held_temperature_sweep(corner, code, name):
+def held_temperature_sweep(corner, code, name, ten=False):
     """.dc temperature sweep -40..85 C in 5 C steps of the held circuit at one code (SWEEP_OPTIONS),
     written to NAME.txt in the run folder: (temperatures, output currents in A). A current that falls
-    to zero or below is an error."""
+    to zero or below is an error. With ten=True the timer is on and the sweep also returns ITMR:
+    (temperatures, output currents, timer currents)."""
+    probes = "i(vload) i(vtload)" if ten else "i(vload)"
     deck = held_deck(corner, code, corner.vdd,
                      ["set wr_singlescale", "set wr_vecnames", "dc temp -40 85 5",
-                      f"wrdata {name}.txt i(vload)"],
-                     f"held circuit, code {code}, temperature sweep", options=SWEEP_OPTIONS)
+                      f"wrdata {name}.txt {probes}"],
+                     f"held circuit, code {code}, temperature sweep" + (", timer on" if ten else ""),
+                     options=SWEEP_OPTIONS, ten=ten)
     run(deck, name, corner)
-    temps, currents = read_wrdata(corner.dir / f"{name}.txt", 1)
-    if min(currents) <= 0:
-        raise BenchError(f"code {code}: the output current falls to {min(currents)} A")
-    return temps, currents
+    columns = read_wrdata(corner.dir / f"{name}.txt", 2 if ten else 1)
+    for what, currents in zip(("output", "timer"), columns[1:]):
+        if min(currents) <= 0:
+            raise BenchError(f"code {code}: the {what} current falls to {min(currents)} A")
+    return tuple(columns)
 
 # "name = number", optionally followed by ngspice's "at= ..." or "from= ... to= ..."
 _VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+(?:at|from|to)=.*)?\s*$")
