@@ -1,0 +1,6 @@
+* a top with two timer instances (the probe cannot tell which is the timer)
+.subckt chebbiref_ana VDD VSS IOUT EN SEL0 SEL1 SEL2 SEL3 SEL4 CMP0 CMP1 CMP2 CMP3 ITMR TEN
+Xout    VDD VSS PG PX PT IOUT outmirror
+Xtimer  VDD VSS PG PX PT TEN ITMR timer
+Xtimer2 VDD VSS PG PX PT TEN ITMR timer
+.ends chebbiref_ana
