@@ -162,7 +162,7 @@ stack of 8 gave 0.277), 1600 um2} -380 -240 0 0 0.2 0.2 {}
 T {MX1..MX12: twelve PX devices in
 series, each the output's PX unit
 W=20 L=4: 0.14 of a unit (1/8
-wanted; 8 gave 0.175)} 130 -140 0 0 0.2 0.2 {}
+wanted; 8 gave 0.175)} 100 -60 0 0 0.2 0.2 {}
 T {MT1..MT12: twelve PT devices in series,
 W=40 L=4 as the output's PT unit: 0.21 of
 it (1/16 wanted): the larger CTAT share
@@ -173,7 +173,7 @@ T {MC: cascode W=20 L=1, deep weak inversion
 at 250 nA: saturated within about 0.1 V, so a
 1.2 V node at 1.5 V leaves the stacks 0.2 V} 700 -10 0 0 0.2 0.2 {}
 T {MSW: W=1 L=1, opens the
-bias branch when TEN is low} 1060 -880 0 0 0.2 0.2 {}
+bias branch when TEN is low} 1110 -860 0 0 0.2 0.2 {}
 T {MS: W=1 L=8, 1/40 of a PG
 unit's W/L: about 25 nA} 1060 -700 0 0 0.2 0.2 {}
 T {MN1, MN2: W=1 L=8 nfet mirror,

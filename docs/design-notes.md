@@ -974,3 +974,40 @@ five corners on the merged tree (extracted core), unless named.
   under T1 (the V's steep side). Bench points (`signoff sim signoff/chebbiref.toml points --corner
   tt`): share 1.0, ff with res high 21.5 ppm/C, median ratio 0.62; the corners (drift bench): ff 9.6
   (was 7.9), sf 17.1 (was 12.2) ppm/C, ratios 0.37 and 0.46.
+
+## Timer output
+
+Figures: trial runs of the held circuit with the timer as a hand-written subcircuit (tt, fs; not
+kept in the project) and `signoff sim signoff/chebbiref.toml timer --corner tt --samples 0` on this
+tree (schematic of the timer, extracted core), unless named.
+
+- **A stack of N output devices in series is not 1/N of the output's unit: the first timer
+  (8 PG devices, 8 PX, 32 PT, the counts that 1/16 asks) gave 281 nA, 1.117 x IOUT / 16 at tt, 27 C,
+  and its ratio to IOUT rose 4 % from -40 to 85 C (ITMR 310 ppm/C of box drift where IOUT gives
+  8.2).** Cause: in the kit's pfet_01v8 model the one saturated device at the bottom of a series
+  stack does not count as one more gate length: against the output's two-device unit, a stack of 8
+  carried 0.269 (-40 C) to 0.279 (85 C) of the unit's current where 0.25 was wanted, with the
+  unit's current held at 0.95 uA, and every mix of series and parallel devices tried (9 and 10 in
+  series, 7 or 6 with a parallel pair at the bottom, a parallel pair on top, two strings of 16)
+  rose by the same 3.6 to 3.8 % over the range; the PX (8 against one device, 0.175) and PT (32
+  against two, 0.081) stacks, in weak inversion, stayed within 1 to 2 %. The body tied to each
+  device's source made it worse (0.294). Fix: the counts are chosen from the output's own currents
+  over temperature (a sweep of stack counts beside the real stacks: 8 to 10 on PG, 6 to 12 on PX, 4
+  to 32 on PT) for the least box drift near 250 nA: 10 on PG (0.223 of a unit), 12 on PX, 12 on PT
+  (0.21 of the PT unit, about three times 1/16): the larger CTAT trim takes back most of the PG
+  stack's rise. Trial figures: 256 nA at tt and 262 nA at fs (ratio to IOUT / 16 1.018 and 1.015),
+  drift 176.5 ppm/C at tt and 185.9 at fs, against 333 and 313 for 9, 8, 32. The copy keeps the
+  whole-unit matching (no width-scaled device) but not IOUT's temperature law: its drift row
+  (250 ppm/C) is met with little margin, not at IOUT's 8 ppm/C. Open: a copy whose saturated
+  device sees the unit's own conditions (a scaled copy of the unit with its own cascode, or a
+  current divider after a full unit, which costs about 1 uA against the 0.5 uA budget).
+- **The first timer netlist failed in xschem with exit code 10 and no message under -q.** Cause:
+  the TEN pin's wire ran across the TENB wire where TENB's label sat, which xschem reports as
+  "Net shorted: TEN - TENB" (seen with -l LOGFILE). Fix: the inverter is drawn mirrored, gates
+  towards the TEN pin, so no wire crosses TENB.
+- **The period's nested sweep (ITMR's node 0.2 to 1.0 V in 50 mV steps inside the -40..85 C
+  sweep, 442 points) took about 4.5 minutes at one corner.** Cause: each of the 17 node points
+  costs a full temperature sweep at the drift sweeps' tolerance. Fix: three node points (0.2, 0.6,
+  1.0 V); ITMR moves under 0.1 % over the ramp, so trapezoids on three points differ from the
+  full integral by far less than the period's drift, and bench timer prints the integral's
+  distance from a real 10 pF transient at the corner's temperature (period_check_pct).
