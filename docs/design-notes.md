@@ -985,22 +985,32 @@ tree (schematic of the timer, extracted core), unless named.
   (8 PG devices, 8 PX, 32 PT, the counts that 1/16 asks) gave 281 nA, 1.117 x IOUT / 16 at tt, 27 C,
   and its ratio to IOUT rose 4 % from -40 to 85 C (ITMR 310 ppm/C of box drift where IOUT gives
   8.2).** Cause: in the kit's pfet_01v8 model the one saturated device at the bottom of a series
-  stack does not count as one more gate length: against the output's two-device unit, a stack of 8
-  carried 0.269 (-40 C) to 0.279 (85 C) of the unit's current where 0.25 was wanted, with the
-  unit's current held at 0.95 uA, and every mix of series and parallel devices tried (9 and 10 in
-  series, 7 or 6 with a parallel pair at the bottom, a parallel pair on top, two strings of 16)
-  rose by the same 3.6 to 3.8 % over the range; the PX (8 against one device, 0.175) and PT (32
-  against two, 0.081) stacks, in weak inversion, stayed within 1 to 2 %. The body tied to each
-  device's source made it worse (0.294). Fix: the counts are chosen from the output's own currents
-  over temperature (a sweep of stack counts beside the real stacks: 8 to 10 on PG, 6 to 12 on PX, 4
-  to 32 on PT) for the least box drift near 250 nA: 10 on PG (0.223 of a unit), 12 on PX, 12 on PT
-  (0.21 of the PT unit, about three times 1/16): the larger CTAT trim takes back most of the PG
-  stack's rise. Trial figures: 256 nA at tt and 262 nA at fs (ratio to IOUT / 16 1.018 and 1.015),
-  drift 176.5 ppm/C at tt and 185.9 at fs, against 333 and 313 for 9, 8, 32. The copy keeps the
-  whole-unit matching (no width-scaled device) but not IOUT's temperature law: its drift row
-  (250 ppm/C) is met with little margin, not at IOUT's 8 ppm/C. Open: a copy whose saturated
-  device sees the unit's own conditions (a scaled copy of the unit with its own cascode, or a
-  current divider after a full unit, which costs about 1 uA against the 0.5 uA budget).
+  stack counts for less than one more gate length, and less when cold: against the output's
+  two-device unit, a stack of 8 carried 0.269 (-40 C) to 0.279 (85 C) of the unit's current where
+  0.25 was wanted, with the unit's current held at 0.95 uA, and every mix of series and parallel
+  devices tried (9 and 10 in series, 7 or 6 with a parallel pair at the bottom, a parallel pair on
+  top, two strings of 16) rose by the same 3.6 to 3.8 % over the range; the PX (8 against one
+  device, 0.175) and PT (32 against two, 0.081) stacks, in weak inversion, stayed within 1 to 2 %.
+  The body tied to each device's source made it worse (0.294). Fix: the counts are chosen from the
+  output's own currents over temperature (candidate stacks beside the real ones, on a node held at
+  the real summing node's voltage: 8 to 20 on PG, 4 to 16 on PX, 3 to 32 on PT, at tt, fs and ss)
+  for the least box drift near 250 nA. A first choice, 10 on PG, 12 on PX, 12 on PT, kept the
+  output's weights closer (PG 0.9, PT 3.3 times IOUT / 16's) and drifted 158 to 178 ppm/C at the
+  five corners (bench timer), ratio sigma/mean 0.39 % over 40 samples at tt; the cell holds 16 on
+  PG, 6 on PX, 4 on PT: PG 0.57 and PT 9 times IOUT / 16's shares, the larger CTAT share taking
+  back the PG stack's rise (trial: 53.8, 69.6 and 74.2 ppm/C at tt, fs and ss), at the price of
+  a larger ratio sigma (0.75 %: the PT stack's share of ITMR, about 45 %, no longer follows the
+  output's 5 %, so the core's own PT mismatch moves the ratio). The copy keeps whole-unit matching
+  (no width-scaled device) but its weights are not the output's. Open: a copy whose saturated
+  device sees the unit's own conditions (a current divider after a full unit costs about 1 uA
+  against the 0.5 uA budget).
+- **With the cascode bias cut to a third (MS W=1 L=20, MB W=0.42 L=20, for TEN's supply step) the
+  timer drifted 152 to 823 ppm/C and its compliance reached 0.80 % at ss.** Cause: MB's smaller
+  current density lowered its gate-source voltage more than MS's current fell, so VCB rose and X
+  sat only 93 mV under VDD at fs, -40 C, 1.5 V: the stacks left saturation. L=40 for MB is past
+  the kit model's bins ("could not find a valid modelname"). Fix: back to MS W=1 L=8 and MB W=1
+  L=20 (MS carries about 70 nA, 2.8 times its W/L share of a unit: narrow-width), TEN's step 0.31
+  to 0.44 uA against 0.5. Open: a second MB in series would halve the bias branches' current.
 - **The first timer netlist failed in xschem with exit code 10 and no message under -q.** Cause:
   the TEN pin's wire ran across the TENB wire where TENB's label sat, which xschem reports as
   "Net shorted: TEN - TENB" (seen with -l LOGFILE). Fix: the inverter is drawn mirrored, gates
