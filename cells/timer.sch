@@ -8,7 +8,7 @@ L 4 -400 -1800 2300 -1800 {}
 L 4 2300 -1800 2300 520 {}
 L 4 2300 520 -400 520 {}
 L 4 -400 520 -400 -1800 {}
-T {timer: the timer output ITMR, about IOUT / 16 with IOUT's temperature law} -300 -1760 0 0 0.5 0.5 {}
+T {timer: the timer output ITMR, about IOUT / 16 from series stacks of the output's units} -300 -1760 0 0 0.5 0.5 {}
 T {ITMR = I(MG1..MG16) + I(MX1..MX6) + I(MT1..MT4), about 250 nA into 0.2 to 1.2 V, while TEN is high} -300 -1700 0 0 0.3 0.3 {}
 T {Three series stacks of the output mirror's own devices (pfet_01v8 W=40 L=4 on PG and PT, W=20 L=4 on PX), gates on the core's PG, PX and PT, sum into X;
 the cascode MC passes the sum to ITMR. A stack of N devices in series is not 1/N of the output's two-device unit in this kit's models: the one saturated
