@@ -998,9 +998,10 @@ tree (schematic of the timer, extracted core), unless named.
   output's weights closer (PG 0.9, PT 3.3 times IOUT / 16's) and drifted 158 to 178 ppm/C at the
   five corners (bench timer), ratio sigma/mean 0.39 % over 40 samples at tt; the cell holds 16 on
   PG, 6 on PX, 4 on PT: PG 0.57 and PT 9 times IOUT / 16's shares, the larger CTAT share taking
-  back the PG stack's rise (trial: 53.8, 69.6 and 74.2 ppm/C at tt, fs and ss), at the price of
-  a larger ratio sigma (0.75 %: the PT stack's share of ITMR, about 45 %, no longer follows the
-  output's 5 %, so the core's own PT mismatch moves the ratio). The copy keeps whole-unit matching
+  back the PG stack's rise (trial: 53.8, 69.6 and 74.2 ppm/C at tt, fs and ss; bench timer on this
+  tree: 51.6, 80.6, 43.3, 36.7 and 65.6 ppm/C at tt, ss, ff, sf and fs), at the price of a larger
+  ratio sigma (0.73 % over 40 samples at tt, bench timer_ratio: the PT stack's share of ITMR, about
+  45 %, no longer follows the output's 5 %, so the core's own PT mismatch moves the ratio). The copy keeps whole-unit matching
   (no width-scaled device) but its weights are not the output's. Open: a copy whose saturated
   device sees the unit's own conditions (a current divider after a full unit costs about 1 uA
   against the 0.5 uA budget).
