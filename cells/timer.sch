@@ -18,7 +18,8 @@ the least drift near 250 nA: 16 on PG (0.143 of a PG unit), 6 on PX (0.229 of a 
 output's takes back the PG stack's rise. About 253 nA at tt, 27 C, 1.8 V.
 Cascode bias: MS (about 70 nA off PG) into the nfet mirror MN1/MN2, which pulls the same current through the starved diode MB, so VCB sits one MB
 gate-source voltage below VDD and X about 0.25 V under VDD: at 1.5 V the stacks and MC share the 0.3 V left above a 1.2 V node, both in saturation.
-TEN low: MSW opens the bias branch, MNOFF holds N1 low (MN2 off), MPU pulls VCB to VDD, so MC is off; the cell then draws only leakage.} -300 -1660 0 0 0.25 0.25 {}
+TEN low: MSW opens the bias branch, MNOFF holds N1 low (MN2 off), MPU pulls VCB to VDD, so MC is off; the cell then draws only leakage.
+TEN low also opens MXN/MXP between PX and the PX stack's gates (PXT, held low by MXD), so the core's weak PX node carries none of the timer's gates.} -300 -1660 0 0 0.25 0.25 {}
 T {signal  dir  description
 VDD     io   supply, 1.5 to 1.95 V
 VSS     io   ground
@@ -48,12 +49,19 @@ N -20 -580 -20 -520 {lab=PG}
 N -20 -520 -20 -460 {lab=PG}
 N -20 -460 -20 -400 {lab=PG}
 N -20 -400 -20 -340 {lab=PG}
-N 120 -1120 280 -1120 {lab=PX}
-N 280 -1240 280 -1180 {lab=PX}
-N 280 -1180 280 -1120 {lab=PX}
-N 280 -1120 280 -1060 {lab=PX}
-N 280 -1060 280 -1000 {lab=PX}
-N 280 -1000 280 -940 {lab=PX}
+N 280 -1240 280 -1180 {lab=PXT}
+N 280 -1180 280 -1120 {lab=PXT}
+N 280 -1120 280 -1060 {lab=PXT}
+N 280 -1060 280 -1000 {lab=PXT}
+N 280 -1000 280 -940 {lab=PXT}
+N 280 -940 280 -760 {lab=PXT}
+N 280 -760 160 -760 {lab=PXT}
+N 160 -760 160 -730 {lab=PXT}
+N 240 -760 240 -730 {lab=PXT}
+N 220 -910 280 -910 {lab=PXT}
+N 160 -670 160 -640 {lab=PX}
+N 240 -670 240 -640 {lab=PX}
+N 120 -640 240 -640 {lab=PX}
 N 420 -1180 580 -1180 {lab=PT}
 N 580 -1240 580 -1180 {lab=PT}
 N 580 -1180 580 -1120 {lab=PT}
@@ -93,7 +101,7 @@ N 1820 -300 2000 -300 {lab=TEN}
 C {iopin.sym} -300 -1300 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -300 250 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -300 -820 0 0 {name=p3 lab=PG}
-C {ipin.sym} 120 -1120 0 0 {name=p4 lab=PX}
+C {ipin.sym} 120 -640 0 0 {name=p4 lab=PX}
 C {ipin.sym} 420 -1180 0 0 {name=p5 lab=PT}
 C {ipin.sym} 2000 -300 0 1 {name=p6 lab=TEN}
 C {opin.sym} 720 60 0 0 {name=p7 lab=ITMR}
@@ -134,6 +142,14 @@ C {sky130_fd_pr/pfet3_01v8.sym} 1600 -1180 0 0 {name=MPU L=1 W=0.42 body=VDD nf=
 C {sky130_fd_pr/pfet3_01v8.sym} 1800 -1180 0 1 {name=MIP L=1 W=0.42 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1800 130 0 1 {name=MIN L=1 W=0.42 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 470 -100 0 0 {name=l1 sig_type=std_logic lab=X}
+C {lab_wire.sym} 280 -800 0 0 {name=l9 sig_type=std_logic lab=PXT}
+C {lab_pin.sym} 120 -700 0 0 {name=l10 sig_type=std_logic lab=TEN}
+C {lab_pin.sym} 280 -700 0 1 {name=l11 sig_type=std_logic lab=TENB}
+C {lab_pin.sym} 180 -880 0 0 {name=l12 sig_type=std_logic lab=TENB}
+C {lab_pin.sym} 220 -850 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet3_01v8.sym} 140 -700 0 0 {name=MXN L=0.5 W=0.42 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 260 -700 0 1 {name=MXP L=0.5 W=0.42 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 200 -880 0 0 {name=MXD L=1 W=0.42 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 1100 -40 0 0 {name=l2 sig_type=std_logic lab=VCB}
 C {lab_wire.sym} 1120 70 0 0 {name=l3 sig_type=std_logic lab=N1}
 C {lab_wire.sym} 1780 -300 0 0 {name=l4 sig_type=std_logic lab=TENB}
@@ -149,7 +165,16 @@ each the output's PG-unit device W=40 L=4
 T {MX1..MX6: six PX devices in
 series, each the output's PX unit
 W=20 L=4: 0.229 of a unit (1/6
-for 6; 8 gave 0.175, not 1/8)} 100 -880 0 0 0.2 0.2 {}
+for 6; 8 gave 0.175, not 1/8)} 340 -880 0 0 0.2 0.2 {}
+T {MXN, MXP: W=0.42 L=0.5 switch
+joining the PX stack's gates (PXT)
+to PX while TEN is high; MXD: W=0.42
+L=1 holds PXT low while TEN is low.
+The stack's 4 pF on the weak PX node
+(12 nA at 27 C) slowed the output's
+power-up 0.6 %; parked low, PXT pulls
+PX down at TEN's rise, which PX's
+diode restores within microseconds} -380 -600 0 0 0.2 0.2 {}
 T {MT1..MT4: four PT devices in series,
 W=40 L=4 as the output's PT unit: 0.561
 of it, about 115 nA: the larger CTAT

@@ -1012,6 +1012,18 @@ tree (schematic of the timer, extracted core), unless named.
   the kit model's bins ("could not find a valid modelname"). Fix: back to MS W=1 L=8 and MB W=1
   L=20 (MS carries about 70 nA, 2.8 times its W/L share of a unit: narrow-width), TEN's step 0.31
   to 0.44 uA against 0.5. Open: a second MB in series would halve the bias branches' current.
+- **With the timer's gates on the core's PX node the no-clock row moved from 0.006 % to 0.62 %
+  (tt; its limit 0.5 %), TEN low.** Cause: PX is the weakest node of the core (MX's 12 nA at 27 C
+  into the PX diode) and the PX stack added six W=20 L=4 gates, about 4 pF, to its 2 pF, so 80 us
+  after the supply ramp the output's PX share (about 0.6 % of IOUT) had not arrived. Fewer PX
+  devices trade it against the drift (bench noclock at tt: five 0.51 %, four 0.29 %, three 0.063 %;
+  study at tt: three PX devices drift 274 ppm/C, the row's limit 250). Fix: the PX stack's gates
+  (PXT) join PX through a switch (MXN, MXP) closed only while TEN is high, and MXD holds PXT at VSS
+  while TEN is low, so with TEN low the PX node carries none of the timer's gates (no-clock 0.035 %
+  at tt: the PG and PT stacks' gates remain). At TEN's rise PXT pulls PX down by charge sharing,
+  which PX's diode, then far into conduction, restores quickly (parked at VDD instead, PX would
+  have to fall back on MX's 12 nA alone, about 0.3 ms); not measured yet (open: IOUT's step at
+  TEN's rise).
 - **The first timer netlist failed in xschem with exit code 10 and no message under -q.** Cause:
   the TEN pin's wire ran across the TENB wire where TENB's label sat, which xschem reports as
   "Net shorted: TEN - TENB" (seen with -l LOGFILE). Fix: the inverter is drawn mirrored, gates
