@@ -19,7 +19,7 @@ output's takes back the PG stack's rise. About 253 nA at tt, 27 C, 1.8 V.
 Cascode bias: MS (about 70 nA off PG) into the nfet mirror MN1/MN2, which pulls the same current through the starved diode MB, so VCB sits one MB
 gate-source voltage below VDD and X about 0.25 V under VDD: at 1.5 V the stacks and MC share the 0.3 V left above a 1.2 V node, both in saturation.
 TEN low: MSW opens the bias branch, MNOFF holds N1 low (MN2 off), MPU pulls VCB to VDD, so MC is off; the cell then draws only leakage.
-TEN low also opens MXN/MXP between PX and the PX stack's gates (PXT, held low by MXD), so the core's weak PX node carries none of the timer's gates.} -300 -1660 0 0 0.25 0.25 {}
+TEN low also opens MXN/MXP between PX and the PX stack's gates (PXT, held at VDD by MXU), so the core's weak PX node carries none of the timer's gates.} -300 -1660 0 0 0.25 0.25 {}
 T {signal  dir  description
 VDD     io   supply, 1.5 to 1.95 V
 VSS     io   ground
@@ -58,7 +58,7 @@ N 280 -940 280 -760 {lab=PXT}
 N 280 -760 160 -760 {lab=PXT}
 N 160 -760 160 -730 {lab=PXT}
 N 240 -760 240 -730 {lab=PXT}
-N 220 -910 280 -910 {lab=PXT}
+N 220 -850 280 -850 {lab=PXT}
 N 160 -670 160 -640 {lab=PX}
 N 240 -670 240 -640 {lab=PX}
 N 120 -640 240 -640 {lab=PX}
@@ -145,11 +145,11 @@ C {lab_wire.sym} 470 -100 0 0 {name=l1 sig_type=std_logic lab=X}
 C {lab_wire.sym} 280 -800 0 0 {name=l9 sig_type=std_logic lab=PXT}
 C {lab_pin.sym} 120 -700 0 0 {name=l10 sig_type=std_logic lab=TEN}
 C {lab_pin.sym} 280 -700 0 1 {name=l11 sig_type=std_logic lab=TENB}
-C {lab_pin.sym} 180 -880 0 0 {name=l12 sig_type=std_logic lab=TENB}
-C {lab_pin.sym} 220 -850 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 -880 0 0 {name=l12 sig_type=std_logic lab=TEN}
+C {lab_pin.sym} 220 -910 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet3_01v8.sym} 140 -700 0 0 {name=MXN L=0.5 W=0.42 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 260 -700 0 1 {name=MXP L=0.5 W=0.42 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 200 -880 0 0 {name=MXD L=1 W=0.42 body=VSS nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 200 -880 0 0 {name=MXU L=1 W=0.42 body=VDD nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 1100 -40 0 0 {name=l2 sig_type=std_logic lab=VCB}
 C {lab_wire.sym} 1120 70 0 0 {name=l3 sig_type=std_logic lab=N1}
 C {lab_wire.sym} 1780 -300 0 0 {name=l4 sig_type=std_logic lab=TENB}
@@ -168,13 +168,15 @@ W=20 L=4: 0.229 of a unit (1/6
 for 6; 8 gave 0.175, not 1/8)} 340 -880 0 0 0.2 0.2 {}
 T {MXN, MXP: W=0.42 L=0.5 switch
 joining the PX stack's gates (PXT)
-to PX while TEN is high; MXD: W=0.42
-L=1 holds PXT low while TEN is low.
+to PX while TEN is high; MXU: W=0.42
+L=1 holds PXT at VDD while TEN is low.
 The stack's 4 pF on the weak PX node
 (12 nA at 27 C) slowed the output's
-power-up 0.6 %; parked low, PXT pulls
-PX down at TEN's rise, which PX's
-diode restores within microseconds} -380 -600 0 0 0.2 0.2 {}
+power-up 0.6 %. Parked at VSS, PXT
+pulled PX down at TEN's rise and IOUT
+spiked 6x; at VDD IOUT moves +21 %
+/ -2.5 % and is back within 0.1 % in
+about 80 us (hand run, tt)} -380 -600 0 0 0.2 0.2 {}
 T {MT1..MT4: four PT devices in series,
 W=40 L=4 as the output's PT unit: 0.561
 of it, about 115 nA: the larger CTAT

@@ -1018,12 +1018,17 @@ tree (schematic of the timer, extracted core), unless named.
   after the supply ramp the output's PX share (about 0.6 % of IOUT) had not arrived. Fewer PX
   devices trade it against the drift (bench noclock at tt: five 0.51 %, four 0.29 %, three 0.063 %;
   study at tt: three PX devices drift 274 ppm/C, the row's limit 250). Fix: the PX stack's gates
-  (PXT) join PX through a switch (MXN, MXP) closed only while TEN is high, and MXD holds PXT at VSS
+  (PXT) join PX through a switch (MXN, MXP) closed only while TEN is high, and MXU holds PXT at VDD
   while TEN is low, so with TEN low the PX node carries none of the timer's gates (no-clock 0.035 %
-  at tt: the PG and PT stacks' gates remain). At TEN's rise PXT pulls PX down by charge sharing,
-  which PX's diode, then far into conduction, restores quickly (parked at VDD instead, PX would
-  have to fall back on MX's 12 nA alone, about 0.3 ms); not measured yet (open: IOUT's step at
-  TEN's rise).
+  at tt, the others as before: the PG and PT stacks' gates remain).
+- **With PXT parked at VSS, TEN's rise made IOUT spike to 29.5 uA (+633 %) and dip to 0.81 uA
+  (-80 %) at tt, 27 C (a hand run of the held circuit at code 2, TEN stepped at 10 us through its
+  kit buffer, not kept).** Cause: the stack's 4 pF at 0 V shared its charge with PX, pulling it
+  some 0.7 V down, so every PX device, the output's included, conducted hard, and the core's loop
+  was kicked. Fix: PXT parked at VDD (MXU, a pfet, gate TEN): the same run gives +21 % and -2.5 %,
+  back within 0.1 % of its value 87 us after TEN's rise. Open: that step is no row yet, and it is
+  still a step of IOUT when the timer is switched on; a bench that times it at every corner and a
+  switch that precharges PXT to PX's level would close it.
 - **The first timer netlist failed in xschem with exit code 10 and no message under -q.** Cause:
   the TEN pin's wire ran across the TENB wire where TENB's label sat, which xschem reports as
   "Net shorted: TEN - TENB" (seen with -l LOGFILE). Fix: the inverter is drawn mirrored, gates
