@@ -1019,7 +1019,7 @@ tree (schematic of the timer, extracted core), unless named.
   devices trade it against the drift (bench noclock at tt: five 0.51 %, four 0.29 %, three 0.063 %;
   study at tt: three PX devices drift 274 ppm/C, the row's limit 250). Fix: the PX stack's gates
   (PXT) join PX through a switch (MXN, MXP) closed only while TEN is high, and MXU holds PXT at VDD
-  while TEN is low, so with TEN low the PX node carries none of the timer's gates (no-clock 0.035 %
+  while TEN is low, so with TEN low the PX node carries none of the timer's gates (no-clock 0.028 %
   at tt, the others as before: the PG and PT stacks' gates remain).
 - **With PXT parked at VSS, TEN's rise made IOUT spike to 29.5 uA (+633 %) and dip to 0.81 uA
   (-80 %) at tt, 27 C (a hand run of the held circuit at code 2, TEN stepped at 10 us through its
