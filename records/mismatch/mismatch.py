@@ -143,7 +143,9 @@ def held(cells_file, seed, code, en, control, corner=None, options=()):
              f".temp {CORNERS[corner][3]}", f".param vdd={vdd}", ".param vout=0.9", f'.include "{WELL}"',
              f".include {cells_file}", f".include {TOP}", f".include {STD}", ".option method=gear", *options,
              f".param vdd={vdd}", f"Vsup vdd 0 DC {vdd}",
-             "Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 chebbiref_ana"]
+             "Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 itmr ten z0 z1 chebbiref_ana",
+             "Xbten 0 0 0 vdd vdd ten sky130_fd_sc_hd__buf_2", "Vtload ntload 0 0.6", "Rtload itmr ntload 1k",
+             *[f"Xbz{k} z{k} 0 0 vdd vdd zq{k} sky130_fd_sc_hd__buf_1" for k in range(2)]]
     for k in range(5):
         lines.append(f"Xbsel{k} {'vdd' if k == code else '0'} 0 0 vdd vdd sel{k} sky130_fd_sc_hd__buf_2")
     lines.append(f"Xben {'vdd' if en else '0'} 0 0 vdd vdd en sky130_fd_sc_hd__buf_2")

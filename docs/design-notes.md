@@ -1121,3 +1121,68 @@ after SEL moved, so WAIT = 32.
   that catches the fault therefore counts the node's devices whose body reaches VBODY (bench
   watchwell, node_in_well, limit 0, from G6's rule that the node sits outside the well); the fault
   gives 2 at every corner.
+
+## Timer output
+
+Figures: trial runs of the held circuit with the timer as a hand-written subcircuit (tt, fs; not
+kept in the project) and `signoff sim signoff/chebbiref.toml timer --corner tt --samples 0` on this
+tree (schematic of the timer, extracted core), unless named.
+
+- **A stack of N output devices in series is not 1/N of the output's unit: the first timer
+  (8 PG devices, 8 PX, 32 PT, the counts that 1/16 asks) gave 281 nA, 1.117 x IOUT / 16 at tt, 27 C,
+  and its ratio to IOUT rose 4 % from -40 to 85 C (ITMR 310 ppm/C of box drift where IOUT gives
+  8.2).** Cause: in the kit's pfet_01v8 model the one saturated device at the bottom of a series
+  stack counts for less than one more gate length, and less when cold: against the output's
+  two-device unit, a stack of 8 carried 0.269 (-40 C) to 0.279 (85 C) of the unit's current where
+  0.25 was wanted, with the unit's current held at 0.95 uA, and every mix of series and parallel
+  devices tried (9 and 10 in series, 7 or 6 with a parallel pair at the bottom, a parallel pair on
+  top, two strings of 16) rose by the same 3.6 to 3.8 % over the range; the PX (8 against one
+  device, 0.175) and PT (32 against two, 0.081) stacks, in weak inversion, stayed within 1 to 2 %.
+  The body tied to each device's source made it worse (0.294). Fix: the counts are chosen from the
+  output's own currents over temperature (candidate stacks beside the real ones, on a node held at
+  the real summing node's voltage: 8 to 20 on PG, 4 to 16 on PX, 3 to 32 on PT, at tt, fs and ss)
+  for the least box drift near 250 nA. A first choice, 10 on PG, 12 on PX, 12 on PT, kept the
+  output's weights closer (PG 0.9, PT 3.3 times IOUT / 16's) and drifted 158 to 178 ppm/C at the
+  five corners (bench timer), ratio sigma/mean 0.39 % over 40 samples at tt; the cell holds 16 on
+  PG, 6 on PX, 4 on PT: PG 0.57 and PT 9 times IOUT / 16's shares, the larger CTAT share taking
+  back the PG stack's rise (trial: 53.8, 69.6 and 74.2 ppm/C at tt, fs and ss; bench timer on this
+  tree: 51.6, 80.6, 43.3, 36.7 and 65.6 ppm/C at tt, ss, ff, sf and fs), at the price of a larger
+  ratio sigma (0.73 % over 40 samples at tt, bench timer_ratio: the PT stack's share of ITMR, about
+  45 %, no longer follows the output's 5 %, so the core's own PT mismatch moves the ratio). The copy keeps whole-unit matching
+  (no width-scaled device) but its weights are not the output's. Open: a copy whose saturated
+  device sees the unit's own conditions (a current divider after a full unit costs about 1 uA
+  against the 0.5 uA budget).
+- **With the cascode bias cut to a third (MS W=1 L=20, MB W=0.42 L=20, for TEN's supply step) the
+  timer drifted 152 to 823 ppm/C and its compliance reached 0.80 % at ss.** Cause: MB's smaller
+  current density lowered its gate-source voltage more than MS's current fell, so VCB rose and X
+  sat only 93 mV under VDD at fs, -40 C, 1.5 V: the stacks left saturation. L=40 for MB is past
+  the kit model's bins ("could not find a valid modelname"). Fix: back to MS W=1 L=8 and MB W=1
+  L=20 (MS carries about 70 nA, 2.8 times its W/L share of a unit: narrow-width), TEN's step 0.31
+  to 0.44 uA against 0.5. Open: a second MB in series would halve the bias branches' current.
+- **With the timer's gates on the core's PX node the no-clock row moved from 0.006 % to 0.62 %
+  (tt; its limit 0.5 %), TEN low.** Cause: PX is the weakest node of the core (MX's 12 nA at 27 C
+  into the PX diode) and the PX stack added six W=20 L=4 gates, about 4 pF, to its 2 pF, so 80 us
+  after the supply ramp the output's PX share (about 0.6 % of IOUT) had not arrived. Fewer PX
+  devices trade it against the drift (bench noclock at tt: five 0.51 %, four 0.29 %, three 0.063 %;
+  study at tt: three PX devices drift 274 ppm/C, the row's limit 250). Fix: the PX stack's gates
+  (PXT) join PX through a switch (MXN, MXP) closed only while TEN is high, and MXU holds PXT at VDD
+  while TEN is low, so with TEN low the PX node carries none of the timer's gates (no-clock 0.028 %
+  at tt, the others as before: the PG and PT stacks' gates remain).
+- **With PXT parked at VSS, TEN's rise made IOUT spike to 29.5 uA (+633 %) and dip to 0.81 uA
+  (-80 %) at tt, 27 C (a hand run of the held circuit at code 2, TEN stepped at 10 us through its
+  kit buffer, not kept).** Cause: the stack's 4 pF at 0 V shared its charge with PX, pulling it
+  some 0.7 V down, so every PX device, the output's included, conducted hard, and the core's loop
+  was kicked. Fix: PXT parked at VDD (MXU, a pfet, gate TEN): the same run gives +21 % and -2.5 %,
+  back within 0.1 % of its value 87 us after TEN's rise. Open: that step is no row yet, and it is
+  still a step of IOUT when the timer is switched on; a bench that times it at every corner and a
+  switch that precharges PXT to PX's level would close it.
+- **The first timer netlist failed in xschem with exit code 10 and no message under -q.** Cause:
+  the TEN pin's wire ran across the TENB wire where TENB's label sat, which xschem reports as
+  "Net shorted: TEN - TENB" (seen with -l LOGFILE). Fix: the inverter is drawn mirrored, gates
+  towards the TEN pin, so no wire crosses TENB.
+- **The period's nested sweep (ITMR's node 0.2 to 1.0 V in 50 mV steps inside the -40..85 C
+  sweep, 442 points) took about 4.5 minutes at one corner.** Cause: each of the 17 node points
+  costs a full temperature sweep at the drift sweeps' tolerance. Fix: three node points (0.2, 0.6,
+  1.0 V); ITMR moves under 0.1 % over the ramp, so trapezoids on three points differ from the
+  full integral by far less than the period's drift, and bench timer prints the integral's
+  distance from a real 10 pF transient at the corner's temperature (period_check_pct).
