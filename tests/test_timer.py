@@ -95,7 +95,7 @@ def test_probed_top_on_the_real_top():
     text = timer.probed_top((ROOT / "spice" / "chebbiref_ana.spice").read_text())
     lines = text.splitlines()
     assert [l for l in lines if l.startswith(".subckt")] == [
-        ".subckt chebbiref_ana_tmrp VDD VSS IOUT EN SEL0 SEL1 SEL2 SEL3 SEL4 CMP0 CMP1 CMP2 CMP3 ITMR TEN"]
+        ".subckt chebbiref_ana_tmrp VDD VSS IOUT EN SEL0 SEL1 SEL2 SEL3 SEL4 CMP0 CMP1 CMP2 CMP3 ITMR TEN Z0 Z1"]
     timers = [l for l in lines if l.split() and l.split()[-1] == "timer"]
     assert timers == ["Xtimer VDDTMR VSS PG PX PT TEN ITMR timer"]
     assert lines.count("Vtmrp VDD VDDTMR DC 0") == 1
