@@ -116,6 +116,15 @@ processpoints: $(NETLISTS) models rtl layout
 	@test -n "$(TAG)" || { echo "make processpoints TAG=NAME: the design's tag (old, new, ...)" >&2; exit 1; }
 	$(PYTHON) records/processpoints/processpoints.py --tag $(TAG)
 
+# Piecewise drift at process points near the thresholds (outside CI, about 10 minutes on one core):
+# a part that re-decides in each zone of the watch (benches/piecewise.py through signoff with
+# records/piecewise/piecewise.toml); the printed figures go to records/piecewise/piecewise.md.
+.PHONY: piecewise
+piecewise: $(NETLISTS) models rtl layout
+	rm -rf build/piecewise
+	signoff sim records/piecewise/piecewise.toml piecewise --corner tt --samples 0 -j 1 --out build/piecewise | tee build/piecewise.log
+	$(PYTHON) records/piecewise/record.py build/piecewise.log records/piecewise/piecewise.md
+
 # Yield from the Python model (outside CI, about 10 minutes on three cores): the model bench's block
 # simulations at the five corners through signoff, then 10000 samples of process and mismatch
 # (records/yield/yield.py); then the calibration law's yield (records/yield/lawyield.py, seconds) from

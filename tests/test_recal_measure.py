@@ -94,3 +94,19 @@ def test_zone_from_bits():
         rm.zone(0.0, 1.8, 1.8)
     with pytest.raises(rm.MeasureError):
         rm.zone(0.9, 0.0, 1.8)
+
+
+def test_piecewise_worst_over_starting_zones():
+    import piecewise
+    temps = [-40.0, 0.0, 40.0, 85.0]
+    zones = {2: [0, 1, 1, 2], 3: [0, 1, 1, 2]}
+    sweeps = {2: [4.0, 4.0, 4.0, 4.0], 3: [4.04, 4.04, 4.04, 4.04]}
+    # one step apart: the rule keeps the first code, so a flat part stays flat from any start
+    rule, full = piecewise.piecewise(temps, zones, sweeps, {0: 2, 1: 3, 2: 2})
+    assert rule == pytest.approx(0.0)
+    # every new decision taken: 1 % step inside the box, (4.04 - 4.0) / (mean * 125) * 1e6
+    mean = (4.0 + 4.04 + 4.04 + 4.0) / 4
+    assert full == pytest.approx(0.04 / (mean * 125) * 1e6, rel=1e-9)
+    # the other order of codes gives the same worst (4.04, 4.0, 4.0, 4.04)
+    rule2, full2 = piecewise.piecewise(temps, zones, sweeps, {0: 3, 1: 2, 2: 3})
+    assert rule2 == pytest.approx(0.0) and full2 == pytest.approx(full)

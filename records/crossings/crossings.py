@@ -82,7 +82,7 @@ OWN_SETTINGS = {
 }
 CONTROL = {"ss_cold": "ss"}  # crossings that equal a corner of the specification on purpose
 # The needs of the records' runs (make netlists models rtl).
-BUILT = [ROOT / "build" / "cells" / f"{c}.spice" for c in ("core", "ladder", "sensor", "comp", "outmirror")]
+BUILT = [ROOT / "build" / "cells" / f"{c}.spice" for c in ("core", "ladder", "sensor", "comp", "outmirror", "timer", "ptat", "watchcomp")]
 BUILT += [ROOT / "build" / "models" / "well_pw2dn.spice", ROOT / "build" / "rtl" / "chebbiref_seq.vvp"]
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

@@ -49,7 +49,7 @@ sys.path.insert(0, str(ROOT / "model"))
 from kitcorner import CORNERS, SPICEINIT, header  # noqa: E402
 from drift import box_drift_ppm  # noqa: E402
 
-CELLS = ["core", "ladder", "sensor", "comp", "outmirror"]   # the drift bench's order
+CELLS = ["core", "ladder", "sensor", "comp", "outmirror", "timer", "ptat", "watchcomp"]   # the drift bench's order
 BUILD = ROOT / "build" / "cells"
 WELL = ROOT / "build" / "models" / "well_pw2dn.spice"
 TOP = ROOT / "spice" / "chebbiref_ana.spice"

@@ -18,7 +18,7 @@ import argparse
 import re
 from pathlib import Path
 
-CELLS = ["core", "ladder", "sensor", "comp", "outmirror"]
+CELLS = ["core", "ladder", "sensor", "comp", "outmirror", "timer", "ptat", "watchcomp"]
 UNIT = "sky130_fd_pr__pfet_01v8 L=4 W=20 "
 
 
