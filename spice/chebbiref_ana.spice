@@ -19,8 +19,8 @@
 * the cascodes and their dummies).
 *   VS    from the sensor to four comparator inputs: 10 fF; TH1..TH4 ladder to one comparator: 5 fF.
 *   SEL0..SEL4, EN, CMP0..CMP3 to and from the sequencer's boundary cells: 10 fF each.
-*   VX    from the watch's PTAT node to two watch comparators, about 0.1 mm -> 5 fF; WL0, WH0, WL1,
-*         WH1 from the ladder to one watch comparator each, about 0.1 mm -> 5 fF; Z0, Z1 to the
+*   VBE   from the watch's CTAT node to two watch comparators, about 0.2 mm -> 10 fF; WR0, WF0, WR1,
+*         WF1 from the PTAT taps to one watch comparator each, about 0.1 mm -> 5 fF; Z0, Z1 to the
 *         sequencer's boundary cells: 10 fF each.
 *
 * Ports: VDD VSS IOUT EN SEL0 SEL1 SEL2 SEL3 SEL4 CMP0 CMP1 CMP2 CMP3 Z0 Z1
@@ -28,22 +28,24 @@
 *   CMP[k-1] is high when VS > THk (a thermometer word, bit 0 the lowest threshold).
 *   Z0, Z1: the temperature watch (runs whenever the part is powered): Z0 high above the cold trip
 *   (near 0 C), Z1 high above the hot trip (near 45 C), each with its own hysteresis, rail to rail.
-*   The watch compares the PTAT node VX of a substrate self-cascode pair (cells/ptat.sch, outside the
-*   core's well) with ladder taps WH (rising) and WL (falling) through cells/watchcomp.sch.
+*   The watch compares PTAT taps of a stack of substrate self-cascode stages (cells/ptat.sch: WR for
+*   the rising trip, WF for the falling one) with the VBE of a substrate pnp (cells/ctat.sch), both
+*   outside the core's well and free of the current level to first order, through cells/watchcomp.sch.
 
 .subckt chebbiref_ana VDD VSS IOUT EN SEL0 SEL1 SEL2 SEL3 SEL4 CMP0 CMP1 CMP2 CMP3 Z0 Z1
 Xcore   VDD VSS PG PX PT VBODY T0 T1 T2 T3 T4 SEL0 SEL1 SEL2 SEL3 SEL4 core
 Xdpw    VBODY VDD well_pw2dn area=3137.6 perim=224.06
-Xladder VDD VSS PG TH1 TH2 TH3 TH4 T0 T1 T2 T3 T4 WL0 WH0 WL1 WH1 ladder
+Xladder VDD VSS PG TH1 TH2 TH3 TH4 T0 T1 T2 T3 T4 ladder
 Xsensor VDD VSS EN PG VS sensor
 Xcomp1  VDD VSS EN PG VS TH1 CMP0 comp
 Xcomp2  VDD VSS EN PG VS TH2 CMP1 comp
 Xcomp3  VDD VSS EN PG VS TH3 CMP2 comp
 Xcomp4  VDD VSS EN PG VS TH4 CMP3 comp
 Xout    VDD VSS PG PX PT IOUT outmirror
-Xptat   VDD VSS PG VX ptat
-Xwc0    VDD VSS PG VX WH0 WL0 Z0 watchcomp
-Xwc1    VDD VSS PG VX WH1 WL1 Z1 watchcomp
+Xptat   VDD VSS PG WR0 WF0 WR1 WF1 ptat
+Xctat   VDD VSS PG VBE ctat
+Xwc0    VDD VSS PG VBE WR0 WF0 Z0 watchcomp
+Xwc1    VDD VSS PG VBE WR1 WF1 Z1 watchcomp
 
 * estimated wire loads (see the header)
 Cw_pg    PG    VSS 20f
@@ -69,11 +71,11 @@ Cw_cmp0  CMP0  VSS 10f
 Cw_cmp1  CMP1  VSS 10f
 Cw_cmp2  CMP2  VSS 10f
 Cw_cmp3  CMP3  VSS 10f
-Cw_vx    VX    VSS 5f
-Cw_wl0   WL0   VSS 5f
-Cw_wh0   WH0   VSS 5f
-Cw_wl1   WL1   VSS 5f
-Cw_wh1   WH1   VSS 5f
+Cw_vbe   VBE   VSS 10f
+Cw_wr0   WR0   VSS 5f
+Cw_wf0   WF0   VSS 5f
+Cw_wr1   WR1   VSS 5f
+Cw_wf1   WF1   VSS 5f
 Cw_z0    Z0    VSS 10f
 Cw_z1    Z1    VSS 10f
 .ends chebbiref_ana
