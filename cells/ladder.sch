@@ -19,6 +19,8 @@ VDD     io   supply, 1.5 to 1.95 V
 VSS     io   ground
 PG      in   core mirror gate
 TH1..TH4 out thresholds for the comparators
+WL0 WH0 out the watch's cold taps (falling, rising)
+WL1 WH1 out the watch's hot taps (falling, rising)
 T0..T4  out body-bias taps: 0, 90, 115, 135,
              287 mV at tt, 27 C (held circuit)} 1180 -720 0 0 0.25 0.25 {}
 N -300 -400 1620 -400 {lab=VDD}
@@ -37,9 +39,7 @@ N 180 -100 180 -160 {lab=RT}
 N 180 -160 220 -160 {lab=RT}
 N 220 -70 220 -30 {lab=R4}
 N 220 30 220 50 {lab=TH4}
-N 220 50 220 70 {lab=TH4}
 N 220 50 340 50 {lab=TH4}
-N 220 130 220 150 {lab=TH3}
 N 220 150 220 170 {lab=TH3}
 N 220 150 340 150 {lab=TH3}
 N 220 230 220 250 {lab=TH2}
@@ -94,6 +94,21 @@ N 700 280 670 280 {lab=VSS}
 N 820 220 850 220 {lab=VSS}
 N 850 220 850 280 {lab=VSS}
 N 850 280 820 280 {lab=VSS}
+N 100 480 100 520 {lab=TH3}
+N 100 420 100 380 {lab=WL0}
+N 100 400 20 400 {lab=WL0}
+N 100 320 100 280 {lab=WH0}
+N 100 300 20 300 {lab=WH0}
+N 100 220 100 180 {lab=WL1}
+N 100 200 20 200 {lab=WL1}
+N 100 120 100 80 {lab=WH1}
+N 100 100 20 100 {lab=WH1}
+N 100 20 100 -20 {lab=TH4}
+N 80 50 80 150 {lab=VSS}
+N 80 150 80 250 {lab=VSS}
+N 80 250 80 350 {lab=VSS}
+N 80 350 80 450 {lab=VSS}
+N 80 450 80 600 {lab=VSS}
 C {iopin.sym} -300 -400 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -300 600 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -150 -240 0 0 {name=p3 lab=PG}
@@ -106,6 +121,12 @@ C {opin.sym} 1260 240 0 0 {name=p9 lab=T1}
 C {opin.sym} 1260 140 0 0 {name=p10 lab=T2}
 C {opin.sym} 1260 40 0 0 {name=p11 lab=T3}
 C {opin.sym} 1260 -40 0 0 {name=p12 lab=T4}
+C {opin.sym} 20 400 0 1 {name=p13 lab=WL0}
+C {opin.sym} 20 300 0 1 {name=p14 lab=WH0}
+C {opin.sym} 20 200 0 1 {name=p15 lab=WL1}
+C {opin.sym} 20 100 0 1 {name=p16 lab=WH1}
+C {lab_pin.sym} 100 520 3 0 {name=l20 sig_type=std_logic lab=TH3}
+C {lab_pin.sym} 100 -20 1 0 {name=l21 sig_type=std_logic lab=TH4}
 C {sky130_fd_pr/pfet3_01v8.sym} 0 -300 0 0 {name=MR1
 L=8
 W=10
@@ -274,9 +295,33 @@ L=60.0
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 220 100 0 0 {name=RA4
+C {sky130_fd_pr/res_high_po.sym} 100 450 0 0 {name=RA4A
 W=0.35
-L=202.1
+L=21.7
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 350 0 0 {name=RA4B
+W=0.35
+L=8.52
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 250 0 0 {name=RA4C
+W=0.35
+L=77.07
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 150 0 0 {name=RA4D
+W=0.35
+L=8.79
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 50 0 0 {name=RA4E
+W=0.35
+L=82.16
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -331,13 +376,16 @@ T {RA1..RA5: reference string,
 res_high_po W=0.35 (about 0.93 kOhm/um).
 L in um sets the thresholds:
 RA1 109.1 (VSS..TH1), RA2 245.8,
-RA3 60.0, RA4 202.1, RA5 31.7
+RA3 60.0, RA4 202.1 (as RA4A..RA4E,
+21.70 + 8.52 + 77.07 + 8.79 + 82.16: each
+split adds one head, about 0.97 um of body),
+RA5 31.7
 (TH4..R4): each threshold at the
 sensor's reading of the boundary between
 two taps' optima, or 4 sigma clear of the
 corners beside it; TH4 at 0.95 R4, beyond
 every corner
-(records/sensorsweep proposes them)} -300 100 0 0 0.2 0.2 {}
+(records/sensorsweep proposes them)} -400 120 0 0 0.2 0.2 {}
 T {MF1..MF4: followers W=4 L=1, four
 copies of MRD: 1.76 uA in the tap
 string, 1/gm about 22 kOhm at T4, so the

@@ -31,11 +31,13 @@
 *   The watch compares PTAT taps of a stack of substrate self-cascode stages (cells/ptat.sch: WR for
 *   the rising trip, WF for the falling one) with the VBE of a substrate pnp (cells/ctat.sch), both
 *   outside the core's well and free of the current level to first order, through cells/watchcomp.sch.
+*   The ladder's taps WL0 WH0 WL1 WH1 (the watch's first reference, docs/design-notes.md) stay on its
+*   ports for the block benches that instantiate it; nothing here loads them.
 
 .subckt chebbiref_ana VDD VSS IOUT EN SEL0 SEL1 SEL2 SEL3 SEL4 CMP0 CMP1 CMP2 CMP3 Z0 Z1
 Xcore   VDD VSS PG PX PT VBODY T0 T1 T2 T3 T4 SEL0 SEL1 SEL2 SEL3 SEL4 core
 Xdpw    VBODY VDD well_pw2dn area=3137.6 perim=224.06
-Xladder VDD VSS PG TH1 TH2 TH3 TH4 T0 T1 T2 T3 T4 ladder
+Xladder VDD VSS PG TH1 TH2 TH3 TH4 T0 T1 T2 T3 T4 WL0 WH0 WL1 WH1 ladder
 Xsensor VDD VSS EN PG VS sensor
 Xcomp1  VDD VSS EN PG VS TH1 CMP0 comp
 Xcomp2  VDD VSS EN PG VS TH2 CMP1 comp
