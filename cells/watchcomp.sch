@@ -13,7 +13,8 @@ T {OUT = 1 when INP > VC. INP is the PTAT tap RR while OUT is low and RF while O
 OUT rises where RR crosses VC and on cooling falls where RF does: the hysteresis is (RF - RR) / (d(RF - VC)/dT), 4 to 6 C.
 NMOS-input five-transistor OTA (nfet_01v8_lvt pair M1, M2; pfet mirror M3, M4; tail MT from a PG copy through the diode MNB):
 the inputs sit at 0.42 to 0.72 V (VBE over -40..85 C), above a PMOS pair's range at 1.5 V and -40 C; the low-threshold pair
-leaves the tail node at 0.2 V or more there. M5, a copy of M4 against half the tail (M6, M6B), trips where the OTA balances;
+leaves the tail node at 0.24 V or more at the trips, and 53 mV or more at -40 C (fs), far from either trip, where the tail
+(weak inversion, 2.6 UT) still carries about 90 % of its current and both outputs read cold (bench watch checks it). M5, a copy of M4 against half the tail (M6, M6B), trips where the OTA balances;
 three inverters: ZI (OUT's polarity) and ZN drive the tap switches, the last one buffers OUT. No enable: about 35 nA at tt.} -740 -840 0 0 0.22 0.22 {}
 T {signal  dir  description
 VDD     io   supply, 1.5 to 1.95 V
