@@ -1050,7 +1050,10 @@ after SEL moved, so WAIT = 32.
 - benches/seq_cosim_check.spice (a hand-run deck) still instances chebbiref_seq_ams with the old
   ports and was not run.
 
-## Temperature watch (cells/ptat.sch, cells/watchcomp.sch, ladder taps WL0 WH0 WL1 WH1, benches/watch.py)
+## Temperature watch (cells/ptat.sch, cells/ctat.sch, cells/watchcomp.sch, benches/watch.py, benches/watchwell.py)
+
+The first attempt (a PTAT node against ladder taps) is recorded in the first six notes; the second
+attempt (PTAT taps against a VBE), which the analog top now carries, in the notes after them.
 
 - **A CTAT node compared with ladder taps could not hold its trips inside +-15 C.** Cause: every
   ladder voltage is a PG copy times res_high_po, and it moves with the code and the corner: TH4 at
@@ -1121,3 +1124,66 @@ after SEL moved, so WAIT = 32.
   that catches the fault therefore counts the node's devices whose body reaches VBODY (bench
   watchwell, node_in_well, limit 0, from G6's rule that the node sits outside the well); the fault
   gives 2 at every corner.
+- **Second attempt: the reference no longer follows the part's current (cells/ptat.sch, cells/ctat.sch,
+  cells/watchcomp.sch).** Cause of the first attempt's miss: its taps were I R. Fix: the trips are
+  taken between two nodes that are both free of the current level to first order. The CTAT node is
+  the VBE of a substrate pnp (pnp_05v5, 3.4 x 3.4 um) on a PG copy of about 14 nA (two watch units in
+  series): x % of current moves it UT x / 100 (0.26 mV per %). The PTAT side is a stack of three
+  self-cascode stages of substrate nfets, each on its own 14 nA copy, each stage adding UT times the
+  log of a ratio of W/L and of unit currents, so that its taps reach VBE's level (0.45 to 0.64 V at
+  0 C) where one stage (0.2 V) could not; the hysteresis taps come from one more wide device in the
+  chain of stages 2 and 3 (WF - WR = UT ln 2), so the stack has four taps and no more branches. Both
+  sides close at about 4 mV/C (3.8 mV/C at 45 C), so a 6.9 % code step would move a trip 0.45 C.
+  Exploration on the held circuit with the cells as SPICE (not committed): the trips at tt, 1.8 V,
+  codes 0..4 moved 0.27 C; VBE moved within 4 mV over the five corners at 0 C, the top tap 13 mV.
+  The first placement (all long devices W=1 L=20) gave rising trips -5.1..+1.6 C and 48.6..52.8 C;
+  the hot long device went to L=35 (two in series, L=20 + 15: the kit's nfet_01v8 has no model
+  beyond L=20, "could not find a valid modelname" at L=35) and the cold one to L=8, which moved the
+  hot trips 7.6 C down and the cold ones 1.1 C up.
+- **The taps (0.45 to 0.75 V) lie above a PMOS pair's range at 1.5 V and -40 C.** Fix: the watch
+  comparator's pair is nfet_01v8_lvt (W=10 L=2) on an nfet tail from a PG copy, with a pfet mirror
+  and a pfet second stage against half the tail; the tap switches are transmission gates (at
+  0.45 to 0.75 V neither an nfet nor a pfet alone passes at 1.5 V). Bench watch: the tail node sits
+  at 0.24 V or more at both trips, at 53 mV or more at -40 C (fs, 2.6 UT: the weak-inversion tail
+  keeps about 90 % of its current), and every sweep reads both outputs low at -40 C and high at 85 C.
+- **A sweep fell back to a transient operating point, which left the 14 nA nodes uncharged**
+  (VBE 5 mV, the stack's top gate 0.27 V instead of 1.1 V). Seen upwards at -40 C at 1.5 V, code 4,
+  and at tt, 1.8 V, at one point in mid-sweep. Cause: Newton's default iteration limits on a circuit
+  with five weak-inversion branches; the transient operating point ramps the supply too fast for
+  nodes charged by nA. Fix (benches watch and watchwell): `.options itl1=500 itl2=500` and the
+  sweeps run 85 down to -40 C; no run since has fallen back.
+- **The check deck's operating points found a wrong state of the whole circuit inside a band** (VBE
+  11 mV low, the top gate 5 mV high, at -0.5 C, then a transient operating point at -0.25 C). Cause:
+  the closed-loop comparators have two states there and Newton's start lands between them; without
+  the sweeps' reltol the same deck accepted a wrong point. Fix: the operating points run on a derived
+  top whose two watch comparators read their rising tap on both inputs (and two more copies the
+  falling taps), so no loop with two states is left, with the sweeps' options; the bistability
+  transient starts its copies pushed out of the band and releases them at 20 us.
+- **The second attempt meets every watch row at every corner.** `signoff sim signoff/chebbiref.toml
+  watch --corner tt,ss,ff,sf,fs --samples 0 -j 2` (schematic cells, extracted core; codes 0..4, the
+  corner's supply and 1.5 V): rising cold trip -4.18 C (fs) to +2.93 C (sf) against -15..15, rising
+  hot trip 40.77 C (fs) to 45.48 C (sf) against 30..60; hysteresis 4.39 to 4.48 C (cold) and 5.37
+  to 5.44 C (hot) against 2..10; watch current at most 0.193 uA (ff, 1.95 V) against 0.3. Over the
+  codes at one corner and supply the trips spread 0.29 to 0.36 C (cold) and 0.17 to 0.23 C (hot);
+  WR0 - VBE moves -1.1 to -1.4 mV from code 0 to code 4 at 27 C (VBE's 0.26 mV per %); the supply
+  moves the trips under 0.05 C. The held comparators agreed with their inputs' crossings within
+  0.25 C and both closed loops held both states at every corner. The remaining spread over the
+  corners (7 C cold, 5 C hot) is the stack's residual threshold leak (its long devices sit near
+  moderate inversion) and VBE's own corner; mismatch was not run.
+- **The planted fault is now caught by behaviour: the trips' spread over the codes.** Rows
+  watch_cold_spread and watch_hot_spread (bench watchwell: the held circuit at the corner's supply,
+  codes 0..4, one sweep each) bound the spread of each rising trip over the codes by 2 C, the
+  smallest hysteresis the rows allow: a code change alone then cannot carry a part across a band,
+  so the re-decision that a zone change starts cannot start another (G6 saw about 5 C a tap step
+  inside the well). The fault puts the body of ML1, the foot of the stack, on VBODY: with both bodies
+  of a self-cascode pair there the first attempt's node hardly moved (1.8 mV), since the pair's VX
+  does not depend on a body both devices share; one device in the well moves every tap above it.
+  `signoff sim signoff/chebbiref.toml watchwell --corner tt,ss,ff,sf,fs --samples 0 -j 2`: spread
+  0.29 to 0.36 C (cold) and 0.17 to 0.23 C (hot); on a copy of the tree with
+  tests/faults/watch_node_in_well.patch applied, the same command gave 13.5 to 15.1 C (cold) and
+  13.9 to 15.4 C (hot): both rows fail at every corner.
+  The netlist count of the stack's devices on VBODY stays as a reported figure
+  (watch_node_outside_well, stretch).
+- **The ladder keeps the first attempt's taps WL0 WH0 WL1 WH1 on its ports.** The block benches
+  and the sensor sweep instantiate the ladder with them; the analog top now leaves them unloaded.
+  Removing them (RA4 back to one piece of 202.1 um) needs those instances changed with it.
