@@ -15,7 +15,7 @@ of a ratio of S and of unit currents above the stage's foot (equal units, I1 = I
   V1  = UT ln(1 + 3 SD1 / SL1)                                   (SL1 = 1/20, SD1 = 80)
   WF1 = V1 + UT ln(1 + 2 SD2 (1/SC2 + 1/SL2)),  WR1 = WF1 - UT ln(1 + 2 SD2 / SC2)      (SC2 = 160, SL2 = 1/35)
   WF0 = WF1 + UT ln(1 + SD3 (1/SC3 + 1/SL3)),   WR0 = WF0 - UT ln(1 + SD3 / SC3)         (SC3 = 80, SL3 = 1/8)
-Ideally 16.4, 17.1, 22.9 and 23.6 UT; the kit's models give about 15 % more (0.45 to 0.64 V at 0 C). Every tap is PTAT, free to
+Ideally 16.4, 17.1, 22.9 and 23.6 UT; the kit's models give about 20 % more (0.47 to 0.65 V at 0 C). Every tap is PTAT, free to
 first order of the threshold, of the current level (so of the code and the supply) and of the common body; WF - WR = UT ln 2.
 WR0, WF0 cross the ctat cell's VBE near 0 C and WR1, WF1 near 45 C. No device sits in the core's well (G6).} -400 -990 0 0 0.22 0.22 {}
 T {signal  dir  description

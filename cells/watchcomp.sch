@@ -12,7 +12,7 @@ T {watchcomp: the temperature watch's comparator (two in the analog top), hyster
 T {OUT = 1 when INP > VC. INP is the PTAT tap RR while OUT is low and RF while OUT is high (RF = RR + UT ln 2), so on warming
 OUT rises where RR crosses VC and on cooling falls where RF does: the hysteresis is (RF - RR) / (d(RF - VC)/dT), 4 to 6 C.
 NMOS-input five-transistor OTA (nfet_01v8_lvt pair M1, M2; pfet mirror M3, M4; tail MT from a PG copy through the diode MNB):
-the inputs sit at 0.42 to 0.72 V (VBE over -40..85 C), above a PMOS pair's range at 1.5 V and -40 C; the low-threshold pair
+VC lies at 0.43 to 0.72 V and the taps at 0.41 to 0.83 V over -40..85 C, above a PMOS pair's range at 1.5 V and -40 C; the low-threshold pair
 leaves the tail node at 0.24 V or more at the trips, and 53 mV or more at -40 C (fs), far from either trip, where the tail
 (weak inversion, 2.6 UT) still carries about 90 % of its current and both outputs read cold (bench watch checks it). M5, a copy of M4 against half the tail (M6, M6B), trips where the OTA balances;
 three inverters: ZI (OUT's polarity) and ZN drive the tap switches, the last one buffers OUT. No enable: about 35 nA at tt.} -740 -840 0 0 0.22 0.22 {}
@@ -441,8 +441,8 @@ series, about 14 nA into MNB (W=4 L=8)} -740 -300 0 0 0.2 0.2 {}
 T {MT: W=4 L=8, a copy of MNB:
 a tail of about 14 nA} 220 220 0 0 0.2 0.2 {}
 T {MSRN/MSRP, MSFN/MSFP: transmission
-gates W=0.42 L=0.5: the taps lie at 0.45
-to 0.75 V, where one nfet or one pfet
+gates W=0.42 L=0.5: the taps lie at 0.41
+to 0.83 V, where one nfet or one pfet
 alone would not pass at 1.5 V} -740 240 0 0 0.2 0.2 {}
 T {M1, M2: nfet_01v8_lvt W=10 L=2, 20 um2
 each: about 1 mV of offset sigma, 0.3 C

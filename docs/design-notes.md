@@ -1130,8 +1130,8 @@ attempt (PTAT taps against a VBE), which the analog top now carries, in the note
   the VBE of a substrate pnp (pnp_05v5, 3.4 x 3.4 um) on a PG copy of about 14 nA (two watch units in
   series): x % of current moves it UT x / 100 (0.26 mV per %). The PTAT side is a stack of three
   self-cascode stages of substrate nfets, each on its own 14 nA copy, each stage adding UT times the
-  log of a ratio of W/L and of unit currents, so that its taps reach VBE's level (0.45 to 0.64 V at
-  0 C) where one stage (0.2 V) could not; the hysteresis taps come from one more wide device in the
+  log of a ratio of W/L and of unit currents, so that its taps reach VBE's level (0.47 to 0.65 V at
+  0 C, about 20 % above the ideal 16.4 to 23.6 UT) where one stage (0.2 V) could not; the hysteresis taps come from one more wide device in the
   chain of stages 2 and 3 (WF - WR = UT ln 2), so the stack has four taps and no more branches. Both
   sides close at about 4 mV/C (3.8 mV/C at 45 C), so a 6.9 % code step would move a trip 0.45 C.
   Exploration on the held circuit with the cells as SPICE (not committed): the trips at tt, 1.8 V,
@@ -1140,10 +1140,10 @@ attempt (PTAT taps against a VBE), which the analog top now carries, in the note
   the hot long device went to L=35 (two in series, L=20 + 15: the kit's nfet_01v8 has no model
   beyond L=20, "could not find a valid modelname" at L=35) and the cold one to L=8, which moved the
   hot trips 7.6 C down and the cold ones 1.1 C up.
-- **The taps (0.45 to 0.75 V) lie above a PMOS pair's range at 1.5 V and -40 C.** Fix: the watch
+- **The taps (0.41 to 0.83 V) and VBE (0.43 to 0.72 V) lie above a PMOS pair's range at 1.5 V and -40 C.** Fix: the watch
   comparator's pair is nfet_01v8_lvt (W=10 L=2) on an nfet tail from a PG copy, with a pfet mirror
   and a pfet second stage against half the tail; the tap switches are transmission gates (at
-  0.45 to 0.75 V neither an nfet nor a pfet alone passes at 1.5 V). Bench watch: the tail node sits
+  0.41 to 0.83 V neither an nfet nor a pfet alone passes at 1.5 V). Bench watch: the tail node sits
   at 0.24 V or more at both trips, at 53 mV or more at -40 C (fs, 2.6 UT: the weak-inversion tail
   keeps about 90 % of its current), and every sweep reads both outputs low at -40 C and high at 85 C.
 - **A sweep fell back to a transient operating point, which left the 14 nA nodes uncharged**
