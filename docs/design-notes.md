@@ -1170,6 +1170,10 @@ attempt (PTAT taps against a VBE), which the analog top now carries, in the note
   0.25 C and both closed loops held both states at every corner. The remaining spread over the
   corners (7 C cold, 5 C hot) is the stack's residual threshold leak (its long devices sit near
   moderate inversion) and VBE's own corner; mismatch was not run.
+  Locked rows at tt on this tree (`signoff sim signoff/chebbiref.toml BENCH --corner tt --samples 0
+  -j 1`): drift 8.182 ppm/C and its code 2 (as on the first attempt's tree), func: supply current
+  11.745 uA (11.780 with the first attempt's watch), output 4.022 uA, function 1; comp: trip error
+  0.0785 mV, resolution 0.001 mV; loop: phase margin 180 deg, gain margin 13.3 dB.
 - **The planted fault is now caught by behaviour: the trips' spread over the codes.** Rows
   watch_cold_spread and watch_hot_spread (bench watchwell: the held circuit at the corner's supply,
   codes 0..4, one sweep each) bound the spread of each rising trip over the codes by 2 C, the
