@@ -13,7 +13,7 @@ Ven en 0 {vdd}
 XCORE vdd 0 pg px pt vbody 0 t1 t2 t3 t4 0 0 vdd 0 0 core
 * the well junction beside the core with the drawn p-well's area and perimeter, as in spice/chebbiref_ana.spice
 XDPW vbody vdd well_pw2dn area=3137.6 perim=224.06
-XLAD vdd 0 pg th1 th2 th3 th4 0 t1 t2 t3 t4 wl0 wh0 wl1 wh1 ladder
+XLAD vdd 0 pg th1 th2 th3 th4 0 t1 t2 t3 t4 ladder
 * the sensor loads nothing here but draws its current from PG as in the circuit
 XSEN vdd 0 en pg vs sensor
 Vd1 inp1 th1 dc 0

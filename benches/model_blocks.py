@@ -184,7 +184,7 @@ def res_deck(corner):
 def ladder_deck(corner):
     lines = _head(corner, "model block: ladder fed by a PG diode of two pair units")
     lines += [f"Vsup vdd 0 DC {corner.vdd}",
-              "Xlad vdd 0 pg th1 th2 th3 th4 t0 t1 t2 t3 t4 wl0 wh0 wl1 wh1 ladder"]
+              "Xlad vdd 0 pg th1 th2 th3 th4 t0 t1 t2 t3 t4 ladder"]
     lines += pfet_unit("XPA", "pg", "pg", "vdd", "pair") + pfet_unit("XPB", "pg", "pg", "vdd", "pair")
     lines += ["Ipg pg 0 DC 1.9u",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]

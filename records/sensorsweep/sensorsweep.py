@@ -130,7 +130,7 @@ def deck(head, vdd, temps, en=1, title=""):
     lines = [f"* sensorsweep {title}", head, inc, core_text(),
              f"Vdd vdd 0 {vdd}", f"Vsen vdds 0 {vdd}", f"Vcmp vddc 0 {vdd}", f"Vlad vddl 0 {vdd}",
              f"Ven en 0 {vdd * en}",
-             "XLAD vddl 0 pg th1 th2 th3 th4 0 t1 t2 t3 t4 wl0 wh0 wl1 wh1 ladder",
+             "XLAD vddl 0 pg th1 th2 th3 th4 0 t1 t2 t3 t4 ladder",
              "XSEN vdds 0 en pg vs sensor"]
     for k in range(1, 5):
         lines.append(f"XC{k} vddc 0 en pg vs th{k} out{k} comp")

@@ -115,7 +115,7 @@ def deck(corner, code, ladder=None):
     """The held whole circuit at `corner` with SEL at one-hot(code); `ladder` replaces the ladder cell."""
     vdd = CORNERS[corner][2]
     top = TOP.read_text()
-    cells = [netlist(n) for n in ("core", "ladder", "sensor", "comp", "outmirror", "timer", "ptat", "watchcomp")]
+    cells = [netlist(n) for n in ("core", "ladder", "sensor", "comp", "outmirror", "timer", "ptat", "ctat", "watchcomp")]
     lines = [f"* tap sweep, corner {corner}, code {code}", header(corner).rstrip(), f".include {WELL}"]
     lines += [f".include {c}" for c in cells]
     if ladder is not None:

@@ -180,6 +180,42 @@ What the body bias buys:
   moves the optimum by more than a tap step, which no sensor sees: at ss and fs the 40 mismatch seeds
   drift 8.1 to 62.2 and 9.0 to 67.3 ppm/C at their latched code 3 (medians 19.5 and 22.4).
 
+## Timer output (ITMR)
+
+A second output for a low-power timer: about IOUT / 16 (250 nA) sourced into a node anywhere from
+0.2 to 1.2 V, from series stacks of the output mirror's own devices on the core's gate lines PG, PX
+and PT (cells/timer.sch: 16 PG, 6 PX and 4 PT devices in series, no width-scaled device), through its
+own cascode with its own bias. TEN high turns it on; TEN low opens its bias branch, turns off its
+cascode and parks its stacks' gates. Bench timer (start-up to the latched code at the corner, then
+the held circuit with TEN high, ITMR into 0.6 V), `signoff sim signoff/chebbiref.toml timer --corner
+tt,ss,ff,sf,fs --samples 0`, schematic timer, extracted core; the ratio's sigma from bench
+timer_ratio with 40 fixed seeds at tt.
+
+| parameter | tt | ss | ff | sf | fs | limit |
+|---|---|---|---|---|---|---|
+| ITMR, nA (into 0.6 V, 27 C at tt; the corner's temperature elsewhere) | 252.5 | | | | | reported |
+| ITMR / IOUT | 0.06279 | 0.06230 | 0.06259 | 0.06299 | 0.06181 | reported |
+| ITMR / IOUT, sigma / mean over 40 seeds, % | 0.73 | | | | | <= 1 |
+| drift of ITMR, box -40..85 C at the calibrated code, ppm/C | 51.6 | 80.6 | 43.3 | 36.7 | 65.6 | <= 250 |
+| drift of IOUT in the same sweep, ppm/C | 8.21 | 14.37 | 9.61 | 17.07 | 17.21 | reported |
+| line, 1.5..1.95 V at 27 C, %/V | 0.268 | 0.245 | 0.300 | 0.336 | 0.230 | <= 8 |
+| compliance: change of ITMR over 0.2..1.2 V (the corner's supply and 1.5 V, the worse), % | 0.022 | 0.019 | 0.032 | 0.034 | 0.015 | <= 1 |
+| timer period: 10 pF from 0.2 to 1.0 V at the corner's temperature, us | 31.73 | 35.67 | 27.62 | 32.45 | 31.40 | 32 +- 10 % at tt |
+| drift of the period over -40..85 C, ppm/C | 51.7 | 80.9 | 43.4 | 36.7 | 65.7 | <= 250 |
+| supply with TEN high minus TEN low, uA | 0.390 | 0.350 | 0.440 | 0.366 | 0.419 | <= 0.5 |
+| ITMR with TEN low, nA | 0.0068 | 0.0065 | 0.0069 | 0.0065 | 0.0070 | <= 1 |
+| the timer's own supply with TEN low, nA | 0.022 | 0.019 | 0.024 | 0.025 | 0.021 | <= 10 |
+
+The period's drift is taken from ITMR's own I(V) at each temperature of the sweep (the charge of 10
+pF over 0.2 to 1.0 V); the bench checks it against a real 10 pF transient at the corner's
+temperature (within 0.15 to 0.18 %). The period at ss and ff lies outside 32 us +- 10 %: ITMR, like
+IOUT, is untrimmed, and its absolute value is bound at tt alone.
+
+Departures: the stacks do not hold the output's weights (signoff/pending, design:timer-weights): in
+the kit's pfet model a series stack of N devices does not carry 1/N of a unit, and its share rises
+with temperature, so the counts were chosen for the least drift near 250 nA; ITMR drifts 37 to 81
+ppm/C where IOUT drifts 8 to 17. Turning the timer on moves IOUT for about 90 us (design:timer-ten-step).
+
 ## Absolute current: untrimmed spread (reported, not bound)
 
 Over the corners (each at its own supply and calibration temperature, sign-off run, extracted):
