@@ -17,20 +17,23 @@ diodes.
 ## Block diagram
 
 ```
- VDD ──┬──────────────────┬───────────────────┬────────────────┐
-   ┌───┴────────┐   PG    │  ┌─────────────┐  │ ┌────────────┐ │
-   │ core       │─────────┼─▶│ ladder      │  └▶│ outmirror  │─┼──▶ IOUT 4 uA into 0.9 V
-   │ M1/M2 in   │         │  │ res_high_po │    │ wide-swing │ │
-   │ DNW p-well │◀─T0..T4─┼──│ 5 taps      │    │ cascode    │ │
-   │ R1 R2, PMOS│         │  │ 4 thresholds│    └────────────┘ │
-   │ mirror,    │         │  └──────┬──────┘ TH1..TH4         │
-   │ start-up,  │         └─▶┌──────┴─────┐  ┌─────────────┐  │
-   │ 5 body TGs │    PG      │ sensor     │VS│ comp x4     │──┘ CMP[3:0] (thermometer)
-   └────▲───────┘            │ nfet corner│─▶│ 5T PMOS OTA │──────────┐
-        │ SEL[4:0]           └─────▲──────┘  │ + inverter  │          ▼
-        │                          │ EN      └──────▲──────┘   ┌───────────────┐◀ CLK 1 MHz
-        └──────────────────────────┴────────────────┴──────────│ chebbiref_seq │◀ RST_N
-                                                               └───────────────┘─▶ CODE[2:0], READY
+ VDD ──┬──────────────────┬─────────────────────────────────────────────────┐
+   ┌───┴────────┐   PG    │  ┌─────────────┐  PG PX PT  ┌──────────┐ PGH PXH PTH ┌────────────┐
+   │ core       │─────────┼─▶│ ladder      │  ────────▶ │ gatehold │ ──────────▶ │ outmirror  │──▶ IOUT 4 uA
+   │ M1/M2 in   │         │  │ res_high_po │            │ 3 nfet   │     │       └────────────┘
+   │ DNW p-well │◀─T0..T4─┼──│ 5 taps      │            │ switches │     │       ┌────────────┐
+   │ R1 R2, PMOS│         │  │ 4 thresholds│            └────▲─────┘     └─────▶ │ timer      │──▶ ITMR 250 nA
+   │ mirror,    │         │  └──────┬──────┘ TH1..TH4        │ HOLD            │ 1/16 stacks│◀── TEN
+   │ start-up,  │         ├─▶┌──────┴─────┐  ┌─────────────┐ │                 └────────────┘
+   │ 5 body TGs │    PG   │  │ sensor     │VS│ comp x4     │─┼──── CMP[3:0] (thermometer) ───┐
+   └────▲───────┘         │  │ nfet, pfet │─▶│ 5T PMOS OTA │ │                               │
+        │                 │  └─────▲──────┘  └──────▲──────┘ │                               ▼
+        │                 │        │ EN             │ EN     │          ┌───────────────┐◀ CLK 1 MHz
+        │                 │  ┌──────────┐ ┌────────┐ ┌──────────────┐   │               │◀ RST_N
+        │                 └─▶│ ptat     │ │ ctat   │ │ watchcomp x2 │──▶│ chebbiref_seq │◀ RECAL_N
+        │                    │ WR/WF    │▶│ VBE    │▶│ hysteresis   │Z  │               │─▶ CODE[2:0], READY
+        │                    └──────────┘ └────────┘ └──────────────┘   │               │─▶ CLKREQ
+        └─────────────────────────────── SEL[4:0], EN, HOLD ────────────└───────────────┘
 ```
 
 | block | file | what it is |
@@ -40,8 +43,13 @@ diodes.
 | sensor | cells/sensor.sch | VS = I Rs + VGS(MD1) + VGS(MD2) - V(MPF \|\| Q1): two nfet_01v8_lvt diodes give the nfet threshold's corner signal, a pfet_01v8 diode beside an npn diode shares the drop that cancels their temperature slope, so VS follows the pfet threshold too, at the calibration law's weight; on a copy of the core's current |
 | comp (x4) | cells/comp.sch | PMOS-input five-transistor OTA, a trip stage biased at the OTA's balance level, an inverter; EN low parks OUT low |
 | outmirror | cells/outmirror.sch | four PG units and one PT unit (each two W=40 L=4 pfets in series) and two PX units (one W=20 L=4 each) summed into a wide-swing cascode with its own 0.5 uA bias |
-| chebbiref_ana | spice/chebbiref_ana.spice | the analog top, hand-written: one of each cell, four comparators written out, estimated wire loads |
-| chebbiref_seq | rtl/chebbiref_seq.sv, flow/ | the sequencer (reset at the typical code, 96-cycle settle, two-flop synchroniser, ones-count decode, latch, one-hot SEL, EN low, READY, then its own clock gated off); placed and routed with sky130_fd_sc_hd by the kit's stock OpenROAD flow (flow/, bench flow) |
+| timer | cells/timer.sch | the timer output ITMR, about IOUT / 16 (250 nA into 0.2 to 1.2 V): series stacks of the output mirror's own devices on the core's lines (16 PG, 6 PX, 4 PT devices in series, no width-scaled device), its own cascode and bias; TEN low opens its bias, turns off its cascode and parks its stacks' gates |
+| ptat | cells/ptat.sch | the watch's PTAT side: three stacked self-cascode stages of substrate nfets (outside the core's well), each on its own PG copy of about 14 nA; taps WR0/WF0 (cold trip, rising/falling) and WR1/WF1 (hot trip), each pair UT ln 2 apart for the hysteresis |
+| ctat | cells/ctat.sch | the watch's CTAT side: the VBE of a substrate pnp (pnp_05v5) on a PG copy of about 14 nA, free of the current level to first order (0.26 mV per % of current) |
+| watchcomp (x2) | cells/watchcomp.sch | the watch's comparator: nfet_01v8_lvt input pair on a tail of tens of nA from a PG copy, its output switching its own reference between the WR and WF taps (transmission gates) for hysteresis; rail-to-rail output Z0 (cold trip) or Z1 (hot trip) |
+| gatehold | cells/gatehold.sch | three switches between the core's lines PG, PX, PT and the output mirror's and timer's gates (PGH, PXH, PTH), closed except while HOLD is high: during a re-decision that keeps the code the output's gates hold their charge while the sensor and comparators load PG |
+| chebbiref_ana | spice/chebbiref_ana.spice | the analog top, hand-written: one of each cell, four comparators and two watch comparators written out, estimated wire loads |
+| chebbiref_seq | rtl/chebbiref_seq.sv, flow/ | the sequencer: reset at the typical code, 96-cycle settle, two-flop synchroniser, ones-count decode, latch, one-hot SEL, EN low, READY; 32 cycles later the zone register loads the watch's zone and its clock is gated off. A zone change or a fall of RECAL_N (each through a synchroniser on the free clock) opens the clock gate only: a re-decision on the held tap with the output's gates held (HOLD), the code moved only when the new decision lies two or more steps away (RECAL_N: always); CLKREQ asks for the clock until the sequence ends. Placed and routed with sky130_fd_sc_hd by the kit's stock OpenROAD flow (flow/, bench flow) |
 | chebbiref_seq_ams | spice/seq_cosim.spice | the sequencer run as RTL in Icarus through ngspice's d_cosim, behind kit sky130_fd_sc_hd cells as transistors |
 
 The leaf schematics are drawn in xschem (cells/NAME.sch, written by hand, no script types any part
@@ -64,8 +72,22 @@ curves, schematics and layout.
 - Until READY, and in a part that never sees a clock, the output sits at the typical-code current:
   with RST_N held low, or released with no clock edge after it, SEL selects T2 and EN is high
   (the flops reset on the level of RST_N, and each output is gated by it).
-- After READY only the core, ladder and output mirror draw current, and the sequencer stops its own
-  clock at a clock gate; a new RST_N pulse opens it and calibrates again.
+- After READY the sensor and comparators are off; 32 cycles later the sequencer loads the watch's
+  zone into its zone register and stops its own clock at a clock gate. Then the core, ladder, output
+  mirror, watch and (with TEN high) timer draw current. A new RST_N pulse calibrates again from T2.
+- **Pins.** IOUT (4 uA out), ITMR (about 250 nA out into 0.2 to 1.2 V, for a timer capacitor),
+  TEN (in: high turns the timer on; low: ITMR under 1 nA and the timer under 10 nA of supply), CLK,
+  RST_N, RECAL_N (in: asynchronous, active low, a full re-decision on the held tap), READY, CODE[2:0],
+  CLKREQ (out: high while the sequencer needs clock edges). Between the two parts: EN, SEL[4:0],
+  CMP[3:0], Z[1:0] (the watch's zone bits), HOLD.
+- **Modes.** Reset and start-up as above. Run: the code held, the clock gated. Re-decision: a change
+  of the watch's zone (trips near 0 C and 45 C, each with about 5 C of hysteresis), or a fall of
+  RECAL_N, raises CLKREQ at once, without a clock edge; once the SoC gives the clock, the fifth edge
+  starts the re-decision: HOLD opens the output's gate lines, the next edge powers the sensor and
+  comparators (READY falls), SEL stays on the held tap, 96 cycles later the latch takes the new
+  decision only if it lies two or more steps from the held code (RECAL_N: always), READY rises, and
+  32 cycles later the zone loads, HOLD closes and CLKREQ falls. With the clock stopped mid-way nothing
+  moves until it returns. The datasheet gives the exact edges.
 
 ## Results
 

@@ -216,6 +216,40 @@ the kit's pfet model a series stack of N devices does not carry 1/N of a unit, a
 with temperature, so the counts were chosen for the least drift near 250 nA; ITMR drifts 37 to 81
 ppm/C where IOUT drifts 8 to 17. Turning the timer on moves IOUT for about 90 us (design:timer-ten-step).
 
+## Temperature watch
+
+One code serves the whole range, so a second decision cannot improve a correct part; a temperature
+change can reveal a wrong first decision or a state upset while the part ran. The watch runs whenever
+the part is powered and tells the sequencer which of three zones the die is in: Z0 rises above the
+cold trip (near 0 C), Z1 above the hot trip (near 45 C). Each trip is a comparator (cells/watchcomp.sch,
+nfet_01v8_lvt input pair on a tail of tens of nA) between the VBE of a substrate pnp (cells/ctat.sch)
+and a tap of a PTAT stack of substrate self-cascode stages (cells/ptat.sch); the comparator's output
+switches its own reference between a rising tap WR and a falling tap WF, UT ln 2 apart, for the
+hysteresis. Both sides sit outside the core's well and are free of the current level to first order,
+so neither the code nor the supply moves the trips. Bench watch (the held circuit at codes 0 to 4,
+the corner's supply and 1.5 V, temperature swept from 85 down to -40 C; each trip confirmed by
+comparators with their state held at 0.25 C either side, the bistability by a transient) and bench
+watchwell (the spread over the codes), `signoff sim signoff/chebbiref.toml watch,watchwell --corner
+tt,ss,ff,sf,fs --samples 0`, schematic watch, extracted core:
+
+| parameter (worst over codes 0..4 and both supplies) | tt | ss | ff | sf | fs | limit |
+|---|---|---|---|---|---|---|
+| cold trip, rising, C (lowest .. highest) | -0.60 .. -0.26 | -2.57 .. -2.28 | 1.00 .. 1.38 | 2.64 .. 2.93 | -4.18 .. -3.80 | -15 .. 15 |
+| hot trip, rising, C | 43.21 .. 43.42 | 41.80 .. 41.97 | 44.24 .. 44.49 | 45.32 .. 45.48 | 40.77 .. 41.01 | 30 .. 60 |
+| cold hysteresis, C | 4.43 .. 4.44 | 4.39 .. 4.40 | 4.47 .. 4.48 | 4.42 .. 4.43 | 4.45 .. 4.45 | 2 .. 10 |
+| hot hysteresis, C | 5.40 .. 5.41 | 5.37 .. 5.38 | 5.43 .. 5.44 | 5.39 .. 5.40 | 5.41 .. 5.42 | 2 .. 10 |
+| spread of the cold / hot trip over codes 0..4 at the corner's supply, C | 0.33 / 0.19 | 0.29 / 0.17 | 0.36 / 0.23 | 0.29 / 0.17 | 0.35 / 0.22 | <= 2 each |
+| the watch's supply current (PTAT stack, VBE, both comparators), largest over the sweeps, uA | 0.135 | 0.119 | 0.193 | 0.121 | 0.163 | <= 0.3 |
+| devices of the watch's nodes on the core's well | 0 | 0 | 0 | 0 | 0 | reported |
+
+The planted fault tests/faults/watch_node_in_well.patch (the foot device of the PTAT stack with its
+body on the core's well VBODY) spreads the trips over the codes by 13.5 to 15.4 C and fails rows
+watch_cold_spread and watch_hot_spread at every corner (a run of watchwell on a patched copy).
+Departure: the architecture compares a CTAT node with fractions of the ladder; every ladder voltage
+is a copy of the part's current times res_high_po and moves with the code (6.9 % over codes 0..4),
+the supply and the corner, which spread the trips by 15 to 19 C over the codes (first attempt,
+docs/design-notes.md, Temperature watch); the trips are now taken between a VBE and PTAT taps.
+
 ## Absolute current: untrimmed spread (reported, not bound)
 
 Over the corners (each at its own supply and calibration temperature, sign-off run, extracted):
