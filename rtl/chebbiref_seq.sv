@@ -2,7 +2,7 @@
 //
 // Modes (see the architecture's "Modes", "Code table" and "Temperature-triggered recalibration"):
 //   1. Reset, rst_n low (asynchronous, active low): sel = 5'b00100 (typical tap T2), en_sense = 1,
-//      ready = 0, code = 2, clkreq = 1, set by the level of rst_n. A part that never sees a clock
+//      ready = 0, code = 2, clkreq = 1, hold = 0, set by the level of rst_n. A part that never sees a clock
 //      stays here and delivers the typical-code current, held in reset or with rst_n released.
 //   2. Sensing: after rst_n rises, SETTLE clock cycles with T2 applied and the sensor powered. The
 //      comparator word cmp is asynchronous to clk and passes a two-flop synchroniser.
@@ -24,13 +24,14 @@
 //      synchronisers sit behind the gate, so with the gate open they catch up, and the first gated
 //      edge that finds the synchronised zone changed, or a new RECAL_N request (recal_n low,
 //      synchronised, while the recal register holds "released"), starts a re-decision: ready falls
-//      and en_sense rises on that edge, sel stays at the held code (the sensor senses on the held
-//      tap), SETTLE cycles of settling follow, and on the latch edge new = ones(cmp_s) as in 3. The
-//      held code stays unless |new - held| >= 2 (one wrong comparator moves one step; two mean an
-//      upset or a wrong first decision); then code and sel change at that edge only. A RECAL_N
+//      and hold rises on that edge, en_sense rises on the next edge, sel stays at the held code (the
+//      sensor senses on the held tap), and on the latch edge, the SETTLE-th after the start edge,
+//      new = ones(cmp_s) as in 3. The held code stays unless |new - held| >= 2 (one wrong comparator
+//      moves one step; two mean an upset or a wrong first decision); then code and sel change at
+//      that edge only, and hold falls on it. A RECAL_N
 //      request seen at the start edge, during sensing or at the latch edge makes the decision full:
 //      code = new whatever its distance. The latch edge raises ready and drops en_sense; then 4 as
-//      after a reset. A gated edge that finds only a RECAL_N release (recal_n back high) loads the
+//      after a reset, and hold, if still high (the code kept), falls on the load edge. A gated edge that finds only a RECAL_N release (recal_n back high) loads the
 //      recal register and starts nothing. The zone register takes the synchronised zone at the load
 //      edge, whatever it did during the sequence: a zone that moved because SEL moved (the watch
 //      reads a node that the tap can touch), or during sensing, starts no second re-decision. A
@@ -52,9 +53,12 @@
 // Timing of a re-decision (exact, with the free clock running and the gate closed): a zone change,
 // or a fall of recal_n, raises TRIG at once; rising edge e1 takes it into t_m, e2 into t_s, and the
 // gate opens in the low phase after e2; gated edges e3 and e4 pass the input through its
-// synchroniser behind the gate, and e5 is the start edge (ready falls, en_sense rises). The latch
-// edge is the SETTLE-th gated edge after the start edge, and the load edge the WAIT-th after the
-// latch edge; the gate closes after it. A change that the load edge did not take (the zone, in the
+// synchroniser behind the gate, and e5 is the start edge (ready falls, hold rises); e6 raises
+// en_sense (moved one edge later than before the output hold, so that hold is high one edge before
+// the sensor loads PG: the sensor is now powered SETTLE - 1 cycles before the latch edge, and the
+// word latched was sampled SETTLE - 3 cycles after it was powered). The latch edge is the SETTLE-th
+// gated edge after the start edge (unchanged), and the load edge the WAIT-th after the latch edge;
+// the gate closes after it. A change that the load edge did not take (the zone, in the
 // second stage of its synchroniser only after that edge) keeps TRIG high: t_m and t_s take it on
 // the next two edges, and the third edge after the load edge starts a re-decision. A clock stopped
 // at any point moves nothing: every flop waits for its next edge, and the sequence continues with
@@ -68,6 +72,18 @@
 // step and 0.003 % after 30 us; to code 0 (+2.6 %) 0.012 % and 0.008 %. The watch's reference
 // follows the same mirror, so 30 us leaves its input within 0.01 % of a current step, far inside
 // its hysteresis; a shorter wait would sample the tail, a longer one only keeps the clock longer.
+//
+// HOLD (output, a flop through one gate like the others; 0 in reset and through a start-up): high
+// while the analog top holds the output mirror's gate lines on their own capacitance
+// (cells/gatehold.sch), so that the sensor and comparators, powered during a re-decision, cannot
+// move the output: their PG-gated devices take about 1 pC from the core's gate line PG when they
+// turn on, and hand it back when they turn off (the design notes, "Output hold during a
+// re-decision"). hold rises on the start edge of a re-decision or a RECAL_N full decision, one edge
+// before en_sense rises, so the switches are open before the sensor loads PG. It falls on the load
+// edge when the latch kept the code (en_sense fell WAIT edges earlier and PG has settled), or on the
+// latch edge itself when the latch moved the code (the new code's current must reach the output,
+// which then settles with the body loop as after a start-up). A full decision that finds the held
+// code moves nothing and falls on the load edge too.
 //
 // CLKREQ (asynchronous output, no clock edge needed to raise it):
 //   clkreq = ~(idle_q & rst_n) | TRIG | t_m | t_s | ~recal_n,
@@ -92,7 +108,8 @@
 // the next stage resolves a release that races an edge). Every flop resets to 0: the outputs are
 // each one flop through one gate with rst_n,
 //   sel[2] = ~(sel_q[2] & rst_n), sel[k] = sel_q[k] & rst_n (k != 2),
-//   en_sense = ~(en_q & rst_n), ready = ready_q & rst_n, code = code_q ^ 3'b010 gated the same way,
+//   en_sense = ~(en_q & rst_n), ready = ready_q & rst_n, hold = hold_q & rst_n,
+//   code = code_q ^ 3'b010 gated the same way,
 // so the stored state of mode 1 is all zeros and the outputs take their reset values from the level
 // of rst_n alone, whatever the flops hold (no decoder between a flop and an output, so no glitch).
 // (clkreq: see above; its term ~(idle_q & rst_n) makes it 1 from the level of rst_n.)
@@ -144,7 +161,8 @@ module chebbiref_seq #(
     output logic [4:0] sel,       // one-hot body tap select, sel[k] joins tap Tk to the body
     output logic [2:0] code,      // latched code 0..4
     output logic       ready,     // 1: code latched, sensor off
-    output logic       clkreq     // 1: the sequencer needs clock edges (see the header)
+    output logic       clkreq,    // 1: the sequencer needs clock edges (see the header)
+    output logic       hold       // 1: the output mirror's gate lines held (see the header, "HOLD")
 );
 
   localparam logic [2:0] CODE_TYP = 3'd2;
@@ -176,6 +194,7 @@ module chebbiref_seq #(
   logic [2:0] code_q;  // code ^ CODE_TYP
   logic       en_q;    // ~en_sense
   logic       ready_q; // ready
+  logic       hold_q;  // hold
 
   // sequence state behind the gate, all zeros in mode 1
   logic       idle_q;  // 1: the sequence has ended (zone loaded), 0: a sequence runs
@@ -279,28 +298,34 @@ module chebbiref_seq #(
       sel_q   <= 5'b00000;
       en_q    <= 1'b0;
       ready_q <= 1'b0;
+      hold_q  <= 1'b0;
       idle_q  <= 1'b0;
       keep_q  <= 1'b0;
       zone_q  <= 2'b00;
       rl_q    <= 1'b0;
       req_q   <= 1'b0;
     end else begin
-      if (start) begin  // ready falls, the sensor is powered, sel stays
+      if (start) begin  // ready falls, the output's gate lines are held, sel stays
         ready_q <= 1'b0;
-        en_q    <= 1'b0;
+        hold_q  <= 1'b1;
         idle_q  <= 1'b0;
       end else if (last) begin  // the latch
         if (take) begin
           code_q <= new_code ^ CODE_TYP;
           sel_q  <= onehot(new_code) ^ SEL_TYP;
         end
+        if (take && new_code != held) hold_q <= 1'b0;  // a new code: the output follows it now
         ready_q <= 1'b1;
         en_q    <= 1'b1;
         keep_q  <= 1'b1;
       end else if (load) begin  // the zone register, after the wait
         zone_q <= zs_s;
         idle_q <= 1'b1;
+        hold_q <= 1'b0;
       end
+      // the sensor is powered on the first edge of sensing, one edge after the start edge of a
+      // re-decision (hold is high by then); after a reset en_q is 0 already
+      if (sensing && cnt == '0) en_q <= 1'b0;
       rl_q <= rs_s;  // the recal register follows the synchroniser on every gated edge
       // a request is held until a latch serves it: one met at the latch edge or before is served
       // by that latch, one met in the zone wait or while idle by the next decision
@@ -314,6 +339,7 @@ module chebbiref_seq #(
   assign code = (code_q & {3{arst_n}}) ^ CODE_TYP;
   assign en_sense = ~(en_q & arst_n);
   assign ready = ready_q & arst_n;
+  assign hold = hold_q & arst_n;
   // the clock request (see the header, "CLKREQ")
   assign clkreq = ~(idle_q & arst_n) | trig | t_m | t_s | ~recal_n;
 

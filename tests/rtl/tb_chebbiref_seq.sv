@@ -1,7 +1,7 @@
 // Self-checking Icarus bench of chebbiref_seq.
 //
 // Checks, each counted as one passed or failed item:
-//   - reset values (sel 00100, en_sense 1, ready 0, code 2) with rst_n low, before any clock edge,
+//   - reset values (sel 00100, en_sense 1, ready 0, code 2, hold 0) with rst_n low, before any clock edge,
 //     with the clock running, and at once when rst_n falls between clock edges (asynchronous);
 //   - for each of the 16 comparator words: outputs hold the reset values through sensing, ready
 //     rises exactly on the (SETTLE + 2)-th rising edge after rst_n rises, code equals the code
@@ -26,19 +26,22 @@
 //     absorbed by the load, one that has passed only the first synchroniser stage by the load edge
 //     is not loaded and starts a re-decision on the third edge after the load;
 //   - re-decision on a zone change, for all 25 pairs of held and new code: clkreq rises at once
-//     with no clock edge, nothing moves for four edges, ready falls and en_sense rises on the fifth,
-//     sel and code stay at the held code through SETTLE edges of sensing, the latch edge keeps the
-//     held code unless the new one lies two or more steps away (then code and sel change on that
-//     edge), en_sense falls and ready rises; then the zone wait as above; over two more sequence
-//     lengths with cmp moving, ready rose exactly once, fell exactly once, and no gated edge came
-//     (no second re-decision);
+//     with no clock edge, nothing moves for four edges, ready falls and hold rises on the fifth
+//     (en_sense still low), en_sense rises on the sixth, sel and code stay at the held code and
+//     hold stays high through SETTLE edges of sensing, the latch edge keeps the held code unless
+//     the new one lies two or more steps away (then code and sel change and hold falls on that
+//     edge), en_sense falls and ready rises; then the zone wait as above, with hold high through it
+//     and falling on the load edge where the code was kept, low through it where the code moved;
+//     over two more sequence lengths with cmp moving, ready rose exactly once, fell exactly once,
+//     hold stayed low, and no gated edge came (no second re-decision);
+//   - hold is low through every start-up (reset, sensing, latch, zone wait) and in run mode;
 //   - RECAL_N: a pulse forces a full decision on the held tap (one step away, and no step); its
 //     release starts nothing; RECAL_N held low gives one full decision, clkreq stays high while it
 //     is low and falls on the seventh edge after it rises; a request during the sensing of a zone
 //     re-decision makes that decision full; a request during the zone wait gives one full decision
 //     after the load;
 //   - the clock stopped for 1 ms in run mode with a zone change, in mid sensing and in the zone
-//     wait: no output moves (any change counted, not sampled), clkreq stays high, and the sequence
+//     wait: no output moves, hold included (any change counted, not sampled), clkreq stays high, and the sequence
 //     goes on with the same count of edges when the clock returns.
 // It prints "failures = N", "codes_checked = N" and a closing "N passed, M failed" line, and exits
 // non-zero on any failure.
@@ -92,7 +95,7 @@ module tb_chebbiref_seq;
   wire en_c, ready_c;
   wire [4:0] sel_c;
   wire [2:0] code_c;
-  wire en, ready, en_b, ready_b, clkreq, clkreq_b, clkreq_c;
+  wire en, ready, en_b, ready_b, clkreq, clkreq_b, clkreq_c, hold, hold_b, hold_c;
   wire [4:0] sel, sel_b;
   wire [2:0] code, code_b;
 
@@ -106,7 +109,8 @@ module tb_chebbiref_seq;
       .sel(sel),
       .code(code),
       .ready(ready),
-      .clkreq(clkreq)
+      .clkreq(clkreq),
+      .hold(hold)
   );
 
 `ifndef GATE_LEVEL
@@ -122,10 +126,11 @@ module tb_chebbiref_seq;
       .sel(sel_b),
       .code(code_b),
       .ready(ready_b),
-      .clkreq(clkreq_b)
+      .clkreq(clkreq_b),
+      .hold(hold_b)
   );
 `else
-  assign {en_b, ready_b, sel_b, code_b, clkreq_b} = '0;  // no short instance at gate level
+  assign {en_b, ready_b, sel_b, code_b, clkreq_b, hold_b} = '0;  // no short instance at gate level
 `endif
 
   chebbiref_seq dut_c (
@@ -138,7 +143,8 @@ module tb_chebbiref_seq;
       .sel(sel_c),
       .code(code_c),
       .ready(ready_c),
-      .clkreq(clkreq_c)
+      .clkreq(clkreq_c),
+      .hold(hold_c)
   );
 
   // clock: rising edges at 500, 1500, 2500 ... ns once started
@@ -167,11 +173,13 @@ module tb_chebbiref_seq;
   endfunction
 
   function automatic bit is_reset_state();
-    return sel === 5'b00100 && en === 1'b1 && ready === 1'b0 && code === 3'd2 && clkreq === 1'b1;
+    return sel === 5'b00100 && en === 1'b1 && ready === 1'b0 && code === 3'd2 && clkreq === 1'b1
+           && hold === 1'b0;
   endfunction
 
   function automatic bit nc_reset_state();
-    return sel_c === 5'b00100 && en_c === 1'b1 && ready_c === 1'b0 && code_c === 3'd2 && clkreq_c === 1'b1;
+    return sel_c === 5'b00100 && en_c === 1'b1 && ready_c === 1'b0 && code_c === 3'd2 && clkreq_c === 1'b1
+           && hold_c === 1'b0;
   endfunction
 
   // dut's gated clock (the RTL's gclk, or the clock gate cell's output): its rising edges, and its
@@ -199,8 +207,8 @@ module tb_chebbiref_seq;
 
   // no X or Z on any output at any clock edge once the first reset has been applied
   always @(posedge clk)
-    if (x_armed && has_x({sel, en, ready, code, clkreq, sel_b, en_b, ready_b, code_b, clkreq_b, sel_c,
-                          en_c, ready_c, code_c, clkreq_c})) begin
+    if (x_armed && has_x({sel, en, ready, code, clkreq, hold, sel_b, en_b, ready_b, code_b, clkreq_b,
+                          hold_b, sel_c, en_c, ready_c, code_c, clkreq_c, hold_c})) begin
       x_seen++;
       $display("FAIL at %t: unknown output sel=%b en=%b ready=%b code=%b / %b %b %b %b", $time,
                sel, en, ready, code, sel_b, en_b, ready_b, code_b);
@@ -240,8 +248,9 @@ module tb_chebbiref_seq;
     check(sel === (5'b00001 << table_code(w)), $sformatf("word %b: sel %b not one-hot of %0d", w, sel,
                                                     table_code(w)));
     check(en === 1'b0, $sformatf("word %b: en_sense still high after ready", w));
+    check(hold === 1'b0, $sformatf("word %b: hold high after a start-up's latch", w));
     if (code === table_code(w) && sel === (5'b00001 << table_code(w))) codes_checked++;
-    zone_wait(z, $sformatf("word %b", w));
+    zone_wait(z, 1'b0, $sformatf("word %b", w));
     // run mode: no output and no inner flop moves while cmp changes and the clock runs
 `ifndef GATE_LEVEL
     state = {dut.rsync, dut.cmp_m, dut.cmp_s, dut.cnt, dut.zone_q, dut.idle_q};
@@ -255,7 +264,7 @@ module tb_chebbiref_seq;
       @(posedge clk);
       #1;
       if (!(ready === 1'b1 && en === 1'b0 && code === table_code(w) && sel === (5'b00001 << table_code(w))
-            && clkreq === 1'b0))
+            && clkreq === 1'b0 && hold === 1'b0))
         held = 0;
 `ifndef GATE_LEVEL
       if ({dut.rsync, dut.cmp_m, dut.cmp_s, dut.cnt, dut.zone_q, dut.idle_q} !== state) still = 0;
@@ -291,7 +300,7 @@ module tb_chebbiref_seq;
 
   // every change of an output of dut, counted as it happens (not sampled at clock edges)
   int out_events = 0, ready_rises = 0, ready_falls = 0;
-  always @(sel or code or en or ready) out_events++;
+  always @(sel or code or en or ready or hold) out_events++;
   always @(posedge ready) ready_rises++;
   always @(negedge ready) ready_falls++;
 
@@ -304,18 +313,21 @@ module tb_chebbiref_seq;
   endtask
 
   // right after a latch edge (#1 after it): the gated clock runs exactly WAIT more edges, clkreq is
-  // high through them and falls after the WAIT-th, on which zone_q takes z (RTL)
-  task automatic zone_wait(input logic [1:0] z, input string tag);
+  // high through them and falls after the WAIT-th, on which zone_q takes z (RTL); hold stays at h
+  // (1: a re-decision that kept the code) through them and is low after the WAIT-th
+  task automatic zone_wait(input logic [1:0] z, input bit h, input string tag);
     int edges;
-    bit req;
+    bit req, ok_h;
     edges = 0;
     req = 1;
+    ok_h = (hold === h);
     gclk_edges = 0;
     while (clkreq === 1'b1 && edges < WAIT + 8) begin
       @(posedge clk);
       edges++;
       #1;
       if (edges < WAIT && clkreq !== 1'b1) req = 0;
+      if (edges < WAIT && hold !== h) ok_h = 0;
 `ifndef GATE_LEVEL
       if (edges < WAIT && dut.idle_q !== 1'b0) req = 0;
 `endif
@@ -324,6 +336,8 @@ module tb_chebbiref_seq;
                                           edges, WAIT));
     check(gclk_edges == WAIT, $sformatf("%s: %0d gated edges after the latch, want %0d", tag,
                                         gclk_edges, WAIT));
+    check(ok_h && hold === 1'b0, $sformatf("%s: hold %0d through the zone wait, low after its load edge",
+                                           tag, h));
 `ifndef GATE_LEVEL
     check(dut.zone_q === z, $sformatf("%s: zone register %b after the load, want %b", tag, dut.zone_q, z));
 `endif
@@ -343,7 +357,7 @@ module tb_chebbiref_seq;
       #1;
     end
     check(edges == LATCH_EDGE && holds(c, 1), $sformatf("start-up at code %0d", c));
-    zone_wait(z, $sformatf("start-up at code %0d", c));
+    zone_wait(z, 1'b0, $sformatf("start-up at code %0d", c));
   endtask
 
   // From run mode at held code h (zone register zq): a quarter period after a rising edge cmp
@@ -368,13 +382,13 @@ module tb_chebbiref_seq;
     repeat (START - 1) begin
       @(posedge clk);
       #1;
-      if (!holds(h, 1) || clkreq !== 1'b1) ok_hold = 0;
+      if (!holds(h, 1) || clkreq !== 1'b1 || hold !== 1'b0) ok_hold = 0;
     end
     check(ok_hold, $sformatf("%s: outputs held for the four synchroniser edges", tag));
     @(posedge clk);
     #1;
-    check(ready === 1'b0 && en === 1'b1 && sel === oh(h) && code === 3'(h) && clkreq === 1'b1,
-          $sformatf("%s: the fifth edge starts: ready low, en_sense high, sel and code held", tag));
+    check(ready === 1'b0 && hold === 1'b1 && en === 1'b0 && sel === oh(h) && code === 3'(h) && clkreq === 1'b1,
+          $sformatf("%s: the fifth edge starts: ready low, hold high, en_sense still low, sel and code held", tag));
     edges = 1;  // the start edge is the first edge of the sequence's count
     ok_sense = 1;
     while (ready !== 1'b1 && edges < SETTLE + 5) begin
@@ -384,22 +398,26 @@ module tb_chebbiref_seq;
       @(posedge clk);
       edges++;
       #1;
-      if (ready !== 1'b1 && !(en === 1'b1 && sel === oh(h) && code === 3'(h) && clkreq === 1'b1))
+      if (ready !== 1'b1 && !(en === 1'b1 && sel === oh(h) && code === 3'(h) && clkreq === 1'b1
+                              && hold === 1'b1))
         ok_sense = 0;
     end
-    check(ok_sense, $sformatf("%s: sel, code, en_sense and clkreq held through sensing", tag));
+    check(ok_sense, $sformatf("%s: sel, code, clkreq and hold held, en_sense high from the sixth edge, through sensing", tag));
+    check(hold === (want == h ? 1'b1 : 1'b0),
+          $sformatf("%s: hold %b after the latch edge, want %0d (low only when the code moved)", tag, hold,
+                    want == h));
     check(edges == SETTLE + 1, $sformatf("%s: latch on edge %0d after the start edge, want %0d", tag,
                                          edges - 1, SETTLE));
     check(holds(want, 1), $sformatf("%s: held %0d, new %0d: code %0d sel %b, want %0d", tag, h, nw,
                                     code, sel, want));
-    zone_wait(by_recal ? zone : znew, tag);
+    zone_wait(by_recal ? zone : znew, want == h, tag);
     gclk_edges = 0;
     ok_hold = 1;
     repeat (2 * SEQ) begin
       cmp = ~cmp;
       @(posedge clk);
       #1;
-      if (!holds(want, 1) || clkreq !== 1'b0) ok_hold = 0;
+      if (!holds(want, 1) || clkreq !== 1'b0 || hold !== 1'b0) ok_hold = 0;
     end
     cmp = th(nw);
     check(ok_hold && gclk_edges == 0, $sformatf("%s: still for two sequence lengths (%0d gated edges)",
