@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 # Magic reads PDK_ROOT from the environment (its rc file otherwise looks under HOME): export it.
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := core ladder sensor comp outmirror ptat watchcomp
+CELLS := core ladder sensor comp outmirror ptat watchcomp gatehold
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 

@@ -25,8 +25,8 @@ Vclk clksrc 0 PULSE(0 {vdd} 10.5u 1n 1n 0.499u 1u)
 Rclk clksrc clk 1k
 Vrst rstsrc 0 PWL(0 0 12u 0 12.001u {vdd})
 Rrst rstsrc rst_n 1k
-Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 z0 z1 chebbiref_ana
-Xseq vdd 0 clk rst_n cmp0 cmp1 cmp2 cmp3 z0 z1 recal_n en sel0 sel1 sel2 sel3 sel4 ready code0 code1 code2 clkreq chebbiref_seq_ams
+Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 z0 z1 hold chebbiref_ana
+Xseq vdd 0 clk rst_n cmp0 cmp1 cmp2 cmp3 z0 z1 recal_n en sel0 sel1 sel2 sel3 sel4 ready code0 code1 code2 clkreq hold chebbiref_seq_ams
 * RECAL_N high through 1 kOhm (no request); CLKREQ into a kit buffer's input, as the SoC's receiver
 Rrecal vdd recal_n 1k
 Xbclkreq clkreq 0 0 vdd vdd clkreq_r sky130_fd_sc_hd__buf_1

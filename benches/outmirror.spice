@@ -1,6 +1,6 @@
 * outmirror: output current against the output node's voltage, 0.6 to 1.2 V (plain deck)
 *
-* The analog top as transistors with SEL held at the typical code 2 and EN low (as after
+* The analog top as transistors with SEL held at the typical code 2, EN and HOLD low (as after
 * calibration) through the kit buffer cells that drive them in the circuit; the output node is
 * swept from 0.6 to 1.2 V through the real load (1 kOhm, 2 pF). Prints iout_swing_pct, the change
 * of the output current over that span relative to its value at 0.9 V, and iout_ua at 0.9 V; and,
@@ -10,13 +10,14 @@
 .param vdd=1.8
 
 Vsup vdd 0 {vdd}
-Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 z0 z1 chebbiref_ana
+Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 z0 z1 hold chebbiref_ana
 Xbsel0 0 0 0 vdd vdd sel0 sky130_fd_sc_hd__buf_2
 Xbsel1 0 0 0 vdd vdd sel1 sky130_fd_sc_hd__buf_2
 Xbsel2 vdd 0 0 vdd vdd sel2 sky130_fd_sc_hd__buf_2
 Xbsel3 0 0 0 vdd vdd sel3 sky130_fd_sc_hd__buf_2
 Xbsel4 0 0 0 vdd vdd sel4 sky130_fd_sc_hd__buf_2
 Xben 0 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+Xbhold 0 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
 Xbcmp0 cmp0 0 0 vdd vdd cmpq0 sky130_fd_sc_hd__buf_1
 Xbcmp1 cmp1 0 0 vdd vdd cmpq1 sky130_fd_sc_hd__buf_1
 Xbcmp2 cmp2 0 0 vdd vdd cmpq2 sky130_fd_sc_hd__buf_1

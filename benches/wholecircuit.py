@@ -7,8 +7,8 @@ Two circuits, both the analog top `chebbiref_ana` as transistors:
   transistors; CLK (1 MHz) and RST_N come through a 1 kOhm source resistance with 1 ns edges;
   RST_N is released at cycle 12, after the supply has reached its final value (RST_N is
   asynchronous and must stay low until VDD has reached 1.5 V).
-* the held circuit: the same analog top with SEL and EN driven by the same kit buffer cells, whose
-  inputs are tied to the rails for one code, with EN low as after calibration. Temperature and
+* the held circuit: the same analog top with SEL, EN and HOLD driven by the same kit buffer cells,
+  whose inputs are tied to the rails for one code, with EN and HOLD low as after calibration. Temperature and
   supply sweeps and operating points run on it (.dc), since a transient per point would not fit CI.
 
 In both, the output drives 0.9 V (the corner's vout) through its real load: 1 kOhm of wiring and
@@ -125,7 +125,7 @@ def _load(vout):
             "Cload iout 0 2p"]
 
 
-ANA = "Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 z0 z1 chebbiref_ana"
+ANA = "Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 z0 z1 hold chebbiref_ana"
 # The watch's zone bits each drive a kit buffer input, as the comparator outputs do.
 ZONE_LOADS = [f"Xbz{k} z{k} 0 0 vdd vdd zq{k} sky130_fd_sc_hd__buf_1" for k in range(2)]
 
@@ -134,10 +134,11 @@ def dut_lines(vout):
     """The part as a user wires it: analog top, co-simulated sequencer, output into its load.
     RECAL_N is tied high through 1 kOhm (no recalibration request) and CLKREQ drives a kit buffer's
     input, as the SoC's receiver. The watch's zone bits Z0 Z1 drive the sequencer's zone inputs
-    (its kit receivers are their load)."""
+    (its kit receivers are their load). The sequencer's HOLD drives the analog top's HOLD (the
+    output mirror's gate lines held during a re-decision)."""
     return [ANA,
             "Xseq vdd 0 clk rst_n cmp0 cmp1 cmp2 cmp3 z0 z1 recal_n en sel0 sel1 sel2 sel3 sel4 ready "
-            "code0 code1 code2 clkreq chebbiref_seq_ams",
+            "code0 code1 code2 clkreq hold chebbiref_seq_ams",
             "Rrecal vdd recal_n 1k",
             "Xbclkreq clkreq 0 0 vdd vdd clkreq_r sky130_fd_sc_hd__buf_1",
             *_load(vout)]
@@ -177,7 +178,8 @@ def startup_deck(corner, vdd, temp, t_stop, extra=()):
 
 
 def held_deck(corner, code, vdd, analysis, title, extra=(), options=(), supply_ac=False):
-    """The analog top with SEL held at one-hot(code) and EN low, through the kit buffer cells."""
+    """The analog top with SEL held at one-hot(code), EN low and HOLD low (the output tracks the core),
+    through the kit buffer cells."""
     if not 0 <= code <= 4:
         raise BenchError(f"code {code} is not 0..4")
     lines = _common(corner, title)
@@ -189,6 +191,7 @@ def held_deck(corner, code, vdd, analysis, title, extra=(), options=(), supply_a
         tie = "vdd" if k == code else "0"
         lines.append(f"Xbsel{k} {tie} 0 0 vdd vdd sel{k} sky130_fd_sc_hd__buf_2")
     lines.append("Xben 0 0 0 vdd vdd en sky130_fd_sc_hd__buf_2")
+    lines.append("Xbhold 0 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2")
     for k in range(4):
         lines.append(f"Xbcmp{k} cmp{k} 0 0 vdd vdd cmpq{k} sky130_fd_sc_hd__buf_1")
     lines += ZONE_LOADS

@@ -23,15 +23,25 @@
 *         WH1 from the ladder to one watch comparator each, about 0.1 mm -> 5 fF; Z0, Z1 to the
 *         sequencer's boundary cells: 10 fF each.
 *
-* Ports: VDD VSS IOUT EN SEL0 SEL1 SEL2 SEL3 SEL4 CMP0 CMP1 CMP2 CMP3 Z0 Z1
+* Ports: VDD VSS IOUT EN SEL0 SEL1 SEL2 SEL3 SEL4 CMP0 CMP1 CMP2 CMP3 Z0 Z1 HOLD
 *   EN high powers the sensor and comparators; SELk high joins tap Tk to the core pair's body;
 *   CMP[k-1] is high when VS > THk (a thermometer word, bit 0 the lowest threshold).
 *   Z0, Z1: the temperature watch (runs whenever the part is powered): Z0 high above the cold trip
 *   (near 0 C), Z1 high above the hot trip (near 45 C), each with its own hysteresis, rail to rail.
 *   The watch compares the PTAT node VX of a substrate self-cascode pair (cells/ptat.sch, outside the
 *   core's well) with ladder taps WH (rising) and WL (falling) through cells/watchcomp.sch.
+*   HOLD (from the sequencer): high during a re-decision, from one edge before EN rises until the
+*   load edge (or the latch edge when the code moves); cells/gatehold.sch then opens the switches
+*   between the core's gate lines PG PX PT and the output mirror's PGH PXH PTH, whose own gate
+*   capacitance holds the output while the sensor and comparators load PG. Low: PGH = PG, PXH = PX,
+*   PTH = PT (no DC current through the switches).
+*
+* gatehold's three isolated p-wells (each switch with its dummy; body on the core's line, deep n-well
+* at VDD) are no device of its schematic: their p-well/DNW junctions sit beside it here as
+* well_pw2dn, estimated at 4 x 4 um each (area 16 um2, perimeter 16 um; the cell is not drawn yet).
+*   HOLD from the sequencer's boundary cell to gatehold's input: 10 fF.
 
-.subckt chebbiref_ana VDD VSS IOUT EN SEL0 SEL1 SEL2 SEL3 SEL4 CMP0 CMP1 CMP2 CMP3 Z0 Z1
+.subckt chebbiref_ana VDD VSS IOUT EN SEL0 SEL1 SEL2 SEL3 SEL4 CMP0 CMP1 CMP2 CMP3 Z0 Z1 HOLD
 Xcore   VDD VSS PG PX PT VBODY T0 T1 T2 T3 T4 SEL0 SEL1 SEL2 SEL3 SEL4 core
 Xdpw    VBODY VDD well_pw2dn area=3137.6 perim=224.06
 Xladder VDD VSS PG TH1 TH2 TH3 TH4 T0 T1 T2 T3 T4 WL0 WH0 WL1 WH1 ladder
@@ -40,7 +50,11 @@ Xcomp1  VDD VSS EN PG VS TH1 CMP0 comp
 Xcomp2  VDD VSS EN PG VS TH2 CMP1 comp
 Xcomp3  VDD VSS EN PG VS TH3 CMP2 comp
 Xcomp4  VDD VSS EN PG VS TH4 CMP3 comp
-Xout    VDD VSS PG PX PT IOUT outmirror
+Xhold   VDD VSS HOLD PG PX PT PGH PXH PTH gatehold
+Xdhg    PG VDD well_pw2dn area=16 perim=16
+Xdhx    PX VDD well_pw2dn area=16 perim=16
+Xdht    PT VDD well_pw2dn area=16 perim=16
+Xout    VDD VSS PGH PXH PTH IOUT outmirror
 Xptat   VDD VSS PG VX ptat
 Xwc0    VDD VSS PG VX WH0 WL0 Z0 watchcomp
 Xwc1    VDD VSS PG VX WH1 WL1 Z1 watchcomp
@@ -76,4 +90,5 @@ Cw_wl1   WL1   VSS 5f
 Cw_wh1   WH1   VSS 5f
 Cw_z0    Z0    VSS 10f
 Cw_z1    Z1    VSS 10f
+Cw_hold  HOLD  VSS 10f
 .ends chebbiref_ana
