@@ -35,8 +35,8 @@ set_timing_derate -late 1.05 -net_delay
 
 # Ports. cmp[3:0] comes from the comparators' inverters, zone[1:0] from the watch's, clk, rst_n and
 # recal_n from the part's pins through on-die logic: a kit buffer of size 1 drives each. The outputs
-# drive the analog switches' gates, the comparators' enables and (ready, code, clkreq) the SoC's
-# receivers: 10 fF each.
+# drive the analog switches' gates (sel, and hold into the output hold's inverter), the comparators'
+# enables and (ready, code, clkreq) the SoC's receivers: 10 fF each.
 set inputs [get_ports {rst_n cmp[*] zone[*] recal_n}]
 set outputs [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X $inputs
