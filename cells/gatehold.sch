@@ -17,8 +17,9 @@ Each switch and its dummy sit in an isolated p-well (deep n-well at VDD) whose b
 sees V(held) - V(line), about zero, so it leaks nothing over a 1 ms hold (a body at VSS would leak the line's full voltage across a
 reverse junction), and the switch has no body effect (it conducts at PX up to 1.22 V with VDD = 1.5 V).
 HOLDB (switch gates) and HOLDD (dummy gates) are two equal slow inverters (MIB, MID, L = 10, into MCB, MCD) driven in opposite
-senses (MID through the fast inverter MI0): complementary ramps of about 0.5 us at the same time, so the switch's overlap current
-into a line is met by its dummy's, and the held lines are open well before the sensor is powered, one clock cycle later.
+senses (MID through the fast inverter MI0): complementary ramps at the same time (10 to 90 %, tt, 27 C, 1.8 V: falls in 0.42 us,
+rises in 0.82 us), so the switch's overlap current into a line is partly met by its dummy's, and the held lines are open before the
+sensor is powered, one clock cycle later.
 The p-well / deep n-well junctions are no device of this cell: they sit beside it in the analog top (spice/chebbiref_ana.spice).} -400 -900 0 0 0.22 0.22 {}
 T {signal  dir  description
 VDD     io   supply, 1.5 to 1.95 V
@@ -34,9 +35,9 @@ T {MI0P, MI0N: W=0.84 / 0.42,
 L=0.15: HOLDN, HOLD inverted
 at once, for MID} -220 -500 0 0 0.2 0.2 {}
 T {MIBP, MIBN: W=1.26 / 0.42, L=10:
-a slow inverter into MCB, HOLDB
-edges of about 0.5 us; the pfet three
-times wider, so rise and fall match
+a slow inverter into MCB: HOLDB
+falls in 0.42 us, rises in 0.82 us
+(tt, 27 C); the pfet three times wider
 (L=20 failed the operating point at ss)} 220 -560 0 0 0.2 0.2 {}
 T {MIDP, MIDN: as MIB, into MCD:
 HOLDD, the complement of HOLDB

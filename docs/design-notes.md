@@ -1121,3 +1121,75 @@ after SEL moved, so WAIT = 32.
   that catches the fault therefore counts the node's devices whose body reaches VBODY (bench
   watchwell, node_in_well, limit 0, from G6's rule that the node sits outside the well); the fault
   gives 2 at every corner.
+
+## Output hold during a re-decision (cells/gatehold.sch, rtl/chebbiref_seq.sv hold, spice/chebbiref_ana.spice)
+
+- **A re-decision that kept the code moved the output by up to 13.6 %** (bench recal at tt on tree
+  615ab94, iout_dev_pct; G7 asks at most 0.1 %). Cause: the sensor's and the four comparators'
+  PG-gated devices (sensor MP1 W=20 L=16 and MP2, each comparator's tail MT W=10 L=8) go from off to
+  conducting when EN rises and take about 1 pC from PG, which the core's PG diode (about 1 uA) must
+  supply; every mirror on PG, the output mirror too, follows the kick; EN's fall gives it back with
+  a tail of about 30 us. The DC effect of EN is nil. The specification powers the sensor down after
+  the latch, so it cannot stay on. Fix: the output mirror takes its three gate lines through
+  cells/gatehold.sch (PGH, PXH, PTH), whose switches open while the sequencer's hold output is high;
+  the output mirror's own gate capacitance holds them. hold rises on the start edge of a
+  re-decision (or RECAL_N full decision) and en_sense now rises one edge later (it rose on the start
+  edge before: the sensor is powered SETTLE - 1 cycles before the unchanged latch edge); hold falls
+  on the load edge when the code was kept (WAIT = 32 edges after EN fell, so PG has settled), on the
+  latch edge when the latch moved the code. In reset, during a start-up and with no clock hold is
+  0 and the switches are closed (PGH = PG, no DC current through them). Trial decks, not committed:
+  the held circuit at tt, 27 C, 1.8 V with EN pulsed for 96 us: -11.7 % with HOLD held low.
+- **Switches with their body on VSS drifted 0.055 % in 96 us of hold at tt, 27 C** (trial deck).
+  Cause: each reverse junction on a held line carries ngspice's gmin (1e-12 S) times its voltage, 1
+  to 2 pA a line with a switch and a dummy (the output mirror's gates carry none); over the clkstop
+  bench's 1.1 ms that is about 0.6 %. A real junction at 85 C leaks the same order. Fix: each
+  switch and its dummy sit in an isolated p-well whose body is the core's line, so the held side's
+  junction sees V(held) - V(line), about zero; the switch then has no body effect either (on at PX
+  up to 1.22 V with VDD = 1.5 V, about 30 kOhm at worst for W=0.84). Trial: the held current stayed
+  flat within 0.001 % over the hold. The three p-well/DNW junctions sit beside the cell in the
+  analog top (well_pw2dn, 16 um2 each, an estimate: the cell is not drawn).
+- **A dummy as large as the switch, on a slow control edge, left -0.30 % on the held output**
+  (trial at tt; bench recal at tt on that first cell: iout_dev_pct 0.352, one READY rise, code kept,
+  `signoff sim signoff/chebbiref.toml recal --corner tt --samples 0 -j 1`). Cause: with a slow edge
+  most of the switch's channel charge leaves into the low-impedance core side, so a full-size dummy
+  takes back about twice what the held side got; trial dummies of W = 0, 0.42, 0.6, 0.84 beside a
+  W=0.42 switch gave +0.093, -0.103, -0.189 and -0.301 %. Fix: switch W=0.84 with a W=0.42 dummy
+  (the kit's smallest width is 0.42), dummy gates on HOLDD, a slow inverter of its own driven in
+  the opposite sense (through the fast inverter MI0), so both ramps run at the same time: -0.010 %
+  held at tt, 27 C.
+- **Slow inverters at L=20 failed the operating point at ss** (held circuit, -40, 27 and 85 C, 1.5 and
+  1.95 V: gmin and source stepping both failed; outmirror bench at ss likewise). Cause not isolated
+  (the circuit already needs dynamic gmin stepping there; a plain resistor in place of each switch
+  converged, the switches with their gates tied to the rails but the L=20 inverters present did
+  not). Fix: L=10 with 1.6 pF MOS capacitors (MCB, MCD, W=L=14): operating points converge at ss,
+  tt, ff, sf, fs, 1.5 and 1.95 V, -40, 27 and 85 C; bench outmirror runs at all five corners.
+- **Open: the hold's own edges move the output by about 0.13 %** (bench recal at tt on the final cell:
+  iout_dev_pct 0.1335 at -30 C, 0.1063 at 22 C, 0.0810 at 75 C; from 13.6 %). In the run at -30 C
+  the held output stays within -0.004 % of the held operating point through sensing and the zone
+  wait; the worst points are +0.133 % during the hold's rise (0.4 us after the start edge) and
+  +0.133 % during its fall at the load edge, and the core's own tail after the release is +0.017 %.
+  Cause: while HOLDB ramps the switch is still on, and its gate-to-channel charge (about 1 fC for
+  W=0.84) moves the core's line and the held line together (trial at tt, 27 C: PXH -620 uV, PTH
+  -235 uV, PGH -48 uV at the worst of the ramp); a slower ramp did not help (the lines, about 40 pF
+  on PG, see the charge, not the current), and fast edges (L=0.15 inverters, no capacitors) gave 1 ns
+  glitches of +0.29 / -0.12 % before the dummy caught up. What would: less charge on the lines at
+  the edge (a switch of W=0.42 with a dummy of matched charge, which the kit's minimum width does
+  not allow at L=0.15, or a complementary pfet where the line sits high enough for it to conduct),
+  or more capacitance on the held lines.
+- Runs on the final tree (schematic cells, extracted core; `signoff sim signoff/chebbiref.toml BENCH
+  --corner tt --samples 0 -j 1`, against the same on tree 615ab94 in brackets): func IOUT 4.022072 uA,
+  supply 11.780 uA, sensing 13.292 uA, code 2; startup latch cycle 110 at -40 and 85 C, settle
+  0.0019 % and 0.0016 % (0.053 % and 0.0016 %; the -40 C settle moved, its cause not studied);
+  noclock 0.0016 % (0.0073 %), SEL right; drift 8.182 ppm/C, IOUT 4.0222 uA (the same); outmirror
+  swing 0.00246 % (0.00249 %), at all five corners 0.0019 to 0.193 %; loop phase margin 180 deg, gain
+  margin 13.43 dB (13.42 dB). `signoff sim signoff/chebbiref.toml seq`: failures 0, codes 16
+  (`make seqtest`: 845 passed); the bench checks hold at every edge of a start-up, each of the 25
+  re-decisions, the RECAL_N decisions and the stopped clock; RTL mutants on copies outside the tree
+  fail it: en_sense rising on the start edge (28 failed checks), hold falling on every latch (28),
+  never on a latch (28), never on the load (29). The planted fault seq_priority_decode (rebased,
+  one hunk) fails the seq bench with 34 failures. `signoff sim signoff/chebbiref.toml flow`:
+  violations 0, setup slack 2.829 ns, hold slack 0.084 ns, gate level 753 checks passed, 0 failed,
+  16 codes; 2249.7 um2 of cells; run mode 0.064 uA, sensing 1.481 uA at ff -40 C 1.95 V.
+- Not run: the hold at the other corners in bench recal, and bench clkstop (ss and ff) on the final
+  cell. Trial on an earlier form of the cell (HOLDB loaded by a diode-connected device by mistake,
+  so its switches were weakly on): a 1.1 ms hold at ff, 85 C, 1.95 V drifted under 0.001 %.
