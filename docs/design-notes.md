@@ -1170,15 +1170,17 @@ after SEL moved, so WAIT = 32.
   +0.133 % during its fall at the load edge, and the core's own tail after the release is +0.017 %.
   Cause: while HOLDB ramps the switch is still on, and its gate-to-channel charge (about 1 fC for
   W=0.84) moves the core's line and the held line together (trial at tt, 27 C: PXH -620 uV, PTH
-  -235 uV, PGH -48 uV at the worst of the ramp); a slower ramp did not help (the lines, about 40 pF
+  -235 uV, PGH -48 uV at the worst of the ramp; at the held operating point, tt, 27 C, 1.8 V, 100 uV
+  down on PGH moves IOUT by +0.142 %, on PTH by +0.0085 %, on PXH by +0.0012 %, so PG's share
+  dominates); a slower ramp did not help (the lines, about 40 pF
   on PG, see the charge, not the current), and fast edges (L=0.15 inverters, no capacitors) gave 1 ns
   glitches of +0.29 / -0.12 % before the dummy caught up. What would: less charge on the lines at
   the edge (a switch of W=0.42 with a dummy of matched charge, which the kit's minimum width does
   not allow at L=0.15, or a complementary pfet where the line sits high enough for it to conduct),
   or more capacitance on the held lines.
 - Runs on the final tree (schematic cells, extracted core; `signoff sim signoff/chebbiref.toml BENCH
-  --corner tt --samples 0 -j 1`, against the same on tree 615ab94 in brackets): func IOUT 4.022072 uA,
-  supply 11.780 uA, sensing 13.292 uA, code 2; startup latch cycle 110 at -40 and 85 C, settle
+  --corner tt --samples 0 -j 1`, against the same on tree 615ab94 in brackets): func IOUT 4.0221 uA,
+  supply 11.780 uA, sensing 13.292 uA, code 2, READY at 109.5 us (4.0221, 11.780, 13.293, the same); startup latch cycle 110 at -40 and 85 C, settle
   0.0019 % and 0.0016 % (0.053 % and 0.0016 %; the -40 C settle moved, its cause not studied);
   noclock 0.0016 % (0.0073 %), SEL right; drift 8.182 ppm/C, IOUT 4.0222 uA (the same); outmirror
   swing 0.00246 % (0.00249 %), at all five corners 0.0019 to 0.193 %; loop phase margin 180 deg, gain
