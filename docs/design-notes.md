@@ -1192,6 +1192,7 @@ after SEL moved, so WAIT = 32.
   one hunk) fails the seq bench with 34 failures. `signoff sim signoff/chebbiref.toml flow`:
   violations 0, setup slack 2.829 ns, hold slack 0.084 ns, gate level 753 checks passed, 0 failed,
   16 codes; 2249.7 um2 of cells; run mode 0.064 uA, sensing 1.481 uA at ff -40 C 1.95 V.
-- Not run: the hold at the other corners in bench recal, and bench clkstop (ss and ff) on the final
-  cell. Trial on an earlier form of the cell (HOLDB loaded by a diode-connected device by mistake,
-  so its switches were weakly on): a 1.1 ms hold at ff, 85 C, 1.95 V drifted under 0.001 %.
+- Bench clkstop on the final cell (`signoff sim signoff/chebbiref.toml clkstop --corner ff` and
+  `--corner ss`, `--samples 0 -j 1`): the clock stopped for 1 ms inside the re-decision, with the
+  hold open: lines_moved 0, iout_dev_pct 0.0099 at ff (85 C, 1.95 V) and 0.0348 at ss (-40 C,
+  1.5 V), one READY rise after the clock returns, 50.3 cycles to it, code kept (1 at ff, 3 at ss).
