@@ -2,8 +2,9 @@
 //
 // Modes (see the architecture's "Modes", "Code table" and "Temperature-triggered recalibration"):
 //   1. Reset, rst_n low (asynchronous, active low): sel = 5'b00100 (typical tap T2), en_sense = 1,
-//      ready = 0, code = 2, clkreq = 1, hold = 0, set by the level of rst_n. A part that never sees a clock
-//      stays here and delivers the typical-code current, held in reset or with rst_n released.
+//      ready = 0, code = 2, clkreq = 1, hold = 0, set by the level of rst_n. A part that never sees
+//      a clock stays here and delivers the typical-code current, held in reset or with rst_n
+//      released.
 //   2. Sensing: after rst_n rises, SETTLE clock cycles with T2 applied and the sensor powered. The
 //      comparator word cmp is asynchronous to clk and passes a two-flop synchroniser.
 //   3. Latch: on one clock edge the synchronised word is decoded, new = number of ones in cmp[3:0]
@@ -28,11 +29,11 @@
 //      sensor senses on the held tap), and on the latch edge, the SETTLE-th after the start edge,
 //      new = ones(cmp_s) as in 3. The held code stays unless |new - held| >= 2 (one wrong comparator
 //      moves one step; two mean an upset or a wrong first decision); then code and sel change at
-//      that edge only, and hold falls on it. A RECAL_N
-//      request seen at the start edge, during sensing or at the latch edge makes the decision full:
-//      code = new whatever its distance. The latch edge raises ready and drops en_sense; then 4 as
-//      after a reset, and hold, if still high (the code kept), falls on the load edge. A gated edge that finds only a RECAL_N release (recal_n back high) loads the
-//      recal register and starts nothing. The zone register takes the synchronised zone at the load
+//      that edge only, and hold falls on it. A RECAL_N request seen at the start edge, during
+//      sensing or at the latch edge makes the decision full: code = new whatever its distance. The
+//      latch edge raises ready and drops en_sense; then 4 as after a reset, and hold, if still high
+//      (the code kept), falls on the load edge. A gated edge that finds only a RECAL_N release
+//      (recal_n back high) loads the recal register and starts nothing. The zone register takes the synchronised zone at the load
 //      edge, whatever it did during the sequence: a zone that moved because SEL moved (the watch
 //      reads a node that the tap can touch), or during sensing, starts no second re-decision. A
 //      RECAL_N request met during the zone wait is held (req_q) until a latch serves it, and starts
