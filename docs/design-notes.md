@@ -1163,8 +1163,10 @@ after SEL moved, so WAIT = 32.
   converged, the switches with their gates tied to the rails but the L=20 inverters present did
   not). Fix: L=10 with 1.6 pF MOS capacitors (MCB, MCD, W=L=14): operating points converge at ss,
   tt, ff, sf, fs, 1.5 and 1.95 V, -40, 27 and 85 C; bench outmirror runs at all five corners.
-- **Open: the hold's own edges move the output by about 0.13 %** (bench recal at tt on the final cell:
-  iout_dev_pct 0.1335 at -30 C, 0.1063 at 22 C, 0.0810 at 75 C; from 13.6 %). In the run at -30 C
+- **Open: the hold's own edges move the output by about 0.13 %** (bench recal on the final cell,
+  `signoff sim signoff/chebbiref.toml recal --corner C --samples 0 -j 1`: iout_dev_pct at tt 0.1335
+  (-30 C; 0.1063 at 22 C, 0.0810 at 75 C), at ss 0.1302 (0.1093, 0.0997), at ff 0.1346 (0.1050,
+  0.0813); from 13.6 % at tt; one READY rise and the code kept in each run). In the run at -30 C
   the held output stays within -0.004 % of the held operating point through sensing and the zone
   wait; the worst points are +0.133 % during the hold's rise (0.4 us after the start edge) and
   +0.133 % during its fall at the load edge, and the core's own tail after the release is +0.017 %.
@@ -1177,7 +1179,8 @@ after SEL moved, so WAIT = 32.
   glitches of +0.29 / -0.12 % before the dummy caught up. What would: less charge on the lines at
   the edge (a switch of W=0.42 with a dummy of matched charge, which the kit's minimum width does
   not allow at L=0.15, or a complementary pfet where the line sits high enough for it to conduct),
-  or more capacitance on the held lines.
+  or more capacitance on the held lines, or dummy gates that ramp early enough for the dummy's
+  channel to form while the switch's shrinks (a timing that moves with the corner).
 - Runs on the final tree (schematic cells, extracted core; `signoff sim signoff/chebbiref.toml BENCH
   --corner tt --samples 0 -j 1`, against the same on tree 615ab94 in brackets): func IOUT 4.0221 uA,
   supply 11.780 uA, sensing 13.292 uA, code 2, READY at 109.5 us (4.0221, 11.780, 13.293, the same); startup latch cycle 110 at -40 and 85 C, settle
