@@ -26,7 +26,7 @@
 *   TEN   from its boundary buffer to the timer: 10 fF; ITMR from the timer to its pin: 10 fF (the
 *         timer capacitor outside the part is the user's).
 *
-* Ports: VDD VSS IOUT EN SEL0 SEL1 SEL2 SEL3 SEL4 CMP0 CMP1 CMP2 CMP3 ITMR TEN Z0 Z1
+* Ports: VDD VSS IOUT EN SEL0 SEL1 SEL2 SEL3 SEL4 CMP0 CMP1 CMP2 CMP3 ITMR TEN Z0 Z1 HOLD
 *   EN high powers the sensor and comparators; SELk high joins tap Tk to the core pair's body;
 *   CMP[k-1] is high when VS > THk (a thermometer word, bit 0 the lowest threshold);
 *   TEN high turns on the timer output ITMR (about IOUT / 16, 250 nA into 0.2 to 1.2 V); TEN low
@@ -36,8 +36,18 @@
 *   The watch compares PTAT taps of a stack of substrate self-cascode stages (cells/ptat.sch: WR for
 *   the rising trip, WF for the falling one) with the VBE of a substrate pnp (cells/ctat.sch), both
 *   outside the core's well and free of the current level to first order, through cells/watchcomp.sch.
+*   HOLD (from the sequencer): high during a re-decision, from one edge before EN rises until the
+*   load edge (or the latch edge when the code moves); cells/gatehold.sch then opens the switches
+*   between the core's gate lines PG PX PT and the output mirror's and timer's PGH PXH PTH, whose
+*   own gate capacitance holds the outputs while the sensor and comparators load PG. Low: PGH = PG,
+*   PXH = PX, PTH = PT (no DC current through the switches).
+*
+* gatehold's three isolated p-wells (each switch with its dummy; body on the core's line, deep n-well
+* at VDD) are no device of its schematic: their p-well/DNW junctions sit beside it here as
+* well_pw2dn, estimated at 4 x 4 um each (area 16 um2, perimeter 16 um; the cell is not drawn yet).
+*   HOLD from the sequencer's boundary cell to gatehold's input: 10 fF.
 
-.subckt chebbiref_ana VDD VSS IOUT EN SEL0 SEL1 SEL2 SEL3 SEL4 CMP0 CMP1 CMP2 CMP3 ITMR TEN Z0 Z1
+.subckt chebbiref_ana VDD VSS IOUT EN SEL0 SEL1 SEL2 SEL3 SEL4 CMP0 CMP1 CMP2 CMP3 ITMR TEN Z0 Z1 HOLD
 Xcore   VDD VSS PG PX PT VBODY T0 T1 T2 T3 T4 SEL0 SEL1 SEL2 SEL3 SEL4 core
 Xdpw    VBODY VDD well_pw2dn area=3137.6 perim=224.06
 Xladder VDD VSS PG TH1 TH2 TH3 TH4 T0 T1 T2 T3 T4 ladder
@@ -46,8 +56,12 @@ Xcomp1  VDD VSS EN PG VS TH1 CMP0 comp
 Xcomp2  VDD VSS EN PG VS TH2 CMP1 comp
 Xcomp3  VDD VSS EN PG VS TH3 CMP2 comp
 Xcomp4  VDD VSS EN PG VS TH4 CMP3 comp
-Xout    VDD VSS PG PX PT IOUT outmirror
-Xtimer  VDD VSS PG PX PT TEN ITMR timer
+Xhold   VDD VSS HOLD PG PX PT PGH PXH PTH gatehold
+Xdhg    PG VDD well_pw2dn area=16 perim=16
+Xdhx    PX VDD well_pw2dn area=16 perim=16
+Xdht    PT VDD well_pw2dn area=16 perim=16
+Xout    VDD VSS PGH PXH PTH IOUT outmirror
+Xtimer  VDD VSS PGH PXH PTH TEN ITMR timer
 Xptat   VDD VSS PG WR0 WF0 WR1 WF1 ptat
 Xctat   VDD VSS PG VBE ctat
 Xwc0    VDD VSS PG VBE WR0 WF0 Z0 watchcomp
@@ -86,4 +100,5 @@ Cw_wr1   WR1   VSS 5f
 Cw_wf1   WF1   VSS 5f
 Cw_z0    Z0    VSS 10f
 Cw_z1    Z1    VSS 10f
+Cw_hold  HOLD  VSS 10f
 .ends chebbiref_ana

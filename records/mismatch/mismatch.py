@@ -49,7 +49,7 @@ sys.path.insert(0, str(ROOT / "model"))
 from kitcorner import CORNERS, SPICEINIT, header  # noqa: E402
 from drift import box_drift_ppm  # noqa: E402
 
-CELLS = ["core", "ladder", "sensor", "comp", "outmirror", "timer", "ptat", "ctat", "watchcomp"]   # the drift bench's order
+CELLS = ["core", "ladder", "sensor", "comp", "outmirror", "timer", "ptat", "ctat", "watchcomp", "gatehold"]   # the drift bench's order
 BUILD = ROOT / "build" / "cells"
 WELL = ROOT / "build" / "models" / "well_pw2dn.spice"
 TOP = ROOT / "spice" / "chebbiref_ana.spice"
@@ -143,7 +143,7 @@ def held(cells_file, seed, code, en, control, corner=None, options=()):
              f".temp {CORNERS[corner][3]}", f".param vdd={vdd}", ".param vout=0.9", f'.include "{WELL}"',
              f".include {cells_file}", f".include {TOP}", f".include {STD}", ".option method=gear", *options,
              f".param vdd={vdd}", f"Vsup vdd 0 DC {vdd}",
-             "Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 itmr ten z0 z1 chebbiref_ana",
+             "Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 itmr ten z0 z1 hold chebbiref_ana", "Xbhold 0 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2",
              "Xbten 0 0 0 vdd vdd ten sky130_fd_sc_hd__buf_2", "Vtload ntload 0 0.6", "Rtload itmr ntload 1k",
              *[f"Xbz{k} z{k} 0 0 vdd vdd zq{k} sky130_fd_sc_hd__buf_1" for k in range(2)]]
     for k in range(5):

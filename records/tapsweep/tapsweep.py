@@ -115,7 +115,7 @@ def deck(corner, code, ladder=None):
     """The held whole circuit at `corner` with SEL at one-hot(code); `ladder` replaces the ladder cell."""
     vdd = CORNERS[corner][2]
     top = TOP.read_text()
-    cells = [netlist(n) for n in ("core", "ladder", "sensor", "comp", "outmirror", "timer", "ptat", "ctat", "watchcomp")]
+    cells = [netlist(n) for n in ("core", "ladder", "sensor", "comp", "outmirror", "timer", "ptat", "ctat", "watchcomp", "gatehold")]
     lines = [f"* tap sweep, corner {corner}, code {code}", header(corner).rstrip(), f".include {WELL}"]
     lines += [f".include {c}" for c in cells]
     if ladder is not None:
@@ -125,7 +125,7 @@ def deck(corner, code, ladder=None):
             raise SweepError("spice/chebbiref_ana.spice has no ladder instance to replace")
     lines += [top.rstrip(), f".include {STD}", OPTIONS, ".option method=gear",
               f".param vdd={vdd}", f"Vsup vdd 0 DC {vdd}",
-              "Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 itmr ten z0 z1 chebbiref_ana",
+              "Xana vdd 0 iout en sel0 sel1 sel2 sel3 sel4 cmp0 cmp1 cmp2 cmp3 itmr ten z0 z1 hold chebbiref_ana", "Xbhold 0 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2",
              "Xbten 0 0 0 vdd vdd ten sky130_fd_sc_hd__buf_2", "Vtload ntload 0 0.6", "Rtload itmr ntload 1k",
              *[f"Xbz{k} z{k} 0 0 vdd vdd zq{k} sky130_fd_sc_hd__buf_1" for k in range(2)]]
     for k in range(5):
