@@ -83,8 +83,8 @@ curves, schematics and layout.
 - **Modes.** Reset and start-up as above. Run: the code held, the clock gated. Re-decision: a change
   of the watch's zone (trips near 0 C and 45 C, each with about 5 C of hysteresis), or a fall of
   RECAL_N, raises CLKREQ at once, without a clock edge; once the SoC gives the clock, the fifth edge
-  starts the re-decision: HOLD opens the output's gate lines, the next edge powers the sensor and
-  comparators (READY falls), SEL stays on the held tap, 96 cycles later the latch takes the new
+  starts the re-decision: READY falls and HOLD opens the output's gate lines, the next edge powers
+  the sensor and comparators, SEL stays on the held tap, 96 cycles later the latch takes the new
   decision only if it lies two or more steps from the held code (RECAL_N: always), READY rises, and
   32 cycles later the zone loads, HOLD closes and CLKREQ falls. With the clock stopped mid-way nothing
   moves until it returns. The datasheet gives the exact edges.

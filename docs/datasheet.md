@@ -57,14 +57,20 @@ two parts.
 | IOUT | out | the reference current, sourced into a node at 0.6 to 1.2 V (0.9 V nominal) |
 | CLK | in | 1 MHz clock for the calibration; the sequencer gates it off inside after READY, and it may stop |
 | RST_N | in | asynchronous, active low; **held low until VDD has reached 1.5 V**; each release calibrates once |
-| READY | out | high once the code is latched and the sensor is off |
+| READY | out | high once the code is latched and the sensor is off; low during a re-decision |
 | CODE[2:0] | out | the latched code 0..4 (2 in reset) |
+| ITMR | out | the timer current, about IOUT / 16 (250 nA), sourced into a node at 0.2 to 1.2 V |
+| TEN | in | high turns the timer output on; low: ITMR under 1 nA and the timer under 10 nA of supply |
+| RECAL_N | in | asynchronous, active low: each fall asks for one full decision on the held tap |
+| CLKREQ | out | high while the sequencer needs clock edges (after reset until the zone load; from a zone change or a fall of RECAL_N to the end of the re-decision); rises without a clock edge |
 
 | net | from, to | what |
 |---|---|---|
 | EN | sequencer to sensor and comparators | high powers them (reset and sensing) |
 | SEL[4:0] | sequencer to core | one-hot: SELk joins tap Tk to the core's body VBODY |
 | CMP[3:0] | comparators to sequencer | thermometer word, CMP0 the lowest threshold, asynchronous to CLK |
+| Z[1:0] | watch to sequencer | the zone: Z0 high above the cold trip, Z1 above the hot trip, asynchronous to CLK |
+| HOLD | sequencer to gatehold | high during a re-decision: the output mirror's and timer's gate lines held on their own capacitance |
 
 ## Modes and start-up
 
@@ -73,7 +79,9 @@ two parts.
 | reset | RST_N low, or RST_N released but no clock edge yet | T2 (code 2) | 1 | 0 | all blocks; the output is the code-2 current |
 | sensing | 96 clock cycles after the reset synchroniser releases | T2 | 1 | 0 | all blocks |
 | latch | one clock edge: code = number of ones in the synchronised CMP word | one-hot(code) | 0 | 1 | |
-| run | after READY | held | 0 | 1 | core, ladder, output mirror; the sequencer stops its own clock (one latch-based clock gate, all 25 flops behind it) |
+| zone wait | 32 clock cycles after the latch; the last loads the watch's zone | held | 0 | 1 | core, ladder, output mirror, watch, timer (TEN high) |
+| run | after the zone load | held | 0 | 1 | core, ladder, output mirror, watch, timer (TEN high); the sequencer gates its own clock (one latch-based clock gate; only TRIG's two-flop synchroniser runs on the free clock) |
+| re-decision | a zone change or a fall of RECAL_N, through TRIG's synchroniser: the gate opens, the fifth edge starts it | held (moves at the latch only if the new decision lies two or more steps away; RECAL_N: always) | 1 from the sixth edge to the latch | 0 until the latch | all blocks; HOLD high from the start edge to the zone load (to the latch when the code moves) |
 
 Timing: READY rises on the 98th rising CLK edge after RST_N rises (two edges release the reset
 synchroniser, then 96 of settling, the last of which latches). With a 10 us ramp and RST_N released
@@ -82,6 +90,17 @@ stays within 0.056 % of its final operating point from cycle 200 on (row startup
 -40 and 85 C over the corners; limit 2 %). A part that never sees a clock edge stays at code 2 and
 delivers the code-2 current (row noclock_iout: within 0.04 % of the held code-2 operating point).
 A new low pulse on RST_N calibrates again; during it the output sits at the code-2 current.
+
+Re-decision timing (rtl/chebbiref_seq.sv, header): a zone change or a fall of RECAL_N raises CLKREQ
+at once, without a clock edge. With the clock running, edges e1 and e2 pass TRIG through its
+synchroniser and the gate opens; e3 and e4 pass the zone (or RECAL_N) through its own synchroniser
+behind the gate; e5 is the start edge (READY falls, HOLD rises), e6 powers the sensor and
+comparators on the held tap; the latch is the 96th gated edge after e5 (the new decision is taken
+only if it lies two or more steps from the held code, or always after RECAL_N), and the zone load
+the 32nd after the latch, where HOLD falls, the gate closes and CLKREQ falls: 133 edges from the
+change to the load, 133 us at 1 MHz. A clock stopped at any point moves nothing until it returns
+(bench clkstop). The zone register is loaded only at the end of a sequence, after the new SEL has
+settled, so a zone read at T2 during a start-up never starts a second decision (G6).
 
 ## Calibration: codes and comparator margins
 
