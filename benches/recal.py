@@ -13,9 +13,12 @@ release, as in the part. The run goes on two sequence lengths past the re-decisi
 Figures, each the worst over the three temperatures:
 - ready_rises: READY rises after T_RELEASE (exactly one: one re-decision, no second trigger);
 - iout_dev_pct: largest deviation of the output current from T_RELEASE to the end of the run, in %
-  of the held circuit's operating point at the code held and the same temperature (benches/noclock.py
-  takes its reference the same way), where the code was kept; the re-decision powers the sensor and
-  comparators on the held tap;
+  of the output's mean over the PRE window just before the zone change, where the code was kept: how
+  far the re-decision itself moves the output (it powers the sensor and comparators on the held tap,
+  with the output's gate lines held). iout_dev_op_pct, reported: the same window against the held
+  circuit's operating point at the code held and the same temperature; pre_offset_pct, reported: the
+  PRE window's mean against that operating point (at tt, -30 C the transient sits 0.076 % under it
+  before any re-decision);
 - code_moves: runs where the re-decision moved the code (reported; the rule moves it only when the
   new decision lies two or more steps away);
 - piecewise_tc_ppm: the box drift over the piecewise I(T) of a part that starts up in one zone and
@@ -50,6 +53,7 @@ T_RELEASE = 160.2e-6   # s: 50 us after the start-up latch (the output settled),
 SEQUENCE = 133e-6      # s: TRIG to the load edge
 T_READY2 = T_RELEASE + 101e-6   # s: the re-decision's latch edge (fifth edge + 96)
 T_STOP = T_READY2 + 2 * SEQUENCE + 1e-6
+PRE = 10e-6            # s: the window before the zone change whose mean is the output's level
 
 
 def fixture_lines(vdd, fake, t_release):
@@ -168,8 +172,15 @@ def one_temperature(corner, zone_index):
     rises = rm.rises(t, w["v(ready)"], vdd / 2, t_from=T_RELEASE)
     after = code_at(t, w, t[-1], vdd)
     i_ref = held_op(corner, first, temp, f"{name}_op")
-    dev = rm.deviation_pct(t, w["i(vload)"], i_ref, T_RELEASE, t[-1]) if after == first else None
-    return dict(temp=temp, first=first, after=after, zone=zone_real, rises=rises, dev=dev)
+    before = [i for ti, i in zip(t, w["i(vload)"]) if T_RELEASE - PRE <= ti <= T_RELEASE]
+    if len(before) < 2:
+        raise wc.BenchError(f"{temp} C: fewer than two samples before the zone change")
+    level = sum(before) / len(before)
+    kept = after == first
+    dev = rm.deviation_pct(t, w["i(vload)"], level, T_RELEASE, t[-1]) if kept else None
+    dev_op = rm.deviation_pct(t, w["i(vload)"], i_ref, T_RELEASE, t[-1]) if kept else None
+    return dict(temp=temp, first=first, after=after, zone=zone_real, rises=rises, dev=dev, dev_op=dev_op,
+                offset=(level - i_ref) / i_ref * 100)
 
 
 def body(corner):
@@ -199,6 +210,8 @@ def body(corner):
     figures = dict(ready_rises_min=min(r["rises"] for r in runs.values()),
                    ready_rises_max=max(r["rises"] for r in runs.values()),
                    iout_dev_pct=round(max(kept), 4),
+                   iout_dev_op_pct=round(max(r["dev_op"] for r in runs.values() if r["dev_op"] is not None), 4),
+                   pre_offset_pct=round(max((r["offset"] for r in runs.values()), key=abs), 4),
                    code_moves=sum(int(r["after"] != r["first"]) for r in runs.values()),
                    piecewise_tc_ppm=round(worst_rule, 3), piecewise_full_tc_ppm=round(worst_full, 3))
     for z, r in runs.items():
