@@ -39,7 +39,8 @@ Prints, worst over codes 0..4 and both supplies:
   cold_rise_min_c, cold_rise_max_c, hot_rise_min_c, hot_rise_max_c  (rising trips, C)
   cold_hyst_min_c, cold_hyst_max_c, hot_hyst_min_c, hot_hyst_max_c  (rising minus falling, C)
   cold_spread_c, hot_spread_c   (largest rising trip minus smallest, over codes at one supply)
-  iwatch_max_ua                 (watch supply current, largest over every point of every sweep)
+  iwatch_max_ua                 (watch supply current, largest over every settled point of every sweep:
+                                both zone outputs at a rail; iwatch_points_left_out counts the others)
   ref_code_mv                   (WR0 - VBE at code 4 minus code 0 at 27 C, corner supply; reported)
   tail_min_mv                   (lowest tail node of the two watch comparators, every point; reported)
   stack_headroom_mv             (lowest VDD - G3, the PTAT stack's top gate, over its PG copy; reported)
@@ -163,6 +164,25 @@ def read_table(path, columns=COLUMNS):
     return table
 
 
+def settled_current(tables, vdd):
+    """The watch's largest supply current over the points where both zone outputs sit within a tenth
+    of the supply of a rail (a settled state, as in run mode), and the number of points left out: a
+    .dc point that lands on a comparator's switching point (its output between the rails, the output
+    inverter conducting through) is no state the loop rests in, since its hysteresis snaps through
+    it. Every sweep must keep at least two settled points."""
+    best, left_out = None, 0
+    for table in tables:
+        kept = [i for i, z0, z1 in zip(table["iw"], table["z0"], table["z1"])
+                if all(z < 0.1 * vdd or z > 0.9 * vdd for z in (z0, z1))]
+        if len(kept) < 2:
+            raise wc.BenchError("a sweep holds fewer than two points with both zone outputs at a rail")
+        left_out += len(table["iw"]) - len(kept)
+        best = max(kept) if best is None else max(best, max(kept))
+    if best is None:
+        raise wc.BenchError("no sweep to take the watch's current from")
+    return best, left_out
+
+
 def ends_ok(table, vdd):
     """Both outputs low at the sweep's coldest point and high at its hottest (one state there)."""
     lo, hi = 0, len(table["temp"]) - 1
@@ -225,7 +245,10 @@ def body(corner):
                    for s in range(len(supplies)))
     spread_h = max(max(trip[(s, c)][2] for c in range(5)) - min(trip[(s, c)][2] for c in range(5))
                    for s in range(len(supplies)))
-    iw = max(max(t["iw"]) for t in results.values())
+    iw, iw_left_out = 0.0, 0
+    for s, vdd in enumerate(supplies):
+        i_s, n_s = settled_current([results[(s, c)] for c in range(5)], vdd)
+        iw, iw_left_out = max(iw, i_s), iw_left_out + n_s
     if min(min(t["iw"]) for t in results.values()) <= 0:
         raise wc.BenchError("the watch's probe carries no current into the watch")
 
@@ -282,7 +305,7 @@ def body(corner):
                    cold_hyst_min_c=round(min(ch), 3), cold_hyst_max_c=round(max(ch), 3),
                    hot_hyst_min_c=round(min(hh), 3), hot_hyst_max_c=round(max(hh), 3),
                    cold_spread_c=round(spread_c, 3), hot_spread_c=round(spread_h, 3),
-                   iwatch_max_ua=round(iw * 1e6, 4), ref_code_mv=round(ref_code, 3),
+                   iwatch_max_ua=round(iw * 1e6, 4), iwatch_points_left_out=iw_left_out, ref_code_mv=round(ref_code, 3),
                    tail_min_mv=round(tail * 1e3, 1), stack_headroom_mv=round(head * 1e3, 1))
     wc.emit(**figures)
 

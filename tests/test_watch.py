@@ -113,3 +113,19 @@ def test_node_in_well_counts_bodies_on_vbody():
     assert W.node_in_well(NET_WELL, top("Xptat VDD VSS PG WR0 WF0 WR1 WF1 VSS ptat")) == 0
     with pytest.raises(wc.BenchError):       # ports do not match the instance
         W.node_in_well(NET_WELL, top("Xptat VDD VSS PG WR0 WF0 WR1 WF1 ptat"))
+
+
+def test_settled_current_leaves_out_switching_points():
+    vdd = 1.5
+    a = {"iw": [0.15e-6, 5.6e-6, 0.16e-6, 0.14e-6], "z0": [0, 0, 1.5, 1.5], "z1": [0, 0.18, 1.5, 1.5]}
+    b = {"iw": [0.20e-6, 0.10e-6, 0.12e-6], "z0": [0, 1.5, 1.5], "z1": [0, 0, 1.5]}
+    assert W.settled_current([a, b], vdd) == (pytest.approx(0.20e-6), 1)
+    assert W.settled_current([b, a], vdd) == (pytest.approx(0.20e-6), 1)
+    # the largest settled point wins, whichever sweep holds it
+    c = {"iw": [0.3e-6, 0.1e-6], "z0": [0, 1.5], "z1": [0, 1.5]}
+    assert W.settled_current([a, c], vdd)[0] == pytest.approx(0.3e-6)
+    # a sweep with fewer than two settled points cannot give a figure
+    with pytest.raises(wc.BenchError):
+        W.settled_current([{"iw": [1e-6, 2e-6], "z0": [0.7, 0.7], "z1": [0, 0]}], vdd)
+    with pytest.raises(wc.BenchError):
+        W.settled_current([], vdd)
