@@ -52,12 +52,6 @@ at the lines' worst points} 940 -560 0 0 0.2 0.2 {}
 T {MDG, MDX, MDT: W=0.42 L=0.15 dummies (half the
 switch), drain and source on the held line, gate
 on HOLDD: take back the switch's share of charge} 940 150 0 0 0.2 0.2 {}
-T {MCG, MCX, MCT: pfet MOS capacitors, L=20, gate on the
-held line, source, drain and body on VDD (inverted
-at the lines' 0.6 to 0.8 V under VDD): MCG W=80 nf=2
-(about 13 pF), MCX W=20, MCT W=40, about as much again
-as each line's own gates, so that the switch's charge at
-HOLD's edges moves the held lines half as far} 1900 120 0 0 0.2 0.2 {}
 N -300 -400 1900 -400 {lab=VDD}
 N -300 300 1900 300 {lab=VSS}
 N 20 -280 20 -400 {lab=VDD}
@@ -125,9 +119,6 @@ N 1720 0 1760 0 {lab=PTH}
 N 1720 60 1760 60 {lab=PTH}
 N 1760 60 1760 0 {lab=PTH}
 N 1760 0 1820 0 {lab=PTH}
-N 1160 60 1160 200 {lab=PGH}
-N 1460 60 1460 200 {lab=PXH}
-N 1760 60 1760 200 {lab=PTH}
 C {iopin.sym} -300 -400 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -300 300 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -200 -190 0 0 {name=p3 lab=HOLD}
@@ -356,54 +347,3 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1680 30 0 0 {name=ld2 sig_type=std_logic lab=HOLDD}
-C {sky130_fd_pr/pfet3_01v8.sym} 1180 200 0 0 {name=MCG
-L=20
-W=80
-body=VDD
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1200 170 0 1 {name=lMCGs sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1200 230 0 1 {name=lMCGd sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet3_01v8.sym} 1480 200 0 0 {name=MCX
-L=20
-W=20
-body=VDD
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1500 170 0 1 {name=lMCXs sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1500 230 0 1 {name=lMCXd sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet3_01v8.sym} 1780 200 0 0 {name=MCT
-L=20
-W=40
-body=VDD
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1800 170 0 1 {name=lMCTs sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1800 230 0 1 {name=lMCTd sig_type=std_logic lab=VDD}

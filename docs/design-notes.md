@@ -1336,3 +1336,21 @@ tree (schematic of the timer, extracted core), unless named.
   `--corner ss`, `--samples 0 -j 1`): the clock stopped for 1 ms inside the re-decision, with the
   hold open: lines_moved 0, iout_dev_pct 0.0099 at ff (85 C, 1.95 V) and 0.0348 at ss (-40 C,
   1.5 V), one READY rise after the clock returns, 50.3 cycles to it, code kept (1 at ff, 3 at ss).
+- **MOS capacitors on the held lines made the output track the core too slowly at ss.** With the
+  timer's stacks moved onto the held lines (their gates add to the lines' own), bench recal on the
+  merged tree gave 0.044 to 0.097 % of re-decision move against the output's level before the zone
+  change (0.051 to 0.145 % against the held circuit's operating point; five corners, runs in a
+  snapshot of tree e4ffc9b). A trial with pfet MOS capacitors on PGH (W=80 L=20), PXH (W=20 L=20)
+  and PTH (W=40 L=20), about doubling each line's capacitance, halved the move at tt (0.043 %, -30 C)
+  but at ss, 22 C the output sat 0.28 % from its operating point before any re-decision and moved
+  0.29 % after: at 1.5 V and ss the nfet switches (gate at VDD, body on the line) conduct weakly and
+  the larger capacitance tracks PG with a time constant of tens of microseconds. Fix: no capacitors;
+  the lines keep the output mirror's and the timer's gates alone.
+- **Bench recal first judged the output against the held circuit's operating point, which the
+  transient did not reach before any re-decision.** At -30 C (tt) and -40 C (ss, fs) the start-up
+  transient's output sits 0.05 to 0.08 % from the .op of the same circuit at the same code 50 us
+  after the latch, before the zone change, and drifts on slowly: a settling of the start-up (or a
+  difference between the transient's and the operating point's solution) that no re-decision
+  causes. Fix: the row judges the re-decision's own move, against the output's mean over the 10 us
+  before the zone change; the bench prints the operating-point figure and the offset beside it.
+
