@@ -229,7 +229,9 @@ the law's fit, through `signoff sim` with records/processpoints/processpoints.to
 three cores, outside CI; results under records/processpoints/ with every tag side by side), `make
 yield [TAG=NAME]` (the Python model over 10,000 samples of process and mismatch, and the
 calibration law's yield over independent nfet, pfet and sheet draws with mismatch, records/yield,
-outside CI), `make flow` (bench flow alone: the
+outside CI), `make piecewise` (the piecewise drift of a part that re-decides in each zone, at six
+process points nearest the thresholds, through `signoff sim` with records/piecewise/piecewise.toml,
+about 15 minutes on one core, outside CI; records/piecewise/piecewise.md), `make flow` (bench flow alone: the
 sequencer through ORFS into build/flow, its timing, gate-level run and power), `make schematic-png`
 (docs/schematics/, needs ImageMagick's convert) and `python3 docs/plot_drift.py SPEC docs/iout_vs_temp.png`
 (the datasheet's curves from a run's drift folders). Hand runs outside sign-off:

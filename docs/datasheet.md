@@ -40,6 +40,11 @@ same tree gave the same figures (README, Commands). The corners:
   current.
 - 11.6 uA from the supply after calibration at typical, with the 4 uA delivered (17 uA specified;
   bench func, sign-off run, extracted).
+- Timer output ITMR, about 250 nA into 0.2 to 1.2 V, on TEN (drift 37 to 81 ppm/C, 0.39 to 0.44 uA
+  of supply with TEN high; bench timer, schematic timer, extracted core).
+- Temperature watch, 0.12 to 0.19 uA: re-decides on a zone change (trips near 0 and 43 C, 4.4 and 5.4
+  C of hysteresis) or on RECAL_N, on the held tap, the code moved only two or more steps away, the
+  output held within 0.1 % (benches watch, recal, clkstop).
 - Core drawn in 12251 um2 (one Magic Tcl script, `signoff run signoff/core.toml`); the sequencer is 25
   flops and a clock gate, 1245 um2 of sky130_fd_sc_hd cells (bench flow, routed).
 
@@ -381,6 +386,19 @@ the bottom. DRC clean (kit KLayout deck and Magic), LVS match (95 devices, 16 po
 - **Taps.** The taps between the ends are not evenly spaced: about 0, 81, 115, 135 mV and the 0.29 to
   0.3 V end at 27 C (tt), chosen against the calibration law and the sensor's reading error
   (records/sensorsweep/taps.py).
+- **The watch (after the specification).** The architecture compares a CTAT node with two fractions
+  of the ladder; every ladder voltage is a copy of the part's current times res_high_po, so the trips
+  followed the code (6.9 % of current over codes 0..4), the supply and the corner, 15 to 19 C over
+  the codes. The watch compares the VBE of a substrate pnp with PTAT taps of substrate self-cascode
+  stages, both free of the current level to first order (docs/design-notes.md, Temperature watch).
+- **The re-decision's timing.** CLKREQ stays high until the zone load, 32 cycles after READY, not
+  only until READY: the zone register must be loaded on a clock edge after the new SEL has settled.
+  The sensor is powered one edge after a re-decision's start edge, so that HOLD has opened the
+  output's gate lines before the sensor and comparators load PG; the output hold (cells/gatehold.sch)
+  is a block the architecture does not name.
+- **The timer's weights.** ITMR is built from series stacks of the output's own devices, but not at
+  the output's weights (16 PG, 6 PX, 4 PT devices in series): a series stack of N does not carry 1/N
+  of a unit in the kit's pfet model, and its share rises with temperature (signoff/pending).
 - **Not drawn:** only the core is laid out, as the specification asks; the ladder, sensor,
   comparators and output mirror are simulated from their schematics with estimated wire loads.
 
@@ -400,3 +418,10 @@ specification is met. Open:
   of it (fs, TH3);
 - a comparator driven high by the start-up overshoot of VS recovers slowly (measured on the npn
   sensor; not rerun).
+- the timer's stacks do not hold the output's weights, so ITMR drifts 37 to 81 ppm/C where IOUT
+  drifts 8 to 17 (every timer row met), and turning the timer on moves IOUT for about 90 us (+21 %
+  at first, a hand run at tt; no row yet);
+- the watch's mismatch is not simulated (its input pair's offset estimated at about 1.4 C sigma);
+  the trips move about 7 C (cold) and 5 C (hot) over the corners;
+- the IP's views for its users (an xschem symbol, a behavioural model) and the layout of the blocks
+  other than the core are not made.
