@@ -1354,3 +1354,22 @@ tree (schematic of the timer, extracted core), unless named.
   causes. Fix: the row judges the re-decision's own move, against the output's mean over the 10 us
   before the zone change; the bench prints the operating-point figure and the offset beside it.
 
+
+## Integration of the timer, the watch and the re-decision
+
+- **Bench watch's current row read 5.65 uA at fs after the output hold was merged.** Cause: one .dc
+  point (1.5 V, code 4, 40 C) landed on the hot comparator's switching point, its output at 0.18 V
+  with the output inverter conducting through; the watch itself drew 0.16 uA at every other point.
+  A comparator with hysteresis snaps through that point and does not rest there. Fix: the row takes
+  the largest current over the sweeps' settled points (both zone outputs within a tenth of the
+  supply of a rail) and the bench counts the points it leaves out (iwatch_points_left_out).
+- **The first watch's ladder taps stayed on the ladder's ports, unloaded, after the second attempt.**
+  Fix: the ladder is back to its drawing before the watch; the locked rows' figures at tt return to
+  theirs (drift 8.208 ppm/C at tt on tree e4ffc9b, against 8.182 with the split resistor).
+- **The timer's stacks sat on the core's lines while the output mirror's were held.** A re-decision
+  would have moved ITMR as it moved IOUT before the hold. Fix: the timer takes PGH, PXH and PTH too;
+  its gates add to the held lines' capacitance, and bench recal's move fell from 0.13 % (output
+  mirror alone on the held lines, tt) to 0.044 to 0.097 % at the five corners.
+- **Record runs read the tree's files while it changed.** The piecewise record, started on the tree
+  before the output hold, failed when the analog top gained its HOLD port mid-run. Fix: records run
+  from a snapshot of the tree (a separate worktree at the commit they name).
