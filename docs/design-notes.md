@@ -1368,8 +1368,8 @@ tree (schematic of the timer, extracted core), unless named.
   theirs (drift 8.208 ppm/C at tt on tree e4ffc9b, against 8.182 with the split resistor).
 - **The timer's stacks sat on the core's lines while the output mirror's were held.** A re-decision
   would have moved ITMR as it moved IOUT before the hold. Fix: the timer takes PGH, PXH and PTH too;
-  its gates add to the held lines' capacitance, and bench recal's move fell from 0.13 % (output
-  mirror alone on the held lines, tt) to 0.044 to 0.097 % at the five corners.
+  its gates add to the held lines' capacitance, and bench recal's figure against the held circuit's
+  operating point at tt fell from 0.134 % (the output mirror alone on the held lines) to 0.079 %.
 - **Record runs read the tree's files while it changed.** The piecewise record, started on the tree
   before the output hold, failed when the analog top gained its HOLD port mid-run. Fix: records run
   from a snapshot of the tree (a separate worktree at the commit they name).
