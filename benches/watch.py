@@ -165,15 +165,19 @@ def read_table(path, columns=COLUMNS):
 
 
 def settled_current(tables, vdd):
-    """The watch's largest supply current over the points where both zone outputs sit within a tenth
-    of the supply of a rail (a settled state, as in run mode), and the number of points left out: a
-    .dc point that lands on a comparator's switching point (its output between the rails, the output
-    inverter conducting through) is no state the loop rests in, since its hysteresis snaps through
-    it. Every sweep must keep at least two settled points."""
+    """The watch's largest supply current over the settled points of the sweeps, and the number of
+    points left out. A point is settled when both zone outputs sit within a tenth of the supply of a
+    rail and neither changes state from the point before it or to the point after it: a .dc point
+    that lands on a comparator's switching point (its output, or an inner stage, between the rails,
+    an inverter conducting through) is no state the loop rests in, since its hysteresis snaps
+    through it. Every sweep must keep at least two settled points."""
     best, left_out = None, 0
     for table in tables:
-        kept = [i for i, z0, z1 in zip(table["iw"], table["z0"], table["z1"])
-                if all(z < 0.1 * vdd or z > 0.9 * vdd for z in (z0, z1))]
+        state = [tuple(z > vdd / 2 for z in zs) for zs in zip(table["z0"], table["z1"])]
+        n = len(state)
+        kept = [table["iw"][k] for k in range(n)
+                if all(z < 0.1 * vdd or z > 0.9 * vdd for z in (table["z0"][k], table["z1"][k]))
+                and state[max(k - 1, 0)] == state[k] == state[min(k + 1, n - 1)]]
         if len(kept) < 2:
             raise wc.BenchError("a sweep holds fewer than two points with both zone outputs at a rail")
         left_out += len(table["iw"]) - len(kept)

@@ -44,8 +44,11 @@ CODE_TABLE = ROOT / "model" / "code_table.csv"
 # Tolerance of the temperature and supply sweeps (.dc on the held circuit). With ngspice's default
 # reltol (1e-3) neighbouring points of a drift sweep can jump by hundreds of ppm; at 1e-5 ten times
 # tighter moves the drift by under 0.01 ppm/C (docs/design-notes.md). A tighter vntol or abstol makes
-# the whole circuit's operating point fail, so they stay at their defaults.
-SWEEP_OPTIONS = (".options reltol=1e-5",)
+# the whole circuit's operating point fail, so they stay at their defaults. The Newton limits
+# (itl1 for the operating point, itl2 for each sweep point; defaults 100 and 50) are raised since
+# the watch's comparators and the timer's stacks joined the top: under mismatch at ss, -40 C, 12 of
+# 40 held sweeps fell back to a transient operating point with the defaults (docs/design-notes.md).
+SWEEP_OPTIONS = (".options reltol=1e-5", ".options itl1=500 itl2=500")
 
 
 class BenchError(RuntimeError):

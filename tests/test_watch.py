@@ -117,12 +117,17 @@ def test_node_in_well_counts_bodies_on_vbody():
 
 def test_settled_current_leaves_out_switching_points():
     vdd = 1.5
-    a = {"iw": [0.15e-6, 5.6e-6, 0.16e-6, 0.14e-6], "z0": [0, 0, 1.5, 1.5], "z1": [0, 0.18, 1.5, 1.5]}
-    b = {"iw": [0.20e-6, 0.10e-6, 0.12e-6], "z0": [0, 1.5, 1.5], "z1": [0, 0, 1.5]}
-    assert W.settled_current([a, b], vdd) == (pytest.approx(0.20e-6), 1)
-    assert W.settled_current([b, a], vdd) == (pytest.approx(0.20e-6), 1)
+    # a: the point at 5.6 uA has Z1 between the rails; its neighbours change state around it
+    a = {"iw": [0.15e-6, 0.15e-6, 5.6e-6, 0.16e-6, 0.16e-6, 0.14e-6],
+         "z0": [0, 0, 0, 1.5, 1.5, 1.5], "z1": [0, 0, 0.18, 1.5, 1.5, 1.5]}
+    # b: an inner stage crossing (3.1 uA) with both outputs still at a rail, beside a state change
+    b = {"iw": [0.20e-6, 0.20e-6, 3.1e-6, 0.10e-6, 0.10e-6, 0.12e-6],
+         "z0": [0, 0, 1.5, 1.5, 1.5, 1.5], "z1": [0, 0, 0, 0, 1.5, 1.5]}
+    # left out: a[2], a[3] (around the change from state 00 to 11), b[1..4] (around two changes)
+    assert W.settled_current([a, b], vdd) == (pytest.approx(0.20e-6), 2 + 4)
+    assert W.settled_current([b, a], vdd) == (pytest.approx(0.20e-6), 6)
     # the largest settled point wins, whichever sweep holds it
-    c = {"iw": [0.3e-6, 0.1e-6], "z0": [0, 1.5], "z1": [0, 1.5]}
+    c = {"iw": [0.3e-6, 0.3e-6, 0.1e-6, 0.1e-6], "z0": [0, 0, 1.5, 1.5], "z1": [0, 0, 1.5, 1.5]}
     assert W.settled_current([a, c], vdd)[0] == pytest.approx(0.3e-6)
     # a sweep with fewer than two settled points cannot give a figure
     with pytest.raises(wc.BenchError):
