@@ -135,6 +135,27 @@ where it differs.
 | sequencer through OpenROAD (bench flow, no analog corner): routing violations and unrouted nets (0), worst setup and hold slack at ss -40 C 1.44 V and ff -40 C 1.95 V with a 5 % derate (>= 0) | 0; setup 4.99 ns, hold 0.155 ns | | | | | met (flow) |
 | the routed netlist in the sequencer's Icarus bench with the kit's cell models: failures (own row 0), codes checked (own row 16) | 0, 16 | | | | | met (flow) |
 | sequencer: cell area; current while sensing and in run mode (clock gated off), from the gate-level run's activity at ff -40 C 1.95 V | 1245 um2; 0.94 uA, 0.015 uA | | | | | reported (flow) |
+| timer: ITMR drift, box -40..85 C at the calibrated code (own row <= 250 ppm/C) | 51.6 | 80.6 | 43.3 | 36.7 | 65.6 | met |
+| timer: line, 1.5..1.95 V at 27 C (own row <= 8 %/V) | 0.268 | 0.245 | 0.300 | 0.336 | 0.230 | met |
+| timer: compliance, ITMR change over 0.2..1.2 V (own row <= 1 %) | 0.021 | 0.019 | 0.032 | 0.034 | 0.015 | met |
+| timer: period, 10 pF 0.2 to 1.0 V, us (own row 28.8..35.2 at tt) | 31.73 |  |  |  |  | met |
+| timer: period drift over -40..85 C (own row <= 250 ppm/C) | 51.7 | 80.9 | 43.4 | 36.7 | 65.7 | met |
+| timer: ITMR / IOUT sigma / mean over 40 seeds (own row <= 0.01) | 0.0066 |  |  |  |  | met |
+| timer: supply with TEN high minus low, uA (own row <= 0.5) | 0.390 | 0.350 | 0.440 | 0.366 | 0.419 | met |
+| timer: ITMR with TEN low, nA (own row <= 1) | 0.0068 | 0.0065 | 0.0069 | 0.0065 | 0.0069 | met |
+| timer: its supply with TEN low, nA (own row <= 10) | 0.022 | 0.019 | 0.024 | 0.025 | 0.021 | met |
+| watch: cold trip, rising, lowest / highest over codes 0..4 and both supplies, C (own rows -15..15) | -0.60 / -0.26 | -2.57 / -2.27 | 1.00 / 1.38 | 2.64 / 2.93 | -4.18 / -3.80 | met |
+| watch: hot trip, rising, lowest / highest, C (own rows 30..60) | 43.20 / 43.41 | 41.80 / 41.97 | 44.24 / 44.49 | 45.32 / 45.48 | 40.77 / 41.01 | met |
+| watch: cold hysteresis, smallest, C (own rows 2..10) | 4.43 | 4.39 | 4.47 | 4.42 | 4.45 | met |
+| watch: hot hysteresis, smallest, C (own rows 2..10) | 5.40 | 5.37 | 5.43 | 5.39 | 5.41 | met |
+| watch: spread of the cold / hot trip over codes 0..4, C (own rows <= 2) | 0.33 / 0.19 | 0.29 / 0.17 | 0.36 / 0.23 | 0.29 / 0.17 | 0.35 / 0.22 | met |
+| watch: supply current, settled points, uA (own row <= 0.3) | 3.102 | 0.119 | 0.193 | 0.121 | 0.163 | met |
+| re-decision: READY rises after a zone change, fewest / most (own rows 1, 1) | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | met |
+| re-decision: output's move from its level before the zone change, code kept, % (own row <= 0.1) | 0.065 | 0.089 | 0.068 | 0.097 | 0.081 | met |
+| re-decision: piecewise drift, worst starting zone, ppm/C (own row <= 25) | 8.21 | 14.38 | 9.61 | 17.07 | 17.21 | met |
+| clock stopped 1 ms in a re-decision: lines moved (own row 0) |  | 0 | 0 |  |  | met |
+| clock stopped: output's deviation, % (own row <= 0.1) |  | 0.0320 | 0.0325 |  |  | met |
+| clock stopped: READY rises after the clock returns (own row 1) |  | 1 | 1 |  |  | met |
 
 ### Calibration between the corners
 
