@@ -260,17 +260,22 @@ sequencer through ORFS into build/flow, its timing, gate-level run and power), `
 benches/seq_cosim_check.spice (the sequencer harness alone, with a fixed comparator word; the
 command is in its header).
 
-CI wall time: 984 s for the whole `.ci/run` (pytest, `make sim`, netlists, RTL build, the core's
-layout and `signoff run` on both configurations; the specification's and the project's rows took
-739 s, the three planted faults of signoff/chebbiref.toml 174 s, the drawn core's DRC, LVS,
-extraction, row and fault a few seconds) on a clean clone of tree 80d4b4d on 8 cores, with an empty
-HOME and CI=true (earlier: 871 s on tree 901fece, before T1 was raised, SIGNOFF OPEN on the points_share row; 605 s on 43588d7,
-before the process points, the fs mismatch row and `make sim` in CI). Verdicts:
-signoff/chebbiref.toml SIGNOFF PASS (31 of 31 rows; faults caught: seq_priority_decode by
-seq_bench, 34 failures; ladder_mcc_on_vss by loop_pm at three of the five corners, down to -3.9 deg
-at ff; core_mt_short by model, 3.27 to 4.00 % at every corner); signoff/core.toml SIGNOFF PASS. Its
-figures equal those in the Results table above and in the datasheet. signoff/pending holds design
-misses of the project's own (design:NAME), no row of the specification or of the project.
+CI on this work's last tree run in full (a clean clone of tree 6e6ef0a with an empty HOME and
+CI=true, 8 cores): about 55 minutes, over the 25 minutes asked (signoff/pending, design:ci-time), and
+not green: signoff/core.toml SIGNOFF PASS; signoff/chebbiref.toml SIGNOFF FAIL on four items, each
+met or listed since:
+- the locked mismatch row gave no value for 12 of 40 ss samples (their held sweeps fell back to a
+  transient operating point): the held sweeps' Newton limits were raised, and the same 40 samples
+  then ran without one (`signoff sim signoff/chebbiref.toml drift --corner ss --samples 40`, tree
+  00a6138);
+- row watch_current read 3.10 uA at tt from one .dc point on a comparator's switching point: the
+  bench now leaves out the points beside a zone change (`... watch --corner tt`: 0.1345 uA);
+- the fault watch_node_in_well's patch no longer applied to the merged top: rebased;
+- the fault ladder_mcc_on_vss is no longer caught by loop_pm: listed in signoff/pending.
+Every other row, locked and own, was met in that run; the Results rows of the timer, the watch and
+the re-decision are its figures. The earlier full run (tree 80d4b4d, before the timer, the watch and
+the re-decision): 984 s, SIGNOFF PASS on both configurations. CI was not run again in full after
+these fixes.
 
 ## Layout of the project
 

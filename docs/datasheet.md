@@ -312,18 +312,18 @@ yield.md, model/refmodel.py) is kept beside it (see that record for its tree).
 ## The sequencer
 
 `chebbiref_seq` (rtl/chebbiref_seq.sv) through the kit's stock OpenROAD flow with sky130_fd_sc_hd
-(flow/, bench flow of the sign-off run; flow figures, the routed design with the flow's extracted
+(flow/, bench flow of the CI run on tree 6e6ef0a; flow figures, the routed design with the flow's extracted
 parasitics):
 
 | figure | value |
 |---|---|
-| cells | 25 flops and one integrated clock gate (sky130_fd_sc_hd__dlclkp_1), 1245 um2 of placed cells (fill not counted) in a 3103 um2 core, die 3810 um2 |
+| cells | the flops of the start-up, the re-decision and the zone register, and one integrated clock gate (sky130_fd_sc_hd__dlclkp_1), 2250 um2 of placed cells (fill not counted) in a 5991 um2 core, die 6913 um2 |
 | routing | 0 DRC violations and unrouted nets after detailed routing |
-| worst setup slack, 1 MHz clock, 5 % derate | 4.99 ns at ss -40 C 1.44 V (the 20 ns bound from RST_N to READY; clocked paths have about 985 ns) |
-| worst hold slack, 5 % derate | 0.155 ns at ff -40 C 1.95 V (the reset synchroniser's flop-to-flop path) |
+| worst setup slack, 1 MHz clock, 5 % derate | 2.83 ns at ss -40 C 1.44 V (a port-to-port path from the zone input to CLKREQ; clocked paths have about 985 ns) |
+| worst hold slack, 5 % derate | 0.084 ns at ff -40 C 1.95 V |
 | routed netlist in the sequencer's Icarus bench (kit functional cell models) | 0 failures, 16 of 16 codes, the no-clock reset included (the SETTLE = 3 instance and checks of inner flops by name run on the RTL only) |
-| current while sensing (whole, from the gate-level run's activity) | 0.94 uA at ff -40 C 1.95 V, 0.55 uA at ss -40 C 1.44 V |
-| current in run mode, clock gated off (whole, from the gate-level run's activity) | 0.015 uA at ff -40 C 1.95 V, 0.011 uA at ss -40 C 1.44 V |
+| current while sensing (whole, from the gate-level run's activity) | 1.48 uA at ff -40 C 1.95 V, 0.86 uA at ss -40 C 1.44 V |
+| current in run mode, clock gated off (whole, from the gate-level run's activity) | 0.064 uA at ff -40 C 1.95 V, 0.037 uA at ss -40 C 1.44 V (TRIG's synchroniser on the free clock) |
 
 The slow Liberty corner (ss, 1.44 V, -40 C) lies below the part's 1.5 V supply; the kit has no
 hot Liberty view for this library in the flow, so 85 C leakage is not covered. The run-mode figure
