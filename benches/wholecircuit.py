@@ -228,17 +228,22 @@ def held_deck(corner, code, vdd, analysis, title, extra=(), options=(), supply_a
 
 def held_temperature_sweep(corner, code, name, ten=False):
     """.dc temperature sweep -40..85 C in 5 C steps of the held circuit at one code (SWEEP_OPTIONS),
-    written to NAME.txt in the run folder: (temperatures, output currents in A). A current that falls
-    to zero or below is an error. With ten=True the timer is on and the sweep also returns ITMR:
-    (temperatures, output currents, timer currents)."""
+    written to NAME.txt in the run folder: (temperatures, output currents in A), in rising
+    temperature. A current that falls to zero or below is an error. With ten=True the timer is on
+    and the sweep also returns ITMR: (temperatures, output currents, timer currents). The sweep runs
+    from 85 down to -40 C: under mismatch at ss the operating point at -40 C, the first point of a
+    rising sweep, failed gmin and source stepping in one of 40 samples and fell back to a transient
+    operating point, where the one at 85 C converges and the sweep follows it down."""
     probes = "i(vload) i(vtload)" if ten else "i(vload)"
     deck = held_deck(corner, code, corner.vdd,
-                     ["set wr_singlescale", "set wr_vecnames", "dc temp -40 85 5",
+                     ["set wr_singlescale", "set wr_vecnames", "dc temp 85 -40 -5",
                       f"wrdata {name}.txt {probes}"],
                      f"held circuit, code {code}, temperature sweep" + (", timer on" if ten else ""),
                      options=SWEEP_OPTIONS, ten=ten)
     run(deck, name, corner)
     columns = read_wrdata(corner.dir / f"{name}.txt", 2 if ten else 1)
+    order = sorted(range(len(columns[0])), key=lambda k: columns[0][k])
+    columns = [[c[k] for k in order] for c in columns]
     for what, currents in zip(("output", "timer"), columns[1:]):
         if min(currents) <= 0:
             raise BenchError(f"code {code}: the {what} current falls to {min(currents)} A")

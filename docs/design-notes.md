@@ -1373,3 +1373,12 @@ tree (schematic of the timer, extracted core), unless named.
 - **Record runs read the tree's files while it changed.** The piecewise record, started on the tree
   before the output hold, failed when the analog top gained its HOLD port mid-run. Fix: records run
   from a snapshot of the tree (a separate worktree at the commit they name).
+- **Under mismatch at ss, 12 of 40 drift samples gave no figure in the CI run of tree 6e6ef0a.**
+  Cause: the held temperature sweep's operating point at -40 C (its first point) failed gmin and
+  source stepping and fell back to a transient operating point, which the bench refuses; the watch's
+  comparators, the timer's stacks and the hold joined the top since the last full run. Fix: Newton
+  limits raised for the held sweeps (itl1=500, itl2=500, as bench watch's): 11 of the 12 converged
+  (`signoff sim signoff/chebbiref.toml drift --corner ss --samples 40`, tree 00a6138); the last
+  (sample 31) still failed at -40 C with larger limits or more gmin and source steps, and converged
+  when its sweep ran from 85 down to -40 C. The drift bench's held sweep now runs downwards and
+  returns its points in rising temperature; the 40 samples were not rerun in full after that.
