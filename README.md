@@ -266,8 +266,8 @@ not green: signoff/core.toml SIGNOFF PASS; signoff/chebbiref.toml SIGNOFF FAIL o
 met or listed since:
 - the locked mismatch row gave no value for 12 of 40 ss samples (their held sweeps fell back to a
   transient operating point at -40 C): the held sweeps' Newton limits were raised (11 of the 12 then
-  converged, tree 00a6138) and the drift bench's held sweep now runs from 85 down to -40 C (the last
-  one converged so);
+  converged, tree 00a6138) and the drift bench's held sweep now runs from 85 down to -40 C: all 40
+  ss samples then gave a figure, row mismatch 1.0 (tree 84e6347; fs's 40 samples not rerun);
 - row watch_current read 3.10 uA at tt from one .dc point on a comparator's switching point: the
   bench now leaves out the points beside a zone change (`... watch --corner tt`: 0.1345 uA);
 - the fault watch_node_in_well's patch no longer applied to the merged top: rebased;

@@ -1381,4 +1381,6 @@ tree (schematic of the timer, extracted core), unless named.
   (`signoff sim signoff/chebbiref.toml drift --corner ss --samples 40`, tree 00a6138); the last
   (sample 31) still failed at -40 C with larger limits or more gmin and source steps, and converged
   when its sweep ran from 85 down to -40 C. The drift bench's held sweep now runs downwards and
-  returns its points in rising temperature; the 40 samples were not rerun in full after that.
+  returns its points in rising temperature: the 40 samples at ss then all gave a figure, the
+  mismatch row met at 1.0, drift 14.377 ppm/C nominal as before (`signoff sim signoff/chebbiref.toml
+  drift --corner ss --samples 40`, tree 84e6347; fs's 40 samples were not rerun).
