@@ -177,14 +177,7 @@ def held(corner, code, analysis, title, derived=None):
     if derived is None:
         return text
     path, top = derived
-    lines = text.splitlines()
-    inc = f".include {wc.TOP}"
-    xana = [k for k, l in enumerate(lines) if l.startswith("Xana ") and l.endswith(" chebbiref_ana")]
-    if inc not in lines or len(xana) != 1:
-        raise wc.BenchError("the held deck's form changed: no top include or no single Xana line")
-    lines[xana[0]] = lines[xana[0]][: -len("chebbiref_ana")] + top
-    lines.insert(lines.index(inc) + 1, f".include {path}")
-    return "\n".join(lines) + "\n"
+    return wc.with_derived_top(text, path, top)
 
 
 I_PROBE = 50e-9  # A: a measuring load of about the body current, for T4's output resistance

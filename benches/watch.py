@@ -107,13 +107,7 @@ def derived_top(top_text, name="chebbiref_ana_watch", copies=None):
 def deck(corner, vdd, analysis, title, path, top, options=()):
     """The held deck at code 0 with the SEL buffers' inputs on sources Vsel0..4 (altered per code)."""
     text = wc.held_deck(corner, 0, vdd, analysis, title, options=options)
-    lines = text.splitlines()
-    inc = f".include {wc.TOP}"
-    xana = [k for k, l in enumerate(lines) if l.startswith("Xana ") and l.endswith(" chebbiref_ana")]
-    if inc not in lines or len(xana) != 1:
-        raise wc.BenchError("the held deck's form changed: no top include or no single Xana line")
-    lines[xana[0]] = lines[xana[0]][: -len("chebbiref_ana")] + top
-    lines.insert(lines.index(inc) + 1, f".include {path}")
+    lines = wc.with_derived_top(text, path, top).splitlines()
     out = []
     for l in lines:
         m = re.match(r"^Xbsel(\d) (\S+) (.*)$", l)

@@ -226,6 +226,19 @@ def held_deck(corner, code, vdd, analysis, title, extra=(), options=(), supply_a
 
 
 
+def with_derived_top(text, path, top):
+    """A deck of this module with its analog top instance Xana moved to a derived copy of the top
+    (subcircuit `top`, same ports), whose file `path` is included right after the top's."""
+    lines = text.splitlines()
+    inc = f".include {TOP}"
+    xana = [k for k, l in enumerate(lines) if l.startswith("Xana ") and l.endswith(" chebbiref_ana")]
+    if inc not in lines or len(xana) != 1:
+        raise BenchError("the held deck's form changed: no top include or no single Xana line")
+    lines[xana[0]] = lines[xana[0]][: -len("chebbiref_ana")] + top
+    lines.insert(lines.index(inc) + 1, f".include {path}")
+    return "\n".join(lines) + "\n"
+
+
 def held_temperature_sweep(corner, code, name, ten=False):
     """.dc temperature sweep -40..85 C in 5 C steps of the held circuit at one code (SWEEP_OPTIONS),
     written to NAME.txt in the run folder: (temperatures, output currents in A), in rising

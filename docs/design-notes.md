@@ -1370,9 +1370,6 @@ tree (schematic of the timer, extracted core), unless named.
   would have moved ITMR as it moved IOUT before the hold. Fix: the timer takes PGH, PXH and PTH too;
   its gates add to the held lines' capacitance, and bench recal's figure against the held circuit's
   operating point at tt fell from 0.134 % (the output mirror alone on the held lines) to 0.079 %.
-- **Record runs read the tree's files while it changed.** The piecewise record, started on the tree
-  before the output hold, failed when the analog top gained its HOLD port mid-run. Fix: records run
-  from a snapshot of the tree (a separate worktree at the commit they name).
 - **Under mismatch at ss, 12 of 40 drift samples gave no figure in the CI run of tree 6e6ef0a.**
   Cause: the held temperature sweep's operating point at -40 C (its first point) failed gmin and
   source stepping and fell back to a transient operating point, which the bench refuses; the watch's

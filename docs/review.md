@@ -57,7 +57,7 @@ study) ran on the schematic.
 | C6 | The PG unit could not be enlarged by scaling W and L, nor by paralleling units, without moving every corner's optimum. | records/mismatch (nominal.py, variants.py: the tried forms at the five corners and codes 0..4) | Fixed: one W=40 L=8 pfet drifted 168 to 397 ppm/C at every corner; two W=20 L=4 in parallel moved the optima a step up; two W=40 L=4 in series with the trim MT at W=9 kept four corners' optima. The PX mirror stays one W=20 L=4: as a pair its gate, charged by MX's nA, left the output 0.61 % low 90 us after the ramp (bench noclock). |
 | C7 | After the resizing the model's blocks and the core-alone bench still built the old unit: row model 5.5 to 5.8 %, core_drift 393 to 475 ppm/C. | benches/model_blocks.py (pfet_unit: the pair and the single unit as drawn), model/refmodel.py (PX's own diode law), benches/coredrift.py (the output mirror's own units, the new taps) | Fixed: err_pct 0.04 to 0.07 % at the five corners (bench model); core_drift 17.1 to 56.5 ppm/C (`signoff sim signoff/core.toml coredrift`); core_mt_short still caught at every corner (3.27 to 4.00 %). |
 | C8 | `make sim` on a fresh clone stopped on a missing build/layout/core.gds; Magic read PDK_ROOT only from the environment. | the Makefile's sim target builds the layout; the Makefile exports PDK_ROOT; .ci/run runs `make sim` before `make test` from its clean checkout | Fixed: `make sim` on a fresh clone with an empty HOME and no PDK_ROOT ran through (tt: code 2, 4.036 uA, ok 1, tree ff9ffba); CI runs both README commands. |
-| G6 | The watch read a node inside the core's well, so recalibration would never stop (a tap step moved the node 16 to 19 mV, 5 C of trip; the zone latched at T2 was not the zone read at the latched tap). | The watch's nodes sit outside the well: the VBE of a substrate pnp (cells/ctat.sch) against PTAT taps of substrate self-cascode stages (cells/ptat.sch), both free of the current level to first order; the zone register loads 32 cycles after the latch, after the new SEL has settled (rtl/chebbiref_seq.sv; the sequencer's bench); bench watch (trips at every corner, codes 0..4, both supplies), bench watchwell (rows watch_cold_spread, watch_hot_spread: spread over codes 0..4 at most 2 C), bench recal (rows recal_one_ready, recal_no_second: exactly one READY rise, two sequence lengths past it); planted fault watch_node_in_well (the PTAT stack's foot device on VBODY) | Holds (benches watch, watchwell, recal at the five corners, schematic watch, extracted core, tree e4ffc9b): cold trip -4.18 to 2.93 C, hot trip 40.77 to 45.48 C, spread over the codes 0.17 to 0.36 C; one READY rise after each zone change at every corner and zone temperature. The fault spreads the trips by 13.5 to 15.4 C and fails both spread rows at every corner. Departure: the architecture's CTAT node against ladder fractions spread the trips by 15 to 19 C over the codes (every ladder voltage follows the part's current), docs/design-notes.md, Temperature watch |
-| G7 | Recalibration through the reset sequence parked the output at the code-2 current for about 98 us and, with CLK stopped mid-sequence, left the part at T2 with EN high. | The re-decision senses on the held tap and moves SEL only at the latch edge; TRIG only opens the clock gate through a two-flop synchroniser; CLKREQ asks for the clock until the zone load (rtl/chebbiref_seq.sv, its bench: 845 checks; the flow). Enabling the sensor and comparators took about 1 pC from the core's gate line PG and moved IOUT by 13.6 %: the output mirror's and timer's gate lines are held on their own capacitance during a re-decision (cells/gatehold.sch, HOLD). Bench recal (row recal_iout_hold <= 0.1 %), bench clkstop at ss and ff (rows clkstop_still, clkstop_iout, clkstop_resume) | Holds (bench recal at the five corners, tree e4ffc9b): the re-decision moves the output 0.044 to 0.097 % from its level before the zone change (0.051 to 0.145 % against the held circuit's operating point, which the start-up transient sits 0.05 to 0.08 % from at -30 and -40 C before any re-decision); bench clkstop: no line moves in 1 ms without clock, output within 0.032 % (ss) and 0.033 % (ff), one READY rise after the clock returns |
-| G8 | A second decision at another temperature can only add steps (0.77 % a step, about 62 ppm/C of box drift). | The held code stays unless the new decision lies two or more steps away (RECAL_N: always), in the RTL and the sequencer's bench over all 25 held/new pairs; bench recal's piecewise drift at the corners (row recal_piecewise <= 25 ppm/C); `make piecewise` at process points near each threshold (records/piecewise) | Holds: at the corners the decisions at -30, 22 and 75 C agree, and the piecewise drift is the calibrated one (8.2 to 17.2 ppm/C); at the six points nearest the thresholds (records/piecewise/piecewise.md) the decisions agree too, worst 19.3 ppm/C (fs27) |
-| G10 | The comparator cell could not be the watch: two comp cells draw 0.66 uA against 0.3 uA, a PMOS pair cannot take a 1.1 V node at 1.5 V and -40 C, and the cell has no hysteresis. | cells/watchcomp.sch: an nfet_01v8_lvt input pair on a tail of tens of nA, its output switching its reference between the WR and WF taps; bench watch (row watch_current <= 0.3 uA over settled points; both supplies, -40..85 C; hysteresis rows 2 to 10 C) | Holds (bench watch, five corners, tree e4ffc9b): watch current 0.119 to 0.193 uA (PTAT stack, VBE, both comparators); hysteresis 4.39 to 4.48 C (cold) and 5.37 to 5.44 C (hot); at 1.5 V and -40 C every comparator reads its inputs (the sweeps at 1.5 V end low at -40 C and high at 85 C at every corner) |
+| G6 | The watch read a node inside the core's well, so recalibration would never stop. | Watch nodes outside the well (pnp VBE against substrate PTAT taps); zone loaded 32 cycles after the latch; benches watch, watchwell, recal; fault watch_node_in_well | Holds (CI run, tree 6e6ef0a): trips -4.2..2.9 and 40.8..45.5 C, spread over codes <= 0.36 C, one READY rise per zone change at every corner; the fault spreads the trips 14.3 C (watchwell, patched copy, tt) |
+| G7 | Recalibration through the reset sequence parked the output at code 2; a stopped clock left it there. | Re-decision on the held tap, SEL moved only at the latch, TRIG through a synchroniser into the clock gate, CLKREQ; output's gate lines held (gatehold); benches recal, clkstop | Holds (CI run, tree 6e6ef0a): output moves 0.065 to 0.097 % from its level before the zone change; clock stopped 1 ms at ss, ff: nothing moves, 0.033 % |
+| G8 | A second decision at another temperature can only add steps. | Code kept unless the new decision is two or more steps away (sequencer bench, 25 pairs); recal's piecewise drift; `make piecewise` | Holds: piecewise drift equals the calibrated drift at the corners (CI run) and at six points near the thresholds, worst 19.3 ppm/C (records/piecewise) |
+| G10 | The comparator cell could not be the watch (current, input range, no hysteresis). | cells/watchcomp.sch: lvt pair, tail of tens of nA, output switches its reference tap; bench watch | Holds (CI run, tree 6e6ef0a; tt rerun after the settled-point fix): watch 0.12 to 0.19 uA, hysteresis 4.4 / 5.4 C, both supplies read at -40 C |
