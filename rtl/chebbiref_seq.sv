@@ -38,8 +38,14 @@
 //      reads a node that the tap can touch), or during sensing, starts no second re-decision. A
 //      RECAL_N request met during the zone wait is held (req_q) until a latch serves it, and starts
 //      one full decision when the wait ends, however short the pulse once its synchroniser has
-//      taken it. So each change of the zone after a load starts one re-decision, and each fall of
-//      RECAL_N one full decision however long RECAL_N stays low.
+//      taken it. So each change of the zone after a load starts one re-decision (the watch holds
+//      the zone as a level), and each fall of RECAL_N that the recal synchroniser takes starts one
+//      full decision however long RECAL_N stays low. While a sequence runs the gate is open and
+//      one gated edge takes recal_n. In run mode the gate is closed and the synchroniser takes
+//      recal_n only on the third rising clk edge after the fall (see the timing below), so there
+//      a fall asks for a full decision only if recal_n stays low over at least three rising clk
+//      edges; a shorter pulse, or one that ends while clk is stopped, is lost: TRIG and clkreq
+//      rise and fall again and nothing is stored.
 //   A new rst_n pulse at any time repeats 1 to 4: rst_n overrides all.
 //
 // Timing from rst_n's rise to ready (exact, as before the re-decision was added): ready rises on
@@ -54,7 +60,10 @@
 // Timing of a re-decision (exact, with the free clock running and the gate closed): a zone change,
 // or a fall of recal_n, raises TRIG at once; rising edge e1 takes it into t_m, e2 into t_s, and the
 // gate opens in the low phase after e2; gated edges e3 and e4 pass the input through its
-// synchroniser behind the gate, and e5 is the start edge (ready falls, hold rises); e6 raises
+// synchroniser behind the gate, and e5 is the start edge (ready falls, hold rises). recal_n must
+// still be low at e3, where rs_m takes it: if it rises before e3, TRIG clears and the fall is
+// lost (a fall that races e1 may be taken one edge later, so four clk periods low always
+// suffice); the zone is a level and stays until it is taken. e6 raises
 // en_sense (moved one edge later than before the output hold, so that hold is high one edge before
 // the sensor loads PG: the sensor is now powered SETTLE - 1 cycles before the latch edge, and the
 // word latched was sampled SETTLE - 3 cycles after it was powered). The latch edge is the SETTLE-th
@@ -63,7 +72,8 @@
 // second stage of its synchroniser only after that edge) keeps TRIG high: t_m and t_s take it on
 // the next two edges, and the third edge after the load edge starts a re-decision. A clock stopped
 // at any point moves nothing: every flop waits for its next edge, and the sequence continues with
-// the same count of edges when the clock returns.
+// the same count of edges when the clock returns (a recal_n pulse still counts only the edges it
+// is low over).
 //
 // WAIT = 32: the zone that the load edge takes is the watch's output as sampled two edges before
 // it, 30 us after SEL moved. After a code change the output settles with the follower gate RT as
@@ -98,9 +108,11 @@
 // recal synchroniser behind the gate, one that updates the recal register, two for t_m and t_s to
 // fall. The gate closes on the same edge. So clkreq low means that both inputs and every stage of
 // both synchronisers agree with the registers and the gate is closed: a clock stopped while clkreq
-// is low loses no event. clkreq is the one output that is not a flop through one gate: it must
-// follow asynchronous inputs without a clock. It can glitch while an input moves, which only asks
-// for the clock early.
+// is low loses no zone change, which raises clkreq and stays until it is taken. A recal_n pulse
+// raises clkreq too, but clkreq falls again when recal_n rises before the recal synchroniser has
+// taken it (at once with clk stopped), and the pulse is lost. clkreq is the one output that is not
+// a flop through one gate: it must follow asynchronous inputs without a clock. It can glitch while
+// an input moves, which only asks for the clock early.
 //
 // Reset: rst_n is asserted asynchronously (every flop clears at once) and released synchronously
 // through a two-flop reset synchroniser, so no flop behind the gate leaves reset on a clock edge
@@ -158,6 +170,7 @@ module chebbiref_seq #(
     input  logic [3:0] cmp,       // thermometer word from the comparators, asynchronous to clk
     input  logic [1:0] zone,      // the watch: zone[0] above the cold trip, zone[1] above the hot
     input  logic       recal_n,   // asynchronous, active low: a full decision on the held tap
+                                  // (low over >= 3 rising clk edges; see the header, mode 6)
     output logic       en_sense,  // 1: sensor and comparators powered
     output logic [4:0] sel,       // one-hot body tap select, sel[k] joins tap Tk to the body
     output logic [2:0] code,      // latched code 0..4

@@ -75,19 +75,23 @@ curves, schematics and layout.
 - After READY the sensor and comparators are off; 32 cycles later the sequencer loads the watch's
   zone into its zone register and stops its own clock at a clock gate. Then the core, ladder, output
   mirror, watch and (with TEN high) timer draw current. A new RST_N pulse calibrates again from T2.
-- **Pins.** IOUT (4 uA out), ITMR (about 250 nA out into 0.2 to 1.2 V, for a timer capacitor),
-  TEN (in: high turns the timer on; low: ITMR under 1 nA and the timer under 10 nA of supply), CLK,
-  RST_N, RECAL_N (in: asynchronous, active low, a full re-decision on the held tap), READY, CODE[2:0],
+- **Pins.** IOUT (4 uA out), ITMR (about 250 nA out into 0.2 to 1.2 V, for a timer capacitor), TEN
+  (in: high turns the timer on; low: ITMR under 1 nA and the timer under 10 nA of supply), CLK,
+  RST_N, RECAL_N (in: asynchronous, active low, a full re-decision on the held tap if it stays low
+  over at least three rising CLK edges; in run mode a shorter pulse is lost), READY, CODE[2:0],
   CLKREQ (out: high while the sequencer needs clock edges). Between the two parts: EN, SEL[4:0],
   CMP[3:0], Z[1:0] (the watch's zone bits), HOLD.
 - **Modes.** Reset and start-up as above. Run: the code held, the clock gated. Re-decision: a change
   of the watch's zone (trips near 0 C and 45 C, each with about 5 C of hysteresis), or a fall of
   RECAL_N, raises CLKREQ at once, without a clock edge; once the SoC gives the clock, the fifth edge
-  starts the re-decision: READY falls and HOLD opens the output's gate lines, the next edge powers
-  the sensor and comparators, SEL stays on the held tap, 96 cycles later the latch takes the new
-  decision only if it lies two or more steps from the held code (RECAL_N: always), READY rises, and
-  32 cycles later the zone loads, HOLD closes and CLKREQ falls. With the clock stopped mid-way nothing
-  moves until it returns. The datasheet gives the exact edges.
+  starts the re-decision. A fall of RECAL_N asks for it only if RECAL_N stays low over at least
+  three rising CLK edges (four CLK periods low also cover a fall that races an edge); a shorter
+  pulse, or one that ends while CLK is stopped before those edges, is lost: CLKREQ rises and falls
+  again and no decision is made. On the start edge READY falls and HOLD opens the output's gate
+  lines, the next edge powers the sensor and comparators, SEL stays on the held tap, 96 cycles later
+  the latch takes the new decision only if it lies two or more steps from the held code (RECAL_N:
+  always), READY rises, and 32 cycles later the zone loads, HOLD closes and CLKREQ falls. With the
+  clock stopped mid-way nothing moves until it returns. The datasheet gives the exact edges.
 
 ## Results
 
@@ -149,7 +153,7 @@ where it differs.
 | watch: cold hysteresis, smallest, C (own rows 2..10) | 4.43 | 4.39 | 4.47 | 4.42 | 4.45 | met |
 | watch: hot hysteresis, smallest, C (own rows 2..10) | 5.40 | 5.37 | 5.43 | 5.39 | 5.41 | met |
 | watch: spread of the cold / hot trip over codes 0..4, C (own rows <= 2) | 0.33 / 0.19 | 0.29 / 0.17 | 0.36 / 0.23 | 0.29 / 0.17 | 0.35 / 0.22 | met |
-| watch: supply current, settled points, uA (own row <= 0.3) | 3.102 | 0.119 | 0.193 | 0.121 | 0.163 | met |
+| watch: supply current, settled points, uA (own row <= 0.3) | 0.135 | 0.119 | 0.193 | 0.121 | 0.163 | met |
 | re-decision: READY rises after a zone change, fewest / most (own rows 1, 1) | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | met |
 | re-decision: output's move from its level before the zone change, code kept, % (own row <= 0.1) | 0.065 | 0.089 | 0.068 | 0.097 | 0.081 | met |
 | re-decision: piecewise drift, worst starting zone, ppm/C (own row <= 25) | 8.21 | 14.38 | 9.61 | 17.07 | 17.21 | met |

@@ -36,8 +36,9 @@ same tree gave the same figures (README, Commands). The corners:
   drift, sign-off run, extracted core), against 250 ppm/C specified; within 25 ppm/C at all 41
   process points between and across the corners (records/processpoints, extracted core).
 - One-shot calibration at start-up from a 1 MHz clock: the code latches on clock edge 110 from the
-  start of a 10 us supply ramp (bench startup, sign-off run, extracted); afterwards only the core, the ladder and the output mirror draw
-  current.
+  start of a 10 us supply ramp (bench startup, sign-off run, extracted); afterwards the sensor and
+  comparators are off, and the core, the ladder, the output mirror, the watch and (with TEN high)
+  the timer draw current.
 - 11.6 uA from the supply after calibration at typical, with the 4 uA delivered (17 uA specified;
   bench func, sign-off run, extracted).
 - Timer output ITMR, about 250 nA into 0.2 to 1.2 V, on TEN (drift 37 to 81 ppm/C, 0.39 to 0.44 uA
@@ -66,7 +67,7 @@ two parts.
 | CODE[2:0] | out | the latched code 0..4 (2 in reset) |
 | ITMR | out | the timer current, about IOUT / 16 (250 nA), sourced into a node at 0.2 to 1.2 V |
 | TEN | in | high turns the timer output on; low: ITMR under 1 nA and the timer under 10 nA of supply |
-| RECAL_N | in | asynchronous, active low: each fall asks for one full decision on the held tap |
+| RECAL_N | in | asynchronous, active low: a fall asks for one full decision on the held tap if RECAL_N stays low over at least three rising CLK edges (four CLK periods low also cover a fall that races an edge); held low longer, still one decision. In run mode (the clock gated off) a shorter pulse, or one that ends while CLK is stopped before those edges, is lost: CLKREQ rises and falls again and no decision is made (while a sequence runs, one rising edge low is enough) |
 | CLKREQ | out | high while the sequencer needs clock edges (after reset until the zone load; from a zone change or a fall of RECAL_N to the end of the re-decision); rises without a clock edge |
 
 | net | from, to | what |
@@ -99,13 +100,14 @@ A new low pulse on RST_N calibrates again; during it the output sits at the code
 Re-decision timing (rtl/chebbiref_seq.sv, header): a zone change or a fall of RECAL_N raises CLKREQ
 at once, without a clock edge. With the clock running, edges e1 and e2 pass TRIG through its
 synchroniser and the gate opens; e3 and e4 pass the zone (or RECAL_N) through its own synchroniser
-behind the gate; e5 is the start edge (READY falls, HOLD rises), e6 powers the sensor and
-comparators on the held tap; the latch is the 96th gated edge after e5 (the new decision is taken
-only if it lies two or more steps from the held code, or always after RECAL_N), and the zone load
-the 32nd after the latch, where HOLD falls, the gate closes and CLKREQ falls: 133 edges from the
-change to the load, 133 us at 1 MHz. A clock stopped at any point moves nothing until it returns
-(bench clkstop). The zone register is loaded only at the end of a sequence, after the new SEL has
-settled, so a zone read at T2 during a start-up never starts a second decision (G6).
+behind the gate (RECAL_N must still be low at e3, or the fall is lost: Pins); e5 is the start edge
+(READY falls, HOLD rises), e6 powers the sensor and comparators on the held tap; the latch is the
+96th gated edge after e5 (the new decision is taken only if it lies two or more steps from the held
+code, or always after RECAL_N), and the zone load the 32nd after the latch, where HOLD falls, the
+gate closes and CLKREQ falls: 133 edges from the change to the load, 133 us at 1 MHz. A clock
+stopped at any point moves nothing until it returns (bench clkstop); a RECAL_N pulse counts only the
+edges it is low over. The zone register is loaded only at the end of a sequence, after the new SEL
+has settled, so a zone read at T2 during a start-up never starts a second decision (G6).
 
 ## Calibration: codes and comparator margins
 

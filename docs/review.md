@@ -4,7 +4,7 @@ The faults found in the plan (design review F1 to F8, and a second review's case
 the findings of the review of the landed project (R1 to R10), the drawn core's rows (L1 to L4), and
 the model, the sequencer's flow and the last planted faults (M1 to M3, Q1 to Q3), the third
 design round's G9 and the findings of the calibration between the corners (C1 to C8), the
-timer output and recalibration's G6 to G8 and G10,
+timer output and recalibration's G6 to G8, G10 and G11,
 each with the test or run that covers it and its result. The rows F1 to Q3 give the results of tree
 928e7b6 (the npn sensor, taps 0, 77.5, 115.3, 152.5, 295.1 mV, the single W=20 L=4 PG unit) unless
 they name this tree; where the calibration work changed a figure, rows G9 and C1 to C8, the README
@@ -61,3 +61,4 @@ study) ran on the schematic.
 | G7 | Recalibration through the reset sequence parked the output at code 2; a stopped clock left it there. | Re-decision on the held tap, SEL moved only at the latch, TRIG through a synchroniser into the clock gate, CLKREQ; output's gate lines held (gatehold); benches recal, clkstop | Holds (CI run, tree 6e6ef0a): output moves 0.065 to 0.097 % from its level before the zone change; clock stopped 1 ms at ss, ff: nothing moves, 0.033 % |
 | G8 | A second decision at another temperature can only add steps. | Code kept unless the new decision is two or more steps away (sequencer bench, 25 pairs); recal's piecewise drift; `make piecewise` | Holds: piecewise drift equals the calibrated drift at the corners (CI run) and at six points near the thresholds, worst 19.3 ppm/C (records/piecewise) |
 | G10 | The comparator cell could not be the watch (current, input range, no hysteresis). | cells/watchcomp.sch: lvt pair, tail of tens of nA, output switches its reference tap; bench watch | Holds (CI run, tree 6e6ef0a; tt rerun after the settled-point fix): watch 0.12 to 0.19 uA, hysteresis 4.4 / 5.4 C, both supplies read at -40 C |
+| G11 | A run-mode RECAL_N pulse under three rising CLK edges is lost; the documents promised every fall. | Datasheet Pins, README, sequencer header: the minimum low time | Documented, logic unchanged (RTL in Icarus, run not kept: two edges lost, three decide) |
