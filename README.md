@@ -264,22 +264,19 @@ sequencer through ORFS into build/flow, its timing, gate-level run and power), `
 benches/seq_cosim_check.spice (the sequencer harness alone, with a fixed comparator word; the
 command is in its header).
 
-CI on this work's last tree run in full (a clean clone of tree 6e6ef0a with an empty HOME and
-CI=true, 8 cores): about 55 minutes, over the 25 minutes asked (signoff/pending, design:ci-time), and
-not green: signoff/core.toml SIGNOFF PASS; signoff/chebbiref.toml SIGNOFF FAIL on four items, each
-met or listed since:
-- the locked mismatch row gave no value for 12 of 40 ss samples (their held sweeps fell back to a
-  transient operating point at -40 C): the held sweeps' Newton limits were raised (11 of the 12 then
-  converged, tree 00a6138) and the drift bench's held sweep now runs from 85 down to -40 C: all 40
-  ss samples then gave a figure, row mismatch 1.0 (tree 84e6347; fs's 40 samples not rerun);
-- row watch_current read 3.10 uA at tt from one .dc point on a comparator's switching point: the
-  bench now leaves out the points beside a zone change (`... watch --corner tt`: 0.1345 uA);
-- the fault watch_node_in_well's patch no longer applied to the merged top: rebased;
-- the fault ladder_mcc_on_vss is no longer caught by loop_pm: listed in signoff/pending.
-Every other row, locked and own, was met in that run; the Results rows of the timer, the watch and
-the re-decision are its figures. The earlier full run (tree 80d4b4d, before the timer, the watch and
-the re-decision): 984 s, SIGNOFF PASS on both configurations. CI was not run again in full after
-these fixes.
+CI on this tree run in full (`.ci/run` on a clean clone of tree 58abffc with an empty HOME and
+CI=true, 8 cores): 4534 s, over the 25 minutes asked (signoff/pending, design:ci-time). `make sim`
+passed (tt: code 2, 4.022 uA, ok 1); pytest 213 passed; signoff/core.toml SIGNOFF PASS;
+signoff/chebbiref.toml SIGNOFF OPEN: lock compared PASS, all 58 spec items met (the mismatch rows
+1.0 at ss and at fs, 40 samples each), 3 of 4 planted faults caught; ladder_mcc_on_vss is not caught
+by loop_pm (listed in signoff/pending). Its drift, line, timer, watch and re-decision figures are
+the Results table's; its supply current after calibration at tt read 12.14 uA (bench func, TEN
+high, the watch on), where the table's row, from an earlier run, reads 11.63. The run before
+it, on tree 6e6ef0a, failed four items, each mended since: 12 of 40 ss mismatch samples gave no
+figure (the held sweeps' Newton limits raised, the drift bench's held sweep run from 85 down to
+-40 C), row watch_current read 3.10 uA at tt from a .dc point on a comparator's switching point
+(such points left out), the fault watch_node_in_well's patch no longer applied (rebased), and
+ladder_mcc_on_vss (listed).
 
 ## Layout of the project
 

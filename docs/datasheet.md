@@ -17,8 +17,10 @@ all as kit transistors, the sequencer co-simulated as RTL behind kit standard ce
 through OpenROAD). "Sign-off run" means the benches of signoff/chebbiref.toml at its five corners on
 the tree that carries this sheet: `signoff sim signoff/chebbiref.toml BENCH --corner tt,ss,ff,sf,fs
 --samples 0` of each bench, and for the mismatch figures the drift bench at ss with its 40 fixed
-seeds. These are the benches and rows that `signoff run` runs in CI; its run on a clean clone of the
-same tree gave the same figures (README, Commands). The corners:
+seeds. These are the benches and rows that `signoff run` runs in CI; its run on a clean clone of
+tree 58abffc gave the same figures, but for the supply current after calibration at tt: 12.14 uA
+there (bench func, TEN high, the watch on) against 11.63 in this sheet, from an earlier run
+(README, Commands). The corners:
 
 | corner | process | supply | temperature at which it calibrates | resistors, capacitors |
 |---|---|---|---|---|
