@@ -1049,19 +1049,14 @@ after SEL moved, so WAIT = 32.
   asks for the clock early.
 - benches/seq_cosim_check.spice (a hand-run deck) still instances chebbiref_seq_ams with the old
   ports and was not run.
-- **A short RECAL_N pulse in run mode is lost, where the documents promised a decision for every
-  fall.** Cause: recal_n is sampled only behind the clock gate. A fall raises TRIG and CLKREQ at
-  once, TRIG passes t_m and t_s on the free clock, and only the third rising edge clocks the gated
-  recal synchroniser; if recal_n is high again before that edge, TRIG and CLKREQ clear and nothing
-  is stored. The sequencer benches hold RECAL_N low for several cycles, so they never met a short
-  pulse. The zone path is not affected: the watch's hysteresis holds a zone change as a level.
-  Fix: the documents (datasheet Pins and re-decision timing, README, the sequencer's header) state
-  that a fall must stay low over at least three rising CLK edges; the logic is unchanged. Trial run,
-  not kept in the project: the RTL in Icarus from an idle part, 1 MHz, falls 0.1 to 0.9 of a period
-  after an edge, low 0.5 to 5 periods: no decision when low over up to two edges, one full
-  decision over three or more; with CLK stopped, a 100 ns pulse raised CLKREQ, CLKREQ fell with
-  RECAL_N, and no decision followed when the clock returned; a pulse over one edge in the zone wait
-  was served after the load.
+- **A short RECAL_N pulse in run mode is lost; the documents promised a decision for every fall.**
+  Cause: recal_n is sampled only behind the clock gate. A fall raises TRIG and CLKREQ at once, but
+  only the third rising edge (after t_m and t_s open the gate) clocks the recal synchroniser; if
+  recal_n is high again before it, TRIG and CLKREQ clear and nothing is stored. The sequencer
+  benches hold RECAL_N low for several cycles; zone changes are levels and unaffected. Fix: the
+  datasheet, the README and the header state the minimum low time (three rising edges); the logic
+  is unchanged. Checked on the RTL in Icarus (a trial testbench, not kept): up to two edges low, no
+  decision; three or more, one; a 100 ns pulse with CLK stopped, none.
 
 ## Temperature watch (cells/ptat.sch, cells/ctat.sch, cells/watchcomp.sch, benches/watch.py, benches/watchwell.py)
 
